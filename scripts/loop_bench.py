@@ -1,0 +1,240 @@
+"""Closed-loop transistor bench: ring measurement, preset, then the locked loop."""
+
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts import measure  # noqa: E402
+
+F_REF = 50e6
+N_RATIO = 12
+F_TARGET = N_RATIO * F_REF
+LOCK_US = 4.0
+TOLERANCE_MV = 2.0
+CODES = {"rd": 7, "cs": 1, "tp": 4}
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop"))
+HEADER = os.environ.get("SIGNOFF_HEADER")
+NETLIST = os.environ.get("SIGNOFF_NETLIST")
+VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
+
+PORTS = ("vdd 0 ref_in en clk_out ref_clk div_out ds0 ds1 ds2 ds3 ds4 ds5 win_hi win_lo rc_done "
+         "band0 band1 band2 band3 rd0 rd1 rd2 rd3 cs0 cs1 tp0 tp1 tp2 n0 n1 n2 n3 "
+         "div_en track steer_up steer_dn preset0 preset1 rc_start")
+
+
+def bits(name, value, width):
+    return {f"{name}{k}": (value >> k) & 1 for k in range(width)}
+
+
+def stimulus(band, track, ref_delay):
+    levels = {"en": 1, "div_en": 0, "track": track, "steer_up": 0, "steer_dn": 0,
+              "preset0": 0, "preset1": 0, "rc_start": 0}
+    levels.update(bits("band", band, 4))
+    levels.update(bits("rd", CODES["rd"], 4))
+    levels.update(bits("cs", CODES["cs"], 2))
+    levels.update(bits("tp", CODES["tp"], 3))
+    levels.update(bits("n", N_RATIO, 4))
+    lines = [f"vsup vdd 0 {VDD}",
+             f"vref ref_src 0 pulse(0 {VDD} {ref_delay:.4e} 100p 100p {0.5 / F_REF - 100e-12:.4e} {1 / F_REF:.4e})",
+             "rref ref_src ref_in 50"]
+    for pin, level in levels.items():
+        lines.append(f"v_{pin} d_{pin} 0 {VDD * level}")
+        lines.append(f"r_{pin} d_{pin} {pin} 1k")
+    lines += ["cload clk_out 0 200f", "cref_clk ref_clk 0 30f", "cdiv div_out 0 5f",
+              "cflags win_hi 0 5f", "cflag_lo win_lo 0 5f", "cflag_rc rc_done 0 5f"]
+    lines += [f"cds{k} ds{k} 0 5f" for k in range(6)]
+    lines.append(f"xdut {PORTS} cspll")
+    return lines
+
+
+def initial_state(vctrl):
+    # ring from its latched common-mode state, filter preset to the lock point
+    vreg = vctrl
+    state = {"xdut.vctrl": vctrl, "xdut.xlpf.c1": vctrl}
+    for stage in range(4):
+        level = 0.0 if stage % 2 == 0 else vreg
+        state[f"xdut.ph{stage}"] = level
+        state[f"xdut.phb{stage}"] = level
+    return ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in state.items())
+
+
+def write_deck(name, band, track, ref_delay, vctrl, stop, saves, data):
+    step = 1 / (F_TARGET * 50)
+    lines = [f"cspll loop bench {name}",
+             f".include {HEADER}", f".include {NETLIST}", f".include {ROOT / 'circuits' / 'cspll.sp'}"]
+    lines += stimulus(band, track, ref_delay)
+    lines.append(initial_state(vctrl))
+    lines += [".control", "set num_threads=1", "option method=trap",
+              f"save {' '.join(saves)}",
+              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+              f"wrdata {data} {' '.join(saves)}",
+              ".endc", ".end"]
+    path = WORK / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(name, band, track, ref_delay, vctrl, stop, saves):
+    data = WORK / f"{name}.txt"
+    deck = write_deck(name, band, track, ref_delay, vctrl, stop, saves, data)
+    log = WORK / f"{name}.log"
+    data.unlink(missing_ok=True)
+    begin = time.time()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=WORK, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not data.exists():
+        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
+    t, columns = measure.read_columns(data, len(saves))
+    if t[-1] < stop * (1 - 1e-6):
+        raise RuntimeError(f"{deck} stopped at {t[-1] * 1e9:.1f} ns, see {log}")
+    print(f"# {name}: {time.time() - begin:.0f} s for {stop * 1e9:.0f} ns", flush=True)
+    return t, columns
+
+
+def ring_frequency(name, band, vctrl):
+    stop = 60e-9
+    t, (ph3, phb3) = run(name, band, 0, 10e-9, vctrl, stop, ["v(xdut.ph3)", "v(xdut.phb3)"])
+    edges = measure.crossings(t, ph3 - phb3, 0.0)
+    edges = edges[edges > 25e-9]
+    if edges.size < 5:
+        return 0.0
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def choose_band(mid):
+    low, high = 0, 15
+    measured = {}
+    while low < high:
+        band = (low + high) // 2
+        measured[band] = ring_frequency(f"band{band}", band, mid)
+        print(f"# band {band} at {mid:.3f} V: {measured[band] / 1e6:.1f} MHz", flush=True)
+        if measured[band] > F_TARGET:
+            low = band + 1
+        else:
+            high = band
+    if low not in measured:
+        measured[low] = ring_frequency(f"band{low}", low, mid)
+    candidates = [b for b in (low - 1, low) if b in measured]
+    return min(candidates, key=lambda b: abs(measured[b] - F_TARGET))
+
+
+def find_lock_vctrl(band, mid):
+    points = [mid - 0.06, mid, mid + 0.06]
+    with ThreadPoolExecutor(3) as pool:
+        freqs = list(pool.map(lambda v: ring_frequency(f"sweep{v:.3f}", band, v), points))
+    for v, f in zip(points, freqs):
+        print(f"# band {band} vctrl {v:.3f} V: {f / 1e6:.2f} MHz", flush=True)
+    if min(freqs) <= 0:
+        raise RuntimeError("the ring did not oscillate in the vctrl sweep")
+    fit = np.polyfit(points, freqs, 2)
+    roots = np.roots(fit - np.array([0, 0, F_TARGET]))
+    roots = [r.real for r in roots if abs(r.imag) < 1e-9 and points[0] - 0.2 < r.real < points[-1] + 0.2]
+    if not roots:
+        raise RuntimeError("600 MHz is not reached in the chosen band")
+    vlock = min(roots, key=lambda r: abs(r - mid))
+    slope = np.polyval(np.polyder(fit), vlock)
+    return vlock, slope
+
+
+def align(band, vlock, slope):
+    """Refine vlock, then measure where the windows fall against the detector's ring stage."""
+    period = 1 / F_TARGET
+    for attempt in range(3):
+        saves = ["v(xdut.ph1)", "v(xdut.phb1)", "v(xdut.p)"]
+        t, (ph1, phb1, p) = run(f"align{attempt}", band, 0, 10e-9, vlock, 90e-9, saves)
+        rises = measure.crossings(t, ph1 - phb1, 0.0)
+        rises = rises[rises > 30e-9]
+        frequency = (rises.size - 1) / (rises[-1] - rises[0])
+        error_mv = (frequency - F_TARGET) / slope * 1e3
+        print(f"# align {attempt}: vctrl {vlock:.5f} V, {frequency / 1e6:.3f} MHz, "
+              f"{error_mv:+.2f} mV from lock", flush=True)
+        if abs(error_mv) <= TOLERANCE_MV:
+            break
+        vlock -= error_mv / 1e3
+    else:
+        raise RuntimeError("vctrl preset not within 2 mV of the lock point")
+    starts = measure.crossings(t, p, VDD / 2, "rise")
+    ends = measure.crossings(t, p, VDD / 2, "fall")
+    centre = None
+    for start in starts[starts > 50e-9]:
+        after = ends[ends > start]
+        if after.size:
+            centre = 0.5 * (start + after[0])
+            break
+    if centre is None:
+        raise RuntimeError("no detector window found in the alignment run")
+    before = rises[rises < centre]
+    offset = (centre - before[-1]) % period
+    shift = (period / 4 - offset) % period
+    print(f"# window centre {offset * 1e12:.0f} ps after a rising crossing, ref moved by "
+          f"{shift * 1e12:.0f} ps", flush=True)
+    return vlock, shift
+
+
+def lock_run(band, vlock, shift):
+    saves = ["v(clk_out)", "v(ref_in)", "i(vsup)", "v(xdut.vctrl)"]
+    t, (clk, ref, supply, vctrl) = run("lock", band, 1, 10e-9 + shift, vlock, LOCK_US * 1e-6, saves)
+    return t, clk, ref, supply, vctrl
+
+
+def figures(t, clk, ref, supply):
+    stop = LOCK_US * 1e-6
+    last = stop - 20 / F_REF
+    out_edges = measure.crossings(t, clk, VDD / 2, "rise")
+    ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
+    return {
+        "freq_error_ppm": abs(measure.freq_error_ppm(out_edges, last, stop, F_TARGET)),
+        "phase_drift_ps": measure.phase_drift_ps(out_edges, ref_edges, last, stop - 1 / F_TARGET,
+                                                 1 / F_TARGET),
+        "spur_dbc": measure.spur_dbc(t, clk, F_TARGET, F_REF, stop - 1e-6, stop),
+        "power_mw": measure.power_mw(t, -supply, VDD, last, stop),
+    }
+
+
+def plot(t, clk, ref, vctrl, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    period = 1 / F_TARGET
+    out_edges = measure.crossings(t, clk, VDD / 2, "rise")
+    ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
+    ref_edges = ref_edges[ref_edges < out_edges[-1] - period]
+    offsets = measure.edge_offsets(out_edges, ref_edges, ref_edges[0], ref_edges[-1], period)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    top.plot(t * 1e6, vctrl * 1e3 - vctrl[0] * 1e3, linewidth=0.8)
+    top.set_ylabel("vctrl change (mV)")
+    bottom.plot(ref_edges * 1e6, (offsets - offsets[-1]) * 1e12, ".", markersize=2)
+    bottom.set_ylabel("output edge vs ref (ps)")
+    bottom.set_xlabel("time (us)")
+    top.set_title(f"cspll lock transient, transistors, {CORNER}, N = {N_RATIO}")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def main():
+    if not HEADER or not NETLIST:
+        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    WORK.mkdir(parents=True, exist_ok=True)
+    mid = 0.64 * VDD
+    band = choose_band(mid)
+    vlock, slope = find_lock_vctrl(band, mid)
+    print(f"# band {band}, lock near {vlock:.4f} V, K_VCO {slope / 1e6:.0f} MHz/V", flush=True)
+    vlock, shift = align(band, vlock, slope)
+    t, clk, ref, supply, vctrl = lock_run(band, vlock, shift)
+    for name, value in figures(t, clk, ref, supply).items():
+        print(f"{name} = {value:.6g}")
+    plot(t, clk, ref, vctrl, WORK / "lock_transient.png")
+
+
+if __name__ == "__main__":
+    main()

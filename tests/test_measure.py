@@ -1,0 +1,97 @@
+import numpy as np
+import pytest
+
+from scripts import measure
+
+F_REF = 50e6
+F_VCO = 600e6
+
+
+def clock(frequency, stop, phase=lambda t: 0.0 * t, points_per_cycle=64):
+    t = np.arange(0.0, stop, 1.0 / (frequency * points_per_cycle))
+    return t, np.sin(2 * np.pi * frequency * t + phase(t))
+
+
+def test_crossings_rise_and_fall():
+    t, v = clock(F_VCO, 20e-9)
+    rises = measure.crossings(t, v, 0.0, "rise")
+    falls = measure.crossings(t, v, 0.0, "fall")
+    assert np.allclose(np.diff(rises), 1 / F_VCO, rtol=1e-6)
+    assert np.allclose(falls[:5] - rises[1:6], -0.5 / F_VCO, atol=1e-13)
+
+
+def test_frequency_error_sign_and_size():
+    for ppm in (+250.0, -80.0):
+        t, v = clock(F_VCO * (1 + ppm * 1e-6), 2e-6)
+        edges = measure.crossings(t, v, 0.0)
+        error = measure.freq_error_ppm(edges, 1.6e-6, 2e-6, F_VCO)
+        assert error == pytest.approx(ppm, abs=2.0)
+
+
+def test_phase_drift_of_a_ramp():
+    ramp_ps = 30.0
+    slope = 2 * np.pi * F_VCO * ramp_ps * 1e-12 / 400e-9
+    t, v = clock(F_VCO, 1e-6, phase=lambda t: -slope * np.clip(t - 0.6e-6, 0, None))
+    edges = measure.crossings(t, v, 0.0)
+    refs = np.arange(1, 50) / F_REF + 0.3e-9
+    drift = measure.phase_drift_ps(edges, refs, 0.6e-6, 1.0e-6, 1 / F_VCO)
+    assert drift == pytest.approx(ramp_ps, rel=0.06)
+
+
+def test_phase_drift_across_the_period_wrap():
+    t, v = clock(F_VCO * (1 + 50e-6), 1e-6)
+    edges = measure.crossings(t, v, 0.0)
+    refs = np.arange(1, 50) / F_REF + 1.64e-9
+    drift = measure.phase_drift_ps(edges, refs, 0.6e-6, 1.0e-6, 1 / F_VCO)
+    expected = 50e-6 * 0.38e-6 * 1e12
+    assert drift == pytest.approx(expected, rel=0.1)
+
+
+def test_spur_of_known_phase_modulation():
+    # phase modulation of index beta gives sidebands at beta/2
+    for beta in (0.02, 0.005):
+        t, v = clock(F_VCO, 2.3e-6, phase=lambda t: beta * np.sin(2 * np.pi * F_REF * t))
+        level = measure.spur_dbc(t, v, F_VCO, F_REF, 0.2e-6, 2.2e-6)
+        assert level == pytest.approx(20 * np.log10(beta / 2), abs=0.5)
+
+
+def test_spur_picks_the_larger_side_in_either_order():
+    for upper, lower in ((0.01, 0.002), (0.002, 0.01)):
+        t = np.arange(0, 2.3e-6, 1 / (F_VCO * 64))
+        v = (np.sin(2 * np.pi * F_VCO * t) + upper * np.sin(2 * np.pi * (F_VCO + F_REF) * t)
+             + lower * np.sin(2 * np.pi * (F_VCO - F_REF) * t))
+        level = measure.spur_dbc(t, v, F_VCO, F_REF, 0.2e-6, 2.2e-6)
+        assert level == pytest.approx(20 * np.log10(0.01), abs=0.3)
+
+
+def test_power_of_a_known_current():
+    t = np.linspace(0, 1e-6, 1001)
+    current = 2e-3 + 1e-3 * np.sin(2 * np.pi * F_REF * t)
+    assert measure.power_mw(t, current, 1.8, 0.2e-6, 0.8e-6) == pytest.approx(3.6, rel=1e-3)
+    assert measure.power_mw(t, 2 * current, 1.8, 0.2e-6, 0.8e-6) == pytest.approx(7.2, rel=1e-3)
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "absent.txt", 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0 x\n1 2 1 y\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(garbled, 2)
+    short = tmp_path / "short.txt"
+    short.write_text("0 1 0 1\n1 2 1 2\n2 3 2 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(short, 3)
+    t = np.linspace(0, 1e-6, 100)
+    bad = np.sin(t * 1e7)
+    bad[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(t, bad, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.freq_error_ppm(np.array([1e-9, 2e-9]), 0, 1e-6, F_VCO)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_drift_ps(np.array([1e-9]), np.arange(1, 10) / F_REF, 0, 1e-6, 1 / F_VCO)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(t, np.sin(t * 1e9), F_VCO, F_REF, 0.5e-6, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.power_mw(t, np.ones_like(t), 1.8, 0.5e-6, 2e-6)
