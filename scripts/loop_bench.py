@@ -73,7 +73,7 @@ def write_deck(name, band, track, ref_delay, vctrl, stop, saves, data):
              f".include {HEADER}", f".include {NETLIST}", f".include {ROOT / 'circuits' / 'cspll.sp'}"]
     lines += stimulus(band, track, ref_delay)
     lines.append(initial_state(vctrl))
-    lines += [".control", "set num_threads=1", "option method=trap",
+    lines += [".control", "set num_threads=1", "option method=trap", "option klu",
               f"save {' '.join(saves)}",
               f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
               f"wrdata {data} {' '.join(saves)}",

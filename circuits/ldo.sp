@@ -1,0 +1,36 @@
+.subckt ldo vdd vss en vctrl vreg ibias
+
+* enable inverter, minimum size
+xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* bias diode and 4x tail, long for matching
+xmbd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, long for gain and offset
+xm1 gate vctrl tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 mirror vreg tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* mirror load, low threshold so its diode sits near the pass gate voltage
+xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pass device, 1.6 ma at 0.3 v drop from a gate above the input pair headroom
+xmp vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=48 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* miller compensation and output decoupling
+xcc vreg gate sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcl vreg vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* disable: tail off, pass gate high, vreg low
+xmbo ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdis vreg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire estimates
+cw_gate gate vss 5f
+cw_mirror mirror vss 2f
+cw_tail tail vss 2f
+cw_vreg vreg vss 20f
+.ends ldo
