@@ -1,26 +1,38 @@
-PYTHON ?= python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIGNOFF ?= signoff
 CONFIG := signoff/cspll.toml
 CORNER ?= tt
 
-.PHONY: test check loop model slice blocks signoff
+.PHONY: setup test check signoff loop slice model blocks
 
-test:
-	$(PYTHON) -m pytest -q tests
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: setup
+	python3 -m pytest -q tests
 
 check: test
 	$(SIGNOFF) run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-signoff:
+signoff: setup
 	$(SIGNOFF) run $(CONFIG)
 
-loop:
+loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 	mkdir -p doc/figures
 	cp build/signoff/cspll.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/figures/lock_transient_$(CORNER).png
 
-model:
-	$(PYTHON) model/lock.py
+slice: setup
+	LOOP_SLICE_NS=200 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-blocks:
-	for bench in vi rccal divider; do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+model: setup
+	python3 model/lock.py
+
+blocks: setup
+	for bench in vi rccal divider bias window lpf; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done

@@ -1,6 +1,7 @@
 """Closed-loop transistor bench: ring measurement, preset, then the locked loop."""
 
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -15,9 +16,15 @@ from scripts import measure  # noqa: E402
 F_REF = 50e6
 N_RATIO = 12
 F_TARGET = N_RATIO * F_REF
-LOCK_US = 4.0
+LOCK_US = float(os.environ.get("LOOP_SLICE_NS", "4000")) / 1e3
 TOLERANCE_MV = 2.0
-CODES = {"rd": 7, "cs": 1, "tp": 4}
+
+# detector codes: cs as the detector bench picks it from k at each corner, tp for half a
+# 600 MHz period at tt, rd from the measured ring gain as the bandwidth trim sets it
+CS_CODE = {"tt": 1, "ss": 0, "ff": 3}
+TP_CODE = 4
+RD_BASE_OHM, RD_STEP_OHM = 60e3, 6e3
+RD_SIZED_OHM, KVCO_SIZED = 102e3, 500e6
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop"))
@@ -33,6 +40,14 @@ PORTS = ("vdd 0 ref_in en clk_out ref_clk div_out ds0 ds1 ds2 ds3 ds4 ds5 win_hi
 
 def bits(name, value, width):
     return {f"{name}{k}": (value >> k) & 1 for k in range(width)}
+
+
+def rd_code(kvco):
+    target = RD_SIZED_OHM * KVCO_SIZED / kvco
+    return int(np.clip(round((target - RD_BASE_OHM) / RD_STEP_OHM), 0, 15))
+
+
+CODES = {"rd": 7, "cs": CS_CODE.get(CORNER, 1), "tp": TP_CODE}
 
 
 def stimulus(band, track, ref_delay):
@@ -89,6 +104,7 @@ def run(name, band, track, ref_delay, vctrl, stop, saves):
     log = WORK / f"{name}.log"
     data.unlink(missing_ok=True)
     begin = time.time()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=WORK, stdout=handle,
                                 stderr=subprocess.STDOUT)
@@ -97,7 +113,9 @@ def run(name, band, track, ref_delay, vctrl, stop, saves):
     t, columns = measure.read_columns(data, len(saves))
     if t[-1] < stop * (1 - 1e-6):
         raise RuntimeError(f"{deck} stopped at {t[-1] * 1e9:.1f} ns, see {log}")
-    print(f"# {name}: {time.time() - begin:.0f} s for {stop * 1e9:.0f} ns", flush=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
+    print(f"# {name}: {time.time() - begin:.0f} s wall, {cpu:.0f} s cpu for {stop * 1e9:.0f} ns",
+          flush=True)
     return t, columns
 
 
@@ -229,8 +247,13 @@ def main():
     band = choose_band(mid)
     vlock, slope = find_lock_vctrl(band, mid)
     print(f"# band {band}, lock near {vlock:.4f} V, K_VCO {slope / 1e6:.0f} MHz/V", flush=True)
+    CODES["rd"] = rd_code(slope)
+    print(f"# rd code {CODES['rd']}, cs code {CODES['cs']}, tp code {CODES['tp']}", flush=True)
     vlock, shift = align(band, vlock, slope)
     t, clk, ref, supply, vctrl = lock_run(band, vlock, shift)
+    if LOCK_US < 1.0:
+        print(f"# slice of {LOCK_US * 1e3:.0f} ns only, no figures")
+        return
     for name, value in figures(t, clk, ref, supply).items():
         print(f"{name} = {value:.6g}")
     plot(t, clk, ref, vctrl, WORK / "lock_transient.png")
