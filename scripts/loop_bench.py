@@ -1,7 +1,6 @@
 """Closed-loop transistor bench: ring measurement, preset, then the locked loop."""
 
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -88,6 +87,7 @@ def write_deck(name, band, track, ref_delay, vctrl, stop, saves, data):
              f".include {HEADER}", f".include {NETLIST}", f".include {ROOT / 'circuits' / 'cspll.sp'}"]
     lines += stimulus(band, track, ref_delay)
     lines.append(initial_state(vctrl))
+    # klu: about half the time of the default solver on the whole deck
     lines += [".control", "set num_threads=1", "option method=trap", "option klu",
               f"save {' '.join(saves)}",
               f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
@@ -104,18 +104,19 @@ def run(name, band, track, ref_delay, vctrl, stop, saves):
     log = WORK / f"{name}.log"
     data.unlink(missing_ok=True)
     begin = time.time()
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=WORK, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not data.exists():
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=WORK, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0 or not data.exists():
         raise RuntimeError(f"ngspice failed on {deck}, see {log}")
     t, columns = measure.read_columns(data, len(saves))
     if t[-1] < stop * (1 - 1e-6):
         raise RuntimeError(f"{deck} stopped at {t[-1] * 1e9:.1f} ns, see {log}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
-    print(f"# {name}: {time.time() - begin:.0f} s wall, {cpu:.0f} s cpu for {stop * 1e9:.0f} ns",
-          flush=True)
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"# {name}: {time.time() - begin:.0f} s wall, {cpu:.0f} s cpu for {stop * 1e9:.0f} ns, "
+          f"{cpu / (stop * 1e6):.0f} s cpu per simulated us", flush=True)
     return t, columns
 
 
