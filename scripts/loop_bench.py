@@ -1,4 +1,4 @@
-"""Closed-loop transistor bench: ring measurement, preset, then the locked loop."""
+"""Closed-loop transistor bench of cspll."""
 
 import os
 import subprocess

@@ -1,4 +1,4 @@
-"""Loop figures from simulated waveforms: frequency error, phase drift, spur and power."""
+"""Loop figures from simulated waveforms."""
 
 import numpy as np
 
