@@ -91,7 +91,7 @@ at 2.3 ppm and 0.9 ps of drift over its last 20 reference cycles; `make blocks` 
 A 200 ns slice of the whole transistor loop at tt took 63 s of CPU, of which about 12 s is
 loading and the operating point, so the loop runs at about 255 s of CPU per simulated µs with
 ngspice's KLU solver on one thread. The 4 µs runs of the last sign-off took 1190 s at tt,
-1071 s at ss and 1107 s at ff, side by side, and the whole `signoff run` took 31 minutes on
+1071 s at ss and 1107 s at ff, side by side, and the whole `signoff run` took 31 to 33 minutes on
 8 cores. The disabled divider accounts for more than half of the loop's CPU time, because its
 306 transistors are evaluated at every step.
 
