@@ -124,10 +124,9 @@ def ring_frequency(name, band, vctrl):
     stop = 60e-9
     t, (ph3, phb3) = run(name, band, 0, 10e-9, vctrl, stop, ["v(xdut.ph3)", "v(xdut.phb3)"])
     edges = measure.crossings(t, ph3 - phb3, 0.0)
-    edges = edges[edges > 25e-9]
-    if edges.size < 5:
+    if np.count_nonzero(edges > 25e-9) < 5:
         return 0.0
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    return measure.mean_frequency(edges, 25e-9, stop)
 
 
 def choose_band(mid):
@@ -173,7 +172,7 @@ def align(band, vlock, slope):
         t, (ph1, phb1, p) = run(f"align{attempt}", band, 0, 10e-9, vlock, 90e-9, saves)
         rises = measure.crossings(t, ph1 - phb1, 0.0)
         rises = rises[rises > 30e-9]
-        frequency = (rises.size - 1) / (rises[-1] - rises[0])
+        frequency = measure.mean_frequency(rises, 30e-9, 90e-9)
         error_mv = (frequency - F_TARGET) / slope * 1e3
         print(f"# align {attempt}: vctrl {vlock:.5f} V, {frequency / 1e6:.3f} MHz, "
               f"{error_mv:+.2f} mV from lock", flush=True)
@@ -206,11 +205,9 @@ def lock_run(band, vlock, shift):
     return t, clk, ref, supply, vctrl
 
 
-def figures(t, clk, ref, supply):
+def figures(t, clk, supply, out_edges, ref_edges):
     stop = LOCK_US * 1e-6
     last = stop - 20 / F_REF
-    out_edges = measure.crossings(t, clk, VDD / 2, "rise")
-    ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
     return {
         "freq_error_ppm": abs(measure.freq_error_ppm(out_edges, last, stop, F_TARGET)),
         "phase_drift_ps": measure.phase_drift_ps(out_edges, ref_edges, last, stop - 1 / F_TARGET,
@@ -220,13 +217,11 @@ def figures(t, clk, ref, supply):
     }
 
 
-def plot(t, clk, ref, vctrl, path):
+def plot(t, vctrl, out_edges, ref_edges, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     period = 1 / F_TARGET
-    out_edges = measure.crossings(t, clk, VDD / 2, "rise")
-    ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
     ref_edges = ref_edges[ref_edges < out_edges[-1] - period]
     offsets = measure.edge_offsets(out_edges, ref_edges, ref_edges[0], ref_edges[-1], period)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
@@ -255,9 +250,11 @@ def main():
     if LOCK_US < 1.0:
         print(f"# slice of {LOCK_US * 1e3:.0f} ns only, no figures")
         return
-    for name, value in figures(t, clk, ref, supply).items():
+    out_edges = measure.crossings(t, clk, VDD / 2, "rise")
+    ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
+    for name, value in figures(t, clk, supply, out_edges, ref_edges).items():
         print(f"{name} = {value:.6g}")
-    plot(t, clk, ref, vctrl, WORK / "lock_transient.png")
+    plot(t, vctrl, out_edges, ref_edges, WORK / "lock_transient.png")
 
 
 if __name__ == "__main__":

@@ -41,13 +41,17 @@ def crossings(t, v, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def freq_error_ppm(edges, t_start, t_stop, f_target):
-    """Mean frequency of the edges in the window against f_target, in ppm."""
+def mean_frequency(edges, t_start, t_stop):
+    """Mean frequency of the edges in the window."""
     inside = _window(edges, t_start, t_stop)
     if inside.size < 3:
         raise MeasureError("fewer than three edges in the window")
-    frequency = (inside.size - 1) / (inside[-1] - inside[0])
-    return (frequency / f_target - 1.0) * 1e6
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def freq_error_ppm(edges, t_start, t_stop, f_target):
+    """Mean frequency of the edges in the window against f_target, in ppm."""
+    return (mean_frequency(edges, t_start, t_stop) / f_target - 1.0) * 1e6
 
 
 def edge_offsets(out_edges, ref_edges, t_start, t_stop, period):

@@ -26,6 +26,8 @@ def test_frequency_error_sign_and_size():
         edges = measure.crossings(t, v, 0.0)
         error = measure.freq_error_ppm(edges, 1.6e-6, 2e-6, F_VCO)
         assert error == pytest.approx(ppm, abs=2.0)
+        frequency = measure.mean_frequency(edges, 1.6e-6, 2e-6)
+        assert frequency == pytest.approx(F_VCO * (1 + ppm * 1e-6), rel=2e-6)
 
 
 def test_phase_drift_of_a_ramp():
