@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from scripts import measure  # noqa: E402
 
 F_REF = 50e6
@@ -25,7 +26,6 @@ TP_CODE = 4
 RD_BASE_OHM, RD_STEP_OHM = 60e3, 6e3
 RD_SIZED_OHM, KVCO_SIZED = 102e3, 500e6
 
-ROOT = Path(__file__).resolve().parent.parent
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop"))
 HEADER = os.environ.get("SIGNOFF_HEADER")
 NETLIST = os.environ.get("SIGNOFF_NETLIST")
@@ -46,7 +46,7 @@ def rd_code(kvco):
     return int(np.clip(round((target - RD_BASE_OHM) / RD_STEP_OHM), 0, 15))
 
 
-CODES = {"rd": 7, "cs": CS_CODE.get(CORNER, 1), "tp": TP_CODE}
+CODES = {"rd": 7, "cs": CS_CODE[CORNER], "tp": TP_CODE}
 
 
 def stimulus(band, track, ref_delay):

@@ -127,7 +127,9 @@ def read_columns(path, count):
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != 2 * count or data.shape[0] < 3:
+    if data.shape[1] != 2 * count:
         raise MeasureError(f"{path}: expected {2 * count} columns, found {data.shape[1]}")
+    if data.shape[0] < 3:
+        raise MeasureError(f"{path}: fewer than three rows")
     time = data[:, 0]
     return time, [data[:, 2 * k + 1] for k in range(count)]
