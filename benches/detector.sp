@@ -41,10 +41,10 @@ vcs1 cs1 0 {vdd*floor(cs/2)}
 vtrack track 0 {vdd}
 vout out 0 1.15
 
-xpg vdd_pg 0 ref_in tp0 tp1 tp2 ref_clk p pb pulsegen
+xpg vdd_pg 0 ref_in tp0 tp1 tp2 0 0 0 0 0 0 ref_clk p pb pulsegen
 cclk ref_clk 0 30f
-xcs vdd_cs 0 p pb vin_p vin_n vs_p vs_n ib_cspd rd0 rd1 rd2 rd3 cs0 cs1 cspd
-xvi vdd_vi 0 vs_p vs_n out ib_vi track 0 0 vi
+xcs vdd_cs 0 p pb vin_p vin_n vs_p vs_n ib_cspd rd0 rd1 rd2 rd3 0 cs0 cs1 0 cspd
+xvi vdd_vi 0 vs_p vs_n out ib_vi track 0 0 cs0 cs1 0 vi
 
 .option method=trap
 .control

@@ -21,15 +21,15 @@ rp0 p0_src preset0 1k
 rp1 p1_src preset1 1k
 
 * filter under test, vctrl loaded by the regulator input
-xlpf vdd 0 vctrl preset0 preset1 tap_mid tap_lo tap_hi lpf
+xlpf vdd 0 vctrl 0 preset0 preset1 tap_mid tap_lo tap_hi lpf
 cl_vctrl vctrl 0 20f
 .ic v(vctrl)=0 v(xlpf.c1)=0
 
 * off leakage copies, vctrl held at the window edges
 vh_hi h_hi 0 {0.75*vdd}
 vh_lo h_lo 0 {0.53*vdd}
-xleak_hi vdd 0 h_hi 0 0 t_mid_src t_lo_src t_hi_src lpf
-xleak_lo vdd 0 h_lo 0 0 t_mid_src t_lo_src t_hi_src lpf
+xleak_hi vdd 0 h_hi 0 0 0 t_mid_src t_lo_src t_hi_src lpf
+xleak_lo vdd 0 h_lo 0 0 0 t_mid_src t_lo_src t_hi_src lpf
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ vtrack track 0 {vdd*trk}
 vup steer_up 0 {vdd*up}
 vdn steer_dn 0 {vdd*dn}
 
-xvi vdd 0 vs_p vs_n out ib track steer_up steer_dn vi
+xvi vdd 0 vs_p vs_n out ib track steer_up steer_dn 0 0 0 vi
 
 .control
 set num_threads=1

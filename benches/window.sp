@@ -12,8 +12,8 @@ rramp ramp vctrl 10k
 * window under test, taps into the filter's open preset switches
 vsup vdd vdd_win 0
 ibias_win vdd ibias 2u
-xwin vdd_win 0 vctrl ibias win_hi win_lo tap_mid tap_lo tap_hi window
-xlpf vdd 0 vctrl 0 0 tap_mid tap_lo tap_hi lpf
+xwin vdd_win 0 vctrl ibias 0 win_hi win_lo tap_mid tap_lo tap_hi window
+xlpf vdd 0 vctrl 0 0 0 tap_mid tap_lo tap_hi lpf
 cl_hi win_hi 0 5f
 cl_lo win_lo 0 5f
 
@@ -22,7 +22,7 @@ vstep step_src 0 pwl(0 {0.64*vdd} 1u {0.64*vdd} 1.001u {0.75*vdd+0.03} 3u {0.75*
 rstep step_src vctrl_s 1k
 cstep vctrl_s 0 20f
 ibias_s vdd ibias_s 2u
-xwin_s vdd 0 vctrl_s ibias_s hi_s lo_s tm_s tl_s th_s window
+xwin_s vdd 0 vctrl_s ibias_s 0 hi_s lo_s tm_s tl_s th_s window
 cl_hi_s hi_s 0 5f
 cl_lo_s lo_s 0 5f
 

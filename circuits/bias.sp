@@ -1,4 +1,4 @@
-.subckt bias vdd vss en i_cspd i_vi i_ldo i_win i_rc
+.subckt bias vdd vss en i_cspd i_vi i_ldo i_win i_rc i_pg i_pre
 
 * enable inverter, minimum size
 xmen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -40,6 +40,10 @@ xmo_win d_win pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=
 xmc_win i_win pc d_win vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmo_rc d_rc pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmc_rc i_rc pc d_rc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo_pg d_pg pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc_pg i_pg pc d_pg vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo_pre d_pre pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc_pre i_pre pc d_pre vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
 cw_nb nb vss 3f

@@ -1,4 +1,4 @@
-.subckt cspd vdd vss p pb vin_p vin_n vs_p vs_n ibias rd0 rd1 rd2 rd3 cs0 cs1
+.subckt cspd vdd vss p pb vin_p vin_n vs_p vs_n ibias rd0 rd1 rd2 rd3 rd4 cs0 cs1 cs2
 
 * transconductor pair, size fixed by the ring's dummy loads
 xm1 vs_p gp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,4 +1,4 @@
-.subckt lpf vdd vss vctrl preset0 preset1 tap_mid tap_lo tap_hi
+.subckt lpf vdd vss vctrl ibias preset0 preset1 tap_mid tap_lo tap_hi
 
 * filter, 12.5 kohm, 150 pf, 0.4 pf
 xr vctrl c1 vss sky130_fd_pr__res_high_po w=1.41 l=53

@@ -1,4 +1,4 @@
-.subckt pulsegen vdd vss ref_in tp0 tp1 tp2 ref_clk p pb
+.subckt pulsegen vdd vss ref_in tp0 tp1 tp2 band0 band1 band2 band3 vctrl ibias ref_clk p pb
 
 * input buffer
 xm1 rin_b ref_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -1,4 +1,4 @@
-.subckt vi vdd vss vs_p vs_n out ibias track steer_up steer_dn
+.subckt vi vdd vss vs_p vs_n out ibias track steer_up steer_dn cs0 cs1 cs2
 
 * bias diode, 2 uA in
 xm1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4

@@ -1,4 +1,4 @@
-.subckt window vdd vss vctrl ibias win_hi win_lo tap_mid tap_lo tap_hi
+.subckt window vdd vss vctrl ibias wide win_hi win_lo tap_mid tap_lo tap_hi
 
 * ladder, about 90 kohm and 20 ua
 * wide poly for matching of the trim taps

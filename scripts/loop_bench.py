@@ -33,8 +33,8 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 
 PORTS = ("vdd 0 ref_in en clk_out ref_clk div_out ds0 ds1 ds2 ds3 ds4 ds5 win_hi win_lo rc_done "
-         "band0 band1 band2 band3 rd0 rd1 rd2 rd3 cs0 cs1 tp0 tp1 tp2 n0 n1 n2 n3 "
-         "div_en track steer_up steer_dn preset0 preset1 rc_start")
+         "band0 band1 band2 band3 rd0 rd1 rd2 rd3 rd4 cs0 cs1 cs2 tp0 tp1 tp2 n0 n1 n2 n3 "
+         "div_en track steer_up steer_dn preset0 preset1 rc_start wide")
 
 
 def bits(name, value, width):
@@ -51,10 +51,10 @@ CODES = {"rd": 7, "cs": CS_CODE[CORNER], "tp": TP_CODE}
 
 def stimulus(band, track, ref_delay):
     levels = {"en": 1, "div_en": 0, "track": track, "steer_up": 0, "steer_dn": 0,
-              "preset0": 0, "preset1": 0, "rc_start": 0}
+              "preset0": 0, "preset1": 0, "rc_start": 0, "wide": 0}
     levels.update(bits("band", band, 4))
-    levels.update(bits("rd", CODES["rd"], 4))
-    levels.update(bits("cs", CODES["cs"], 2))
+    levels.update(bits("rd", CODES["rd"], 5))
+    levels.update(bits("cs", CODES["cs"], 3))
     levels.update(bits("tp", CODES["tp"], 3))
     levels.update(bits("n", N_RATIO, 4))
     lines = [f"vsup vdd 0 {VDD}",
