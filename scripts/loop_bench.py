@@ -11,20 +11,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from model import rules  # noqa: E402
 from scripts import measure  # noqa: E402
 
 F_REF = 50e6
 N_RATIO = 12
 F_TARGET = N_RATIO * F_REF
 LOCK_US = float(os.environ.get("LOOP_SLICE_NS", "4000")) / 1e3
-TOLERANCE_MV = 2.0
+TOLERANCE_HZ = 0.5e6
 
-# detector codes: cs as the detector bench picks it from k at each corner, tp for half a
-# 600 MHz period at tt, rd from the measured ring gain as the bandwidth trim sets it
-CS_CODE = {"tt": 1, "ss": 0, "ff": 3}
 TP_CODE = 4
-RD_BASE_OHM, RD_STEP_OHM = 60e3, 6e3
-RD_SIZED_OHM, KVCO_SIZED = 102e3, 500e6
 
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop"))
 HEADER = os.environ.get("SIGNOFF_HEADER")
@@ -41,12 +37,7 @@ def bits(name, value, width):
     return {f"{name}{k}": (value >> k) & 1 for k in range(width)}
 
 
-def rd_code(kvco):
-    target = RD_SIZED_OHM * KVCO_SIZED / kvco
-    return int(np.clip(round((target - RD_BASE_OHM) / RD_STEP_OHM), 0, 15))
-
-
-CODES = {"rd": 7, "cs": CS_CODE[CORNER], "tp": TP_CODE}
+CODES = {"rd": 0, "cs": 0, "tp": TP_CODE}
 
 
 def stimulus(band, track, ref_delay):
@@ -99,8 +90,18 @@ def write_deck(name, band, track, ref_delay, vctrl, stop, saves, data):
 
 
 def run(name, band, track, ref_delay, vctrl, stop, saves):
+    deck = write_deck(name, band, track, ref_delay, vctrl, stop, saves, WORK / f"{name}.txt")
+    return simulate(name, deck, stop, len(saves))
+
+
+def run_deck(name, lines, stop, columns):
+    deck = WORK / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return simulate(name, deck, stop, columns)
+
+
+def simulate(name, deck, stop, columns):
     data = WORK / f"{name}.txt"
-    deck = write_deck(name, band, track, ref_delay, vctrl, stop, saves, data)
     log = WORK / f"{name}.log"
     data.unlink(missing_ok=True)
     begin = time.time()
@@ -111,76 +112,104 @@ def run(name, band, track, ref_delay, vctrl, stop, saves):
         process.returncode = os.waitstatus_to_exitcode(status)
     if process.returncode != 0 or not data.exists():
         raise RuntimeError(f"ngspice failed on {deck}, see {log}")
-    t, columns = measure.read_columns(data, len(saves))
+    t, values = measure.read_columns(data, columns)
     if t[-1] < stop * (1 - 1e-6):
         raise RuntimeError(f"{deck} stopped at {t[-1] * 1e9:.1f} ns, see {log}")
     cpu = usage.ru_utime + usage.ru_stime
     print(f"# {name}: {time.time() - begin:.0f} s wall, {cpu:.0f} s cpu for {stop * 1e9:.0f} ns, "
           f"{cpu / (stop * 1e6):.0f} s cpu per simulated us", flush=True)
-    return t, columns
+    return t, values
+
+
+def rc_timer():
+    """cs code from the replica RC timer at this corner, biased by the bias block."""
+    start, stop = 1e-6, 3e-6
+    lines = [f"cspll rc timer", f".include {HEADER}", f".include {NETLIST}",
+             f"vsup vdd 0 {VDD}", f"ven d_en 0 {VDD}", "ren d_en en 1k",
+             f"vstart d_start 0 pwl(0 0 {start:.4e} 0 {start + 100e-12:.4e} {VDD})", "rstart d_start rc_start 1k",
+             "xbias vdd 0 en i_cspd i_vi i_ldo i_win i_rc i_pg i_pre bias",
+             "xrc vdd 0 i_rc rc_start rc_done rccal", "cdone rc_done 0 5f"]
+    lines += [f"vload_{name} {name} 0 0.6" for name in ("i_cspd", "i_vi", "i_ldo", "i_win", "i_pg", "i_pre")]
+    data = WORK / "rc_timer.txt"
+    lines += [".control", "set num_threads=1", "option method=trap", "save v(rc_start) v(rc_done)",
+              f"tran 1n {stop:.4e} 0 2n", f"wrdata {data} v(rc_start) v(rc_done)", ".endc", ".end"]
+    t, (rc_start, rc_done) = run_deck("rc_timer", lines, stop, 2)
+    began = measure.crossings(t, rc_start, VDD / 2, "rise")
+    done = measure.crossings(t, rc_done, VDD / 2, "rise")
+    if began.size != 1 or done.size < 1 or done[0] <= began[0]:
+        raise RuntimeError("the RC timer did not trip once after its start")
+    tau = done[0] - began[0]
+    count = rules.rc_count(tau)
+    if not rules.rc_count_valid(count):
+        raise RuntimeError(f"RC timer count {count} is outside its valid range")
+    print(f"# rc timer {tau * 1e6:.3f} us, count {count}, cs code {rules.cs_from_count(count)}", flush=True)
+    return rules.cs_from_count(count)
 
 
 def ring_frequency(name, band, vctrl):
     stop = 60e-9
-    t, (ph3, phb3) = run(name, band, 0, 10e-9, vctrl, stop, ["v(xdut.ph3)", "v(xdut.phb3)"])
+    saves = ["v(xdut.ph3)", "v(xdut.phb3)", "v(xdut.tap_lo)", "v(xdut.tap_mid)", "v(xdut.tap_hi)"]
+    t, (ph3, phb3, *taps) = run(name, band, 0, 10e-9, vctrl, stop, saves)
     edges = measure.crossings(t, ph3 - phb3, 0.0)
-    if np.count_nonzero(edges > 25e-9) < 5:
-        return 0.0
-    return measure.mean_frequency(edges, 25e-9, stop)
+    frequency = measure.mean_frequency(edges, 25e-9, stop) if np.count_nonzero(edges > 25e-9) >= 5 else 0.0
+    return frequency, [float(np.mean(tap[t > 25e-9])) for tap in taps]
 
 
 def choose_band(mid):
+    """Binary band search at the mid tap, then the nearer of the last two bands; also the ladder taps."""
     low, high = 0, 15
     measured = {}
     while low < high:
         band = (low + high) // 2
-        measured[band] = ring_frequency(f"band{band}", band, mid)
+        measured[band], taps = ring_frequency(f"band{band}", band, mid)
         print(f"# band {band} at {mid:.3f} V: {measured[band] / 1e6:.1f} MHz", flush=True)
         if measured[band] > F_TARGET:
             low = band + 1
         else:
             high = band
     if low not in measured:
-        measured[low] = ring_frequency(f"band{low}", low, mid)
+        measured[low], taps = ring_frequency(f"band{low}", low, mid)
     candidates = [b for b in (low - 1, low) if b in measured]
-    return min(candidates, key=lambda b: abs(measured[b] - F_TARGET))
+    return min(candidates, key=lambda b: abs(measured[b] - F_TARGET)), taps
 
 
-def find_lock_vctrl(band, mid):
-    points = [mid - 0.06, mid, mid + 0.06]
+def trim(band, taps):
+    """Ring at the three ladder taps: the lock point by a quadratic fit, rd as the logic's trim sets it."""
     with ThreadPoolExecutor(3) as pool:
-        freqs = list(pool.map(lambda v: ring_frequency(f"sweep{v:.3f}", band, v), points))
-    for v, f in zip(points, freqs):
+        freqs = [f for f, _ in pool.map(lambda v: ring_frequency(f"sweep{v:.3f}", band, v), taps)]
+    for v, f in zip(taps, freqs):
         print(f"# band {band} vctrl {v:.3f} V: {f / 1e6:.2f} MHz", flush=True)
     if min(freqs) <= 0:
         raise RuntimeError("the ring did not oscillate in the vctrl sweep")
-    fit = np.polyfit(points, freqs, 2)
+    counts = [int(f * 128 / F_REF) for f in freqs]
+    CODES["rd"] = rules.rd_from_counts(counts[0], counts[2], N_RATIO)
+    fit = np.polyfit(taps, freqs, 2)
     roots = np.roots(fit - np.array([0, 0, F_TARGET]))
-    roots = [r.real for r in roots if abs(r.imag) < 1e-9 and points[0] - 0.2 < r.real < points[-1] + 0.2]
+    roots = [r.real for r in roots if abs(r.imag) < 1e-9 and taps[0] - 0.2 < r.real < taps[-1] + 0.2]
     if not roots:
-        raise RuntimeError("600 MHz is not reached in the chosen band")
-    vlock = min(roots, key=lambda r: abs(r - mid))
+        raise RuntimeError(f"{F_TARGET / 1e6:.0f} MHz is not reached in the chosen band")
+    vlock = min(roots, key=lambda r: abs(r - taps[1]))
     slope = np.polyval(np.polyder(fit), vlock)
+    print(f"# band {band}, lock near {vlock:.4f} V, K_VCO {slope / 1e6:.0f} MHz/V, trim counts "
+          f"{counts[0]} and {counts[2]}, rd code {CODES['rd']}", flush=True)
     return vlock, slope
 
 
 def align(band, vlock, slope):
-    """Refine vlock, then measure where the windows fall against the detector's ring stage."""
+    """Correct the preset from the measured frequency, then find the windows against the detector's ring stage."""
     period = 1 / F_TARGET
-    for attempt in range(3):
+    for attempt in range(4):
         saves = ["v(xdut.ph1)", "v(xdut.phb1)", "v(xdut.p)"]
         t, (ph1, phb1, p) = run(f"align{attempt}", band, 0, 10e-9, vlock, 90e-9, saves)
         rises = measure.crossings(t, ph1 - phb1, 0.0)
         rises = rises[rises > 30e-9]
-        frequency = measure.mean_frequency(rises, 30e-9, 90e-9)
-        error_mv = (frequency - F_TARGET) / slope * 1e3
-        print(f"# align {attempt}: vctrl {vlock:.5f} V, {frequency / 1e6:.3f} MHz, "
-              f"{error_mv:+.2f} mV from lock", flush=True)
-        if abs(error_mv) <= TOLERANCE_MV:
+        error = measure.mean_frequency(rises, 30e-9, 90e-9) - F_TARGET
+        print(f"# align {attempt}: vctrl {vlock:.5f} V, {error / 1e6:+.3f} MHz from lock", flush=True)
+        if abs(error) <= TOLERANCE_HZ:
             break
-        vlock -= error_mv / 1e3
+        vlock -= error / slope
     else:
-        raise RuntimeError("vctrl preset not within 2 mV of the lock point")
+        raise RuntimeError(f"vctrl preset not within {TOLERANCE_HZ / 1e6:.1f} MHz of lock")
     starts = measure.crossings(t, p, VDD / 2, "rise")
     ends = measure.crossings(t, p, VDD / 2, "fall")
     centre = None
@@ -239,11 +268,9 @@ def main():
     if not HEADER or not NETLIST:
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     WORK.mkdir(parents=True, exist_ok=True)
-    mid = 0.64 * VDD
-    band = choose_band(mid)
-    vlock, slope = find_lock_vctrl(band, mid)
-    print(f"# band {band}, lock near {vlock:.4f} V, K_VCO {slope / 1e6:.0f} MHz/V", flush=True)
-    CODES["rd"] = rd_code(slope)
+    CODES["cs"] = rc_timer()
+    band, taps = choose_band(0.64 * VDD)
+    vlock, slope = trim(band, taps)
     print(f"# rd code {CODES['rd']}, cs code {CODES['cs']}, tp code {CODES['tp']}", flush=True)
     vlock, shift = align(band, vlock, slope)
     t, clk, ref, supply, vctrl = lock_run(band, vlock, shift)
