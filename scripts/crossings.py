@@ -1,0 +1,75 @@
+"""Block benches at the crossing corners, recorded in doc/crossings.rst."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "benches/crossings.toml"
+CORNERS = ["slow_cold", "fast_hot", "slow_passives_low", "fast_passives_high"]
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
+
+
+def benches():
+    return re.findall(r'(?m)^name = "(\w+)"\s*\ndeck', (ROOT / CONFIG).read_text())
+
+
+def simulate(corner, names, samples, out):
+    command = ["signoff", "sim", CONFIG, *names, "--corner", corner, "--samples", str(samples),
+               "-j", "8", "--out", str(out)]
+    print("#", " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out / "sim.log").parent.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(done.stdout + done.stderr)
+    return done.returncode
+
+
+def figures(log):
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = VALUE.match(line)
+        if match:
+            found.setdefault(match[1].lower(), []).append(float(match[2]))
+    return found
+
+
+def main():
+    build = ROOT / "build" / "crossings"
+    status = {}
+    for corner in CORNERS:
+        status[corner] = simulate(corner, benches(), 0, build / corner)
+    status["slow_cold samples"] = simulate("slow_cold", ["buffer"], 30, build / "samples")
+
+    lines = ["Crossing runs", "=============", "",
+             "Written by ``make crossings`` (scripts/crossings.py) from the block benches of "
+             "benches/crossings.toml on the schematics. Each figure is the last value a bench printed "
+             "under that name; a bench that failed to run is marked so.", ""]
+    for corner, code in status.items():
+        lines.append(f"- {corner}: signoff sim exit code {code}")
+    lines.append("")
+    for name in benches():
+        lines += [name, "-" * len(name), "", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - figure", *[f"     - {corner}" for corner in CORNERS]]
+        table = {}
+        for corner in CORNERS:
+            logs = sorted((build / corner).glob(f"spec/{name}/*/run.log"))
+            table[corner] = figures(logs[0]) if logs else None
+        keys = sorted({key for found in table.values() if found for key in found})
+        for key in keys:
+            cells = []
+            for corner in CORNERS:
+                found = table[corner]
+                cells.append("no run" if found is None else
+                             " ".join(f"{value:.4g}" for value in found.get(key, [])) or "-")
+            lines += [f"   * - {key}", *[f"     - {cell}" for cell in cells]]
+        lines.append("")
+    table = build / "samples" / "spec" / "table.md"
+    lines += ["Buffer, 30 mismatch samples at slow_cold", "-----------------------------------------", "", "::", ""]
+    lines += ["   " + line for line in (table.read_text().splitlines() if table.exists() else ["no table written"])]
+    (ROOT / "doc" / "crossings.rst").write_text("\n".join(lines) + "\n")
+    return 1 if any(status.values()) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
