@@ -1,0 +1,99 @@
+`timescale 1ns / 1ps
+
+// cspll_ratio against integer round-half-up references of the trim and the
+// band-step rescale
+module ratio_tb;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        start = 1'b0;
+  logic [12:0] d = '0;
+  logic [19:0] base = '0;
+  logic [5:0]  scale = '0;
+  logic        busy, done;
+  logic [4:0]  rd;
+
+  cspll_ratio dut (.*);
+
+  always #10 clk = ~clk;
+
+  integer failures = 0;
+  integer cases = 0;
+
+  function automatic integer clamp_code(input longint k);
+    if (k < 20) return 0;
+    if (k > 51) return 31;
+    return int'(k - 20);
+  endfunction
+
+  task automatic run(input logic [12:0] d_in, input logic [19:0] base_in, input logic [5:0] scale_in,
+                     input integer expected, input string what);
+    @(negedge clk);
+    d = d_in;
+    base = base_in;
+    scale = scale_in;
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    while (!done) @(negedge clk);
+    cases = cases + 1;
+    if (rd !== 5'(expected)) begin
+      failures = failures + 1;
+      if (failures <= 20)
+        $display("FAIL  %s: rd %0d, expected %0d", what, rd, expected);
+    end
+  endtask
+
+  initial begin
+    longint numerator, denominator;
+    integer difference;
+
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+
+    // trim: rd = clamp(round(819.2 n / dC - 20), 0, 31)
+    for (int ratio = 10; ratio <= 14; ratio++) begin
+      for (difference = 1; difference <= 1500; difference++) begin
+        numerator = 64'd8192 * ratio;
+        denominator = 10 * difference;
+        run(13'(5 * (difference > 1023 ? 1023 : difference)), 20'(ratio) << 13, 6'd1,
+            clamp_code((2 * numerator + denominator) / (2 * denominator)),
+            $sformatf("trim n %0d dC %0d", ratio, difference));
+      end
+    end
+
+    // rescale: (rd + 20) Cb / Ca, Cb from a 32-cycle count
+    for (int code = 0; code < 32; code += 3) begin
+      for (int count_before = 280; count_before <= 460; count_before += 9) begin
+        for (int count_after = 280; count_after <= 460; count_after += 11) begin
+          numerator = 64'(code + 20) * count_before;
+          run(13'(count_after), 20'(2 * count_before), 6'(code + 20),
+              clamp_code((2 * numerator + count_after) / (2 * count_after)),
+              $sformatf("rescale rd %0d Cb %0d Ca %0d", code, count_before, count_after));
+        end
+      end
+    end
+
+    // rescale with Cb from a 128-cycle count and Ca scaled by 4
+    for (int code = 0; code < 32; code += 5) begin
+      for (int count_before = 1200; count_before <= 1800; count_before += 37) begin
+        for (int count_after = 280; count_after <= 460; count_after += 13) begin
+          numerator = 64'(code + 20) * count_before;
+          run(13'(4 * count_after), 20'(2 * count_before), 6'(code + 20),
+              clamp_code((2 * numerator + 4 * count_after) / (8 * count_after)),
+              $sformatf("rescale long rd %0d Cb %0d Ca %0d", code, count_before, count_after));
+        end
+      end
+    end
+
+    // extremes of the widths
+    run(13'd8191, 20'd14080, 6'd51, 24, "largest divisor and limit");
+    run(13'd8191, 20'd2000, 6'd20, 0, "below the range");
+    run(13'd1, 20'd14080, 6'd51, 31, "above the range");
+
+    $display("ratio_cases = %0d", cases);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
