@@ -116,10 +116,7 @@ module ctrl_tb;
   end
 
   // rc timer
-  real rc_start_time = 0.0;
-
   always @(posedge rc_start) begin
-    rc_start_time = $realtime;
     #(rc_tau);
     if (rc_start) rc_done = 1'b1;
   end
@@ -244,8 +241,8 @@ module ctrl_tb;
       check(took < 30000.0, $sformatf("%s: lock time %.2f us under 30 us", name, took / 1000.0));
     else
       $display("      %s: lock time %.2f us", name, -took / 1000.0);
-    check(handover_error < 0.8e6, $sformatf("%s: hand-over error %.3f MHz under 0.8 MHz",
-                                            name, handover_error / 1.0e6));
+    check(handovers > 0 && handover_error < 0.8e6,
+          $sformatf("%s: hand-over error %.3f MHz under 0.8 MHz", name, handover_error / 1.0e6));
     check(!div_en && wide && track, $sformatf("%s: divider off, wide window, tracking", name));
     check(rule_breaks == 0, $sformatf("%s: steering, preset and track exclusive (%0d breaks)",
                                       name, rule_breaks));
