@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cspll.toml
 CORNER ?= tt
 
-.PHONY: setup test check signoff loop slice model blocks
+.PHONY: setup test check signoff loop slice model blocks crossings
 
 setup: $(VENV)/ready
 
@@ -13,7 +13,7 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-test: setup
+test: setup lint rtl-test
 	python3 -m pytest -q tests
 
 check: test
@@ -35,6 +35,11 @@ slice: setup
 model: setup
 	python3 model/lock.py
 
+crossings: setup
+	python3 scripts/crossings.py
+
 blocks: setup
 	for bench in vi rccal divider bias window lpf; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+include rtl/rtl.mk
