@@ -133,3 +133,21 @@ def read_columns(path, count):
         raise MeasureError(f"{path}: fewer than three rows")
     time = data[:, 0]
     return time, [data[:, 2 * k + 1] for k in range(count)]
+
+
+def step_error_pct(times, offsets, model_times, model_offsets):
+    """Largest difference between two phase-step responses, as a share of the first one's step.
+
+    Each response is the output edge offset at each reference edge; both are taken relative to
+    their own last value, and the model's is interpolated onto the first one's reference edges.
+    """
+    times, offsets = _checked(times, offsets)
+    model_times, model_offsets = _checked(model_times, model_offsets)
+    if times[0] < model_times[0] or times[-1] > model_times[-1]:
+        raise MeasureError("the model's response does not span the first one's reference edges")
+    error = offsets - offsets[-1]
+    step = abs(error[0])
+    if step == 0:
+        raise MeasureError("the response has no step")
+    model_error = np.interp(times, model_times, model_offsets - model_offsets[-1])
+    return float(np.max(np.abs(error - model_error)) / step * 100)

@@ -97,3 +97,49 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
         measure.spur_dbc(t, np.sin(t * 1e9), F_VCO, F_REF, 0.5e-6, 2e-6)
     with pytest.raises(measure.MeasureError):
         measure.power_mw(t, np.ones_like(t), 1.8, 0.5e-6, 2e-6)
+
+
+def ringing(times, step, tau, frequency):
+    return step * np.exp(-times / tau) * np.cos(2 * np.pi * frequency * times) + 30e-12
+
+
+def test_step_error_of_equal_responses_is_zero():
+    times = np.arange(100) / F_REF
+    offsets = ringing(times, -400e-12, 0.4e-6, 0.5e6)
+    assert measure.step_error_pct(times, offsets, times, offsets - 50e-12) == pytest.approx(0, abs=1e-9)
+
+
+def test_step_error_of_a_scaled_response():
+    times = np.arange(200) / F_REF
+    offsets = ringing(times, -400e-12, 0.4e-6, 0.5e6)
+    model = ringing(times, -200e-12, 0.4e-6, 0.5e6)
+    # half the step at the start is 50 % of it; the sign of the step does not matter
+    assert measure.step_error_pct(times, offsets, times, model) == pytest.approx(50, abs=0.5)
+    assert measure.step_error_pct(times, -offsets, times, -model) == pytest.approx(50, abs=0.5)
+    # the first response sets the scale, so swapping them doubles the figure
+    assert measure.step_error_pct(times, model, times, offsets) == pytest.approx(100, abs=1)
+
+
+def test_step_error_of_a_slower_model():
+    times = np.arange(200) / F_REF
+    offsets = ringing(times, -400e-12, 0.4e-6, 0.0)
+    model = ringing(times, -400e-12, 0.8e-6, 0.0)
+    fast, slow = np.exp(-times / 0.4e-6), np.exp(-times / 0.8e-6)
+    expected = np.max(np.abs((fast - fast[-1]) - (slow - slow[-1]))) / (1 - fast[-1]) * 100
+    assert 20 < expected < 30
+    assert measure.step_error_pct(times, offsets, times, model) == pytest.approx(expected, rel=1e-3)
+
+
+def test_step_error_rejects_bad_input():
+    times = np.arange(50) / F_REF
+    offsets = ringing(times, -400e-12, 0.4e-6, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(times, offsets, times[5:], offsets[5:])
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(times, np.zeros(50), times, offsets)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(times, offsets[:-1], times, offsets)
+    garbled = offsets.copy()
+    garbled[7] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(times, offsets, times, garbled)
