@@ -1,0 +1,28 @@
+* logic and divider through d_cosim; en and the register writes come from a
+* d_source file, ctrl_lib and stimulus are defined with the parameters
+
+astim [en_d we_d a3_d a2_d a1_d a0_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d] stimulus
+
+* analog to logic
+aclk [ref clock win_hi_v win_lo_v] [ref_clk ring_clk win_hi win_lo] adc_half
+arc [rc] [rc_done] adc_one
+.model adc_half adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+.model adc_one adc_bridge(in_low=1 in_high=1 rise_delay=1p fall_delay=1p)
+
+* input vector msb first: ref_clk rst_n ring_clk win_hi win_lo rc_done we addr[3:0] wdata[7:0]
+* output vector msb first: band[3:0] rd[4:0] cs[2:0] tp[2:0] n[3:0] div_en track
+* steer_up steer_dn preset[1:0] rc_start wide locked fail
+actrl [ref_clk en_d ring_clk win_hi win_lo rc_done we_d a3_d a2_d a1_d a0_d
++ w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d]
++ [band3_d band2_d band1_d band0_d rd4_d rd3_d rd2_d rd1_d rd0_d cs2_d cs1_d cs0_d
++ tp2_d tp1_d tp0_d n3_d n2_d n1_d n0_d div_en_d track_d steer_up_d steer_dn_d
++ preset1_d preset0_d rc_start_d wide_d locked_d fail_d] ctrl_lib
+
+* logic to analog
+aout [en_d band3_d band2_d band1_d band0_d rd4_d rd3_d rd2_d rd1_d rd0_d cs2_d cs1_d cs0_d
++ tp2_d tp1_d tp0_d n3_d n2_d n1_d n0_d div_en_d track_d steer_up_d steer_dn_d
++ preset1_d preset0_d rc_start_d wide_d locked_d fail_d]
++ [en band3 band2 band1 band0 rd4 rd3 rd2 rd1 rd0 cs2 cs1 cs0
++ tp2 tp1 tp0 n3 n2 n1 n0 div_en track steer_up steer_dn
++ preset1 preset0 rc_start wide locked fail] dac_logic
+.model dac_logic dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p)

@@ -1,0 +1,61 @@
+* behavioural loop: the analog blocks, each written as its equation
+* states are node voltages on 1 F capacitors, so dx/dt = (target - x)/tau
+* reads as the current (target - x)/tau into the node
+
+* reference, and the detector window p opening at each rising reference edge
+vref ref 0 pulse(0 1 {t_first} {t_edge} {t_edge} {0.5/fref - t_edge} {1/fref})
+vwin win 0 pulse(0 1 {t_first + t_window} {t_edge} {t_edge} {t_p - t_edge} {1/fref})
+
+* bias and regulator start after en
+bready 0 ready i = (v(en) - v(ready))/tau_start
+cready ready 0 1
+
+* regulator, one pole from vctrl to the ring's supply
+breg 0 vring i = (v(ready)*v(vctrl) - v(vring))/tau_reg
+creg vring 0 1
+
+* ring
+bband band 0 v = v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3)
+nring vring band win div_en phase sine clock ring_fit
+
+* codes
+brd r_d 0 v = r_0*(1 + (v(rd0) + 2*v(rd1) + 4*v(rd2) + 8*v(rd3) + 16*v(rd4))/20)
+bcs m_cs 0 v = (0.64 + 0.12*(v(cs0) + 2*v(cs1) + 4*v(cs2)))/m_measured
+
+* charge-sampling detector: during p the pair steers i_t by sin(2 pi phase);
+* each side holds C_S dx/dt = i - x/R_D with x the drop from vdd, and
+* R_D*C_S scales with the cs corner step only
+bxp 0 xp i = (v(r_d)*v(win)*0.5*i_t*(1 + v(sine)) - v(xp))/(tau_d*v(m_cs))
+cxp xp 0 1
+bxn 0 xn i = (v(r_d)*v(win)*0.5*i_t*(1 - v(sine)) - v(xn))/(tau_d*v(m_cs))
+cxn xn 0 1
+bvsp vs_p 0 v = vdd - v(xp)
+bvsn vs_n 0 v = vdd - v(xn)
+
+* v/i converter: first pole, lead zero on the detector pole (same cs step),
+* then the other poles from viz to vi_out, written with the parameters
+bvi1 0 vi1 i = (v(vs_p) - v(vs_n) - v(vi1))/tau_vi1
+cvi1 vi1 0 1
+bviz viz 0 v = v(vi1) + tau_z*v(m_cs)*(v(vs_p) - v(vs_n) - v(vi1))/tau_vi1
+
+* detector current while tracking, steering currents otherwise
+bout 0 vctrl i = v(track)*g_vi*v(vi_out) + (1 - v(track))*(v(steer_up)*i_up - v(steer_dn)*i_dn)
+
+* loop filter
+rf vctrl c1 {r_f}
+cf1 c1 0 {c_1}
+cf2 vctrl 0 {c_2}
+
+* preset buffer: vctrl and C1 each pulled to the selected tap with one time constant
+btap tap 0 v = (1 - v(preset1))*tap_mid + v(preset1)*((1 - v(preset0))*tap_lo + v(preset0)*tap_hi)
+bpon pon 0 v = 1 - (1 - v(preset0))*(1 - v(preset1))
+bpv vctrl 0 i = v(pon)*(v(vctrl) - v(tap))*c_2/tau_preset
+bp1 c1 0 i = v(pon)*(v(c1) - v(tap))*c_1/tau_preset
+
+* window comparators, narrow or wide taps
+bwhi win_hi_v 0 v = 0.5 + 0.5*tanh((v(vctrl) - narrow_hi - v(wide)*(wide_hi - narrow_hi))/1m)
+bwlo win_lo_v 0 v = 0.5 + 0.5*tanh((narrow_lo + v(wide)*(wide_lo - narrow_lo) - v(vctrl))/1m)
+
+* rc timer: ramp to 1 in tau_rc after rc_start, fast reset while it is low
+brc 0 rc i = v(rc_start)/tau_rc - (1 - v(rc_start))*v(rc)/1n
+crc rc 0 1

@@ -1,0 +1,620 @@
+"""Behavioural loop of cspll: the trim the logic makes, the linear loop, and ngspice runs."""
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from scripts import measure  # noqa: E402
+
+F_REF = 50e6
+BUILD = ROOT / "build" / "model"
+RING_OSDI = BUILD / "ring.osdi"
+COSIM_LIBRARY = BUILD / "cspll_ctrl_cosim.so"
+
+BANDS = 16
+RD_MAX = 31
+MAX_BAND_STEPS = 2
+RC_COUNT_RANGE = (24, 66)
+
+# bias bench at tt: within 5 % 222 ns after en, so three time constants
+TAU_START = 74e-9
+
+WINDOW_STEPS = 40
+COUNT_STEPS = 10
+T_MAX = 0.2e-9
+T_FIRST = 10e-9
+T_EDGE = 10e-12
+T_EN = 20e-9
+N_REGISTER = 0x1
+LOCK_LIMIT = 60e-6
+AFTER_LOCK = 4e-6
+SETTLED_S = 10e-12
+GRID_S = 0.25e-9
+STEP_BUDGET_S = 20e-12
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def _get(params, *path):
+    value = params
+    for depth, key in enumerate(path):
+        if not isinstance(value, dict) or key not in value:
+            raise KeyError("model parameters lack " + ".".join(path[:depth + 1]))
+        value = value[key]
+    return value
+
+
+def _number(params, *path):
+    value = _get(params, *path)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"model parameter {'.'.join(path)} is not a finite number: {value!r}")
+    return float(value)
+
+
+def _positive(params, *path):
+    value = _number(params, *path)
+    if value <= 0:
+        raise ValueError(f"model parameter {'.'.join(path)} must be positive: {value}")
+    return value
+
+
+def _by_ratio(table, n, name):
+    """Interpolate value*N linearly in N between the measured ratios."""
+    points = sorted((int(key), float(value)) for key, value in table.items())
+    if len(points) < 2:
+        raise ValueError(f"{name} needs at least two ratios, found {len(points)}")
+    ratios = np.array([p[0] for p in points], dtype=float)
+    scaled = np.array([p[0] * p[1] for p in points])
+    if not ratios[0] <= n <= ratios[-1]:
+        raise ValueError(f"N = {n} outside the ratios {ratios[0]:g} to {ratios[-1]:g} of {name}")
+    return float(np.interp(n, ratios, scaled)) / n
+
+
+def _check_ratio(n):
+    if int(n) != n or not 10 <= n <= 14:
+        raise ValueError(f"N must be an integer from 10 to 14, not {n}")
+    return int(n)
+
+
+def m_cs(cs):
+    return 0.64 + 0.12 * cs
+
+
+def cs_from_count(count):
+    lo, hi = RC_COUNT_RANGE
+    if not lo <= count <= hi:
+        raise TrimError(f"RC count {count} outside {lo} to {hi}: wrong reference")
+    for cs, limit in ((7, 28), (6, 31), (5, 34), (4, 38), (3, 43), (2, 49), (1, 58)):
+        if count <= limit:
+            return cs
+    return 0
+
+
+def rd_from_counts(difference, n):
+    if difference <= 0:
+        raise TrimError(f"trim counts do not rise with vctrl (difference {difference})")
+    return _clamp_rd(math.floor(819.2 * n / difference - 20 + 0.5))
+
+
+def _clamp_rd(code):
+    return int(min(max(code, 0), RD_MAX))
+
+
+def kpd(params, n, rd):
+    """K_PD in V per rad of VCO phase at ratio n and rd code."""
+    measured = _by_ratio(_get(params, "detector", "kpd_v_per_rad"), n, "detector.kpd_v_per_rad")
+    rd_code = _number(params, "detector", "rd_code")
+    return measured * (1 + rd / 20) / (1 + rd_code / 20)
+
+
+def window_width(params, n):
+    return _by_ratio(_get(params, "detector", "tp_s"), n, "detector.tp_s")
+
+
+# ring
+class Ring:
+    """Measured f(vctrl) per band as a cubic in vctrl - vcentre, straight beyond the table."""
+
+    FMIN = 1e6
+
+    def __init__(self, params):
+        volts = np.asarray(_get(params, "ring", "vctrl"), dtype=float)
+        table = _get(params, "ring", "f_hz")
+        if volts.ndim != 1 or volts.size < 4 or np.any(np.diff(volts) <= 0):
+            raise ValueError("ring.vctrl must rise through four or more points")
+        self.vcentre = _number(params, "window", "tap_mid_v")
+        self.vlow, self.vhigh = float(volts[0]), float(volts[-1])
+        self.coefficients = []
+        for band in range(BANDS):
+            if str(band) not in table:
+                raise KeyError(f"model parameters lack ring.f_hz.{band}")
+            f = np.asarray(table[str(band)], dtype=float)
+            if f.shape != volts.shape or not np.all(np.isfinite(f)) or np.any(f <= 0):
+                raise ValueError(f"ring.f_hz.{band} must hold one positive frequency a voltage")
+            self.coefficients.append(np.polyfit(volts - self.vcentre, f, 3)[::-1])
+
+    def frequency(self, band, v):
+        c0, c1, c2, c3 = self.coefficients[band]
+        v = np.asarray(v, dtype=float)
+        x = np.clip(v, self.vlow, self.vhigh) - self.vcentre
+        f = c0 + x * (c1 + x * (c2 + x * c3))
+        slope = c1 + x * (2 * c2 + 3 * c3 * x)
+        return np.maximum(f + slope * (v - self.vcentre - x), self.FMIN)
+
+    def slope(self, band, v, dv=1e-4):
+        return float((self.frequency(band, v + dv) - self.frequency(band, v - dv)) / (2 * dv))
+
+    def vctrl_for(self, band, f_target, lo=0.0, hi=1.8):
+        """vctrl at which the band runs at f_target, by bisection."""
+        if not self.frequency(band, lo) <= f_target <= self.frequency(band, hi):
+            raise TrimError(f"band {band} cannot reach {f_target / 1e6:.1f} MHz")
+        for _ in range(60):
+            mid = 0.5 * (lo + hi)
+            if self.frequency(band, mid) < f_target:
+                lo = mid
+            else:
+                hi = mid
+        return 0.5 * (lo + hi)
+
+    def model_card(self, name, phase0):
+        values = {"vcentre": self.vcentre, "vlow": self.vlow, "vhigh": self.vhigh,
+                  "fmin": self.FMIN, "phase0": phase0,
+                  "window_steps": WINDOW_STEPS, "count_steps": COUNT_STEPS}
+        for band, coefficients in enumerate(self.coefficients):
+            for power, value in enumerate(coefficients):
+                values[f"f{band}_{power}"] = value
+        fields = " ".join(f"{key}={value:.12g}" for key, value in values.items())
+        return f".model {name} cspll_ring({fields})"
+
+
+def ring_count(f, periods, f_ref=F_REF):
+    """Ring cycles the divider capture counts over a number of reference periods."""
+    return int(math.floor(float(f) * periods / f_ref))
+
+
+# trim
+def trim(params, n):
+    """Codes the logic chooses at ratio n, from the measured blocks."""
+    n = _check_ratio(n)
+    ring = Ring(params)
+    target = n * F_REF
+
+    rc_count = math.ceil(_positive(params, "rccal", "tau_s") * F_REF - 1e-9)
+    cs = cs_from_count(rc_count)
+
+    # binary search at the mid tap with 16-cycle counts; a count reaching 16 N keeps the slower bit
+    tap_mid = _number(params, "window", "tap_mid_v")
+    band = 0
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        if ring_count(ring.frequency(trial, tap_mid), 16) >= 16 * n:
+            band = trial
+
+    tap_lo = _number(params, "window", "tap_lo_v")
+    tap_hi = _number(params, "window", "tap_hi_v")
+    counts = (ring_count(ring.frequency(band, tap_lo), 128), ring_count(ring.frequency(band, tap_hi), 128))
+    rd = rd_from_counts(counts[1] - counts[0], n)
+    kvco_counted = (counts[1] - counts[0]) * F_REF / 128 / (tap_hi - tap_lo)
+
+    # steering: a lock voltage outside the narrow window steps the band and rescales rd
+    narrow_lo = _number(params, "window", "narrow_lo_v")
+    narrow_hi = _number(params, "window", "narrow_hi_v")
+    steps = 0
+    while True:
+        if ring.frequency(band, narrow_lo) > target:
+            edge, step = narrow_lo, 1
+        elif ring.frequency(band, narrow_hi) < target:
+            edge, step = narrow_hi, -1
+        else:
+            break
+        if steps == MAX_BAND_STEPS or not 0 <= band + step < BANDS:
+            raise TrimError(f"N = {n}: no band locks inside the narrow window")
+        before = ring_count(ring.frequency(band, edge), 32)
+        band += step
+        after = ring_count(ring.frequency(band, edge), 32)
+        rd = _clamp_rd(math.floor((rd + 20) * before / after + 0.5) - 20)
+        steps += 1
+
+    vctrl_lock = ring.vctrl_for(band, target)
+    return {"band": band, "rd": rd, "cs": cs, "tp": 4, "vctrl_lock": vctrl_lock,
+            "kvco_hz_per_v": ring.slope(band, vctrl_lock), "kvco_counted_hz_per_v": kvco_counted,
+            "rc_count": rc_count, "trim_counts": counts, "band_steps": steps}
+
+
+# linear loop
+def loop_terms(params, n, codes):
+    """Gains, poles and zeros of the phase-domain loop at the given codes."""
+    cs_measured = _number(params, "rccal", "cs")
+    scale = m_cs(codes["cs"]) / m_cs(cs_measured)
+    poles = [float(p) for p in _get(params, "vi", "poles_hz")]
+    if not poles or any(not p > 0 for p in poles):
+        raise ValueError("vi.poles_hz must list one or more positive poles")
+    return {
+        "kpd_v_per_rad": kpd(params, n, codes["rd"]),
+        "detector_pole_hz": _positive(params, "detector", "pole_hz") / scale,
+        "gvi_a_per_v": _positive(params, "vi", "gm_a_per_v"),
+        "vi_zero_hz": _positive(params, "vi", "zero_hz") / scale,
+        "vi_poles_hz": poles,
+        "r_ohm": _positive(params, "filter", "r_ohm"),
+        "c1_f": _positive(params, "filter", "c1_f"),
+        "c2_f": _positive(params, "filter", "c2_f"),
+        "regulator_pole_hz": _positive(params, "regulator", "pole_hz"),
+        "kvco_hz_per_v": codes["kvco_hz_per_v"],
+        "delay_s": 0.5 / F_REF,
+    }
+
+
+def open_loop(f, terms):
+    """Loop gain T(j 2 pi f) of the phase-domain loop."""
+    return loop_gain(2j * np.pi * np.asarray(f, dtype=float), terms)
+
+
+def loop_gain(s, terms):
+    """Loop gain T(s) at complex frequencies s."""
+    s = np.asarray(s, dtype=complex)
+    t = terms.get
+    gain = terms["kpd_v_per_rad"] * terms["gvi_a_per_v"] * 2 * np.pi * terms["kvco_hz_per_v"] / s
+    if t("detector_pole_hz"):
+        gain = gain / (1 + s / (2 * np.pi * terms["detector_pole_hz"]))
+    if t("vi_zero_hz"):
+        gain = gain * (1 + s / (2 * np.pi * terms["vi_zero_hz"]))
+    for pole in t("vi_poles_hz") or ():
+        gain = gain / (1 + s / (2 * np.pi * pole))
+    if t("regulator_pole_hz"):
+        gain = gain / (1 + s / (2 * np.pi * terms["regulator_pole_hz"]))
+    if t("delay_s"):
+        gain = gain * np.exp(-s * terms["delay_s"])
+
+    # filter: R in series with C1, C2 across both
+    r, c1, c2 = terms["r_ohm"], terms["c1_f"], terms.get("c2_f", 0.0)
+    z_series = r + 1 / (s * c1)
+    impedance = z_series / (1 + s * c2 * z_series)
+    return gain * impedance
+
+
+def loop_figures(terms, f_lo=1e3, f_hi=1e9, points=6000):
+    """Unity-gain frequency, phase margin and closed-loop -3 dB bandwidth."""
+    f = np.logspace(math.log10(f_lo), math.log10(f_hi), points)
+    gain = open_loop(f, terms)
+    magnitude = np.abs(gain)
+    above = magnitude >= 1
+    if not above[0] or above[-1]:
+        raise ValueError("loop gain does not cross unity inside the sweep")
+    cross = int(np.flatnonzero(above[:-1] & ~above[1:])[0])
+    f_u = _refine(lambda x: abs(open_loop(x, terms)) - 1, f[cross], f[cross + 1])
+    phase = math.degrees(np.angle(open_loop(f_u, terms)))
+    margin = (phase % 360.0)
+    margin = margin - 360.0 if margin > 180.0 else margin
+    margin = 180.0 + margin
+
+    closed = np.abs(gain / (1 + gain))
+    below = closed < 1 / math.sqrt(2)
+    start = int(np.argmax(closed))
+    after = np.flatnonzero(below[start:])
+    if after.size == 0:
+        raise ValueError("closed loop does not fall 3 dB inside the sweep")
+    k = start + int(after[0])
+
+    def closed_excess(x):
+        g = open_loop(x, terms)
+        return abs(g / (1 + g)) - 1 / math.sqrt(2)
+
+    bandwidth = _refine(closed_excess, f[k - 1], f[k])
+    return {"unity_gain_mhz": f_u / 1e6, "phase_margin_deg": margin,
+            "bandwidth_mhz": bandwidth / 1e6, "peaking_db": 20 * math.log10(float(closed.max()))}
+
+
+def _refine(function, lo, hi, iterations=80):
+    """Root of a function that changes sign between lo and hi, bisecting in log f."""
+    a, b = math.log(lo), math.log(hi)
+    fa = function(lo)
+    for _ in range(iterations):
+        mid = 0.5 * (a + b)
+        fm = function(math.exp(mid))
+        if (fm > 0) == (fa > 0):
+            a, fa = mid, fm
+        else:
+            b = mid
+    return math.exp(0.5 * (a + b))
+
+
+def linear(params, n):
+    """Bandwidth and phase margin of the loop after the trim at ratio n."""
+    codes = trim(params, n)
+    terms = loop_terms(params, n, codes)
+    result = loop_figures(terms)
+    result.update({"rd": codes["rd"], "band": codes["band"], "cs": codes["cs"],
+                   "vctrl_lock": codes["vctrl_lock"]})
+    result.update(terms)
+    return result
+
+
+# ngspice runs
+def _check_built(*paths):
+    for path in (RING_OSDI,) + paths:
+        if not Path(path).is_file():
+            raise RuntimeError(f"{path} is missing: build it with make -f model/model.mk")
+
+
+def _format_params(params, n, f_ref, phase0, library):
+    """Parameter include of one run: values, the ring fit, the v/i's other poles, models."""
+    ring = Ring(params)
+    cs_measured = _number(params, "rccal", "cs")
+    rd_code = _number(params, "detector", "rd_code")
+    r0 = _positive(params, "detector", "r0_ohm")
+    t_p = window_width(params, n)
+    f_vco = n * f_ref
+    # steered current whose mean differential drop over R_D gives the measured K_PD
+    i_t = math.pi * n * kpd(params, n, rd_code) / (r0 * (1 + rd_code / 20) * math.sin(math.pi * f_vco * t_p))
+    poles = [float(p) for p in _get(params, "vi", "poles_hz")]
+    if not poles or any(not p > 0 for p in poles):
+        raise ValueError("vi.poles_hz must list one or more positive poles")
+    settle = _positive(params, "preset", "settle_s")
+    values = {
+        "fref": f_ref, "ratio": n, "vdd": _positive(params, "vdd"),
+        "t_first": T_FIRST, "t_edge": T_EDGE, "t_window": 0.0, "t_p": t_p,
+        "tau_start": TAU_START, "tau_reg": 1 / (2 * math.pi * _positive(params, "regulator", "pole_hz")),
+        "r_0": r0, "i_t": i_t, "m_measured": m_cs(cs_measured),
+        "tau_d": 1 / (2 * math.pi * _positive(params, "detector", "pole_hz")),
+        "g_vi": _positive(params, "vi", "gm_a_per_v"),
+        "tau_z": 1 / (2 * math.pi * _positive(params, "vi", "zero_hz")),
+        "tau_vi1": 1 / (2 * math.pi * poles[0]),
+        "i_up": _positive(params, "vi", "steer_up_a"), "i_dn": _positive(params, "vi", "steer_dn_a"),
+        "r_f": _positive(params, "filter", "r_ohm"), "c_1": _positive(params, "filter", "c1_f"),
+        "c_2": _positive(params, "filter", "c2_f"),
+        # the preset settles a 60 mV tap step to 1 mV in settle_s
+        "tau_preset": settle / math.log(60.0),
+        "tap_lo": _number(params, "window", "tap_lo_v"), "tap_mid": _number(params, "window", "tap_mid_v"),
+        "tap_hi": _number(params, "window", "tap_hi_v"),
+        "narrow_lo": _number(params, "window", "narrow_lo_v"), "narrow_hi": _number(params, "window", "narrow_hi_v"),
+        "wide_lo": _number(params, "window", "wide_lo_v"), "wide_hi": _number(params, "window", "wide_hi_v"),
+        "tau_rc": _positive(params, "rccal", "tau_s"),
+    }
+    lines = [f"* parameters of the behavioural loop, corner {_get(params, 'corner')}, N = {n}"]
+    lines += [f".param {key}={value:.12g}" for key, value in values.items()]
+    lines.append(ring.model_card("ring_fit", phase0))
+    lines.append("")
+    lines.append("* v/i converter's other poles")
+    previous = "viz"
+    for index, pole in enumerate(poles[1:], start=2):
+        node = f"vi{index}"
+        lines.append(f"bvi{index} 0 {node} i = (v({previous}) - v({node}))/{1 / (2 * math.pi * pole):.12g}")
+        lines.append(f"cvi{index} {node} 0 1")
+        previous = node
+    lines.append(f"bvi_out vi_out 0 v = v({previous})")
+    if library is not None:
+        lines.append(f'.model ctrl_lib d_cosim(simulation="{Path(library).resolve()}" delay=10p)')
+        lines.append('.model stimulus d_source(input_file="stimulus.txt")')
+    state_nodes = ["vi1"] + [f"vi{index}" for index in range(2, len(poles) + 1)]
+    return "\n".join(lines) + "\n", values, state_nodes, ring
+
+
+def _run(deck, work, data, rows):
+    """Run one deck; an ngspice error, a spent step budget or a short output is a RuntimeError."""
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (Path(work) / (Path(deck).stem + ".log")).write_text(log)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {deck} (exit {result.returncode}):\n{log[-3000:]}")
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|\bfatal\b|abort|singular|too small", line, re.IGNORECASE)]
+    if bad:
+        raise RuntimeError(f"ngspice reported on {deck}:\n" + "\n".join(bad[:20]))
+    if re.search(r"condition met: stop\s+after", log):
+        raise RuntimeError(f"{deck} spent its step budget")
+    try:
+        t, columns = measure.read_columns(Path(work) / data, rows)
+    except measure.MeasureError as error:
+        raise RuntimeError(f"ngspice output of {deck} unreadable: {error}") from error
+
+    # linearize fills its grid up to the requested stop, also after a stop condition
+    end = re.findall(r"^end_time = (\S+)", log, re.MULTILINE)
+    if len(end) != 1:
+        raise RuntimeError(f"ngspice gave no end time for {deck}")
+    keep = t <= float(end[0]) * (1 + 1e-9)
+    if keep.sum() < 3:
+        raise RuntimeError(f"ngspice output of {deck} is too short")
+    return t[keep], [column[keep] for column in columns], log
+
+
+def _control(save, stops, t_stop, data):
+    names = " ".join(f"v({name})" for name in save)
+    lines = [".control", "set num_threads=1", "set rndseed=1", f"pre_osdi {RING_OSDI}",
+             f"save {names}", f"stop after {int(t_stop / STEP_BUDGET_S)}"]
+    lines += [f"stop when {condition}" for condition in stops]
+    lines += [f"tran {GRID_S:.6g} {t_stop:.9g} 0 {T_MAX:.6g} uic",
+              "rusage totiter traniter tranpoints accept rejected",
+              "let end_time = time[length(time) - 1]", "print end_time",
+              f"linearize {names}",
+              f"wrdata {data} {names}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_edges(t, phase):
+    """Times at which the ring phase passes whole cycles (rising sine crossings)."""
+    t = np.asarray(t, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if np.any(np.diff(phase) < 0):
+        raise RuntimeError("ring phase runs backwards")
+    cycles = np.arange(math.ceil(phase[0]), math.floor(phase[-1]) + 1)
+    return np.interp(cycles, phase, t)
+
+
+def reference_edges(f_ref, t_stop):
+    """Mid-points of the rising reference edges up to t_stop."""
+    return T_FIRST + T_EDGE / 2 + np.arange(0, int((t_stop - T_FIRST) * f_ref) + 1) / f_ref
+
+
+def _stimulus(n, f_ref):
+    """en, then one register write of N, changing on falling reference edges."""
+    def falling(k):
+        return T_FIRST + (k + 0.5) / f_ref
+
+    def bits(value, width):
+        return [(value >> b) & 1 for b in reversed(range(width))]
+
+    rows = [(0.0, 0, 0, 0, 0), (T_EN, 1, 0, 0, 0),
+            (falling(5), 1, 1, N_REGISTER, n), (falling(6), 1, 0, 0, 0)]
+    lines = []
+    for time, en, we, address, data in rows:
+        states = [en, we] + bits(address, 4) + bits(data, 8)
+        lines.append(f"{time:.6e} " + " ".join(f"{state}s" for state in states))
+    return "\n".join(lines) + "\n"
+
+
+def cold_start(params, n, work, f_ref=F_REF, library=None, stop_s=LOCK_LIMIT + AFTER_LOCK,
+               after_lock_s=AFTER_LOCK):
+    """Cold start with the co-simulated logic, ended after_lock_s after locked or on fail.
+
+    Returns the time grid, the waveforms by name, the time at which en rises and
+    the final band, rd and cs. With after_lock_s None the run goes on to stop_s.
+    """
+    n = _check_ratio(n)
+    library = Path(library) if library is not None else COSIM_LIBRARY
+    _check_built(library)
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    text, values, states, ring = _format_params(params, n, f_ref, 0.0, library)
+    (work / "params.sp").write_text(text)
+    (work / "stimulus.txt").write_text(_stimulus(n, f_ref))
+
+    save = ["phase", "vctrl", "locked", "fail", "div_en", "track", "band", "r_d", "m_cs", "since_lock"]
+    zero = ["vctrl", "c1", "vring", "ready", "xp", "xn", "rc", "since_lock"] + states
+    deck = "\n".join([
+        f"cspll behavioural loop, cold start at N = {n}",
+        f".include {work.resolve() / 'params.sp'}",
+        f".include {ROOT / 'model' / 'loop_model.sp'}",
+        f".include {ROOT / 'model' / 'logic_cosim.sp'}",
+        "",
+        "* time since locked, to end the run",
+        "bsince 0 since_lock i = v(locked)",
+        "csince since_lock 0 1",
+        ".ic " + " ".join(f"v({node})=0" for node in zero),
+        ".options method=trap reltol=1e-5",
+        "",
+    ])
+    stops = ["v(fail) > 0.5"]
+    if after_lock_s is not None:
+        stops.append(f"v(since_lock) > {after_lock_s:.6g}")
+    deck += _control(save, stops, stop_s, "cold_start.txt")
+    (work / "cold_start.sp").write_text(deck)
+    t, columns, log = _run(work / "cold_start.sp", work, "cold_start.txt", len(save))
+    waves = dict(zip(save, columns))
+    if not re.search(r"condition met: stop\s+when", log) and t[-1] < stop_s * (1 - 1e-6):
+        raise RuntimeError(f"cold start ended at {t[-1] * 1e6:.3f} us without lock, failure or its stop")
+    codes = {"band": round(float(waves["band"][-1])),
+             "rd": round((float(waves["r_d"][-1]) / values["r_0"] - 1) * 20),
+             "cs": round((float(waves["m_cs"][-1]) * values["m_measured"] - 0.64) / 0.12)}
+    return {"t": t, "waves": waves, "t_en": T_EN, "f_ref": f_ref, "n": n, "codes": codes}
+
+
+def _first_rise(t, v, level=0.5):
+    index = np.flatnonzero(v > level)
+    return None if index.size == 0 else float(t[index[0]])
+
+
+def lock_time(params, n, work):
+    """Microseconds from en until locked is asserted and the phase has settled."""
+    run = cold_start(params, n, work)
+    t, waves = run["t"], run["waves"]
+    t_fail = _first_rise(t, waves["fail"])
+    if t_fail is not None:
+        raise RuntimeError(f"N = {n}: the logic flagged a failure at {t_fail * 1e6:.2f} us")
+    t_locked = _first_rise(t, waves["locked"])
+    if t_locked is None or t_locked - run["t_en"] > LOCK_LIMIT:
+        raise RuntimeError(f"N = {n}: not locked within {LOCK_LIMIT * 1e6:.0f} us of en")
+    if np.any(waves["locked"][t > t_locked] < 0.5):
+        raise RuntimeError(f"N = {n}: locked fell after {t_locked * 1e6:.2f} us")
+    _check_divider(params, t, waves)
+
+    # phase from the last hand-over on, against its value over the last 20 reference cycles
+    handed = np.flatnonzero((waves["track"][:-1] <= 0.5) & (waves["track"][1:] > 0.5))
+    if handed.size == 0:
+        raise RuntimeError(f"N = {n}: locked without a hand-over")
+    period = 1 / (n * run["f_ref"])
+    refs = reference_edges(run["f_ref"], t[-1])
+    refs = refs[(refs >= t[handed[-1] + 1]) & (refs <= t[-1] - period)]
+    if refs.size < 40:
+        raise RuntimeError(f"N = {n}: too little of the run after the hand-over")
+    offsets = measure.edge_offsets(ring_edges(t, waves["phase"]), refs, refs[0], refs[-1], period)
+    final = float(np.median(offsets[-20:]))
+    outside = np.flatnonzero(np.abs(offsets - final) > SETTLED_S)
+    if outside.size and outside[-1] >= offsets.size - 20:
+        raise RuntimeError(f"N = {n}: phase has not settled {AFTER_LOCK * 1e6:.0f} us after lock")
+    t_settled = float(refs[outside[-1] + 1]) if outside.size else float(refs[0])
+    return (max(t_locked, t_settled) - run["t_en"]) * 1e6
+
+
+def _check_divider(params, t, waves):
+    """The divider must never count a ring faster than it can."""
+    f_max = _positive(params, "divider", "max_hz")
+    counting = waves["div_en"] > 0.5
+    rate = np.gradient(waves["phase"], t)
+    if np.any(rate[counting] > f_max):
+        raise RuntimeError(f"ring reached {rate[counting].max() / 1e6:.0f} MHz while the divider "
+                           f"counts, above its {f_max / 1e6:.0f} MHz")
+
+
+def step_response(params, n, state, phase_step_s, stop_s, work):
+    """Track-mode loop from a phase error: reference edge times and output edge offsets in seconds."""
+    n = _check_ratio(n)
+    codes = {key: int(_get(state, key)) for key in ("band", "rd", "cs", "tp")}
+    vctrl0 = float(_get(state, "vctrl"))
+    if not 0 <= codes["band"] < BANDS or not 0 <= codes["rd"] <= RD_MAX or not 0 <= codes["cs"] <= 7:
+        raise ValueError(f"codes out of range: {codes}")
+    if codes["tp"] != 4:
+        raise ValueError(f"the model takes T_P from detector.tp_s, measured at tp code 4, not {codes['tp']}")
+    _check_built()
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+
+    f_vco = n * F_REF
+    t_p = window_width(params, n)
+    t_centre = reference_edges(F_REF, T_FIRST)[0] + t_p / 2
+    phase0 = (-f_vco * (t_centre + phase_step_s)) % 1.0
+    text, values, states, ring = _format_params(params, n, F_REF, phase0, None)
+    (work / "params.sp").write_text(text)
+
+    held = {"en": 1, "track": 1, "div_en": 0, "steer_up": 0, "steer_dn": 0, "preset0": 0, "preset1": 0,
+            "rc_start": 0, "wide": 1}
+    for name, width in (("band", 4), ("rd", 5), ("cs", 3)):
+        for bit in range(width):
+            held[f"{name}{bit}"] = (codes[name] >> bit) & 1
+    sources = [f"vhold_{name} {name} 0 {value}" for name, value in held.items()]
+
+    r_d = values["r_0"] * (1 + codes["rd"] / 20)
+    drop = r_d * 0.5 * values["i_t"] * t_p * F_REF
+    ic = {"vctrl": vctrl0, "c1": vctrl0, "vring": vctrl0, "ready": 1, "xp": drop, "xn": drop, "rc": 0}
+    ic.update({node: 0 for node in states})
+    save = ["phase", "vctrl"]
+    deck = "\n".join([
+        f"cspll behavioural loop, track mode from a {phase_step_s * 1e12:.0f} ps phase step at N = {n}",
+        f".include {work.resolve() / 'params.sp'}",
+        f".include {ROOT / 'model' / 'loop_model.sp'}",
+        "",
+        "* codes held",
+        *sources,
+        ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in ic.items()),
+        ".options method=trap reltol=1e-5",
+        "",
+    ])
+    deck += _control(save, [], stop_s, "step.txt")
+    (work / "step.sp").write_text(deck)
+    t, (phase, _), _ = _run(work / "step.sp", work, "step.txt", len(save))
+    if t[-1] < stop_s * (1 - 1e-6):
+        raise RuntimeError(f"step run stopped at {t[-1] * 1e6:.3f} us, before {stop_s * 1e6:.3f} us")
+    period = 1 / f_vco
+    edges = ring_edges(t, phase)
+    refs = reference_edges(F_REF, stop_s)
+    stop = stop_s - period
+    refs = refs[refs <= stop]
+    offsets = measure.edge_offsets(edges, refs, refs[0], stop, period)
+    return refs, offsets
