@@ -1,6 +1,5 @@
-* behavioural loop: the analog blocks, each written as its equation
-* states are node voltages on 1 F capacitors, so dx/dt = (target - x)/tau
-* reads as the current (target - x)/tau into the node
+* each state is a node voltage on 1 F, so dx/dt = (target - x)/tau is
+* written as the current (target - x)/tau into the node
 
 * reference, and the detector window p opening at each rising reference edge
 vref ref 0 pulse(0 1 {t_first} {t_edge} {t_edge} {0.5/fref - t_edge} {1/fref})

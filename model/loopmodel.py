@@ -359,7 +359,7 @@ def _format_params(params, n, f_ref, phase0, library):
         raise ValueError("vi.poles_hz must list one or more positive poles")
     settle = _positive(params, "preset", "settle_s")
     values = {
-        "fref": f_ref, "ratio": n, "vdd": _positive(params, "vdd"),
+        "fref": f_ref, "vdd": _positive(params, "vdd"),
         "t_first": T_FIRST, "t_edge": T_EDGE, "t_window": 0.0, "t_p": t_p,
         "tau_start": TAU_START, "tau_reg": 1 / (2 * math.pi * _positive(params, "regulator", "pole_hz")),
         "r_0": r0, "i_t": i_t, "m_measured": m_cs(cs_measured),
@@ -397,8 +397,9 @@ def _format_params(params, n, f_ref, phase0, library):
     return "\n".join(lines) + "\n", values, state_nodes, ring
 
 
-def _run(deck, work, data, rows):
+def _run(deck, work, data, names):
     """Run one deck; an ngspice error, a spent step budget or a short output is a RuntimeError."""
+    (Path(work) / data).unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(work) / (Path(deck).stem + ".log")).write_text(log)
@@ -411,30 +412,37 @@ def _run(deck, work, data, rows):
     if re.search(r"condition met: stop\s+after", log):
         raise RuntimeError(f"{deck} spent its step budget")
     try:
-        t, columns = measure.read_columns(Path(work) / data, rows)
-    except measure.MeasureError as error:
+        table = np.loadtxt(Path(work) / data, ndmin=2)
+    except (OSError, ValueError) as error:
         raise RuntimeError(f"ngspice output of {deck} unreadable: {error}") from error
+    if table.shape[1] != len(names) + 1:
+        raise RuntimeError(f"{data}: expected {len(names) + 1} columns, found {table.shape[1]}")
 
-    # linearize fills its grid up to the requested stop, also after a stop condition
-    end = re.findall(r"^end_time = (\S+)", log, re.MULTILINE)
-    if len(end) != 1:
-        raise RuntimeError(f"ngspice gave no end time for {deck}")
-    keep = t <= float(end[0]) * (1 + 1e-9)
+    # linearize fills its grid up to the requested stop, also after a stop condition,
+    # so the grid is cut at the last time point and that point is appended
+    last = dict(re.findall(r"^end_(\w+) = (\S+)", log, re.MULTILINE))
+    if set(last) != {"time", *names}:
+        raise RuntimeError(f"ngspice gave no last time point for {deck}")
+    keep = table[:, 0] < float(last["time"]) * (1 - 1e-12)
     if keep.sum() < 3:
         raise RuntimeError(f"ngspice output of {deck} is too short")
-    return t[keep], [column[keep] for column in columns], log
+    t = np.append(table[keep, 0], float(last["time"]))
+    waves = {name: np.append(table[keep, index], float(last[name])) for index, name in enumerate(names, start=1)}
+    return t, waves, log
 
 
-def _control(save, stops, t_stop, data):
-    names = " ".join(f"v({name})" for name in save)
+def _control(save, written, stops, t_stop, grid, data):
+    vectors = " ".join(f"v({name})" for name in written)
     lines = [".control", "set num_threads=1", "set rndseed=1", f"pre_osdi {RING_OSDI}",
-             f"save {names}", f"stop after {int(t_stop / STEP_BUDGET_S)}"]
+             "save " + " ".join(f"v({name})" for name in save), f"stop after {int(t_stop / STEP_BUDGET_S)}"]
     lines += [f"stop when {condition}" for condition in stops]
-    lines += [f"tran {GRID_S:.6g} {t_stop:.9g} 0 {T_MAX:.6g} uic",
+    lines += [f"tran {grid:.6g} {t_stop:.9g} 0 {T_MAX:.6g} uic",
               "rusage totiter traniter tranpoints accept rejected",
-              "let end_time = time[length(time) - 1]", "print end_time",
-              f"linearize {names}",
-              f"wrdata {data} {names}", ".endc", ".end"]
+              "set numdgt=15", "let end_time = time[length(time) - 1]", "print end_time"]
+    for name in written:
+        lines += [f"let end_{name} = v({name})[length(time) - 1]", f"print end_{name}"]
+    lines += ["set numdgt=9", "set wr_singlescale", f"linearize {vectors}", f"wrdata {data} {vectors}",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -486,7 +494,7 @@ def cold_start(params, n, work, f_ref=F_REF, library=None, stop_s=LOCK_LIMIT + A
     (work / "params.sp").write_text(text)
     (work / "stimulus.txt").write_text(_stimulus(n, f_ref))
 
-    save = ["phase", "vctrl", "locked", "fail", "div_en", "track", "band", "r_d", "m_cs", "since_lock"]
+    written = ["phase", "vctrl", "locked", "fail", "div_en", "track", "band", "r_d", "m_cs"]
     zero = ["vctrl", "c1", "vring", "ready", "xp", "xn", "rc", "since_lock"] + states
     deck = "\n".join([
         f"cspll behavioural loop, cold start at N = {n}",
@@ -504,10 +512,9 @@ def cold_start(params, n, work, f_ref=F_REF, library=None, stop_s=LOCK_LIMIT + A
     stops = ["v(fail) > 0.5"]
     if after_lock_s is not None:
         stops.append(f"v(since_lock) > {after_lock_s:.6g}")
-    deck += _control(save, stops, stop_s, "cold_start.txt")
+    deck += _control(written + ["since_lock"], written, stops, stop_s, 2 * GRID_S, "cold_start.txt")
     (work / "cold_start.sp").write_text(deck)
-    t, columns, log = _run(work / "cold_start.sp", work, "cold_start.txt", len(save))
-    waves = dict(zip(save, columns))
+    t, waves, log = _run(work / "cold_start.sp", work, "cold_start.txt", written)
     if not re.search(r"condition met: stop\s+when", log) and t[-1] < stop_s * (1 - 1e-6):
         raise RuntimeError(f"cold start ended at {t[-1] * 1e6:.3f} us without lock, failure or its stop")
     codes = {"band": round(float(waves["band"][-1])),
@@ -594,7 +601,7 @@ def step_response(params, n, state, phase_step_s, stop_s, work):
     drop = r_d * 0.5 * values["i_t"] * t_p * F_REF
     ic = {"vctrl": vctrl0, "c1": vctrl0, "vring": vctrl0, "ready": 1, "xp": drop, "xn": drop, "rc": 0}
     ic.update({node: 0 for node in states})
-    save = ["phase", "vctrl"]
+    written = ["phase", "vctrl"]
     deck = "\n".join([
         f"cspll behavioural loop, track mode from a {phase_step_s * 1e12:.0f} ps phase step at N = {n}",
         f".include {work.resolve() / 'params.sp'}",
@@ -606,13 +613,13 @@ def step_response(params, n, state, phase_step_s, stop_s, work):
         ".options method=trap reltol=1e-5",
         "",
     ])
-    deck += _control(save, [], stop_s, "step.txt")
+    deck += _control(written, written, [], stop_s, GRID_S, "step.txt")
     (work / "step.sp").write_text(deck)
-    t, (phase, _), _ = _run(work / "step.sp", work, "step.txt", len(save))
+    t, waves, _ = _run(work / "step.sp", work, "step.txt", written)
     if t[-1] < stop_s * (1 - 1e-6):
         raise RuntimeError(f"step run stopped at {t[-1] * 1e6:.3f} us, before {stop_s * 1e6:.3f} us")
     period = 1 / f_vco
-    edges = ring_edges(t, phase)
+    edges = ring_edges(t, waves["phase"])
     refs = reference_edges(F_REF, stop_s)
     stop = stop_s - period
     refs = refs[refs <= stop]

@@ -1,9 +1,6 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// ring frequency through the regulator, per band:
-// f = c0 + c1*x + c2*x^2 + c3*x^3 with x = vring - vcentre inside [vlow, vhigh],
-// extended by the end slopes outside it
 module cspll_ring(vring, band, window, count, phase, sine, clock);
 input vring, band, window, count;
 output phase, sine, clock;
@@ -61,6 +58,8 @@ analog begin
     default: begin c0 = f0_0; c1 = f0_1; c2 = f0_2; c3 = f0_3; end
   endcase
 
+  // frequency through the regulator: the band's cubic inside the measured
+  // range, straight on with the end slope beyond it
   x = min(max(V(vring), vlow), vhigh) - vcentre;
   f = c0 + x*(c1 + x*(c2 + x*c3));
   slope = c1 + x*(2*c2 + 3*c3*x);
