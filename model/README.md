@@ -1,0 +1,53 @@
+# Behavioural loop model
+
+The model is the whole loop in ngspice with every analog block reduced to its equation. The ring is a Verilog-A module compiled by OpenVAF, and the control logic `cspll_ctrl` runs in the same transient through d_cosim, compiled by Verilator together with a behavioural TSPC divider and its capture. `loopmodel.py` writes the parameters of each run from the measured block figures, runs ngspice and measures the result. It also gives the trim that the logic makes and the linear phase-domain loop after that trim.
+
+## Blocks
+
+| block | model | parameters |
+|---|---|---|
+| reference | pulse at f_ref (50 MHz unless given), 10 ps edges | |
+| bias and regulator start | one pole of 74 ns after en (bias bench at tt: within 5 % in 222 ns) | |
+| regulator | one pole from vctrl to the ring's control input | regulator.pole_hz |
+| ring (`ring.va`) | f(vring, band): a cubic per band fitted to the measured table, straight on with the end slope beyond it, at least 1 MHz. Phase in cycles integrated by ddt on an internal node. Outputs phase, sin(2π·phase) and a square clock | ring.vctrl, ring.f_hz, window.tap_mid_v |
+| detector | window P of width T_P at each rising reference edge; during P each side takes i_t·(1 ± sin 2π·phase)/2, and C_S·dx/dt = i − x/R_D with x the drop from vdd | detector.* |
+| V/I converter | G_VI with its first pole, the lead zero and the other poles; drives vctrl while track is high, steering currents while it is low | vi.* |
+| filter | R in series with C1, C2 across both | filter.* |
+| preset buffer | vctrl and C1 pulled to the selected tap with one time constant | preset.settle_s, window.tap_*_v |
+| window comparators | narrow or wide thresholds selected by wide | window.narrow_*_v, window.wide_*_v |
+| RC timer | ramp from rc_start, rc_done at tau_s | rccal.tau_s |
+| divider (`cspll_ctrl_cosim.sv`) | counts N down to 1 on the ring clock with a Gray wrap count, captured a few ring cycles after each reference edge, held in reset while div_en is low | divider.max_hz (checked) |
+
+The steered current i_t is set so that the mean differential output per radian of VCO phase equals the measured K_PD, K_PD = R_D·i_t·sin(π·f·T_P)/(π·N). K_PD scales with R_D, so i_t is the same at every rd code. The detector pole and the lead zero scale with m(cs)/m(rccal.cs).
+
+## Parameters
+
+The parameters follow the model parameter file (`model/params/CORNER.json`). The model reads them as follows.
+
+- `detector.kpd_v_per_rad` and `detector.tp_s` are interpolated as K_PD·N and T_P·N, linearly in N. T_P is taken at tp code 4, and a step run at another tp code is refused.
+- `detector.pole_hz` and `vi.zero_hz` are taken at the cs code `rccal.cs`.
+- `preset.settle_s` is the time in which a 60 mV tap step settles to within 1 mV.
+- `vi.poles_hz` lists one or more poles. The first is placed before the lead zero.
+- The ring may never run above `divider.max_hz` while div_en is high, or the cold start fails.
+
+A missing key raises KeyError, and a value that is not a positive finite number where one is needed raises ValueError.
+
+## Functions
+
+| function | result |
+|---|---|
+| `trim(params, n)` | band, rd, cs, tp, vctrl_lock, kvco_hz_per_v and the counts that the logic would take: binary search from band 8 on 16-cycle counts at the mid tap, rd from 128-cycle counts at the two trim taps, band steps with the rd rescale when the lock voltage lies outside the narrow window, cs from ceil(tau_s/20 ns) |
+| `linear(params, n)` | unity_gain_mhz, phase_margin_deg, bandwidth_mhz (closed loop, -3 dB), peaking_db, the codes and every gain term of the loop after `trim` |
+| `lock_time(params, n, work)` | µs from en until locked is asserted and the edge offset stays within 10 ps of its final value, in a cold start with the logic |
+| `cold_start(params, n, work, f_ref, ...)` | waveforms and final codes of a cold start, ended 4 µs after lock, on fail, or at its stop |
+| `step_response(params, n, state, phase_step_s, stop_s, work)` | reference edge times and the delay from each to the next ring edge, in track mode from a phase step |
+
+The loop gain is T(s) = K_PD·H_D(s)·G_VI(s)·Z(s)·H_reg(s)·2π·K_VCO/s·exp(−s·T_ref/2), with the detector pole in H_D, the lead zero and other poles in G_VI, the filter impedance Z and the regulator pole H_reg. K_VCO is the slope of the fitted ring at the lock voltage, and K_PD is taken at the trimmed rd code.
+
+## Runs
+
+`make -f model/model.mk model-build` compiles `ring.va` into `build/model/ring.osdi` and the wrapper with the logic of `RTL_DIR` (default `rtl`) into `build/model/cspll_ctrl_cosim.so`. Both targets fail when a tool or the logic is missing.
+
+Every run uses one thread, trapezoidal integration with reltol = 1e-5 and `uic` with each state set by `.ic`. A run that spends its step budget (one accepted point per 20 ps of simulated time), reports an error or ends short raises RuntimeError. The ring bounds the time step to 1/40 of its period inside the detector window and 1/10 while the divider counts, and the step is at most 0.2 ns elsewhere.
+
+With the hand-made test parameters (`tests/cases/params_tt.json`) a 30 µs cold start took 40 s of CPU time and a 4 µs step run 2.5 s. The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
