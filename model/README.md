@@ -50,4 +50,4 @@ The loop gain is T(s) = K_PD·H_D(s)·G_VI(s)·Z(s)·H_reg(s)·2π·K_VCO/s·exp
 
 Every run uses one thread, trapezoidal integration with reltol = 1e-5 and `uic` with each state set by `.ic`. A run that spends its step budget (one accepted point per 20 ps of simulated time), reports an error or ends short raises RuntimeError. The ring bounds the time step to 1/40 of its period inside the detector window and 1/10 while the divider counts, and the step is at most 0.2 ns elsewhere.
 
-With the hand-made test parameters (`tests/cases/params_tt.json`) a 30 µs cold start took 40 s of CPU time and a 4 µs step run 2.5 s. The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
+With the hand-made test parameters (`tests/cases/params_tt.json`) a 30 µs cold start with the logic took 38 s of CPU time and a 4 µs step run 2.5 to 3.9 s. The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
