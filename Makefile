@@ -13,7 +13,7 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-test: setup lint rtl-test
+test: setup lint rtl-test model-build
 	python3 -m pytest -q tests
 
 check: test
@@ -32,8 +32,7 @@ slice: setup
 	-LOOP_SLICE_NS=200 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) > /dev/null
 	grep "^# lock" build/signoff/cspll.sim.loop/spec/loop/$(CORNER)/command.log
 
-model: setup
-	python3 model/lock.py
+model: setup model-build
 
 crossings: setup
 	python3 scripts/crossings.py
@@ -43,3 +42,4 @@ blocks: setup
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 include rtl/rtl.mk
+include model/model.mk

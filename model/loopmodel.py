@@ -10,6 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from model import rules  # noqa: E402
 from scripts import measure  # noqa: E402
 
 F_REF = 50e6
@@ -20,7 +21,6 @@ COSIM_LIBRARY = BUILD / "cspll_ctrl_cosim.so"
 BANDS = 16
 RD_MAX = 31
 MAX_BAND_STEPS = 2
-RC_COUNT_RANGE = (24, 66)
 
 # bias bench at tt: within 5 % 222 ns after en, so three time constants
 TAU_START = 74e-9
@@ -89,23 +89,15 @@ def m_cs(cs):
 
 
 def cs_from_count(count):
-    lo, hi = RC_COUNT_RANGE
-    if not lo <= count <= hi:
-        raise TrimError(f"RC count {count} outside {lo} to {hi}: wrong reference")
-    for cs, limit in ((7, 28), (6, 31), (5, 34), (4, 38), (3, 43), (2, 49), (1, 58)):
-        if count <= limit:
-            return cs
-    return 0
+    if not rules.rc_count_valid(count):
+        raise TrimError(f"RC count {count} outside {rules.RC_COUNT_VALID}: wrong reference")
+    return rules.cs_from_count(count)
 
 
 def rd_from_counts(difference, n):
     if difference <= 0:
         raise TrimError(f"trim counts do not rise with vctrl (difference {difference})")
-    return _clamp_rd(math.floor(819.2 * n / difference - 20 + 0.5))
-
-
-def _clamp_rd(code):
-    return int(min(max(code, 0), RD_MAX))
+    return rules.rd_from_counts(0, difference, n)
 
 
 def kpd(params, n, rd):
@@ -220,7 +212,7 @@ def trim(params, n):
         before = ring_count(ring.frequency(band, edge), 32)
         band += step
         after = ring_count(ring.frequency(band, edge), 32)
-        rd = _clamp_rd(math.floor((rd + 20) * before / after + 0.5) - 20)
+        rd = rules.rd_rescaled(rd, before, after)
         steps += 1
 
     vctrl_lock = ring.vctrl_for(band, target)

@@ -1,5 +1,7 @@
 """Trim rules of cspll_ctrl, in the form the benches and the model use them."""
 
+import math
+
 F_REF = 50e6
 RC_COUNT_VALID = (24, 66)
 # largest count of each cs code, 7 down to 1; larger counts give code 0
@@ -33,11 +35,11 @@ def rd_from_counts(count_low, count_high, n):
     difference = count_high - count_low
     if difference <= 0:
         raise ValueError(f"trim counts {count_low}, {count_high} do not rise with vctrl")
-    code = round(TRIM_GAIN * n / difference - 20)
+    code = math.floor(TRIM_GAIN * n / difference + 0.5) - 20
     return min(max(code, 0), RD_CODES - 1)
 
 
 def rd_rescaled(code, count_before, count_after):
     """R_D code after a band step, from two 32-cycle counts at the same vctrl."""
-    code = round((code + 20) * count_before / count_after - 20)
+    code = math.floor((code + 20) * count_before / count_after + 0.5) - 20
     return min(max(code, 0), RD_CODES - 1)
