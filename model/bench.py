@@ -1,0 +1,129 @@
+"""Model bench: block figures at one corner, then the behavioural loop at N = 10, 12 and 14."""
+
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import blocks  # noqa: E402
+
+GENERATED = "written by model/bench.py --write-params from the transistor blocks at this corner; do not edit"
+
+
+def block_figures(params):
+    """Scalar block figures, printed so that a run shows them beside the loop figures."""
+    detector = params["detector"]
+    vi = params["vi"]
+    figures = {}
+    for n in blocks.RATIOS:
+        key = str(n)
+        figures[f"kvco_mhz_per_v_n{n}"] = detector["kvco_hz_per_v"][key] / 1e6
+        figures[f"kpd_v_per_rad_n{n}"] = detector["kpd_v_per_rad"][key]
+        figures[f"tp_ns_n{n}"] = detector["tp_s"][key] * 1e9
+    figures.update({
+        "detector_k": detector["k"],
+        "detector_pole_mhz": detector["pole_hz"] / 1e6,
+        "r0_kohm": detector["r0_ohm"] / 1e3,
+        "gvi_ua_per_v": vi["gm_a_per_v"] * 1e6,
+        "vi_zero_mhz": vi["zero_hz"] / 1e6,
+        "vi_pole_mhz": vi["poles_hz"][0] / 1e6,
+        "steer_up_ua": vi["steer_up_a"] * 1e6,
+        "steer_dn_ua": vi["steer_dn_a"] * 1e6,
+        "regulator_pole_mhz": params["regulator"]["pole_hz"] / 1e6,
+        "filter_r_kohm": params["filter"]["r_ohm"] / 1e3,
+        "filter_c1_pf": params["filter"]["c1_f"] * 1e12,
+        "filter_c2_pf": params["filter"]["c2_f"] * 1e12,
+        "rc_tau_us": params["rccal"]["tau_s"] * 1e6,
+        "rc_count": params["rccal"]["count"],
+        "cs_code": params["rccal"]["cs"],
+        "preset_settle_us": params["preset"]["settle_s"] * 1e6,
+        "divider_max_mhz": params["divider"]["max_hz"] / 1e6,
+    })
+    for name in ("narrow_lo_v", "narrow_hi_v", "wide_lo_v", "wide_hi_v", "tap_lo_v", "tap_mid_v", "tap_hi_v"):
+        figures[f"window_{name}"] = params["window"][name]
+    return figures
+
+
+def loop_figures(params, work):
+    """Trim, linear loop and lock time at each N, or None while the loop model is missing."""
+    if not (ROOT / "model" / "loopmodel.py").is_file():
+        return None
+    from model import loopmodel
+    rows = {}
+    for n in blocks.RATIOS:
+        trim = loopmodel.trim(params, n)
+        linear = loopmodel.linear(params, n)
+        lock = loopmodel.lock_time(params, n, work)
+        rows[n] = {"trim": trim, "linear": linear, "lock_time_us": lock}
+    return rows
+
+
+def described(values):
+    if not isinstance(values, dict):
+        return str(values)
+    return ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
+                     for key, value in values.items())
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--write-params", action="store_true",
+                        help="also write model/params/CORNER.json (MODEL_WRITE_PARAMS=1 does the same "
+                             "under signoff sim)")
+    options = parser.parse_args()
+    options.write_params |= os.environ.get("MODEL_WRITE_PARAMS") == "1"
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / corner))
+    work.mkdir(parents=True, exist_ok=True)
+
+    begin = time.time()
+    try:
+        params, cpu = blocks.measure(work, header, netlist, corner, vdd, temp)
+    except blocks.BlockError as error:
+        print(f"error: {error}", file=sys.stderr)
+        raise SystemExit(1)
+    print(f"# blocks at {corner}: {sum(cpu.values()):.0f} s cpu in {len(cpu)} ngspice runs, "
+          f"{time.time() - begin:.0f} s wall", flush=True)
+    for name, seconds in sorted(cpu.items(), key=lambda item: -item[1])[:6]:
+        print(f"#   {name}: {seconds:.1f} s cpu")
+
+    text = json.dumps(params, indent=1) + "\n"
+    (work / "params.json").write_text(text)
+    if options.write_params:
+        stored = dict(params, generated=GENERATED)
+        path = ROOT / "model" / "params" / f"{corner}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(stored, indent=1) + "\n")
+
+    for name, value in block_figures(params).items():
+        print(f"{name} = {value:.6g}")
+
+    rows = loop_figures(params, work)
+    if rows is None:
+        print("# model/loopmodel.py is not there yet: block figures only")
+        return
+    for n, row in rows.items():
+        detector = params["detector"]
+        print(f"# N = {n}: band {detector['band'][str(n)]}, cs {detector['cs']}, "
+              f"K_VCO {detector['kvco_hz_per_v'][str(n)] / 1e6:.0f} MHz/V, "
+              f"K_PD {detector['kpd_v_per_rad'][str(n)]:.4g} V/rad at rd {detector['rd_code']}")
+        print(f"#   trim: {described(row['trim'])}")
+        extra = {k: v for k, v in row["linear"].items() if k not in ("bandwidth_mhz", "phase_margin_deg")}
+        print(f"#   loop: {described(extra)}")
+        print(f"bandwidth_mhz = {row['linear']['bandwidth_mhz']:.6g}")
+        print(f"phase_margin_deg = {row['linear']['phase_margin_deg']:.6g}")
+        print(f"lock_time_us = {row['lock_time_us']:.6g}")
+
+
+if __name__ == "__main__":
+    main()

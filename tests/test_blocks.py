@@ -1,0 +1,200 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import blocks
+from model.blocks import BlockError
+
+
+def test_oscillation_frequency_and_its_checks():
+    t = np.arange(0, 40e-9, 5e-12)
+    for freq in (600e6, 300e6):
+        f, first, last = blocks.oscillation(t, np.sin(2 * np.pi * freq * t), 15e-9, 1.0)
+        assert f == pytest.approx(freq, rel=1e-5)
+        assert 15e-9 <= first < last <= 40e-9
+    chirp = np.sin(2 * np.pi * (500e6 * t + 2e15 * t ** 2))
+    with pytest.raises(blocks.Unsettled):
+        blocks.oscillation(t, chirp, 15e-9, 1.0)
+    with pytest.raises(BlockError):
+        blocks.oscillation(t, 0.1 * np.sin(2 * np.pi * 600e6 * t), 15e-9, 1.0)
+    with pytest.raises(blocks.Unsettled):
+        blocks.oscillation(t, np.sin(2 * np.pi * 100e6 * t), 15e-9, 1.0)
+
+
+def test_geometric_limit_of_a_known_approach():
+    n = np.arange(6)
+    for limit, q in ((0.0566, 0.707), (-0.02, 0.55)):
+        samples = limit - 1.3 * limit * q ** n
+        found, ratio = blocks.geometric_limit(samples)
+        assert found == pytest.approx(limit, rel=1e-6)
+        assert ratio == pytest.approx(q, rel=1e-6)
+    with pytest.raises(BlockError):
+        blocks.geometric_limit([0.0, 0.02, 0.0, 0.02, 0.0, 0.02])
+    with pytest.raises(BlockError):
+        blocks.geometric_limit([0.01, 0.02, 0.025])
+    with pytest.raises(BlockError):
+        blocks.geometric_limit([0.01, 0.02, float("nan"), 0.03])
+
+
+def test_decay_time_constant():
+    t = np.linspace(0, 60e-9, 601)
+    assert blocks.decay_tau(t, 0.05 * np.exp(-t / 46e-9), 10e-9, 30e-9) == pytest.approx(46e-9, rel=1e-3)
+    assert blocks.decay_tau(t, -0.05 * np.exp(-t / 23e-9), 10e-9, 30e-9) == pytest.approx(23e-9, rel=1e-3)
+    with pytest.raises(BlockError):
+        blocks.decay_tau(t, 0.05 * np.exp(t / 46e-9), 10e-9, 30e-9)
+    with pytest.raises(BlockError):
+        blocks.decay_tau(t, np.exp(-t / 46e-9), 10e-9, 80e-9)
+
+
+def test_vi_zero_and_poles_recovered():
+    freq = np.logspace(4, np.log10(30e6), 45)
+    response = blocks.zero_pole_response(freq, 1.0e-6, 3.5e6, [25e6, 60e6])
+    figures = blocks.vi_figures(freq, response, 30e6)
+    assert figures["gm_a_per_v"] == pytest.approx(1.0e-6, rel=1e-4)
+    assert figures["zero_hz"] == pytest.approx(3.5e6, rel=1e-3)
+    assert figures["poles_hz"] == pytest.approx([25e6, 60e6], rel=1e-2)
+    doubled = blocks.vi_figures(freq, 2 * response, 30e6)
+    assert doubled["gm_a_per_v"] == pytest.approx(2.0e-6, rel=1e-4)
+    gain, *_ = blocks.zero_pole_fit(freq, -response, 2)
+    assert gain == pytest.approx(-1.0e-6, rel=1e-4)
+    with pytest.raises(BlockError):
+        blocks.zero_pole_fit(freq[:3], response[:3], 2)
+    garbled = response.copy()
+    garbled[7] = np.nan
+    with pytest.raises(BlockError):
+        blocks.vi_figures(freq, garbled, 30e6)
+
+
+def test_filter_values_from_admittance():
+    freq = np.logspace(3, 8.5, 56)
+    s = 2j * np.pi * freq
+    r, c1, c2 = 12.5e3, 150e-12, 0.4e-12
+    admittance = s * c2 + s * c1 / (1 + s * r * c1)
+    found = blocks.filter_values(freq, admittance)
+    assert found["r_ohm"] == pytest.approx(r, rel=1e-4)
+    assert found["c1_f"] == pytest.approx(c1, rel=1e-4)
+    assert found["c2_f"] == pytest.approx(c2, rel=1e-3)
+    with pytest.raises(BlockError):
+        blocks.filter_values(freq, np.full(freq.size, 1 / r, dtype=complex))
+    with pytest.raises(BlockError):
+        blocks.filter_values(freq[:3], admittance[:3])
+
+
+def test_corner_of_a_single_pole():
+    freq = np.logspace(5, 10, 101)
+    response = 0.998 / (1 + 1j * freq / 40e6)
+    assert blocks.corner_frequency(freq, response) == pytest.approx(40e6, rel=0.01)
+    assert blocks.corner_frequency(freq, 2 * response) == pytest.approx(40e6, rel=0.01)
+    with pytest.raises(BlockError):
+        blocks.corner_frequency(freq, np.ones(freq.size))
+
+
+def test_rc_count_and_cs_rule():
+    assert blocks.rc_count(0.815e-6) == 41
+    assert blocks.cs_code(41) == 3
+    assert blocks.rc_count(40e-9) == 2
+    assert blocks.rc_count(40.5e-9) == 3
+    assert [blocks.cs_code(c) for c in (24, 28, 29, 31, 34, 38, 43, 49, 58, 59, 66)] == \
+        [7, 7, 6, 6, 5, 4, 3, 2, 1, 0, 0]
+    for count in range(24, 67):
+        assert blocks.cs_code(count) == min(7, max(0, round((40.75 / count - 0.64) / 0.12)))
+    with pytest.raises(BlockError):
+        blocks.rc_count(-1e-9)
+
+
+def test_lock_point_and_band_choice():
+    grid = [0.93, 1.08, 1.22, 1.37]
+    table = {str(b): [(v - 0.54) * 1.6e9 / (1 + 0.1 * b) for v in grid] for b in range(blocks.BANDS)}
+    vctrl, slope = blocks.lock_point(grid, table["2"], 600e6)
+    assert vctrl == pytest.approx(0.54 + 600e6 * 1.2 / 1.6e9, rel=1e-9)
+    assert slope == pytest.approx(1.6e9 / 1.2, rel=1e-9)
+    assert blocks.lock_point(grid, table["2"], 2e9) is None
+    band, vctrl, _ = blocks.choose_band(grid, table, 600e6, 1.15)
+    assert band == 6
+    assert abs(vctrl - 1.15) < 0.05
+    with pytest.raises(BlockError):
+        blocks.lock_point(grid, table["2"][::-1], 600e6)
+    with pytest.raises(BlockError):
+        blocks.choose_band(grid, table, 5e9, 1.15)
+
+
+def state(position, ratio):
+    wrap, offset = divmod(position % (4 * ratio), ratio)
+    gray = {0: (0, 0), 1: (0, 1), 2: (1, 1), 3: (1, 0)}[wrap]
+    return gray[0] << 5 | gray[1] << 4 | (ratio - offset)
+
+
+def test_divider_cycles_between_captures():
+    for ratio, step in ((10, 21), (14, 20), (12, 12)):
+        positions = [5 + k * step for k in range(5)]
+        states = [state(p, ratio) for p in positions]
+        assert blocks.divider_positions(states, ratio)[0] == 5
+        assert blocks.divider_cycles(states, ratio) == [step] * 4
+    with pytest.raises(BlockError):
+        blocks.divider_positions([0], 10)
+    with pytest.raises(BlockError):
+        blocks.divider_positions([64], 10)
+    with pytest.raises(BlockError):
+        blocks.divider_positions([13], 12)
+
+
+def test_trip_point_and_settling():
+    t = np.linspace(0, 20e-6, 2001)
+    ramp = 1.15 + 25e3 * t
+    flag = np.where(ramp > 1.35, 1.8, 0.0)
+    assert blocks.trip_point(t, ramp, flag, 0.9) == pytest.approx(1.35, abs=1e-3)
+    assert blocks.trip_point(t, 2.3 - ramp, 1.8 - flag, 0.9) == pytest.approx(0.95, abs=1e-3)
+    with pytest.raises(BlockError):
+        blocks.trip_point(t, ramp, np.zeros(t.size), 0.9)
+    t = np.linspace(0, 30e-6, 30001)
+    v = 1.09 + 0.06 * np.exp(-np.clip(t - 1e-6, 0, None) / 3e-6)
+    assert blocks.settle_time(t, v, 1.09, 1e-3, 1e-6) == pytest.approx(3e-6 * math.log(60), rel=1e-3)
+    with pytest.raises(BlockError):
+        blocks.settle_time(t, v, 1.05, 1e-3, 1e-6)
+
+
+def test_ring_wave_crossings():
+    points = blocks.ring_wave(600e6, 1.2, 20e-9, 0.2e-9)
+    t = np.array([p[0] for p in points])
+    v = np.array([p[1] for p in points])
+    assert v[0] == pytest.approx(0.6)
+    rises = blocks.crossings(t, v - 0.6, 0.0, "rise")
+    assert rises[0] == pytest.approx(0.2e-9, rel=1e-9)
+    assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, 1 / 600e6), rel=1e-9)
+
+
+def test_tables_and_ngspice_failures(tmp_path):
+    with pytest.raises(BlockError):
+        blocks.read_table(tmp_path / "absent.txt", 1)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0 x\n1 2 1 3\n")
+    with pytest.raises(BlockError):
+        blocks.read_table(garbled, 2)
+    short = tmp_path / "short.txt"
+    short.write_text("0 1 0 1\n")
+    with pytest.raises(BlockError):
+        blocks.read_table(short, 3)
+    good = tmp_path / "ac.txt"
+    good.write_text("1e3 1 -2 1e3 3 4\n")
+    freq, (a, b) = blocks.read_table(good, 2, complex_values=True)
+    assert freq[0] == 1e3 and a[0] == 1 - 2j and b[0] == 3 + 4j
+
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* no models\n")
+    netlist.write_text("* no cells\n")
+    session = blocks.Session(tmp_path / "work", header, netlist, 1.8, 27)
+    deck = session.deck("divider of two resistors", ["v1 a 0 1", "r1 a b 1k", "r2 b 0 1k"],
+                        ["op", "wrdata half.txt v(b)"])
+    session.run("half", deck, ["half.txt"])
+    assert blocks.read_table(session.work / "half.txt", 1)[1][0][0] == pytest.approx(0.5)
+    with pytest.raises(BlockError):
+        session.run("missing", deck, ["other.txt"])
+    broken = session.deck("unknown device", ["v1 a 0 1", "xq a 0 nokit_device"], ["op", "wrdata x.txt v(a)"])
+    with pytest.raises(BlockError):
+        session.run("broken", broken, ["x.txt"])
+    with pytest.raises(BlockError):
+        session.bias({"i_vi"})
+    with pytest.raises(BlockError):
+        blocks.Session(tmp_path / "work", tmp_path / "none.spice", netlist, 1.8, 27)
