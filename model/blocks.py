@@ -13,6 +13,7 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 RATIOS = (10, 12, 14)
 DIVIDER_RATIOS = (10, 14)
+DIVIDER_MARGIN = 1.1
 RD_CODE = 12
 TP_CODE = 4
 BANDS = 16
@@ -323,15 +324,17 @@ def lock_point(vctrl, freq, target):
 
 
 def choose_band(vctrl, table, target, mid):
-    """Band whose lock point for target lies nearest mid, with that vctrl and slope."""
-    best = None
-    for band in range(BANDS):
-        found = lock_point(vctrl, table[str(band)], target)
-        if found and (best is None or abs(found[0] - mid) < abs(best[1] - mid)):
-            best = (band, found[0], found[1])
-    if best is None:
-        raise BlockError(f"no band reaches {target / 1e6:.0f} MHz inside the grid")
-    return best
+    """Band the binary search settles on (the slowest that reaches target at mid-window),
+    with the vctrl and slope at which it runs at target."""
+    reaching = [band for band in range(BANDS)
+                if float(np.polyval(np.polyfit(vctrl, table[str(band)], min(3, len(vctrl) - 1)), mid)) >= target]
+    if not reaching:
+        raise BlockError(f"no band reaches {target / 1e6:.0f} MHz at mid-window")
+    band = max(reaching)
+    found = lock_point(vctrl, table[str(band)], target)
+    if found is None:
+        raise BlockError(f"band {band} does not reach {target / 1e6:.0f} MHz inside the grid")
+    return (band,) + found
 
 
 def divider_positions(states, ratio):
@@ -1014,9 +1017,13 @@ def measure(work, header, netlist, corner, vdd, temp):
     loop_filter = measure_filter(session, lock["vctrl"], taps)
     preset = measure_preset(session, taps)
 
+    # the highest searched frequency is band 0 at the narrow window's top, tried with 10 % to spare
     top, _ = ring_point(grid, ring["f_hz"]["0"], window["narrow_hi_v"])
     swing, _ = ring_point(grid, ring["vreg_v"]["0"], window["narrow_hi_v"])
-    divider = measure_divider(session, top, swing)
+    divider = measure_divider(session, DIVIDER_MARGIN * top, swing)
+    if not divider["max_hz"]:
+        divider = measure_divider(session, top, swing)
+    divider["search_top_hz"] = top
 
     params = {
         "corner": corner, "vdd": float(vdd), "temp": float(temp),

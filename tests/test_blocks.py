@@ -113,6 +113,7 @@ def test_lock_point_and_band_choice():
     band, vctrl, _ = blocks.choose_band(grid, table, 600e6, 1.15)
     assert band == 6
     assert abs(vctrl - 1.15) < 0.05
+    assert blocks.choose_band(grid, table, 700e6, 1.15)[0] == 3
     with pytest.raises(BlockError):
         blocks.lock_point(grid, table["2"][::-1], 600e6)
     with pytest.raises(BlockError):
