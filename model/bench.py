@@ -89,7 +89,7 @@ def main():
     begin = time.time()
     try:
         params, cpu = blocks.measure(work, header, netlist, corner, vdd, temp)
-    except blocks.BlockError as error:
+    except blocks.FAILURES as error:
         print(f"error: {error}", file=sys.stderr)
         raise SystemExit(1)
     print(f"# blocks at {corner}: {sum(cpu.values()):.0f} s cpu in {len(cpu)} ngspice runs, "

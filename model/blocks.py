@@ -4,10 +4,11 @@ import math
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
 
 import numpy as np
+
+from scripts.measure import MeasureError, crossings
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -38,11 +39,14 @@ class BlockError(RuntimeError):
     pass
 
 
+FAILURES = (BlockError, MeasureError)
+
+
 class Unsettled(BlockError):
     pass
 
 
-# ---------------------------------------------------------------- waveform measures
+# waveform measures
 
 def _checked(t, v):
     t = np.asarray(t, dtype=float)
@@ -54,21 +58,6 @@ def _checked(t, v):
     if np.any(np.diff(t) < 0):
         raise BlockError("time is not monotonic")
     return t, v
-
-
-def crossings(t, v, level, edge="rise"):
-    """Times at which v crosses level, by linear interpolation."""
-    t, v = _checked(t, v)
-    above = v > level
-    if edge == "rise":
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    elif edge == "fall":
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-    else:
-        raise BlockError(f"unknown edge {edge!r}")
-    t0, t1 = t[index], t[index + 1]
-    v0, v1 = v[index], v[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def value_at(t, v, when):
@@ -157,7 +146,7 @@ def geometric_limit(samples):
     return float(amplitude), float(q)
 
 
-# ---------------------------------------------------------------- small-signal fits
+# small-signal fits
 
 def zero_pole_response(freq, gain, zero, poles):
     s = 2j * np.pi * np.asarray(freq, dtype=float)
@@ -280,7 +269,7 @@ def corner_frequency(freq, response, drop_db=3.0):
     return float(np.exp(lf[0] + (math.log(level) - lm[0]) * (lf[1] - lf[0]) / (lm[1] - lm[0])))
 
 
-# ---------------------------------------------------------------- codes and ring tables
+# codes and ring tables
 
 def rc_count(tau):
     """Reference edges after rc_start up to and including the first with rc_done high."""
@@ -308,6 +297,12 @@ def ring_grid(low, high, points=RING_POINTS, margin=RING_MARGIN_V):
     return list(np.linspace(low - margin, high + margin, points))
 
 
+def ring_point(grid, column, vctrl):
+    """Value and slope of a ring table column at vctrl, by a cubic through the grid."""
+    fit = np.polyfit(grid, column, min(3, len(grid) - 1))
+    return float(np.polyval(fit, vctrl)), float(np.polyval(np.polyder(fit), vctrl))
+
+
 def lock_point(vctrl, freq, target):
     """vctrl and slope at which a band's f(vctrl) reaches target, by a cubic through the grid."""
     v = np.asarray(vctrl, dtype=float)
@@ -323,17 +318,28 @@ def lock_point(vctrl, freq, target):
     return guess, float(np.polyval(np.polyder(fit), guess))
 
 
-def choose_band(vctrl, table, target, mid):
-    """Band the binary search settles on (the slowest that reaches target at mid-window),
-    with the vctrl and slope at which it runs at target."""
-    reaching = [band for band in range(BANDS)
-                if float(np.polyval(np.polyfit(vctrl, table[str(band)], min(3, len(vctrl) - 1)), mid)) >= target]
-    if not reaching:
-        raise BlockError(f"no band reaches {target / 1e6:.0f} MHz at mid-window")
-    band = max(reaching)
+def choose_band(vctrl, table, target, window):
+    """Band the acquisition ends in, with the vctrl and slope at which it runs at target.
+
+    The binary search at mid-window keeps the slowest band that reaches target (band 0 if
+    none does), and steering then steps the band, twice at most, while the lock point lies
+    outside the narrow window."""
+    low, mid, high = window["narrow_lo_v"], window["tap_mid_v"], window["narrow_hi_v"]
+
+    def at(band, v):
+        return ring_point(vctrl, table[str(band)], v)[0]
+
+    band = max((b for b in range(BANDS) if at(b, mid) >= target), default=0)
+    for _ in range(2):
+        if at(band, low) > target and band < BANDS - 1:
+            band += 1
+        elif at(band, high) < target and band > 0:
+            band -= 1
+        else:
+            break
     found = lock_point(vctrl, table[str(band)], target)
-    if found is None:
-        raise BlockError(f"band {band} does not reach {target / 1e6:.0f} MHz inside the grid")
+    if found is None or not low <= found[0] <= high:
+        raise BlockError(f"no band runs at {target / 1e6:.0f} MHz inside the narrow window")
     return (band,) + found
 
 
@@ -356,12 +362,12 @@ def divider_cycles(states, ratio):
     return [(b - a) % (4 * ratio) for a, b in zip(positions, positions[1:])]
 
 
-# ---------------------------------------------------------------- ngspice
+# ngspice
 
 class Session:
     """One working folder of ngspice runs at a corner, with the CPU time they took."""
 
-    def __init__(self, work, header, netlist, vdd, temp):
+    def __init__(self, work, header, netlist, vdd):
         self.work = Path(work)
         self.header = Path(header)
         self.netlist = Path(netlist)
@@ -369,7 +375,6 @@ class Session:
             if not path.is_file():
                 raise BlockError(f"{path} is missing")
         self.vdd = float(vdd)
-        self.temp = float(temp)
         self.work.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
         self.currents = {}
@@ -385,7 +390,6 @@ class Session:
         path.write_text(text)
         for output in outputs:
             (self.work / output).unlink(missing_ok=True)
-        begin = time.time()
         with open(log, "w") as handle:
             process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=self.work,
                                        stdout=handle, stderr=subprocess.STDOUT)
@@ -401,7 +405,6 @@ class Session:
         for output in outputs:
             if not (self.work / output).is_file():
                 raise BlockError(f"{path} wrote no {output}, see {log}")
-        self.wall = time.time() - begin
         return text
 
     def bias(self, used):
@@ -441,7 +444,7 @@ def read_table(path, count, complex_values=False):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
-# ---------------------------------------------------------------- blocks
+# blocks
 
 def measure_bias(session):
     """Output currents of the bias block into diode loads; the other decks take these values,
@@ -534,8 +537,8 @@ def measure_window(session):
 
 
 def measure_preset(session, taps):
-    """Time for vctrl to settle within 1 mV after each step of the bandwidth trim (mid to low tap,
-    low to high tap), filter and preset buffer driven from the window ladder."""
+    """Time for vctrl to settle within 1 mV after the 60 mV step from the mid to the low trim tap
+    and after the 120 mV step on to the high one, filter and buffer fed from the window ladder."""
     vdd = session.vdd
     hold = 25e-6
     t1, t2 = 0.2e-6, 0.2e-6 + hold
@@ -559,7 +562,7 @@ def measure_preset(session, taps):
         raise BlockError(f"vctrl starts at {vctrl[0]:.4f} V, not at the mid-window tap")
     low = settle_time(t[t <= t2], vctrl[t <= t2], taps["tap_lo_v"], TRIM_SETTLE_V, t1)
     high = settle_time(t, vctrl, taps["tap_hi_v"], TRIM_SETTLE_V, t2)
-    return {"settle_s": max(low, high), "settle_low_s": low, "settle_high_s": high}
+    return {"settle_s": low, "settle_high_s": high}
 
 
 def measure_filter(session, vctrl, taps):
@@ -745,11 +748,11 @@ def crossing_offset(t, difference, centre, period):
     return float(near[np.argmin(np.abs(near - centre))] - centre)
 
 
-def detector_setups(ring, grid, mid):
+def detector_setups(ring, grid, window):
     setups = {}
     for ratio in RATIOS:
         target = ratio * F_REF
-        band, vctrl, slope = choose_band(grid, ring["f_hz"], target, mid)
+        band, vctrl, slope = choose_band(grid, ring["f_hz"], target, window)
         vreg = float(np.interp(vctrl, grid, ring["vreg_v"][str(band)]))
         setups[ratio] = {"band": band, "vctrl": vctrl, "kvco_hz_per_v": slope, "vreg": vreg}
     return setups
@@ -771,7 +774,8 @@ def measure_detector(session, setups, codes):
     for ratio, setup in setups.items():
         probe += [f"alterparam {pin}={level}" for pin, level in bits("b", setup["band"], 4).items()]
         probe += [f"alterparam vc={setup['vctrl']:.5f}", f"alterparam fring={ratio * F_REF:.6e}",
-                  f"alterparam amp={setup['vreg']:.4f}", "reset", f"tran {DETECTOR_STEP / 2:.4g} {first + T_REF + 3e-9:.4g} 0 {DETECTOR_STEP:.4g}",
+                  f"alterparam amp={setup['vreg']:.4f}", "reset",
+                  f"tran {DETECTOR_STEP / 2:.4g} {first + T_REF + 3e-9:.4g} 0 {DETECTOR_STEP:.4g}",
                   f"wrdata window_{ratio}.txt v(p) v(ph1) v(phb1)", "destroy all"]
     wave = "pulse(0 {{amp}} {{{delay}}} {{0.12/fring}} {{0.12/fring}} {{0.38/fring}} {{1/fring}})"
     ring_p = wave.format(delay=f"{start}-0.06/fring")
@@ -781,7 +785,7 @@ def measure_detector(session, setups, codes):
     session.run("detector_window", session.deck("detector window against the ring", lines, probe),
                 [f"window_{ratio}.txt" for ratio in setups])
 
-    result = {"kpd_v_per_rad": {}, "tp_s": {}, "offset_s": {}, "vs_drop_v": {}, "polarity": {}}
+    result = {"kpd_v_per_rad": {}, "tp_s": {}, "vs_drop_v": {}, "polarity": {}}
     for ratio, setup in setups.items():
         period = 1 / (ratio * F_REF)
         t, (p, ph, phb) = read_table(session.work / f"window_{ratio}.txt", 3)
@@ -819,7 +823,7 @@ def measure_detector(session, setups, codes):
                 "current": mean_between(t, current, last - T_REF + 1e-9, last - 1e-9),
                 "wave": (t, vs_p - vs_n)})
         late, early = runs
-        amplitude, q = geometric_limit(np.subtract(late["diff"], early["diff"]))
+        amplitude, _ = geometric_limit(np.subtract(late["diff"], early["diff"]))
         shift = late["offset"] - early["offset"]
         if not 1.5 * KPD_STEP_S < shift < 2.5 * KPD_STEP_S:
             raise BlockError(f"ring crossing moved {shift * 1e12:.1f} ps for a {2 * KPD_STEP_S * 1e12:.0f} ps step")
@@ -827,7 +831,6 @@ def measure_detector(session, setups, codes):
         kpd = -amplitude / shift / (2 * np.pi * ratio * F_REF)
         result["kpd_v_per_rad"][str(ratio)] = abs(kpd)
         result["tp_s"][str(ratio)] = 0.5 * (late["tp"] + early["tp"])
-        result["offset_s"][str(ratio)] = 0.5 * (late["offset"] + early["offset"])
         drop = [geometric_limit(run["drop"])[0] for run in runs]
         result["vs_drop_v"][str(ratio)] = float(np.mean(drop))
         steady = [run["diff"][-1] for run in runs]
@@ -835,11 +838,10 @@ def measure_detector(session, setups, codes):
         result["polarity"][str(ratio)] = int(np.sign(kpd * slope))
         if decay:
             t, late_wave = late["wave"]
-            _, early_wave = early["wave"]
+            early_wave = np.interp(t, *early["wave"])
             tau = decay_tau(t, late_wave - early_wave, late["fall"] + 10e-9, late["fall"] + 30e-9)
             result["pole_hz"] = 1 / (2 * np.pi * tau)
             result["k"] = (T_REF - result["tp_s"]["12"]) / tau
-            result["q"] = q
     return result
 
 
@@ -986,15 +988,9 @@ def measure_rd(session, cs):
     return values
 
 
-def ring_point(grid, column, vctrl):
-    """Value and slope of a ring table column at vctrl, by a cubic through the grid."""
-    fit = np.polyfit(grid, column, min(3, len(grid) - 1))
-    return float(np.polyval(fit, vctrl)), float(np.polyval(np.polyder(fit), vctrl))
-
-
 def measure(work, header, netlist, corner, vdd, temp):
     """Every block figure of the behavioural loop at one corner, as the model's parameters."""
-    session = Session(work, header, netlist, vdd, temp)
+    session = Session(work, header, netlist, vdd)
     measure_bias(session)
     rccal = measure_rccal(session)
     window = measure_window(session)
@@ -1002,7 +998,7 @@ def measure(work, header, netlist, corner, vdd, temp):
     grid = ring_grid(window["wide_lo_v"], window["wide_hi_v"])
     ring = measure_ring(session, grid)
 
-    setups = detector_setups(ring, grid, window["tap_mid_v"])
+    setups = detector_setups(ring, grid, window)
     codes = {"rd": RD_CODE, "cs": rccal["cs"], "tp": TP_CODE}
     detector = measure_detector(session, setups, codes)
     if any(sign != -1 for sign in detector["polarity"].values()):
@@ -1033,8 +1029,7 @@ def measure(work, header, netlist, corner, vdd, temp):
             "kpd_v_per_rad": detector["kpd_v_per_rad"], "rd_code": RD_CODE,
             "r0_ohm": rd[RD_CODE] / (1 + RD_CODE / 20), "rd_ohm": rd,
             "pole_hz": detector["pole_hz"], "k": detector["k"], "tp_s": detector["tp_s"],
-            "cs": rccal["cs"], "tp_code": TP_CODE, "offset_s": detector["offset_s"],
-            "vs_drop_v": detector["vs_drop_v"],
+            "cs": rccal["cs"], "tp_code": TP_CODE, "vs_drop_v": detector["vs_drop_v"],
             "band": {str(n): s["band"] for n, s in setups.items()},
             "vctrl_v": {str(n): s["vctrl"] for n, s in setups.items()},
             "kvco_hz_per_v": {str(n): s["kvco_hz_per_v"] for n, s in setups.items()},

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from model import blocks
+from scripts.measure import crossings
 from model.blocks import BlockError
 
 
@@ -110,14 +111,22 @@ def test_lock_point_and_band_choice():
     assert vctrl == pytest.approx(0.54 + 600e6 * 1.2 / 1.6e9, rel=1e-9)
     assert slope == pytest.approx(1.6e9 / 1.2, rel=1e-9)
     assert blocks.lock_point(grid, table["2"], 2e9) is None
-    band, vctrl, _ = blocks.choose_band(grid, table, 600e6, 1.15)
+    window = {"narrow_lo_v": 0.95, "tap_mid_v": 1.15, "narrow_hi_v": 1.35}
+    band, vctrl, _ = blocks.choose_band(grid, table, 600e6, window)
     assert band == 6
     assert abs(vctrl - 1.15) < 0.05
-    assert blocks.choose_band(grid, table, 700e6, 1.15)[0] == 3
+    assert blocks.choose_band(grid, table, 700e6, window)[0] == 3
+    # no band reaches the target at mid-window: band 0, locked above mid by steering
+    band, vctrl, _ = blocks.choose_band(grid, table, 1.0e9, window)
+    assert band == 0 and vctrl > 1.15
+    # band 5 locks under a narrow window at 1.121 V: steering steps to band 6, at 1.16 V
+    narrow = {"narrow_lo_v": 1.14, "tap_mid_v": 1.15, "narrow_hi_v": 1.17}
+    band, vctrl, _ = blocks.choose_band(grid, table, 620e6, narrow)
+    assert band == 6 and vctrl == pytest.approx(1.16, abs=1e-6)
     with pytest.raises(BlockError):
         blocks.lock_point(grid, table["2"][::-1], 600e6)
     with pytest.raises(BlockError):
-        blocks.choose_band(grid, table, 5e9, 1.15)
+        blocks.choose_band(grid, table, 5e9, window)
 
 
 def state(position, ratio):
@@ -160,7 +169,7 @@ def test_ring_wave_crossings():
     t = np.array([p[0] for p in points])
     v = np.array([p[1] for p in points])
     assert v[0] == pytest.approx(0.6)
-    rises = blocks.crossings(t, v - 0.6, 0.0, "rise")
+    rises = crossings(t, v - 0.6, 0.0, "rise")
     assert rises[0] == pytest.approx(0.2e-9, rel=1e-9)
     assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, 1 / 600e6), rel=1e-9)
 
@@ -185,7 +194,7 @@ def test_tables_and_ngspice_failures(tmp_path):
     netlist = tmp_path / "cells.spice"
     header.write_text("* no models\n")
     netlist.write_text("* no cells\n")
-    session = blocks.Session(tmp_path / "work", header, netlist, 1.8, 27)
+    session = blocks.Session(tmp_path / "work", header, netlist, 1.8)
     deck = session.deck("divider of two resistors", ["v1 a 0 1", "r1 a b 1k", "r2 b 0 1k"],
                         ["op", "wrdata half.txt v(b)"])
     session.run("half", deck, ["half.txt"])
@@ -198,4 +207,4 @@ def test_tables_and_ngspice_failures(tmp_path):
     with pytest.raises(BlockError):
         session.bias({"i_vi"})
     with pytest.raises(BlockError):
-        blocks.Session(tmp_path / "work", tmp_path / "none.spice", netlist, 1.8, 27)
+        blocks.Session(tmp_path / "work", tmp_path / "none.spice", netlist, 1.8)
