@@ -63,10 +63,13 @@ def loop_figures(params, work):
 
 
 def described(values):
-    if not isinstance(values, dict):
-        return str(values)
-    return ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
-                     for key, value in values.items())
+    if isinstance(values, dict):
+        return ", ".join(f"{key} {described(value)}" for key, value in values.items())
+    if isinstance(values, (list, tuple)):
+        return "(" + ", ".join(described(value) for value in values) + ")"
+    if isinstance(values, float):
+        return f"{values:.4g}"
+    return str(values)
 
 
 def main():
@@ -112,11 +115,15 @@ def main():
     if rows is None:
         print("# model/loopmodel.py is not there yet: block figures only")
         return
+    print_loop(params, rows)
+
+
+def print_loop(params, rows):
+    detector = params["detector"]
     for n, row in rows.items():
-        detector = params["detector"]
-        print(f"# N = {n}: band {detector['band'][str(n)]}, cs {detector['cs']}, "
-              f"K_VCO {detector['kvco_hz_per_v'][str(n)] / 1e6:.0f} MHz/V, "
-              f"K_PD {detector['kpd_v_per_rad'][str(n)]:.4g} V/rad at rd {detector['rd_code']}")
+        print(f"# N = {n}: measured K_VCO {detector['kvco_hz_per_v'][str(n)] / 1e6:.0f} MHz/V in band "
+              f"{detector['band'][str(n)]}, K_PD {detector['kpd_v_per_rad'][str(n)]:.4g} V/rad at rd "
+              f"{detector['rd_code']}, cs {detector['cs']}")
         print(f"#   trim: {described(row['trim'])}")
         extra = {k: v for k, v in row["linear"].items() if k not in ("bandwidth_mhz", "phase_margin_deg")}
         print(f"#   loop: {described(extra)}")

@@ -15,6 +15,7 @@ T_REF = 1 / F_REF
 RATIOS = (10, 12, 14)
 DIVIDER_RATIOS = (10, 14)
 DIVIDER_MARGIN = 1.1
+DIVIDER_STEPS_PER_CYCLE = 20
 RD_CODE = 12
 TP_CODE = 4
 BANDS = 16
@@ -939,7 +940,7 @@ def measure_divider(session, freq, amplitude):
     control = [f"save {saves}"]
     for ratio in DIVIDER_RATIOS:
         control += [f"alterparam {pin}={level}" for pin, level in bits("n", ratio, 4).items()]
-        control += ["reset", f"tran {period / 30:.4g} {stop:.4g}", f"wrdata divider_{ratio}.txt {saves}",
+        control += ["reset", f"tran {period / DIVIDER_STEPS_PER_CYCLE:.4g} {stop:.4g}", f"wrdata divider_{ratio}.txt {saves}",
                     "destroy all"]
     session.run("divider", session.deck("divider at the highest searched frequency", lines, control),
                 [f"divider_{ratio}.txt" for ratio in DIVIDER_RATIOS])
