@@ -43,3 +43,4 @@ blocks: setup
 
 include rtl/rtl.mk
 include model/model.mk
+include model/params.mk

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import rules
 from scripts.measure import MeasureError, crossings
 
 F_REF = 50e6
@@ -272,20 +273,6 @@ def corner_frequency(freq, response, drop_db=3.0):
 
 # codes and ring tables
 
-def rc_count(tau):
-    """Reference edges after rc_start up to and including the first with rc_done high."""
-    if not tau > 0:
-        raise BlockError(f"timer interval {tau} s")
-    return math.ceil(tau / T_REF - 1e-9)
-
-
-def cs_code(count):
-    for code, limit in ((7, 28), (6, 31), (5, 34), (4, 38), (3, 43), (2, 49), (1, 58)):
-        if count <= limit:
-            return code
-    return 0
-
-
 def bits(name, value, width):
     if not 0 <= value < 2 ** width:
         raise BlockError(f"{name} code {value} does not fit {width} bits")
@@ -485,8 +472,10 @@ def measure_rccal(session):
     if t_start.size != 1 or t_done.size != 1:
         raise BlockError("rc_start or rc_done did not rise exactly once")
     tau = float(t_done[0] - t_start[0])
-    count = rc_count(tau)
-    return {"tau_s": tau, "count": count, "cs": cs_code(count)}
+    if not tau > 0:
+        raise BlockError(f"timer interval {tau} s")
+    count = rules.rc_count(tau)
+    return {"tau_s": tau, "count": count, "cs": rules.cs_from_count(count)}
 
 
 def trip_point(t, vctrl, flag, level):

@@ -91,19 +91,6 @@ def test_corner_of_a_single_pole():
         blocks.corner_frequency(freq, np.ones(freq.size))
 
 
-def test_rc_count_and_cs_rule():
-    assert blocks.rc_count(0.815e-6) == 41
-    assert blocks.cs_code(41) == 3
-    assert blocks.rc_count(40e-9) == 2
-    assert blocks.rc_count(40.5e-9) == 3
-    assert [blocks.cs_code(c) for c in (24, 28, 29, 31, 34, 38, 43, 49, 58, 59, 66)] == \
-        [7, 7, 6, 6, 5, 4, 3, 2, 1, 0, 0]
-    for count in range(24, 67):
-        assert blocks.cs_code(count) == min(7, max(0, round((40.75 / count - 0.64) / 0.12)))
-    with pytest.raises(BlockError):
-        blocks.rc_count(-1e-9)
-
-
 def test_lock_point_and_band_choice():
     grid = [0.93, 1.08, 1.22, 1.37]
     table = {str(b): [(v - 0.54) * 1.6e9 / (1 + 0.1 * b) for v in grid] for b in range(blocks.BANDS)}

@@ -7,6 +7,8 @@ def test_rc_count_rounds_up():
     assert rules.rc_count(0.815e-6) == 41
     assert rules.rc_count(0.8e-6) == 40
     assert rules.rc_count(0.8001e-6) == 41
+    assert rules.rc_count(40e-9) == 2
+    assert rules.rc_count(40.5e-9) == 3
 
 
 def test_rc_count_rejects_garbage():
@@ -23,6 +25,8 @@ def test_cs_codes_at_the_corners():
     assert rules.cs_from_count(28) == 7
     assert rules.cs_from_count(29) == 6
     assert rules.cs_from_count(59) == 0
+    assert [rules.cs_from_count(c) for c in (24, 28, 29, 31, 34, 38, 43, 49, 58, 59, 66)] == \
+        [7, 7, 6, 6, 5, 4, 3, 2, 1, 0, 0]
 
 
 def test_cs_code_follows_the_multiplier():
