@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import rules  # noqa: E402
+from model import blocks, loopmodel, rules  # noqa: E402
 from scripts import measure  # noqa: E402
 
 F_REF = 50e6
@@ -27,6 +27,7 @@ HEADER = os.environ.get("SIGNOFF_HEADER")
 NETLIST = os.environ.get("SIGNOFF_NETLIST")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
+TEMP = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 PORTS = ("vdd 0 ref_in en clk_out ref_clk div_out ds0 ds1 ds2 ds3 ds4 ds5 win_hi win_lo rc_done "
          "band0 band1 band2 band3 rd0 rd1 rd2 rd3 rd4 cs0 cs1 cs2 tp0 tp1 tp2 n0 n1 n2 n3 "
@@ -122,28 +123,15 @@ def simulate(name, deck, stop, columns):
 
 
 def rc_timer():
-    """cs code from the replica RC timer at this corner, biased by the bias block."""
-    start, stop = 1e-6, 3e-6
-    lines = [f"cspll rc timer", f".include {HEADER}", f".include {NETLIST}",
-             f"vsup vdd 0 {VDD}", f"ven d_en 0 {VDD}", "ren d_en en 1k",
-             f"vstart d_start 0 pwl(0 0 {start:.4e} 0 {start + 100e-12:.4e} {VDD})", "rstart d_start rc_start 1k",
-             "xbias vdd 0 en i_cspd i_vi i_ldo i_win i_rc i_pg i_pre bias",
-             "xrc vdd 0 i_rc rc_start rc_done rccal", "cdone rc_done 0 5f"]
-    lines += [f"vload_{name} {name} 0 0.6" for name in ("i_cspd", "i_vi", "i_ldo", "i_win", "i_pg", "i_pre")]
-    data = WORK / "rc_timer.txt"
-    lines += [".control", "set num_threads=1", "option method=trap", "save v(rc_start) v(rc_done)",
-              f"tran 1n {stop:.4e} 0 2n", f"wrdata {data} v(rc_start) v(rc_done)", ".endc", ".end"]
-    t, (rc_start, rc_done) = run_deck("rc_timer", lines, stop, 2)
-    began = measure.crossings(t, rc_start, VDD / 2, "rise")
-    done = measure.crossings(t, rc_done, VDD / 2, "rise")
-    if began.size != 1 or done.size < 1 or done[0] <= began[0]:
-        raise RuntimeError("the RC timer did not trip once after its start")
-    tau = done[0] - began[0]
-    count = rules.rc_count(tau)
-    if not rules.rc_count_valid(count):
-        raise RuntimeError(f"RC timer count {count} is outside its valid range")
-    print(f"# rc timer {tau * 1e6:.3f} us, count {count}, cs code {rules.cs_from_count(count)}", flush=True)
-    return rules.cs_from_count(count)
+    """cs code from the replica RC timer at this corner, as the logic sets it."""
+    session = blocks.Session(WORK / "rc_timer", HEADER, NETLIST, VDD)
+    blocks.measure_bias(session)
+    timer = blocks.measure_rccal(session)
+    if not rules.rc_count_valid(timer["count"]):
+        raise RuntimeError(f"RC timer count {timer['count']} is outside its valid range")
+    print(f"# rc timer {timer['tau_s'] * 1e6:.3f} us, count {timer['count']}, cs code {timer['cs']}",
+          flush=True)
+    return timer["cs"]
 
 
 def ring_frequency(name, band, vctrl):
@@ -246,6 +234,21 @@ def figures(t, clk, supply, out_edges, ref_edges):
     }
 
 
+def step_error(params, band, vlock, out_edges, ref_edges):
+    """The model from the transistors' own phase step, against their response."""
+    period = 1 / F_TARGET
+    stop = LOCK_US * 1e-6
+    ref_edges = ref_edges[ref_edges < stop - period]
+    offsets = measure.edge_offsets(out_edges, ref_edges, ref_edges[0], ref_edges[-1], period)
+    step = offsets[0] - offsets[-1]
+    state = dict(CODES, band=band, vctrl=vlock)
+    model_refs, model_offsets = loopmodel.step_response(params, N_RATIO, state, step, stop, WORK / "step")
+    print(f"# phase step {step * 1e12:.0f} ps; model from the same step, first offsets "
+          f"{(model_offsets[0] - model_offsets[-1]) * 1e12:.0f} ps", flush=True)
+    return measure.step_error_pct(ref_edges - ref_edges[0], offsets,
+                                  model_refs - model_refs[0], model_offsets)
+
+
 def plot(t, vctrl, out_edges, ref_edges, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -273,14 +276,21 @@ def main():
     vlock, slope = trim(band, taps)
     print(f"# rd code {CODES['rd']}, cs code {CODES['cs']}, tp code {CODES['tp']}", flush=True)
     vlock, shift = align(band, vlock, slope)
-    t, clk, ref, supply, vctrl = lock_run(band, vlock, shift)
     if LOCK_US < 1.0:
+        lock_run(band, vlock, shift)
         print(f"# slice of {LOCK_US * 1e3:.0f} ns only, no figures")
         return
+    # the model's block figures are measured on another core while the transistor loop runs
+    with ThreadPoolExecutor(1) as pool:
+        model = pool.submit(blocks.measure, WORK / "model", HEADER, NETLIST, CORNER, VDD, TEMP)
+        t, clk, ref, supply, vctrl = lock_run(band, vlock, shift)
+        params, cpu = model.result()
+    print(f"# model blocks: {sum(cpu.values()):.0f} s cpu", flush=True)
     out_edges = measure.crossings(t, clk, VDD / 2, "rise")
     ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
     for name, value in figures(t, clk, supply, out_edges, ref_edges).items():
         print(f"{name} = {value:.6g}")
+    print(f"step_error_pct = {step_error(params, band, vlock, out_edges, ref_edges):.6g}")
     plot(t, vctrl, out_edges, ref_edges, WORK / "lock_transient.png")
 
 
