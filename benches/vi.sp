@@ -2,7 +2,7 @@ vi: v/i converter at the detector's common mode, output held at mid-window
 
 .include circuits/vi.sp
 
-.param cmdrop=0.15 vdiff=0 trk=1 up=0 dn=0
+.param cmdrop=0.15 vdiff=0 trk=1 up=0 dn=0 cs=3 vmid=0.643
 
 vdd vdd 0 {vdd}
 vbias vb 0 {vdd}
@@ -14,12 +14,16 @@ vn en 0 {vdd-cmdrop-vdiff/2}
 rp ep vs_p 100k
 rn en vs_n 100k
 
-vout out 0 1.15
+* out at a fraction of vdd, as the window ladder places mid-window
+vout out 0 {vmid*vdd}
 vtrack track 0 {vdd*trk}
 vup steer_up 0 {vdd*up}
 vdn steer_dn 0 {vdd*dn}
+vcs0 cs0 0 {vdd*(cs-2*floor(cs/2))}
+vcs1 cs1 0 {vdd*(floor(cs/2)-2*floor(cs/4))}
+vcs2 cs2 0 {vdd*floor(cs/4)}
 
-xvi vdd 0 vs_p vs_n out ib track steer_up steer_dn 0 0 0 vi
+xvi vdd 0 vs_p vs_n out ib track steer_up steer_dn cs0 cs1 cs2 vi
 
 .control
 set num_threads=1
@@ -28,27 +32,56 @@ set num_threads=1
 op
 let i_error_na = i(vout)*1e9
 let i_supply_ua = -i(vdd)*1e6
-print i_error_na i_supply_ua
-alterparam cmdrop=0.45
+let power_uw = (-i(vdd)-i(vbias))*v(vdd)*1e6
+print i_error_na i_supply_ua power_uw
+
+* common-mode range, vdd-0.5 v and vdd
+alterparam cmdrop=0.5
 reset
 op
 let i_error_cm_low_na = i(vout)*1e9
 print i_error_cm_low_na
+alterparam cmdrop=0
+reset
+op
+let i_error_cm_high_na = i(vout)*1e9
+print i_error_cm_high_na
 
-* transconductance from +-10 mV
+* ends of the lock window
 alterparam cmdrop=0.15
-alterparam vdiff=0.01
+alterparam vmid=0.54
 reset
 op
-let ip = i(vout)
-set ipos = $&ip
-alterparam vdiff=-0.01
+let i_error_out_low_na = i(vout)*1e9
+print i_error_out_low_na
+alterparam vmid=0.75
 reset
 op
-let gvi_ua_per_v = ( $ipos - i(vout) )/0.02*1e6
-print gvi_ua_per_v
+let i_error_out_high_na = i(vout)*1e9
+print i_error_out_high_na
+alterparam vmid=0.643
+
+* transconductance from +-10 mV at three common modes
+foreach drop 0.15 0.5 0
+  alterparam cmdrop=$drop
+  alterparam vdiff=0.01
+  reset
+  op
+  let ip = i(vout)
+  set ipos = $&ip
+  alterparam vdiff=-0.01
+  reset
+  op
+  let g = ( $ipos - i(vout) )/0.02*1e6
+  set g_$drop = $&g
+end
+let gvi_ua_per_v = $g_0.15
+let gvi_cm_low_ua_per_v = $g_0.5
+let gvi_cm_high_ua_per_v = $g_0
+print gvi_ua_per_v gvi_cm_low_ua_per_v gvi_cm_high_ua_per_v
 
 * track low: each steering current, then neither
+alterparam cmdrop=0.15
 alterparam vdiff=0
 alterparam trk=0
 alterparam up=1

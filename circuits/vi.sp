@@ -1,81 +1,183 @@
 .subckt vi vdd vss vs_p vs_n out ibias track steer_up steer_dn cs0 cs1 cs2
 
-* bias diode, 2 uA in
-xm1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+* ibias diode, 2 uA; biases the cascodes, the steering and the core start-up
+xmr ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=20 ad=0.9 as=0.9 pd=7 ps=7
 
-* input pair, area for offset
-xm2 f1 vs_p s1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3 f2 vs_n s2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* degeneration sets g_vi
-xr1 s1 tail vss sky130_fd_pr__res_high_po w=0.35 l=700
-xr2 s2 tail vss sky130_fd_pr__res_high_po w=0.35 l=700
-* tail 0.5 uA
-xm4 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Constant-gm core. Its current is ln(8)*n*vt/r_b, so gm*r_s of the input pair holds at
+* about 13 at every corner and the degeneration pole stays a fixed multiple of the lead zero.
+* r_b is res_high_po like r_s. The fold gate pf is the core's pmos diode.
+xpb1 nb1 pf vdd vi_pu
+xpb2 pf pf vdd vi_pu
+* 1:8 pair in weak inversion
+xmb1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb2 pf nb1 rb vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+* r_b, 345 kohm
+xrb rb vss vss sky130_fd_pr__res_high_po w=0.35 l=345
+* About 30 nA from pf keeps the core out of its zero-current state; it shifts the core current
+* by a few percent. w = 0.5 because the ss model has no nfet of w = 0.42 at l = 20.
+xsta pf ibias sta vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xstb sta ibias stb vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xstc stb ibias stc vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xstd stc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* fold sources 0.5 uA, long for matching
-xm5 f1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
-xm6 f2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
-xm7 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-xm8 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+* Input pair, 1.15 uA a side. l = 0.5 keeps cgs near 35 fF against the 115 fF lead capacitor;
+* 16 um2 gives about 1 nA of output offset.
+xm1 f1 vs_p s1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xm2 f2 vs_n s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 
-* cascodes, weak inversion for headroom
-xm9 c1 vcas f1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm10 out gcas f2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm11 vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm12 vcas ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+* Degeneration, 400 kohm a side to the common point mid, which carries no dc current and is
+* an ac ground for the differential signal. Minimum width keeps the poly's own capacitance
+* small against the lead capacitor.
+xrs1 s1 mid vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrs2 s2 mid vss sky130_fd_pr__res_high_po w=0.35 l=400
 
-* output mirror 0.25 uA
-xm13 c1 c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm14 om gmir vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cascode holds om near c1 so the mirror sees equal drain voltages
-xm15 out vbc om vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm16 vbc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm17 vbc vbc nb vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm18 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Lead zero: r_s*c_z = 45.5 ns * m(cs)/m(3), m = 0.64 + 0.12*cs, on the detector's
+* r_d*c_s. Per side, mim units of 2 ff/um2 plus the node's own 10 ff: 64 ff fixed, and 15,
+* 29 and 58 ff switched by cs0, cs1 and cs2. The switches sit on mid so that their junctions
+* do not load s1 and s2; lvt devices stay on at mid, 1.1 v, in the ss corner.
+xcf1 s1 mid sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xcf2 s2 mid sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xca1 s1 xa1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+xca2 s2 xa2 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+xcb1 s1 xb1 sky130_fd_pr__cap_mim_m3_1 w=3.69 l=3.69
+xcb2 s2 xb2 sky130_fd_pr__cap_mim_m3_1 w=3.69 l=3.69
+xcc1 s1 xc1 sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28
+xcc2 s2 xc2 sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28
+xga1 xa1 cs0 mid vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xga2 xa2 cs0 mid vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xgb1 xb1 cs1 mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgb2 xb2 cs1 mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgc1 xc1 cs2 mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgc2 xc2 cs2 mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* track low parks the cascode and mirror gates at the rails, which cuts the path from out
-xm19 gcas track vcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm20 gcas track vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm21 gmir track c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm22 gmir trackb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Output fold. Only side 2 reaches out, so no mirror carries the signal; side 1 dumps its
+* current to vss through the same cascode so that f1 sits at f2.
+* f2 source, 6 pmos units, 1.73 uA
+xf2a f2 pf vdd vi_pu
+xf2b f2 pf vdd vi_pu
+xf2c f2 pf vdd vi_pu
+xf2d f2 pf vdd vi_pu
+xf2e f2 pf vdd vi_pu
+xf2f f2 pf vdd vi_pu
+* f1 source, the same current from one device; its error only moves f1
+xf1t f1 pf f1a vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xf1 f1a pf vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=20 ad=3.19 as=3.19 pd=22.6 ps=22.6
+* Cascodes, 0.58 uA. Weak inversion for headroom: f2 sits 0.47 v below vdd and out at mid-window
+* leaves them 0.14 v in the ss corner. Their gm sets the f2 pole and, against the input
+* pair's drain conductance, the part of the signal lost between the zero and the pole.
+xc1 vss vcasp f1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=2 mult=2
+xc2 out gcas f2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=2 mult=2
+
+* nmos reference: six pmos units like the f2 source feed six nmos units, from which the tails
+* and the output sink are taken, so out balances to the mismatch of like units.
+xpka fk pf vdd vi_pu
+xpkb fk pf vdd vi_pu
+xpkc fk pf vdd vi_pu
+xpkd fk pf vdd vi_pu
+xpke fk pf vdd vi_pu
+xpkf fk pf vdd vi_pu
+* holds fk at f2
+xcpk nd vcasp fk vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=6 mult=6
+* holds ndd at the tails' and the sink's drains
+xcnd nd vcasn ndd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6
+xnda ndd nd vss vi_nu
+xndb ndd nd vss vi_nu
+xndc ndd nd vss vi_nu
+xndd ndd nd vss vi_nu
+xnde ndd nd vss vi_nu
+xndf ndd nd vss vi_nu
+
+* tails, 4 units a side
+xs1a t1 nd vss vi_nu
+xs1b t1 nd vss vi_nu
+xs1c t1 nd vss vi_nu
+xs1d t1 nd vss vi_nu
+xs1k s1 vcasn t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xs2a t2 nd vss vi_nu
+xs2b t2 nd vss vi_nu
+xs2c t2 nd vss vi_nu
+xs2d t2 nd vss vi_nu
+xs2k s2 vcasn t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+
+* output sink, 2 units
+xn2a n2d nd vss vi_nu
+xn2b n2d nd vss vi_nu
+xn2k out gcasn n2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+
+* pmos cascode gate: the diode matches the cascodes' density, so f2 sits one resistor drop,
+* about 0.47 v, below vdd
+xba1 vdd ba1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=260
+xba2 vcasp vcasp ba1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.6 ps=14.6
+xba3 vcasp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.13 as=0.13 pd=1.48 ps=1.48
+* nmos cascode gate: unit drains about 0.4 v, 0.15 v under s2 at the lowest common mode
+xbs vcasn pf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn vcasn vcasn bb1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbr bb1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=200
+
+* track low parks both output cascode gates at the rails, which cuts the path from out
+xt1 gcas track vcasp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt2 gcas track vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt3 gcasn track vcasn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt4 gcasn trackb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt5 trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt6 trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * steering enables, only while track is low
-xm23 trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm24 trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm25 upb steer_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm26 upb steer_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm27 dnb steer_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm28 dnb steer_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm29 up_en upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm30 up_en track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm31 up_en upb nu vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm32 nu track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm33 dn_en dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm34 dn_en track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm35 dn_en dnb nd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm36 nd track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm37 dn_enb dn_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm38 dn_enb dn_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xe1 upb steer_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe2 upb steer_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xe3 dnb steer_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe4 dnb steer_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xe5 up_en upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe6 up_en track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe7 up_en upb nu vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xe8 nu track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xe9 dn_en dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe10 dn_en track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe11 dn_en dnb nd2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xe12 nd2 track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xe13 dn_enb dn_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe14 dn_enb dn_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* steer up, 1 uA branch switched with the enable, 4:1 source
-xm39 sbias ibias ns vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-xm40 ns up_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm41 sbias sbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm42 sbias up_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm43 out sbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+* steer up: 1 uA switched branch into a pmos diode, 4:1 into out
+xu1 sbias ibias us vss sky130_fd_pr__nfet_01v8 w=1.72 l=20 ad=0.5 as=0.5 pd=4.6 ps=4.6
+xu2 us up_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3 sbias sbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu4 sbias up_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu5 out sbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 
-* steer down, 2:1 sink
-xm44 gdn dn_en ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm45 gdn dn_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm46 out gdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+* steer down: 2:1 from the ibias diode, gate parked at vss when off
+xd1 gdn dn_en ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2 gdn dn_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3 out gdn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=20 ad=0.9 as=0.9 pd=7 ps=7 m=2 mult=2
 
 * wire estimates
 cw_vs_p vs_p vss 3f
 cw_vs_n vs_n vss 3f
-cw_out out vss 5f
+cw_s1 s1 vss 2f
+cw_s2 s2 vss 2f
+cw_mid mid vss 2f
 cw_f1 f1 vss 2f
 cw_f2 f2 vss 2f
-cw_c1 c1 vss 2f
-cw_gmir gmir vss 2f
+cw_out out vss 5f
+cw_pf pf vss 10f
+cw_nd nd vss 10f
 
 .ends vi
+
+* nmos unit, 0.29 uA: l = 90 um in five segments for 0.1 % matching at 0.3 v overdrive
+.subckt vi_nu d g s
+xa d g a s sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb a g b s sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc b g c s sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd c g e s sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe e g s s sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends vi_nu
+
+* pmos unit, 0.29 uA: l = 60 um at w = 4.8 saturates within the 0.47 v above f2 in the ss
+* corner. The short top segment keeps the long segments' capacitance off the drain.
+.subckt vi_pu d g s
+xt d g a s sky130_fd_pr__pfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=10.2 ps=10.2
+xa a g b s sky130_fd_pr__pfet_01v8 w=4.8 l=20 ad=1.39 as=1.39 pd=10.2 ps=10.2
+xb b g c s sky130_fd_pr__pfet_01v8 w=4.8 l=20 ad=1.39 as=1.39 pd=10.2 ps=10.2
+xc c g s s sky130_fd_pr__pfet_01v8 w=4.8 l=20 ad=1.39 as=1.39 pd=10.2 ps=10.2
+.ends vi_pu
