@@ -1,27 +1,32 @@
 .subckt vi vdd vss vs_p vs_n out ibias track steer_up steer_dn cs0 cs1 cs2
 
-* ibias diode, 2 uA; biases the cascodes, the steering and the core start-up
-xmr ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=20 ad=0.9 as=0.9 pd=7 ps=7
+* ibias diode, 2 uA. Every unit of the tails, the output sink and the pmos reference branch
+* copies it, so its own error does not unbalance out.
+xmr ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=20 ad=0.78 as=0.78 pd=6 ps=6
 
-* Constant-gm core. Its current is ln(8)*n*vt/r_b, so gm*r_s of the input pair holds at
-* about 13 at every corner and the degeneration pole stays a fixed multiple of the lead zero.
-* r_b is res_high_po like r_s. The fold gate pf is the core's pmos diode.
-xpb1 nb1 pf vdd vi_pu
-xpb2 pf pf vdd vi_pu
-* 1:8 pair in weak inversion
-xmb1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb2 pf nb1 rb vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
-* r_b, 345 kohm
-xrb rb vss vss sky130_fd_pr__res_high_po w=0.35 l=345
-* About 30 nA from pf keeps the core out of its zero-current state; it shifts the core current
-* by a few percent. w = 0.5 because the ss model has no nfet of w = 0.42 at l = 20.
-xsta pf ibias sta vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xstb sta ibias stb vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xstc stb ibias stc vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xstd stc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Start-up. The long units put about 20 pf on ibias and on pf, which 2 uA would take some
+* 20 us to charge. While ibias is below about 0.75 v, sd2 stays high and xki lifts it; while
+* pf is above its working level, sd stays low, st high, and xkp pulls pf down. Both release
+* on their own, and in operation only 0.1 uA flows in the pull-up of sd2.
+xkua sd2 vss kua vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkub kua vss kub vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkuc kub vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkn sd2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xki vdd sd2 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp sd pf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* w = 0.5 because the ss model has no nfet of w = 0.42 at l = 20
+xdna sd ibias sda vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xdnb sda ibias sdb vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xdnc sdb ibias sdc vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xdnd sdc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* holds sd low while vdd comes up
+xsc vss sd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn st sd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsp st sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkp pf st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Input pair, 1.15 uA a side. l = 0.5 keeps cgs near 35 fF against the 115 fF lead capacitor;
-* 16 um2 gives about 1 nA of output offset.
+* Input pair, 1.15 uA a side, gm*r_s about 13. l = 0.5 keeps cgs near 35 ff against the
+* 115 ff lead capacitor; 16 um2 gives about 1 nA of output offset.
 xm1 f1 vs_p s1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xm2 f2 vs_n s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 
@@ -32,17 +37,17 @@ xrs1 s1 mid vss sky130_fd_pr__res_high_po w=0.35 l=400
 xrs2 s2 mid vss sky130_fd_pr__res_high_po w=0.35 l=400
 
 * Lead zero: r_s*c_z = 45.5 ns * m(cs)/m(3), m = 0.64 + 0.12*cs, on the detector's
-* r_d*c_s. Per side, mim units of 2 ff/um2 plus the node's own 10 ff: 64 ff fixed, and 15,
-* 29 and 58 ff switched by cs0, cs1 and cs2. The switches sit on mid so that their junctions
+* r_d*c_s. Per side, mim of 2 ff/um2 plus the node's own 10 ff: 63 ff fixed, and 15, 29
+* and 57 ff switched by cs0, cs1 and cs2. The switches sit on mid so that their junctions
 * do not load s1 and s2; lvt devices stay on at mid, 1.1 v, in the ss corner.
-xcf1 s1 mid sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xcf2 s2 mid sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-xca1 s1 xa1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
-xca2 s2 xa2 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
-xcb1 s1 xb1 sky130_fd_pr__cap_mim_m3_1 w=3.69 l=3.69
-xcb2 s2 xb2 sky130_fd_pr__cap_mim_m3_1 w=3.69 l=3.69
-xcc1 s1 xc1 sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28
-xcc2 s2 xc2 sky130_fd_pr__cap_mim_m3_1 w=5.28 l=5.28
+xcf1 s1 mid sky130_fd_pr__cap_mim_m3_1 w=5.52 l=5.52
+xcf2 s2 mid sky130_fd_pr__cap_mim_m3_1 w=5.52 l=5.52
+xca1 s1 xa1 sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56
+xca2 s2 xa2 sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56
+xcb1 s1 xb1 sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67
+xcb2 s2 xb2 sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67
+xcc1 s1 xc1 sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25
+xcc2 s2 xc2 sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25
 xga1 xa1 cs0 mid vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xga2 xa2 cs0 mid vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xgb1 xb1 cs1 mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,40 +73,45 @@ xf1 f1a pf vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=20 ad=3.19 as=3.19 pd=22.6 ps=
 xc1 vss vcasp f1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=2 mult=2
 xc2 out gcas f2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=2 mult=2
 
-* nmos reference: six pmos units like the f2 source feed six nmos units, from which the tails
-* and the output sink are taken, so out balances to the mismatch of like units.
+* pmos reference: 6 nmos units into 6 pmos units like the f2 source, a diode through its
+* cascode, so out balances to the mismatch of like units
+xp0a pf ibias vss vi_nu
+xp0b pf ibias vss vi_nu
+xp0c pf ibias vss vi_nu
+xp0d pf ibias vss vi_nu
+xp0e pf ibias vss vi_nu
+xp0f pf ibias vss vi_nu
 xpka fk pf vdd vi_pu
 xpkb fk pf vdd vi_pu
 xpkc fk pf vdd vi_pu
 xpkd fk pf vdd vi_pu
 xpke fk pf vdd vi_pu
 xpkf fk pf vdd vi_pu
-* holds fk at f2
-xcpk nd vcasp fk vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=6 mult=6
-* holds ndd at the tails' and the sink's drains
-xcnd nd vcasn ndd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6
-xnda ndd nd vss vi_nu
-xndb ndd nd vss vi_nu
-xndc ndd nd vss vi_nu
-xndd ndd nd vss vi_nu
-xnde ndd nd vss vi_nu
-xndf ndd nd vss vi_nu
+xcpk pf vcasp fk vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=6 mult=6
+
+* nmos cascode gate from a replica of pf: the cascoded units' drains sit at pf, where the
+* reference branch's drains sit
+xrpa pr pr vdd vi_pu
+xrpb vcasn pf vdd vi_pu
+xrna pr ibias vss vi_nu
+xrnb pr ibias vss vi_nu
+xbn vcasn vcasn pr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tails, 4 units a side
-xs1a t1 nd vss vi_nu
-xs1b t1 nd vss vi_nu
-xs1c t1 nd vss vi_nu
-xs1d t1 nd vss vi_nu
+xs1a t1 ibias vss vi_nu
+xs1b t1 ibias vss vi_nu
+xs1c t1 ibias vss vi_nu
+xs1d t1 ibias vss vi_nu
 xs1k s1 vcasn t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-xs2a t2 nd vss vi_nu
-xs2b t2 nd vss vi_nu
-xs2c t2 nd vss vi_nu
-xs2d t2 nd vss vi_nu
+xs2a t2 ibias vss vi_nu
+xs2b t2 ibias vss vi_nu
+xs2c t2 ibias vss vi_nu
+xs2d t2 ibias vss vi_nu
 xs2k s2 vcasn t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 
 * output sink, 2 units
-xn2a n2d nd vss vi_nu
-xn2b n2d nd vss vi_nu
+xn2a n2d ibias vss vi_nu
+xn2b n2d ibias vss vi_nu
 xn2k out gcasn n2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 
 * pmos cascode gate: the diode matches the cascodes' density, so f2 sits one resistor drop,
@@ -109,10 +119,6 @@ xn2k out gcasn n2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xba1 vdd ba1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=260
 xba2 vcasp vcasp ba1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.6 ps=14.6
 xba3 vcasp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.13 as=0.13 pd=1.48 ps=1.48
-* nmos cascode gate: unit drains about 0.4 v, 0.15 v under s2 at the lowest common mode
-xbs vcasn pf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn vcasn vcasn bb1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbr bb1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=200
 
 * track low parks both output cascode gates at the rails, which cuts the path from out
 xt1 gcas track vcasp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -139,7 +145,7 @@ xe13 dn_enb dn_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xe14 dn_enb dn_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * steer up: 1 uA switched branch into a pmos diode, 4:1 into out
-xu1 sbias ibias us vss sky130_fd_pr__nfet_01v8 w=1.72 l=20 ad=0.5 as=0.5 pd=4.6 ps=4.6
+xu1 sbias ibias us vss sky130_fd_pr__nfet_01v8 w=1.46 l=20 ad=0.42 as=0.42 pd=3.8 ps=3.8
 xu2 us up_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xu3 sbias sbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu4 sbias up_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -148,7 +154,7 @@ xu5 out sbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 * steer down: 2:1 from the ibias diode, gate parked at vss when off
 xd1 gdn dn_en ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd2 gdn dn_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd3 out gdn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=20 ad=0.9 as=0.9 pd=7 ps=7 m=2 mult=2
+xd3 out gdn vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=20 ad=0.78 as=0.78 pd=6 ps=6 m=2 mult=2
 
 * wire estimates
 cw_vs_p vs_p vss 3f
@@ -160,7 +166,7 @@ cw_f1 f1 vss 2f
 cw_f2 f2 vss 2f
 cw_out out vss 5f
 cw_pf pf vss 10f
-cw_nd nd vss 10f
+cw_ibias ibias vss 10f
 
 .ends vi
 
