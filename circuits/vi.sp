@@ -25,7 +25,7 @@ xsn st sd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 xsp st sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkp pf st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Input pair, 1.15 uA a side, gm*r_s about 13. l = 0.5 keeps cgs near 35 ff against the
+* Input pair, 1 uA a side, gm*r_s about 12. l = 0.5 keeps cgs near 35 ff against the
 * 115 ff lead capacitor; 16 um2 gives about 1 nA of output offset.
 xm1 f1 vs_p s1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xm2 f2 vs_n s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
@@ -57,7 +57,7 @@ xgc2 xc2 cs2 mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * Output fold. Only side 2 reaches out, so no mirror carries the signal; side 1 dumps its
 * current to vss through the same cascode so that f1 sits at f2.
-* f2 source, 6 pmos units, 1.73 uA
+* f2 source, 6 pmos units, 1.5 uA
 xf2a f2 pf vdd vi_pu
 xf2b f2 pf vdd vi_pu
 xf2c f2 pf vdd vi_pu
@@ -67,8 +67,8 @@ xf2f f2 pf vdd vi_pu
 * f1 source, the same current from one device; its error only moves f1
 xf1t f1 pf f1a vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
 xf1 f1a pf vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=20 ad=3.19 as=3.19 pd=22.6 ps=22.6
-* Cascodes, 0.58 uA. Weak inversion for headroom: f2 sits 0.47 v below vdd and out at mid-window
-* leaves them 0.14 v in the ss corner. Their gm sets the f2 pole and, against the input
+* Cascodes, 0.5 uA. Weak inversion for headroom: f2 sits 0.47 v below vdd and out at
+* mid-window leaves them 0.14 v in the ss corner. Their gm sets the f2 pole and, against the input
 * pair's drain conductance, the part of the signal lost between the zero and the pole.
 xc1 vss vcasp f1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=2 mult=2
 xc2 out gcas f2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=2 mult=2
@@ -170,16 +170,18 @@ cw_ibias ibias vss 10f
 
 .ends vi
 
-* nmos unit, 0.29 uA: l = 90 um in five segments for 0.1 % matching at 0.3 v overdrive
+* nmos unit, 0.25 uA: l = 108 um in six segments for about 0.1 % matching at 0.25 v
+* overdrive
 .subckt vi_nu d g s
-xa d g a s sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb a g b s sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc b g c s sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd c g e s sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xe e g s s sky130_fd_pr__nfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa d g a s sky130_fd_pr__nfet_01v8 w=2.4 l=18 ad=0.7 as=0.7 pd=5.4 ps=5.4
+xb a g b s sky130_fd_pr__nfet_01v8 w=2.4 l=18 ad=0.7 as=0.7 pd=5.4 ps=5.4
+xc b g c s sky130_fd_pr__nfet_01v8 w=2.4 l=18 ad=0.7 as=0.7 pd=5.4 ps=5.4
+xd c g e s sky130_fd_pr__nfet_01v8 w=2.4 l=18 ad=0.7 as=0.7 pd=5.4 ps=5.4
+xe e g f s sky130_fd_pr__nfet_01v8 w=2.4 l=18 ad=0.7 as=0.7 pd=5.4 ps=5.4
+xf f g s s sky130_fd_pr__nfet_01v8 w=2.4 l=18 ad=0.7 as=0.7 pd=5.4 ps=5.4
 .ends vi_nu
 
-* pmos unit, 0.29 uA: l = 60 um at w = 4.8 saturates within the 0.47 v above f2 in the ss
+* pmos unit, 0.25 uA: l = 62 um at w = 4.8 saturates within the 0.47 v above f2 in the ss
 * corner. The short top segment keeps the long segments' capacitance off the drain.
 .subckt vi_pu d g s
 xt d g a s sky130_fd_pr__pfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=10.2 ps=10.2
