@@ -56,7 +56,8 @@ set num_threads=1
 
 * The fit: g(s) = (b0 + b1*s)/(1 + a1*s + a2*s^2), s = j*f/10 MHz, linear least squares
 * on g times the denominator, reweighted by the last denominator (Sanathanan-Koerner), over
-* 1 kHz to 30 MHz.
+* 1 kHz to 30 MHz. When the two poles come out as a complex pair, pole1_hz and pole2_hz are
+* both its magnitude and pole_zeta is its damping (above 1 for two real poles).
 
 * dc and replica
 op
@@ -136,12 +137,15 @@ foreach code 0 1 2 3 4 5 6 7
     set s_fiterr = $&fit_err
     set s_tau = $&tau_ns
     set s_p2 = $&p2
+    let zeta = fa1/(2*sqrt(fa2))
+    set s_zeta = $&zeta
   end
 end
 
 let zero_hz = $zero_cs3
 let pole1_hz = $pole1_cs3
 let pole2_hz = $s_p2
+let pole_zeta = $s_zeta
 let zero_tau_ns = $s_tau
 let zero_error_pct = $s_worst*100
 let fit_err_pct = $s_fiterr
@@ -160,7 +164,7 @@ let pole1_hz_cs4 = $pole1_cs4
 let pole1_hz_cs5 = $pole1_cs5
 let pole1_hz_cs6 = $pole1_cs6
 let pole1_hz_cs7 = $pole1_cs7
-print zero_hz pole1_hz pole2_hz zero_tau_ns zero_error_pct fit_err_pct
+print zero_hz pole1_hz pole2_hz pole_zeta zero_tau_ns zero_error_pct fit_err_pct
 print zero_hz_cs0 zero_hz_cs1 zero_hz_cs2 zero_hz_cs3 zero_hz_cs4 zero_hz_cs5 zero_hz_cs6 zero_hz_cs7
 print pole1_hz_cs0 pole1_hz_cs1 pole1_hz_cs2 pole1_hz_cs4 pole1_hz_cs5 pole1_hz_cs6 pole1_hz_cs7
 
