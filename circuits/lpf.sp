@@ -5,40 +5,86 @@ xr vctrl c1 vss sky130_fd_pr__res_high_po w=1.41 l=53
 xc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.8 m=83
 xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* preset decode, minimum size
-xm_i0p p0b preset0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm_i0n p0b preset0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_i1p p1b preset1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm_i1n p1b preset1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsel_mid vdd vss p1b preset0 mid mid_b lpf_nand
+* preset decode, l = 0.25 to cut its leakage hot; the mid tap stays selected while off
+* so the buffer starts from it
+xm_i0p p0b preset0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm_i0n p0b preset0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_i1p p1b preset1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm_i1n p1b preset1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_i2p mid p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm_i2n mid p1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsel_lo vdd vss preset1 p0b lo lo_b lpf_nand
 xsel_hi vdd vss preset1 preset0 hi hi_b lpf_nand
 xsel_on vdd vss p0b p1b on_b on lpf_nand
 
-* tap select onto the preset bus
-xtg_mid vdd vss tap_mid bus mid mid_b lpf_tg w=8
-xtg_lo vdd vss tap_lo bus lo lo_b lpf_tg w=8
-xtg_hi vdd vss tap_hi bus hi hi_b lpf_tg w=8
+* reference select
+xtg_mid vdd vss tap_mid ref p1b mid lpf_tg w=2
+xtg_lo vdd vss tap_lo ref lo lo_b lpf_tg w=2
+xtg_hi vdd vss tap_hi ref hi hi_b lpf_tg w=2
 
-* bus to the filter nodes
-xtg_vctrl vdd vss bus vctrl on on_b lpf_tg w=2
-xtg_c1 vdd vss bus c1 on on_b lpf_tg w=8
+* bias chain, 2 ua in, 20 ua, then 320 ua of tail; every gate is clamped while off
+xm_sw ibias on nd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_d1 nd1 nd1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_c1 nd1 on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_m1 pd2 nd1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_d2 pd2 pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_c2 pd2 on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_m2 nd3 pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_d3 nd3 nd3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_c3 nd3 on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_tail tail nd3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* buffer: c1 is both the load and the inverting input, so c1 itself compensates the loop;
+* gm of about 2 ms puts the loop's unity gain near 2 mhz
+xm_in_p d1 ref tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_in_n d2 c1 tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* cascodes, gate held a replica gate-source voltage plus 0.2 v above the tail so the
+* input pair keeps 0.2 v across it at every tap and corner
+xm_cas_p x casg d1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_cas_n o casg d2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_cb casg pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_cr casg casg cm vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr_cr cm tail vss sky130_fd_pr__res_high_po w=0.69 l=41
+xm_cas_off casg on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* mirror load, long for gain, under a shared header that stops its subthreshold
+* current while off; x then floats with sp
+xm_hd sp on_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_ld x x sp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=3 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_lo o x sp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=3 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* output switch inside the loop, so its resistance only adds a far pole; low threshold
+* because a standard pfet barely conducts at 1.03 v slow and cold. while off, o floats:
+* the tail is pulled to vdd, which turns the pair and the cascodes hard off, so o settles
+* at c1 and the switch carries only the junction leak of o. c1 takes the four shared
+* inner strips of the eight fingers
+xm_out o on_b c1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 m=8 ad=2.175 as=1.74 pd=15.36 ps=12.29
+xm_tail_up tail on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* r bypass, so vctrl follows c1 while presetting
+xtg_r vdd vss c1 vctrl on on_b lpf_tg w=1
 
 * wire estimates
-cw_bus bus vss 5f
-cw_on on vss 2f
-cw_on_b on_b vss 2f
-cw_c1 c1 vss 5f
+cw_ref ref vss 5f
+cw_casg casg vss 5f
+cw_x x vss 10f
+cw_sp sp vss 5f
+cw_tail tail vss 10f
+cw_o o vss 10f
+cw_c1 c1 vss 20f
+cw_on on vss 3f
+cw_on_b on_b vss 3f
 
 .ends lpf
 
 .subckt lpf_nand vdd vss a b y yb
-xmpa yb a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmpb yb b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmna yb a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmip y yb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmin y yb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpa yb a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpb yb b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmna yb a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmip y yb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmin y yb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends lpf_nand
 
 .subckt lpf_tg vdd vss a b g gb w=2

@@ -1,5 +1,5 @@
 # Preset settling set by the ladder impedance
 
-A tap of a resistor ladder that draws 20 µA from 1.8 V has a Thevenin resistance of about 21 kΩ at 0.64·vdd, so C1 (150 pF) settles with a time constant of at least 3.1 µs. A 60 mV step to within 2 mV takes 3.4 time constants, about 11 µs, and 1 µs would need roughly 200 µA of ladder current or a buffer with a gm near 1 mS. The first transmission gates (w = 2 µm per device, two in series) added about 8 kΩ and the 60 mV step took 16.8 µs at tt.
+A tap of a resistor ladder that draws 20 µA from 1.8 V has a Thevenin resistance of about 21 kΩ at 0.64·vdd, so C1 (150 pF) switched straight onto a tap settles with a time constant of at least 3.1 µs. The first filter did exactly that through transmission gates, and a 60 mV step took 12.6 µs to reach 2 mV at tt and more than 20 µs slow and cold, far beyond the 0.5 µs to 1 mV that the trim needs.
 
-The tap-select and C1 gates are now 8 µm wide, leaving the vctrl gate at 2 µm. The lpf bench settles the 60 mV step in 12.6 µs, the 120 mV step in 13.6 µs and a cold start to mid-window in 22 µs at tt, with the taps modelled as 90 kΩ ladder equivalents. Leakage with preset = 00 stays at 45 pA at ss and the opening step on vctrl at 1.3 to 2.5 mV. The 1 µs figure is not reached, and the sequencer has to allow for this settling.
+The taps now only drive the gate of a preset buffer, a cascoded single-stage amplifier with C1 as its load and its inverting input, so C1 itself compensates the loop. With 320 µA of tail current its transconductance is about 2 mS and the time constant on C1 is 60 to 90 ns. The acquisition bench settles C1 and vctrl to 1 mV in 0.17 to 0.30 µs for the 60 mV steps and 0.21 to 0.36 µs for the 120 mV step between the trim taps (tt, ss, ff and slow-cold at 1.71 V, -40 °C), without overshoot. The buffer is powered only while preset is not 00.
