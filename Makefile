@@ -38,7 +38,7 @@ crossings: setup
 	python3 scripts/crossings.py
 
 blocks: setup
-	for bench in vi vi_ac vi_start rccal divider bias window lpf; do \
+	for bench in vi vi_ac vi_start rccal divider bias window lpf pulsegen; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 include rtl/rtl.mk

@@ -1,157 +1,498 @@
-detector: pulsegen, cspd and vi against a ring-shaped 600 MHz source
+detector: pulsegen, cspd and vi against a ring-shaped source at N times 50 MHz, cs from the rc timer
 
+.include circuits/bias.sp
+.include circuits/rccal.sp
+.include circuits/ldo.sp
+.include circuits/ring.sp
 .include circuits/pulsegen.sp
 .include circuits/cspd.sp
 .include circuits/vi.sp
 
-.param lag=0 rd=7 cs=1 tp=4 ringamp=1.15 refper=20n
-.param tring={1/600e6}
+* Every stimulus below is set from the control section with alter, so that no run reloads the deck.
 
 * separate supplies give each block's current
 vdd vdd 0 {vdd}
 vpg vdd_pg 0 {vdd}
 vcs vdd_cs 0 {vdd}
 vvi vdd_vi 0 {vdd}
-vbias vb 0 {vdd}
-icspd vb ib_cspd 5u
-ivi vb ib_vi 2u
 
-* reference through 100 ohm, rising at 2 ns and every 20 ns
-vref rs 0 pulse(0 {vdd} 1.96n 80p 80p 9.92n {refper})
+* bias block, its unused outputs into diode loads
+ven en_src 0 {vdd}
+ren en_src en 1k
+xbias vdd 0 en i_cspd i_vi i_ldo i_win i_rc i_pg i_pre bias
+xwin_load i_win i_win 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_load i_pre i_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* rc timer, started at 0.2 us, rc_done into a synchroniser flop
+vrc rc_src 0 pwl(0 0 0.2u 0 0.2001u 0)
+rrc rc_src rc_start 1k
+xrc vdd 0 i_rc rc_start rc_done rccal
+crc rc_done 0 5f
+
+* control voltage through the filter's resistor, band code through 1 kohm
+vset vset 0 1.152
+rset vset vctrl 12.5k
+cset vctrl 0 0.4p
+vb0 bset0 0 0
+vb1 bset1 0 0
+vb2 bset2 0 0
+vb3 bset3 0 0
+rb0 bset0 band0 1k
+rb1 bset1 band1 1k
+rb2 bset2 band2 1k
+rb3 bset3 band3 1k
+
+* regulated ring with its detector and buffer loads, powered only for the band search
+vldo ldo_src 0 0
+rldo ldo_src ldo_en 1k
+xldo vdd 0 ldo_en vctrl vreg i_ldo ldo
+xring vreg 0 band0 band1 band2 band3 ph0 phb0 ph1 phb1 ph2 phb2 ph3 phb3 ring
+xdet0 det_d ph1 det_s 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet1 det_d phb1 det_s 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vdet_s det_s 0 0.5
+vdet_d det_d 0 {vdd-0.25}
+xrn0 0 ph3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp0 vdd ph3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn1 0 phb3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp1 vdd phb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* start-up kick into stage 0
+ikick 0 ph0 pwl(0 0 1 0)
+
+* reference through 100 ohm, rising at 2 ns of each period
+vref rs 0 pulse(0 0 1.96n 80p 80p 9.92n 20n)
 rref rs ref_in 100
 
-* ring stage 1: trapezoid rounded by the stage's own rc, phase set by lag
-vrp rp 0 pulse(0 {ringamp} {1n+lag} 200p 200p {tring/2-200p} {tring})
-vrn rn 0 pulse({ringamp} 0 {1n+lag} 200p 200p {tring/2-200p} {tring})
+* ring stage 1: trapezoid rounded by the stage's own rc
+vrp rp 0 pulse(0 0 1n 200p 200p 1u 2u)
+vrn rn 0 pulse(0 0 1n 200p 200p 1u 2u)
 rrp rp vin_p 2k
 rrn rn vin_n 2k
 crp vin_p 0 40f
 crn vin_n 0 40f
 
 * codes
-vtp0 tp0 0 {vdd*(tp-2*floor(tp/2))}
-vtp1 tp1 0 {vdd*(floor(tp/2)-2*floor(tp/4))}
-vtp2 tp2 0 {vdd*floor(tp/4)}
-vrd0 rd0 0 {vdd*(rd-2*floor(rd/2))}
-vrd1 rd1 0 {vdd*(floor(rd/2)-2*floor(rd/4))}
-vrd2 rd2 0 {vdd*(floor(rd/4)-2*floor(rd/8))}
-vrd3 rd3 0 {vdd*floor(rd/8)}
-vcs0 cs0 0 {vdd*(cs-2*floor(cs/2))}
-vcs1 cs1 0 {vdd*floor(cs/2)}
+vtp0 tp0 0 0
+vtp1 tp1 0 0
+vtp2 tp2 0 {vdd}
+vrd0 rd0 0 0
+vrd1 rd1 0 0
+vrd2 rd2 0 0
+vrd3 rd3 0 0
+vrd4 rd4 0 0
+vcs0 cs0 0 0
+vcs1 cs1 0 0
+vcs2 cs2 0 0
 vtrack track 0 {vdd}
 vout out 0 1.15
 
-xpg vdd_pg 0 ref_in tp0 tp1 tp2 0 0 0 0 0 0 ref_clk p pb pulsegen
+xpg vdd_pg 0 ref_in tp0 tp1 tp2 band0 band1 band2 band3 vctrl i_pg ref_clk p pb pulsegen
 cclk ref_clk 0 30f
-xcs vdd_cs 0 p pb vin_p vin_n vs_p vs_n ib_cspd rd0 rd1 rd2 rd3 0 cs0 cs1 0 cspd
-xvi vdd_vi 0 vs_p vs_n out ib_vi track 0 0 cs0 cs1 0 vi
+xcs vdd_cs 0 p pb vin_p vin_n vs_p vs_n i_cspd rd0 rd1 rd2 rd3 rd4 cs0 cs1 cs2 cspd
+xvi vdd_vi 0 vs_p vs_n out i_vi track 0 0 cs0 cs1 cs2 vi
+
+* Breakpoints every 50 ps from 1.9 to 4.1 ns of each reference period, switched on for the
+* detector runs, hold the time step near 10 ps where the charge is sampled.
+vmark mark 0 pwl(0 0 20n 0) r=0
+rmark mark 0 1meg
+
+* replicas of r_t and of r_d at code 12, for i_t and i_t*r_d at this corner
+vrt rt_top 0 1
+xrt_rep rt_top 0 0 cspd_rt
+vrdr rd_top 0 1
+xrd_rep rd_top rd_m 0 cspd_r20
+xrd_rep2 rd_m rd_n 0 cspd_r8
+xrd_rep3 rd_n 0 0 cspd_r4
+
+* a mismatch sample needs only the offset at N = 12, so it skips the other ratios and the k sweep
+.csparam mismatch={MC_MM_SWITCH}
 
 .option method=trap
 .control
 set num_threads=1
+option noinit
+
+* loop scalars live in the constant plot, so each new tran plot still sees them
+let fband = vector(16)*0
+let nlist = vector(3)
+let nlist[0] = 12
+let nlist[1] = 10
+let nlist[2] = 14
+let ratios = 3 - 2*mismatch
+let bandn = vector(3)
+let vctrln = vector(3)
+let kpdn = vector(3)
+let offn = vector(3)
+let tpn = vector(3)
 let lags = vector(2)
 let iouts = vector(2)
-let vsdiff = vector(2)
 let offs = vector(2)
-let tpsteady = vector(2)
-let rdc = 0
+let win = vector(6)
+let nwin = 0
+let tend = 0
+let ta = 0
+let tb = 0
+let tc = 0
+let marks_on = vector(94)*0
+let marks_off = vector(4)*0
+let kick_on = vector(10)*0
+let kick_off = vector(4)*0
+let vddv = 0
+let vmid = 0
+let rc_count = 0
+let cs_code = 0
+let code = 0
+let nidx = 0
+let nnow = 0
+let tring = 0
+let ftarget = 0
+let band = 0
+let bit = 0
+let trial = 0
+let fnow = 0
+let vnow = 0
+let v1 = 0
+let f1 = 0
+let v2 = 0
+let f2 = 0
+let v3 = 0
+let f3 = 0
+let bitv = 0
+let lagnow = 0
+let step = 0
 let n = 0
+let d1 = 0
+let d2 = 0
+let settled = 0
+let rdc = 0
+let tdis = 0
+let tau12 = 0
+let k = 0
+let i_tail_ua = 0
+let itrd_v = 0
+let i_pulsegen_ua = 0
+let i_cspd_ua = 0
+let i_vi_ua = 0
 
-* corner step as the start-up sequence picks it: k at rd = 7 with cs = 1, then the
-* cs code that brings k nearest 0.42 (each step is 15 % of c_s); the reference
-* period is stretched so the decay after the window is not cut short
-alterparam refper=60n
-reset
-tran 5p 34n 0 20p
-meas tran tpr when v(p)=0.9 rise=1
-meas tran tpf when v(p)=0.9 fall=1
-let vdrop = v(vdd_cs)-(v(vs_p)+v(vs_n))/2
-let t1 = tpf+10n
-let t2 = tpf+30n
-meas tran v1 find vdrop at=$&t1
-meas tran v2 find vdrop at=$&t2
-let kprobe = (20n-(tpf-tpr))*ln(v1/v2)/(t2-t1)
-let cs_code = floor((kprobe/0.42-1)/0.15+1.5)
-if cs_code < 0
-  let cs_code = 0
-end
-if cs_code > 3
-  let cs_code = 3
-end
-print kprobe cs_code
-alterparam cs = $&cs_code
-alterparam refper=20n
-
-* where the ring crosses against the centre of p with lag = 0
-alterparam lag = 0
-reset
-tran 5p 24n 0 10p
-meas tran tpr when v(p)=0.9 rise=1
-meas tran tpf when v(p)=0.9 fall=1
-let tfrom = (tpr+tpf)/2-0.8n
-meas tran tx when v(vin_p)=v(vin_n) rise=1 td=$&tfrom
-let lags[0] = (tpr+tpf)/2-tx
-
-* two settled runs near lock; the second steps by the first's error over about
-* 0.8 nA/ps, at most 100 ps
-while n < 2
-  if n = 1
-    let step = -iouts[0]/800
-    if step > 100p
-      let step = 100p
-    end
-    if step < -100p
-      let step = -100p
-    end
-    let lags[1] = lags[0]+step
-  end
-  let lagnow = lags[n]
-  alterparam lag = $&lagnow
-  reset
-  tran 5p 402n 0 10p
-  meas tran tpr when v(p)=0.9 rise=20
-  meas tran tpf when v(p)=0.9 fall=20
-  let tfrom = (tpr+tpf)/2-0.8n
-  meas tran tx when v(vin_p)=v(vin_n) rise=1 td=$&tfrom
-  let vdif = v(vs_p)-v(vs_n)
-  meas tran iavg avg i(vout) from=362n to=402n
-  meas tran vsavg avg vdif from=382n to=402n
-  let iouts[n] = iavg
-  let vsdiff[n] = vsavg
-  let offs[n] = tx-(tpr+tpf)/2
+* time-step marks and start-up kick
+let n = 0
+while n < 45
+  let marks_on[2*n+2] = 1.9n + n*50p
+  let marks_on[2*n+3] = 1m*(n - 2*floor(n/2))
   let n = n + 1
 end
-print offs iouts vsdiff
+let marks_on[92] = 20n
+let marks_off[2] = 20n
+let kick_on[2] = 0.2n
+let kick_on[4] = 0.3n
+let kick_on[5] = 200u
+let kick_on[6] = 0.5n
+let kick_on[7] = 200u
+let kick_on[8] = 0.6n
+let kick_off[2] = 1
 
-* lock point by interpolation, gain from the same two runs
-let offset_ps = (offs[0]-iouts[0]*(offs[1]-offs[0])/(iouts[1]-iouts[0]))*1e12
-let kpd_v_per_rad = (vsdiff[1]-vsdiff[0])/((offs[1]-offs[0])*2*pi*600e6)
-let tp_ns = (tpf-tpr)*1e9
-let tpsteady[0] = tpf-tpr
-meas tran ipg avg i(vpg) from=382n to=402n
-meas tran ics avg i(vcs) from=382n to=402n
-meas tran ivi avg i(vvi) from=382n to=402n
-let i_pulsegen_ua = -ipg*1e6
-let i_cspd_ua = -ics*1e6
-let i_vi_ua = -ivi*1e6
-print offset_ps kpd_v_per_rad tp_ns i_pulsegen_ua i_cspd_ua i_vi_ua
+* r_t and r_d replicas, and the tail current at the operating point
+op
+let vddv = v(vdd)
+let vmid = 0.64*vddv
+let rt_ohm = -1/i(vrt)
+let rd12_ohm = -1/i(vrdr)
+let i_tail_ua = v(xcs.st)/rt_ohm*1e6
+let itrd_v = i_tail_ua*1e-6*rd12_ohm
+print i_tail_ua itrd_v
 
-* k at every rd code from the decay after one window, read late enough that
-* the bypassed segments have settled
-alterparam refper=60n
-while rdc < 16
-  alterparam rd = $&rdc
-  reset
-  tran 5p 34n 0 20p
+* rc timer with the rest quiet; count and cs exactly as the logic takes them
+alter @vrc[pwl] = [ 0 0 0.2u 0 0.2001u $&vddv ]
+tran 2n 1.3u 0 5n
+meas tran t_start when v(rc_start)=0.9 rise=1
+meas tran t_done when v(rc_done)=0.9 rise=1
+let rc_count = ceil((t_done-t_start)/20n)
+let cs_code = 0
+if rc_count <= 58
+  let cs_code = 1
+end
+if rc_count <= 49
+  let cs_code = 2
+end
+if rc_count <= 43
+  let cs_code = 3
+end
+if rc_count <= 38
+  let cs_code = 4
+end
+if rc_count <= 34
+  let cs_code = 5
+end
+if rc_count <= 31
+  let cs_code = 6
+end
+if rc_count <= 28
+  let cs_code = 7
+end
+print rc_count cs_code
+alter @vrc[pwl] = [ 0 0 0.2u 0 0.2001u 0 ]
+let bitv = vddv*(cs_code - 2*floor(cs_code/2))
+alter vcs0 dc = $&bitv
+let bitv = vddv*(floor(cs_code/2) - 2*floor(cs_code/4))
+alter vcs1 dc = $&bitv
+let bitv = vddv*floor(cs_code/4)
+alter vcs2 dc = $&bitv
+
+* rd code 12 for the detector runs
+let code = 12
+let bitv = vddv*(code - 2*floor(code/2))
+alter vrd0 dc = $&bitv
+let bitv = vddv*(floor(code/2) - 2*floor(code/4))
+alter vrd1 dc = $&bitv
+let bitv = vddv*(floor(code/4) - 2*floor(code/8))
+alter vrd2 dc = $&bitv
+let bitv = vddv*(floor(code/8) - 2*floor(code/16))
+alter vrd3 dc = $&bitv
+let bitv = vddv*floor(code/16)
+alter vrd4 dc = $&bitv
+
+* band and vctrl for N*50 MHz: binary band search at mid-window, then vctrl by secant,
+* each from a short run measured from 10 ns
+alter vldo dc = $&vddv
+alter @ikick[pwl] = kick_on
+while nidx < ratios
+  let nnow = nlist[nidx]
+  let ftarget = nnow*50e6
+  let band = 0
+  let bit = 8
+  alter vset dc = $&vmid
+  while bit >= 1
+    let trial = band + bit
+    if fband[trial] = 0
+      let bitv = vddv*(trial - 2*floor(trial/2))
+      alter vb0 dc = $&bitv
+      let bitv = vddv*(floor(trial/2) - 2*floor(trial/4))
+      alter vb1 dc = $&bitv
+      let bitv = vddv*(floor(trial/4) - 2*floor(trial/8))
+      alter vb2 dc = $&bitv
+      let bitv = vddv*floor(trial/8)
+      alter vb3 dc = $&bitv
+      tran 30p 24n 0 30p
+      let vd = v(ph3) - v(phb3)
+      meas tran tr1 when vd=0 rise=1 td=10n
+      meas tran tr2 when vd=0 rise=2 td=10n
+      meas tran trl when vd=0 rise=last
+      let fband[trial] = floor((trl-tr1)/(tr2-tr1)+0.5)/(trl-tr1)
+    end
+    if fband[trial] >= ftarget
+      let band = trial
+    end
+    let bit = bit/2
+  end
+  let bitv = vddv*(band - 2*floor(band/2))
+  alter vb0 dc = $&bitv
+  let bitv = vddv*(floor(band/2) - 2*floor(band/4))
+  alter vb1 dc = $&bitv
+  let bitv = vddv*(floor(band/4) - 2*floor(band/8))
+  alter vb2 dc = $&bitv
+  let bitv = vddv*floor(band/8)
+  alter vb3 dc = $&bitv
+  if fband[band] = 0
+    tran 30p 24n 0 30p
+    let vd = v(ph3) - v(phb3)
+    meas tran tr1 when vd=0 rise=1 td=10n
+    meas tran tr2 when vd=0 rise=2 td=10n
+    meas tran trl when vd=0 rise=last
+    let fband[band] = floor((trl-tr1)/(tr2-tr1)+0.5)/(trl-tr1)
+  end
+  let v1 = vmid
+  let f1 = fband[band]
+  let v2 = vmid - 0.06
+  if f1 < ftarget
+    let v2 = vmid + 0.06
+  end
+  let n = 0
+  while n < 2
+    if n = 0
+      let vnow = v2
+    else
+      let vnow = v3
+    end
+    alter vset dc = $&vnow
+    tran 30p 24n 0 30p
+    let vd = v(ph3) - v(phb3)
+    meas tran tr1 when vd=0 rise=1 td=10n
+    meas tran tr2 when vd=0 rise=2 td=10n
+    meas tran trl when vd=0 rise=last
+    let fnow = floor((trl-tr1)/(tr2-tr1)+0.5)/(trl-tr1)
+    if n = 0
+      let f2 = fnow
+      let v3 = v1 + (ftarget-f1)*(v2-v1)/(f2-f1)
+    else
+      let f3 = fnow
+      if abs(f1-ftarget) < abs(f2-ftarget)
+        let v3 = v3 + (ftarget-f3)*(v3-v1)/(f3-f1)
+      else
+        let v3 = v3 + (ftarget-f3)*(v3-v2)/(f3-f2)
+      end
+    end
+    let n = n + 1
+  end
+  let bandn[nidx] = band
+  let vctrln[nidx] = v3
+  echo "N $&nnow band $&band vctrl $&v3 V"
+  let nidx = nidx + 1
+end
+alter vldo dc = 0
+alter @ikick[pwl] = kick_off
+alter @vmark[pwl] = marks_on
+alter @vref[pulse] = [ 0 $&vddv 1.96n 80p 80p 9.92n 20n ]
+
+* At each N, from where the ring crosses against the centre of p with lag = 0, two runs near
+* lock (12 windows at N = 12, 9 at N = 10 and 14); the second steps by the first's error over
+* about 0.4 nA/ps, 20 to 100 ps. The last three window averages of their difference,
+* extrapolated as a geometric series, give the settled gain.
+let nidx = 0
+while nidx < ratios
+  let nnow = nlist[nidx]
+  let band = bandn[nidx]
+  let vnow = vctrln[nidx]
+  let tring = 1/(nnow*50e6)
+  let nwin = 9
+  if nnow = 12
+    let nwin = 12
+  end
+  let tend = nwin*20n + 2n
+  let bitv = vddv*(band - 2*floor(band/2))
+  alter vb0 dc = $&bitv
+  let bitv = vddv*(floor(band/2) - 2*floor(band/4))
+  alter vb1 dc = $&bitv
+  let bitv = vddv*(floor(band/4) - 2*floor(band/8))
+  alter vb2 dc = $&bitv
+  let bitv = vddv*floor(band/8)
+  alter vb3 dc = $&bitv
+  alter vset dc = $&vnow
+  let n = -1
+  while n < 2
+    if n = -1
+      let lagnow = 0
+    else
+      let lagnow = lags[n]
+    end
+    if n = 1
+      let step = -iouts[0]/400
+      if step > 100p
+        let step = 100p
+      end
+      if step < -100p
+        let step = -100p
+      end
+      if abs(step) < 20p
+        let step = 20p
+      end
+      let lagnow = lags[0]+step
+      let lags[1] = lagnow
+    end
+    let td = 1n + lagnow
+    let td = td - tring*floor(td/tring)
+    let pw = tring/2 - 200p
+    alter @vrp[pulse] = [ 0 $&vnow $&td 200p 200p $&pw $&tring ]
+    alter @vrn[pulse] = [ $&vnow 0 $&td 200p 200p $&pw $&tring ]
+    if n = -1
+      tran 10p 24n 0 100p
+      meas tran tpr when v(p)=0.9 rise=1
+      meas tran tpf when v(p)=0.9 fall=1
+      let tfrom = (tpr+tpf)/2-tring/2
+      meas tran tx when v(vin_p)=v(vin_n) rise=1 td=$&tfrom
+      let lags[0] = (tpr+tpf)/2-tx
+    else
+      tran 10p $&tend 0 100p
+      let ta = tend-60n
+      let tb = tend-40n
+      let tc = tend-20n
+      meas tran tpr when v(p)=0.9 rise=$&nwin
+      meas tran tpf when v(p)=0.9 fall=$&nwin
+      let tfrom = (tpr+tpf)/2-tring/2
+      meas tran tx when v(vin_p)=v(vin_n) rise=1 td=$&tfrom
+      let vdif = v(vs_p)-v(vs_n)
+      meas tran iavg avg i(vout) from=$&tc to=$&tend
+      meas tran wa avg vdif from=$&ta to=$&tb
+      meas tran wb avg vdif from=$&tb to=$&tc
+      meas tran wc avg vdif from=$&tc to=$&tend
+      let iouts[n] = iavg
+      let win[3*n] = wa
+      let win[3*n+1] = wb
+      let win[3*n+2] = wc
+      let offs[n] = tx-(tpr+tpf)/2
+      if nidx = 0
+        meas tran ipg avg i(vpg) from=$&tc to=$&tend
+        meas tran ics avg i(vcs) from=$&tc to=$&tend
+        meas tran ivi avg i(vvi) from=$&tc to=$&tend
+        let i_pulsegen_ua = -ipg*1e6
+        let i_cspd_ua = -ics*1e6
+        let i_vi_ua = -ivi*1e6
+      end
+    end
+    let n = n + 1
+  end
+  let d1 = (win[4]-win[1])-(win[3]-win[0])
+  let d2 = (win[5]-win[2])-(win[4]-win[1])
+  let settled = win[5]-win[2]
+  if d2*d1 > 0
+    if abs(d2) < abs(d1)
+      let settled = settled + d2*d2/(d1-d2)
+    end
+  end
+  let offn[nidx] = (offs[0]-iouts[0]*(offs[1]-offs[0])/(iouts[1]-iouts[0]))*1e12
+  let kpdn[nidx] = settled/((offs[1]-offs[0])*2*pi*nnow*50e6)
+  let tpn[nidx] = (tpf-tpr)*1e9
+  let nidx = nidx + 1
+end
+let offset_ps = offn[0]
+let kpd_v_per_rad = kpdn[0]
+let tp_ns = tpn[0]
+print offset_ps kpd_v_per_rad tp_ns
+if mismatch = 0
+let kpd_n12 = kpdn[0]
+let kpd_n10 = kpdn[1]
+let kpd_n14 = kpdn[2]
+let tp_n10_ns = tpn[1]
+let tp_n14_ns = tpn[2]
+let offset_n10_ps = offn[1]
+let offset_n14_ps = offn[2]
+print kpd_n10 kpd_n12 kpd_n14 tp_n10_ns tp_n14_ns offset_n10_ps offset_n14_ps
+print i_pulsegen_ua i_cspd_ua i_vi_ua
+
+* k at every rd code from the common-mode decay after one window, the ring source still and
+* the reference period stretched, read late enough that the bypassed segments have settled
+let tdis = 20n - tpn[0]*1e-9
+alter @vmark[pwl] = marks_off
+alter @vrp[pulse] = [ 0 0 1n 200p 200p 1u 2u ]
+alter @vrn[pulse] = [ 0 0 1n 200p 200p 1u 2u ]
+alter @vref[pulse] = [ 0 $&vddv 1.96n 80p 80p 29.92n 60n ]
+let rdc = 0
+while rdc < 32
+  let bitv = vddv*(rdc - 2*floor(rdc/2))
+  alter vrd0 dc = $&bitv
+  let bitv = vddv*(floor(rdc/2) - 2*floor(rdc/4))
+  alter vrd1 dc = $&bitv
+  let bitv = vddv*(floor(rdc/4) - 2*floor(rdc/8))
+  alter vrd2 dc = $&bitv
+  let bitv = vddv*(floor(rdc/8) - 2*floor(rdc/16))
+  alter vrd3 dc = $&bitv
+  let bitv = vddv*floor(rdc/16)
+  alter vrd4 dc = $&bitv
+  tran 20p 34n 0 200p
   meas tran tpf when v(p)=0.9 fall=1
   let vdrop = v(vdd_cs)-(v(vs_p)+v(vs_n))/2
   let t1 = tpf+10n
   let t2 = tpf+30n
-  meas tran v1 find vdrop at=$&t1
-  meas tran v2 find vdrop at=$&t2
-  let k = (20n-tpsteady[0])*ln(v1/v2)/(t2-t1)
+  meas tran vd1 find vdrop at=$&t1
+  meas tran vd2 find vdrop at=$&t2
+  let k = tdis*ln(vd1/vd2)/(t2-t1)
   print k
+  if rdc = 12
+    let tau12 = (t2-t1)/ln(vd1/vd2)
+  end
   let rdc = rdc + 1
+end
+let tau_d_ns = tau12*1e9
+let pole_hz = 1/(2*pi*tau12)
+print tau_d_ns pole_hz
 end
 .endc
 .end

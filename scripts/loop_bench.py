@@ -1,5 +1,6 @@
 """Closed-loop transistor bench of cspll."""
 
+import json
 import os
 import subprocess
 import sys
@@ -286,6 +287,7 @@ def main():
         t, clk, ref, supply, vctrl = lock_run(band, vlock, shift)
         params, cpu = model.result()
     print(f"# model blocks: {sum(cpu.values()):.0f} s cpu", flush=True)
+    (WORK / "model" / "params.json").write_text(json.dumps(params, indent=1) + "\n")
     out_edges = measure.crossings(t, clk, VDD / 2, "rise")
     ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
     for name, value in figures(t, clk, supply, out_edges, ref_edges).items():

@@ -1,0 +1,342 @@
+pulsegen: window width against the ring's half period at N = 10, 12 and 14, drift after lock, supply current and tp step
+.include circuits/ldo.sp
+.include circuits/ring.sp
+.include circuits/pulsegen.sp
+
+.param vc=1.15 b0=0 b1=0 b2=0 b3=0 ringon=1 refon=0 tpsweep=0
+.param vstart={vc}
+
+* supplies; the pulse generator has its own so that its current can be read
+vdd vdd 0 {vdd}
+vpg vdd_pg 0 {vdd}
+ven enable 0 {ringon*vdd}
+ren enable en 1k
+ildo vdd ib_ldo 10u
+ipg vdd ib_pg 2u
+
+* control voltage through the filter resistor, shared by the regulator and the pulse generator
+vset vset 0 {vc}
+rset vset vctrl 12.5k
+cset vctrl 0 0.4p
+
+* band code
+vb0 bandset0 0 {b0*vdd}
+vb1 bandset1 0 {b1*vdd}
+vb2 bandset2 0 {b2*vdd}
+vb3 bandset3 0 {b3*vdd}
+rb0 bandset0 band0 1k
+rb1 bandset1 band1 1k
+rb2 bandset2 band2 1k
+rb3 bandset3 band3 1k
+
+xldo vdd 0 en vctrl vreg ib_ldo ldo
+xring vreg 0 band0 band1 band2 band3 ph0 phb0 ph1 phb1 ph2 phb2 ph3 phb3 ring
+
+* detector pair on stage 1
+xdet0 drain ph1 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet1 drain phb1 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vsource source 0 0.5
+vdrain drain 0 {vdd-0.25}
+
+* output buffer receiver on stage 3
+xrn0 0 ph3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp0 vdd ph3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn1 0 phb3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp1 vdd phb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* latched common-mode state
+.ic v(ph0)=0 v(phb0)=0 v(ph1)={vstart} v(phb1)={vstart} v(ph2)=0 v(phb2)=0 v(ph3)={vstart} v(phb3)={vstart}
+
+* 50 MHz reference through 100 ohm, off while the ring alone is measured
+vref refset 0 pulse(0 {refon*vdd} 5n 80p 80p 9.92n 20n)
+rref refset ref_in 100
+
+* tp = 4, or codes 0 to 7 in turn: code 0 up to 340 ns, then 80 ns each
+.param high={tpsweep*vdd}
+vtp0 tp0 0 pwl(0 0 340n 0 340.1n {high} 420n {high} 420.1n 0 500n 0 500.1n {high} 580n {high} 580.1n 0
++ 660n 0 660.1n {high} 740n {high} 740.1n 0 820n 0 820.1n {high})
+vtp1 tp1 0 pwl(0 0 420n 0 420.1n {high} 580n {high} 580.1n 0 740n 0 740.1n {high})
+vtp2 tp2 0 pwl(0 {vdd-high} 580n {vdd-high} 580.1n {vdd})
+
+xpg vdd_pg 0 ref_in tp0 tp1 tp2 band0 band1 band2 band3 vctrl ib_pg ref_clk p pb pulsegen
+
+* ref_clk into the logic's clock input
+cclk ref_clk 0 30f
+
+* detector tail switch and its dummy, with the pair's common source and the tail mirror behind them
+xsw tail p sink 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdm tail pb tail 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+vpair pair 0 0.5
+rpair pair tail 4k
+rsink sink 0 2k
+cw_p p 0 5f
+cw_pb pb 0 5f
+
+.control
+set num_threads=1
+option method=trap
+option noinit
+
+* cases 0 to 2: N = 10, 12, 14 at the corner; 3 to 5: band found at 1.89 V and -40 C, ring retuned
+* at 1.71 V and 125 C; 6 to 8: the reverse
+let nlist = vector(9)*0
+let mode = vector(9)*0
+let nlist[0] = 10
+let nlist[1] = 12
+let nlist[2] = 14
+let nlist[3] = 10
+let nlist[4] = 12
+let nlist[5] = 14
+let nlist[6] = 10
+let nlist[7] = 12
+let nlist[8] = 14
+let mode[3] = 1
+let mode[4] = 1
+let mode[5] = 1
+let mode[6] = 2
+let mode[7] = 2
+let mode[8] = 2
+let tpwidth = vector(9)*0
+let ratio = vector(9)*0
+let bands = vector(9)*0
+let vctrls = vector(9)*0
+let tpcode = vector(8)*0
+
+* loop scalars live in the constant plot, so each new tran plot still sees them
+let vsupply = 0
+let vhalf = 0
+let tnow = 27
+let drift = 0
+let case = 0
+let target = 0
+let band = 0
+let bit = 0
+let trial = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let bit3 = 0
+let vnow = 0
+let vlast = 0
+let flast = 0
+let freq = 0
+let slope = 0
+let tries = 0
+let thalf = 0
+let width = 0
+let widths = 0
+let k = 0
+let kk = 0
+let edge = 0
+let i_pulsegen_ua = 0
+let p_pulsegen_mw = 0
+let code = 0
+
+op
+let vsupply = v(vdd)
+
+while case < 9
+  let target = nlist[case]*50
+  let drift = 0
+  if mode[case] = 1
+    let drift = 1
+    let vsupply = 1.89
+    let tnow = -40
+  end
+  if mode[case] = 2
+    let drift = 1
+    let vsupply = 1.71
+    let tnow = 125
+  end
+  alterparam vdd = $&vsupply
+
+  * binary band search at 0.64*vdd, reference off
+  alterparam ringon = 1
+  alterparam refon = 0
+  alterparam tpsweep = 0
+  let vnow = 0.64*vsupply
+  alterparam vc = $&vnow
+  let band = 0
+  let bit = 8
+  while bit >= 1
+    let trial = band + bit
+    let bit3 = floor(trial/8)
+    let bit2 = floor(trial/4) - 2*floor(trial/8)
+    let bit1 = floor(trial/2) - 2*floor(trial/4)
+    let bit0 = trial - 2*floor(trial/2)
+    alterparam b0 = $&bit0
+    alterparam b1 = $&bit1
+    alterparam b2 = $&bit2
+    alterparam b3 = $&bit3
+    reset
+    if drift = 1
+      option temp = $&tnow
+    end
+    tran 15p 45n
+    let vd = v(ph3) - v(phb3)
+    let tfirst = 0
+    let tsecond = 0
+    let tlast = 0
+    meas tran tfirst when vd=0 rise=1 td=25n > /dev/null
+    meas tran tsecond when vd=0 rise=2 td=25n > /dev/null
+    meas tran tlast when vd=0 rise=last > /dev/null
+    let freq = 0
+    if tsecond > tfirst
+      if tlast > tsecond
+        let freq = floor((tlast - tfirst)/(tsecond - tfirst) + 0.5)/(tlast - tfirst)/1e6
+      end
+    end
+    if freq >= target
+      let band = trial
+    end
+    let bit = bit/2
+  end
+  let bands[case] = band
+  let bit3 = floor(band/8)
+  let bit2 = floor(band/4) - 2*floor(band/8)
+  let bit1 = floor(band/2) - 2*floor(band/4)
+  let bit0 = band - 2*floor(band/2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+
+  * drift cases retune the ring at the other extreme with the same band
+  if mode[case] = 1
+    let vsupply = 1.71
+    let tnow = 125
+  end
+  if mode[case] = 2
+    let vsupply = 1.89
+    let tnow = -40
+  end
+  alterparam vdd = $&vsupply
+  let vhalf = vsupply/2
+
+  * vctrl by secant steps; the last measured point is the operating point
+  let vnow = 0.64*vsupply
+  let tries = 0
+  while tries < 3
+    if tries > 0
+      let slope = 1.6*freq
+      if tries > 1
+        let slope = (freq - flast)/(vnow - vlast)
+      end
+      let vlast = vnow
+      let flast = freq
+      let vnow = vnow + (target - freq)/slope
+    end
+    alterparam vc = $&vnow
+    reset
+    if drift = 1
+      option temp = $&tnow
+    end
+    tran 15p 50n
+    let vd = v(ph3) - v(phb3)
+    let tfirst = 0
+    let tsecond = 0
+    let tlast = 0
+    meas tran tfirst when vd=0 rise=1 td=25n > /dev/null
+    meas tran tsecond when vd=0 rise=2 td=25n > /dev/null
+    meas tran tlast when vd=0 rise=last > /dev/null
+    let freq = 0
+    if tsecond > tfirst
+      if tlast > tsecond
+        let freq = floor((tlast - tfirst)/(tsecond - tfirst) + 0.5)/(tlast - tfirst)/1e6
+      end
+    end
+    let tries = tries + 1
+  end
+  let vctrls[case] = vnow
+  let thalf = 0.5e-6/freq
+  echo "case $&case N $&target MHz band $&band vctrl $&vnow V ring $&freq MHz"
+
+  * window at the same vctrl and band with the ring stopped; the replica regulator
+  * settles within about 200 ns of the first edge, so the last three windows are read
+  alterparam ringon = 0
+  alterparam refon = 1
+  reset
+  if drift = 1
+    option temp = $&tnow
+  end
+  tran 10p 300n
+  let widths = 0
+  let k = 0
+  while k < 3
+    let edge = 13 + k
+    let tr = 0
+    let tf = 0
+    meas tran tr when v(p)=$&vhalf rise=$&edge > /dev/null
+    meas tran tf when v(p)=$&vhalf fall=$&edge > /dev/null
+    let widths = widths + (tf - tr)/3
+    let k = k + 1
+  end
+  let tpwidth[case] = widths
+  let ratio[case] = widths/thalf
+  if case = 1
+    meas tran ipg avg i(vpg) from=200n to=300n > /dev/null
+    let i_pulsegen_ua = -ipg*1e6
+    let p_pulsegen_mw = (i_pulsegen_ua + 2)*vsupply*1e-3
+  end
+
+  * tp codes 0 to 7 in turn at N = 12, the last window of each code
+  if case = 1
+    alterparam tpsweep = 1
+    reset
+    tran 10p 900n
+    let code = 0
+    while code < 8
+      let edge = 17 + 4*code
+      let tr = 0
+      let tf = 0
+      meas tran tr when v(p)=$&vhalf rise=$&edge > /dev/null
+      meas tran tf when v(p)=$&vhalf fall=$&edge > /dev/null
+      let tpcode[code] = tf - tr
+      let code = code + 1
+    end
+    alterparam tpsweep = 0
+  end
+  let case = case + 1
+end
+
+let tp_ns_n10 = tpwidth[0]*1e9
+let tp_ns_n12 = tpwidth[1]*1e9
+let tp_ns_n14 = tpwidth[2]*1e9
+let ratio_n10 = ratio[0]
+let ratio_n12 = ratio[1]
+let ratio_n14 = ratio[2]
+let ratio_error_pct = 0
+let k = 0
+while k < 3
+  if abs(ratio[k] - 1) > abs(ratio_error_pct/100)
+    let ratio_error_pct = 100*(ratio[k] - 1)
+  end
+  let k = k + 1
+end
+let drift_hot_n10 = ratio[3]
+let drift_hot_n12 = ratio[4]
+let drift_hot_n14 = ratio[5]
+let drift_cold_n10 = ratio[6]
+let drift_cold_n12 = ratio[7]
+let drift_cold_n14 = ratio[8]
+let drift_error_pct = 0
+let k = 3
+while k < 9
+  if abs(ratio[k] - 1) > abs(drift_error_pct/100)
+    let drift_error_pct = 100*(ratio[k] - 1)
+  end
+  let k = k + 1
+end
+let tp_code0_ratio = tpcode[0]/tpcode[4]
+let tp_code7_ratio = tpcode[7]/tpcode[4]
+let tp_step_pct = 100*(tpcode[7] - tpcode[0])/7/tpcode[4]
+print bands vctrls
+print tpcode
+print tp_ns_n10 tp_ns_n12 tp_ns_n14
+print ratio_n10 ratio_n12 ratio_n14 ratio_error_pct
+print drift_hot_n10 drift_hot_n12 drift_hot_n14
+print drift_cold_n10 drift_cold_n12 drift_cold_n14 drift_error_pct
+print i_pulsegen_ua p_pulsegen_mw
+print tp_step_pct tp_code0_ratio tp_code7_ratio
+.endc
+.end
