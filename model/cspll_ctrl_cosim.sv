@@ -1,10 +1,12 @@
 // vlnggen orders the ports of the top module as it likes, so the logic and
 // the divider meet the deck through one input vector and one output vector.
 // d_cosim numbers the bits of a vector from its msb, so the deck lists them
-// top down: index 0 of the d_cosim input is in_bits[18].
+// top down: index 0 of the d_cosim input is in_bits[18]. The vlnggen shim
+// tests each bit against a 32-bit int mask, so no vector may be wider than
+// 32 bits; tp and n leave through the register port instead.
 module cspll_ctrl_cosim (
   input  logic [18:0] in_bits,
-  output logic [28:0] out_bits
+  output logic [29:0] out_bits
 );
 
   logic       ref_clk, rst_n, ring_clk, win_hi, win_lo, rc_done;
@@ -22,8 +24,8 @@ module cspll_ctrl_cosim (
 
   assign {ref_clk, rst_n, ring_clk, win_hi, win_lo, rc_done, reg_we, reg_addr, reg_wdata} = in_bits;
 
-  assign out_bits = {band, rd, cs, tp, n, div_en, track, steer_up, steer_dn, preset,
-                     rc_start, wide, locked, fail};
+  assign out_bits = {band, rd, cs, div_en, track, steer_up, steer_dn, preset,
+                     rc_start, wide, locked, fail, reg_rdata};
 
   cspll_ctrl ctrl (
     .clk       (ref_clk),

@@ -1,9 +1,8 @@
 * each state is a node voltage on 1 F, so dx/dt = (target - x)/tau is
 * written as the current (target - x)/tau into the node
 
-* reference, and the detector window p opening at each rising reference edge
-vref ref 0 pulse(0 1 {t_first} {t_edge} {t_edge} {0.5/fref - t_edge} {1/fref})
-vwin win 0 pulse(0 1 {t_first + t_window} {t_edge} {t_edge} {t_p - t_edge} {1/fref})
+* the reference ref and the detector window win, which opens at each rising
+* reference edge, are written with the parameters
 
 * bias and regulator start after en
 bready 0 ready i = (v(en) - v(ready))/tau_start
@@ -13,9 +12,9 @@ cready ready 0 1
 breg 0 vring i = (v(ready)*v(vctrl) - v(vring))/tau_reg
 creg vring 0 1
 
-* ring
+* ring; the sources of scale, shift_lo, shift_hi and force are written with the parameters
 bband band 0 v = v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3)
-nring vring band win div_en phase sine clock ring_fit
+nring vring band win div_en scale phase sine clock ring_fit
 
 * codes
 brd r_d 0 v = r_0*(1 + (v(rd0) + 2*v(rd1) + 4*v(rd2) + 8*v(rd3) + 16*v(rd4))/20)
@@ -51,9 +50,13 @@ bpon pon 0 v = 1 - (1 - v(preset0))*(1 - v(preset1))
 bpv vctrl 0 i = v(pon)*(v(vctrl) - v(tap))*c_2/tau_preset
 bp1 c1 0 i = v(pon)*(v(c1) - v(tap))*c_1/tau_preset
 
-* window comparators, narrow or wide taps
-bwhi win_hi_v 0 v = 0.5 + 0.5*tanh((v(vctrl) - narrow_hi - v(wide)*(wide_hi - narrow_hi))/1m)
-bwlo win_lo_v 0 v = 0.5 + 0.5*tanh((narrow_lo + v(wide)*(wide_lo - narrow_lo) - v(vctrl))/1m)
+* vctrl and C1 held at force_v while force is high
+bfv vctrl 0 i = v(force)*(v(vctrl) - force_v)*10m
+bf1 c1 0 i = v(force)*(v(c1) - force_v)*10m
+
+* window comparators, narrow or wide taps, each side moved by its shift
+bwhi win_hi_v 0 v = 0.5 + 0.5*tanh((v(vctrl) - narrow_hi - v(shift_hi) - v(wide)*(wide_hi - narrow_hi))/1m)
+bwlo win_lo_v 0 v = 0.5 + 0.5*tanh((narrow_lo + v(shift_lo) + v(wide)*(wide_lo - narrow_lo) - v(vctrl))/1m)
 
 * rc timer: ramp to 1 in tau_rc after rc_start, fast reset while it is low
 brc 0 rc i = v(rc_start)/tau_rc - (1 - v(rc_start))*v(rc)/1n

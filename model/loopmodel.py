@@ -32,6 +32,11 @@ T_FIRST = 10e-9
 T_EDGE = 10e-12
 T_EN = 20e-9
 N_REGISTER = 0x1
+READ_CYCLE = (0x3, 0x4, 0x3, 0x1, 0x3, 0x8, 0x3, 0xB)
+# every change of the read address moves the read data's dac bridges, so each
+# address is held for a few reference cycles to keep the time step long
+READ_HOLD = 4
+T_RAMP = 1e-9
 LOCK_LIMIT = 60e-6
 AFTER_LOCK = 4e-6
 SETTLED_S = 10e-12
@@ -336,7 +341,63 @@ def _check_built(*paths):
             raise RuntimeError(f"{path} is missing: build it with make -f model/model.mk")
 
 
-def _format_params(params, n, f_ref, phase0, library):
+def _pwl(name, node, points, default):
+    """A PWL source through (time, value) points, or a constant when there are none."""
+    if not points:
+        return f"{name} {node} 0 dc {default:.12g}"
+    times = [float(t) for t, _ in points]
+    if times[0] < 0 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError(f"{node}: PWL times must rise from zero or later: {times}")
+    pairs = [(0.0, float(points[0][1]))] if times[0] > 0 else []
+    pairs += [(float(t), float(v)) for t, v in points]
+    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.12g} {v:.12g}" for t, v in pairs) + ")"
+
+
+def _hooks(f_ref, ref_step, ring_scale, window_shift, force):
+    """Values and sources of the reference step, ring scale, window shift and forced vctrl."""
+    values = {"force_v": 0.0}
+    reference = ["vref ref 0 pulse(0 1 {t_first} {t_edge} {t_edge} {0.5/fref - t_edge} {1/fref})",
+                 "vwin win 0 pulse(0 1 {t_first + t_window} {t_edge} {t_edge} {t_p - t_edge} {1/fref})"]
+    if ref_step is not None:
+        t_step, f_step = _step_edge(f_ref, ref_step)
+        if not f_step > 0:
+            raise ValueError(f"stepped reference frequency must be positive: {f_step}")
+        values.update({"fref_step": f_step, "t_step": t_step, "t_switch": t_step - 0.25 / f_ref})
+        # the stepped pair's first edge is the step's edge, and the switch falls
+        # where both pairs are low
+        reference = [line.replace("vref ref ", "vref_a ref_a ").replace("vwin win ", "vwin_a win_a ")
+                     for line in reference]
+        reference += [
+            "vref_b ref_b 0 pulse(0 1 {t_step} {t_edge} {t_edge} {0.5/fref_step - t_edge} {1/fref_step})",
+            "vwin_b win_b 0 pulse(0 1 {t_step + t_window} {t_edge} {t_edge} {t_p - t_edge} {1/fref_step})",
+            "bref ref 0 v = time < t_switch ? v(ref_a) : v(ref_b)",
+            "bwin win 0 v = time < t_switch ? v(win_a) : v(win_b)"]
+    scale = list(ring_scale or [])
+    if any(not v > 0 for _, v in scale):
+        raise ValueError("ring scale must stay positive")
+    shift = list(window_shift or [])
+    lines = reference + [_pwl("vscale", "scale", scale, 1.0),
+             _pwl("vshift_lo", "shift_lo", [(t, lo) for t, lo, _ in shift], 0.0),
+             _pwl("vshift_hi", "shift_hi", [(t, hi) for t, _, hi in shift], 0.0)]
+    if force is None:
+        lines.append("vforce force 0 dc 0")
+    else:
+        t0, t1, volts = (float(x) for x in force)
+        if not 0 < t0 < t1:
+            raise ValueError(f"force interval {t0} to {t1} is empty")
+        values["force_v"] = volts
+        lines.append(_pwl("vforce", "force", [(t0, 0), (t0 + T_RAMP, 1), (t1, 1), (t1 + T_RAMP, 0)], 0.0))
+    return values, lines
+
+
+def _step_edge(f_ref, ref_step):
+    """Start of the first rising reference edge at or after the step time, and the new frequency."""
+    t, f_step = (float(x) for x in ref_step)
+    k = max(math.ceil((t - T_FIRST) * f_ref - 1e-9), 1)
+    return T_FIRST + k / f_ref, f_step
+
+
+def _format_params(params, n, f_ref, phase0, library, hooks=None):
     """Parameter include of one run: values, the ring fit, the v/i's other poles, models."""
     ring = Ring(params)
     cs_measured = _number(params, "rccal", "cs")
@@ -370,9 +431,14 @@ def _format_params(params, n, f_ref, phase0, library):
         "wide_lo": _number(params, "window", "wide_lo_v"), "wide_hi": _number(params, "window", "wide_hi_v"),
         "tau_rc": _positive(params, "rccal", "tau_s"),
     }
+    hook_values, hook_lines = hooks if hooks is not None else _hooks(f_ref, None, None, None, None)
+    values.update(hook_values)
     lines = [f"* parameters of the behavioural loop, corner {_get(params, 'corner')}, N = {n}"]
     lines += [f".param {key}={value:.12g}" for key, value in values.items()]
     lines.append(ring.model_card("ring_fit", phase0))
+    lines.append("")
+    lines.append("* reference and detector window, ring scale, window shifts and forced vctrl")
+    lines += hook_lines
     lines.append("")
     lines.append("* v/i converter's other poles")
     previous = "viz"
@@ -448,26 +514,86 @@ def ring_edges(t, phase):
     return np.interp(cycles, phase, t)
 
 
-def reference_edges(f_ref, t_stop):
-    """Mid-points of the rising reference edges up to t_stop."""
-    return T_FIRST + T_EDGE / 2 + np.arange(0, int((t_stop - T_FIRST) * f_ref) + 1) / f_ref
+def reference_edges(f_ref, t_stop, ref_step=None):
+    """Mid-points of the rising reference edges up to t_stop, with the reference step if given."""
+    if ref_step is None:
+        return T_FIRST + T_EDGE / 2 + np.arange(0, int((t_stop - T_FIRST) * f_ref) + 1) / f_ref
+    t_step, f_step = _step_edge(f_ref, ref_step)
+    before = T_FIRST + T_EDGE / 2 + np.arange(0, round((t_step - T_FIRST) * f_ref)) / f_ref
+    after = t_step + T_EDGE / 2 + np.arange(0, max(int((t_stop - t_step) * f_step) + 1, 0)) / f_step
+    edges = np.concatenate([before, after])
+    return edges[edges <= t_stop + T_EDGE]
 
 
-def _stimulus(n, f_ref):
-    """en, then one register write of N, changing on falling reference edges."""
-    def falling(k):
-        return T_FIRST + (k + 0.5) / f_ref
+def _bits(value, width):
+    return [(value >> b) & 1 for b in reversed(range(width))]
 
-    def bits(value, width):
-        return [(value >> b) & 1 for b in reversed(range(width))]
 
-    rows = [(0.0, 0, 0, 0, 0), (T_EN, 1, 0, 0, 0),
-            (falling(5), 1, 1, N_REGISTER, n), (falling(6), 1, 0, 0, 0)]
-    lines = []
-    for time, en, we, address, data in rows:
-        states = [en, we] + bits(address, 4) + bits(data, 8)
-        lines.append(f"{time:.6e} " + " ".join(f"{state}s" for state in states))
-    return "\n".join(lines) + "\n"
+def _program(edges, n, writes, resets, reads):
+    """d_source rows for en and the register port, and the address read in each reference cycle.
+
+    Writes and read addresses change on falling reference edges; a write of N
+    goes in at the sixth edge. Each reset pulls en low from its start to its end.
+    """
+    edges = np.asarray(edges, dtype=float)
+    half = np.diff(edges) / 2
+    falling = edges[:-1] + half
+    cycles = falling.size
+    we = np.zeros(cycles, dtype=int)
+    address = np.array([reads[(k // READ_HOLD) % len(reads)] for k in range(cycles)], dtype=int)
+    data = np.zeros(cycles, dtype=int)
+    for time, register, value in [(falling[5], N_REGISTER, n)] + sorted(writes):
+        if not 0 <= register <= 15 or not 0 <= value <= 255:
+            raise ValueError(f"register write {register:#x} <- {value:#x} out of range")
+        k = int(np.searchsorted(falling, time - 1e-12))
+        while k < cycles and we[k]:
+            k += 1
+        if k >= cycles:
+            raise ValueError(f"register write at {time * 1e6:.3f} us lies beyond the run")
+        we[k], address[k], data[k] = 1, register, value
+
+    events = [(0.0, "en", 0), (T_EN, "en", 1)]
+    for start, stop in resets:
+        if not T_EN < start < stop:
+            raise ValueError(f"reset from {start} to {stop} is not after en and of positive length")
+        events += [(start, "en", 0), (stop, "en", 1)]
+    events += [(falling[k], "port", k) for k in range(cycles)
+               if k == 0 or (we[k], address[k], data[k]) != (we[k - 1], address[k - 1], data[k - 1])]
+    events.sort(key=lambda event: event[0])
+
+    rows, en, port = [], 0, (0, 0, 0)
+    for time, kind, value in events:
+        if kind == "en":
+            en = value
+        else:
+            port = (we[value], address[value], data[value])
+        states = [en, port[0]] + _bits(port[1], 4) + _bits(port[2], 8)
+        row = f"{time:.12e} " + " ".join(f"{state}s" for state in states)
+        if rows and rows[-1][0] == time:
+            rows[-1] = (time, row)
+        else:
+            rows.append((time, row))
+    return "\n".join(row for _, row in rows) + "\n", falling, address
+
+
+def register_reads(t, rdata, falling, address):
+    """Register values read in each reference cycle: sample times, addresses and values.
+
+    The value of cycle k is taken 1 ns before the address changes again, after
+    the rising edge inside the cycle.
+    """
+    samples = falling[1:] - 1e-9
+    keep = samples <= t[-1]
+    samples = samples[keep]
+    values = np.rint(np.interp(samples, t, rdata)).astype(int)
+    return samples, address[:-1][keep], values
+
+
+def register_value(run, register, time):
+    """Last value read from a register at or before time, None if it was never read."""
+    samples, addresses, values = run["registers"]
+    index = np.flatnonzero((addresses == register) & (samples <= time))
+    return None if index.size == 0 else int(values[index[-1]])
 
 
 def cold_start(params, n, work, f_ref=F_REF, library=None, stop_s=LOCK_LIMIT + AFTER_LOCK,
@@ -477,42 +603,86 @@ def cold_start(params, n, work, f_ref=F_REF, library=None, stop_s=LOCK_LIMIT + A
     Returns the time grid, the waveforms by name, the time at which en rises and
     the final band, rd and cs. With after_lock_s None the run goes on to stop_s.
     """
+    return run_logic(params, n, work, f_ref=f_ref, library=library, stop_s=stop_s,
+                     after_lock_s=after_lock_s, name="cold_start")
+
+
+def run_logic(params, n, work, f_ref=F_REF, library=None, stop_s=LOCK_LIMIT + AFTER_LOCK,
+              after_lock_s=AFTER_LOCK, after_relock_s=None, after_fail_s=0.0, ref_step=None,
+              writes=(), resets=(), reads=READ_CYCLE, ring_scale=None, window_shift=None,
+              force=None, initial=None, grid_s=2 * GRID_S, name="logic_run"):
+    """Run of the loop with the co-simulated logic from en, with the test hooks.
+
+    ref_step (time, f) steps the reference at its first rising edge from time on.
+    writes are (time, address, data) register writes, and resets (start, stop)
+    pulses of en low. reads lists the addresses read in turn, READ_HOLD reference
+    cycles each. ring_scale is a PWL of (time, factor) on the ring's frequency and
+    window_shift a PWL of (time, low, high) volts added to the window
+    thresholds. force (start, stop, volts) holds vctrl and C1, and initial sets
+    node voltages at the start. The run ends after_lock_s after locked (counted
+    from the last reset), after_relock_s after locked returns following a loss,
+    after_fail_s after fail, or at stop_s.
+
+    Returns the time grid, the waveforms by name, the reference edges, the
+    register reads (see register_reads) and the final band, rd and cs.
+    """
     n = _check_ratio(n)
     library = Path(library) if library is not None else COSIM_LIBRARY
     _check_built(library)
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    text, values, states, ring = _format_params(params, n, f_ref, 0.0, library)
+    hooks = _hooks(f_ref, ref_step, ring_scale, window_shift, force)
+    text, values, states, ring = _format_params(params, n, f_ref, 0.0, library, hooks)
     (work / "params.sp").write_text(text)
-    (work / "stimulus.txt").write_text(_stimulus(n, f_ref))
+    edges = reference_edges(f_ref, stop_s + 2 / f_ref, ref_step)
+    program, falling, addresses = _program(edges, n, list(writes), list(resets), tuple(reads))
+    (work / "stimulus.txt").write_text(program)
 
-    written = ["phase", "vctrl", "locked", "fail", "div_en", "track", "band", "r_d", "m_cs"]
-    zero = ["vctrl", "c1", "vring", "ready", "xp", "xn", "rc", "since_lock"] + states
+    written = ["phase", "vctrl", "locked", "fail", "div_en", "track", "band", "r_d", "m_cs",
+               "steer_up", "steer_dn", "wide", "en", "reg_rdata"]
+    # timers on 1 F: time locked since the last reset, time unlocked after a
+    # first lock, time locked again after that, and time failed
+    timers = {"since_lock": "v(locked) - (1 - v(en))*v(since_lock)/1n"}
+    stops = ["v(fail) > 0.5"]
+    if after_lock_s is not None:
+        stops.append(f"v(since_lock) > {after_lock_s:.6g}")
+    if after_relock_s is not None:
+        timers["unlocked"] = "v(since_lock) > 1n ? 1 - v(locked) : 0"
+        timers["since_relock"] = "v(unlocked) > 1n ? v(locked) : 0"
+        stops.append(f"v(since_relock) > {after_relock_s:.6g}")
+    if after_fail_s:
+        timers["since_fail"] = "v(fail)"
+        stops[0] = f"v(since_fail) > {after_fail_s:.6g}"
+
+    start = {node: 0.0 for node in ["vctrl", "c1", "vring", "ready", "xp", "xn", "rc"] + states + list(timers)}
+    for node, value in (initial or {}).items():
+        if node not in start or node in timers:
+            raise ValueError(f"no initial state for node {node}")
+        start[node] = float(value)
     deck = "\n".join([
-        f"cspll behavioural loop, cold start at N = {n}",
+        f"cspll behavioural loop with the logic at N = {n}",
         f".include {work.resolve() / 'params.sp'}",
         f".include {ROOT / 'model' / 'loop_model.sp'}",
         f".include {ROOT / 'model' / 'logic_cosim.sp'}",
         "",
-        "* time since locked, to end the run",
-        "bsince 0 since_lock i = v(locked)",
-        "csince since_lock 0 1",
-        ".ic " + " ".join(f"v({node})=0" for node in zero),
+        "* timers that end the run",
+        *[line for node, current in timers.items()
+          for line in (f"b{node} 0 {node} i = {current}", f"c{node} {node} 0 1")],
+        ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in start.items()),
         ".options method=trap reltol=1e-5",
         "",
     ])
-    stops = ["v(fail) > 0.5"]
-    if after_lock_s is not None:
-        stops.append(f"v(since_lock) > {after_lock_s:.6g}")
-    deck += _control(written + ["since_lock"], written, stops, stop_s, 2 * GRID_S, "cold_start.txt")
-    (work / "cold_start.sp").write_text(deck)
-    t, waves, log = _run(work / "cold_start.sp", work, "cold_start.txt", written)
+    deck += _control(written + list(timers), written, stops, stop_s, grid_s, f"{name}.txt")
+    (work / f"{name}.sp").write_text(deck)
+    t, waves, log = _run(work / f"{name}.sp", work, f"{name}.txt", written)
     if not re.search(r"condition met: stop\s+when", log) and t[-1] < stop_s * (1 - 1e-6):
-        raise RuntimeError(f"cold start ended at {t[-1] * 1e6:.3f} us without lock, failure or its stop")
+        raise RuntimeError(f"run ended at {t[-1] * 1e6:.3f} us without lock, failure or its stop")
     codes = {"band": round(float(waves["band"][-1])),
              "rd": round((float(waves["r_d"][-1]) / values["r_0"] - 1) * 20),
              "cs": round((float(waves["m_cs"][-1]) * values["m_measured"] - 0.64) / 0.12)}
-    return {"t": t, "waves": waves, "t_en": T_EN, "f_ref": f_ref, "n": n, "codes": codes}
+    return {"t": t, "waves": waves, "t_en": T_EN, "f_ref": f_ref, "n": n, "codes": codes,
+            "ref_edges": edges[edges <= t[-1]], "ref_step": ref_step,
+            "registers": register_reads(t, waves["reg_rdata"], falling, addresses)}
 
 
 def _first_rise(t, v, level=0.5):

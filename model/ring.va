@@ -1,10 +1,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module cspll_ring(vring, band, window, count, phase, sine, clock);
-input vring, band, window, count;
+module cspll_ring(vring, band, window, count, scale, phase, sine, clock);
+input vring, band, window, count, scale;
 output phase, sine, clock;
-electrical vring, band, window, count, phase, sine, clock;
+electrical vring, band, window, count, scale, phase, sine, clock;
 electrical cycles;
 
 parameter real vcentre = 1.15;
@@ -59,11 +59,12 @@ analog begin
   endcase
 
   // frequency through the regulator: the band's cubic inside the measured
-  // range, straight on with the end slope beyond it
+  // range, straight on with the end slope beyond it, times the scale input
+  // that stands for a supply or temperature drift
   x = min(max(V(vring), vlow), vhigh) - vcentre;
   f = c0 + x*(c1 + x*(c2 + x*c3));
   slope = c1 + x*(2*c2 + 3*c3*x);
-  f = max(f + slope*(V(vring) - vcentre - x), fmin);
+  f = max(V(scale)*(f + slope*(V(vring) - vcentre - x)), fmin);
 
   // phase in cycles
   I(cycles) <+ ddt(V(cycles)) - f;

@@ -1,0 +1,167 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import logic_bench, loopmodel
+
+CASES = Path(__file__).resolve().parent / "cases"
+F_REF = loopmodel.F_REF
+
+
+@pytest.fixture
+def params():
+    with open(CASES / "params_tt.json") as source:
+        return json.load(source)
+
+
+def synthetic_run(f_ring, n=12, stop=40e-6, track_at=None):
+    """A run whose ring runs at f_ring from t = 0, with track rising just after one reference edge."""
+    t = np.linspace(0, stop, 400001)
+    edges = loopmodel.reference_edges(F_REF, stop)
+    track = np.zeros_like(t)
+    if track_at is not None:
+        track[t > edges[track_at] + 60e-12] = 1.0
+    waves = {"phase": f_ring * t + 0.3, "track": track, "steer_up": 0 * t, "steer_dn": 0 * t}
+    return {"t": t, "waves": waves, "ref_edges": edges, "f_ref": F_REF, "n": n, "ref_step": None}
+
+
+def test_count_window_ends_five_edges_before_the_track_rise():
+    edges = loopmodel.reference_edges(F_REF, 20e-6)
+    start, end, k = logic_bench.count_window(edges, edges[400] + 0.1e-9)
+    assert k == 400
+    assert end == edges[395] and start == edges[395 - 128]
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.count_window(edges, edges[100] + 0.1e-9)
+
+
+def test_handover_error_of_a_known_ring():
+    # 0.5 MHz fast at N = 12: 128 periods hold 1536 + 1.28 cycles
+    run = synthetic_run(600.5e6, track_at=500)
+    (t_rise, count, error), = logic_bench.handovers(run)
+    assert t_rise == pytest.approx(run["ref_edges"][500], abs=1e-9)
+    assert count - 1536 in (1, 2)
+    assert error == pytest.approx(0.5e6, rel=1e-3)
+
+
+def test_invariants_flag_a_late_handover():
+    verdict = logic_bench.Verdict()
+    logic_bench.invariants(verdict, synthetic_run(601.0e6, track_at=500))
+    passed, detail = verdict.result()
+    assert not passed and "+1.000 MHz" in detail
+    verdict = logic_bench.Verdict()
+    logic_bench.invariants(verdict, synthetic_run(599.4e6, track_at=500))
+    assert verdict.result()[0]
+
+
+def test_invariants_flag_steering_while_tracking():
+    run = synthetic_run(600e6, track_at=500)
+    run["waves"]["steer_up"] = run["waves"]["track"].copy()
+    verdict = logic_bench.Verdict()
+    logic_bench.invariants(verdict, run)
+    assert "steering while track is high" in verdict.result()[1]
+
+
+@pytest.mark.parametrize("excess", [1, 2, -1])
+def test_shaped_count_reads_the_wanted_count_at_its_largest_error(excess):
+    run = synthetic_run(600.2e6, track_at=600)
+    points, error = logic_bench.shaped_count(run, run["ref_edges"][600] + 0.1e-9, excess)
+    assert error == pytest.approx((excess + 0.85) * F_REF / 128, rel=1e-3)
+
+    # replay the ring through the scale points and count as the logic does
+    t, base = run["t"], run["waves"]["phase"]
+    factor = np.interp(t, [p[0] for p in points], [p[1] for p in points])
+    phase = base[0] + np.concatenate([[0], np.cumsum(0.5 * (factor[1:] + factor[:-1]) * np.diff(base))])
+    start, end, _ = logic_bench.count_window(run["ref_edges"], run["ref_edges"][600] + 0.1e-9)
+    counted = logic_bench.ring_count(*np.interp([start, end], t, phase))
+    assert counted == 128 * 12 + excess
+
+
+def test_reset_log_parsing():
+    assert logic_bench.parse_reset_log("cycles_checked = 60006\nunknown_outputs = 3\n") == (3, 60006)
+    for text in ("", "unknown_outputs = 0\n", "cycles_checked = 0\nunknown_outputs = 0\n",
+                 "cycles_checked = 10\nunknown_outputs = x\n"):
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.parse_reset_log(text)
+
+
+def test_missing_parameters_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "PARAMS", tmp_path)
+    (tmp_path / "tt.json").write_text("{}")
+    with pytest.raises(logic_bench.BenchError, match="ss.json"):
+        logic_bench.parameter_files(None)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parameter_files(str(tmp_path / "nokit.json"))
+
+
+def test_reference_outside_every_band(params):
+    f_ref, n, code, edge = logic_bench.outside_reference(params)
+    assert code == logic_bench.FAIL_BAND_FAST and n == 14
+    assert n * f_ref > 1.02 * edge
+    assert 24 <= math.ceil(params["rccal"]["tau_s"] * f_ref) <= 66
+
+
+def test_reference_edges_with_a_step():
+    edges = loopmodel.reference_edges(F_REF, 3e-6, ref_step=(1.005e-6, 40e6))
+    periods = np.diff(edges)
+    assert np.allclose(periods[edges[1:] <= 1.01e-6], 20e-9)
+    assert np.allclose(periods[edges[:-1] >= 1.01e-6], 25e-9)
+    after = edges[edges > 1e-6]
+    assert after[0] == pytest.approx(1.01e-6 + loopmodel.T_EDGE / 2, abs=1e-15)
+    assert after[1] == pytest.approx(1.035e-6 + loopmodel.T_EDGE / 2, abs=1e-15)
+    assert np.all(periods > 19.99e-9)
+
+
+def test_register_program():
+    edges = loopmodel.reference_edges(F_REF, 4e-6)
+    text, falling, address = loopmodel._program(edges, 13, [(2e-6, 0x1, 9)], [(3e-6, 3.2e-6)],
+                                                loopmodel.READ_CYCLE)
+    rows = [line.split() for line in text.splitlines()]
+    times = [float(row[0]) for row in rows]
+    assert times == sorted(times)
+
+    def state(when):
+        row = [r for r, time in zip(rows, times) if time <= when][-1]
+        bits = [int(value[0]) for value in row[1:]]
+        return bits[0], bits[1], int("".join(map(str, bits[2:6])), 2), int("".join(map(str, bits[6:])), 2)
+
+    assert state(falling[5] + 1e-9) == (1, 1, 0x1, 13)
+    write = falling[np.searchsorted(falling, 2e-6)]
+    assert state(write + 1e-9) == (1, 1, 0x1, 9)
+    assert state(write + 21e-9)[1] == 0
+    assert state(3.1e-6)[0] == 0 and state(3.3e-6)[0] == 1
+    held = address[40:40 + loopmodel.READ_HOLD]
+    assert len(set(held.tolist())) == 1
+    with pytest.raises(ValueError):
+        loopmodel._program(edges, 12, [(1e-6, 0x1, 300)], [], loopmodel.READ_CYCLE)
+    with pytest.raises(ValueError):
+        loopmodel._program(edges, 12, [(9e-6, 0x1, 10)], [], loopmodel.READ_CYCLE)
+
+
+def test_register_reads_sample_each_cycle():
+    falling = 20e-9 + np.arange(10) * 20e-9
+    address = np.array([3, 3, 4, 4, 3, 3, 4, 4, 3, 3])
+    t = np.linspace(0, 220e-9, 2201)
+    rdata = np.where(t < 100e-9, 5.0, 7.0)
+    samples, addresses, values = loopmodel.register_reads(t, rdata, falling, address)
+    assert np.all(samples == falling[1:] - 1e-9)
+    assert values.tolist() == [5, 5, 5, 5, 7, 7, 7, 7, 7]
+    run = {"registers": (samples, addresses, values)}
+    assert loopmodel.register_value(run, 4, 100e-9) == 5
+    assert loopmodel.register_value(run, 4, 200e-9) == 7
+    assert loopmodel.register_value(run, 0xB, 200e-9) is None
+
+
+def test_hooks_reach_the_deck(params, tmp_path):
+    # ring doubled from the start, vctrl held at 1.25 V, n read back through the register port
+    run = loopmodel.run_logic(params, 11, tmp_path, stop_s=2.6e-6, after_lock_s=None,
+                              ring_scale=[(0.0, 2.0)], force=(2.0e-6, 2.6e-6, 1.25))
+    band = round(logic_bench.level(run, "band", 2.5e-6))
+    ring = loopmodel.Ring(params)
+    vctrl = logic_bench.level(run, "vctrl", 2.5e-6)
+    assert vctrl == pytest.approx(1.25, abs=0.015)
+    f_seen = logic_bench.frequency(run, 2.4e-6, 2.55e-6)
+    assert f_seen == pytest.approx(2 * float(ring.frequency(band, vctrl)), rel=0.01)
+    assert loopmodel.register_value(run, logic_bench.N_REG, 2.5e-6) == 11

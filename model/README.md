@@ -40,7 +40,28 @@ A missing key raises KeyError, and a value that is not a positive finite number 
 | `linear(params, n)` | unity_gain_mhz, phase_margin_deg, bandwidth_mhz (closed loop, -3 dB), peaking_db, the codes and every gain term of the loop after `trim` |
 | `lock_time(params, n, work)` | µs from en until locked is asserted and the edge offset stays within 10 ps of its final value, in a cold start with the logic |
 | `cold_start(params, n, work, f_ref, ...)` | waveforms and final codes of a cold start, ended 4 µs after lock, on fail, or at its stop |
+| `run_logic(params, n, work, ...)` | a run with the logic and the test inputs below, with the reference edges and the register reads |
+| `register_value(run, address, time)` | the last value read from a register at or before a time |
 | `step_response(params, n, state, phase_step_s, stop_s, work)` | reference edge times and the delay from each to the next ring edge, in track mode from a phase step |
+
+## Test inputs
+
+`run_logic` takes the following inputs for the logic bench. None changes a run that does not use it.
+
+| input | effect |
+|---|---|
+| `f_ref`, `ref_step` (time, f) | reference frequency, and a step to f at the first rising edge from that time on. The detector window follows the new edges. |
+| `writes` (time, address, data) | register writes, each held for one reference cycle from the next falling edge |
+| `resets` (start, stop) | en low, which resets the logic and the bias and regulator start |
+| `reads` | addresses put on the register port in turn, each for `READ_HOLD` (4) reference cycles. The read data is sampled 1 ns before the address changes. |
+| `ring_scale` (time, factor) | PWL factor on the ring's frequency |
+| `window_shift` (time, low, high) | PWL shift in volts of the low and the high thresholds of the window comparators, narrow and wide alike |
+| `force` (start, stop, volts) | vctrl and C1 held at a voltage through 10 mS each |
+| `initial` | node voltages at the start in place of zero |
+
+The run ends `after_lock_s` after locked rises (counted again after each reset), `after_relock_s` after locked rises again following a loss of lock, `after_fail_s` after fail, or at `stop_s`.
+
+The wrapper's output vector carries `reg_rdata` in place of tp and n, because the vlnggen shim cannot pass a vector wider than 32 bits. n and tp are read through the register port.
 
 The loop gain is T(s) = K_PD·H_D(s)·G_VI(s)·Z(s)·H_reg(s)·2π·K_VCO/s·exp(−s·T_ref/2), with the detector pole in H_D, the lead zero and other poles in G_VI, the filter impedance Z and the regulator pole H_reg. K_VCO is the slope of the fitted ring at the lock voltage, and K_PD is taken at the trimmed rd code.
 
@@ -50,4 +71,4 @@ The loop gain is T(s) = K_PD·H_D(s)·G_VI(s)·Z(s)·H_reg(s)·2π·K_VCO/s·exp
 
 Every run uses one thread, trapezoidal integration with reltol = 1e-5 and `uic` with each state set by `.ic`. A run that spends its step budget (one accepted point per 20 ps of simulated time), reports an error or ends short raises RuntimeError. The ring bounds the time step to 1/40 of its period inside the detector window and 1/10 while the divider counts, and the step is at most 0.2 ns elsewhere.
 
-With the hand-made test parameters (`tests/cases/params_tt.json`) a 30 µs cold start with the logic took 38 s of CPU time and a 4 µs step run 2.5 to 3.9 s. The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
+With the hand-made test parameters (`tests/cases/params_tt.json`) a 30 µs cold start with the logic took 38 s of CPU time and a 4 µs step run 2.5 to 3.9 s. The register reads of `run_logic` add 0.6 % to the time points of that cold start (236 048 against 234 748, N = 12, to 4 µs after lock). On the shared machine the CPU time of the same run varied from 30 to 39 s with the load. The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
