@@ -138,7 +138,7 @@ class Verdict:
         self.notes.append(text)
 
     def result(self):
-        return (not self.problems, "; ".join(self.problems or self.notes))
+        return (not self.problems, "; ".join(self.problems + self.notes))
 
 
 def invariants(verdict, run):
@@ -448,30 +448,33 @@ def case_wrong_harmonic(context):
     params = context.params("tt")
     n = N_NOMINAL
     t_force = loopmodel.T_EN + LOCK_LIMIT + 1e-6
-    codes_now = loopmodel.trim(params, n)
     ring = loopmodel.Ring(params)
     window = params["window"]
-    choices = []
-    for harmonic in (n + 1, n - 1):
-        try:
-            volts = ring.vctrl_for(codes_now["band"], harmonic * F_REF)
-        except loopmodel.TrimError:
-            continue
-        margin = min(volts - window["wide_lo_v"], window["wide_hi_v"] - volts)
-        choices.append((margin, harmonic, volts))
-    if not choices or max(choices)[0] <= 0:
-        return False, f"no neighbouring harmonic lies inside the wide window in band {codes_now['band']}"
-    _, harmonic, volts = max(choices)
+    mid = params["window"]["tap_mid_v"]
+
+    # in each band the neighbour of N whose voltage lies deepest inside the wide window
+    chosen = []
+    for band in range(loopmodel.BANDS):
+        choices = []
+        for harmonic in (n + 1, n - 1):
+            try:
+                volts = ring.vctrl_for(band, harmonic * F_REF)
+            except loopmodel.TrimError:
+                continue
+            choices.append((min(volts - window["wide_lo_v"], window["wide_hi_v"] - volts), harmonic, volts))
+        chosen.append(max(choices) if choices else (-1.0, None, mid))
     stop = t_force + (CHECK_CYCLES / F_REF) + LOCK_LIMIT + AFTER_LOCK
     run = loopmodel.run_logic(params, n, context.work, stop_s=stop, after_lock_s=None,
                               after_relock_s=AFTER_LOCK, after_fail_s=AFTER_FAIL / F_REF,
-                              force=(t_force, t_force + 1e-6, volts), grid_s=1e-9)
+                              force=(t_force, t_force + 1e-6, [volts for _, _, volts in chosen]),
+                              grid_s=1e-9)
     band = band_at(run, t_force)
-    if band != codes_now["band"]:
-        return False, f"locked in band {band}, the force was sized for band {codes_now['band']}"
+    margin, harmonic, volts = chosen[band]
+    if harmonic is None or margin <= 0:
+        return False, f"no neighbouring harmonic lies inside the wide window in band {band}"
     seen = ((t_force + 3e-6, t_force + 5e-6), harmonic * F_REF)
-    return after_disturbance(run, t_force, F_REF, f"vctrl held at {volts:.4f} V for harmonic {harmonic}",
-                             expect_frequency=seen)
+    return after_disturbance(run, t_force, F_REF, f"band {band}, vctrl held at {volts:.4f} V for harmonic "
+                             f"{harmonic}", expect_frequency=seen)
 
 
 def case_drift(context, start, end):
@@ -479,24 +482,35 @@ def case_drift(context, start, end):
     first, second = context.params(start), context.params(end)
     n = N_NOMINAL
     target = n * F_REF
-    band = loopmodel.trim(first, n)["band"]
-    ring_after = loopmodel.Ring(second)
-    v_after = ring_after.vctrl_for(band, target)
-    scale = target / float(loopmodel.Ring(first).frequency(band, v_after))
+    ring_before, ring_after = loopmodel.Ring(first), loopmodel.Ring(second)
+
+    # in each band, the scale that moves the lock voltage to the other extreme's
+    arrival, factors = [], []
+    for band in range(loopmodel.BANDS):
+        try:
+            volts = ring_after.vctrl_for(band, target)
+            factors.append(target / float(ring_before.frequency(band, volts)))
+        except loopmodel.TrimError:
+            volts = None
+            factors.append(1.0)
+        arrival.append(volts)
     low = second["window"]["wide_lo_v"] - first["window"]["wide_lo_v"]
     high = second["window"]["wide_hi_v"] - first["window"]["wide_hi_v"]
     t_drift, ramp, hold = loopmodel.T_EN + LOCK_LIMIT + 1e-6, 10e-6, 5e-6
     run = loopmodel.run_logic(first, n, context.work, stop_s=t_drift + ramp + hold, after_lock_s=None,
                               after_fail_s=AFTER_FAIL / F_REF,
-                              ring_scale=[(t_drift, 1.0), (t_drift + ramp, scale)],
+                              ring_scale={"fraction": [(t_drift, 0.0), (t_drift + ramp, 1.0)],
+                                          "factors": factors},
                               window_shift=[(t_drift, 0.0, 0.0), (t_drift + ramp, low, high)])
     t, w = run["t"], run["waves"]
     verdict = Verdict()
     invariants(verdict, run)
-    final_band = band_at(run, t[-1])
-    verdict.expect(final_band == band, f"locked in band {final_band}, the drift was sized for band {band}")
+    if not verdict.expect(t[-1] >= t_drift + ramp + hold - 1e-9, f"run ended at {t[-1] * 1e6:.2f} us"):
+        check_lock(verdict, run, run["t_en"])
+        return verdict.result()
+    band = band_at(run, t_drift)
     verdict.expect(level(run, "locked", t_drift) > 0.5, f"not locked at {t_drift * 1e6:.2f} us")
-    verdict.expect(t[-1] >= t_drift + ramp + hold - 1e-9, f"run ended at {t[-1] * 1e6:.2f} us")
+    verdict.expect(arrival[band] is not None, f"band {band} of {end} cannot reach {target / 1e6:.0f} MHz")
     after = t >= t_drift
     verdict.expect(not np.any(w["locked"][after] < 0.5), "lock lost during the drift")
     verdict.expect(not (read(run, STATUS, t[-1]) & 0x4), "loss of lock flagged")
@@ -508,9 +522,10 @@ def case_drift(context, start, end):
     lo_edge = first["window"]["wide_lo_v"] + drift * low
     hi_edge = first["window"]["wide_hi_v"] + drift * high
     margin = float(np.min(np.minimum(w["vctrl"][after] - lo_edge, hi_edge - w["vctrl"][after])))
-    verdict.note(f"band {band}, ring x{scale:.4f} and wide thresholds {low * 1e3:+.1f}/{high * 1e3:+.1f} mV "
+    expected = "none" if arrival[band] is None else f"{arrival[band]:.4f} V"
+    verdict.note(f"band {band}, ring x{factors[band]:.4f} and wide thresholds {low * 1e3:+.1f}/{high * 1e3:+.1f} mV "
                  f"over {ramp * 1e6:.0f} us, vctrl {level(run, 'vctrl', t_drift):.4f} to "
-                 f"{w['vctrl'][-1]:.4f} V ({v_after:.4f} V expected), closest {margin * 1e3:.1f} mV "
+                 f"{w['vctrl'][-1]:.4f} V ({expected} expected), closest {margin * 1e3:.1f} mV "
                  f"to a threshold, {f_end / 1e6:.4f} MHz at the end")
     return verdict.result()
 

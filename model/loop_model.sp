@@ -12,7 +12,7 @@ cready ready 0 1
 breg 0 vring i = (v(ready)*v(vctrl) - v(vring))/tau_reg
 creg vring 0 1
 
-* ring; the sources of scale, shift_lo, shift_hi and force are written with the parameters
+* ring; the sources of scale, shift_lo, shift_hi, force and force_v are written with the parameters
 bband band 0 v = v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3)
 nring vring band win div_en scale phase sine clock ring_fit
 
@@ -51,8 +51,8 @@ bpv vctrl 0 i = v(pon)*(v(vctrl) - v(tap))*c_2/tau_preset
 bp1 c1 0 i = v(pon)*(v(c1) - v(tap))*c_1/tau_preset
 
 * vctrl and C1 held at force_v while force is high
-bfv vctrl 0 i = v(force)*(v(vctrl) - force_v)*10m
-bf1 c1 0 i = v(force)*(v(c1) - force_v)*10m
+bfv vctrl 0 i = v(force)*(v(vctrl) - v(force_v))*10m
+bf1 c1 0 i = v(force)*(v(c1) - v(force_v))*10m
 
 * window comparators, narrow or wide taps, each side moved by its shift
 bwhi win_hi_v 0 v = 0.5 + 0.5*tanh((v(vctrl) - narrow_hi - v(shift_hi) - v(wide)*(wide_hi - narrow_hi))/1m)

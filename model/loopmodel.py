@@ -169,7 +169,9 @@ class Ring:
             for power, value in enumerate(coefficients):
                 values[f"f{band}_{power}"] = value
         fields = " ".join(f"{key}={value:.12g}" for key, value in values.items())
-        return f".model {name} cspll_ring({fields})"
+        # ngspice drops the first parameter of an OSDI card whose parenthesis
+        # touches the type name
+        return f".model {name} cspll_ring ({fields})"
 
 
 def ring_count(f, periods, f_ref=F_REF):
@@ -355,7 +357,7 @@ def _pwl(name, node, points, default):
 
 def _hooks(f_ref, ref_step, ring_scale, window_shift, force):
     """Values and sources of the reference step, ring scale, window shift and forced vctrl."""
-    values = {"force_v": 0.0}
+    values = {}
     reference = ["vref ref 0 pulse(0 1 {t_first} {t_edge} {t_edge} {0.5/fref - t_edge} {1/fref})",
                  "vwin win 0 pulse(0 1 {t_first + t_window} {t_edge} {t_edge} {t_p - t_edge} {1/fref})"]
     if ref_step is not None:
@@ -372,22 +374,43 @@ def _hooks(f_ref, ref_step, ring_scale, window_shift, force):
             "vwin_b win_b 0 pulse(0 1 {t_step + t_window} {t_edge} {t_edge} {t_p - t_edge} {1/fref_step})",
             "bref ref 0 v = time < t_switch ? v(ref_a) : v(ref_b)",
             "bwin win 0 v = time < t_switch ? v(win_a) : v(win_b)"]
-    scale = list(ring_scale or [])
-    if any(not v > 0 for _, v in scale):
-        raise ValueError("ring scale must stay positive")
-    shift = list(window_shift or [])
-    lines = reference + [_pwl("vscale", "scale", scale, 1.0),
-             _pwl("vshift_lo", "shift_lo", [(t, lo) for t, lo, _ in shift], 0.0),
-             _pwl("vshift_hi", "shift_hi", [(t, hi) for t, _, hi in shift], 0.0)]
-    if force is None:
-        lines.append("vforce force 0 dc 0")
+    lines = list(reference)
+    if isinstance(ring_scale, dict):
+        factors = _by_band(ring_scale["factors"], "ring scale")
+        lines.append(_pwl("vdrift", "drift", list(ring_scale["fraction"]), 0.0))
+        lines.append("bscale scale 0 v = 1 + v(drift)*" + _band_table([f - 1 for f in factors]))
     else:
-        t0, t1, volts = (float(x) for x in force)
+        scale = list(ring_scale or [])
+        if any(not v > 0 for _, v in scale):
+            raise ValueError("ring scale must stay positive")
+        lines.append(_pwl("vscale", "scale", scale, 1.0))
+    shift = list(window_shift or [])
+    lines += [_pwl("vshift_lo", "shift_lo", [(t, lo) for t, lo, _ in shift], 0.0),
+              _pwl("vshift_hi", "shift_hi", [(t, hi) for t, _, hi in shift], 0.0)]
+    if force is None:
+        lines += ["vforce force 0 dc 0", "vforce_v force_v 0 dc 0"]
+    else:
+        t0, t1, volts = force
         if not 0 < t0 < t1:
             raise ValueError(f"force interval {t0} to {t1} is empty")
-        values["force_v"] = volts
         lines.append(_pwl("vforce", "force", [(t0, 0), (t0 + T_RAMP, 1), (t1, 1), (t1 + T_RAMP, 0)], 0.0))
+        if isinstance(volts, (int, float)):
+            lines.append(f"vforce_v force_v 0 dc {float(volts):.12g}")
+        else:
+            lines.append("bforce_v force_v 0 v = " + _band_table(_by_band(volts, "force")))
     return values, lines
+
+
+def _by_band(values, name):
+    values = [float(v) for v in values]
+    if len(values) != BANDS or not all(math.isfinite(v) and v > 0 for v in values):
+        raise ValueError(f"{name} needs one positive value for each of the {BANDS} bands")
+    return values
+
+
+def _band_table(values):
+    """A B-source expression that takes the value of the band the logic has set."""
+    return "pwl(v(band), " + ", ".join(f"{band}, {value:.12g}" for band, value in enumerate(values)) + ")"
 
 
 def _step_edge(f_ref, ref_step):
@@ -616,10 +639,12 @@ def run_logic(params, n, work, f_ref=F_REF, library=None, stop_s=LOCK_LIMIT + AF
     ref_step (time, f) steps the reference at its first rising edge from time on.
     writes are (time, address, data) register writes, and resets (start, stop)
     pulses of en low. reads lists the addresses read in turn, READ_HOLD reference
-    cycles each. ring_scale is a PWL of (time, factor) on the ring's frequency and
-    window_shift a PWL of (time, low, high) volts added to the window
-    thresholds. force (start, stop, volts) holds vctrl and C1, and initial sets
-    node voltages at the start. The run ends after_lock_s after locked (counted
+    cycles each. ring_scale is a PWL of (time, factor) on the ring's frequency,
+    or {"fraction": PWL of (time, x), "factors": one factor a band} for a factor
+    of 1 + x (factor - 1) in the band the logic has set. window_shift is a PWL
+    of (time, low, high) volts added to the window thresholds. force (start,
+    stop, volts) holds vctrl and C1 at volts, or at volts[band], and initial
+    sets node voltages at the start. The run ends after_lock_s after locked (counted
     from the last reset), after_relock_s after locked returns following a loss,
     after_fail_s after fail, or at stop_s.
 

@@ -155,13 +155,30 @@ def test_register_reads_sample_each_cycle():
 
 
 def test_hooks_reach_the_deck(params, tmp_path):
-    # ring doubled from the start, vctrl held at 1.25 V, n read back through the register port
+    # ring doubled from the start and vctrl held at a voltage of the band, both
+    # through the band tables, and n read back through the register port
+    factors = [2.0 + 0.01 * band for band in range(16)]
     run = loopmodel.run_logic(params, 11, tmp_path, stop_s=2.6e-6, after_lock_s=None,
-                              ring_scale=[(0.0, 2.0)], force=(2.0e-6, 2.6e-6, 1.25))
+                              ring_scale={"fraction": [(0.0, 1.0)], "factors": factors},
+                              force=(2.0e-6, 2.6e-6, [1.2 + 0.005 * band for band in range(16)]))
     band = round(logic_bench.level(run, "band", 2.5e-6))
     ring = loopmodel.Ring(params)
     vctrl = logic_bench.level(run, "vctrl", 2.5e-6)
-    assert vctrl == pytest.approx(1.25, abs=0.015)
+    assert vctrl == pytest.approx(1.2 + 0.005 * band, abs=0.015)
     f_seen = logic_bench.frequency(run, 2.4e-6, 2.55e-6)
-    assert f_seen == pytest.approx(2 * float(ring.frequency(band, vctrl)), rel=0.01)
+    assert f_seen == pytest.approx(factors[band] * float(ring.frequency(band, vctrl)), rel=0.01)
     assert loopmodel.register_value(run, logic_bench.N_REG, 2.5e-6) == 11
+
+
+def test_hook_inputs_are_checked():
+    with pytest.raises(ValueError):
+        loopmodel._hooks(F_REF, None, [(0.0, 1.0), (1e-6, -1.0)], None, None)
+    with pytest.raises(ValueError):
+        loopmodel._hooks(F_REF, None, {"fraction": [(0.0, 1.0)], "factors": [1.0] * 15}, None, None)
+    with pytest.raises(ValueError):
+        loopmodel._hooks(F_REF, None, None, None, (2e-6, 1e-6, 1.0))
+    with pytest.raises(ValueError):
+        loopmodel._hooks(F_REF, (1e-6, 0.0), None, None, None)
+    values, lines = loopmodel._hooks(F_REF, (1.005e-6, 40e6), None, None, None)
+    assert values["t_step"] == pytest.approx(1.01e-6) and values["fref_step"] == 40e6
+    assert any(line.startswith("bref ref 0") for line in lines)

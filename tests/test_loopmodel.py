@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -179,3 +180,22 @@ def test_step_response_follows_the_linear_loop(params, tmp_path):
     expected = np.interp(refs - refs[0], dt * np.arange(points), linear)
     late = refs - refs[0] > 0.1e-6
     assert np.abs(error[late] - expected[late]).max() < 0.05 * step
+
+
+def test_ring_card_reaches_every_parameter(params, tmp_path):
+    # a centre away from the Verilog-A default moves the frequency by about 50 MHz if it is lost
+    params["window"]["tap_mid_v"] = 1.10
+    ring = loopmodel.Ring(params)
+    deck = "\n".join([
+        "ring card check",
+        "vring vring 0 1.2", "vband band 0 6", "vwin win 0 0", "vcount count 0 0", "vscale scale 0 1",
+        "nring vring band win count scale phase sine clock ring_fit",
+        ring.model_card("ring_fit", 0.0),
+        ".ic v(phase)=0",
+        ".control", "set num_threads=1", f"pre_osdi {loopmodel.RING_OSDI}",
+        "tran 1n 100n 0 0.1n uic", "print v(phase)[length(time) - 1]", ".endc", ".end", ""])
+    (tmp_path / "card.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "card.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0
+    cycles = float(result.stdout.split("v(phase)[length(time) - 1] = ")[1].split()[0])
+    assert cycles / 100e-9 == pytest.approx(float(ring.frequency(6, 1.2)), rel=1e-3)
