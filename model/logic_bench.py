@@ -582,7 +582,8 @@ def case_illegal_n(context):
     f_end = frequency(run, t[-1] - 1e-6, t[-1])
     verdict.expect(abs(f_end - N_NOMINAL * F_REF) <= HANDOVER_CYCLES * F_REF / COUNT_PERIODS,
                    f"ring at {f_end / 1e6:.4f} MHz at the end")
-    verdict.note(f"9 at 5 us, 15 and 0x1c in lock refused, n read 12 throughout, {f_end / 1e6:.4f} MHz")
+    verdict.note(f"9 written at 5 us, 15 and 0x1c at {t_late * 1e6:.2f} us, n read "
+                 f"{sorted(set(values[times > 1e-6].tolist()))}, {f_end / 1e6:.4f} MHz at the end")
     return verdict.result()
 
 
