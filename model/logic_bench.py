@@ -306,8 +306,43 @@ def case_band_edge(context):
     run = loopmodel.run_logic(params, n, context.work, stop_s=loopmodel.T_EN + LOCK_LIMIT + AFTER_LOCK,
                               after_fail_s=AFTER_FAIL / F_REF,
                               ring_scale=[(t_scale, 1.0), (t_scale + loopmodel.T_RAMP, scale)])
-    t = run["t"]
     verdict = Verdict()
+    check_band_step(verdict, run, params, band, edge, t_scale, scale)
+    verdict.note(f"ring x{scale:.4f} at {t_scale * 1e6:.2f} us")
+    return verdict.result()
+
+
+def case_band_edge_window(context):
+    """Window thresholds moved after the band search to midway between the lock voltages of two bands."""
+    params = context.params("tt")
+    n = N_NOMINAL
+    target = n * F_REF
+    t_trim, band = search_end(context, params, n)
+    ring = loopmodel.Ring(params)
+    window = params["window"]
+    if band == loopmodel.BANDS - 1:
+        return False, "the search chose the slowest band, so no step to a slower one is possible"
+    here, slower = ring.vctrl_for(band, target), ring.vctrl_for(band + 1, target)
+    edge = 0.5 * (here + slower)
+    shift = edge - window["narrow_lo_v"]
+    if not here + 0.005 < edge < slower - 0.005 < window["narrow_hi_v"] + shift - 0.015:
+        return False, (f"band {band + 1} locks at {slower:.4f} V, outside the moved window from {edge:.4f} V "
+                       f"to {window['narrow_hi_v'] + shift:.4f} V")
+    t_shift = t_trim + 0.1e-6
+    run = loopmodel.run_logic(params, n, context.work, stop_s=loopmodel.T_EN + LOCK_LIMIT + AFTER_LOCK,
+                              after_fail_s=AFTER_FAIL / F_REF,
+                              window_shift=[(t_shift, 0.0, 0.0), (t_shift + loopmodel.T_RAMP, shift, shift)])
+    verdict = Verdict()
+    check_band_step(verdict, run, params, band, edge, t_shift, 1.0)
+    verdict.note(f"window moved by {shift * 1e3:+.1f} mV at {t_shift * 1e6:.2f} us, band {band} locks at "
+                 f"{here:.4f} V")
+    return verdict.result()
+
+
+def check_band_step(verdict, run, params, band, edge, t_from, scale):
+    """One band step to the next slower band, rd rescaled by the ring's ratio at the edge, lock."""
+    t = run["t"]
+    ring = loopmodel.Ring(params)
     invariants(verdict, run)
     check_lock(verdict, run, run["t_en"])
     steps = read(run, STEERING, t[-1]) >> 5
@@ -315,18 +350,17 @@ def case_band_edge(context):
     verdict.expect(steps == 1 and final_band == band + 1,
                    f"{steps} band step(s) from band {band} to {final_band}, one to {band + 1} expected")
     moved = np.flatnonzero(np.abs(np.diff(np.rint(run["waves"]["band"]))) > 0)
-    stepped = t[moved + 1][t[moved + 1] > t_scale]
+    stepped = t[moved + 1][t[moved + 1] > t_from]
     if verdict.expect(stepped.size > 0, "band never stepped"):
-        rd_before = rd_at(run, stepped[0] - 0.1e-6, params)
+        rd_before = rd_at(run, stepped[0] - 5e-9, params)
         rd_after = rd_at(run, t[-1], params)
         ratio = float(ring.frequency(band, edge) / ring.frequency(band + 1, edge))
         expected = min(max(math.floor((rd_before + 20) * ratio + 0.5) - 20, 0), 31)
         verdict.expect(abs(rd_after - expected) <= 1,
                        f"rd {rd_before} rescaled to {rd_after}, {expected} expected")
-        verdict.note(f"ring x{scale:.4f} at {t_scale * 1e6:.2f} us, band {band} to {final_band} at "
-                     f"{stepped[0] * 1e6:.2f} us, rd {rd_before} to {rd_after} ({expected} by the ring's ratio)")
+        verdict.note(f"band {band} to {final_band} at {stepped[0] * 1e6:.2f} us, rd {rd_before} to "
+                     f"{rd_after} ({expected} by the ring's ratio at {edge:.4f} V)")
     verdict.note(describe_handovers(run))
-    return verdict.result()
 
 
 def shaped_count(run1, t_rise, excess):
@@ -595,6 +629,7 @@ CASES = {
     "drift_ss_to_ff": (case_drift, ("ss", "ff")),
     "drift_ff_to_ss": (case_drift, ("ff", "ss")),
     "band_edge": (case_band_edge, ()),
+    "band_edge_window": (case_band_edge_window, ()),
     "reset_acquisition": (case_reset, ()),
     **{f"lock_n{n}_{corner}": (case_lock, (corner, n)) for corner in CORNERS for n in (10, 12, 14)},
     "illegal_n": (case_illegal_n, ()),

@@ -54,9 +54,9 @@ A missing key raises KeyError, and a value that is not a positive finite number 
 | `writes` (time, address, data) | register writes, each held for one reference cycle from the next falling edge |
 | `resets` (start, stop) | en low, which resets the logic and the bias and regulator start |
 | `reads` | addresses put on the register port in turn, each for `READ_HOLD` (4) reference cycles. The read data is sampled 1 ns before the address changes. |
-| `ring_scale` (time, factor) | PWL factor on the ring's frequency |
+| `ring_scale` (time, factor) | PWL factor on the ring's frequency. Given as a PWL fraction x and one factor a band, the factor is 1 + x·(factor − 1) in the band the logic has set. |
 | `window_shift` (time, low, high) | PWL shift in volts of the low and the high thresholds of the window comparators, narrow and wide alike |
-| `force` (start, stop, volts) | vctrl and C1 held at a voltage through 10 mS each |
+| `force` (start, stop, volts) | vctrl and C1 held at a voltage, or at one voltage a band, through 10 mS each |
 | `initial` | node voltages at the start in place of zero |
 
 The run ends `after_lock_s` after locked rises (counted again after each reset), `after_relock_s` after locked rises again following a loss of lock, `after_fail_s` after fail, or at `stop_s`.
@@ -72,3 +72,28 @@ The loop gain is T(s) = K_PD·H_D(s)·G_VI(s)·Z(s)·H_reg(s)·2π·K_VCO/s·exp
 Every run uses one thread, trapezoidal integration with reltol = 1e-5 and `uic` with each state set by `.ic`. A run that spends its step budget (one accepted point per 20 ps of simulated time), reports an error or ends short raises RuntimeError. The ring bounds the time step to 1/40 of its period inside the detector window and 1/10 while the divider counts, and the step is at most 0.2 ns elsewhere.
 
 With the hand-made test parameters (`tests/cases/params_tt.json`) a 30 µs cold start with the logic took 38 s of CPU time and a 4 µs step run 2.5 to 3.9 s. The register reads of `run_logic` add 0.6 % to the time points of that cold start (236 048 against 234 748, N = 12, to 4 µs after lock). On the shared machine the CPU time of the same run varied from 30 to 39 s with the load. The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
+
+## Logic bench
+
+`model/logic_bench.py` is the command of the bench `logic`. It compiles `tests/rtl/reset_tb.sv` with `rtl/*.sv` in Icarus and prints `unknown_outputs`, then runs the cases below around the model, four at a time, each ngspice run on one thread, and prints `failures`, the number of cases that failed. Each case prints one comment line (`# case NAME: pass` or `FAIL`, with what it found). Any error, an ngspice error included, fails the case, and a tool or run failure of the reset test ends the bench with a non-zero status.
+
+The cases take their parameters from `model/params/tt.json`, `ss.json` and `ff.json`, and the bench stops with an error when one is missing. `--params FILE` puts one file in place of all three, for development only, and `--cases` and `-j` select cases and workers.
+
+Every case also checks that steer_up and steer_dn are never high together or with track, and that at each hand-over the ring's mean frequency over the count the logic handed over on lies within 2.05 ring cycles in 128 reference periods of N·f_ref (0.80 MHz at 50 MHz). That count closes five reference edges before track rises. Lock must come within 30 µs of en, of the release of a reset or of a loss of lock, hold to the end of the run, and leave the ring within the same tolerance over the last 1 µs.
+
+| case | parameters | stimulus | pass when |
+|---|---|---|---|
+| `lock_nN_CORNER` | each corner, N = 10, 12, 14 | cold start | lock as above, no fail |
+| `outside_bands` | tt | reference and N chosen so that N·f_ref lies 2 % or more beyond the outermost band at the edge of the narrow window, with an RC count of 24 to 66 | fail with code 3 (or 4) in band 0 (or 15), never locked |
+| `reference_10mhz` | tt | 10 MHz reference, N = 12 | fail code 1, RC count register equal to ceil(τ·10 MHz), divider and track off |
+| `band_edge` | tt | ring scaled 0.1 µs into the trim so that the target lies 3 % beyond the low edge of the narrow window in the searched band | one band step to the next slower band, rd within 1 of the rescale by the ring's ratio at the edge, lock |
+| `band_edge_window` | tt | window thresholds moved 0.1 µs into the trim so that the low edge lies midway between the lock voltages of the searched band and the next slower one | as `band_edge` |
+| `handover_edge` | tt | the count before the first hand-over of an undisturbed run shaped by the ring scale to 128·N + 1 at its largest error (+0.72 MHz) | hand-over on that count, lock |
+| `handover_beyond` | tt | the same count shaped to 128·N + 2 (+1.11 MHz) | no hand-over and a push down on that count, lock later |
+| `frequency_step` | tt | reference from 50 to 51 MHz 31 µs after en | lock lost within 4376 cycles, lost flagged, relock at 612 MHz |
+| `wrong_harmonic` | tt | vctrl held for 1 µs, 31 µs after en, where the ring in its band runs at the neighbouring harmonic deepest inside the wide window | ring at that harmonic, lock lost within 4376 cycles, lost flagged, relock at N |
+| `drift_ss_to_ff`, `drift_ff_to_ss` | ss then ff, ff then ss | lock at N = 12 on the first corner, then over 10 µs the ring scaled, in its band, so that its lock voltage moves to the second corner's, and the wide thresholds moved to the second corner's | lock held, lost not flagged, no fail, ring at 600 MHz at the end |
+| `reset_acquisition` | tt | en low from 8.0 to 8.2 µs | the reset comes in acquisition, outputs at their reset values during it, lock after it |
+| `illegal_n` | tt | n written with 9 at 5 µs, with 15 and 0x1c at 31 µs | n reads 12, illegal_n set from the first write on, no restart, lock held |
+
+With `tests/cases/params_tt.json` for every corner, the 20 cases other than `band_edge_window` passed, in 1525 s of ngspice CPU time and 483 s of wall time with four workers, and `band_edge_window` passed in a run of its own.
