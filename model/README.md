@@ -98,4 +98,4 @@ Every case also checks that steer_up and steer_dn are never high together or wit
 
 With `tests/cases/params_tt.json` for every corner, all 21 cases passed, in 1474 s of ngspice CPU time and 402 s of wall time with four workers. With `tests/faults/logic_handover.patch` applied to a copy, the same run failed 5 cases (hand-overs at 1.09 to 1.83 MHz, and a hand-over on the count of 128·N + 2).
 
-With the measured parameters of `model/params`, 16 of the 21 cases failed: the cold starts at tt and ff, N = 14 at ss, and every case that needs a lock by 31 µs, because the preset settles in 12 to 20 µs (design note on acquisition with the measured preset), and the two drift cases, because the ss and ff files differ in process (design note on the drift cases). `outside_bands`, `reference_10mhz`, `reset_acquisition` and the cold starts at ss with N = 10 and 12 passed. That run took 1604 s of ngspice CPU time and 450 s of wall time with four workers.
+With the measured parameters of `model/params`, 16 of the 21 cases failed: the cold starts at tt and ff, N = 14 at ss, and every case that needs a lock by 31 µs, because the preset settles in 12 to 20 µs (design note on acquisition with the measured preset), and the two drift cases, because the ss and ff files differ in process (design note on the drift cases). `outside_bands`, `reference_10mhz`, `reset_acquisition` and the cold starts at ss with N = 10 and 12 passed. That run took 1693 s of ngspice CPU time and 460 s of wall time with four workers.
