@@ -488,10 +488,10 @@ def trip_point(t, vctrl, flag, level):
 
 def measure_window(session):
     """Comparator trip points of both windows, with vctrl ramped out from mid-window at
-    25 mV/us, first upwards and then downwards, and the ladder taps."""
+    50 mV/us, first upwards and then downwards, and the ladder taps."""
     vdd = session.vdd
-    mid, high, low = 0.64 * vdd, 0.85 * vdd, 0.43 * vdd
-    rate = 25e3
+    mid, high, low = 0.64 * vdd, 0.95 * vdd, 0.33 * vdd
+    rate = 50e3
     t_high = (high - mid) / rate
     t_low = t_high + (high - low) / rate
     lines = session.bias({"i_win"}) + [
