@@ -28,8 +28,18 @@ first and is gated off in lock.
 ```
 
 Each block is a hand-written subcircuit in `circuits/`, and `circuits/cspll.sp` wires them. The
-logic (`cspll_ctrl`) that runs the band search, steering, trim and lock detection is not built
-yet, so the loop bench sets the codes itself.
+logic `cspll_ctrl` (`rtl/`, SystemVerilog, clocked by ref_clk) runs the start-up sequence, the RC
+timer that sets cs, the binary band search, the bandwidth trim that sets rd from the measured ring
+gain, the steering with band steps, the hand-over to the detector and the lock watch. Its sequence,
+failure codes and parameters are described in `rtl/README.md`. The transistor loop bench sets the
+codes as the logic would, and the behavioural model in `model/` runs the logic itself.
+
+The V/I converter carries a lead zero on the detector's R_D·C_S pole: a MIM capacitor across its
+res_high_po degeneration, switched by the same cs code as C_S. The detector's tail current is a
+reference voltage across a res_high_po resistor matched to R_D, so K_PD follows I_T·R_D/N with
+little process and temperature spread. The pulse generator times its window with replica ring
+stages on a replica regulator fed from vctrl and the band code, so T_P follows half the ring
+period at every corner and ratio and through drift after lock.
 
 ## Results
 
@@ -95,15 +105,43 @@ ngspice's KLU solver on one thread. The 4 µs runs of the last sign-off took 119
 8 cores. The disabled divider accounts for more than half of the loop's CPU time, because its
 306 transistors are evaluated at every step.
 
+## Register map of cspll_ctrl
+
+Writes take effect at the rising edge of ref_clk while reg_we is high, and read data is
+combinational from the address. Unused bits and addresses read 0. Failure codes are listed in
+`rtl/README.md`.
+
+| address | name | bits | reset | access | meaning |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 restart | 0 | W, reads 0 | 1 restarts acquisition from the start-up wait |
+| | | 1 confirm | 1 | R/W | periodic confirming count in lock |
+| 0x1 | n | 3:0 | 12 | R/W | ratio N. A written byte outside 10 to 14 is refused, n keeps its value and illegal_n is set. A legal write restarts acquisition. |
+| 0x2 | tp | 2:0 | 4 | R/W | T_P code |
+| 0x3 | status | 0 locked | 0 | R | the locked output |
+| | | 1 fail | 0 | R | the fail output |
+| | | 2 lost | 0 | R/W1C | a loss of lock since last cleared |
+| | | 3 illegal_n | 0 | R/W1C | an illegal n was written since last cleared |
+| | | 7:4 phase | 0 | R | 0 start-up, 1 RC timer, 2 band search, 3 trim, 4 steering and band steps, 5 hand-over, 6 locked, 7 failed |
+| 0x4 | fail_code | 3:0 | 0 | R | failure code, above |
+| 0x5 | band | 3:0 | 8 | R | the band output |
+| 0x6 | rd | 4:0 | 12 | R | the rd output |
+| 0x7 | cs | 2:0 | 3 | R | the cs output |
+| 0x8 | rc_count | 7:0 | 0 | R | last RC timer count (67 after a time-out) |
+| 0x9 | trim_low | 7:0 | 0 | R | dC bits 7:0 |
+| 0xA | trim_high | 7:0 | 0 | R | dC bits 13:8, sign-extended |
+| 0xB | steering | 4:0 pushes, 6:5 steps | 0 | R | pushes since the last trim or band step, band steps in this acquisition |
+| 0xC–0xF | | | 0 | R | unused |
+
 ## Files
 
 | folder | contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and the top `cspll` |
 | `benches/` | ngspice decks of the block benches |
-| `scripts/` | the loop bench and the measurements it prints |
-| `model/` | the behavioural loop in ngspice |
-| `tests/` | unit tests of the measurements |
+| `rtl/` | the logic cspll_ctrl and its make targets |
+| `scripts/` | the loop bench, the crossing runs and the measurements they print |
+| `model/` | the behavioural loop (Verilog-A ring, logic through d_cosim), its parameters at each corner, the model and logic benches |
+| `tests/` | unit tests of the measurements and the model, the logic testbenches and the fault patches |
 | `signoff/` | the sign-off configuration, the copy of the specification's limits and the pending list |
 | `doc/` | design review table, design-failure notes and figures |
 
@@ -117,15 +155,16 @@ ngspice's KLU solver on one thread. The 4 µs runs of the last sign-off took 119
 | clk_out | out | output clock into 200 fF |
 | ref_clk | out | buffered reference, the logic's clock |
 | div_out, ds0 to ds5 | out | ÷N output; captured count (ds3..ds0, binary, N down to 1) and Gray wrap count (ds5, ds4) |
-| win_hi, win_lo | out | vctrl above 0.75·vdd, below 0.53·vdd |
+| win_hi, win_lo | out | vctrl above or below the window: 0.693 and 0.567 of vdd (narrow, for acquisition) or 0.873 and 0.416 of vdd (wide, for loss of lock) |
 | rc_done | out | replica RC timer has reached its threshold |
 | band0 to band3 | in | ring band, 0 fastest |
-| rd0 to rd3 | in | R_D code, R_D = 60 kΩ + 6 kΩ·code |
-| cs0, cs1 | in | C_S corner step, C_S × 0.85, 1.0, 1.15, 1.30 |
-| tp0 to tp2 | in | window width T_P, 0.45 to 1.12 ns at tt |
+| rd0 to rd4 | in | R_D code, R_D = R_0·(1 + code/20), 32 codes; C_S switches with R_D so that R_D·C_S holds |
+| cs0 to cs2 | in | C_S corner step, C_S × (0.64 + 0.12·code); the V/I converter's lead-zero capacitor follows it |
+| tp0 to tp2 | in | ratio of T_P to half the ring period, 1.0 at code 4 |
 | n0 to n3 | in | ratio N, 10 to 14 |
 | div_en | in | divider and its clock tap on |
 | track | in | detector drives the filter |
 | steer_up, steer_dn | in | about 4 µA into or out of the filter while track is low |
 | preset0, preset1 | in | vctrl and C1 to off, mid-window, trim tap low, trim tap high |
 | rc_start | in | starts the replica RC timer |
+| wide | in | selects the wide loss-of-lock thresholds of the window |
