@@ -985,7 +985,7 @@ def measure(work, header, netlist, corner, vdd, temp):
     rccal = measure_rccal(session)
     window = measure_window(session)
     taps = {name: window[name] for name in ("tap_lo_v", "tap_mid_v", "tap_hi_v")}
-    grid = ring_grid(window["wide_lo_v"], window["wide_hi_v"])
+    grid = ring_grid(window["narrow_lo_v"], window["narrow_hi_v"])
     ring = measure_ring(session, grid)
 
     setups = detector_setups(ring, grid, window)
