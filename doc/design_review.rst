@@ -25,21 +25,23 @@ First review
      - The divider's count and a 2-bit Gray wrap count are captured in the ring's clock domain at
        each reference edge, so the logic counts ring cycles and hands over within 0.8 MHz.
      - Run: divider bench at tt, ss and ff, 12 ring cycles between every pair of captures at
-       600 MHz and 15 at 750 MHz. Not built: lock_time rows (model) and the logic case.
+       600 MHz and 15 at 750 MHz; acquisition bench count_error at tt, ss and ff; lock_time
+       rows (model bench) and the logic bench's hand-over cases.
    * - R2
      - serious
      - A 16-cycle ÷N count resolves 31 to 44 MHz, so the band search leaves the target outside
        the chosen band in about a quarter of acquisitions.
      - Ring-cycle counts, and steering that steps the band by one at a window edge, twice at
        most.
-     - Not built: logic bench cases with the target at a band edge and outside every band.
+     - Run: logic bench cases band_edge, band_edge_window and outside_bands.
    * - R3
      - serious
      - Trim through R trips a comparator on the I·R step, and its counts are too coarse.
      - Preset switches drive vctrl and C1 to ladder taps 60 mV either side of mid-window, with
        128-cycle ring counts at each.
      - Run: filter bench (tap settling, leakage, injection) and window bench (taps 119.8 mV
-       apart at tt). Not built: bandwidth and phase-margin rows (model), logic trim case.
+       apart at tt); acquisition bench trim_step_error_pct; bandwidth and phase-margin rows
+       (model bench).
    * - R4
      - serious
      - R_D·C_S spans 1.83× from ss to ff, more than the 1.67× that k = 0.3 to 0.5 allows.
@@ -50,7 +52,7 @@ First review
      - serious
      - Bandwidth after trim falls to 1.4 to 1.5 MHz at the low edge.
      - Local slope over ±60 mV, ring-cycle counts, bandwidth centred at 2.2 MHz.
-     - Not built: bandwidth and phase-margin rows (model), N = 10, 12, 14.
+     - Run: bandwidth and phase-margin rows (model bench), N = 10, 12, 14, at tt, ss and ff.
    * - R6
      - serious
      - A 1 % mirror mismatch at 2 µA branches gives about 100 ps of static phase offset.
@@ -84,7 +86,7 @@ First review
      - moderate
      - The vctrl window misses cycle slips and a wrong harmonic.
      - A confirming 128-cycle count after hand-over and every 4096 reference cycles.
-     - Not built: logic bench cases.
+     - Run: logic bench cases frequency_step and wrong_harmonic.
    * - R12
      - moderate
      - A four-stage pseudo-differential ring can hold a latched common-mode state.
@@ -95,15 +97,16 @@ First review
      - moderate
      - Cold start can deadlock when ref_clk depends on a bias that the sequencer enables.
      - Unbiased CMOS reference buffer; en is a pin.
-     - Built: pulsegen has no bias input and en is a pin of cspll. Not built: logic cold-start
-       case and lock_time.
+     - Built: the reference buffer of pulsegen takes no bias and en is a pin of cspll. Run:
+       lock_time (model bench, from en) and the logic bench's cold starts.
    * - R14
      - moderate
      - The TSPC divider's state leaks away while disabled, and a counter without reset carries X
        into the logic.
      - Static reset while disabled, self-starting sequence, asynchronous reset on every logic
        register.
-     - Run: divider bench reset_ok and random_start_ok at tt, ss and ff. Not built: logic_reset.
+     - Run: divider bench reset_ok and random_start_ok at tt, ss and ff; logic_reset (Icarus
+       reset test in the logic bench).
    * - R15
      - moderate
      - The detector output sits 0.08 to 0.45 V below vdd, which an NMOS pair with a PMOS mirror
@@ -120,8 +123,8 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification gave five more cases. Nothing was simulated
-for them at the time. The project's pending list carries each one that is still open.
+A second reading of the plan and the specification gave five more cases. The project's pending
+list carries each one that is still open.
 
 .. list-table::
    :header-rows: 1
@@ -139,35 +142,152 @@ for them at the time. The project's pending list carries each one that is still 
        acquires.
      - An acquisition bench on transistors at each corner at the highest searched frequency,
        whose counts feed the model and fail on a wrong count.
-     - Run: divider bench at 750 MHz at tt, ss and ff, rccal, window and filter benches at tt,
-       ss and ff. Not built: the acquisition bench at every corner that feeds the model.
+     - Run: acquisition bench at tt, ss and ff with its own rows (count, RC count, preset
+       settling, trim step, leakage, window order); the model bench measures the same blocks.
    * - S2
      - serious
      - The preset ladder is too high in impedance to charge C1 within the trim's time, so the
        counts see less than the 120 mV step and R_D is set high.
      - A low-impedance tap driver powered only during acquisition, its output resistance and C1
        in the model, and settling time in the trim budget.
-     - Run: filter bench, a 60 mV tap step settles to 2 mV in 12.6 µs at tt (13.8 at ss), which
-       confirms the case. Open.
+     - Run: acquisition bench settle_us (0.27 µs at tt) at tt, ss and ff, against its 0.5 µs
+       row. Not run: slow-cold in sign-off (crossings target).
    * - S3
      - moderate
      - The window taps follow vdd, so a loop locked at 1.71 V flags loss of lock when the supply
        drifts to 1.89 V although vctrl has not moved.
      - Narrower taps for acquisition than for loss of lock, separated by the drift of vctrl and
        the taps; model cases that lock at one extreme and drift to the other.
-     - Window bench trip points move from 0.904 V (ss) to 0.999 V (ff) on the low side, which
-       shows the drift. Open; not built in the logic or the model.
+     - Built: narrow and wide thresholds (wide pin), separated by the measured drift of vctrl at
+       lock (at most 162 mV, doc/notes/window-drift.md); acquisition bench window order at tt,
+       ss and ff. The logic bench's drift cases fail, see the pending list.
    * - S4
      - serious
      - A constant-gm tail current makes I_T·R_D follow temperature well beyond the ±12 % budget,
        so bandwidth and phase margin leave their rows at the hot and cold ends.
      - I_T from a reference voltage across a res_high_po resistor that matches R_D.
-     - Bias bench: i_cspd 3.84 µA at ss and -40 °C against 7.04 µA at ff and 125 °C (crossing
-       runs outside the signed-off corners). Open.
+     - Built: I_T = V_T/R_T with R_T of the R_D unit, V_T a fraction of vdd. Run: detector bench
+       i_tail_ua and itrd_v at tt, ss and ff. Not run: the crossings.
    * - S5
      - serious
      - With a 10 MHz reference the ring runs at 600 MHz, 60 mod 48 = 12 ring cycles a reference
        period, and acquisition reports lock on the 60th harmonic.
      - Report failure when the RC timer's count lies outside its resistor and capacitor spread;
        a 10 MHz case in the logic bench.
-     - Not built: logic and its bench.
+     - Run: logic bench case reference_10mhz (failure code 1, RC count 9).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as netlists and waveforms, its short benches were run at four
+crossing corners, and a phase-domain model was fed with the block figures measured at tt, ss and
+ff. The runs named below are those of the sign-off configuration on this version (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - serious
+     - Phase margin 28° to 53° over tt, ss, ff and N = 10 to 14, with the detector pole and a
+       V/I pole near 6 MHz taking the phase and rd at its lowest code.
+     - Lead zero in the V/I converter on the detector pole, switched by cs; V/I's other poles at
+       20 MHz or more; trim R_D ∝ N/K_VCO over 32 codes (2.55 to 1 in steps of 5 % or less).
+     - Run: vi_ac bench (zero within 3.1 % of the replica R·C at every cs code, lowest pole
+       20.05 MHz at ss); model bench bandwidth_mhz and phase_margin_deg at N = 10, 12 and 14 at
+       tt, ss and ff.
+   * - F2
+     - serious
+     - T_P spans 0.56 to 1.24 ns at one code over corners, so K_PD at ss and N = 14 is 60 % low.
+     - T_P from replica ring stages on a replica regulator fed from vctrl, with the ring's band
+       code.
+     - Run: pulsegen bench at tt (T_P within 3.5 % of half the period at N = 10, 12 and 14, and
+       within 3.8 % after supply and temperature drift); detector bench K_PD at N = 10, 12 and 14.
+       Not run in sign-off: the pulsegen bench takes 39 minutes of CPU and is a make blocks bench.
+   * - F3
+     - serious
+     - Tail current -30 %/+59 % at the crossings.
+     - As S4.
+     - As S4.
+   * - F4
+     - serious
+     - Preset settling fails at slow-cold.
+     - As S2.
+     - As S2.
+   * - F5
+     - moderate
+     - cs came from a table of corner names (loop bench) and from a k probe (detector bench).
+     - Both benches run the replica RC timer at the corner and take cs from its count by the
+       logic's table.
+     - Run: loop bench and detector bench at tt, ss and ff.
+   * - F6
+     - moderate
+     - The loop bench's supply is ideal.
+     - vdd through a package and grid impedance in the loop bench.
+     - Not built.
+   * - F7
+     - moderate
+     - C1 is 150 pF of MIM, 0.075 mm².
+     - Area budget 0.04 mm², C1 as MOS capacitance under its MIM.
+     - Not built.
+   * - F8
+     - moderate
+     - Buffer duty 46.97 % at slow-cold without mismatch; 3σ there not run.
+     - Crossing run of the buffer with 30 samples at slow-cold.
+     - Built, not run: make crossings (benches/crossings.toml, scripts/crossings.py).
+   * - F9
+     - minor
+     - cs at code 0 at both cold crossings and code 3 at both hot ones.
+     - cs[2:0], eight codes of C_S × (0.64 + 0.12·code): codes 1, 3 and 6 at ss, tt and ff.
+     - Run: detector bench rc_count and cs_code at tt, ss and ff. Not run: the crossings.
+   * - F10
+     - minor
+     - CI took 31 to 35 minutes because the loop started after the mismatch samples.
+     - The loop and model benches are listed first; a mismatch sample of the detector bench runs
+       only the offset at N = 12.
+     - CI wall time in the closing note.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - serious
+     - A ±2 mV preset is 2.2 MHz at 1112 MHz/V, beyond the re-centred loop's lock-in.
+     - The loop bench corrects the preset from the measured frequency to within 0.5 MHz.
+     - Run: loop bench at tt, ss and ff (align steps printed in its log).
+   * - V2
+     - serious
+     - The gain spread was misadded, and at one corner the terms are systematic.
+     - T_P term removed by V3, lead zero within ±8 %, linear sum per corner inside ×0.76 to ×1.26.
+     - Run: model bench bandwidth and phase margin at every corner and N.
+   * - V3
+     - serious
+     - T_P chosen at start-up cannot follow drift after lock.
+     - Replica delay line on a replica regulator from vctrl.
+     - Run: pulsegen bench drift figures at tt. Not run: the model drift cases with parameters
+       of one process at the supply and temperature extremes (the logic bench's drift cases use
+       the ss and ff parameter files and fail, see the pending list).
+   * - V4
+     - moderate
+     - Two band steps change K_VCO while rd keeps the searched band's value.
+     - rd rescaled by the ratio of 32-cycle counts at the same vctrl before and after each step.
+     - Run: logic bench band-edge cases; tests/rtl/ctrl_tb.sv.
+   * - V5
+     - moderate
+     - A 32-cycle count cannot see 0.78 to 1.56 MHz, so the hand-over count can fail repeatedly.
+     - The last steering measurement is a 128-cycle count that sizes the final push.
+     - Run: logic bench hand-over cases (count at 128·N+1 handed over, 128·N+2 refused).
