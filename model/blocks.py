@@ -738,11 +738,17 @@ def crossing_offset(t, difference, centre, period):
     return float(near[np.argmin(np.abs(near - centre))] - centre)
 
 
-def detector_setups(ring, grid, window):
+def detector_setups(ring, grid, window, needed=RATIOS):
+    """Band and vctrl at each ratio; a ratio outside needed that no band reaches is left out."""
     setups = {}
     for ratio in RATIOS:
         target = ratio * F_REF
-        band, vctrl, slope = choose_band(grid, ring["f_hz"], target, window)
+        try:
+            band, vctrl, slope = choose_band(grid, ring["f_hz"], target, window)
+        except BlockError:
+            if ratio in needed:
+                raise
+            continue
         vreg = float(np.interp(vctrl, grid, ring["vreg_v"][str(band)]))
         setups[ratio] = {"band": band, "vctrl": vctrl, "kvco_hz_per_v": slope, "vreg": vreg}
     return setups
@@ -978,8 +984,12 @@ def measure_rd(session, cs):
     return values
 
 
-def measure(work, header, netlist, corner, vdd, temp):
-    """Every block figure of the behavioural loop at one corner, as the model's parameters."""
+def measure(work, header, netlist, corner, vdd, temp, needed=RATIOS):
+    """Every block figure of the behavioural loop at one corner, as the model's parameters.
+
+    Every ratio in needed must be reached inside the narrow window; the others are measured
+    where a band reaches them.
+    """
     session = Session(work, header, netlist, vdd)
     measure_bias(session)
     rccal = measure_rccal(session)
@@ -988,7 +998,9 @@ def measure(work, header, netlist, corner, vdd, temp):
     grid = ring_grid(window["narrow_lo_v"], window["narrow_hi_v"])
     ring = measure_ring(session, grid)
 
-    setups = detector_setups(ring, grid, window)
+    setups = detector_setups(ring, grid, window, needed)
+    if len(setups) < 2:
+        raise BlockError(f"only the ratios {sorted(setups)} are reached inside the narrow window")
     codes = {"rd": RD_CODE, "cs": rccal["cs"], "tp": TP_CODE}
     detector = measure_detector(session, setups, codes)
     if any(sign != -1 for sign in detector["polarity"].values()):

@@ -283,16 +283,24 @@ def main():
         return
     # the model's block figures are measured on another core while the transistor loop runs
     with ThreadPoolExecutor(1) as pool:
-        model = pool.submit(blocks.measure, WORK / "model", HEADER, NETLIST, CORNER, VDD, TEMP)
+        model = pool.submit(blocks.measure, WORK / "model", HEADER, NETLIST, CORNER, VDD, TEMP,
+                            (N_RATIO,))
         t, clk, ref, supply, vctrl = lock_run(band, vlock, shift)
-        params, cpu = model.result()
-    print(f"# model blocks: {sum(cpu.values()):.0f} s cpu", flush=True)
-    (WORK / "model" / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+        try:
+            params, cpu = model.result()
+        except blocks.FAILURES as error:
+            # the transistor figures stand on their own; step_error_pct is left unmeasured
+            params = None
+            print(f"# model blocks failed, no step_error_pct: {error}", flush=True)
+        else:
+            print(f"# model blocks: {sum(cpu.values()):.0f} s cpu", flush=True)
+            (WORK / "model" / "params.json").write_text(json.dumps(params, indent=1) + "\n")
     out_edges = measure.crossings(t, clk, VDD / 2, "rise")
     ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
     for name, value in figures(t, clk, supply, out_edges, ref_edges).items():
         print(f"{name} = {value:.6g}")
-    print(f"step_error_pct = {step_error(params, band, vlock, out_edges, ref_edges):.6g}")
+    if params is not None:
+        print(f"step_error_pct = {step_error(params, band, vlock, out_edges, ref_edges):.6g}")
     plot(t, vctrl, out_edges, ref_edges, WORK / "lock_transient.png")
 
 
