@@ -452,9 +452,7 @@ let kpd_n10 = kpdn[1]
 let kpd_n14 = kpdn[2]
 let tp_n10_ns = tpn[1]
 let tp_n14_ns = tpn[2]
-let offset_n10_ps = offn[1]
-let offset_n14_ps = offn[2]
-print kpd_n10 kpd_n12 kpd_n14 tp_n10_ns tp_n14_ns offset_n10_ps offset_n14_ps
+print kpd_n10 kpd_n12 kpd_n14 tp_n10_ns tp_n14_ns
 print i_pulsegen_ua i_cspd_ua i_vi_ua
 
 * k at every rd code from the common-mode decay after one window, the ring source still and
