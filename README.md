@@ -43,42 +43,55 @@ period at every corner and ratio and through drift after lock.
 
 ## Results
 
+This version has not been signed off as a whole. A `signoff run signoff/cspll.toml` of it was
+started on a clean clone, and the figures marked "sign-off run" below come from the benches of
+that run that had finished when it was read. The transistor loop was not finished in that run,
+so the loop rows below are those of the previous version (the first loop), marked so.
+
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (slowest band at win_lo) | at most 500 MHz | 293.6 | 195.2 | 455.5 | ring bench, schematic |
-| range_high (fastest band at win_hi) | at least 700 MHz | 1030.9 | 740.1 | 1402.1 | ring bench, schematic |
-| band_overlap | at least 15 % | 93.9 | 92.8 | 94.8 | ring bench, schematic |
-| k_factor (all 16 rd codes) | 0.3 to 0.5 | 0.392 to 0.437 | 0.325 to 0.367 | 0.427 to 0.471 | detector bench, schematic |
-| phase_offset_corners | ±50 ps | 0.73 | 1.62 | 0.81 | detector bench, schematic |
-| phase_offset, 3σ of 30 mismatch samples | ±50 ps | -33.9 to 37.2 | | | detector bench, tt, schematic |
-| duty_cycle_corners | 46 to 54 % | 49.56 | 50.56 | 48.96 | buffer bench, schematic |
-| duty_cycle, 3σ of 30 mismatch samples | 46 to 54 % | 48.53 to 50.71 | | | buffer bench, tt, schematic |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 9.2 | 22.5 | 0.2 | loop bench, schematic |
-| lock_typical_phase, lock_phase | at most 20 ps | 0.92 | 8.02 | 0.33 | loop bench, schematic |
-| reference_spur (stretch -35 dBc) | at most -33 dBc | -55.4 | -57.6 | -58.5 | loop bench, schematic |
-| power (stretch 5 mW) | at most 9 mW | 2.49 | | | loop bench, tt, schematic |
-| bandwidth, phase margin, lock time | model rows | not built | | | |
-| jitter | at most 15 ps | not built | | | |
-| model_agreement | at most 20 % | not built | | | |
-| logic bench, reset test, flow | logic rows | not built | | | |
+| range_low (slowest band at win_lo) | at most 500 MHz | 293.6 | 195.2 | 455.5 | ring bench, sign-off run, schematic |
+| range_high (fastest band at win_hi) | at least 700 MHz | 1030.9 | 740.1 | 1402.1 | ring bench, sign-off run, schematic |
+| band_overlap | at least 15 % | 93.9 | 92.8 | 94.8 | ring bench, sign-off run, schematic |
+| k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.401 to 0.442 | 0.363 to 0.433 | not read | detector bench, block run, schematic |
+| phase_offset_corners | ±50 ps | 1.1 | -12.6 | not read | detector bench, block run, schematic |
+| bandwidth_low, bandwidth_high (N = 10, 12, 14) | 1.5 to 3.5 MHz | 1.74, 1.79, 1.80 | no figure | no figure | model bench, sign-off run |
+| phase_margin (N = 10, 12, 14) | at least 50° | 73.6, 73.4, 73.4 | no figure | no figure | model bench, sign-off run |
+| lock_time (N = 10, 12, 14) | at most 30 µs | 22.9, 19.3, 20.7 | no figure | no figure | model bench with the logic, sign-off run |
+| acquisition rows (count, RC count, settling, trim step, leakage, window order) | own rows | met, settle 0.26 µs | met, settle 0.34 µs | met, settle 0.20 µs | acquisition bench, block run, schematic |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 9.2 | 22.5 | 0.2 | loop bench, previous version |
+| lock_typical_phase, lock_phase | at most 20 ps | 0.92 | 8.02 | 0.33 | loop bench, previous version |
+| reference_spur (stretch -35 dBc) | at most -33 dBc | -55.4 | -57.6 | -58.5 | loop bench, previous version |
+| power (stretch 5 mW) | at most 9 mW | 2.49 | | | loop bench, tt, previous version |
+| model_agreement | at most 20 % | not run | | | loop bench |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 16 of 21 cases fail, 0 unknown | | | logic bench, block run on the committed parameter files |
+| jitter, flow rows | | not built | | | |
 
-The figures come from one `signoff run signoff/cspll.toml` on this version. Rows not built
-are listed in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, not PASS.
+At ss and ff the model bench ends without figures, because no band reaches 700 MHz (ss) or
+500 MHz (ff) inside the narrow acquisition window, so N = 14 at ss and N = 10 at ff cannot be
+acquired. At tt the V/I converter's lead zero (3.337 MHz) sits on the detector pole
+(3.341 MHz), and the trim sets rd to 11, 12 and 12 at N = 10, 12 and 14. "Block run" means the
+block's own bench run at that corner by `signoff sim` on the same circuits during design. Every
+figure is a schematic simulation. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, slow
+devices, resistors and capacitors high) and ff (1.89 V, -40 °C, fast, low). Rows not met or not
+built are listed in `signoff/pending` with their reasons.
 
-Every figure above is a schematic simulation (no layout exists yet) of the bench and corner
-named. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, slow devices, resistors and capacitors
-high) and ff (1.89 V, -40 °C, fast, low). The loop bench measures the regulated ring in the whole
-`cspll` deck, picks the band and vctrl for 600 MHz within 2 mV, sets rd from the measured ring
-gain as the bandwidth trim would, starts the ring from its latched common-mode state with the
-reference a quarter VCO period from lock, and runs the whole transistor loop for 4 µs with trap
-integration. Frequency error and phase drift are taken over the last 20 reference cycles, the
-spur from the last 1 µs of clk_out, and power from vdd over the last 20 reference cycles. The
-spur figure is that of a noiseless transient and says nothing about random jitter.
+The loop bench measures the regulated ring in the whole `cspll` deck, takes cs from the replica
+RC timer simulated at the corner, picks the band by a binary search at the mid tap, sets rd from
+the ring counts at the two trim taps as the logic does, corrects the preset to within 0.5 MHz of
+600 MHz, starts the ring from its latched common-mode state with the reference a quarter VCO
+period from lock, and runs the whole transistor loop for 4 µs with trap integration. While it
+runs, the model's block figures are measured on another core, and the model is run from the
+transistors' own phase step for step_error_pct. Frequency error and phase drift are taken over
+the last 20 reference cycles, the spur from the last 1 µs of clk_out, and power from vdd over the
+last 20 reference cycles. The spur figure is that of a noiseless transient and says nothing about
+random jitter.
 
 ![lock transient](doc/figures/lock_transient_tt.png)
 
-The plot is made by `make loop` (loop bench, tt, schematic). The lower trace is the delay from
-each reference edge to the next clk_out edge, relative to its final value.
+The plot is made by `make loop` (loop bench, tt, schematic) and was made on the previous
+version. The lower trace is the delay from each reference edge to the next clk_out edge,
+relative to its final value.
 
 ## Tools and commands
 
@@ -92,18 +105,23 @@ is listed in `signoff/pending`, each with its reason.
 | `make loop` | sets up `build/venv`, runs the loop bench at tt and writes `doc/figures/lock_transient_tt.png` |
 | `make check` | sets up `build/venv`, runs the unit tests, then `signoff run signoff/cspll.toml` whole, and prints `signoff/pending` |
 
-`.ci/run` installs what the machine lacks and calls `make check`. `make model` runs the
-behavioural loop of `model/loop.sp` (ideal blocks with the planned gains, K_VCO 500 MHz/V, not yet
-fitted to the transistors), which locks from the same quarter-period error in about 1 µs and ends
-at 2.3 ppm and 0.9 ps of drift over its last 20 reference cycles; `make blocks` the block benches at `CORNER` (tt by default), and
-`make slice` times a 200 ns slice of the loop.
+| `make test` | lints the logic (Yosys read_slang, Verilator), runs its testbenches in Icarus, builds the model (OpenVAF, Verilator through ngspice vlnggen) and runs the Python unit tests |
+| `make model-params` | runs the model bench at tt, ss and ff and writes `model/params/CORNER.json`, the model parameters that the logic bench reads |
+| `make blocks` | the block benches at `CORNER` (tt by default) |
+| `make crossings` | the block benches at the crossing corners of `benches/crossings.toml`, recorded in `doc/crossings.rst` |
+| `make slice` | times a 200 ns slice of the transistor loop |
 
-A 200 ns slice of the whole transistor loop at tt took 63 s of CPU, of which about 12 s is
-loading and the operating point, so the loop runs at about 255 s of CPU per simulated µs with
-ngspice's KLU solver on one thread. The 4 µs runs of the last sign-off took 1190 s at tt,
-1071 s at ss and 1107 s at ff, side by side, and the whole `signoff run` took 31 to 33 minutes on
-8 cores. The disabled divider accounts for more than half of the loop's CPU time, because its
-306 transistors are evaluated at every step.
+`.ci/run` installs what the machine lacks and calls `make check`. The model parameter files are
+generated files, written by `model/bench.py` from the transistor blocks at each corner. At the
+time of writing `tt.json` comes from the model bench of the sign-off run of this version, and
+`ss.json` and `ff.json` from an earlier version of the blocks, because the model bench cannot
+complete at ss and ff (see the pending list).
+
+A 200 ns slice of the whole transistor loop took 63 s of CPU on the first loop, about 255 s of
+CPU per simulated µs. With the replica pulse generator, the new V/I converter and the preset
+buffer, a 200 ns slice at tt now costs about 770 s of CPU per simulated µs, so the 4 µs loop run
+costs about 50 minutes of CPU per corner. The model runs a 30 µs cold start with the logic in
+about 40 s of CPU and a 4 µs step in 3 to 4 s.
 
 ## Register map of cspll_ctrl
 
