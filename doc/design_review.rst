@@ -199,8 +199,9 @@ ff. The runs named below are those of the sign-off configuration on this version
      - Lead zero in the V/I converter on the detector pole, switched by cs; V/I's other poles at
        20 MHz or more; trim R_D ∝ N/K_VCO over 32 codes (2.55 to 1 in steps of 5 % or less).
      - Run: vi_ac bench (zero within 3.1 % of the replica R·C at every cs code, lowest pole
-       20.05 MHz at ss); model bench bandwidth_mhz and phase_margin_deg at N = 10, 12 and 14 at
-       tt, ss and ff.
+       20.05 MHz at ss); model bench at tt, phase margin 73.4° or more and bandwidth 1.74 to
+       1.80 MHz at N = 10, 12 and 14. At ss and ff the model bench stops because the ring's
+       bands do not reach N = 14 (ss) and N = 10 (ff) inside the narrow window (pending).
    * - F2
      - serious
      - T_P spans 0.56 to 1.24 ns at one code over corners, so K_PD at ss and N = 14 is 60 % low.
@@ -268,12 +269,13 @@ Review of the revised plan
      - serious
      - A ±2 mV preset is 2.2 MHz at 1112 MHz/V, beyond the re-centred loop's lock-in.
      - The loop bench corrects the preset from the measured frequency to within 0.5 MHz.
-     - Run: loop bench at tt, ss and ff (align steps printed in its log).
+     - Run: preparatory steps of the loop bench at tt, ss and ff (presets 0.22, 0.33 and
+       0.15 MHz from lock). Not run to the end on this version.
    * - V2
      - serious
      - The gain spread was misadded, and at one corner the terms are systematic.
      - T_P term removed by V3, lead zero within ±8 %, linear sum per corner inside ×0.76 to ×1.26.
-     - Run: model bench bandwidth and phase margin at every corner and N.
+     - Run: model bench at tt for N = 10, 12 and 14. Not run at ss and ff (as F1).
    * - V3
      - serious
      - T_P chosen at start-up cannot follow drift after lock.
