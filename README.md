@@ -64,7 +64,7 @@ so the loop rows below are those of the previous version (the first loop), marke
 | reference_spur (stretch -35 dBc) | at most -33 dBc | -55.4 | -57.6 | -58.5 | loop bench, previous version |
 | power (stretch 5 mW) | at most 9 mW | 2.49 | | | loop bench, tt, previous version |
 | model_agreement | at most 20 % | not run | | | loop bench |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 16 of 21 cases fail, 0 unknown | | | logic bench, block run on the committed parameter files |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 6 of 21 cases fail, 0 unknown | | | logic bench on the committed parameter files (tt from this version) |
 | jitter, flow rows | | not built | | | |
 
 At ss and ff the model bench ends without figures, because no band reaches 700 MHz (ss) or
