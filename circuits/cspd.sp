@@ -28,7 +28,8 @@ xm8 dn p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 xm9 tail nt st vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrt st vss vss cspd_rt
 
-* reference taps at 5/24 (v_t) and 18/24 (gate bias) of vdd
+* reference taps at 5/24 (v_t) and 18/24 (gate bias) of vdd. Since v_t is a ratio of vdd and
+* r_t is made of R_D units, i_t*R_D moves with vdd alone (+-5 %), not with process or temperature.
 xdiv vdd vg vt vss cspd_div
 xc3 vg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc4 vt vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -61,9 +62,9 @@ xm23 csb2 cs2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * close to one pole at every code. The segment time constants are graded (43 ns for the base,
 * 25 to 28 ns for the others) against the fixed load on vs_p and vs_n and on the resistors'
 * own nodes, whose share of the pole grows with R_D. Each C_S is a base of 0.54 and steps of
-* 0.153, 0.306 and 0.612 switched by cs2..cs0: against that same fixed load the pole then
+* 0.153, 0.306 and 0.612 switched by cs0, cs1 and cs2: against that same fixed load the pole then
 * moves by the multiplier 0.64 + 0.12*cs at code 12. Bypass switches are sized for
-* r_on*C near 1 ns, step switches for about 0.5 ns on the 1-unit segment.
+* r_on*C near 1 ns and step switches for 0.7 ns or less.
 
 * load of vs_p
 xrpb vs_p np1 vss cspd_r20
