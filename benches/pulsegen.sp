@@ -3,7 +3,7 @@ pulsegen: window width against the ring's half period at N = 10, 12 and 14, drif
 .include circuits/ring.sp
 .include circuits/pulsegen.sp
 
-.param vc=1.15 b0=0 b1=0 b2=0 b3=0 ringon=1 refon=0 tpsweep=0
+.param vc=1.15 b0=0 b1=0 b2=0 b3=0 ringon=1 refon=0 tp=4
 .param vstart={vc}
 
 * supplies; the pulse generator has its own so that its current can be read
@@ -44,19 +44,18 @@ xrp0 vdd ph3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xrn1 0 phb3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrp1 vdd phb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* latched common-mode state
-.ic v(ph0)=0 v(phb0)=0 v(ph1)={vstart} v(phb1)={vstart} v(ph2)=0 v(phb2)=0 v(ph3)={vstart} v(phb3)={vstart}
+* the ring starts running: stage 0 disagrees with stage 3, so an edge is already on its way
+* and the frequency has settled to 0.01 % by 16 ns
+.ic v(ph0)=0 v(phb0)={vstart} v(ph1)={vstart} v(phb1)=0 v(ph2)=0 v(phb2)={vstart} v(ph3)={vstart} v(phb3)=0
 
 * 50 MHz reference through 100 ohm, off while the ring alone is measured
 vref refset 0 pulse(0 {refon*vdd} 5n 80p 80p 9.92n 20n)
 rref refset ref_in 100
 
-* tp = 4, or codes 0 to 7 in turn: code 0 up to 340 ns, then 80 ns each
-.param high={tpsweep*vdd}
-vtp0 tp0 0 pwl(0 0 340n 0 340.1n {high} 420n {high} 420.1n 0 500n 0 500.1n {high} 580n {high} 580.1n 0
-+ 660n 0 660.1n {high} 740n {high} 740.1n 0 820n 0 820.1n {high})
-vtp1 tp1 0 pwl(0 0 420n 0 420.1n {high} 580n {high} 580.1n 0 740n 0 740.1n {high})
-vtp2 tp2 0 pwl(0 {vdd-high} 580n {vdd-high} 580.1n {vdd})
+* tp code
+vtp0 tp0 0 {vdd*(tp-2*floor(tp/2))}
+vtp1 tp1 0 {vdd*(floor(tp/2)-2*floor(tp/4))}
+vtp2 tp2 0 {vdd*floor(tp/4)}
 
 xpg vdd_pg 0 ref_in tp0 tp1 tp2 band0 band1 band2 band3 vctrl ib_pg ref_clk p pb pulsegen
 
@@ -123,14 +122,12 @@ let freq = 0
 let slope = 0
 let tries = 0
 let thalf = 0
-let width = 0
 let widths = 0
 let k = 0
-let kk = 0
-let edge = 0
+let tfrom = 0
+let failed_measures = 0
 let i_pulsegen_ua = 0
 let p_pulsegen_mw = 0
-let code = 0
 
 op
 let vsupply = v(vdd)
@@ -153,8 +150,7 @@ while case < 9
   * binary band search at 0.64*vdd, reference off
   alterparam ringon = 1
   alterparam refon = 0
-  alterparam tpsweep = 0
-  let vnow = 0.64*vsupply
+    let vnow = 0.64*vsupply
   alterparam vc = $&vnow
   let band = 0
   let bit = 8
@@ -172,19 +168,22 @@ while case < 9
     if drift = 1
       option temp = $&tnow
     end
-    tran 15p 45n
+    tran 15p 36n
     let vd = v(ph3) - v(phb3)
     let tfirst = 0
     let tsecond = 0
     let tlast = 0
-    meas tran tfirst when vd=0 rise=1 td=25n > /dev/null
-    meas tran tsecond when vd=0 rise=2 td=25n > /dev/null
+    meas tran tfirst when vd=0 rise=1 td=16n > /dev/null
+    meas tran tsecond when vd=0 rise=2 td=16n > /dev/null
     meas tran tlast when vd=0 rise=last > /dev/null
     let freq = 0
     if tsecond > tfirst
       if tlast > tsecond
         let freq = floor((tlast - tfirst)/(tsecond - tfirst) + 0.5)/(tlast - tfirst)/1e6
       end
+    end
+    if freq = 0
+      let failed_measures = failed_measures + 1
     end
     if freq >= target
       let band = trial
@@ -231,19 +230,22 @@ while case < 9
     if drift = 1
       option temp = $&tnow
     end
-    tran 15p 50n
+    tran 15p 36n
     let vd = v(ph3) - v(phb3)
     let tfirst = 0
     let tsecond = 0
     let tlast = 0
-    meas tran tfirst when vd=0 rise=1 td=25n > /dev/null
-    meas tran tsecond when vd=0 rise=2 td=25n > /dev/null
+    meas tran tfirst when vd=0 rise=1 td=16n > /dev/null
+    meas tran tsecond when vd=0 rise=2 td=16n > /dev/null
     meas tran tlast when vd=0 rise=last > /dev/null
     let freq = 0
     if tsecond > tfirst
       if tlast > tsecond
         let freq = floor((tlast - tfirst)/(tsecond - tfirst) + 0.5)/(tlast - tfirst)/1e6
       end
+    end
+    if freq = 0
+      let failed_measures = failed_measures + 1
     end
     let tries = tries + 1
   end
@@ -263,12 +265,16 @@ while case < 9
   let widths = 0
   let k = 0
   while k < 3
-    let edge = 13 + k
+    let tfrom = 245e-9 + 20e-9*k
     let tr = 0
     let tf = 0
-    meas tran tr when v(p)=$&vhalf rise=$&edge > /dev/null
-    meas tran tf when v(p)=$&vhalf fall=$&edge > /dev/null
-    let widths = widths + (tf - tr)/3
+    meas tran tr when v(p)=$&vhalf rise=1 td=$&tfrom > /dev/null
+    meas tran tf when v(p)=$&vhalf fall=1 td=$&tfrom > /dev/null
+    if tf > tr
+      let widths = widths + (tf - tr)/3
+    else
+      let failed_measures = failed_measures + 1
+    end
     let k = k + 1
   end
   let tpwidth[case] = widths
@@ -279,22 +285,31 @@ while case < 9
     let p_pulsegen_mw = (i_pulsegen_ua + 2)*vsupply*1e-3
   end
 
-  * tp codes 0 to 7 in turn at N = 12, the last window of each code
+  * tp codes 0 and 7 at N = 12
   if case = 1
-    alterparam tpsweep = 1
-    reset
-    tran 10p 900n
-    let code = 0
-    while code < 8
-      let edge = 17 + 4*code
-      let tr = 0
-      let tf = 0
-      meas tran tr when v(p)=$&vhalf rise=$&edge > /dev/null
-      meas tran tf when v(p)=$&vhalf fall=$&edge > /dev/null
-      let tpcode[code] = tf - tr
-      let code = code + 1
+    foreach code 0 7
+      alterparam tp = $code
+      reset
+      tran 10p 300n
+      let widths = 0
+      let k = 0
+      while k < 3
+        let tfrom = 245e-9 + 20e-9*k
+        let tr = 0
+        let tf = 0
+        meas tran tr when v(p)=$&vhalf rise=1 td=$&tfrom > /dev/null
+        meas tran tf when v(p)=$&vhalf fall=1 td=$&tfrom > /dev/null
+        if tf > tr
+          let widths = widths + (tf - tr)/3
+        else
+          let failed_measures = failed_measures + 1
+        end
+        let k = k + 1
+      end
+      let tpcode[$code] = widths
     end
-    alterparam tpsweep = 0
+    alterparam tp = 4
+    let tpcode[4] = tpwidth[1]
   end
   let case = case + 1
 end
@@ -330,13 +345,13 @@ end
 let tp_code0_ratio = tpcode[0]/tpcode[4]
 let tp_code7_ratio = tpcode[7]/tpcode[4]
 let tp_step_pct = 100*(tpcode[7] - tpcode[0])/7/tpcode[4]
-print bands vctrls
-print tpcode
+print bands vctrls tpwidth
 print tp_ns_n10 tp_ns_n12 tp_ns_n14
 print ratio_n10 ratio_n12 ratio_n14 ratio_error_pct
 print drift_hot_n10 drift_hot_n12 drift_hot_n14
 print drift_cold_n10 drift_cold_n12 drift_cold_n14 drift_error_pct
 print i_pulsegen_ua p_pulsegen_mw
 print tp_step_pct tp_code0_ratio tp_code7_ratio
+print failed_measures
 .endc
 .end

@@ -14,7 +14,7 @@ xm8 ref_clk rclk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97
 
 * replica regulator, vrep follows vctrl; vctrl sees one gate and nothing else
 xr0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 4 uA tail; with the 1 pF miller capacitor the loop crosses unity near 5 MHz
+* 4 uA tail; with the 1 pF miller capacitor vrep settles within about 200 ns of the first edge
 xr1 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 10 uA floor load keeps the pass device conducting when the reference stops
 xr2 vrep ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -23,11 +23,11 @@ xr3 rgate vctrl rtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xr4 rmir vrep rtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr5 rmir rmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr6 rgate rmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pass device, about 0.1 mA average with 0.3 V across it at 1.71 V and vctrl 1.39 V
+* pass device, about 80 uA average with 0.3 V across it at 1.71 V and vctrl 1.39 V
 xr7 vrep rgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr8 vrep rgate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* each reference edge draws about 0.5 pC from vrep; 13 pF of gate keeps the droop across the
-* window near 30 mV, which would otherwise slow the end detector against the start detector
+* each reference edge draws about 0.5 pC from vrep within a nanosecond; 12 pF of gate holds the
+* sawtooth near 30 mV, or the end detector sees less drive than the start detector
 xr9 vss vrep vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * delay line of half-size replica ring stages on vrep: one finger of each ring inverter device, the
@@ -218,7 +218,7 @@ xg4 e e_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 
 xg5 e_d e vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xg6 e_d e vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
-* tp trim, binary units of about 25 ps on the end path; the fixed capacitor on s stands for
+* tp trim, binary units of about 20 ps on the end path; the fixed capacitor on s stands for
 * the four units of code 4 plus the end path's extra inverter
 xct0 e et0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xst0 et0 tp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
