@@ -207,8 +207,9 @@ ff. The runs named below are those of the sign-off configuration on this version
      - T_P spans 0.56 to 1.24 ns at one code over corners, so K_PD at ss and N = 14 is 60 % low.
      - T_P from replica ring stages on a replica regulator fed from vctrl, with the ring's band
        code.
-     - Run: pulsegen bench at tt (T_P within 3.5 % of half the period at N = 10, 12 and 14, and
-       within 3.8 % after supply and temperature drift); detector bench K_PD at N = 10, 12 and 14.
+     - Run: pulsegen bench at tt, ss and ff (T_P within +2.1/-1.2 % of half the measured ring
+       period at N = 10, 12 and 14, and within +2.4/-1.2 % after supply and temperature drift);
+       detector bench K_PD at N = 10, 12 and 14.
        Not run in sign-off: the pulsegen bench takes 39 minutes of CPU and is a make blocks bench.
    * - F3
      - serious
