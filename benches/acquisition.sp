@@ -28,12 +28,13 @@ vl_cspd i_cspd 0 0.9
 vl_vi i_vi 0 0.9
 vl_pg i_pg 0 0.9
 
-* window: ladder taps into the filter, comparators on a vctrl ramp that is slow across
-* each threshold; narrow thresholds until 4.8 us, after the presets, and wide ones after
-vramp ramp_src 0 pwl(0 {0.64*vdd} 0.5u {0.68*vdd} 2u {0.705*vdd} 2.3u {0.585*vdd} 3.8u {0.555*vdd}
-+ 4.9u {0.555*vdd} 5.0u {0.86*vdd} 6.5u {0.885*vdd} 6.8u {0.435*vdd} 8.3u {0.405*vdd} 8.5u {0.64*vdd})
+* window: ladder taps into the filter, comparators on a vctrl ramp that holds still while
+* the presets run and is then slow across each threshold, narrow ones first
+vramp ramp_src 0 pwl(0 {0.64*vdd} 4.7u {0.64*vdd} 4.8u {0.68*vdd} 6.3u {0.705*vdd} 6.6u {0.585*vdd}
++ 8.1u {0.555*vdd} 8.3u {0.555*vdd} 8.4u {0.86*vdd} 9.9u {0.885*vdd} 10.2u {0.435*vdd} 11.7u {0.405*vdd}
++ 12u {0.64*vdd})
 rramp ramp_src vramp 10k
-vwide wide_src 0 pwl(0 0 4.8u 0 4.801u {vdd})
+vwide wide_src 0 pwl(0 0 8.2u 0 8.201u {vdd})
 xwide1 wide_src wide_mid vdd 0 acq_inv
 xwide2 wide_mid wide vdd 0 acq_inv
 xwin vdd 0 vramp i_win wide win_hi win_lo tap_mid tap_lo tap_hi window
@@ -177,15 +178,17 @@ let c2_f = (imag(y_high) - x_c1/(r_ohm^2 + x_c1^2))/w_high
 let c1_f = c_total - c2_f
 print r_ohm c1_f c2_f
 
-* run 1: presets, rc timer and window trip points, ring and count stopped
-tran 2n 8.5u 0 4n
+* run 1: presets, rc timer and window trip points, ring and count stopped; gear, because
+* trap rings point to point on the ladder taps, whose time constant is far below the step
+option method=gear
+tran 2n 12u 0 4n
 let half = v(vdd)[0]/2
 
 * window trip points, each at its assert edge
-meas tran narrow_hi_v find v(vramp) when v(win_hi)=$&half rise=1 from=0.5u to=2u
-meas tran narrow_lo_v find v(vramp) when v(win_lo)=$&half rise=1 from=2.3u to=3.8u
-meas tran wide_hi_v find v(vramp) when v(win_hi)=$&half rise=1 from=5u to=6.5u
-meas tran wide_lo_v find v(vramp) when v(win_lo)=$&half rise=1 from=6.8u to=8.3u
+meas tran narrow_hi_v find v(vramp) when v(win_hi)=$&half rise=1 from=4.8u to=6.3u
+meas tran narrow_lo_v find v(vramp) when v(win_lo)=$&half rise=1 from=6.6u to=8.1u
+meas tran wide_hi_v find v(vramp) when v(win_hi)=$&half rise=1 from=8.4u to=9.9u
+meas tran wide_lo_v find v(vramp) when v(win_lo)=$&half rise=1 from=10.2u to=11.7u
 meas tran tap_mid_v find v(tap_mid) at=1.55u
 meas tran tap_lo_v find v(tap_lo) at=1.55u
 meas tran tap_hi_v find v(tap_hi) at=1.55u
@@ -227,7 +230,7 @@ print settle_lo_us settle_hi_us settle_mid_us settle_us
 
 * preset buffer supply current while on
 meas tran i_total_on avg i(vdd) from=1.2u to=1.55u
-meas tran i_total_off avg i(vdd) from=5.2u to=5.55u
+meas tran i_total_off avg i(vdd) from=4.7u to=4.78u
 let preset_on_ua = (i_total_off - i_total_on)*1e6
 print preset_on_ua
 
@@ -240,6 +243,7 @@ let rc_cs = (rc_count le 28) + (rc_count le 31) + (rc_count le 34) + (rc_count l
 print rc_tau_us rc_count rc_cs
 
 * run 2: band 0 at the assert level of the narrow window's top
+option method=trap
 alterparam ring_on = 1
 alterparam vc = $&vtop
 reset

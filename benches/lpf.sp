@@ -41,7 +41,9 @@ xleak_lo vdd 0 h_lo 0 0 0 tap_mid tap_lo tap_hi lpf
 
 .control
 set num_threads=1
-option method=trap
+* gear: trap rings point to point on the ladder taps, whose time constant is far below
+* the step
+option method=gear
 
 * leakage into vctrl and c1 with preset = 00
 op

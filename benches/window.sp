@@ -36,7 +36,9 @@ cl_lo_s lo_s 0 5f
 
 .control
 set num_threads=1
-option method=trap
+* gear: trap rings point to point on the ladder taps, whose time constant is far below
+* the step
+option method=gear
 tran 2n 42u 0 20n
 
 * trip points, the assert level first
