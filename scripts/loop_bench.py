@@ -2,9 +2,7 @@
 
 import json
 import os
-import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,13 +11,23 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import blocks, loopmodel, rules  # noqa: E402
-from scripts import measure  # noqa: E402
+from scripts import measure, ngshared  # noqa: E402
 
 F_REF = 50e6
 N_RATIO = 12
 F_TARGET = N_RATIO * F_REF
 LOCK_US = float(os.environ.get("LOOP_SLICE_NS", "4000")) / 1e3
 TOLERANCE_HZ = 0.5e6
+STEP = 1 / (F_TARGET * 50)
+
+# the lock run stops once the output edge has moved by no more than a quarter of the
+# 20 ps phase row over the last microsecond, checked every 0.25 us from 1.5 us on
+SETTLE_MIN = 1.5e-6
+SETTLE_STEP = 0.25e-6
+SETTLE_WINDOW = 1e-6
+SETTLED_PS = 5.0
+SPICE = None
+LOCK_SAVES = ["v(clk_out)", "v(ref_in)", "i(vsup)", "v(xdut.vctrl)"]
 
 TP_CODE = 4
 
@@ -42,18 +50,24 @@ def bits(name, value, width):
 CODES = {"rd": 0, "cs": 0, "tp": TP_CODE}
 
 
-def stimulus(band, track, ref_delay):
-    levels = {"en": 1, "div_en": 0, "track": track, "steer_up": 0, "steer_dn": 0,
-              "preset0": 0, "preset1": 0, "rc_start": 0, "wide": 0}
-    levels.update(bits("band", band, 4))
-    levels.update(bits("rd", CODES["rd"], 5))
-    levels.update(bits("cs", CODES["cs"], 3))
-    levels.update(bits("tp", CODES["tp"], 3))
-    levels.update(bits("n", N_RATIO, 4))
-    lines = [f"vsup vdd 0 {VDD}",
-             f"vref ref_src 0 pulse(0 {VDD} {ref_delay:.4e} 100p 100p {0.5 / F_REF - 100e-12:.4e} {1 / F_REF:.4e})",
-             "rref ref_src ref_in 50"]
-    for pin, level in levels.items():
+def levels(band, track, preset):
+    pins = {"en": 1, "div_en": 0, "track": track, "steer_up": 0, "steer_dn": 0, "rc_start": 0, "wide": 0}
+    pins.update(bits("preset", preset, 2))
+    pins.update(bits("band", band, 4))
+    pins.update(bits("rd", CODES["rd"], 5))
+    pins.update(bits("cs", CODES["cs"], 3))
+    pins.update(bits("tp", CODES["tp"], 3))
+    pins.update(bits("n", N_RATIO, 4))
+    return pins
+
+
+def reference(ref_delay):
+    return f"pulse(0 {VDD} {ref_delay:.4e} 1e-10 1e-10 {0.5 / F_REF - 100e-12:.4e} {1 / F_REF:.4e})"
+
+
+def stimulus(band, track, preset, ref_delay):
+    lines = [f"vsup vdd 0 {VDD}", f"vref ref_src 0 {reference(ref_delay)}", "rref ref_src ref_in 50"]
+    for pin, level in levels(band, track, preset).items():
         lines.append(f"v_{pin} d_{pin} 0 {VDD * level}")
         lines.append(f"r_{pin} d_{pin} {pin} 1k")
     lines += ["cload clk_out 0 200f", "cref_clk ref_clk 0 30f", "cdiv div_out 0 5f",
@@ -63,64 +77,56 @@ def stimulus(band, track, ref_delay):
     return lines
 
 
-def initial_state(vctrl):
-    # ring from its latched common-mode state, filter preset to the lock point
-    vreg = vctrl
-    state = {"xdut.vctrl": vctrl, "xdut.xlpf.c1": vctrl}
+def initial_state(vctrl, ring_level):
+    # ring from its latched common-mode state; the filter preset only when given
+    state = {} if vctrl is None else {"xdut.vctrl": vctrl, "xdut.xlpf.c1": vctrl}
     for stage in range(4):
-        level = 0.0 if stage % 2 == 0 else vreg
+        level = 0.0 if stage % 2 == 0 else ring_level
         state[f"xdut.ph{stage}"] = level
         state[f"xdut.phb{stage}"] = level
     return ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in state.items())
 
 
-def write_deck(name, band, track, ref_delay, vctrl, stop, saves, data):
-    step = 1 / (F_TARGET * 50)
+def load(name, band, track, preset, ref_delay, vctrl):
     lines = [f"cspll loop bench {name}",
              f".include {HEADER}", f".include {NETLIST}", f".include {ROOT / 'circuits' / 'cspll.sp'}"]
-    lines += stimulus(band, track, ref_delay)
-    lines.append(initial_state(vctrl))
-    # klu: about half the time of the default solver on the whole deck
-    lines += [".control", "set num_threads=1", "option method=trap", "option klu",
-              f"save {' '.join(saves)}",
-              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-              f"wrdata {data} {' '.join(saves)}",
-              ".endc", ".end"]
-    path = WORK / f"{name}.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def run(name, band, track, ref_delay, vctrl, stop, saves):
-    deck = write_deck(name, band, track, ref_delay, vctrl, stop, saves, WORK / f"{name}.txt")
-    return simulate(name, deck, stop, len(saves))
-
-
-def run_deck(name, lines, stop, columns):
+    lines += stimulus(band, track, preset, ref_delay)
+    lines.append(initial_state(vctrl, 0.64 * VDD if vctrl is None else vctrl))
+    # klu: about half the time of the default solver on the whole deck; bypass skips the
+    # idle divider and logic inputs, ring frequency within 0.1 % of the run without it
+    lines += [".options method=trap klu bypass=1", ".end"]
     deck = WORK / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    return simulate(name, deck, stop, columns)
+    clock = ngshared.Clock()
+    SPICE.load(deck)
+    report(f"load {name}", clock)
 
 
-def simulate(name, deck, stop, columns):
-    data = WORK / f"{name}.txt"
-    log = WORK / f"{name}.log"
-    data.unlink(missing_ok=True)
-    begin = time.time()
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=WORK, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0 or not data.exists():
-        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
-    t, values = measure.read_columns(data, columns)
-    if t[-1] < stop * (1 - 1e-6):
-        raise RuntimeError(f"{deck} stopped at {t[-1] * 1e9:.1f} ns, see {log}")
-    cpu = usage.ru_utime + usage.ru_stime
-    print(f"# {name}: {time.time() - begin:.0f} s wall, {cpu:.0f} s cpu for {stop * 1e9:.0f} ns, "
-          f"{cpu / (stop * 1e6):.0f} s cpu per simulated us", flush=True)
-    return t, values
+def set_pins(**pins):
+    for pin, level in pins.items():
+        SPICE.command(f"alter @v_{pin}[dc] = {VDD * level}")
+
+
+def set_band(band):
+    set_pins(**bits("band", band, 4))
+
+
+def report(name, clock, simulated=None):
+    wall, cpu = clock.lap()
+    rate = f", {cpu / (simulated * 1e6):.0f} s cpu per simulated us" if simulated else ""
+    length = f" for {simulated * 1e9:.0f} ns" if simulated else ""
+    print(f"# {name}: {wall:.0f} s wall, {cpu:.0f} s cpu{length}{rate}", flush=True)
+
+
+def transient(name, stop, saves):
+    clock = ngshared.Clock()
+    SPICE.transient(STEP, stop, saves)
+    report(name, clock, SPICE.now())
+
+
+def waves(*names):
+    t = SPICE.vector("time")
+    return t, [SPICE.vector(name) for name in names]
 
 
 def rc_timer():
@@ -135,41 +141,54 @@ def rc_timer():
     return timer["cs"]
 
 
-def ring_frequency(name, band, vctrl):
-    stop = 60e-9
-    saves = ["v(xdut.ph3)", "v(xdut.phb3)", "v(xdut.tap_lo)", "v(xdut.tap_mid)", "v(xdut.tap_hi)"]
-    t, (ph3, phb3, *taps) = run(name, band, 0, 10e-9, vctrl, stop, saves)
+def ring_frequency(name):
+    """Ring frequency and mean vctrl over the settled part of a short open-loop run."""
+    stop, settled = 45e-9, 20e-9
+    saves = ["v(xdut.ph3)", "v(xdut.phb3)", "v(xdut.vctrl)"]
+    transient(name, stop, saves)
+    t, (ph3, phb3, vctrl) = waves(*saves)
     edges = measure.crossings(t, ph3 - phb3, 0.0)
-    frequency = measure.mean_frequency(edges, 25e-9, stop) if np.count_nonzero(edges > 25e-9) >= 5 else 0.0
-    return frequency, [float(np.mean(tap[t > 25e-9])) for tap in taps]
+    enough = np.count_nonzero(edges > settled) >= 5
+    frequency = measure.mean_frequency(edges, settled, stop) if enough else 0.0
+    return frequency, float(np.mean(vctrl[t > settled]))
 
 
-def choose_band(mid):
-    """Binary band search at the mid tap, then the nearer of the last two bands; also the ladder taps."""
+def choose_band():
+    """Binary band search with vctrl held at the mid tap, then the nearer of the last two bands."""
     low, high = 0, 15
     measured = {}
     while low < high:
         band = (low + high) // 2
-        measured[band], taps = ring_frequency(f"band{band}", band, mid)
-        print(f"# band {band} at {mid:.3f} V: {measured[band] / 1e6:.1f} MHz", flush=True)
-        if measured[band] > F_TARGET:
+        set_band(band)
+        measured[band] = ring_frequency(f"band{band}")
+        print(f"# band {band} at {measured[band][1]:.4f} V: {measured[band][0] / 1e6:.1f} MHz", flush=True)
+        if measured[band][0] > F_TARGET:
             low = band + 1
         else:
             high = band
     if low not in measured:
-        measured[low], taps = ring_frequency(f"band{low}", low, mid)
+        set_band(low)
+        measured[low] = ring_frequency(f"band{low}")
+        print(f"# band {low} at {measured[low][1]:.4f} V: {measured[low][0] / 1e6:.1f} MHz", flush=True)
     candidates = [b for b in (low - 1, low) if b in measured]
-    return min(candidates, key=lambda b: abs(measured[b] - F_TARGET)), taps
+    band = min(candidates, key=lambda b: abs(measured[b][0] - F_TARGET))
+    return band, measured[band]
 
 
-def trim(band, taps):
-    """Ring at the three ladder taps: the lock point by a quadratic fit, rd as the logic's trim sets it."""
-    with ThreadPoolExecutor(3) as pool:
-        freqs = [f for f, _ in pool.map(lambda v: ring_frequency(f"sweep{v:.3f}", band, v), taps)]
+def trim(band, mid):
+    """Ring at the trim taps through the preset buffer: the lock point by a quadratic fit, rd as the logic sets it."""
+    set_band(band)
+    points = {}
+    for preset, name in ((2, "low"), (3, "high")):
+        set_pins(**bits("preset", preset, 2))
+        points[name] = ring_frequency(f"trim_{name}")
+    points["mid"] = mid
+    taps = [points[name][1] for name in ("low", "mid", "high")]
+    freqs = [points[name][0] for name in ("low", "mid", "high")]
     for v, f in zip(taps, freqs):
-        print(f"# band {band} vctrl {v:.3f} V: {f / 1e6:.2f} MHz", flush=True)
+        print(f"# band {band} vctrl {v:.4f} V: {f / 1e6:.2f} MHz", flush=True)
     if min(freqs) <= 0:
-        raise RuntimeError("the ring did not oscillate in the vctrl sweep")
+        raise RuntimeError("the ring did not oscillate at a trim tap")
     counts = [int(f * 128 / F_REF) for f in freqs]
     CODES["rd"] = rules.rd_from_counts(counts[0], counts[2], N_RATIO)
     fit = np.polyfit(taps, freqs, 2)
@@ -188,8 +207,10 @@ def align(band, vlock, slope):
     """Correct the preset from the measured frequency, then find the windows against the detector's ring stage."""
     period = 1 / F_TARGET
     for attempt in range(4):
+        load(f"align{attempt}", band, 0, 0, 10e-9, vlock)
         saves = ["v(xdut.ph1)", "v(xdut.phb1)", "v(xdut.p)"]
-        t, (ph1, phb1, p) = run(f"align{attempt}", band, 0, 10e-9, vlock, 90e-9, saves)
+        transient(f"align{attempt}", 90e-9, saves)
+        t, (ph1, phb1, p) = waves(*saves)
         rises = measure.crossings(t, ph1 - phb1, 0.0)
         rises = rises[rises > 30e-9]
         error = measure.mean_frequency(rises, 30e-9, 90e-9) - F_TARGET
@@ -217,14 +238,44 @@ def align(band, vlock, slope):
     return vlock, shift
 
 
-def lock_run(band, vlock, shift):
-    saves = ["v(clk_out)", "v(ref_in)", "i(vsup)", "v(xdut.vctrl)"]
-    t, (clk, ref, supply, vctrl) = run("lock", band, 1, 10e-9 + shift, vlock, LOCK_US * 1e-6, saves)
-    return t, clk, ref, supply, vctrl
+def settled_drift(t_now):
+    """Peak-to-peak output edge against the reference over the last microsecond, in ps."""
+    t, (clk, ref) = waves("v(clk_out)", "v(ref_in)")
+    out_edges = measure.crossings(t, clk, VDD / 2, "rise")
+    ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
+    period = 1 / F_TARGET
+    refs = ref_edges[ref_edges < t_now - period]
+    offsets = measure.edge_offsets(out_edges, refs, refs[0], refs[-1], period)
+    np.savetxt(WORK / "lock_offsets.txt", np.column_stack([refs, offsets]), fmt="%.6e",
+               header="reference edge (s), output edge after it (s), unwrapped")
+    return measure.phase_drift_ps(out_edges, ref_edges, t_now - SETTLE_WINDOW, t_now - period, period)
+
+
+def lock_run(shift):
+    """Closed loop from the aligned preset in the align run's own load, until the phase has settled."""
+    set_pins(track=1)
+    SPICE.command(f"alter @vref[pulse] = [ {reference(10e-9 + shift)[6:-1]} ]")
+    stop = LOCK_US * 1e-6
+    if LOCK_US < 1.0:
+        transient("lock", stop, LOCK_SAVES)
+        return None
+    clock = ngshared.Clock()
+    pause = SETTLE_MIN
+    SPICE.transient(STEP, stop, LOCK_SAVES, pause)
+    while True:
+        drift = settled_drift(pause)
+        print(f"# lock at {pause * 1e6:.2f} us: {drift:.1f} ps over the last us, "
+              f"{ngshared.Clock.thread_cpu() - clock.cpu:.0f} s cpu", flush=True)
+        if drift <= SETTLED_PS or pause >= stop * (1 - 1e-9):
+            break
+        pause = min(pause + SETTLE_STEP, stop)
+        SPICE.resume(LOCK_SAVES, pause if pause < stop else None, stop)
+    report("lock", clock, SPICE.now())
+    return waves(*LOCK_SAVES)
 
 
 def figures(t, clk, supply, out_edges, ref_edges):
-    stop = LOCK_US * 1e-6
+    stop = t[-1]
     last = stop - 20 / F_REF
     return {
         "freq_error_ppm": abs(measure.freq_error_ppm(out_edges, last, stop, F_TARGET)),
@@ -235,14 +286,19 @@ def figures(t, clk, supply, out_edges, ref_edges):
     }
 
 
-def step_error(params, band, vlock, out_edges, ref_edges):
+def step_error(params, band, vlock, stop, out_edges, ref_edges):
     """The model from the transistors' own phase step, against their response."""
     period = 1 / F_TARGET
-    stop = LOCK_US * 1e-6
     ref_edges = ref_edges[ref_edges < stop - period]
     offsets = measure.edge_offsets(out_edges, ref_edges, ref_edges[0], ref_edges[-1], period)
     step = offsets[0] - offsets[-1]
-    state = dict(CODES, band=band, vctrl=vlock)
+    # the model starts from its own lock point in the band, since its ring table comes from the
+    # ring block alone and the transistors' vctrl would start it several MHz away
+    point = blocks.lock_point(params["ring"]["vctrl"], params["ring"]["f_hz"][str(band)], F_TARGET)
+    if point is None:
+        raise RuntimeError(f"the model's band {band} does not reach {F_TARGET / 1e6:.0f} MHz")
+    print(f"# model lock point {point[0]:.4f} V against {vlock:.4f} V on transistors", flush=True)
+    state = dict(CODES, band=band, vctrl=point[0])
     model_refs, model_offsets = loopmodel.step_response(params, N_RATIO, state, step, stop, WORK / "step")
     print(f"# phase step {step * 1e12:.0f} ps; model from the same step, first offsets "
           f"{(model_offsets[0] - model_offsets[-1]) * 1e12:.0f} ps", flush=True)
@@ -269,23 +325,28 @@ def plot(t, vctrl, out_edges, ref_edges, path):
 
 
 def main():
+    global SPICE
     if not HEADER or not NETLIST:
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     WORK.mkdir(parents=True, exist_ok=True)
-    CODES["cs"] = rc_timer()
-    band, taps = choose_band(0.64 * VDD)
-    vlock, slope = trim(band, taps)
-    print(f"# rd code {CODES['rd']}, cs code {CODES['cs']}, tp code {CODES['tp']}", flush=True)
-    vlock, shift = align(band, vlock, slope)
-    if LOCK_US < 1.0:
-        lock_run(band, vlock, shift)
-        print(f"# slice of {LOCK_US * 1e3:.0f} ns only, no figures")
-        return
+    SPICE = ngshared.Ngspice(WORK / "ngspice.log")
     # the model's block figures are measured on another core while the transistor loop runs
     with ThreadPoolExecutor(1) as pool:
-        model = pool.submit(blocks.measure, WORK / "model", HEADER, NETLIST, CORNER, VDD, TEMP,
-                            (N_RATIO,))
-        t, clk, ref, supply, vctrl = lock_run(band, vlock, shift)
+        model = None
+        if LOCK_US >= 1.0:
+            model = pool.submit(blocks.measure, WORK / "model", HEADER, NETLIST, CORNER, VDD, TEMP,
+                                (N_RATIO,))
+        CODES["cs"] = rc_timer()
+        load("trim", 0, 0, 1, 10e-9, None)
+        band, mid = choose_band()
+        vlock, slope = trim(band, mid)
+        print(f"# rd code {CODES['rd']}, cs code {CODES['cs']}, tp code {CODES['tp']}", flush=True)
+        vlock, shift = align(band, vlock, slope)
+        result = lock_run(shift)
+        if model is None:
+            print(f"# slice of {LOCK_US * 1e3:.0f} ns only, no figures")
+            return
+        t, (clk, ref, supply, vctrl) = result
         try:
             params, cpu = model.result()
         except blocks.FAILURES as error:
@@ -300,7 +361,8 @@ def main():
     for name, value in figures(t, clk, supply, out_edges, ref_edges).items():
         print(f"{name} = {value:.6g}")
     if params is not None:
-        print(f"step_error_pct = {step_error(params, band, vlock, out_edges, ref_edges):.6g}")
+        error = step_error(params, band, vlock, t[-1], out_edges, ref_edges)
+        print(f"step_error_pct = {error:.6g}")
     plot(t, vctrl, out_edges, ref_edges, WORK / "lock_transient.png")
 
 
