@@ -10,7 +10,7 @@ import subprocess
 import sys
 import time
 import traceback
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +20,8 @@ sys.path.insert(0, str(ROOT))
 from model import loopmodel, rules  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
+# tt at 1.71 V and -40 C, and at 1.89 V and 125 C
+EXTREMES = ("tt_1v71_m40", "tt_1v89_125")
 PARAMS = ROOT / "model" / "params"
 WORKERS = 4
 F_REF = loopmodel.F_REF
@@ -38,6 +40,11 @@ COUNT_END = 5
 COUNT_PERIODS = 128
 # longest time from a change in lock to the end of the confirming count that sees it
 CHECK_CYCLES = 4096 + 2 * 140
+
+# drift ramp against the loop's slew limit, and the hold after it
+DRIFT_SLEW = 0.5
+DRIFT_RAMP_MIN = 10e-6
+DRIFT_HOLD = 5e-6
 
 STATUS, FAIL_CODE, N_REG, RC_COUNT, STEERING = 0x3, 0x4, 0x1, 0x8, 0xB
 FAIL_RC_SHORT, FAIL_BAND_FAST, FAIL_BAND_SLOW = 1, 3, 4
@@ -209,7 +216,7 @@ def codes(run):
 # cases
 def case_lock(context, corner, n):
     params = context.params(corner)
-    run = loopmodel.run_logic(params, n, context.work, stop_s=loopmodel.T_EN + LOCK_LIMIT + AFTER_LOCK,
+    run = context.run(params, n, context.work, stop_s=loopmodel.T_EN + LOCK_LIMIT + AFTER_LOCK,
                               after_fail_s=AFTER_FAIL / F_REF)
     verdict = Verdict()
     invariants(verdict, run)
@@ -244,7 +251,7 @@ def case_outside_bands(context):
     if found is None:
         return False, "no reference with an RC count of 24 to 66 puts the target outside every band"
     f_ref, n, expected, edge = found
-    run = loopmodel.run_logic(params, n, context.work, f_ref=f_ref, stop_s=60e-6, after_lock_s=None,
+    run = context.run(params, n, context.work, f_ref=f_ref, stop_s=60e-6, after_lock_s=None,
                               after_fail_s=AFTER_FAIL / f_ref)
     t, w = run["t"], run["waves"]
     verdict = Verdict()
@@ -264,7 +271,7 @@ def case_outside_bands(context):
 def case_reference_10mhz(context):
     params = context.params("tt")
     f_ref = 10e6
-    run = loopmodel.run_logic(params, N_NOMINAL, context.work, f_ref=f_ref, stop_s=30e-6, after_lock_s=None,
+    run = context.run(params, N_NOMINAL, context.work, f_ref=f_ref, stop_s=30e-6, after_lock_s=None,
                               after_fail_s=AFTER_FAIL / f_ref)
     t, w = run["t"], run["waves"]
     expected = rules.rc_count(loopmodel._positive(params, "rccal", "tau_s"), f_ref)
@@ -285,7 +292,7 @@ def case_reference_10mhz(context):
 
 def search_end(context, params, n):
     """Time at which the trim starts in an undisturbed cold start, and the band the search chose."""
-    run = loopmodel.run_logic(params, n, context.work / "search", stop_s=10e-6, after_lock_s=None,
+    run = context.run(params, n, context.work / "search", stop_s=10e-6, after_lock_s=None,
                               after_fail_s=AFTER_FAIL / F_REF, name="search")
     for when, phase in status_phases(run):
         if phase == 3:
@@ -303,7 +310,7 @@ def case_band_edge(context):
     edge = params["window"]["narrow_lo_v"]
     scale = target * 1.03 / float(ring.frequency(band, edge))
     t_scale = t_trim + 0.1e-6
-    run = loopmodel.run_logic(params, n, context.work, stop_s=loopmodel.T_EN + LOCK_LIMIT + AFTER_LOCK,
+    run = context.run(params, n, context.work, stop_s=loopmodel.T_EN + LOCK_LIMIT + AFTER_LOCK,
                               after_fail_s=AFTER_FAIL / F_REF,
                               ring_scale=[(t_scale, 1.0), (t_scale + loopmodel.T_RAMP, scale)])
     verdict = Verdict()
@@ -329,7 +336,7 @@ def case_band_edge_window(context):
         return False, (f"band {band + 1} locks at {slower:.4f} V, outside the moved window from {edge:.4f} V "
                        f"to {window['narrow_hi_v'] + shift:.4f} V")
     t_shift = t_trim + 0.1e-6
-    run = loopmodel.run_logic(params, n, context.work, stop_s=loopmodel.T_EN + LOCK_LIMIT + AFTER_LOCK,
+    run = context.run(params, n, context.work, stop_s=loopmodel.T_EN + LOCK_LIMIT + AFTER_LOCK,
                               after_fail_s=AFTER_FAIL / F_REF,
                               window_shift=[(t_shift, 0.0, 0.0), (t_shift + loopmodel.T_RAMP, shift, shift)])
     verdict = Verdict()
@@ -407,14 +414,14 @@ def case_handover(context, excess):
     params = context.params("tt")
     n = N_NOMINAL
     stop = loopmodel.T_EN + LOCK_LIMIT + AFTER_LOCK
-    run1 = loopmodel.run_logic(params, n, context.work / "undisturbed", stop_s=stop,
+    run1 = context.run(params, n, context.work / "undisturbed", stop_s=stop,
                                after_fail_s=AFTER_FAIL / F_REF, name="undisturbed")
     found = handovers(run1)
     if not found:
         return False, "the undisturbed cold start never handed over"
     t_rise = found[0][0]
     points, error = shaped_count(run1, t_rise, excess)
-    run = loopmodel.run_logic(params, n, context.work, stop_s=stop, after_fail_s=AFTER_FAIL / F_REF,
+    run = context.run(params, n, context.work, stop_s=stop, after_fail_s=AFTER_FAIL / F_REF,
                               ring_scale=points)
     t, w = run["t"], run["waves"]
     _, _, k = count_window(run["ref_edges"], t_rise)
@@ -445,7 +452,7 @@ def case_frequency_step(context):
     t_step = loopmodel.T_EN + LOCK_LIMIT + 1e-6
     f_step = 1.02 * F_REF
     stop = t_step + (CHECK_CYCLES / F_REF) + LOCK_LIMIT + AFTER_LOCK
-    run = loopmodel.run_logic(params, n, context.work, stop_s=stop, after_lock_s=None,
+    run = context.run(params, n, context.work, stop_s=stop, after_lock_s=None,
                               after_relock_s=AFTER_LOCK, after_fail_s=AFTER_FAIL / F_REF,
                               ref_step=(t_step, f_step), grid_s=1e-9)
     return after_disturbance(run, t_step, f_step, f"reference {F_REF / 1e6:.0f} to {f_step / 1e6:.2f} MHz")
@@ -498,7 +505,7 @@ def case_wrong_harmonic(context):
             choices.append((min(volts - window["wide_lo_v"], window["wide_hi_v"] - volts), harmonic, volts))
         chosen.append(max(choices) if choices else (-1.0, None, mid))
     stop = t_force + (CHECK_CYCLES / F_REF) + LOCK_LIMIT + AFTER_LOCK
-    run = loopmodel.run_logic(params, n, context.work, stop_s=stop, after_lock_s=None,
+    run = context.run(params, n, context.work, stop_s=stop, after_lock_s=None,
                               after_relock_s=AFTER_LOCK, after_fail_s=AFTER_FAIL / F_REF,
                               force=(t_force, t_force + 1e-6, [volts for _, _, volts in chosen]),
                               grid_s=1e-9)
@@ -511,8 +518,30 @@ def case_wrong_harmonic(context):
                              f"{harmonic}", expect_frequency=seen)
 
 
+def slew_limit(params, n):
+    """Fastest vctrl ramp a locked loop follows, in V/s: the V/I converter's peak current into the filter.
+
+    The detector's output is K_PD sin(phase error), so its peak is K_PD times one radian.
+    """
+    codes = loopmodel.trim(params, n)
+    current = loopmodel._positive(params, "vi", "gm_a_per_v") * loopmodel.kpd(params, n, codes["rd"])
+    capacitance = loopmodel._positive(params, "filter", "c1_f") + loopmodel._positive(params, "filter", "c2_f")
+    return current / capacitance, codes
+
+
+def tracking_error(run, t_from):
+    """Ring phase at each reference edge from t_from on, in cycles, against its value at t_from."""
+    edges = run["ref_edges"]
+    edges = edges[edges >= t_from]
+    if edges.size < 2:
+        raise BenchError(f"no reference edge after {t_from * 1e6:.2f} us")
+    phase = phase_at(run, edges)
+    expected = run["n"] * run["f_ref"] * (edges - edges[0])
+    return edges, (phase - phase[0]) - expected
+
+
 def case_drift(context, start, end):
-    """Lock at one extreme, then the ring and the window thresholds move to the other's."""
+    """Lock at one supply and temperature extreme, then the ring and the window thresholds move to the other's."""
     first, second = context.params(start), context.params(end)
     n = N_NOMINAL
     target = n * F_REF
@@ -530,37 +559,51 @@ def case_drift(context, start, end):
         arrival.append(volts)
     low = second["window"]["wide_lo_v"] - first["window"]["wide_lo_v"]
     high = second["window"]["wide_hi_v"] - first["window"]["wide_hi_v"]
-    t_drift, ramp, hold = loopmodel.T_EN + LOCK_LIMIT + 1e-6, 10e-6, 5e-6
-    run = loopmodel.run_logic(first, n, context.work, stop_s=t_drift + ramp + hold, after_lock_s=None,
-                              after_fail_s=AFTER_FAIL / F_REF,
-                              ring_scale={"fraction": [(t_drift, 0.0), (t_drift + ramp, 1.0)],
-                                          "factors": factors},
-                              window_shift=[(t_drift, 0.0, 0.0), (t_drift + ramp, low, high)])
+
+    # a real drift takes milliseconds; the ramp is shortened to the fraction
+    # DRIFT_SLEW of the fastest vctrl ramp the loop can follow in the trimmed band
+    slew, codes = slew_limit(first, n)
+    start_volts, end_volts = codes["vctrl_lock"], arrival[codes["band"]]
+    if end_volts is None:
+        return False, f"band {codes['band']} at {end} cannot reach {target / 1e6:.0f} MHz"
+    ramp = max(abs(end_volts - start_volts) / (DRIFT_SLEW * slew), DRIFT_RAMP_MIN)
+    t_drift = loopmodel.T_EN + LOCK_LIMIT + 1e-6
+    t_end = t_drift + ramp + DRIFT_HOLD
+    run = context.run(first, n, context.work, stop_s=t_end, after_lock_s=None,
+                      after_fail_s=AFTER_FAIL / F_REF,
+                      ring_scale={"fraction": [(t_drift, 0.0), (t_drift + ramp, 1.0)], "factors": factors},
+                      window_shift=[(t_drift, 0.0, 0.0), (t_drift + ramp, low, high)], grid_s=1e-9)
     t, w = run["t"], run["waves"]
     verdict = Verdict()
     invariants(verdict, run)
-    if not verdict.expect(t[-1] >= t_drift + ramp + hold - 1e-9, f"run ended at {t[-1] * 1e6:.2f} us"):
+    if not verdict.expect(t[-1] >= t_end - 1e-9, f"run ended at {t[-1] * 1e6:.2f} us"):
         check_lock(verdict, run, run["t_en"])
         return verdict.result()
     band = band_at(run, t_drift)
     verdict.expect(level(run, "locked", t_drift) > 0.5, f"not locked at {t_drift * 1e6:.2f} us")
-    verdict.expect(arrival[band] is not None, f"band {band} of {end} cannot reach {target / 1e6:.0f} MHz")
+    verdict.expect(arrival[band] is not None, f"band {band} at {end} cannot reach {target / 1e6:.0f} MHz")
     after = t >= t_drift
-    verdict.expect(not np.any(w["locked"][after] < 0.5), "lock lost during the drift")
+    dropped = t[after & (w["locked"] < 0.5)]
+    verdict.expect(dropped.size == 0, f"lock lost at {dropped[0] * 1e6:.2f} us" if dropped.size else "")
     verdict.expect(not (read(run, STATUS, t[-1]) & 0x4), "loss of lock flagged")
     verdict.expect(not np.any(w["fail"] > 0.5), "fail asserted")
     f_end = frequency(run, t[-1] - 1e-6, t[-1])
     verdict.expect(abs(f_end - target) <= HANDOVER_CYCLES * F_REF / COUNT_PERIODS,
                    f"ring at {f_end / 1e6:.4f} MHz at the end")
+
     drift = np.interp(t[after], [t_drift, t_drift + ramp], [0, 1])
     lo_edge = first["window"]["wide_lo_v"] + drift * low
     hi_edge = first["window"]["wide_hi_v"] + drift * high
     margin = float(np.min(np.minimum(w["vctrl"][after] - lo_edge, hi_edge - w["vctrl"][after])))
+    _, error = tracking_error(run, t_drift)
+    checks = crossings(t[after], w["div_en"][after], "rise").size
     expected = "none" if arrival[band] is None else f"{arrival[band]:.4f} V"
     verdict.note(f"band {band}, ring x{factors[band]:.4f} and wide thresholds {low * 1e3:+.1f}/{high * 1e3:+.1f} mV "
-                 f"over {ramp * 1e6:.0f} us, vctrl {level(run, 'vctrl', t_drift):.4f} to "
-                 f"{w['vctrl'][-1]:.4f} V ({expected} expected), closest {margin * 1e3:.1f} mV "
-                 f"to a threshold, {f_end / 1e6:.4f} MHz at the end")
+                 f"over {ramp * 1e6:.0f} us ({DRIFT_SLEW:.2f} of the {slew * 1e-3:.3f} mV/us slew limit), "
+                 f"vctrl {level(run, 'vctrl', t_drift):.4f} to {w['vctrl'][-1]:.4f} V ({expected} expected), "
+                 f"closest {margin * 1e3:.1f} mV to a threshold, largest tracking error "
+                 f"{np.max(np.abs(error)) * 360:.1f} deg, {checks} confirming count(s) in the drift, "
+                 f"{f_end / 1e6:.4f} MHz at the end")
     return verdict.result()
 
 
@@ -568,7 +611,7 @@ def case_reset(context):
     """en pulled low for 0.2 us in the middle of acquisition, then a clean start."""
     params = context.params("tt")
     t_reset, width = 8e-6, 0.2e-6
-    run = loopmodel.run_logic(params, N_NOMINAL, context.work, stop_s=t_reset + width + LOCK_LIMIT + AFTER_LOCK,
+    run = context.run(params, N_NOMINAL, context.work, stop_s=t_reset + width + LOCK_LIMIT + AFTER_LOCK,
                               after_fail_s=AFTER_FAIL / F_REF, resets=[(t_reset, t_reset + width)])
     t, w = run["t"], run["waves"]
     verdict = Verdict()
@@ -596,7 +639,7 @@ def case_illegal_n(context):
     params = context.params("tt")
     t_late = loopmodel.T_EN + LOCK_LIMIT + 1e-6
     writes = [(5e-6, N_REG, 9), (t_late, N_REG, 15), (t_late + 0.1e-6, N_REG, 0x1C)]
-    run = loopmodel.run_logic(params, N_NOMINAL, context.work, stop_s=t_late + 3e-6, after_lock_s=None,
+    run = context.run(params, N_NOMINAL, context.work, stop_s=t_late + 3e-6, after_lock_s=None,
                               after_fail_s=AFTER_FAIL / F_REF, writes=writes)
     t, w = run["t"], run["waves"]
     verdict = Verdict()
@@ -622,12 +665,12 @@ def case_illegal_n(context):
 
 
 CASES = {
+    "drift_tt_cold_to_hot": (case_drift, ("tt_1v71_m40", "tt_1v89_125")),
+    "drift_tt_hot_to_cold": (case_drift, ("tt_1v89_125", "tt_1v71_m40")),
     "frequency_step": (case_frequency_step, ()),
     "wrong_harmonic": (case_wrong_harmonic, ()),
     "handover_edge": (case_handover, (1,)),
     "handover_beyond": (case_handover, (2,)),
-    "drift_ss_to_ff": (case_drift, ("ss", "ff")),
-    "drift_ff_to_ss": (case_drift, ("ff", "ss")),
     "band_edge": (case_band_edge, ()),
     "band_edge_window": (case_band_edge_window, ()),
     "reset_acquisition": (case_reset, ()),
@@ -639,22 +682,38 @@ CASES = {
 
 
 class Context:
-    def __init__(self, sources, work):
+    def __init__(self, name, sources, work):
+        self.name = name
         self.sources = sources
         self.work = Path(work)
+        self.simulated = 0.0
+        self.runs = 0
 
-    def params(self, corner):
-        with open(self.sources[corner]) as source:
+    def params(self, name):
+        with open(self.sources[name]) as source:
             return json.load(source)
+
+    def run(self, params, n, work, stop_s, **options):
+        """loopmodel.run_logic with a progress line before and after each ngspice run."""
+        label = options.get("name", "logic_run")
+        print(f"# {self.name}: {label} started, up to {stop_s * 1e6:.1f} us", flush=True)
+        started = time.monotonic()
+        run = loopmodel.run_logic(params, n, work, stop_s=stop_s, **options)
+        self.simulated += float(run["t"][-1])
+        self.runs += 1
+        print(f"# {self.name}: {label} ended at {run['t'][-1] * 1e6:.1f} us after "
+              f"{time.monotonic() - started:.0f} s", flush=True)
+        return run
 
 
 def run_case(name, sources, work):
-    """One case in a worker: its verdict, detail and the CPU time of its simulations."""
+    """One case in a worker: verdict, detail, simulated time, CPU time of its simulations and wall time."""
     before = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
     started = time.monotonic()
     function, arguments = CASES[name]
+    context = Context(name, sources, Path(work) / name)
     try:
-        passed, detail = function(Context(sources, Path(work) / name), *arguments)
+        passed, detail = function(context, *arguments)
     except Exception as error:  # every error, ngspice's included, fails the case
         passed = False
         lines = [line for line in str(error).splitlines() if line.strip()]
@@ -663,7 +722,7 @@ def run_case(name, sources, work):
         (Path(work) / name / "error.txt").write_text(traceback.format_exc())
     after = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
     cpu = [(b.ru_utime - a.ru_utime) + (b.ru_stime - a.ru_stime) for a, b in zip(before, after)]
-    return name, bool(passed), detail, cpu, time.monotonic() - started
+    return name, bool(passed), detail, context.simulated, cpu, time.monotonic() - started
 
 
 # reset test
@@ -698,15 +757,17 @@ def parse_reset_log(text):
 
 
 def parameter_files(override):
+    """Parameter file of each corner and extreme, or the one given for all of them."""
+    names = CORNERS + EXTREMES
     if override is not None:
         path = Path(override)
         if not path.is_file():
             raise BenchError(f"{path} not found")
-        return {corner: path for corner in CORNERS}
-    missing = [str(PARAMS / f"{corner}.json") for corner in CORNERS if not (PARAMS / f"{corner}.json").is_file()]
+        return {name: path for name in names}
+    missing = [str(PARAMS / f"{name}.json") for name in names if not (PARAMS / f"{name}.json").is_file()]
     if missing:
-        raise BenchError("model parameters missing (written by the model bench): " + ", ".join(missing))
-    return {corner: PARAMS / f"{corner}.json" for corner in CORNERS}
+        raise BenchError("model parameters missing (written by make model-params): " + ", ".join(missing))
+    return {name: PARAMS / f"{name}.json" for name in names}
 
 
 def main(argv=None):
@@ -726,10 +787,9 @@ def main(argv=None):
     except BenchError as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
-    for corner in CORNERS:
-        print(f"# parameters {corner}: {Path(sources[corner]).resolve().relative_to(ROOT)}"
-              if Path(sources[corner]).resolve().is_relative_to(ROOT) else
-              f"# parameters {corner}: {sources[corner]}")
+    for name, source in sources.items():
+        shown = Path(source).resolve()
+        print(f"# parameters {name}: {shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else source}")
 
     names = list(CASES) if not options.cases else options.cases.split(",")
     unknown_names = [name for name in names if name not in CASES]
@@ -737,22 +797,26 @@ def main(argv=None):
         print(f"logic_bench: unknown cases {unknown_names}", file=sys.stderr)
         return 1
     jobs = max(1, min(options.jobs, WORKERS))
+    print(f"# {len(names)} cases on {jobs} workers, longest first", flush=True)
     results = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_case, name, sources, work) for name in names]
-        for future in futures:
-            name, passed, detail, cpu, wall = future.result()
-            results[name] = (passed, detail, cpu, wall)
-    simulated = analysed = 0.0
+        for future in as_completed(futures):
+            name, passed, detail, simulated, cpu, wall = future.result()
+            results[name] = (passed, detail, simulated, cpu, wall)
+            print(f"# done {len(results)} of {len(names)}: {name} {'pass' if passed else 'FAIL'}, "
+                  f"{simulated * 1e6:.1f} us simulated in {cpu[0]:.0f} s cpu, "
+                  f"{time.monotonic() - started:.0f} s into the bench", flush=True)
+    spice_cpu = python_cpu = 0.0
     for name in names:
-        passed, detail, cpu, wall = results[name]
-        simulated += cpu[0]
-        analysed += cpu[1]
+        passed, detail, simulated, cpu, wall = results[name]
+        spice_cpu += cpu[0]
+        python_cpu += cpu[1]
         print(f"# case {name}: {'pass' if passed else 'FAIL'}, {detail} "
-              f"({cpu[0]:.0f} s cpu in ngspice, {wall:.0f} s wall)")
+              f"({simulated * 1e6:.1f} us simulated, {cpu[0]:.0f} s cpu in ngspice, {wall:.0f} s wall)")
     own = resource.getrusage(resource.RUSAGE_SELF)
-    analysed += own.ru_utime + own.ru_stime
-    print(f"# {len(names)} cases: {simulated:.0f} s cpu in ngspice, {analysed:.0f} s cpu in Python, "
+    python_cpu += own.ru_utime + own.ru_stime
+    print(f"# {len(names)} cases: {spice_cpu:.0f} s cpu in ngspice, {python_cpu:.0f} s cpu in Python, "
           f"{time.monotonic() - started:.0f} s wall with {jobs} workers")
     print(f"failures = {sum(not results[name][0] for name in names)}")
     return 0

@@ -96,6 +96,61 @@ def test_missing_parameters_fail(tmp_path, monkeypatch):
         logic_bench.parameter_files(str(tmp_path / "nokit.json"))
 
 
+def test_extremes_are_required(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "PARAMS", tmp_path)
+    for name in ("tt", "ss", "ff", "tt_1v71_m40"):
+        (tmp_path / f"{name}.json").write_text("{}")
+    with pytest.raises(logic_bench.BenchError, match="tt_1v89_125.json"):
+        logic_bench.parameter_files(None)
+    (tmp_path / "tt_1v89_125.json").write_text("{}")
+    files = logic_bench.parameter_files(None)
+    assert files["tt_1v89_125"] == tmp_path / "tt_1v89_125.json" and files["ff"] == tmp_path / "ff.json"
+
+
+def test_slew_limit_of_the_trimmed_loop(params):
+    # rd 15 after the trim: K_PD 0.116 V/rad * 1.75/1.6, into 1 uA/V and 150.3 pF
+    slew, codes = logic_bench.slew_limit(params, 12)
+    assert codes["rd"] == 15
+    assert slew == pytest.approx(0.116 * 1.75 / 1.6 * 1e-6 / 150.3e-12, rel=1e-6)
+    broken = json.loads(json.dumps(params))
+    del broken["filter"]["c1_f"]
+    with pytest.raises(KeyError):
+        logic_bench.slew_limit(broken, 12)
+
+
+def test_tracking_error_of_a_lagging_ring():
+    # the ring falls behind by a quarter cycle a microsecond from 10 us on
+    run = synthetic_run(600e6)
+    t = run["t"]
+    run["waves"]["phase"] = run["waves"]["phase"] - 0.25e6 * np.clip(t - 10e-6, 0, None)
+    edges, error = logic_bench.tracking_error(run, 10e-6)
+    assert edges[0] >= 10e-6 and error[0] == 0
+    assert np.allclose(error, -0.25e6 * (edges - edges[0]), atol=1e-4)
+    assert error[500] == pytest.approx(-2.5, abs=1e-4)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.tracking_error(run, 50e-6)
+
+
+def copy_script():
+    text = (Path(logic_bench.ROOT) / "model" / "params.mk").read_text()
+    return text.split("define MODEL_PARAMS_COPY\n", 1)[1].split("\nendef", 1)[0]
+
+
+@pytest.mark.parametrize("header_temp, written", [("-40.0", True), ("27", False)])
+def test_extreme_copy_checks_the_header(tmp_path, header_temp, written):
+    import subprocess
+    import sys
+    source, header, target = tmp_path / "params.json", tmp_path / "header.spice", tmp_path / "out.json"
+    source.write_text(json.dumps({"corner": "tt", "vdd": 1.71, "temp": -40.0, "ring": {}}))
+    header.write_text(f"* tt\n.temp {header_temp}\n.param vdd=1.71\n")
+    done = subprocess.run([sys.executable, "-c", copy_script(), str(source), str(header), str(target),
+                           "tt", "1.71", "-40"], capture_output=True, text=True)
+    assert (done.returncode == 0) == written and target.exists() == written
+    if written:
+        stored = json.loads(target.read_text())
+        assert stored["temp"] == -40.0 and "1.71 V and -40 C" in stored["generated"]
+
+
 def test_reference_outside_every_band(params):
     f_ref, n, code, edge = logic_bench.outside_reference(params)
     assert code == logic_bench.FAIL_BAND_FAST and n == 14
