@@ -41,8 +41,9 @@ COUNT_PERIODS = 128
 # longest time from a change in lock to the end of the confirming count that sees it
 CHECK_CYCLES = 4096 + 2 * 140
 
-# drift ramp against the loop's slew limit, and the hold after it
-DRIFT_SLEW = 0.5
+# drift ramp against the loop's slew limit, and the hold after it; a faster
+# ramp is the harder test, and at 0.7 the phase error stays near 45 degrees
+DRIFT_SLEW = 0.7
 DRIFT_RAMP_MIN = 10e-6
 DRIFT_HOLD = 5e-6
 
@@ -529,15 +530,20 @@ def slew_limit(params, n):
     return current / capacitance, codes
 
 
-def tracking_error(run, t_from):
-    """Ring phase at each reference edge from t_from on, in cycles, against its value at t_from."""
+def tracking_error(run, t_from, width=5):
+    """Ring phase at each reference edge from t_from on, in cycles, against its value at t_from.
+
+    The written phase has single samples off by up to a third of a cycle, so each
+    value is the median over width edges.
+    """
     edges = run["ref_edges"]
     edges = edges[edges >= t_from]
-    if edges.size < 2:
-        raise BenchError(f"no reference edge after {t_from * 1e6:.2f} us")
+    if edges.size < width + 1:
+        raise BenchError(f"too few reference edges after {t_from * 1e6:.2f} us")
     phase = phase_at(run, edges)
-    expected = run["n"] * run["f_ref"] * (edges - edges[0])
-    return edges, (phase - phase[0]) - expected
+    error = (phase - phase[0]) - run["n"] * run["f_ref"] * (edges - edges[0])
+    padded = np.pad(error, width // 2, mode="edge")
+    return edges, np.median(np.lib.stride_tricks.sliding_window_view(padded, width), axis=1)
 
 
 def case_drift(context, start, end):
@@ -560,7 +566,7 @@ def case_drift(context, start, end):
     low = second["window"]["wide_lo_v"] - first["window"]["wide_lo_v"]
     high = second["window"]["wide_hi_v"] - first["window"]["wide_hi_v"]
 
-    # a real drift takes milliseconds; the ramp is shortened to the fraction
+    # a real drift takes milliseconds, so the ramp is shortened to the fraction
     # DRIFT_SLEW of the fastest vctrl ramp the loop can follow in the trimmed band
     slew, codes = slew_limit(first, n)
     start_volts, end_volts = codes["vctrl_lock"], arrival[codes["band"]]

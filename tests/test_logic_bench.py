@@ -123,9 +123,11 @@ def test_tracking_error_of_a_lagging_ring():
     run = synthetic_run(600e6)
     t = run["t"]
     run["waves"]["phase"] = run["waves"]["phase"] - 0.25e6 * np.clip(t - 10e-6, 0, None)
+    # one written sample a third of a cycle off, removed but for a step of the ramp
+    run["waves"]["phase"][np.searchsorted(t, 15.01e-6)] += 0.3
     edges, error = logic_bench.tracking_error(run, 10e-6)
     assert edges[0] >= 10e-6 and error[0] == 0
-    assert np.allclose(error, -0.25e6 * (edges - edges[0]), atol=1e-4)
+    assert np.max(np.abs(error + 0.25e6 * (edges - edges[0]))) < 0.006
     assert error[500] == pytest.approx(-2.5, abs=1e-4)
     with pytest.raises(logic_bench.BenchError):
         logic_bench.tracking_error(run, 50e-6)
