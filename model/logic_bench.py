@@ -218,7 +218,7 @@ def codes(run):
 def case_lock(context, corner, n):
     params = context.params(corner)
     run = context.run(params, n, context.work, stop_s=loopmodel.T_EN + LOCK_LIMIT + AFTER_LOCK,
-                              after_fail_s=AFTER_FAIL / F_REF)
+                      after_fail_s=AFTER_FAIL / F_REF)
     verdict = Verdict()
     invariants(verdict, run)
     check_lock(verdict, run, run["t_en"])
@@ -253,7 +253,7 @@ def case_outside_bands(context):
         return False, "no reference with an RC count of 24 to 66 puts the target outside every band"
     f_ref, n, expected, edge = found
     run = context.run(params, n, context.work, f_ref=f_ref, stop_s=60e-6, after_lock_s=None,
-                              after_fail_s=AFTER_FAIL / f_ref)
+                      after_fail_s=AFTER_FAIL / f_ref)
     t, w = run["t"], run["waves"]
     verdict = Verdict()
     invariants(verdict, run)
@@ -273,7 +273,7 @@ def case_reference_10mhz(context):
     params = context.params("tt")
     f_ref = 10e6
     run = context.run(params, N_NOMINAL, context.work, f_ref=f_ref, stop_s=30e-6, after_lock_s=None,
-                              after_fail_s=AFTER_FAIL / f_ref)
+                      after_fail_s=AFTER_FAIL / f_ref)
     t, w = run["t"], run["waves"]
     expected = rules.rc_count(loopmodel._positive(params, "rccal", "tau_s"), f_ref)
     verdict = Verdict()
@@ -294,7 +294,7 @@ def case_reference_10mhz(context):
 def search_end(context, params, n):
     """Time at which the trim starts in an undisturbed cold start, and the band the search chose."""
     run = context.run(params, n, context.work / "search", stop_s=10e-6, after_lock_s=None,
-                              after_fail_s=AFTER_FAIL / F_REF, name="search")
+                      after_fail_s=AFTER_FAIL / F_REF, name="search")
     for when, phase in status_phases(run):
         if phase == 3:
             return when, band_at(run, when)
@@ -312,8 +312,8 @@ def case_band_edge(context):
     scale = target * 1.03 / float(ring.frequency(band, edge))
     t_scale = t_trim + 0.1e-6
     run = context.run(params, n, context.work, stop_s=loopmodel.T_EN + LOCK_LIMIT + AFTER_LOCK,
-                              after_fail_s=AFTER_FAIL / F_REF,
-                              ring_scale=[(t_scale, 1.0), (t_scale + loopmodel.T_RAMP, scale)])
+                      after_fail_s=AFTER_FAIL / F_REF,
+                      ring_scale=[(t_scale, 1.0), (t_scale + loopmodel.T_RAMP, scale)])
     verdict = Verdict()
     check_band_step(verdict, run, params, band, edge, t_scale, scale)
     verdict.note(f"ring x{scale:.4f} at {t_scale * 1e6:.2f} us")
@@ -338,8 +338,8 @@ def case_band_edge_window(context):
                        f"to {window['narrow_hi_v'] + shift:.4f} V")
     t_shift = t_trim + 0.1e-6
     run = context.run(params, n, context.work, stop_s=loopmodel.T_EN + LOCK_LIMIT + AFTER_LOCK,
-                              after_fail_s=AFTER_FAIL / F_REF,
-                              window_shift=[(t_shift, 0.0, 0.0), (t_shift + loopmodel.T_RAMP, shift, shift)])
+                      after_fail_s=AFTER_FAIL / F_REF,
+                      window_shift=[(t_shift, 0.0, 0.0), (t_shift + loopmodel.T_RAMP, shift, shift)])
     verdict = Verdict()
     check_band_step(verdict, run, params, band, edge, t_shift, 1.0)
     verdict.note(f"window moved by {shift * 1e3:+.1f} mV at {t_shift * 1e6:.2f} us, band {band} locks at "
@@ -416,14 +416,14 @@ def case_handover(context, excess):
     n = N_NOMINAL
     stop = loopmodel.T_EN + LOCK_LIMIT + AFTER_LOCK
     run1 = context.run(params, n, context.work / "undisturbed", stop_s=stop,
-                               after_fail_s=AFTER_FAIL / F_REF, name="undisturbed")
+                       after_fail_s=AFTER_FAIL / F_REF, name="undisturbed")
     found = handovers(run1)
     if not found:
         return False, "the undisturbed cold start never handed over"
     t_rise = found[0][0]
     points, error = shaped_count(run1, t_rise, excess)
     run = context.run(params, n, context.work, stop_s=stop, after_fail_s=AFTER_FAIL / F_REF,
-                              ring_scale=points)
+                      ring_scale=points)
     t, w = run["t"], run["waves"]
     _, _, k = count_window(run["ref_edges"], t_rise)
     edge = run["ref_edges"][k]
@@ -454,8 +454,8 @@ def case_frequency_step(context):
     f_step = 1.02 * F_REF
     stop = t_step + (CHECK_CYCLES / F_REF) + LOCK_LIMIT + AFTER_LOCK
     run = context.run(params, n, context.work, stop_s=stop, after_lock_s=None,
-                              after_relock_s=AFTER_LOCK, after_fail_s=AFTER_FAIL / F_REF,
-                              ref_step=(t_step, f_step), grid_s=1e-9)
+                      after_relock_s=AFTER_LOCK, after_fail_s=AFTER_FAIL / F_REF,
+                      ref_step=(t_step, f_step), grid_s=1e-9)
     return after_disturbance(run, t_step, f_step, f"reference {F_REF / 1e6:.0f} to {f_step / 1e6:.2f} MHz")
 
 
@@ -507,9 +507,9 @@ def case_wrong_harmonic(context):
         chosen.append(max(choices) if choices else (-1.0, None, mid))
     stop = t_force + (CHECK_CYCLES / F_REF) + LOCK_LIMIT + AFTER_LOCK
     run = context.run(params, n, context.work, stop_s=stop, after_lock_s=None,
-                              after_relock_s=AFTER_LOCK, after_fail_s=AFTER_FAIL / F_REF,
-                              force=(t_force, t_force + 1e-6, [volts for _, _, volts in chosen]),
-                              grid_s=1e-9)
+                      after_relock_s=AFTER_LOCK, after_fail_s=AFTER_FAIL / F_REF,
+                      force=(t_force, t_force + 1e-6, [volts for _, _, volts in chosen]),
+                      grid_s=1e-9)
     band = band_at(run, t_force)
     margin, harmonic, volts = chosen[band]
     if harmonic is None or margin <= 0:
@@ -533,7 +533,7 @@ def slew_limit(params, n):
 def tracking_error(run, t_from, width=5):
     """Ring phase at each reference edge from t_from on, in cycles, against its value at t_from.
 
-    The written phase has single samples off by up to a third of a cycle, so each
+    The written phase has single samples off by up to a cycle, so each
     value is the median over width edges.
     """
     edges = run["ref_edges"]
@@ -544,6 +544,25 @@ def tracking_error(run, t_from, width=5):
     error = (phase - phase[0]) - run["n"] * run["f_ref"] * (edges - edges[0])
     padded = np.pad(error, width // 2, mode="edge")
     return edges, np.median(np.lib.stride_tricks.sliding_window_view(padded, width), axis=1)
+
+
+def drift_profile(ring, band, factor, target, t_start, ramp, segments=16):
+    """PWL of the drift fraction that moves the band's lock voltage at a constant rate.
+
+    The ring's frequency is scaled by 1 + x (factor - 1), so the lock voltage
+    moves from where the band runs at the target to where it runs at target/factor.
+    """
+    if abs(factor - 1) < 1e-9:
+        return [(t_start, 0.0), (t_start + ramp, 1.0)]
+    v_start, v_end = ring.vctrl_for(band, target), ring.vctrl_for(band, target / factor)
+    points = []
+    for k in range(segments + 1):
+        volts = v_start + (v_end - v_start) * k / segments
+        scale = target / float(ring.frequency(band, volts))
+        points.append((t_start + ramp * k / segments, float(np.clip((scale - 1) / (factor - 1), 0.0, 1.0))))
+    if any(b[1] < a[1] for a, b in zip(points, points[1:])):
+        raise BenchError(f"band {band}: the ring's frequency does not rise with vctrl along the drift")
+    return points
 
 
 def case_drift(context, start, end):
@@ -567,7 +586,8 @@ def case_drift(context, start, end):
     high = second["window"]["wide_hi_v"] - first["window"]["wide_hi_v"]
 
     # a real drift takes milliseconds, so the ramp is shortened to the fraction
-    # DRIFT_SLEW of the fastest vctrl ramp the loop can follow in the trimmed band
+    # DRIFT_SLEW of the fastest vctrl ramp the loop can follow, at a constant
+    # rate of the lock voltage in the trimmed band
     slew, codes = slew_limit(first, n)
     start_volts, end_volts = codes["vctrl_lock"], arrival[codes["band"]]
     if end_volts is None:
@@ -575,9 +595,10 @@ def case_drift(context, start, end):
     ramp = max(abs(end_volts - start_volts) / (DRIFT_SLEW * slew), DRIFT_RAMP_MIN)
     t_drift = loopmodel.T_EN + LOCK_LIMIT + 1e-6
     t_end = t_drift + ramp + DRIFT_HOLD
+    fraction = drift_profile(ring_before, codes["band"], factors[codes["band"]], target, t_drift, ramp)
     run = context.run(first, n, context.work, stop_s=t_end, after_lock_s=None,
                       after_fail_s=AFTER_FAIL / F_REF,
-                      ring_scale={"fraction": [(t_drift, 0.0), (t_drift + ramp, 1.0)], "factors": factors},
+                      ring_scale={"fraction": fraction, "factors": factors},
                       window_shift=[(t_drift, 0.0, 0.0), (t_drift + ramp, low, high)], grid_s=1e-9)
     t, w = run["t"], run["waves"]
     verdict = Verdict()
@@ -618,7 +639,7 @@ def case_reset(context):
     params = context.params("tt")
     t_reset, width = 8e-6, 0.2e-6
     run = context.run(params, N_NOMINAL, context.work, stop_s=t_reset + width + LOCK_LIMIT + AFTER_LOCK,
-                              after_fail_s=AFTER_FAIL / F_REF, resets=[(t_reset, t_reset + width)])
+                      after_fail_s=AFTER_FAIL / F_REF, resets=[(t_reset, t_reset + width)])
     t, w = run["t"], run["waves"]
     verdict = Verdict()
     invariants(verdict, run)
@@ -646,7 +667,7 @@ def case_illegal_n(context):
     t_late = loopmodel.T_EN + LOCK_LIMIT + 1e-6
     writes = [(5e-6, N_REG, 9), (t_late, N_REG, 15), (t_late + 0.1e-6, N_REG, 0x1C)]
     run = context.run(params, N_NOMINAL, context.work, stop_s=t_late + 3e-6, after_lock_s=None,
-                              after_fail_s=AFTER_FAIL / F_REF, writes=writes)
+                      after_fail_s=AFTER_FAIL / F_REF, writes=writes)
     t, w = run["t"], run["waves"]
     verdict = Verdict()
     invariants(verdict, run)
@@ -803,7 +824,7 @@ def main(argv=None):
         print(f"logic_bench: unknown cases {unknown_names}", file=sys.stderr)
         return 1
     jobs = max(1, min(options.jobs, WORKERS))
-    print(f"# {len(names)} cases on {jobs} workers, longest first", flush=True)
+    print(f"# running {len(names)} of {len(CASES)} cases with {jobs} workers, longest first", flush=True)
     results = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_case, name, sources, work) for name in names]

@@ -239,3 +239,20 @@ def test_hook_inputs_are_checked():
     values, lines = loopmodel._hooks(F_REF, (1.005e-6, 40e6), None, None, None)
     assert values["t_step"] == pytest.approx(1.01e-6) and values["fref_step"] == 40e6
     assert any(line.startswith("bref ref 0") for line in lines)
+
+
+def test_drift_profile_moves_the_lock_voltage_evenly(params):
+    ring = loopmodel.Ring(params)
+    target = 600e6
+    points = logic_bench.drift_profile(ring, 6, 0.85, target, 30e-6, 200e-6)
+    assert points[0] == (30e-6, 0.0) and points[-1][0] == pytest.approx(230e-6) and points[-1][1] == pytest.approx(1.0)
+    volts = [ring.vctrl_for(6, target / (1 + x * (0.85 - 1))) for _, x in points]
+    assert np.allclose(np.diff(volts), (volts[-1] - volts[0]) / 16, rtol=1e-6)
+    assert volts[-1] - volts[0] > 0.05
+    # a linear fraction would move it unevenly
+    assert abs(points[8][1] - 0.5) > 0.01
+
+
+def test_drift_profile_without_drift(params):
+    ring = loopmodel.Ring(params)
+    assert logic_bench.drift_profile(ring, 6, 1.0 + 1e-12, 600e6, 30e-6, 10e-6) == [(30e-6, 0.0), (40e-6, 1.0)]
