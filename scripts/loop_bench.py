@@ -21,10 +21,11 @@ TOLERANCE_HZ = 0.5e6
 STEP = 1 / (F_TARGET * 50)
 
 # the lock run stops once the output edge has moved by no more than a quarter of the
-# 20 ps phase row over the last microsecond, checked every 0.25 us from 1.5 us on
-SETTLE_MIN = 1.5e-6
+# 20 ps phase row over the last 0.5 us, checked every 0.25 us from 1 us on; the spur is
+# taken over that same settled window
+SETTLE_MIN = 1e-6
 SETTLE_STEP = 0.25e-6
-SETTLE_WINDOW = 1e-6
+SETTLE_WINDOW = 0.5e-6
 SETTLED_PS = 5.0
 SPICE = None
 LOCK_SAVES = ["v(clk_out)", "v(ref_in)", "i(vsup)", "v(xdut.vctrl)"]
@@ -92,9 +93,9 @@ def load(name, band, track, preset, ref_delay, vctrl):
              f".include {HEADER}", f".include {NETLIST}", f".include {ROOT / 'circuits' / 'cspll.sp'}"]
     lines += stimulus(band, track, preset, ref_delay)
     lines.append(initial_state(vctrl, 0.64 * VDD if vctrl is None else vctrl))
-    # klu: about half the time of the default solver on the whole deck; bypass skips the
-    # idle divider and logic inputs, ring frequency within 0.1 % of the run without it
-    lines += [".options method=trap klu bypass=1", ".end"]
+    # klu: about half the time of the default solver on the whole deck. Device bypass is left
+    # off: it saved a third of the time but let the locked phase wander by 100 ps.
+    lines += [".options method=trap klu", ".end"]
     deck = WORK / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     clock = ngshared.Clock()
@@ -239,7 +240,7 @@ def align(band, vlock, slope):
 
 
 def settled_drift(t_now):
-    """Peak-to-peak output edge against the reference over the last microsecond, in ps."""
+    """Peak-to-peak output edge against the reference over the settling window, in ps."""
     t, (clk, ref) = waves("v(clk_out)", "v(ref_in)")
     out_edges = measure.crossings(t, clk, VDD / 2, "rise")
     ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
@@ -264,7 +265,7 @@ def lock_run(shift):
     SPICE.transient(STEP, stop, LOCK_SAVES, pause)
     while True:
         drift = settled_drift(pause)
-        print(f"# lock at {pause * 1e6:.2f} us: {drift:.1f} ps over the last us, "
+        print(f"# lock at {pause * 1e6:.2f} us: {drift:.1f} ps over the last {SETTLE_WINDOW * 1e6:.2f} us, "
               f"{ngshared.Clock.thread_cpu() - clock.cpu:.0f} s cpu", flush=True)
         if drift <= SETTLED_PS or pause >= stop * (1 - 1e-9):
             break
@@ -281,7 +282,7 @@ def figures(t, clk, supply, out_edges, ref_edges):
         "freq_error_ppm": abs(measure.freq_error_ppm(out_edges, last, stop, F_TARGET)),
         "phase_drift_ps": measure.phase_drift_ps(out_edges, ref_edges, last, stop - 1 / F_TARGET,
                                                  1 / F_TARGET),
-        "spur_dbc": measure.spur_dbc(t, clk, F_TARGET, F_REF, stop - 1e-6, stop),
+        "spur_dbc": measure.spur_dbc(t, clk, F_TARGET, F_REF, stop - SETTLE_WINDOW, stop),
         "power_mw": measure.power_mw(t, -supply, VDD, last, stop),
     }
 
@@ -299,11 +300,14 @@ def step_error(params, band, vlock, stop, out_edges, ref_edges):
         raise RuntimeError(f"the model's band {band} does not reach {F_TARGET / 1e6:.0f} MHz")
     print(f"# model lock point {point[0]:.4f} V against {vlock:.4f} V on transistors", flush=True)
     state = dict(CODES, band=band, vctrl=point[0])
-    model_refs, model_offsets = loopmodel.step_response(params, N_RATIO, state, step, stop, WORK / "step")
+    # two reference periods more, so that the model spans the transistors' last edge
+    model_refs, model_offsets = loopmodel.step_response(params, N_RATIO, state, step, stop + 2 / F_REF,
+                                                        WORK / "step")
+    times, model_times = ref_edges - ref_edges[0], model_refs - model_refs[0]
+    kept = model_times < times[-1] + 1 / F_REF
     print(f"# phase step {step * 1e12:.0f} ps; model from the same step, first offsets "
-          f"{(model_offsets[0] - model_offsets[-1]) * 1e12:.0f} ps", flush=True)
-    return measure.step_error_pct(ref_edges - ref_edges[0], offsets,
-                                  model_refs - model_refs[0], model_offsets)
+          f"{(model_offsets[0] - model_offsets[kept][-1]) * 1e12:.0f} ps", flush=True)
+    return measure.step_error_pct(times, offsets, model_times[kept], model_offsets[kept])
 
 
 def plot(t, vctrl, out_edges, ref_edges, path):

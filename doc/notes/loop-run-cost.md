@@ -1,3 +1,7 @@
-# Where the loop bench's preparatory runs spend their time
+# Where the loop bench spends its time
 
-A 60 ns run of the whole cspll deck was thought to be mostly loading. Timed on one core at tt, loading the deck and a 2 ns run take 4.3 s, a reset and a second 2 ns run add about 2.5 s, and a 60 ns run from the ring's latched state takes 34 s. The preparatory runs are therefore dominated by the transient itself, and sharing one ngspice load among them would save about 4 s a run. They are left as separate runs.
+With the 5-bit R_D chain, the replica pulse generator, the new V/I converter and the preset buffer, the whole cspll deck holds 1002 MOSFETs and 6051 circuit equations. `rusage all` on a 30 ns run at tt showed 31 s of loading, 24 s of it subcircuit and parameter expansion, and 18 s of transient for 959 time points, three quarters of that in device evaluation. Loading grows faster than the device count: the deck without the divider's 306 MOSFETs expanded in 15 s. Each of the nine separate runs of the first bench paid the 31 s again.
+
+The bench now drives ngspice as a shared library. The band search and the two trim taps run in one load, with the codes and the preset changed by `alter` between runs and vctrl held at each tap by the preset buffer, as the logic holds it. The alignment run and the lock run share a second load, since the lock starts from the same initial state with track raised and the reference moved. A new load is made only when the preset has to be corrected. The lock run pauses every 0.25 µs from 1 µs on and stops once the output edge has moved by no more than 5 ps over the last 0.5 µs, a quarter of the phase row, with 4 µs as the limit.
+
+Device bypass (`option bypass=1`) cut the transient time by a third and moved the ring frequency of an open-loop run by only 0.1 %, but in the closed loop the locked phase wandered by about 100 ps peak to peak for 2 µs. Bypass holds a device's last evaluation while its terminals move by less than the tolerance, about 1 mV here, which is the scale of the detector's sampled signal. It is not used. A larger time step controlled only by the truncation error put the ring 1 % slow at the default trtol, so the step stays at 1/50 of the VCO period.
