@@ -58,8 +58,9 @@ xrp1 vdd phb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * start-up kick into stage 0
 ikick 0 ph0 pwl(0 0 1 0)
 
-* reference through 100 ohm, rising at 2 ns of each period
-vref rs 0 pulse(0 0 1.96n 80p 80p 9.92n 20n)
+* reference through 100 ohm, rising at 2 ns of each period. Until the detector runs it waits
+* 1 s, because a pulse of zero amplitude still puts a breakpoint at every corner.
+vref rs 0 pulse(0 0 1 80p 80p 9.92n 20n)
 rref rs ref_in 100
 
 * ring stage 1: trapezoid rounded by the stage's own rc
@@ -91,8 +92,9 @@ xcs vdd_cs 0 p pb vin_p vin_n vs_p vs_n i_cspd rd0 rd1 rd2 rd3 rd4 cs0 cs1 cs2 c
 xvi vdd_vi 0 vs_p vs_n out i_vi track 0 0 cs0 cs1 cs2 vi
 
 * Breakpoints every 50 ps from 1.9 to 4.1 ns of each reference period, switched on for the
-* detector runs, hold the time step near 10 ps where the charge is sampled.
-vmark mark 0 pwl(0 0 20n 0) r=0
+* detector runs, hold the time step near 10 ps where the charge is sampled. Switched off, it
+* repeats every 1 s.
+vmark mark 0 pwl(0 0 1 0) r=0
 rmark mark 0 1meg
 
 * replicas of r_t and of r_d at code 12, for i_t and i_t*r_d at this corner
@@ -106,10 +108,14 @@ xrd_rep3 rd_n 0 0 cspd_r4
 * a mismatch sample needs only the offset at N = 12, so it skips the other ratios and the k sweep
 .csparam mismatch={MC_MM_SWITCH}
 
-.option method=trap
+* Every operating point of this deck fails the direct Newton attempt and is found by gmin
+* stepping, so noopiter skips that attempt with the same result.
+.option method=trap klu noopiter
 .control
 set num_threads=1
 option noinit
+* only what the measures read
+save v(vdd) v(xcs.st) i(vrt) i(vrdr) v(rc_start) v(rc_done) v(ph3) v(phb3) v(p) v(vin_p) v(vin_n) v(vs_p) v(vs_n) v(vdd_cs) i(vout) i(vpg) i(vcs) i(vvi)
 
 * loop scalars live in the constant plot, so each new tran plot still sees them
 let fband = vector(16)*0
@@ -181,7 +187,7 @@ while n < 45
   let n = n + 1
 end
 let marks_on[92] = 20n
-let marks_off[2] = 20n
+let marks_off[2] = 1
 let kick_on[2] = 0.2n
 let kick_on[4] = 0.3n
 let kick_on[5] = 200u
@@ -456,7 +462,8 @@ print kpd_n10 kpd_n12 kpd_n14 tp_n10_ns tp_n14_ns
 print i_pulsegen_ua i_cspd_ua i_vi_ua
 
 * k at every rd code from the common-mode decay after one window, the ring source still and
-* the reference period stretched, read late enough that the bypassed segments have settled
+* the reference period stretched, read late enough that the bypassed segments have settled.
+* The truncation error sets the step in the decay, so its 1 ns limit moves k by under 1e-4.
 let tdis = 20n - tpn[0]*1e-9
 alter @vmark[pwl] = marks_off
 alter @vrp[pulse] = [ 0 0 1n 200p 200p 1u 2u ]
@@ -474,7 +481,7 @@ while rdc < 32
   alter vrd3 dc = $&bitv
   let bitv = vddv*floor(rdc/16)
   alter vrd4 dc = $&bitv
-  tran 20p 34n 0 200p
+  tran 20p 34n 0 1n
   meas tran tpf when v(p)=0.9 fall=1
   let vdrop = v(vdd_cs)-(v(vs_p)+v(vs_n))/2
   let t1 = tpf+10n
