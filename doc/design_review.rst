@@ -250,9 +250,12 @@ ff. The runs named below are those of the sign-off configuration on this version
    * - F10
      - minor
      - CI took 31 to 35 minutes because the loop started after the mismatch samples.
-     - The loop and model benches are listed first; a mismatch sample of the detector bench runs
-       only the offset at N = 12.
-     - CI wall time in the closing note.
+     - The loop bench runs its band search and trim in one ngspice load and its alignment and
+       lock in a second, and stops the lock once the phase has settled (1 µs at tt). A mismatch
+       sample of the detector bench runs only the offset at N = 12. Runs still start in the
+       order of the specification's rows, so the loop follows the samples.
+     - Run: loop bench at tt, ss and ff (CPU per corner in the loop note). CI wall time of the
+       clean-clone run.
 
 Review of the revised plan
 --------------------------
@@ -281,9 +284,9 @@ Review of the revised plan
      - serious
      - T_P chosen at start-up cannot follow drift after lock.
      - Replica delay line on a replica regulator from vctrl.
-     - Run: pulsegen bench drift figures at tt. Not run: the model drift cases with parameters
-       of one process at the supply and temperature extremes (the logic bench's drift cases use
-       the ss and ff parameter files and fail, see the pending list).
+     - Run: pulsegen bench drift figures at tt; logic bench drift cases between the tt parameter
+       files at 1.71 V and -40 °C and at 1.89 V and 125 °C, both ways, lock held (tracking
+       error 46.7° and 47.9°).
    * - V4
      - moderate
      - Two band steps change K_VCO while rd keeps the searched band's value.
