@@ -77,15 +77,17 @@ devices, resistors and capacitors high) and ff (1.89 V, -40 °C, fast, low). Row
 built are listed in `signoff/pending` with their reasons.
 
 The loop bench measures the regulated ring in the whole `cspll` deck, takes cs from the replica
-RC timer simulated at the corner, picks the band by a binary search at the mid tap, sets rd from
-the ring counts at the two trim taps as the logic does, corrects the preset to within 0.5 MHz of
-600 MHz, starts the ring from its latched common-mode state with the reference a quarter VCO
-period from lock, and runs the whole transistor loop for 4 µs with trap integration. While it
-runs, the model's block figures are measured on another core, and the model is run from the
-transistors' own phase step for step_error_pct. Frequency error and phase drift are taken over
-the last 20 reference cycles, the spur from the last 1 µs of clk_out, and power from vdd over the
-last 20 reference cycles. The spur figure is that of a noiseless transient and says nothing about
-random jitter.
+RC timer simulated at the corner, picks the band by a binary search with vctrl held at the mid
+tap by the preset buffer, sets rd from the ring counts at the two trim taps as the logic does,
+corrects the preset to within 0.5 MHz of 600 MHz, starts the ring from its latched common-mode
+state with the reference a quarter VCO period from lock, and runs the whole transistor loop
+with trap integration until the output edge has moved by no more than 5 ps over the last 0.5 µs
+(checked every 0.25 µs from 1 µs on, 4 µs at most). While it runs, the model's block figures are
+measured on another core, and the model is run from the transistors' own phase step, starting
+at its own lock point in the same band, for step_error_pct. Frequency error and phase drift are
+taken over the last 20 reference cycles, the spur over the settled 0.5 µs of clk_out, and power
+from vdd over the last 20 reference cycles. The spur figure is that of a noiseless transient and
+says nothing about random jitter.
 
 ![lock transient](doc/figures/lock_transient_tt.png)
 
@@ -117,11 +119,13 @@ time of writing `tt.json` comes from the model bench of the sign-off run of this
 `ss.json` and `ff.json` from an earlier version of the blocks, because the model bench cannot
 complete at ss and ff (see the pending list).
 
-A 200 ns slice of the whole transistor loop took 63 s of CPU on the first loop, about 255 s of
-CPU per simulated µs. With the replica pulse generator, the new V/I converter and the preset
-buffer, a 200 ns slice at tt now costs about 770 s of CPU per simulated µs, so the 4 µs loop run
-costs about 50 minutes of CPU per corner. The model runs a 30 µs cold start with the logic in
-about 40 s of CPU and a 4 µs step in 3 to 4 s.
+The whole transistor loop costs about 960 s of CPU per simulated µs at tt (1002 MOSFETs, 6051
+equations, 31 s to load), against about 255 s on the first loop. The loop bench therefore drives
+ngspice as a shared library: the band search and the trim taps run in one load, the alignment
+and the lock in a second, and the lock stops once settled, after 1 µs at tt. A tt run took 962 s
+of CPU for the lock and about 30 minutes of CPU in all, with the model's block figures (927 s)
+on a second core. The model runs a 30 µs cold start with the logic in about 40 s of CPU and a
+4 µs step in 3 to 4 s (model notes); the two were not timed side by side on one machine load.
 
 ## Register map of cspll_ctrl
 
