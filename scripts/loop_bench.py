@@ -16,13 +16,13 @@ from scripts import measure, ngshared  # noqa: E402
 F_REF = 50e6
 N_RATIO = 12
 F_TARGET = N_RATIO * F_REF
-LOCK_US = float(os.environ.get("LOOP_SLICE_NS", "4000")) / 1e3
+LOCK_US = float(os.environ.get("LOOP_SLICE_NS", "2500")) / 1e3
 TOLERANCE_HZ = 0.5e6
 STEP = 1 / (F_TARGET * 50)
 
 # the lock run stops once the output edge has moved by no more than a quarter of the
-# 20 ps phase row over the last 0.5 us, checked every 0.25 us from 1 us on; the spur is
-# taken over that same settled window
+# 20 ps phase row over the last 0.5 us, checked every 0.25 us from 1 us on, or at 2.5 us;
+# the spur is taken over that same last window
 SETTLE_MIN = 1e-6
 SETTLE_STEP = 0.25e-6
 SETTLE_WINDOW = 0.5e-6
