@@ -43,38 +43,44 @@ period at every corner and ratio and through drift after lock.
 
 ## Results
 
-This version has not been signed off as a whole. A `signoff run signoff/cspll.toml` of it was
-started on a clean clone, and the figures marked "sign-off run" below come from the benches of
-that run that had finished when it was read. The transistor loop was not finished in that run,
-so the loop rows below are those of the previous version (the first loop), marked so.
+This version has not been signed off as a whole. The figures marked "block run" come from each
+bench run alone by `signoff sim` at that corner on the same circuits; "sign-off run" marks
+figures from `signoff run signoff/cspll.toml` on a clean clone of this version.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (slowest band at win_lo) | at most 500 MHz | 293.6 | 195.2 | 455.5 | ring bench, sign-off run, schematic |
-| range_high (fastest band at win_hi) | at least 700 MHz | 1030.9 | 740.1 | 1402.1 | ring bench, sign-off run, schematic |
-| band_overlap | at least 15 % | 93.9 | 92.8 | 94.8 | ring bench, sign-off run, schematic |
-| k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.401 to 0.442 | 0.363 to 0.433 | not read | detector bench, block run, schematic |
-| phase_offset_corners | ±50 ps | 1.1 | -12.6 | not read | detector bench, block run, schematic |
-| bandwidth_low, bandwidth_high (N = 10, 12, 14) | 1.5 to 3.5 MHz | 1.74, 1.79, 1.80 | no figure | no figure | model bench, sign-off run |
-| phase_margin (N = 10, 12, 14) | at least 50° | 73.6, 73.4, 73.4 | no figure | no figure | model bench, sign-off run |
-| lock_time (N = 10, 12, 14) | at most 30 µs | 22.9, 19.3, 20.7 | no figure | no figure | model bench with the logic, sign-off run |
+| range_low (slowest band at win_lo) | at most 500 MHz | 293.6 | 195.2 | 455.5 | ring bench, sign-off run of the previous version, schematic |
+| range_high (fastest band at win_hi) | at least 700 MHz | 1030.9 | 740.1 | 1402.1 | ring bench, as above |
+| band_overlap | at least 15 % | 93.9 | 92.8 | 94.8 | ring bench, as above |
+| k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.388 to 0.432 | 0.353 to 0.426 | not read | detector bench, block run, schematic |
+| phase_offset_corners | ±50 ps | -4.9 | -9.9 | not read | detector bench, block run, schematic |
+| bandwidth_low, bandwidth_high (N = 10, 12, 14) | 1.5 to 3.5 MHz | 1.74, 1.79, 1.80 | no figure | no figure | model bench, sign-off run of the previous version |
+| phase_margin (N = 10, 12, 14) | at least 50° | 73.6, 73.4, 73.4 | no figure | no figure | model bench, as above |
+| lock_time (N = 10, 12, 14) | at most 30 µs | 22.9, 19.3, 20.7 | no figure | no figure | model bench with the logic, as above |
 | acquisition rows (count, RC count, settling, trim step, leakage, window order) | own rows | met, settle 0.26 µs | met, settle 0.34 µs | met, settle 0.20 µs | acquisition bench, block run, schematic |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 9.2 | 22.5 | 0.2 | loop bench, previous version |
-| lock_typical_phase, lock_phase | at most 20 ps | 0.92 | 8.02 | 0.33 | loop bench, previous version |
-| reference_spur (stretch -35 dBc) | at most -33 dBc | -55.4 | -57.6 | -58.5 | loop bench, previous version |
-| power (stretch 5 mW) | at most 9 mW | 2.49 | | | loop bench, tt, previous version |
-| model_agreement | at most 20 % | not run | | | loop bench |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 6 of 21 cases fail, 0 unknown | | | logic bench on the committed parameter files (tt from this version) |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 1.7 | 24 (estimate at 2.23 µs) | 3.9 | loop bench, block run, schematic |
+| lock_typical_phase, lock_phase | at most 20 ps | 0.57 | 11.0 (estimate at 2.23 µs) | 3.7 | loop bench, block run, schematic |
+| reference_spur (stretch -35 dBc) | at most -33 dBc | -49.6 | not read | -52.1 | loop bench, block run, schematic |
+| power (stretch 5 mW) | at most 9 mW | 2.68 | | | loop bench, block run, schematic |
+| model_agreement | at most 20 % | 26.9 | not read | 23.5 | loop bench (tt recomputed from its saved offsets), block run |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 4 of 21 cases fail, 0 unknown | | | logic bench on the committed parameter files |
 | jitter, flow rows | | not built | | | |
 
-At ss and ff the model bench ends without figures, because no band reaches 700 MHz (ss) or
-500 MHz (ff) inside the narrow acquisition window, so N = 14 at ss and N = 10 at ff cannot be
-acquired. At tt the V/I converter's lead zero (3.337 MHz) sits on the detector pole
-(3.341 MHz), and the trim sets rd to 11, 12 and 12 at N = 10, 12 and 14. "Block run" means the
-block's own bench run at that corner by `signoff sim` on the same circuits during design. Every
-figure is a schematic simulation. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, slow
-devices, resistors and capacitors high) and ff (1.89 V, -40 °C, fast, low). Rows not met or not
-built are listed in `signoff/pending` with their reasons.
+At ss and ff the model bench ends without figures, because no band of this ring reaches 700 MHz
+(ss) or 500 MHz (ff) inside the narrow acquisition window, so N = 14 at ss and N = 10 at ff cannot
+be acquired. A revised ring that reaches every ratio there has been measured in its own benches
+and is listed in `signoff/pending`. At tt the V/I converter's lead zero (3.337 MHz) sits on the
+detector pole (3.341 MHz), and the trim sets rd to 11, 12 and 12 at N = 10, 12 and 14. In the
+loop bench the trim chose rd 13, 18 and 10 and the RC timer cs 3, 1 and 6 at tt, ss and ff.
+
+The loop locks at every corner. At tt and ff the output edge settles to within 1 to 4 ps over
+0.5 µs after 1 µs. At ss the step settles by 0.75 µs, but the edge then keeps drifting by about
+25 ps/µs against the reference, so the run goes to its 2.5 µs limit; the ss figures in the table
+were read from that run's saved edge offsets at 2.23 µs, where it was stopped. The four cold
+starts of the logic bench that fail run on the ss and ff parameter files, which predate the
+preset buffer and the narrow window. Every figure is a schematic simulation. Corners are tt
+(1.8 V, 27 °C), ss (1.71 V, 125 °C, slow devices, resistors and capacitors high) and ff (1.89 V,
+-40 °C, fast, low). Rows not met or not built are listed in `signoff/pending` with their reasons.
 
 The loop bench measures the regulated ring in the whole `cspll` deck, takes cs from the replica
 RC timer simulated at the corner, picks the band by a binary search with vctrl held at the mid
@@ -92,7 +98,7 @@ says nothing about random jitter.
 ![lock transient](doc/figures/lock_transient_tt.png)
 
 The plot is made by `make loop` (loop bench, tt, schematic) and was made on the previous
-version. The lower trace is the delay from each reference edge to the next clk_out edge,
+version, whose run lasted 4 µs. The lower trace is the delay from each reference edge to the next clk_out edge,
 relative to its final value.
 
 ## Tools and commands
@@ -108,16 +114,18 @@ is listed in `signoff/pending`, each with its reason.
 | `make check` | sets up `build/venv`, runs the unit tests, then `signoff run signoff/cspll.toml` whole, and prints `signoff/pending` |
 
 | `make test` | lints the logic (Yosys read_slang, Verilator), runs its testbenches in Icarus, builds the model (OpenVAF, Verilator through ngspice vlnggen) and runs the Python unit tests |
-| `make model-params` | runs the model bench at tt, ss and ff and writes `model/params/CORNER.json`, the model parameters that the logic bench reads |
+| `make model-params` | runs the model bench at tt, ss and ff and at tt with 1.71 V and -40 °C and with 1.89 V and 125 °C, and writes the five files of `model/params` that the logic bench reads |
 | `make blocks` | the block benches at `CORNER` (tt by default) |
 | `make crossings` | the block benches at the crossing corners of `benches/crossings.toml`, recorded in `doc/crossings.rst` |
 | `make slice` | times a 200 ns slice of the transistor loop |
 
 `.ci/run` installs what the machine lacks and calls `make check`. The model parameter files are
 generated files, written by `model/bench.py` from the transistor blocks at each corner. At the
-time of writing `tt.json` comes from the model bench of the sign-off run of this version, and
-`ss.json` and `ff.json` from an earlier version of the blocks, because the model bench cannot
-complete at ss and ff (see the pending list).
+time of writing `tt.json` comes from the model bench of the previous version's sign-off run, whose
+blocks differ from these only in the preset buffer, `tt_1v71_m40.json` and `tt_1v89_125.json`
+from this version's blocks at tt and those supplies and temperatures, and `ss.json` and `ff.json`
+from an earlier version of the blocks, because the model bench cannot complete at ss and ff (see
+the pending list).
 
 The whole transistor loop costs about 960 s of CPU per simulated µs at tt (1002 MOSFETs, 6051
 equations, 31 s to load), against about 255 s on the first loop. The loop bench therefore drives
