@@ -273,8 +273,8 @@ Review of the revised plan
      - serious
      - A ±2 mV preset is 2.2 MHz at 1112 MHz/V, beyond the re-centred loop's lock-in.
      - The loop bench corrects the preset from the measured frequency to within 0.5 MHz.
-     - Run: preparatory steps of the loop bench at tt, ss and ff (presets 0.22, 0.33 and
-       0.15 MHz from lock). Not run to the end on this version.
+     - Run: loop bench at tt, ss and ff (presets 0.07, 0.32 and 0.07 MHz from lock), locked
+       at every corner in the sign-off run.
    * - V2
      - serious
      - The gain spread was misadded, and at one corner the terms are systematic.

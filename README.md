@@ -43,26 +43,30 @@ period at every corner and ratio and through drift after lock.
 
 ## Results
 
-This version has not been signed off as a whole. The figures marked "block run" come from each
-bench run alone by `signoff sim` at that corner on the same circuits; "sign-off run" marks
-figures from `signoff run signoff/cspll.toml` on a clean clone of this version.
+The figures below come from `signoff run signoff/cspll.toml` on a clean clone of this version
+(`.ci/run`, HOME empty), which ended in SIGNOFF OPEN: every item that failed is listed in
+`signoff/pending`. Every figure is a schematic simulation. Corners are tt (1.8 V, 27 °C), ss
+(1.71 V, 125 °C, slow devices, resistors and capacitors high) and ff (1.89 V, -40 °C, fast, low).
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (slowest band at win_lo) | at most 500 MHz | 293.6 | 195.2 | 455.5 | ring bench, sign-off run of the previous version, schematic |
-| range_high (fastest band at win_hi) | at least 700 MHz | 1030.9 | 740.1 | 1402.1 | ring bench, as above |
-| band_overlap | at least 15 % | 93.9 | 92.8 | 94.8 | ring bench, as above |
-| k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.388 to 0.432 | 0.353 to 0.426 | not read | detector bench, block run, schematic |
-| phase_offset_corners | ±50 ps | -4.9 | -9.9 | not read | detector bench, block run, schematic |
-| bandwidth_low, bandwidth_high (N = 10, 12, 14) | 1.5 to 3.5 MHz | 1.74, 1.79, 1.80 | no figure | no figure | model bench, sign-off run of the previous version |
-| phase_margin (N = 10, 12, 14) | at least 50° | 73.6, 73.4, 73.4 | no figure | no figure | model bench, as above |
-| lock_time (N = 10, 12, 14) | at most 30 µs | 22.9, 19.3, 20.7 | no figure | no figure | model bench with the logic, as above |
-| acquisition rows (count, RC count, settling, trim step, leakage, window order) | own rows | met, settle 0.26 µs | met, settle 0.34 µs | met, settle 0.20 µs | acquisition bench, block run, schematic |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 1.7 | 24 (estimate at 2.23 µs) | 3.9 | loop bench, block run, schematic |
-| lock_typical_phase, lock_phase | at most 20 ps | 0.57 | 11.0 (estimate at 2.23 µs) | 3.7 | loop bench, block run, schematic |
-| reference_spur (stretch -35 dBc) | at most -33 dBc | -49.6 | not read | -52.1 | loop bench, block run, schematic |
-| power (stretch 5 mW) | at most 9 mW | 2.68 | | | loop bench, block run, schematic |
-| model_agreement | at most 20 % | 26.9 | not read | 23.5 | loop bench (tt recomputed from its saved offsets), block run |
+| range_low (slowest band at win_lo) | at most 500 MHz | 293.6 | 195.2 | 455.5 | ring bench |
+| range_high (fastest band at win_hi) | at least 700 MHz | 1030.9 | 740.1 | 1402.1 | ring bench |
+| band_overlap | at least 15 % | 93.9 | 92.8 | 94.8 | ring bench |
+| k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.388 to 0.432 | 0.353 to 0.426 | 0.378 to 0.426 | detector bench |
+| phase_offset_corners | ±50 ps | -4.9 | -9.9 | -3.1 | detector bench |
+| phase_offset (30 samples at tt, 3σ about the mean) | ±50 ps | mean -4.9, σ 6.5, -24.5 to +14.7 | | | detector bench, statistics read from the sample logs |
+| duty_cycle_corners | 46 to 54 % | 49.6 | 50.6 | 49.0 | buffer bench |
+| duty_cycle (30 samples at tt, 3σ about the mean) | 46 to 54 % | mean 49.6, σ 0.36, 48.5 to 50.7 | | | buffer bench, statistics read from the sample logs |
+| bandwidth_low, bandwidth_high (N = 10, 12, 14) | 1.5 to 3.5 MHz | 1.74, 1.79, 1.80 | no figure | no figure | model bench |
+| phase_margin (N = 10, 12, 14) | at least 50° | 73.6, 73.4, 73.4 | no figure | no figure | model bench |
+| lock_time (N = 10, 12, 14) | at most 30 µs | 22.9, 19.3, 20.7 | no figure | no figure | model bench with the logic |
+| acquisition rows (count, RC count, settling, trim step, leakage, window order) | own rows | met, RC count 41, settle 0.26 µs | met, 55, 0.34 µs | met, 31, 0.20 µs | acquisition bench |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 1.7 | 35.4 | 3.9 | loop bench |
+| lock_typical_phase, lock_phase | at most 20 ps | 0.57 | 13.5 | 3.7 | loop bench |
+| reference_spur (stretch -35 dBc) | at most -33 dBc | -49.6 | -59.3 | -52.1 | loop bench |
+| power (stretch 5 mW) | at most 9 mW | 2.68 | | | loop bench |
+| model_agreement | at most 20 % | 26.9 | no figure | 23.5 | loop bench with the model |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 4 of 21 cases fail, 0 unknown | | | logic bench on the committed parameter files |
 | jitter, flow rows | | not built | | | |
 
@@ -71,16 +75,15 @@ At ss and ff the model bench ends without figures, because no band of this ring 
 be acquired. A revised ring that reaches every ratio there has been measured in its own benches
 and is listed in `signoff/pending`. At tt the V/I converter's lead zero (3.337 MHz) sits on the
 detector pole (3.341 MHz), and the trim sets rd to 11, 12 and 12 at N = 10, 12 and 14. In the
-loop bench the trim chose rd 13, 18 and 10 and the RC timer cs 3, 1 and 6 at tt, ss and ff.
+loop bench the trim chose rd 13, 18 and 10 and the RC timer cs 3, 1 and 6 at tt, ss and ff. At ss
+the model's block measurement inside the loop bench stopped on the preset's settling fit, so
+step_error_pct has no figure there.
 
-The loop locks at every corner. At tt and ff the output edge settles to within 1 to 4 ps over
+The loop locks at every corner. At tt and ff the output edge settles to within 1 and 4 ps over
 0.5 µs after 1 µs. At ss the step settles by 0.75 µs, but the edge then keeps drifting by about
-25 ps/µs against the reference, so the run goes to its 2.5 µs limit; the ss figures in the table
-were read from that run's saved edge offsets at 2.23 µs, where it was stopped. The four cold
-starts of the logic bench that fail run on the ss and ff parameter files, which predate the
-preset buffer and the narrow window. Every figure is a schematic simulation. Corners are tt
-(1.8 V, 27 °C), ss (1.71 V, 125 °C, slow devices, resistors and capacitors high) and ff (1.89 V,
--40 °C, fast, low). Rows not met or not built are listed in `signoff/pending` with their reasons.
+25 ps/µs against the reference, so the run goes to its 2.5 µs limit and the ss figures are taken
+there. The four cold starts of the logic bench that fail run on the ss and ff parameter files,
+which predate the preset buffer and the narrow window.
 
 The loop bench measures the regulated ring in the whole `cspll` deck, takes cs from the replica
 RC timer simulated at the corner, picks the band by a binary search with vctrl held at the mid
@@ -97,9 +100,9 @@ says nothing about random jitter.
 
 ![lock transient](doc/figures/lock_transient_tt.png)
 
-The plot is made by `make loop` (loop bench, tt, schematic) and was made on the previous
-version, whose run lasted 4 µs. The lower trace is the delay from each reference edge to the next clk_out edge,
-relative to its final value.
+The plot comes from the loop bench at tt (schematic) in the sign-off run of this version, and
+`make loop` makes it again. The lower trace is the delay from each reference edge to the next
+clk_out edge, relative to its final value.
 
 ## Tools and commands
 
@@ -134,6 +137,12 @@ and the lock in a second, and the lock stops once settled, after 1 µs at tt. A 
 of CPU for the lock and about 30 minutes of CPU in all, with the model's block figures (927 s)
 on a second core. The model runs a 30 µs cold start with the logic in about 40 s of CPU and a
 4 µs step in 3 to 4 s (model notes); the two were not timed side by side on one machine load.
+
+The whole sign-off on a clean clone took 97.5 minutes of wall time on 8 cores and 30 556 s of
+CPU, 87 minutes of it in the specification's runs and 10 in the fault. Runs start in the order of
+the specification's rows, so the three loop runs wait some 37 minutes behind the detector's 30
+mismatch samples (about 345 s of CPU each) and the buffer's, and the ss loop, which runs to its
+2.5 µs limit, then sets the end at about 49 minutes.
 
 ## Register map of cspll_ctrl
 
