@@ -63,11 +63,12 @@ def levels(band, track, preset):
 
 
 def reference(ref_delay):
-    return f"pulse(0 {VDD} {ref_delay:.4e} 1e-10 1e-10 {0.5 / F_REF - 100e-12:.4e} {1 / F_REF:.4e})"
+    """Arguments of the reference source's pulse."""
+    return f"0 {VDD} {ref_delay:.4e} 1e-10 1e-10 {0.5 / F_REF - 100e-12:.4e} {1 / F_REF:.4e}"
 
 
 def stimulus(band, track, preset, ref_delay):
-    lines = [f"vsup vdd 0 {VDD}", f"vref ref_src 0 {reference(ref_delay)}", "rref ref_src ref_in 50"]
+    lines = [f"vsup vdd 0 {VDD}", f"vref ref_src 0 pulse({reference(ref_delay)})", "rref ref_src ref_in 50"]
     for pin, level in levels(band, track, preset).items():
         lines.append(f"v_{pin} d_{pin} 0 {VDD * level}")
         lines.append(f"r_{pin} d_{pin} {pin} 1k")
@@ -255,7 +256,7 @@ def settled_drift(t_now):
 def lock_run(shift):
     """Closed loop from the aligned preset in the align run's own load, until the phase has settled."""
     set_pins(track=1)
-    SPICE.command(f"alter @vref[pulse] = [ {reference(10e-9 + shift)[6:-1]} ]")
+    SPICE.command(f"alter @vref[pulse] = [ {reference(10e-9 + shift)} ]")
     stop = LOCK_US * 1e-6
     if LOCK_US < 1.0:
         transient("lock", stop, LOCK_SAVES)
