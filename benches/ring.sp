@@ -1,8 +1,8 @@
-ring: regulator and ring from the latched common-mode state, every band at both window edges
+ring: regulator and ring from the latched common-mode state, every band at both edges of the narrow acquisition window
 .include circuits/ldo.sp
 .include circuits/ring.sp
 
-.param vfrac=0.53 b0=0 b1=0 b2=0 b3=0
+.param vfrac=0.567 b0=0 b1=0 b2=0 b3=0
 .param vstart={vfrac*vdd}
 
 * supply, enable and bias
@@ -30,9 +30,17 @@ xldo vdd 0 en vctrl vreg ibias ldo
 vring vreg vring 0
 xring vring 0 band0 band1 band2 band3 ph0 phb0 ph1 phb1 ph2 phb2 ph3 phb3 ring
 
-* detector pair on stage 1
-xdet0 drain ph1 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdet1 drain phb1 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* detector pair on stage 1, ac coupled onto its gate bias at 3/4 of vdd, with the
+* gate-drain capacitors that cancel its tail charge
+xdc0 ph1 dgate0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xdc1 phb1 dgate1 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xdr0 dgate0 dbias 0 sky130_fd_pr__res_high_po w=0.35 l=500
+xdr1 dgate1 dbias 0 sky130_fd_pr__res_high_po w=0.35 l=500
+vdbias dbias 0 {0.75*vdd}
+xdet0 drain dgate0 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet1 drain dgate1 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdgd0 drain dgate0 drain 0 sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xdgd1 drain dgate1 drain 0 sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 vsource source 0 0.5
 vdrain drain 0 {vdd-0.25}
 
@@ -51,47 +59,74 @@ option method=trap
 option noinit
 let flo = 0*vector(16)
 let fhi = 0*vector(16)
-foreach edge 0.53 0.75
-  foreach bit3 0 1
-    foreach bit2 0 1
-      foreach bit1 0 1
-        foreach bit0 0 1
-          alterparam vfrac = $edge
-          alterparam b0 = $bit0
-          alterparam b1 = $bit1
-          alterparam b2 = $bit2
-          alterparam b3 = $bit3
-          reset
-          tran 15p 40n
-          let vd = v(ph3) - v(phb3)
-          let tfirst = 0
-          let tsecond = 0
-          let tlast = 0
-          let swing = 0
-          meas tran tfirst when vd=0 rise=1 td=25n > /dev/null
-          meas tran tsecond when vd=0 rise=2 td=25n > /dev/null
-          meas tran tlast when vd=0 rise=last > /dev/null
-          meas tran swing pp vd from=25n to=40n > /dev/null
-          let freq = 0
-          if tsecond > tfirst
-            if tlast > tfirst
-              let periods = floor((tlast - tfirst)/(tsecond - tfirst) + 0.5)
-              let freq = periods/(tlast - tfirst)/1e6
-            end
-          end
-          if swing < $edge*v(vdd)[0]
-            let freq = 0
-          end
-          let band = 8*$bit3 + 4*$bit2 + 2*$bit1 + $bit0
-          if $edge < 0.6
-            let flo[band] = freq
-          else
-            let fhi[band] = freq
-          end
-          echo "band $&band edge $edge frequency $&freq MHz"
-        end
+
+* loop scalars live in the constant plot, so each new tran plot still sees them
+let band = 0
+let guess = 0
+let tstep = 0
+let tstop = 0
+let tfrom = 0
+let freq = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let bit3 = 0
+
+* run length from the previous band's period
+* Bands run fastest first at each edge, and each run takes 60 steps and 36 periods of 1.3 times
+* the previous band's period (40 ns at least), measured over its last 45 %. A slow band at ss
+* needs up to about ten periods to leave the latched state.
+foreach edge 0.693 0.567
+  alterparam vfrac = $edge
+  let guess = 0.4e-9
+  let band = 0
+  while band < 16
+    let bit3 = floor(band/8)
+    let bit2 = floor(band/4) - 2*floor(band/8)
+    let bit1 = floor(band/2) - 2*floor(band/4)
+    let bit0 = band - 2*floor(band/2)
+    alterparam b0 = $&bit0
+    alterparam b1 = $&bit1
+    alterparam b2 = $&bit2
+    alterparam b3 = $&bit3
+    let tstep = guess/60
+    let tstop = 36*guess
+    if tstop < 40e-9
+      let tstop = 40e-9
+    end
+    let tfrom = 0.55*tstop
+    reset
+    tran $&tstep $&tstop
+    let vd = v(ph3) - v(phb3)
+    let tfirst = 0
+    let tsecond = 0
+    let tlast = 0
+    let swing = 0
+    meas tran tfirst when vd=0 rise=1 td=$&tfrom > /dev/null
+    meas tran tsecond when vd=0 rise=2 td=$&tfrom > /dev/null
+    meas tran tlast when vd=0 rise=last > /dev/null
+    meas tran swing pp vd from=$&tfrom to=$&tstop > /dev/null
+    let freq = 0
+    if tsecond > tfirst
+      if tlast > tfirst
+        let periods = floor((tlast - tfirst)/(tsecond - tfirst) + 0.5)
+        let freq = periods/(tlast - tfirst)/1e6
       end
     end
+    if swing < $edge*v(vdd)[0]
+      let freq = 0
+    end
+    if $edge < 0.6
+      let flo[band] = freq
+    else
+      let fhi[band] = freq
+    end
+    if freq > 0
+      let guess = 1.3e-6/freq
+    end
+    echo "band $&band edge $edge frequency $&freq MHz"
+    destroy all
+    let band = band + 1
   end
 end
 
