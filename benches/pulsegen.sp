@@ -32,9 +32,17 @@ rb3 bandset3 band3 1k
 xldo vdd 0 en vctrl vreg ib_ldo ldo
 xring vreg 0 band0 band1 band2 band3 ph0 phb0 ph1 phb1 ph2 phb2 ph3 phb3 ring
 
-* detector pair on stage 1
-xdet0 drain ph1 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdet1 drain phb1 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* detector pair on stage 1, ac coupled onto its gate bias at 3/4 of vdd, with the
+* gate-drain capacitors that cancel its tail charge
+xdc0 ph1 dgate0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xdc1 phb1 dgate1 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xdr0 dgate0 dbias 0 sky130_fd_pr__res_high_po w=0.35 l=500
+xdr1 dgate1 dbias 0 sky130_fd_pr__res_high_po w=0.35 l=500
+vdbias dbias 0 {0.75*vdd}
+xdet0 drain dgate0 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet1 drain dgate1 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdgd0 drain dgate0 drain 0 sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xdgd1 drain dgate1 drain 0 sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 vsource source 0 0.5
 vdrain drain 0 {vdd-0.25}
 

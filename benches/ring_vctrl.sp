@@ -1,8 +1,9 @@
-ring_vctrl: ring frequency against vctrl for the middle bands, supply currents and gain near 600 MHz, regulator step
+ring_vctrl: band search for 600 MHz at the mid-window tap, supply currents and gain at 600 MHz, regulator step
 .include circuits/ldo.sp
 .include circuits/ring.sp
 
-.param vc=1.15 vstep=0 rsrc=12.5k b0=0 b1=0 b2=0 b3=0
+.param vfrac=0.64 vstep=0 rsrc=12.5k b0=0 b1=0 b2=0 b3=0
+.param vc={vfrac*vdd}
 
 * supply, enable and bias
 vdd vdd 0 {vdd}
@@ -29,9 +30,17 @@ xldo vdd 0 en vctrl vreg ibias ldo
 vring vreg vring 0
 xring vring 0 band0 band1 band2 band3 ph0 phb0 ph1 phb1 ph2 phb2 ph3 phb3 ring
 
-* detector pair on stage 1
-xdet0 drain ph1 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdet1 drain phb1 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* detector pair on stage 1, ac coupled onto its gate bias at 3/4 of vdd, with the
+* gate-drain capacitors that cancel its tail charge
+xdc0 ph1 dgate0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xdc1 phb1 dgate1 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xdr0 dgate0 dbias 0 sky130_fd_pr__res_high_po w=0.35 l=500
+xdr1 dgate1 dbias 0 sky130_fd_pr__res_high_po w=0.35 l=500
+vdbias dbias 0 {0.75*vdd}
+xdet0 drain dgate0 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet1 drain dgate1 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdgd0 drain dgate0 drain 0 sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xdgd1 drain dgate1 drain 0 sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 vsource source 0 0.5
 vdrain drain 0 {vdd-0.25}
 
@@ -48,109 +57,41 @@ xrp1 vdd phb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 set num_threads=1
 option method=trap
 option noinit
-let vlist = vector(5)*0.1 + 0.95
-let table = vector(25)*0
+
+* loop scalars live in the constant plot, so each new tran plot still sees them
 let fgain = vector(3)*0
+let supply = 0
+let band = 0
+let try = 0
+let weight = 8
+let fmid = 0
+let flow = 0
+let vlow = 0
+let vhit = 0
+let vnow = 0
+let point = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let bit3 = 0
+let freq = 0
 let ring_current = 0
 let total_current = 0
 let vreg_mean = 0
 let vreg_swing = 0
 
-* loop scalars live in the constant plot, so each new tran plot still sees them
-let band = 0
-let n = 0
-let point = 0
-let pick = 0
-let best = 0
-let vhit = 0
-let vnow = 0
-let bit0 = 0
-let bit1 = 0
-let bit2 = 0
-let bit3 = 0
-
-* frequency table, bands 5 to 9
-let band = 5
-while band < 10
-  let bit3 = floor(band/8)
-  let bit2 = floor(band/4) - 2*floor(band/8)
-  let bit1 = floor(band/2) - 2*floor(band/4)
-  let bit0 = band - 2*floor(band/2)
+* band search at the mid tap as acquisition runs it, ending on the slowest band that reaches 600 mhz
+alterparam vfrac = 0.64
+while weight >= 1
+  let try = band + weight
+  let bit3 = floor(try/8)
+  let bit2 = floor(try/4) - 2*floor(try/8)
+  let bit1 = floor(try/2) - 2*floor(try/4)
+  let bit0 = try - 2*floor(try/2)
   alterparam b0 = $&bit0
   alterparam b1 = $&bit1
   alterparam b2 = $&bit2
   alterparam b3 = $&bit3
-  let n = 0
-  while n < 5
-    let vnow = vlist[n]
-    alterparam vc = $&vnow
-    reset
-    tran 15p 40n
-    let vd = v(ph3) - v(phb3)
-    let tfirst = 0
-    let tsecond = 0
-    let tlast = 0
-    let swing = 0
-    meas tran tfirst when vd=0 rise=1 td=25n > /dev/null
-    meas tran tsecond when vd=0 rise=2 td=25n > /dev/null
-    meas tran tlast when vd=0 rise=last > /dev/null
-    meas tran swing pp vd from=25n to=40n > /dev/null
-    let freq = 0
-    if tsecond > tfirst
-      if tlast > tfirst
-        let periods = floor((tlast - tfirst)/(tsecond - tfirst) + 0.5)
-        let freq = periods/(tlast - tfirst)/1e6
-      end
-    end
-    if swing < vnow
-      let freq = 0
-    end
-    let table[5*(band - 5) + n] = freq
-    echo "band $&band vctrl $&vnow V frequency $&freq MHz"
-    let n = n + 1
-  end
-  let band = band + 1
-end
-
-* band and vctrl for 600 mhz, from the table
-let pick = 5
-let best = 1e9
-let band = 5
-while band < 10
-  let miss = abs(table[5*(band - 5) + 2] - 600)
-  if miss < best
-    let best = miss
-    let pick = band
-  end
-  let band = band + 1
-end
-let vhit = 0
-let n = 0
-while n < 4
-  let flow = table[5*(pick - 5) + n]
-  let fhigh = table[5*(pick - 5) + n + 1]
-  if flow <= 600
-    if fhigh > 600
-      let vhit = vlist[n] + 0.1*(600 - flow)/(fhigh - flow)
-    end
-  end
-  let n = n + 1
-end
-echo "600 MHz at band $&pick vctrl $&vhit V"
-
-* currents at 600 mhz and gain over +-60 mv
-let bit3 = floor(pick/8)
-let bit2 = floor(pick/4) - 2*floor(pick/8)
-let bit1 = floor(pick/2) - 2*floor(pick/4)
-let bit0 = pick - 2*floor(pick/2)
-alterparam b0 = $&bit0
-alterparam b1 = $&bit1
-alterparam b2 = $&bit2
-alterparam b3 = $&bit3
-let point = 0
-while point < 3
-  let vnow = vhit + 0.06*(point - 1)
-  alterparam vc = $&vnow
   reset
   tran 15p 40n
   let vd = v(ph3) - v(phb3)
@@ -169,7 +110,113 @@ while point < 3
       let freq = periods/(tlast - tfirst)/1e6
     end
   end
-  if swing < vnow
+  if swing < 0.5*v(vdd)[0]
+    let freq = 0
+  end
+  let supply = v(vdd)[0]
+  if freq >= 600
+    let band = try
+    let fmid = freq
+  end
+  echo "band $&try at the mid tap: $&freq MHz"
+  let weight = weight/2
+end
+if fmid eq 0
+  let try = band
+  let bit3 = floor(try/8)
+  let bit2 = floor(try/4) - 2*floor(try/8)
+  let bit1 = floor(try/2) - 2*floor(try/4)
+  let bit0 = try - 2*floor(try/2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  reset
+  tran 15p 40n
+  let vd = v(ph3) - v(phb3)
+  let tfirst = 0
+  let tsecond = 0
+  let tlast = 0
+  let swing = 0
+  meas tran tfirst when vd=0 rise=1 td=25n > /dev/null
+  meas tran tsecond when vd=0 rise=2 td=25n > /dev/null
+  meas tran tlast when vd=0 rise=last > /dev/null
+  meas tran swing pp vd from=25n to=40n > /dev/null
+  let freq = 0
+  if tsecond > tfirst
+    if tlast > tfirst
+      let periods = floor((tlast - tfirst)/(tsecond - tfirst) + 0.5)
+      let freq = periods/(tlast - tfirst)/1e6
+    end
+  end
+  if swing < 0.5*v(vdd)[0]
+    let freq = 0
+  end
+  let fmid = freq
+end
+
+* vctrl for 600 mhz in that band, from the mid tap and a point 60 mv below it
+let try = band
+let bit3 = floor(try/8)
+let bit2 = floor(try/4) - 2*floor(try/8)
+let bit1 = floor(try/2) - 2*floor(try/4)
+let bit0 = try - 2*floor(try/2)
+alterparam b0 = $&bit0
+alterparam b1 = $&bit1
+alterparam b2 = $&bit2
+alterparam b3 = $&bit3
+let vlow = 0.64*supply - 0.06
+let vnow = vlow/supply
+alterparam vfrac = $&vnow
+reset
+tran 15p 40n
+let vd = v(ph3) - v(phb3)
+let tfirst = 0
+let tsecond = 0
+let tlast = 0
+let swing = 0
+meas tran tfirst when vd=0 rise=1 td=25n > /dev/null
+meas tran tsecond when vd=0 rise=2 td=25n > /dev/null
+meas tran tlast when vd=0 rise=last > /dev/null
+meas tran swing pp vd from=25n to=40n > /dev/null
+let freq = 0
+if tsecond > tfirst
+  if tlast > tfirst
+    let periods = floor((tlast - tfirst)/(tsecond - tfirst) + 0.5)
+    let freq = periods/(tlast - tfirst)/1e6
+  end
+end
+if swing < 0.5*v(vdd)[0]
+  let freq = 0
+end
+let flow = freq
+let vhit = vlow + 0.06*(600 - flow)/(fmid - flow)
+echo "600 MHz at band $&band vctrl $&vhit V"
+
+* currents at 600 mhz and gain over +-60 mv
+let point = 0
+while point < 3
+  let vnow = (vhit + 0.06*(point - 1))/supply
+  alterparam vfrac = $&vnow
+  reset
+  tran 15p 40n
+  let vd = v(ph3) - v(phb3)
+  let tfirst = 0
+  let tsecond = 0
+  let tlast = 0
+  let swing = 0
+  meas tran tfirst when vd=0 rise=1 td=25n > /dev/null
+  meas tran tsecond when vd=0 rise=2 td=25n > /dev/null
+  meas tran tlast when vd=0 rise=last > /dev/null
+  meas tran swing pp vd from=25n to=40n > /dev/null
+  let freq = 0
+  if tsecond > tfirst
+    if tlast > tfirst
+      let periods = floor((tlast - tfirst)/(tsecond - tfirst) + 0.5)
+      let freq = periods/(tlast - tfirst)/1e6
+    end
+  end
+  if swing < 0.5*v(vdd)[0]
     let freq = 0
   end
   let fgain[point] = freq
@@ -185,6 +232,7 @@ while point < 3
   end
   let point = point + 1
 end
+let band_600 = band
 let f_600_mhz = fgain[1]
 let i_ring_ma = ring_current*1e3
 let i_ldo_ma = -total_current*1e3 - i_ring_ma
@@ -192,6 +240,7 @@ let p_ring_mw = i_ring_ma*vreg_mean
 let vreg_error_mv = (vreg_mean - vhit)*1e3
 let vreg_ripple_mv = vreg_swing*1e3
 let kvco_mhz_per_v = (fgain[2] - fgain[0])/0.12
+print band_600
 print f_600_mhz
 print i_ring_ma
 print i_ldo_ma
@@ -202,7 +251,8 @@ print kvco_mhz_per_v
 
 * regulator step, 100 mv on vctrl from a stiff source with the ring running;
 * the overshoot is taken net of half the ring ripple on vreg
-alterparam vc = 1.1
+let vnow = 1.1/supply
+alterparam vfrac = $&vnow
 alterparam vstep = 0.1
 alterparam rsrc = 50
 reset

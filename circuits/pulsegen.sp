@@ -36,145 +36,146 @@ xr9 vss vrep vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=16 ad=2.9 as=2.9 pd=20.
 * stage 1 output to the stage 5 output, four stage delays, which is half the ring period.
 
 * stage 0, driven by the reference buffer
-xn0a la0 rbuf vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xp0a la0 rbuf vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=0.87 as=1.74 pd=6.29 ps=12.58
-xn0b lb0 rin_b vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xp0b lb0 rin_b vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=0.87 as=1.74 pd=6.29 ps=12.58
-xl0na la0 lb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl0pa la0 lb0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xl0nb lb0 la0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl0pb lb0 la0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn0a la0 rbuf vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xp0a la0 rbuf vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
+xn0b lb0 rin_b vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xp0b lb0 rin_b vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
+xl0na la0 lb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xl0pa la0 lb0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
+xl0nb lb0 la0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xl0pb lb0 la0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
 
 * stage 1
-xn1a la1 la0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xp1a la1 la0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=0.87 as=1.74 pd=6.29 ps=12.58
-xn1b lb1 lb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xp1b lb1 lb0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=0.87 as=1.74 pd=6.29 ps=12.58
-xl1na la1 lb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl1pa la1 lb1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xl1nb lb1 la1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl1pb lb1 la1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn1a la1 la0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xp1a la1 la0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
+xn1b lb1 lb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xp1b lb1 lb0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
+xl1na la1 lb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xl1pa la1 lb1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
+xl1nb lb1 la1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xl1pb lb1 la1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
 
 * stage 2
-xn2a la2 la1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xp2a la2 la1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=0.87 as=1.74 pd=6.29 ps=12.58
-xn2b lb2 lb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xp2b lb2 lb1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=0.87 as=1.74 pd=6.29 ps=12.58
-xl2na la2 lb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl2pa la2 lb2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xl2nb lb2 la2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl2pb lb2 la2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn2a la2 la1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xp2a la2 la1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
+xn2b lb2 lb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xp2b lb2 lb1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
+xl2na la2 lb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xl2pa la2 lb2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
+xl2nb lb2 la2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xl2pb lb2 la2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
 
 * stage 3
-xn3a la3 la2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xp3a la3 la2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=0.87 as=1.74 pd=6.29 ps=12.58
-xn3b lb3 lb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xp3b lb3 lb2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=0.87 as=1.74 pd=6.29 ps=12.58
-xl3na la3 lb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl3pa la3 lb3 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xl3nb lb3 la3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl3pb lb3 la3 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn3a la3 la2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xp3a la3 la2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
+xn3b lb3 lb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xp3b lb3 lb2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
+xl3na la3 lb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xl3pa la3 lb3 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
+xl3nb lb3 la3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xl3pb lb3 la3 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
 
 * stage 4
-xn4a la4 la3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xp4a la4 la3 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=0.87 as=1.74 pd=6.29 ps=12.58
-xn4b lb4 lb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xp4b lb4 lb3 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=0.87 as=1.74 pd=6.29 ps=12.58
-xl4na la4 lb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl4pa la4 lb4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xl4nb lb4 la4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl4pb lb4 la4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn4a la4 la3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xp4a la4 la3 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
+xn4b lb4 lb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xp4b lb4 lb3 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
+xl4na la4 lb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xl4pa la4 lb4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
+xl4nb lb4 la4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xl4pb lb4 la4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
 
 * stage 5
-xn5a la5 la4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xp5a la5 la4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=0.87 as=1.74 pd=6.29 ps=12.58
-xn5b lb5 lb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xp5b lb5 lb4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=0.87 as=1.74 pd=6.29 ps=12.58
-xl5na la5 lb5 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl5pa la5 lb5 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xl5nb lb5 la5 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl5pb lb5 la5 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn5a la5 la4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xp5a la5 la4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
+xn5b lb5 lb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xp5b lb5 lb4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
+xl5na la5 lb5 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xl5pa la5 lb5 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
+xl5nb lb5 la5 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xl5pb lb5 la5 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
 
-* band banks on stages 1 to 5, half the ring's: bit 0 a half unit, bits 1 to 3 the ring's unit
-xc1a0 la1 la1_0 sky130_fd_pr__cap_mim_m3_1 w=1.02 l=1.02
+* band banks on stages 1 to 5, half the ring's: bit 0 a half unit (half the area with the 0.15 um
+* edge term at nominal), bits 1 to 3 the ring's unit
+xc1a0 la1 la1_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xs1a0 la1_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1a1 la1 la1_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xc1a1 la1 la1_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xs1a1 la1_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1a2 la1 la1_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+xc1a2 la1 la1_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
 xs1a2 la1_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1a3 la1 la1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+xc1a3 la1 la1_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
 xs1a3 la1_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b0 lb1 lb1_0 sky130_fd_pr__cap_mim_m3_1 w=1.02 l=1.02
+xc1b0 lb1 lb1_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xs1b0 lb1_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b1 lb1 lb1_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xc1b1 lb1 lb1_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xs1b1 lb1_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b2 lb1 lb1_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+xc1b2 lb1 lb1_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
 xs1b2 lb1_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b3 lb1 lb1_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+xc1b3 lb1 lb1_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
 xs1b3 lb1_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2a0 la2 la2_0 sky130_fd_pr__cap_mim_m3_1 w=1.02 l=1.02
+xc2a0 la2 la2_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xs2a0 la2_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2a1 la2 la2_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xc2a1 la2 la2_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xs2a1 la2_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2a2 la2 la2_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+xc2a2 la2 la2_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
 xs2a2 la2_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2a3 la2 la2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+xc2a3 la2 la2_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
 xs2a3 la2_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2b0 lb2 lb2_0 sky130_fd_pr__cap_mim_m3_1 w=1.02 l=1.02
+xc2b0 lb2 lb2_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xs2b0 lb2_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2b1 lb2 lb2_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xc2b1 lb2 lb2_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xs2b1 lb2_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2b2 lb2 lb2_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+xc2b2 lb2 lb2_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
 xs2b2 lb2_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2b3 lb2 lb2_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+xc2b3 lb2 lb2_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
 xs2b3 lb2_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3a0 la3 la3_0 sky130_fd_pr__cap_mim_m3_1 w=1.02 l=1.02
+xc3a0 la3 la3_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xs3a0 la3_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3a1 la3 la3_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xc3a1 la3 la3_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xs3a1 la3_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3a2 la3 la3_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+xc3a2 la3 la3_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
 xs3a2 la3_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3a3 la3 la3_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+xc3a3 la3 la3_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
 xs3a3 la3_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3b0 lb3 lb3_0 sky130_fd_pr__cap_mim_m3_1 w=1.02 l=1.02
+xc3b0 lb3 lb3_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xs3b0 lb3_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3b1 lb3 lb3_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xc3b1 lb3 lb3_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xs3b1 lb3_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3b2 lb3 lb3_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+xc3b2 lb3 lb3_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
 xs3b2 lb3_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3b3 lb3 lb3_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+xc3b3 lb3 lb3_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
 xs3b3 lb3_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a0 la4 la4_0 sky130_fd_pr__cap_mim_m3_1 w=1.02 l=1.02
+xc4a0 la4 la4_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xs4a0 la4_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a1 la4 la4_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xc4a1 la4 la4_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xs4a1 la4_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a2 la4 la4_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+xc4a2 la4 la4_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
 xs4a2 la4_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a3 la4 la4_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+xc4a3 la4 la4_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
 xs4a3 la4_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b0 lb4 lb4_0 sky130_fd_pr__cap_mim_m3_1 w=1.02 l=1.02
+xc4b0 lb4 lb4_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xs4b0 lb4_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b1 lb4 lb4_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xc4b1 lb4 lb4_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xs4b1 lb4_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b2 lb4 lb4_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+xc4b2 lb4 lb4_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
 xs4b2 lb4_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b3 lb4 lb4_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+xc4b3 lb4 lb4_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
 xs4b3 lb4_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5a0 la5 la5_0 sky130_fd_pr__cap_mim_m3_1 w=1.02 l=1.02
+xc5a0 la5 la5_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xs5a0 la5_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5a1 la5 la5_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xc5a1 la5 la5_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xs5a1 la5_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5a2 la5 la5_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+xc5a2 la5 la5_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
 xs5a2 la5_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5a3 la5 la5_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+xc5a3 la5 la5_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
 xs5a3 la5_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5b0 lb5 lb5_0 sky130_fd_pr__cap_mim_m3_1 w=1.02 l=1.02
+xc5b0 lb5 lb5_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
 xs5b0 lb5_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5b1 lb5 lb5_1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xc5b1 lb5 lb5_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 xs5b1 lb5_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5b2 lb5 lb5_2 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+xc5b2 lb5 lb5_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
 xs5b2 lb5_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5b3 lb5 lb5_3 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+xc5b3 lb5 lb5_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
 xs5b3 lb5_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * the ring's detector and receiver gates at half width on stages 1 to 5; la1 and la5 carry the
@@ -201,10 +202,10 @@ xd5b vss lb5 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 
 xq5b vrep lb5 vrep vrep sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * stage 5 drives the gates of a sixth stage
-xn6a vss la5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp6a vrep la5 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn6b vss lb5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp6b vrep lb5 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn6a vss la5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp6a vrep la5 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xn6b vss lb5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp6b vrep lb5 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * detectors precharge while the reference is low; weak, so that they lose to the pull-down
 xps s_b rbuf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
