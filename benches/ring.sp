@@ -72,10 +72,9 @@ let bit1 = 0
 let bit2 = 0
 let bit3 = 0
 
-* run length from the previous band's period
-* Bands run fastest first at each edge, and each run takes 60 steps and 36 periods of 1.3 times
-* the previous band's period (40 ns at least), measured over its last 45 %. A slow band at ss
-* needs up to about ten periods to leave the latched state.
+* bands run fastest first at each edge; each run takes 60 steps a period and 36 periods of 1.3
+* times the previous band's period (40 ns at least) and is measured over its last 45 %, well after
+* the few periods the ring takes to leave the latched state
 foreach edge 0.693 0.567
   alterparam vfrac = $edge
   let guess = 0.4e-9

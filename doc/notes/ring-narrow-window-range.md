@@ -8,15 +8,12 @@ The slow end needs a larger bank in proportion to the lighter node. The band uni
 
 The ring bench now measures every band at the narrow window edges, with the detector load ac coupled onto its gate bias as in the detector, and a run length that follows the band's period.
 
-| corner | band 0 at narrow top | band 15 at narrow bottom | worst adjacent overlap |
-|---|---|---|---|
-| tt, before | 1031 MHz at 0.75 vdd | 294 MHz at 0.53 vdd | 94 % (0.53 to 0.75 vdd) |
-| ss, before | 643 MHz | 227 MHz | |
-| ff, before | 1237 MHz | 528 MHz | |
-| tt | 1091 MHz | 296 MHz | 79 % |
-| ss | 783 MHz | 194 MHz | 78 % |
-| ff | 1485 MHz | 462 MHz | 81 % |
+| corner | band 0 at narrow top, before | after | band 15 at narrow bottom, before | after | worst adjacent overlap, after |
+|---|---|---|---|---|---|
+| tt | 898 MHz | 1091 MHz | 342 MHz | 296 MHz | 79 % |
+| ss | 643 MHz | 783 MHz | 227 MHz | 194 MHz | 78 % |
+| ff | 1237 MHz | 1485 MHz | 528 MHz | 462 MHz | 81 % |
 
-The rows after the change are from the ring bench at each corner. The ss and ff rows before it are from scratch runs of the same circuit at the narrow edges, and the tt row before it from the ring bench at the old edges. At 600 MHz and tt the ring draws 1.07 mA (1.22 mW) against 0.86 mA before, and its gain is 1079 MHz/V against 1008 MHz/V (ring_vctrl bench). Over N = 10 to 14 at the three corners the gain across the narrow window of the searched band is 967 to 1279 MHz/V, which puts the trimmed rd code between 7 and 12.
+The figures after the change are from the ring bench at each corner, those before it from scratch runs of the same circuit with the previous ring. At 600 MHz and tt the ring draws 1.07 mA (1.22 mW) against 0.86 mA before, and its gain is 1079 MHz/V against 1008 MHz/V (ring_vctrl bench). Over N = 10 to 14 at the three corners the gain across the narrow window of the searched band is 967 to 1279 MHz/V, which puts the trimmed rd code between 7 and 12.
 
 Band 0 at the narrow top at ff is now 1485 MHz, 19 % above the 1251 MHz that the divider was counted at before, so the acquisition bench must count faster there.
