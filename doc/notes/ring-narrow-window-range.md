@@ -16,6 +16,6 @@ The ring bench now measures every band at the narrow window edges, with the dete
 
 The figures after the change are from the ring bench at each corner, those before it from scratch runs of the same circuit with the previous ring. At 600 MHz and tt the ring draws 1.07 mA (1.22 mW) against 0.86 mA before, and its gain is 1079 MHz/V against 1008 MHz/V (ring_vctrl bench). Over N = 10 to 14 at the three corners the gain across the narrow window of the searched band is 967 to 1279 MHz/V, which puts the trimmed rd code between 7 and 12.
 
-With the replica following the ring, T_P at tp code 4 is 1.004, 0.999 and 0.993 of half the ring period at N = 10, 12 and 14 at tt, 0.991, 0.984 and 0.967 at ss, and 1.017, 1.018 and 1.013 at ff, and stays within -2.5 to +1.5 % after supply and temperature drift (pulsegen bench). The replica's half-unit bit 0 keeps the same minimum switch as a full unit, which may explain ss at N = 14 (band 0) lying furthest from 1.
+With the replica following the ring, T_P at tp code 4 is 1.004, 0.999 and 0.993 of half the ring period at N = 10, 12 and 14 at tt, 0.991, 0.984 and 0.967 at ss, and 1.017, 1.018 and 1.013 at ff, and stays within -2.5 to +1.5 % after supply and temperature drift (pulsegen bench).
 
 Band 0 at the narrow top at ff is now 1485 MHz, 19 % above the 1251 MHz that the divider was counted at before, so the acquisition bench must count faster there.
