@@ -29,6 +29,7 @@ RING_PERIOD_GUESS = (0.8e-9, 1.4e-9)
 TRIM_SETTLE_V = 1e-3
 KPD_STEP_S = 30e-12
 KPD_WINDOWS = 7
+DROP_TOLERANCE_V = 2e-3
 VI_FIT_TOP_HZ = 30e6
 DETECTOR_STEP = 20e-12
 
@@ -146,6 +147,18 @@ def geometric_limit(samples):
     if math.sqrt(residual / d.size) > 0.005 * np.max(np.abs(d)):
         raise BlockError("samples do not follow a single geometric approach")
     return float(amplitude), float(q)
+
+
+def settled_level(samples, tolerance):
+    """Level that samples approach: the limit of a geometric approach or, where they ring
+    about their end instead, the mean of the last three when those lie within tolerance."""
+    try:
+        return geometric_limit(samples)[0]
+    except BlockError:
+        last = np.asarray(samples, dtype=float)[-3:]
+        if last.size == 3 and np.all(np.isfinite(last)) and np.ptp(last) <= tolerance:
+            return float(np.mean(last))
+        raise
 
 
 # small-signal fits
@@ -827,7 +840,8 @@ def measure_detector(session, setups, codes):
         kpd = -amplitude / shift / (2 * np.pi * ratio * F_REF)
         result["kpd_v_per_rad"][str(ratio)] = abs(kpd)
         result["tp_s"][str(ratio)] = 0.5 * (late["tp"] + early["tp"])
-        drop = [geometric_limit(run["drop"])[0] for run in runs]
+        # the common mode only sets the V/I converter's bias point: 2 mV is close enough
+        drop = [settled_level(run["drop"], DROP_TOLERANCE_V) for run in runs]
         result["vs_drop_v"][str(ratio)] = float(np.mean(drop))
         steady = [run["diff"][-1] for run in runs]
         slope = (late["current"] - early["current"]) / (steady[0] - steady[1])

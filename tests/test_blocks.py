@@ -38,6 +38,19 @@ def test_geometric_limit_of_a_known_approach():
         blocks.geometric_limit([0.01, 0.02, float("nan"), 0.03])
 
 
+def test_settled_level_of_an_overshoot():
+    # the detector's common-mode drop at tt: it overshoots by 0.3 mV, so no single geometric
+    # approach fits, and the last three samples stand
+    drop = [0.06712, 0.084535, 0.092542, 0.095171, 0.095428, 0.095111]
+    assert blocks.settled_level(drop, 2e-3) == pytest.approx(0.09524, abs=1e-5)
+    n = np.arange(6)
+    assert blocks.settled_level(0.08 - 0.05 * 0.5 ** n, 2e-3) == pytest.approx(0.08, rel=1e-6)
+    with pytest.raises(BlockError):
+        blocks.settled_level([0.0, 0.02, 0.0, 0.02, 0.0, 0.02], 2e-3)
+    with pytest.raises(BlockError):
+        blocks.settled_level([0.06, 0.08, 0.09, 0.0955, float("nan"), 0.095], 2e-3)
+
+
 def test_decay_time_constant():
     t = np.linspace(0, 60e-9, 601)
     assert blocks.decay_tau(t, 0.05 * np.exp(-t / 46e-9), 10e-9, 30e-9) == pytest.approx(46e-9, rel=1e-3)
