@@ -120,13 +120,26 @@ xba1 vdd ba1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=260
 xba2 vcasp vcasp ba1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.6 ps=14.6
 xba3 vcasp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.13 as=0.13 pd=1.48 ps=1.48
 
-* track low parks both output cascode gates at the rails, which cuts the path from out
+* track low parks both output cascode gates at the rails, which cuts the path from out, and
+* opens a dump cascode beside each, so that f2 and n2d keep their working levels. Without
+* the dumps f2 rose to vdd and n2d fell to vss while out was cut; the long units and the pf
+* and ibias nodes then took over 10 us to come back, and out carried a current decaying
+* from 115 na at hand-over (ss, 125 c), which the loop followed as a slow phase drift.
 xt1 gcas track vcasp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt2 gcas track vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt3 gcasn track vcasn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt4 gcasn trackb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt5 trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt6 trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xt7 gcasd trackb vcasp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt8 gcasd trackb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt9 gcasnd trackb vcasn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt10 gcasnd track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pmos dump a quarter of xc2, so that its junction costs the f2 pole only about 1 %; it
+* holds f2 31 mv above its level in track (ss, 125 c), with the f2 units still saturated.
+* The nmos dump is like xn2k: n2d carries no signal.
+xc2d vss gcasd f2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2kd vdd gcasnd n2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 
 * steering enables, only while track is low
 xe1 upb steer_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
