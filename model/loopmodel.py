@@ -715,9 +715,22 @@ def _first_rise(t, v, level=0.5):
     return None if index.size == 0 else float(t[index[0]])
 
 
+class Unsettled(RuntimeError):
+    """The phase was still moving at the end of a run."""
+
+
 def lock_time(params, n, work):
-    """Microseconds from en until locked is asserted and the phase has settled."""
-    run = cold_start(params, n, work)
+    """Microseconds from en until locked is asserted and the phase has settled.
+
+    A loop that still rings AFTER_LOCK after locked is run again to the full limit, so that a
+    poorly damped loop gives its settling time instead of stopping the bench."""
+    try:
+        return _settled_lock(params, cold_start(params, n, work), n)
+    except Unsettled:
+        return _settled_lock(params, cold_start(params, n, work, after_lock_s=None), n)
+
+
+def _settled_lock(params, run, n):
     t, waves = run["t"], run["waves"]
     t_fail = _first_rise(t, waves["fail"])
     if t_fail is not None:
@@ -742,7 +755,7 @@ def lock_time(params, n, work):
     final = float(np.median(offsets[-20:]))
     outside = np.flatnonzero(np.abs(offsets - final) > SETTLED_S)
     if outside.size and outside[-1] >= offsets.size - 20:
-        raise RuntimeError(f"N = {n}: phase has not settled {AFTER_LOCK * 1e6:.0f} us after lock")
+        raise Unsettled(f"N = {n}: phase has not settled {(t[-1] - t_locked) * 1e6:.0f} us after lock")
     t_settled = float(refs[outside[-1] + 1]) if outside.size else float(refs[0])
     return (max(t_locked, t_settled) - run["t_en"]) * 1e6
 
