@@ -1,5 +1,6 @@
 """Block benches at the crossing corners, recorded in doc/crossings.rst."""
 
+import os
 import re
 import subprocess
 import sys
@@ -8,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 CORNERS = ["slow_cold", "fast_hot", "slow_passives_low", "fast_passives_high"]
+CORES = os.environ.get("CROSSINGS_CORES", "8")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 
 
@@ -17,7 +19,7 @@ def benches():
 
 def simulate(corner, names, samples, out):
     command = ["signoff", "sim", CONFIG, *names, "--corner", corner, "--samples", str(samples),
-               "-j", "8", "--out", str(out)]
+               "-j", CORES, "--out", str(out)]
     print("#", " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / "sim.log").parent.mkdir(parents=True, exist_ok=True)
@@ -36,9 +38,7 @@ def figures(log):
 
 def main():
     build = ROOT / "build" / "crossings"
-    status = {}
-    for corner in CORNERS:
-        status[corner] = simulate(corner, benches(), 0, build / corner)
+    status = {"corners": simulate(",".join(CORNERS), benches(), 0, build / "corners")}
     status["slow_cold samples"] = simulate("slow_cold", ["buffer"], 30, build / "samples")
 
     lines = ["Crossing runs", "=============", "",
@@ -53,8 +53,8 @@ def main():
                   "   * - figure", *[f"     - {corner}" for corner in CORNERS]]
         table = {}
         for corner in CORNERS:
-            logs = sorted((build / corner).glob(f"spec/{name}/*/run.log"))
-            table[corner] = figures(logs[0]) if logs else None
+            log = build / "corners" / "spec" / name / corner / "run.log"
+            table[corner] = figures(log) if log.exists() else None
         keys = sorted({key for found in table.values() if found for key in found})
         for key in keys:
             cells = []
