@@ -152,7 +152,9 @@ let nnow = 0
 let tring = 0
 let ftarget = 0
 let band = 0
-let bit = 0
+let above = 0
+let below = 0
+let guess = 0
 let trial = 0
 let fnow = 0
 let vnow = 0
@@ -256,18 +258,24 @@ alter vrd3 dc = $&bitv
 let bitv = vddv*floor(code/16)
 alter vrd4 dc = $&bitv
 
-* band and vctrl for N*50 MHz: binary band search at mid-window, then vctrl by secant,
-* each from a short run measured from 10 ns
+* band and vctrl for N*50 MHz: the highest band that reaches N*50 MHz at mid-window, then
+* vctrl by secant, each from a short run measured from 10 ns. The band search guesses from the
+* last measured band, taking the period as growing by about 12 % of band 0's per code, and
+* stops once the bands on either side of the boundary are measured. It starts at band 6, where
+* N = 12 falls at tt, and at the N = 12 band for the other ratios.
 alter vldo dc = $&vddv
 alter @ikick[pwl] = kick_on
 while nidx < ratios
   let nnow = nlist[nidx]
   let ftarget = nnow*50e6
-  let band = 0
-  let bit = 8
+  let trial = 6
+  if nidx > 0
+    let trial = bandn[0]
+  end
+  let above = -1
+  let below = 16
   alter vset dc = $&vmid
-  while bit >= 1
-    let trial = band + bit
+  while below - above > 1
     if fband[trial] = 0
       let bitv = vddv*(trial - 2*floor(trial/2))
       alter vb0 dc = $&bitv
@@ -284,10 +292,23 @@ while nidx < ratios
       meas tran trl when vd=0 rise=last
       let fband[trial] = floor((trl-tr1)/(tr2-tr1)+0.5)/(trl-tr1)
     end
+    let guess = floor(((1 + 0.12*trial)*fband[trial]/ftarget - 1)/0.12)
     if fband[trial] >= ftarget
-      let band = trial
+      let above = trial
+    else
+      let below = trial
     end
-    let bit = bit/2
+    let trial = guess
+    if trial < above + 1
+      let trial = above + 1
+    end
+    if trial > below - 1
+      let trial = below - 1
+    end
+  end
+  let band = above
+  if above < 0
+    let band = 0
   end
   let bitv = vddv*(band - 2*floor(band/2))
   alter vb0 dc = $&bitv
@@ -348,8 +369,8 @@ alter @ikick[pwl] = kick_off
 alter @vmark[pwl] = marks_on
 alter @vref[pulse] = [ 0 $&vddv 1.96n 80p 80p 9.92n 20n ]
 
-* At each N, from where the ring crosses against the centre of p with lag = 0, two runs near
-* lock (12 windows at N = 12, 9 at N = 10 and 14); the second steps by the first's error over
+* At each N, from where the ring crosses against the centre of p with lag = 0 (the first window
+* only, so that run stops at 8 ns), two runs near lock (12 windows at N = 12, 9 at N = 10 and 14); the second steps by the first's error over
 * about 0.4 nA/ps, 20 to 100 ps. The last three window averages of their difference,
 * extrapolated as a geometric series, give the settled gain.
 let nidx = 0
@@ -399,7 +420,7 @@ while nidx < ratios
     alter @vrp[pulse] = [ 0 $&vnow $&td 200p 200p $&pw $&tring ]
     alter @vrn[pulse] = [ $&vnow 0 $&td 200p 200p $&pw $&tring ]
     if n = -1
-      tran 10p 24n 0 100p
+      tran 10p 8n 0 100p
       meas tran tpr when v(p)=0.9 rise=1
       meas tran tpf when v(p)=0.9 fall=1
       let tfrom = (tpr+tpf)/2-tring/2

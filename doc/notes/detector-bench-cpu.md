@@ -52,3 +52,30 @@ K_PD at N = 10 is the one figure that moved by more than 0.1 %. Its three window
 At the ss corner the figures after the change were offset_ps -9.91, kpd_n12 0.1105 and k 0.3526 to 0.4264. The k sweep at ss was compared before and after on its own (T_DIS held at 20 ns, cs = 1 from the RC timer run at ss), and agreed within 9e-5.
 
 Most of the remaining time goes to the gain and offset runs (225 s of a sample, about 560 s of a corner). About 250 of the 590 time points in each 20 ns period fall in the 2.2 ns breakpoint train around the window. The band search takes another 95 s of a sample. Shorter ring runs would not give the same band and vctrl, because the regulated ring's period still moves by 0.1 to 0.3 % until 15 to 25 ns after start-up.
+
+## Second attempt
+
+The figures below come from the present circuits (the ring, pulse generator and V/I converter changed since the first attempt), so they do not match the tables above. Samples were run by hand with the tt sample header of a signoff run, MC_MM_SWITCH = 1 and the seed set in it.
+
+Two changes cut the time points and leave every printed figure unchanged to all printed digits:
+
+- The band search measures the band its guess names and stops once both bands on either side of the N·50 MHz boundary are measured. The guess takes the period at mid-window as growing by 12 % of band 0's per code, from the last band measured. It starts at band 6 for N = 12 and at the N = 12 band for N = 10 and 14. The band found is the same as the binary search's, because the frequency falls with the code. A sample needs 2 ring runs instead of 4 before the secant, and the tt corner run needs 6 instead of 8.
+- The lag run reads only the first window, so it stops at 8 ns instead of 24 ns. Its first nanoseconds have the same time points, and tpr, tpf and tx were equal to all digits.
+
+| Mismatch sample, tt | Seed 1 | Seed 2 | Seed 3 |
+|---|---|---|---|
+| time points, before | 20,236 | 20,253 | 20,201 |
+| time points, after | 18,066 | 18,093 | 18,038 |
+| CPU before | 291 s | 272 s | 209 s |
+| CPU after | 223 s | 255 s | 202 s |
+| band and vctrl at N = 12 (V) | 6, 1.1398 | 6, 1.12986 | 6, 1.13606 |
+| rc_count, cs_code | 41, 3 | 41, 3 | 42, 3 |
+| i_tail_ua, itrd_v | 24.845, 4.7628 | 24.772, 4.7478 | 24.888, 4.7853 |
+| offset_ps | -4.5576 | -2.5238 | 5.2150 |
+| kpd_v_per_rad, tp_ns | 0.116773, 0.8415 | 0.117218, 0.8406 | 0.116466, 0.8433 |
+
+The figures were the same before and after in every seed. The CPU time followed the machine's load more than the deck (load average 4 to 9), so the time points are the better comparison: a sample needs 11 % fewer. The detector bench at tt (signoff sim) went from 53,196 to 50,082 time points and gave the same figures, k included. Its CPU time was 923 s before and 657 s after, under different loads.
+
+The two 12-window gain and offset runs are 14,070 of a sample's 18,050 time points, so a sample cannot reach 150 s while they stay. Taking the offset from fewer windows was measured and rejected. The offset computed from each window of the two runs (the two runs paired at the same window) does not approach its end geometrically before window 8, and fits of A + B·q^n to windows 4 to 10 missed the 12-window figure by 1 to 18 ps across the three seeds. The pulse generator's replica regulator settles for about 200 ns after the first reference edge, and the centre of p moves by about 55 ps over the first 8 windows. At window 12 the paired offset still moves by 0.1 to 0.4 ps a window in seeds 1 and 3 (seed 3 reads 4.25, 4.58, 5.00 and 5.22 ps at windows 9 to 12).
+
+Choosing the operating-point method was also measured. Source stepping and spice3 gmin stepping were slower than dynamic gmin stepping, and each operating point takes only about 1.2 s.
