@@ -74,8 +74,18 @@ Two changes cut the time points and leave every printed figure unchanged to all 
 | offset_ps | -4.5576 | -2.5238 | 5.2150 |
 | kpd_v_per_rad, tp_ns | 0.116773, 0.8415 | 0.117218, 0.8406 | 0.116466, 0.8433 |
 
-The figures were the same before and after in every seed. The CPU time followed the machine's load more than the deck (load average 4 to 9), so the time points are the better comparison: a sample needs 11 % fewer. The detector bench at tt (signoff sim) went from 53,196 to 50,082 time points and gave the same figures, k included. Its CPU time was 923 s before and 657 s after, under different loads.
+The figures were the same before and after in every seed. The CPU times in this table were taken one run after another while the load average moved between 4 and 9, and they follow the load more than the deck. Seed 1 was run again with the two decks side by side, and ngspice's own accounting split its time:
 
-The two 12-window gain and offset runs are 14,070 of a sample's 18,050 time points, so a sample cannot reach 150 s while they stay. Taking the offset from fewer windows was measured and rejected. The offset computed from each window of the two runs (the two runs paired at the same window) does not approach its end geometrically before window 8, and fits of A + B·q^n to windows 4 to 10 missed the 12-window figure by 1 to 18 ps across the three seeds. The pulse generator's replica regulator settles for about 200 ns after the first reference edge, and the centre of p moves by about 55 ps over the first 8 windows. At window 12 the paired offset still moves by 0.1 to 0.4 ps a window in seeds 1 and 3 (seed 3 reads 4.25, 4.58, 5.00 and 5.22 ps at windows 9 to 12).
+| Part of a sample, seed 1 | CPU before | CPU after |
+|---|---|---|
+| operating point and RC timer | 6 s | 6 s |
+| band search and vctrl (ring runs) | 88 s (6) | 61 s (4) |
+| lag run | 15 s | 6 s |
+| gain and offset runs | 208 s | 191 s |
+| whole run, with loading | 326 s | 273 s |
+
+The two gain and offset runs do the same work in both decks, so their 17 s difference is the noise of the machine. The detector bench at tt (signoff sim) went from 53,196 to 50,082 time points and gave the same figures, k included. Its CPU time was 923 s before and 657 s after, under different loads. At ss the two decks ran side by side: 51,114 and 49,667 time points, 991 s and 939 s, and the same figures (offset_ps -10.146, kpd_n12 0.11033, k 0.3527 to 0.4262). The band search at ss needs 12 ring runs in both decks.
+
+The two 12-window gain and offset runs are 14,070 of a sample's 18,050 time points and about 190 s of its CPU time, so a sample cannot reach 150 s while they stay. Taking the offset from fewer windows was measured and rejected. The offset computed from each window of the two runs (the two runs paired at the same window) does not approach its end geometrically before window 8, and fits of A + B·q^n to windows 4 to 10 missed the 12-window figure by 1 to 18 ps across the three seeds. The pulse generator's replica regulator settles for about 200 ns after the first reference edge, and the centre of p moves by about 55 ps over the first 8 windows. Even the 12-window figure is not settled to a fraction of a ps. From window 9 to 12 the paired offset scatters by 0.5 ps in seed 1 and still rises by 0.1 to 0.4 ps a window in seeds 2 and 3 (seed 3 reads 4.25, 4.58, 5.00 and 5.22 ps).
 
 Choosing the operating-point method was also measured. Source stepping and spice3 gmin stepping were slower than dynamic gmin stepping, and each operating point takes only about 1.2 s.
