@@ -88,4 +88,4 @@ The two gain and offset runs do the same work in both decks, so their 17 s diffe
 
 The two 12-window gain and offset runs are 14,070 of a sample's 18,050 time points and about 190 s of its CPU time, so a sample cannot reach 150 s while they stay. Taking the offset from fewer windows was measured and rejected. The offset computed from each window of the two runs (the two runs paired at the same window) does not approach its end geometrically before window 8, and fits of A + B·q^n to windows 4 to 10 missed the 12-window figure by 1 to 18 ps across the three seeds. The pulse generator's replica regulator settles for about 200 ns after the first reference edge, and the centre of p moves by about 55 ps over the first 8 windows. Even the 12-window figure is not settled to a fraction of a ps. From window 9 to 12 the paired offset scatters by 0.5 ps in seed 1 and still rises by 0.1 to 0.4 ps a window in seeds 2 and 3 (seed 3 reads 4.25, 4.58, 5.00 and 5.22 ps).
 
-Choosing the operating-point method was also measured. Source stepping and spice3 gmin stepping were slower than dynamic gmin stepping, and each operating point takes only about 1.2 s.
+The operating points have little to give. Loading the sample deck and six operating points took 14.4 s with dynamic gmin stepping, 17.4 s with source stepping and 21.0 s with spice3 gmin stepping (which failed and fell back), and 12.5 s with the direct Newton attempt restored, a difference within the machine's noise. Each operating point costs about 1.2 s.
