@@ -9,6 +9,8 @@ module cspll_ctrl #(
   parameter int FINE_ENTRY     = 1,
   parameter int FINE_EXIT      = 16,
   parameter int ADAPT_MIN      = 4,
+  parameter int NARROW_LOW     = 17,
+  parameter int NARROW_HIGH    = 12,
   parameter int PULLIN_WAIT    = 100,
   parameter int WIDE_SETTLE    = 8,
   parameter int CONFIRM_PERIOD = 4096
@@ -93,6 +95,8 @@ module cspll_ctrl #(
     .FINE_ENTRY     (FINE_ENTRY),
     .FINE_EXIT      (FINE_EXIT),
     .ADAPT_MIN      (ADAPT_MIN),
+    .NARROW_LOW     (NARROW_LOW),
+    .NARROW_HIGH    (NARROW_HIGH),
     .PULLIN_WAIT    (PULLIN_WAIT),
     .WIDE_SETTLE    (WIDE_SETTLE),
     .CONFIRM_PERIOD (CONFIRM_PERIOD)

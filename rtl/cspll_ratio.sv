@@ -1,6 +1,6 @@
 // rd = clamp(round(base * scale / (2 d)) - 20, 0, 31); base * scale is formed
 // by shift and add, most significant bit first, then rd is the number of k in
-// 21..51 with (2k - 1) d <= base * scale. The inputs must hold until done.
+// 21..51 with (2k - 1) d <= base * scale. The inputs must hold while busy.
 module cspll_ratio (
   input  logic        clk,
   input  logic        rst_n,
@@ -9,7 +9,6 @@ module cspll_ratio (
   input  logic [19:0] base,
   input  logic [5:0]  scale,
   output logic        busy,
-  output logic        done,
   output logic [4:0]  rd
 );
 
@@ -25,10 +24,8 @@ module cspll_ratio (
       index   <= '0;
       forming <= 1'b0;
       busy    <= 1'b0;
-      done    <= 1'b0;
       rd      <= '0;
     end else begin
-      done <= 1'b0;
       if (start) begin
         limit   <= '0;
         product <= 20'(d) * 20'd41;
@@ -46,7 +43,6 @@ module cspll_ratio (
           product <= product + {6'd0, d, 1'b0};
         end else begin
           busy <= 1'b0;
-          done <= 1'b1;
         end
       end
     end

@@ -9,6 +9,8 @@ module cspll_seq #(
   parameter int FINE_ENTRY     = 1,
   parameter int FINE_EXIT      = 16,
   parameter int ADAPT_MIN      = 4,
+  parameter int NARROW_LOW     = 17,
+  parameter int NARROW_HIGH    = 12,
   parameter int PULLIN_WAIT    = 100,
   parameter int WIDE_SETTLE    = 8,
   parameter int CONFIRM_PERIOD = 4096
@@ -58,6 +60,8 @@ module cspll_seq #(
   localparam int SEARCH_SETTLE = TRIM_SETTLE > DIV_SETTLE ? TRIM_SETTLE : DIV_SETTLE;
   localparam int GAIN_MIN      = STEER_GAIN / 4 > 1 ? STEER_GAIN / 4 : 1;
   localparam int GAIN_MAX      = STEER_GAIN * 4 < 255 ? STEER_GAIN * 4 : 255;
+  // STEER_GAIN holds at 1000 MHz/V, where the trim difference is 307.2
+  localparam int GAIN_SCALED   = STEER_GAIN * 1536;
 
   localparam logic [1:0] PRESET_OFF = 2'b00;
   localparam logic [1:0] PRESET_MID = 2'b01;
@@ -119,6 +123,8 @@ module cspll_seq #(
   logic        pushed_negative;
   logic [7:0]  pushed_size;
   logic [7:0]  blank;
+  logic        early_faster;
+  logic        early_slower;
 
   logic        count_start;
   logic [7:0]  count_periods;
@@ -130,8 +136,11 @@ module cspll_seq #(
   logic [19:0] ratio_base;
   logic [5:0]  ratio_scale;
   logic        ratio_busy;
-  logic        ratio_done;
   logic [4:0]  ratio_rd;
+
+  logic [20:0] quotient_a;
+  logic        quotient_busy;
+  logic [7:0]  quotient;
 
   cspll_ring_count ring_count (
     .clk       (clk),
@@ -152,8 +161,17 @@ module cspll_seq #(
     .base  (ratio_base),
     .scale (ratio_scale),
     .busy  (ratio_busy),
-    .done  (ratio_done),
     .rd    (ratio_rd)
+  );
+
+  cspll_quotient gain_quotient (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .start (ratio_start),
+    .a     (quotient_a),
+    .b     (ratio_d),
+    .busy  (quotient_busy),
+    .q     (quotient)
   );
 
   // count error against the target n times the periods counted
@@ -177,6 +195,18 @@ module cspll_seq #(
   logic [9:0]  trim_clamped;
   logic [13:0] lock_offset;
   logic        lock_within;
+  logic [13:0] trim_sum;
+  logic [11:0] trim_target;
+  logic [16:0] trim_excess;
+  logic        beyond_low;
+  logic        beyond_high;
+  logic        near_low;
+  logic        near_high;
+  logic [1:0]  start_tap;
+  logic [12:0] start_count;
+  logic [7:0]  gain_measured;
+  logic        step_faster;
+  logic        step_slower;
 
   always_comb begin
     case (length)
@@ -191,6 +221,8 @@ module cspll_seq #(
     band_kept      = count_value < {2'd0, target} ? band & ~search_bit : band;
     outside        = win_hi || win_lo;
     toward_edge    = (win_hi && !error_positive) || (win_lo && !error_negative);
+    step_faster    = toward_edge ? win_hi : early_faster;
+    step_slower    = toward_edge ? win_lo : early_slower;
   end
 
   // gain follows the last push: halved after an overshoot, raised by half
@@ -259,6 +291,49 @@ module cspll_seq #(
     end
   end
 
+  // lock voltage from the line through the two trim counts, in sixteenths
+  // of the tap span from mid-window; steering starts from the nearest tap,
+  // and a target beyond a narrow window edge steps the band before any push
+  always_comb begin
+    trim_sum    = {1'b0, low_count} + {1'b0, count_value};
+    trim_target = {n, 8'd0};
+    if (trim_sum >= {2'd0, trim_target})
+      trim_excess = {trim_sum - {2'd0, trim_target}, 3'd0};
+    else
+      trim_excess = {{2'd0, trim_target} - trim_sum, 3'd0};
+    near_low    = trim_sum > {2'd0, trim_target} && 20'(trim_excess) > 20'(trim_new) * 20'd4;
+    near_high   = trim_sum < {2'd0, trim_target} && 20'(trim_excess) > 20'(trim_new) * 20'd4;
+    beyond_low  = trim_sum > {2'd0, trim_target}
+                  && 20'(trim_excess) > 20'(trim_new) * 20'(NARROW_LOW);
+    beyond_high = trim_sum < {2'd0, trim_target}
+                  && 20'(trim_excess) > 20'(trim_new) * 20'(NARROW_HIGH);
+    if (near_low) begin
+      start_tap   = PRESET_LOW;
+      start_count = low_count >> 2;
+    end else if (near_high) begin
+      start_tap   = PRESET_HIGH;
+      start_count = count_value >> 2;
+    end else begin
+      start_tap   = PRESET_MID;
+      start_count = 13'(trim_sum >> 3);
+    end
+  end
+
+  // push gain for the measured ring gain: STEER_GAIN * 307.2 / dC after the
+  // trim, and scaled by Cb / Ca at a band step
+  always_comb begin
+    if (state == STEP_CALC)
+      quotient_a = 21'(gain) * 21'(before_count);
+    else
+      quotient_a = 21'(GAIN_SCALED);
+    if (quotient < 8'(GAIN_MIN))
+      gain_measured = 8'(GAIN_MIN);
+    else if (quotient > 8'(GAIN_MAX))
+      gain_measured = 8'(GAIN_MAX);
+    else
+      gain_measured = quotient;
+  end
+
   // lock test on a 128-cycle count
   always_comb begin
     lock_offset = {1'b0, count_value} - {3'd0, n, 7'd0} + 14'(LOCK_TOL);
@@ -297,6 +372,8 @@ module cspll_seq #(
       pushed_negative <= 1'b0;
       pushed_size     <= '0;
       blank           <= '0;
+      early_faster    <= 1'b0;
+      early_slower    <= 1'b0;
       count_start     <= 1'b0;
       count_periods   <= 8'd16;
       ratio_start     <= 1'b0;
@@ -447,32 +524,35 @@ module cspll_seq #(
           TRIM_HIGH_COUNT: begin
             if (count_done) begin
               trim_difference <= trim_new;
-              measure         <= 13'(({1'b0, low_count} + {1'b0, count_value}) >> 3);
+              measure         <= start_count;
               length          <= LEN_32;
+              early_faster    <= beyond_high && band != 4'd0;
+              early_slower    <= beyond_low && band != 4'd15;
               if (trim_new[13] || trim_new == '0) begin
                 state     <= FAILED;
                 fail_code <= FAIL_TRIM;
               end else begin
                 ratio_start <= 1'b1;
-                preset      <= PRESET_MID;
+                preset      <= start_tap;
                 timer       <= 16'(PRESET_SETTLE);
                 state       <= TRIM_CALC;
               end
             end
           end
 
-          // back to mid-window while rd is found; the mean of the two trim
-          // counts, scaled to 32 cycles, stands for the first steering count
+          // to the starting tap while rd and the gain are found; its trim
+          // count, or the mean of both at mid-window, scaled to 32 cycles,
+          // stands for the first steering count
           TRIM_CALC: begin
             if (timer != '0) begin
               timer <= timer - 16'd1;
-            end else if (!ratio_start && !ratio_busy) begin
+            end else if (!ratio_start && !ratio_busy && !quotient_busy) begin
               rd         <= ratio_rd;
               preset     <= PRESET_OFF;
               iterations <= '0;
               steps      <= '0;
               next_fine  <= 1'b0;
-              gain       <= 8'(STEER_GAIN);
+              gain       <= gain_measured;
               pushed     <= 1'b0;
               state      <= STEER_EVAL;
             end
@@ -502,23 +582,25 @@ module cspll_seq #(
             end
           end
 
-          // outside the narrow window and not pulled back: step the band;
-          // hand-over only inside it
+          // outside the narrow window and not pulled back, or beyond it by
+          // the trim's prediction: step the band; hand-over only inside it
           STEER_EVAL: begin
-            if (toward_edge) begin
+            early_faster <= 1'b0;
+            early_slower <= 1'b0;
+            if (toward_edge || early_faster || early_slower) begin
               if (steps == 2'(MAX_STEPS)) begin
                 state     <= FAILED;
                 fail_code <= FAIL_STEP_LIMIT;
-              end else if (win_hi && band == 4'd0) begin
+              end else if (step_faster && band == 4'd0) begin
                 state     <= FAILED;
                 fail_code <= FAIL_BAND_FAST;
-              end else if (win_lo && band == 4'd15) begin
+              end else if (step_slower && band == 4'd15) begin
                 state     <= FAILED;
                 fail_code <= FAIL_BAND_SLOW;
               end else begin
                 before_count <= measure;
                 before_long  <= length == LEN_128;
-                band         <= win_hi ? band - 4'd1 : band + 4'd1;
+                band         <= step_faster ? band - 4'd1 : band + 4'd1;
                 next_fine    <= 1'b0;
                 pushed       <= 1'b0;
                 state        <= STEP_WAIT;
@@ -583,8 +665,9 @@ module cspll_seq #(
           end
 
           STEP_CALC: begin
-            if (ratio_done) begin
+            if (!ratio_start && !ratio_busy && !quotient_busy) begin
               rd         <= ratio_rd;
+              gain       <= gain_measured;
               steps      <= steps + 2'd1;
               iterations <= '0;
               state      <= STEER_EVAL;

@@ -128,6 +128,14 @@ module ctrl_tb;
   integer handovers = 0;
   integer rule_breaks = 0;
 
+  // pushes before the first band step of an acquisition
+  integer unstepped_pushes = 0;
+
+  always @(posedge steer_up or posedge steer_dn) begin
+    if (dut.steps == 2'd0)
+      unstepped_pushes = unstepped_pushes + 1;
+  end
+
   always @(posedge track) begin
     handovers = handovers + 1;
     if (magnitude(f_ring - goal_hz()) > handover_error)
@@ -184,6 +192,7 @@ module ctrl_tb;
     handover_error = 0.0;
     handovers = 0;
     rule_breaks = 0;
+    unstepped_pushes = 0;
     @(negedge clk);
     rst_n = 1'b1;
     origin = $realtime;
@@ -232,6 +241,14 @@ module ctrl_tb;
     if (count <= 58) return 1;
     return 0;
   endfunction
+
+  // ring scaled at the start of the trim so that the searched band locks at
+  // V_MID + offset
+  task automatic scale_after_search(input real offset, output integer trim_band);
+    wait_phase(4'd3, 40000.0);
+    trim_band = band;
+    ring_scale = goal_hz() / (TOP_HZ * (BAND_RATIO ** band) * (1.0 + SLOPE * offset));
+  endtask
 
   // a locked loop sits within a count of n times the reference
   task automatic check_lock(input string name, input real took, input integer trim_band);
@@ -368,6 +385,33 @@ module ctrl_tb;
     ring_scale = 0.80;
     wait_end(80000.0, took);
     check(fail && dut.fail_code == 7, $sformatf("three steps: fail code %0d", dut.fail_code));
+
+    // lock voltage predicted by the trim beyond a narrow edge: the band steps
+    // before any push
+    for (int side = 0; side < 2; side++) begin
+      string name;
+      name = side == 0 ? "beyond the low edge" : "beyond the high edge";
+      start_case(20.0, 1.0, 815.0);
+      scale_after_search(side == 0 ? -0.165 : 0.165, trim_band);
+      wait_phase(4'd4, 40000.0);
+      trim_rd = rd;
+      wait_end(40000.0, took);
+      check_lock(name, took, -1);
+      check(dut.steps == 1 && band == (side == 0 ? trim_band + 1 : trim_band - 1) && unstepped_pushes == 0,
+            $sformatf("%s: %0d steps from band %0d to %0d, %0d pushes before", name, dut.steps,
+                      trim_band, band, unstepped_pushes));
+      expected = $rtoi((trim_rd + 20) * (side == 0 ? 1.0 / BAND_RATIO : BAND_RATIO) - 20.0 + 0.5);
+      check(rd >= expected - 1 && rd <= expected + 1,
+            $sformatf("%s: rd %0d rescaled from %0d, expected %0d", name, rd, trim_rd, expected));
+    end
+
+    // predicted inside the edges: no step
+    start_case(20.0, 1.0, 815.0);
+    scale_after_search(-0.11, trim_band);
+    wait_end(40000.0, took);
+    check_lock("inside the low edge", took, trim_band);
+    check(dut.steps == 0 && band == trim_band,
+          $sformatf("inside the low edge: %0d steps from band %0d to %0d", dut.steps, trim_band, band));
 
     // illegal ratios are refused
     start_case(20.0, 1.0, 815.0);

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// cspll_ratio against integer round-half-up references of the trim and the
-// band-step rescale
+// cspll_ratio and cspll_quotient against integer round-half-up references of
+// the trim, the band-step rescale and the push gain
 module ratio_tb;
 
   logic        clk = 1'b0;
@@ -10,10 +10,26 @@ module ratio_tb;
   logic [12:0] d = '0;
   logic [19:0] base = '0;
   logic [5:0]  scale = '0;
-  logic        busy, done;
+  logic        busy;
   logic [4:0]  rd;
 
   cspll_ratio dut (.*);
+
+  logic        quotient_start = 1'b0;
+  logic [20:0] quotient_a = '0;
+  logic [12:0] quotient_b = '0;
+  logic        quotient_busy;
+  logic [7:0]  quotient;
+
+  cspll_quotient gain (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .start (quotient_start),
+    .a     (quotient_a),
+    .b     (quotient_b),
+    .busy  (quotient_busy),
+    .q     (quotient)
+  );
 
   always #10 clk = ~clk;
 
@@ -35,12 +51,34 @@ module ratio_tb;
     start = 1'b1;
     @(negedge clk);
     start = 1'b0;
-    while (!done) @(negedge clk);
+    while (busy) @(negedge clk);
     cases = cases + 1;
     if (rd !== 5'(expected)) begin
       failures = failures + 1;
       if (failures <= 20)
         $display("FAIL  %s: rd %0d, expected %0d", what, rd, expected);
+    end
+  endtask
+
+  // inputs change right after start, since the quotient takes them at start
+  task automatic divide(input longint a_in, input longint b_in, input string what);
+    longint expected;
+    expected = b_in == 0 ? 255 : (2 * a_in + b_in) / (2 * b_in);
+    if (expected > 255) expected = 255;
+    @(negedge clk);
+    quotient_a = 21'(a_in);
+    quotient_b = 13'(b_in);
+    quotient_start = 1'b1;
+    @(negedge clk);
+    quotient_start = 1'b0;
+    quotient_a = '1;
+    quotient_b = '0;
+    while (quotient_busy) @(negedge clk);
+    cases = cases + 1;
+    if (quotient !== 8'(expected)) begin
+      failures = failures + 1;
+      if (failures <= 20)
+        $display("FAIL  %s: quotient %0d, expected %0d", what, quotient, expected);
     end
   endtask
 
@@ -90,6 +128,33 @@ module ratio_tb;
     run(13'd8191, 20'd14080, 6'd51, 24, "largest divisor and limit");
     run(13'd8191, 20'd2000, 6'd20, 0, "below the range");
     run(13'd1, 20'd14080, 6'd51, 31, "above the range");
+
+    // push gain after the trim: 47 * 1536 / (5 dC)
+    for (difference = 1; difference <= 1023; difference++)
+      divide(47 * 1536, 5 * difference, $sformatf("gain dC %0d", difference));
+
+    // push gain at a band step: gain Cb / Ca, Ca scaled by 4 after a 128-cycle Cb
+    for (int value = 11; value <= 188; value += 7) begin
+      for (int count_before = 280; count_before <= 460; count_before += 23) begin
+        for (int count_after = 280; count_after <= 460; count_after += 17) begin
+          divide(value * count_before, count_after,
+                 $sformatf("gain %0d Cb %0d Ca %0d", value, count_before, count_after));
+          divide(value * (4 * count_before + 3), 4 * count_after,
+                 $sformatf("gain %0d long Cb %0d Ca %0d", value, 4 * count_before + 3, count_after));
+        end
+      end
+    end
+
+    // quotient limits and rounding at the top
+    divide(0, 300, "zero");
+    divide(2097151, 1, "largest a");
+    divide(2097151, 8191, "largest a and b");
+    divide(1000, 0, "b zero");
+    divide(511 * 100 / 2, 100, "255.5 saturates");
+    divide(509 * 100 / 2, 100, "254.5 rounds up");
+    divide(507 * 100 / 2, 100, "253.5 rounds up");
+    divide(149, 100, "1.49 rounds down");
+    divide(150, 100, "1.5 rounds up");
 
     $display("ratio_cases = %0d", cases);
     $display("failures = %0d", failures);
