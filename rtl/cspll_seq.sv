@@ -60,8 +60,9 @@ module cspll_seq #(
   localparam int SEARCH_SETTLE = TRIM_SETTLE > DIV_SETTLE ? TRIM_SETTLE : DIV_SETTLE;
   localparam int GAIN_MIN      = STEER_GAIN / 4 > 1 ? STEER_GAIN / 4 : 1;
   localparam int GAIN_MAX      = STEER_GAIN * 4 < 255 ? STEER_GAIN * 4 : 255;
-  // STEER_GAIN holds at 1000 MHz/V, where the trim difference is 307.2
-  localparam int GAIN_SCALED   = STEER_GAIN * 1536;
+  // STEER_GAIN holds at 1000 MHz/V, where dC is 307.2, or 1536 / 5
+  localparam int NOMINAL_TRIM  = 1536;
+  localparam int TAP_HALFWAY   = 4;
 
   localparam logic [1:0] PRESET_OFF = 2'b00;
   localparam logic [1:0] PRESET_MID = 2'b01;
@@ -138,7 +139,8 @@ module cspll_seq #(
   logic        ratio_busy;
   logic [4:0]  ratio_rd;
 
-  logic [20:0] quotient_a;
+  logic [7:0]  quotient_factor;
+  logic [12:0] quotient_multiplicand;
   logic        quotient_busy;
   logic [7:0]  quotient;
 
@@ -165,13 +167,14 @@ module cspll_seq #(
   );
 
   cspll_quotient gain_quotient (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .start (ratio_start),
-    .a     (quotient_a),
-    .b     (ratio_d),
-    .busy  (quotient_busy),
-    .q     (quotient)
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .start        (ratio_start),
+    .factor       (quotient_factor),
+    .multiplicand (quotient_multiplicand),
+    .divisor      (ratio_d),
+    .busy         (quotient_busy),
+    .q            (quotient)
   );
 
   // count error against the target n times the periods counted
@@ -196,12 +199,12 @@ module cspll_seq #(
   logic [13:0] lock_offset;
   logic        lock_within;
   logic [13:0] trim_sum;
-  logic [11:0] trim_target;
+  logic [13:0] trim_target;
+  logic        trim_fast;
   logic [16:0] trim_excess;
-  logic        beyond_low;
-  logic        beyond_high;
-  logic        near_low;
-  logic        near_high;
+  logic [19:0] edge_excess;
+  logic        beyond;
+  logic        near;
   logic [1:0]  start_tap;
   logic [12:0] start_count;
   logic [7:0]  gain_measured;
@@ -296,21 +299,16 @@ module cspll_seq #(
   // and a target beyond a narrow window edge steps the band before any push
   always_comb begin
     trim_sum    = {1'b0, low_count} + {1'b0, count_value};
-    trim_target = {n, 8'd0};
-    if (trim_sum >= {2'd0, trim_target})
-      trim_excess = {trim_sum - {2'd0, trim_target}, 3'd0};
-    else
-      trim_excess = {{2'd0, trim_target} - trim_sum, 3'd0};
-    near_low    = trim_sum > {2'd0, trim_target} && 20'(trim_excess) > 20'(trim_new) * 20'd4;
-    near_high   = trim_sum < {2'd0, trim_target} && 20'(trim_excess) > 20'(trim_new) * 20'd4;
-    beyond_low  = trim_sum > {2'd0, trim_target}
-                  && 20'(trim_excess) > 20'(trim_new) * 20'(NARROW_LOW);
-    beyond_high = trim_sum < {2'd0, trim_target}
-                  && 20'(trim_excess) > 20'(trim_new) * 20'(NARROW_HIGH);
-    if (near_low) begin
+    trim_target = {2'd0, n, 8'd0};
+    trim_fast   = trim_sum > trim_target;
+    trim_excess = trim_fast ? {trim_sum - trim_target, 3'd0} : {trim_target - trim_sum, 3'd0};
+    edge_excess = 20'(trim_new) * 20'(trim_fast ? NARROW_LOW : NARROW_HIGH);
+    near        = 20'(trim_excess) > 20'(trim_new) * 20'(TAP_HALFWAY);
+    beyond      = 20'(trim_excess) > edge_excess;
+    if (near && trim_fast) begin
       start_tap   = PRESET_LOW;
       start_count = low_count >> 2;
-    end else if (near_high) begin
+    end else if (near) begin
       start_tap   = PRESET_HIGH;
       start_count = count_value >> 2;
     end else begin
@@ -322,10 +320,13 @@ module cspll_seq #(
   // push gain for the measured ring gain: STEER_GAIN * 307.2 / dC after the
   // trim, and scaled by Cb / Ca at a band step
   always_comb begin
-    if (state == STEP_CALC)
-      quotient_a = 21'(gain) * 21'(before_count);
-    else
-      quotient_a = 21'(GAIN_SCALED);
+    if (state == STEP_CALC) begin
+      quotient_factor       = gain;
+      quotient_multiplicand = before_count;
+    end else begin
+      quotient_factor       = 8'(STEER_GAIN);
+      quotient_multiplicand = 13'(NOMINAL_TRIM);
+    end
     if (quotient < 8'(GAIN_MIN))
       gain_measured = 8'(GAIN_MIN);
     else if (quotient > 8'(GAIN_MAX))
@@ -526,8 +527,8 @@ module cspll_seq #(
               trim_difference <= trim_new;
               measure         <= start_count;
               length          <= LEN_32;
-              early_faster    <= beyond_high && band != 4'd0;
-              early_slower    <= beyond_low && band != 4'd15;
+              early_faster    <= beyond && !trim_fast && band != 4'd0;
+              early_slower    <= beyond && trim_fast && band != 4'd15;
               if (trim_new[13] || trim_new == '0) begin
                 state     <= FAILED;
                 fail_code <= FAIL_TRIM;

@@ -16,19 +16,21 @@ module ratio_tb;
   cspll_ratio dut (.*);
 
   logic        quotient_start = 1'b0;
-  logic [20:0] quotient_a = '0;
-  logic [12:0] quotient_b = '0;
+  logic [7:0]  factor = '0;
+  logic [12:0] multiplicand = '0;
+  logic [12:0] divisor = '0;
   logic        quotient_busy;
   logic [7:0]  quotient;
 
   cspll_quotient gain (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .start (quotient_start),
-    .a     (quotient_a),
-    .b     (quotient_b),
-    .busy  (quotient_busy),
-    .q     (quotient)
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .start        (quotient_start),
+    .factor       (factor),
+    .multiplicand (multiplicand),
+    .divisor      (divisor),
+    .busy         (quotient_busy),
+    .q            (quotient)
   );
 
   always #10 clk = ~clk;
@@ -60,19 +62,19 @@ module ratio_tb;
     end
   endtask
 
-  // inputs change right after start, since the quotient takes them at start
-  task automatic divide(input longint a_in, input longint b_in, input string what);
-    longint expected;
-    expected = b_in == 0 ? 255 : (2 * a_in + b_in) / (2 * b_in);
+  task automatic divide(input longint factor_in, input longint multiplicand_in, input longint divisor_in,
+                        input string what);
+    longint expected, product;
+    product = factor_in * multiplicand_in;
+    expected = divisor_in == 0 ? 255 : (2 * product + divisor_in) / (2 * divisor_in);
     if (expected > 255) expected = 255;
     @(negedge clk);
-    quotient_a = 21'(a_in);
-    quotient_b = 13'(b_in);
+    factor = 8'(factor_in);
+    multiplicand = 13'(multiplicand_in);
+    divisor = 13'(divisor_in);
     quotient_start = 1'b1;
     @(negedge clk);
     quotient_start = 1'b0;
-    quotient_a = '1;
-    quotient_b = '0;
     while (quotient_busy) @(negedge clk);
     cases = cases + 1;
     if (quotient !== 8'(expected)) begin
@@ -129,32 +131,35 @@ module ratio_tb;
     run(13'd8191, 20'd2000, 6'd20, 0, "below the range");
     run(13'd1, 20'd14080, 6'd51, 31, "above the range");
 
-    // push gain after the trim: 47 * 1536 / (5 dC)
-    for (difference = 1; difference <= 1023; difference++)
-      divide(47 * 1536, 5 * difference, $sformatf("gain dC %0d", difference));
+    // push gain after the trim: gain 1536 / (5 dC)
+    for (int value = 1; value <= 63; value += 2)
+      for (difference = 1; difference <= 1023; difference += 3)
+        divide(value, 1536, 5 * difference, $sformatf("gain %0d dC %0d", value, difference));
 
     // push gain at a band step: gain Cb / Ca, Ca scaled by 4 after a 128-cycle Cb
     for (int value = 11; value <= 188; value += 7) begin
       for (int count_before = 280; count_before <= 460; count_before += 23) begin
         for (int count_after = 280; count_after <= 460; count_after += 17) begin
-          divide(value * count_before, count_after,
+          divide(value, count_before, count_after,
                  $sformatf("gain %0d Cb %0d Ca %0d", value, count_before, count_after));
-          divide(value * (4 * count_before + 3), 4 * count_after,
+          divide(value, 4 * count_before + 3, 4 * count_after,
                  $sformatf("gain %0d long Cb %0d Ca %0d", value, 4 * count_before + 3, count_after));
         end
       end
     end
 
-    // quotient limits and rounding at the top
-    divide(0, 300, "zero");
-    divide(2097151, 1, "largest a");
-    divide(2097151, 8191, "largest a and b");
-    divide(1000, 0, "b zero");
-    divide(511 * 100 / 2, 100, "255.5 saturates");
-    divide(509 * 100 / 2, 100, "254.5 rounds up");
-    divide(507 * 100 / 2, 100, "253.5 rounds up");
-    divide(149, 100, "1.49 rounds down");
-    divide(150, 100, "1.5 rounds up");
+    // limits and rounding at the top of the range
+    divide(0, 300, 300, "zero factor");
+    divide(255, 8191, 1, "largest product");
+    divide(255, 8191, 8191, "largest product and divisor");
+    divide(255, 8191, 8160, "255.9 saturates");
+    divide(100, 1000, 0, "divisor zero");
+    divide(1, 511, 2, "255.5 saturates");
+    divide(1, 509, 2, "254.5 rounds up");
+    divide(1, 507, 2, "253.5 rounds up");
+    divide(149, 1, 100, "1.49 rounds down");
+    divide(150, 1, 100, "1.5 rounds up");
+    divide(1, 1, 3, "one third rounds to zero");
 
     $display("ratio_cases = %0d", cases);
     $display("failures = %0d", failures);
