@@ -4,7 +4,7 @@ With the model parameters of the revised ring, the `band_edge` case of the logic
 
 The two trim counts already give the ring's line in the searched band, and the logic now uses it in three ways.
 
-- The lock voltage is predicted from the line. When it lies more than NARROW_LOW (17) or NARROW_HIGH (12) sixteenths of the tap span from mid-window, the band is stepped before any push. The two values lie between the window ladder's ratios (16.9 and 11.6) and the trip points of the model parameters at every corner (17.3 to 17.7 and 12.5 to 12.8). A lock voltage predicted just inside an edge steps the band without need, which leaves it further inside the window. In band 0 and band 15 no step is predicted, so the window flags still give failure codes 3 and 4.
+- The lock voltage is predicted from the line. When it lies more than NARROW_LOW (17) or NARROW_HIGH (12) sixteenths of the tap span from mid-window, the band is stepped before any push. The two values lie between the window ladder's ratios (16.9 and 11.6) and the trip points of the model parameters at every corner (17.3 to 17.7 and 12.5 to 12.8). A lock voltage predicted just inside an edge steps the band without need, which leaves it further inside the window. No step past band 0 or band 15 is predicted, so the window flags still give failure codes 3 and 4.
 - Steering starts from the preset tap nearest the predicted lock voltage, and that tap's trim count stands for the first steering count. The preset moves vctrl by 60 mV in about 0.3 µs, where steering takes 2.2 µs.
 - The push gain starts at STEER_GAIN·307.2/dC instead of STEER_GAIN, so pushes follow the measured K_VCO. A band step scales the gain by Cb/Ca, as it scales rd.
 
