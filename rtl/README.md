@@ -10,6 +10,7 @@ div_state is sampled once at each rising edge of ref_clk, without a synchroniser
 | `cspll_seq.sv` | sequencer and acquisition state machine |
 | `cspll_ring_count.sv` | ring-cycle counter from the captured divider state |
 | `cspll_ratio.sv` | shift-and-add and compare engine for the rd code |
+| `cspll_quotient.sv` | shift-and-add and restoring divider for the push gain |
 | `cspll_regs.sv` | register block |
 | `cspll_sync.sv`, `cspll_reset_sync.sv` | synchronisers |
 | `rtl.mk` | make targets `lint`, `reset-test` and `rtl-test` |
@@ -25,15 +26,15 @@ Acquisition starts on its own after reset. Its steps are given in the order in w
 1. **Start-up.** All outputs are idle for START_WAIT cycles while bias and regulator start.
 2. **RC timer.** rc_start, div_en and preset mid-window (01) go high. The count is the number of ref_clk rising edges after rc_start rises, up to and including the first edge at which rc_done is high. The synchroniser delays rc_done by two edges, and the logic subtracts them. A count of 24 to 66 sets cs by the table below and rc_start falls. A count below 24, or no rc_done by the 67th edge, ends acquisition with a failure (a 10 MHz reference gives about 8).
 3. **Band search.** A binary search from band 8 with 16-cycle counts at mid-window. A trial whose count reaches 16·N keeps its bit (the slower half). The result is the slowest band that reaches 16·N, or band 0 if none does. The first trial waits max(PRESET_SETTLE, BAND_SETTLE, DIV_SETTLE) cycles, the others BAND_SETTLE.
-4. **Bandwidth trim.** Preset 10 (tap low), a wait of max(PRESET_SETTLE, BAND_SETTLE), a 128-cycle count C_lo; preset 11 (tap high), a wait of PRESET_SETTLE, a count C_hi. With dC = C_hi − C_lo, rd = clamp(round(819.2·N/dC − 20), 0, 31), rounded half up. A dC of zero or less is a failure. While rd is found, preset returns to mid-window for PRESET_SETTLE cycles, and (C_lo + C_hi)/8 then stands for the first 32-cycle steering count.
+4. **Bandwidth trim.** Preset 10 (tap low), a wait of max(PRESET_SETTLE, BAND_SETTLE), a 128-cycle count C_lo; preset 11 (tap high), a wait of PRESET_SETTLE, a count C_hi. With dC = C_hi − C_lo, rd = clamp(round(819.2·N/dC − 20), 0, 31), rounded half up. A dC of zero or less is a failure. The line through the two counts predicts the lock voltage as an offset x = ((C_lo + C_hi)/2 − 128·N)/dC from mid-window, in tap spans (positive below mid-window, where the ring is fast). While rd and the push gain are found, preset goes for PRESET_SETTLE cycles to tap low when x > 1/4, to tap high when x < −1/4, and to mid-window otherwise, and that tap's count scaled to 32 cycles (C_lo/4, C_hi/4 or (C_lo + C_hi)/8) stands for the first steering count. When x > NARROW_LOW/16 and band is not 15, or x < −NARROW_HIGH/16 and band is not 0, the lock voltage lies beyond a narrow window edge, and that first count takes a band step (step 6) before any push.
 5. **Steering.** Preset is off and track low. Each count is evaluated as follows, in this order.
-   - vctrl outside the narrow window and not pulled back by the error (win_hi with e ≤ 0, or win_lo with e ≥ 0): band step, below.
+   - vctrl outside the narrow window and not pulled back by the error (win_hi with e ≤ 0, or win_lo with e ≥ 0), or the first count after the trim with a lock voltage predicted beyond an edge: band step, below.
    - a 128-cycle count with |e| ≤ 1, vctrl inside the window: hand-over.
    - a 32-cycle count with |e| ≤ FINE_ENTRY, vctrl inside the window: the next count is a 128-cycle count, without a push.
    - otherwise a push: steer_up when e < 0 (ring slow), steer_dn when e > 0, for round(|e|·gain/16) cycles after a 32-cycle count or round(|e|·gain/64) after a 128-cycle count, at least 1 and at most STEER_MAX. STEER_SETTLE cycles later the next count starts. It is a 128-cycle count when the last one was and |e| ≤ FINE_EXIT, otherwise a 32-cycle count. So the last measurement before the hand-over is always a 128-cycle count, and the last push is sized from its signed error.
 
-   gain starts at STEER_GAIN for each acquisition. When two counts of the same length follow a push whose error was ADAPT_MIN or more and the new error is more than half the old one, gain is halved if the sign changed and raised by half if it did not, within STEER_GAIN/4 to 4·STEER_GAIN (at most 255). Sixteen pushes without a hand-over end acquisition with a failure.
-6. **Band step.** band − 1 for win_hi, band + 1 for win_lo. After BAND_SETTLE cycles a 32-cycle count Ca is taken at the same vctrl, and rd is rescaled as (rd_new + 20) = round((rd_old + 20)·Cb/Ca), clamped to 0 to 31, with Cb the count evaluated before the step (scaled by 1/4 when it was a 128-cycle count). Ca is then evaluated as the next steering count, and the push count starts again. A step past band 0 or 15, or a third step in one acquisition, is a failure.
+   gain starts at round(STEER_GAIN·307.2/dC) for each acquisition, the push for the measured K_VCO (dC is 307.2 at 1000 MHz/V), within STEER_GAIN/4 to 4·STEER_GAIN. When two counts of the same length follow a push whose error was ADAPT_MIN or more and the new error is more than half the old one, gain is halved if the sign changed and raised by half if it did not, within STEER_GAIN/4 to 4·STEER_GAIN (at most 255). Sixteen pushes without a hand-over end acquisition with a failure.
+6. **Band step.** band − 1 for win_hi or a lock voltage predicted above the window, band + 1 for win_lo or one predicted below it. After BAND_SETTLE cycles a 32-cycle count Ca is taken at the same vctrl, and rd is rescaled as (rd_new + 20) = round((rd_old + 20)·Cb/Ca), clamped to 0 to 31, with Cb the count evaluated before the step (scaled by 1/4 when it was a 128-cycle count). gain is scaled to round(gain·Cb/Ca) within the same limits. Ca is then evaluated as the next steering count, and the push count starts again. A step past band 0 or 15, or a third step in one acquisition, is a failure.
 7. **Hand-over.** track goes high, and after PULLIN_WAIT cycles a 128-cycle count confirms lock when |e| ≤ 1. div_en then goes low, wide high and locked high. A confirming count that misses takes track low again, counts as a push, and is evaluated as a steering count.
 
 | RC count | 24–28 | 29–31 | 32–34 | 35–38 | 39–43 | 44–49 | 50–58 | 59–66 |
@@ -100,11 +101,13 @@ The parameters of `cspll_ctrl` are passed down to the sequencer. Waits are in re
 | FINE_ENTRY | 1 | largest 32-cycle error that moves on to 128-cycle counts |
 | FINE_EXIT | 16 | largest 128-cycle error that stays with 128-cycle counts |
 | ADAPT_MIN | 4 | smallest pushed error that adjusts the gain |
+| NARROW_LOW | 17 | narrow window's low edge below mid-window, in sixteenths of the tap span |
+| NARROW_HIGH | 12 | narrow window's high edge above mid-window, in sixteenths of the tap span |
 | PULLIN_WAIT | 100 | pull-in time after track rises, before the confirming count |
 | WIDE_SETTLE | 8 | blanking of the window flags after wide rises (at most 255) |
 | CONFIRM_PERIOD | 4096 | cycles between confirming counts in lock |
 
-STEER_GAIN follows from the steering current. About 4 µA into 150 pF moves vctrl by 26.7 mV/µs, or 0.53 MHz per reference cycle at 1000 MHz/V, and one count of a 32-cycle error is 1.5625 MHz, so a count needs 2.93 cycles of push (47/16).
+STEER_GAIN follows from the steering current. About 4 µA into 150 pF moves vctrl by 26.7 mV/µs, or 0.53 MHz per reference cycle at 1000 MHz/V, and one count of a 32-cycle error is 1.5625 MHz, so a count needs 2.93 cycles of push (47/16). NARROW_LOW and NARROW_HIGH lie between the window ladder's ratios (16.9 and 11.6) and the trip points measured at every corner (17.3 to 17.7 and 12.5 to 12.8).
 
 ## Verification
 
@@ -112,10 +115,10 @@ STEER_GAIN follows from the steering current. About 4 µA into 150 pF moves vctr
 |---|---|---|
 | `make lint` | Yosys `read_slang`, `hierarchy -top cspll_ctrl`, `proc`, `check -assert`, then `verilator --lint-only -Wall` | no warning from either |
 | `make reset-test` | `tests/rtl/reset_tb.sv` in Icarus: random X-free inputs, alternating with a crude counting ring that takes the sequencer through every state, a reset at the start and one in mid-run | `unknown_outputs = 0` over 60006 cycles |
-| `make rtl-test` | `tests/rtl/ratio_tb.sv` (13096 rd cases against integer references of the trim and rescale rules) and `tests/rtl/ctrl_tb.sv` (the logic around a behavioural ring, divider, filter, window and RC timer) | `failures = 0` in both |
+| `make rtl-test` | `tests/rtl/ratio_tb.sv` (13096 rd cases and 15499 push gain cases against integer references of the trim, rescale and gain rules) and `tests/rtl/ctrl_tb.sv` (the logic around a behavioural ring, divider, filter, window and RC timer) | `failures = 0` in both |
 
-The three targets fail when a tool is missing, a simulation does not run to its summary line, or a figure is not zero. `ctrl_tb.sv` covers a cold start at N = 10 to 14, steering gains of 0.4 to 2.5 times nominal, RC counts against ceil(τ/20 ns) and the cs table, RC counts out of range, a 10 MHz reference, a reference above and below every band, one and two band steps with the rd rescale, a third step, illegal and legal writes of n, an exit from the wide window, a wrong harmonic and a 6 MHz step found by the confirming count, the confirming count switched off, a restart and a reset during acquisition. It checks the frequency error at every hand-over against 0.8 MHz. Lock times in its behavioural ring (K_VCO about 1000 MHz/V, no loop dynamics) are 19.3 to 23.9 µs from reset or restart at N = 10 to 14. They say nothing of the lock time of the model bench.
+The three targets fail when a tool is missing, a simulation does not run to its summary line, or a figure is not zero. `ctrl_tb.sv` covers a cold start at N = 10 to 14, steering gains of 0.4 to 2.5 times nominal, RC counts against ceil(τ/20 ns) and the cs table, RC counts out of range, a 10 MHz reference, a reference above and below every band, one and two band steps with the rd rescale, a band step predicted by the trim beyond either edge and none inside the low edge, a third step, illegal and legal writes of n, an exit from the wide window, a wrong harmonic and a 6 MHz step found by the confirming count, the confirming count switched off, a restart and a reset during acquisition. It checks the frequency error at every hand-over against 0.8 MHz. Lock times in its behavioural ring (K_VCO about 1000 MHz/V, no loop dynamics) are 22.0 to 22.7 µs from reset or restart at N = 10 to 14. They say nothing of the lock time of the model bench.
 
 `tests/faults/logic_handover.patch` widens the hand-over test to ±8 counts, and `make rtl-test` fails on it.
 
-A Yosys synthesis (`synth`, then `dfflibmap` and `abc` with sky130_fd_sc_hd at tt, 25 °C, 1.80 V) gives 266 flip-flops and 20 849 µm² of cell area, before placement.
+A Yosys synthesis (`synth`, then `dfflibmap` and `abc` with sky130_fd_sc_hd at tt, 25 °C, 1.80 V) gives 304 flip-flops and 25 743 µm² of cell area, before placement.
