@@ -160,7 +160,8 @@ list carries each one that is still open.
        the taps; model cases that lock at one extreme and drift to the other.
      - Built: narrow and wide thresholds (wide pin), separated by the measured drift of vctrl at
        lock (at most 162 mV, doc/notes/window-drift.md); acquisition bench window order at tt,
-       ss and ff. The logic bench's drift cases fail, see the pending list.
+       ss and ff; logic bench drift cases within tt between 1.71 V and -40 °C and 1.89 V and
+       125 °C, both ways, with no loss of lock flagged.
    * - S4
      - serious
      - A constant-gm tail current makes I_T·R_D follow temperature well beyond the ±12 % budget,
@@ -198,10 +199,10 @@ ff. The runs named below are those of the sign-off configuration on this version
        V/I pole near 6 MHz taking the phase and rd at its lowest code.
      - Lead zero in the V/I converter on the detector pole, switched by cs; V/I's other poles at
        20 MHz or more; trim R_D ∝ N/K_VCO over 32 codes (2.55 to 1 in steps of 5 % or less).
-     - Run: vi_ac bench (zero within 3.1 % of the replica R·C at every cs code, lowest pole
-       20.05 MHz at ss); model bench at tt, phase margin 73.4° or more and bandwidth 1.74 to
-       1.80 MHz at N = 10, 12 and 14. At ss and ff the model bench stops because the ring's
-       bands do not reach N = 14 (ss) and N = 10 (ff) inside the narrow window (pending).
+     - Run: vi_ac bench (zero within 3.3 % of the replica R·C at tt, ss and ff; lowest pole
+       19.8 MHz at ss and cs 7, a code the RC timer does not select at ss, 23.6 MHz at the ss
+       code); model bench at tt, ss and ff, phase margin 72.1° to 73.4° and bandwidth 1.68 to
+       1.95 MHz at N = 10, 12 and 14 (model-params runs on the revised ring).
    * - F2
      - serious
      - T_P spans 0.56 to 1.24 ns at one code over corners, so K_PD at ss and N = 14 is 60 % low.
@@ -279,7 +280,7 @@ Review of the revised plan
      - serious
      - The gain spread was misadded, and at one corner the terms are systematic.
      - T_P term removed by V3, lead zero within ±8 %, linear sum per corner inside ×0.76 to ×1.26.
-     - Run: model bench at tt for N = 10, 12 and 14. Not run at ss and ff (as F1).
+     - Run: model bench at tt, ss and ff for N = 10, 12 and 14 (as F1).
    * - V3
      - serious
      - T_P chosen at start-up cannot follow drift after lock.
