@@ -151,7 +151,7 @@ list carries each one that is still open.
      - A low-impedance tap driver powered only during acquisition, its output resistance and C1
        in the model, and settling time in the trim budget.
      - Run: acquisition bench settle_us (0.27 µs at tt) at tt, ss and ff, against its 0.5 µs
-       row. Not run: slow-cold in sign-off (crossings target).
+       row. make crossings: 0.34 µs at slow-cold, 0.35 µs at fast with high passives.
    * - S3
      - moderate
      - The window taps follow vdd, so a loop locked at 1.71 V flags loss of lock when the supply
@@ -168,7 +168,8 @@ list carries each one that is still open.
        so bandwidth and phase margin leave their rows at the hot and cold ends.
      - I_T from a reference voltage across a res_high_po resistor that matches R_D.
      - Built: I_T = V_T/R_T with R_T of the R_D unit, V_T a fraction of vdd. Run: detector bench
-       i_tail_ua and itrd_v at tt, ss and ff. Not run: the crossings.
+       i_tail_ua and itrd_v at tt, ss and ff; make crossings: I_T 21.6 to 25.8 µA and I_T·R_D
+       4.41 to 5.00 V at the four crossing corners, -7 % to +5 % of tt.
    * - S5
      - serious
      - With a 10 MHz reference the ring runs at 600 MHz, 60 mod 48 = 12 ring cycles a reference
@@ -242,12 +243,14 @@ ff. The runs named below are those of the sign-off configuration on this version
      - moderate
      - Buffer duty 46.97 % at slow-cold without mismatch; 3σ there not run.
      - Crossing run of the buffer with 30 samples at slow-cold.
-     - Built, not run: make crossings (benches/crossings.toml, scripts/crossings.py).
+     - Run: make crossings (doc/crossings.rst). Duty 46.97 % at slow-cold and 45.48 % at 3σ below
+       the mean of 30 samples, below the row's 46 %; listed as a miss in the pending list.
    * - F9
      - minor
      - cs at code 0 at both cold crossings and code 3 at both hot ones.
      - cs[2:0], eight codes of C_S × (0.64 + 0.12·code): codes 1, 3 and 6 at ss, tt and ff.
-     - Run: detector bench rc_count and cs_code at tt, ss and ff. Not run: the crossings.
+     - Run: detector bench rc_count and cs_code at tt, ss and ff; make crossings gives codes 1, 5,
+       5 and 1 at slow-cold, fast-hot, slow with low passives and fast with high passives.
    * - F10
      - minor
      - CI took 31 to 35 minutes because the loop started after the mismatch samples.
