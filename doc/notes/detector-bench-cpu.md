@@ -89,3 +89,25 @@ The two gain and offset runs do the same work in both decks, so their 17 s diffe
 The two 12-window gain and offset runs are 14,070 of a sample's 18,050 time points and about 190 s of its CPU time, so a sample cannot reach 150 s while they stay. Taking the offset from fewer windows was measured and rejected. The offset computed from each window of the two runs (the two runs paired at the same window) does not approach its end geometrically before window 8, and fits of A + B·q^n to windows 4 to 10 missed the 12-window figure by 1 to 18 ps across the three seeds. The pulse generator's replica regulator settles for about 200 ns after the first reference edge, and the centre of p moves by about 55 ps over the first 8 windows. Even the 12-window figure is not settled to a fraction of a ps. From window 9 to 12 the paired offset scatters by 0.5 ps in seed 1 and still rises by 0.1 to 0.4 ps a window in seeds 2 and 3 (seed 3 reads 4.25, 4.58, 5.00 and 5.22 ps).
 
 The operating points have little to give. Loading the sample deck and six operating points took 14.4 s with dynamic gmin stepping, 17.4 s with source stepping and 21.0 s with spice3 gmin stepping (which failed and fell back), and 12.5 s with the direct Newton attempt restored, a difference within the machine's noise. Each operating point costs about 1.2 s.
+
+## Third attempt
+
+Four changes were measured against the present deck on one mismatch sample (tt, seed 1), each on its own, and none kept the printed figures within 0.2 ps (offset_ps) and 0.2 % (kpd_v_per_rad, tp_ns). The deck is unchanged, so the figures of seeds 2 and 3 and of the nominal tt and ss runs are those of the second attempt. Samples were run by hand as there, and the time points are ngspice's count after the gain and offset runs.
+
+| Change, sample at tt, seed 1 | Time points | offset_ps | kpd_v_per_rad | tp_ns |
+|---|---|---|---|---|
+| present deck | 18,152 | -4.5576 | 0.116773 | 0.8415 |
+| time-step marks in the last 4 of the 12 windows of each gain and offset run | 15,082 | -5.2241 | 0.115309 | 0.8408 |
+| time-step marks in the last 8 of the 12 windows | 16,582 | -4.6025 | 0.117429 | 0.8416 |
+| device bypass in the ring runs only | 18,114 | -4.6113 | 0.116251 | 0.8416 |
+| both lags in one transient, the second read 12 windows after the switch | 18,065 | -3.5500 | 0.115479 | 0.8398 |
+
+Without the marks, the pulse generator's edges in the early windows are integrated with longer steps, and its replica regulator, which is still settling at window 12, carries the difference into the measured windows. With four marked windows p's width moved by 0.7 ps and the offset by 0.67 ps. K_PD is a difference of about 29 mV between the two runs' window averages, divided by the lag step that the first run's current sets, and every change that altered the gain runs' time points moved it by 0.45 to 1.25 %. The marks over 8 windows kept the offset within 0.05 ps and still moved K_PD by 0.56 %, for 8.6 % fewer time points.
+
+Device bypass was switched on for the band search and off again before the lag run. The band search then found vctrl = 1.13953 V instead of 1.13980 V, and the 0.27 mV moved K_PD by 0.45 %.
+
+For the single transient the second lag's stimulus was set with stop and resume just after window 12, so the first lag's windows, currents and crossings were those of the present first run to every printed digit. The present figures are read at window 12, while the circuit is still settling, so a second lag read later is measured in a different state. At window 24 p was 0.8398 ns wide against 0.8415 ns at window 12, and the second lag's output current still wandered between -3.11 and -3.30 nA over the last five windows (it was -3.12 nA at window 12 of the present second run). The offset moved by 1.0 ps and K_PD by 1.1 %. The saving would have come from reading the second lag after fewer windows, and six windows after the switch its current was -3.34 nA, further from the present run's.
+
+The machine's load sets the CPU time as much as the deck does. The present sample took 290 s with the load average near 10 (another sample running beside it) and 218 s with the load average between 0.2 and 3, the same 18,152 time points at 16.0 and 12.0 ms each. A sample of 180 s therefore needs about 15,000 time points at the lighter load and 11,000 at the heavier one.
+
+The gain and offset runs take 14,070 of the sample's time points, and every way found to shorten them changes what the figures measure by more than the tolerance. A cheaper sample would need figures read after the pulse generator has settled, and in seed 1 those differ from the present ones by about 1 ps and 1 %.
