@@ -151,7 +151,7 @@ list carries each one that is still open.
      - A low-impedance tap driver powered only during acquisition, its output resistance and C1
        in the model, and settling time in the trim budget.
      - Run: acquisition bench settle_us (0.27 µs at tt) at tt, ss and ff, against its 0.5 µs
-       row. Not run: slow-cold in sign-off (crossings target).
+       row. make crossings: 0.34 µs at slow-cold, 0.35 µs at fast with high passives.
    * - S3
      - moderate
      - The window taps follow vdd, so a loop locked at 1.71 V flags loss of lock when the supply
@@ -160,14 +160,16 @@ list carries each one that is still open.
        the taps; model cases that lock at one extreme and drift to the other.
      - Built: narrow and wide thresholds (wide pin), separated by the measured drift of vctrl at
        lock (at most 162 mV, doc/notes/window-drift.md); acquisition bench window order at tt,
-       ss and ff. The logic bench's drift cases fail, see the pending list.
+       ss and ff; logic bench drift cases within tt between 1.71 V and -40 °C and 1.89 V and
+       125 °C, both ways, with no loss of lock flagged.
    * - S4
      - serious
      - A constant-gm tail current makes I_T·R_D follow temperature well beyond the ±12 % budget,
        so bandwidth and phase margin leave their rows at the hot and cold ends.
      - I_T from a reference voltage across a res_high_po resistor that matches R_D.
      - Built: I_T = V_T/R_T with R_T of the R_D unit, V_T a fraction of vdd. Run: detector bench
-       i_tail_ua and itrd_v at tt, ss and ff. Not run: the crossings.
+       i_tail_ua and itrd_v at tt, ss and ff; make crossings: I_T 21.6 to 25.8 µA and I_T·R_D
+       4.41 to 5.00 V at the four crossing corners, -7 % to +5 % of tt.
    * - S5
      - serious
      - With a 10 MHz reference the ring runs at 600 MHz, 60 mod 48 = 12 ring cycles a reference
@@ -198,10 +200,10 @@ ff. The runs named below are those of the sign-off configuration on this version
        V/I pole near 6 MHz taking the phase and rd at its lowest code.
      - Lead zero in the V/I converter on the detector pole, switched by cs; V/I's other poles at
        20 MHz or more; trim R_D ∝ N/K_VCO over 32 codes (2.55 to 1 in steps of 5 % or less).
-     - Run: vi_ac bench (zero within 3.1 % of the replica R·C at every cs code, lowest pole
-       20.05 MHz at ss); model bench at tt, phase margin 73.4° or more and bandwidth 1.74 to
-       1.80 MHz at N = 10, 12 and 14. At ss and ff the model bench stops because the ring's
-       bands do not reach N = 14 (ss) and N = 10 (ff) inside the narrow window (pending).
+     - Run: vi_ac bench (zero within 3.3 % of the replica R·C at tt, ss and ff; lowest pole
+       19.8 MHz at ss and cs 7, a code the RC timer does not select at ss, 23.6 MHz at the ss
+       code); model bench at tt, ss and ff, phase margin 72.1° to 73.4° and bandwidth 1.68 to
+       1.95 MHz at N = 10, 12 and 14 (model-params runs on the revised ring).
    * - F2
      - serious
      - T_P spans 0.56 to 1.24 ns at one code over corners, so K_PD at ss and N = 14 is 60 % low.
@@ -241,12 +243,14 @@ ff. The runs named below are those of the sign-off configuration on this version
      - moderate
      - Buffer duty 46.97 % at slow-cold without mismatch; 3σ there not run.
      - Crossing run of the buffer with 30 samples at slow-cold.
-     - Built, not run: make crossings (benches/crossings.toml, scripts/crossings.py).
+     - Run: make crossings (doc/crossings.rst). Duty 46.97 % at slow-cold and 45.48 % at 3σ below
+       the mean of 30 samples, below the row's 46 %; listed as a miss in the pending list.
    * - F9
      - minor
      - cs at code 0 at both cold crossings and code 3 at both hot ones.
      - cs[2:0], eight codes of C_S × (0.64 + 0.12·code): codes 1, 3 and 6 at ss, tt and ff.
-     - Run: detector bench rc_count and cs_code at tt, ss and ff. Not run: the crossings.
+     - Run: detector bench rc_count and cs_code at tt, ss and ff; make crossings gives codes 1, 5,
+       5 and 1 at slow-cold, fast-hot, slow with low passives and fast with high passives.
    * - F10
      - minor
      - CI took 31 to 35 minutes because the loop started after the mismatch samples.
@@ -279,7 +283,7 @@ Review of the revised plan
      - serious
      - The gain spread was misadded, and at one corner the terms are systematic.
      - T_P term removed by V3, lead zero within ±8 %, linear sum per corner inside ×0.76 to ×1.26.
-     - Run: model bench at tt for N = 10, 12 and 14. Not run at ss and ff (as F1).
+     - Run: model bench at tt, ss and ff for N = 10, 12 and 14 (as F1).
    * - V3
      - serious
      - T_P chosen at start-up cannot follow drift after lock.
