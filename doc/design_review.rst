@@ -258,8 +258,10 @@ ff. The runs named below are those of the sign-off configuration on this version
        lock in a second, and stops the lock once the phase has settled (1 µs at tt). A mismatch
        sample of the detector bench runs only the offset at N = 12. Runs still start in the
        order of the specification's rows, so the loop follows the samples.
-     - Run: loop bench at tt, ss and ff (CPU per corner in the loop note). CI wall time of the
-       clean-clone run.
+     - Run: loop bench at tt, ss and ff (lock runs of 1 µs, 780 to 830 s of CPU each). The
+       clean-clone run took 104 minutes: the loop started 46 minutes in, behind the 30
+       detector samples (about 273 s of CPU each), and the faults took 30 minutes, most of
+       it the model bench at three corners under the filter-resistor fault. Over the 60-minute aim.
 
 Review of the revised plan
 --------------------------

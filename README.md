@@ -44,46 +44,45 @@ period at every corner and ratio and through drift after lock.
 ## Results
 
 The figures below come from `signoff run signoff/cspll.toml` on a clean clone of this version
-(`.ci/run`, HOME empty), which ended in SIGNOFF OPEN: every item that failed is listed in
-`signoff/pending`. Every figure is a schematic simulation. Corners are tt (1.8 V, 27 °C), ss
+(`.ci/run`, HOME empty), which ended in SIGNOFF OPEN in 104 minutes on 8 cores (lock passed, spec 27 of 34 items, faults
+3 of 3): every item that failed is listed in `signoff/pending`. Every figure is a schematic simulation. Corners are tt (1.8 V, 27 °C), ss
 (1.71 V, 125 °C, slow devices, resistors and capacitors high) and ff (1.89 V, -40 °C, fast, low).
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (slowest band at win_lo) | at most 500 MHz | 293.6 | 195.2 | 455.5 | ring bench |
-| range_high (fastest band at win_hi) | at least 700 MHz | 1030.9 | 740.1 | 1402.1 | ring bench |
-| band_overlap | at least 15 % | 93.9 | 92.8 | 94.8 | ring bench |
+| range_low (slowest band at win_lo) | at most 500 MHz | 295.6 | 194.4 | 461.9 | ring bench |
+| range_high (fastest band at win_hi) | at least 700 MHz | 1090.9 | 783.1 | 1485.3 | ring bench |
+| band_overlap | at least 15 % | 79.3 | 78.0 | 81.0 | ring bench |
 | k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.388 to 0.432 | 0.353 to 0.426 | 0.378 to 0.426 | detector bench |
-| phase_offset_corners | ±50 ps | -4.9 | -9.9 | -3.1 | detector bench |
-| phase_offset (30 samples at tt, 3σ about the mean) | ±50 ps | mean -4.9, σ 6.5, -24.5 to +14.7 | | | detector bench, statistics read from the sample logs |
+| phase_offset_corners | ±50 ps | -2.5 | -10.1 | -1.3 | detector bench |
+| phase_offset (30 samples at tt, 3σ about the mean) | ±50 ps | mean -4.2, σ 6.3, -23.0 to +14.7 | | | detector bench, statistics read from the sample logs |
 | duty_cycle_corners | 46 to 54 % | 49.6 | 50.6 | 49.0 | buffer bench |
-| duty_cycle (30 samples at tt, 3σ about the mean) | 46 to 54 % | mean 49.6, σ 0.36, 48.5 to 50.7 | | | buffer bench, statistics read from the sample logs |
-| bandwidth_low, bandwidth_high (N = 10, 12, 14) | 1.5 to 3.5 MHz | 1.74, 1.79, 1.80 | no figure | no figure | model bench |
-| phase_margin (N = 10, 12, 14) | at least 50° | 73.6, 73.4, 73.4 | no figure | no figure | model bench |
-| lock_time (N = 10, 12, 14) | at most 30 µs | 22.9, 19.3, 20.7 | no figure | no figure | model bench with the logic |
+| duty_cycle (30 samples at tt, 3σ about the mean) | 46 to 54 % | mean 49.6, σ 0.37, 48.5 to 50.7 | | | buffer bench, statistics read from the sample logs |
+| bandwidth_low, bandwidth_high (N = 10, 12, 14) | 1.5 to 3.5 MHz | 1.82, 1.78, 1.86 | 1.89, 1.87, 1.95 | 1.74, 1.68, 1.69 | model bench |
+| phase_margin (N = 10, 12, 14) | at least 50° | 73.1, 73.3, 73.0 | 72.4, 72.5, 72.1 | 73.1, 73.3, 73.3 | model bench |
+| lock_time (N = 10, 12, 14) | at most 30 µs | 22.5, 19.6, 21.9 | 20.2, 23.1, 22.2 | 24.0, 18.9, 19.0 | model bench with the logic |
 | acquisition rows (count, RC count, settling, trim step, leakage, window order) | own rows | met, RC count 41, settle 0.26 µs | met, 55, 0.34 µs | met, 31, 0.20 µs | acquisition bench |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 1.7 | 35.4 | 3.9 | loop bench |
-| lock_typical_phase, lock_phase | at most 20 ps | 0.57 | 13.5 | 3.7 | loop bench |
-| reference_spur (stretch -35 dBc) | at most -33 dBc | -49.6 | -59.3 | -52.1 | loop bench |
-| power (stretch 5 mW) | at most 9 mW | 2.68 | | | loop bench |
-| model_agreement | at most 20 % | 26.9 | no figure | 23.5 | loop bench with the model |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 4 of 21 cases fail, 0 unknown | | | logic bench on the committed parameter files |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 1.6 | 3.7 | 0.85 | loop bench |
+| lock_typical_phase, lock_phase | at most 20 ps | 1.3 | 2.5 | 4.7 | loop bench |
+| reference_spur (stretch -35 dBc) | at most -33 dBc | -55.2 | -64.3 | -52.3 | loop bench |
+| power (stretch 5 mW) | at most 9 mW | 3.02 | | | loop bench |
+| model_agreement | at most 20 % | 29.5 | 101 | 24.1 | loop bench with the model |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 of 21 cases fail, 0 unknown | | | logic bench on the committed parameter files |
 | jitter, flow rows | | not built | | | |
 
-At ss and ff the model bench ends without figures, because no band of this ring reaches 700 MHz
-(ss) or 500 MHz (ff) inside the narrow acquisition window, so N = 14 at ss and N = 10 at ff cannot
-be acquired. A revised ring that reaches every ratio there has been measured in its own benches
-and is listed in `signoff/pending`. At tt the V/I converter's lead zero (3.337 MHz) sits on the
-detector pole (3.341 MHz), and the trim sets rd to 11, 12 and 12 at N = 10, 12 and 14. In the
-loop bench the trim chose rd 13, 18 and 10 and the RC timer cs 3, 1 and 6 at tt, ss and ff. At ss
-the model's block measurement inside the loop bench stopped on the preset's settling fit, so
-step_error_pct has no figure there.
+At tt the V/I converter's lead zero (3.337 MHz) sits on the detector pole (3.341 MHz). In the
+loop bench the trim chose rd 10, 12 and 12, the RC timer cs 3, 1 and 6, and the band search
+bands 6, 1 and 15 at tt, ss and ff. The loop locks at every corner, and the output edge settles
+to within 1.4, 4.7 and 5.0 ps over 0.5 µs after 1 µs at tt, ss and ff. The model's phase-step
+response differs from the transistors' by more than the 20 % row at every corner. The transistor
+loop starts from its operating point, where the pulse generator's replica regulator is still
+settling and moves the window centre by about 100 ps over the first 150 ns, and at large phase
+errors the transistor pair steers more current than the model's sine detector gives.
 
-The loop locks at every corner. At tt and ff the output edge settles to within 1 and 4 ps over
-0.5 µs after 1 µs. At ss the step settles by 0.75 µs, but the edge then keeps drifting by about
-25 ps/µs against the reference, so the run goes to its 2.5 µs limit and the ss figures are taken
-there. The four cold starts of the logic bench that fail run on the ss and ff parameter files,
-which predate the preset buffer and the narrow window.
+The crossing corners of the specification's ranges are run by `make crossings` and recorded in
+`doc/crossings.rst`. Every block bench works there. The clock buffer's duty cycle at slow-cold
+falls to 45.5 % at 3σ of 30 samples, below the duty_cycle row, and is listed in
+`signoff/pending`.
 
 The loop bench measures the regulated ring in the whole `cspll` deck, takes cs from the replica
 RC timer simulated at the corner, picks the band by a binary search with vctrl held at the mid
@@ -91,7 +90,7 @@ tap by the preset buffer, sets rd from the ring counts at the two trim taps as t
 corrects the preset to within 0.5 MHz of 600 MHz, starts the ring from its latched common-mode
 state with the reference a quarter VCO period from lock, and runs the whole transistor loop
 with trap integration until the output edge has moved by no more than 5 ps over the last 0.5 µs
-(checked every 0.25 µs from 1 µs on, 4 µs at most). While it runs, the model's block figures are
+(checked every 0.25 µs from 1 µs on, 2.5 µs at most). While it runs, the model's block figures are
 measured on another core, and the model is run from the transistors' own phase step, starting
 at its own lock point in the same band, for step_error_pct. Frequency error and phase drift are
 taken over the last 20 reference cycles, the spur over the settled 0.5 µs of clk_out, and power
@@ -119,7 +118,7 @@ is listed in `signoff/pending`, each with its reason.
 | `make test` | lints the logic (Yosys read_slang, Verilator), runs its testbenches in Icarus, builds the model (OpenVAF, Verilator through ngspice vlnggen) and runs the Python unit tests |
 | `make model-params` | runs the model bench at tt, ss and ff and at tt with 1.71 V and -40 °C and with 1.89 V and 125 °C, and writes the five files of `model/params` that the logic bench reads |
 | `make blocks` | the block benches at `CORNER` (tt by default) |
-| `make crossings` | the block benches at the crossing corners of `benches/crossings.toml`, recorded in `doc/crossings.rst` |
+| `make crossings` | the block benches at the crossing corners of `benches/crossings.toml` on `CROSSINGS_CORES` cores (8 by default), recorded in `doc/crossings.rst` |
 | `make slice` | times a 200 ns slice of the transistor loop |
 
 `.ci/run` installs what the machine lacks and calls `make check`. The model parameter files are
