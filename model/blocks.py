@@ -29,6 +29,7 @@ RING_PERIOD_GUESS = (0.8e-9, 1.4e-9)
 TRIM_SETTLE_V = 1e-3
 KPD_STEP_S = 30e-12
 KPD_WINDOWS = 7
+SHAPE_LIMITS = (0.01, 100.0)
 DROP_TOLERANCE_V = 2e-3
 VI_FIT_TOP_HZ = 30e6
 DETECTOR_STEP = 20e-12
@@ -119,6 +120,39 @@ def decay_tau(t, v, t1, t2):
     if v1 * v2 <= 0 or abs(v2) >= abs(v1):
         raise BlockError(f"no decay between {t1:.4g} s and {t2:.4g} s ({v1:.4g} V, {v2:.4g} V)")
     return (t2 - t1) / math.log(v1 / v2)
+
+
+def steering(sine, shape):
+    """Differential share of the detector's tail at a ring stage of sin(2 pi phase): a sine
+    for a large shape, a square for a small one."""
+    return np.tanh(np.asarray(sine) / shape) / math.tanh(1 / shape)
+
+
+def quarter_ratio(shape, window):
+    """Detector output a quarter period from its zero over its slope there times one radian,
+    for a window of width window (in ring periods): 1 for a sine, pi/2 for a square at half a period."""
+    half = window / 2
+    u = np.linspace(-half, half, 2001)
+    top = np.trapezoid(steering(np.sin(2 * np.pi * (0.25 + u)), shape), u)
+    return float(np.pi * top / steering(math.sin(2 * np.pi * half), shape))
+
+
+def detector_shape(ratio, window):
+    """Shape of the steering that gives the measured quarter-period ratio, within SHAPE_LIMITS."""
+    if not (math.isfinite(ratio) and math.isfinite(window)) or not 0.3 < window < 0.7 or ratio <= 0:
+        raise BlockError(f"no detector shape for a quarter ratio of {ratio} with a window of {window} periods")
+    low, high = (math.log(x) for x in SHAPE_LIMITS)
+    if ratio >= quarter_ratio(SHAPE_LIMITS[0], window):
+        return SHAPE_LIMITS[0]
+    if ratio <= quarter_ratio(SHAPE_LIMITS[1], window):
+        return SHAPE_LIMITS[1]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if quarter_ratio(math.exp(middle), window) > ratio:
+            low = middle
+        else:
+            high = middle
+    return math.exp(0.5 * (low + high))
 
 
 def geometric_limit(samples):
@@ -816,10 +850,17 @@ def measure_detector(session, setups, codes):
             control += [f"alterparam lag={lag + sign * KPD_STEP_S:.6e}", "reset",
                         f"tran {DETECTOR_STEP / 2:.4g} {stop:.4g} 0 {DETECTOR_STEP:.4g}",
                         f"wrdata {names[-1]} v(p) v(ph1) v(phb1) v(vs_p) v(vs_n) i(vsense)", "destroy all"]
+        # a quarter period either side of the centre for the shape of the characteristic
+        if decay:
+            for sign in (1, -1):
+                names.append(f"detector_{ratio}_quarter_{'late' if sign > 0 else 'early'}.txt")
+                control += [f"alterparam lag={lag + sign * period / 4:.6e}", "reset",
+                            f"tran {DETECTOR_STEP / 2:.4g} {first + KPD_WINDOWS * T_REF:.4g} 0 {DETECTOR_STEP:.4g}",
+                            f"wrdata {names[-1]} v(p) v(ph1) v(phb1) v(vs_p) v(vs_n) i(vsense)", "destroy all"]
         session.run(f"detector_{ratio}", session.deck(f"detector gain at N = {ratio}", lines, control), names)
 
         runs = []
-        for name in names:
+        for name in names[:2]:
             t, (p, ph, phb, vs_p, vs_n, current) = read_table(session.work / name, 6)
             last = first + (KPD_WINDOWS - 1) * T_REF
             rise, fall = window_timing(t, p, vdd / 2, last - 1e-9)
@@ -847,6 +888,19 @@ def measure_detector(session, setups, codes):
         slope = (late["current"] - early["current"]) / (steady[0] - steady[1])
         result["polarity"][str(ratio)] = int(np.sign(kpd * slope))
         if decay:
+            quarters = []
+            for name in names[2:]:
+                t, (p, ph, phb, vs_p, vs_n, current) = read_table(session.work / name, 6)
+                samples = [first + k * T_REF - 0.5e-9 for k in range(2, KPD_WINDOWS + 1)]
+                quarters.append([value_at(t, vs_p - vs_n, s) for s in samples])
+            # both pairs start from the same state and share the detector's decay, so the
+            # ratio of their outputs holds window by window; the window drifts a little over
+            # the run, which the median of those ratios rides out
+            quarter = np.subtract(*quarters) / 2
+            small = np.subtract(late["diff"], early["diff"])
+            ratio_90 = 2 * math.pi * ratio * F_REF * shift * float(np.median(quarter / small))
+            result["quarter_ratio"] = ratio_90
+            result["shape"] = detector_shape(ratio_90, ratio * F_REF * result["tp_s"]["12"])
             t, late_wave = late["wave"]
             early_wave = np.interp(t, *early["wave"])
             tau = decay_tau(t, late_wave - early_wave, late["fall"] + 10e-9, late["fall"] + 30e-9)
@@ -1045,6 +1099,7 @@ def measure(work, header, netlist, corner, vdd, temp, needed=RATIOS):
             "kpd_v_per_rad": detector["kpd_v_per_rad"], "rd_code": RD_CODE,
             "r0_ohm": rd[RD_CODE] / (1 + RD_CODE / 20), "rd_ohm": rd,
             "pole_hz": detector["pole_hz"], "k": detector["k"], "tp_s": detector["tp_s"],
+            "shape": detector["shape"], "quarter_ratio": detector["quarter_ratio"],
             "cs": rccal["cs"], "tp_code": TP_CODE, "vs_drop_v": detector["vs_drop_v"],
             "band": {str(n): s["band"] for n, s in setups.items()},
             "vctrl_v": {str(n): s["vctrl"] for n, s in setups.items()},

@@ -20,12 +20,15 @@ nring vring band win div_en scale phase sine clock ring_fit
 brd r_d 0 v = r_0*(1 + (v(rd0) + 2*v(rd1) + 4*v(rd2) + 8*v(rd3) + 16*v(rd4))/20)
 bcs m_cs 0 v = (0.64 + 0.12*(v(cs0) + 2*v(cs1) + 4*v(cs2)))/m_measured
 
-* charge-sampling detector: during p the pair steers i_t by sin(2 pi phase);
+* charge-sampling detector: during p the pair steers i_t by the ring stage's
+* steering fraction steer, which runs from a sine (shape large) to a square
+* (shape small);
 * each side holds C_S dx/dt = i - x/R_D with x the drop from vdd, and
 * R_D*C_S scales with the cs corner step only
-bxp 0 xp i = (v(r_d)*v(win)*0.5*i_t*(1 + v(sine)) - v(xp))/(tau_d*v(m_cs))
+bsteer steer 0 v = tanh(v(sine)/shape)/tanh(1/shape)
+bxp 0 xp i = (v(r_d)*v(win)*0.5*i_t*(1 + v(steer)) - v(xp))/(tau_d*v(m_cs))
 cxp xp 0 1
-bxn 0 xn i = (v(r_d)*v(win)*0.5*i_t*(1 - v(sine)) - v(xn))/(tau_d*v(m_cs))
+bxn 0 xn i = (v(r_d)*v(win)*0.5*i_t*(1 - v(steer)) - v(xn))/(tau_d*v(m_cs))
 cxn xn 0 1
 bvsp vs_p 0 v = vdd - v(xp)
 bvsn vs_n 0 v = vdd - v(xn)

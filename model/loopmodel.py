@@ -19,6 +19,7 @@ RING_OSDI = BUILD / "ring.osdi"
 COSIM_LIBRARY = BUILD / "cspll_ctrl_cosim.so"
 
 BANDS = 16
+SINE_SHAPE = 100.0
 RD_MAX = 31
 MAX_BAND_STEPS = 2
 
@@ -110,6 +111,11 @@ def kpd(params, n, rd):
     measured = _by_ratio(_get(params, "detector", "kpd_v_per_rad"), n, "detector.kpd_v_per_rad")
     rd_code = _number(params, "detector", "rd_code")
     return measured * (1 + rd / 20) / (1 + rd_code / 20)
+
+
+def steering(sine, shape):
+    """Differential share of the detector's tail that a ring stage at sin(2 pi phase) steers."""
+    return math.tanh(sine / shape) / math.tanh(1 / shape)
 
 
 def window_width(params, n):
@@ -429,7 +435,9 @@ def _format_params(params, n, f_ref, phase0, library, hooks=None):
     t_p = window_width(params, n)
     f_vco = n * f_ref
     # steered current whose mean differential drop over R_D gives the measured K_PD
-    i_t = math.pi * n * kpd(params, n, rd_code) / (r0 * (1 + rd_code / 20) * math.sin(math.pi * f_vco * t_p))
+    # files written before the shape was measured give the sine
+    shape = _positive(params, "detector", "shape") if "shape" in _get(params, "detector") else SINE_SHAPE
+    i_t = math.pi * n * kpd(params, n, rd_code) / (r0 * (1 + rd_code / 20) * steering(math.sin(math.pi * f_vco * t_p), shape))
     poles = [float(p) for p in _get(params, "vi", "poles_hz")]
     if not poles or any(not p > 0 for p in poles):
         raise ValueError("vi.poles_hz must list one or more positive poles")
@@ -438,7 +446,7 @@ def _format_params(params, n, f_ref, phase0, library, hooks=None):
         "fref": f_ref, "vdd": _positive(params, "vdd"),
         "t_first": T_FIRST, "t_edge": T_EDGE, "t_window": 0.0, "t_p": t_p,
         "tau_start": TAU_START, "tau_reg": 1 / (2 * math.pi * _positive(params, "regulator", "pole_hz")),
-        "r_0": r0, "i_t": i_t, "m_measured": m_cs(cs_measured),
+        "r_0": r0, "i_t": i_t, "shape": shape, "m_measured": m_cs(cs_measured),
         "tau_d": 1 / (2 * math.pi * _positive(params, "detector", "pole_hz")),
         "g_vi": _positive(params, "vi", "gm_a_per_v"),
         "tau_z": 1 / (2 * math.pi * _positive(params, "vi", "zero_hz")),
@@ -757,32 +765,35 @@ def _check_divider(params, t, waves):
                            f"counts, above its {f_max / 1e6:.0f} MHz")
 
 
-def step_response(params, n, state, phase_step_s, stop_s, work):
-    """Track-mode loop from a phase error: reference edge times and output edge offsets in seconds."""
-    n = _check_ratio(n)
-    codes = {key: int(_get(state, key)) for key in ("band", "rd", "cs", "tp")}
-    vctrl0 = float(_get(state, "vctrl"))
-    if not 0 <= codes["band"] < BANDS or not 0 <= codes["rd"] <= RD_MAX or not 0 <= codes["cs"] <= 7:
-        raise ValueError(f"codes out of range: {codes}")
-    if codes["tp"] != 4:
-        raise ValueError(f"the model takes T_P from detector.tp_s, measured at tp code 4, not {codes['tp']}")
-    _check_built()
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-
+def _step_deck(params, n, codes, vctrl0, phase_error_s, shift_s, step_edges, stop_s, work, name):
+    """Write and run one track-mode deck; the time grid and its waveforms."""
     f_vco = n * F_REF
     t_p = window_width(params, n)
+    # phase zero at the window centre is the lock point, and the ring runs at its own
+    # frequency from vctrl0 until the first window
     t_centre = reference_edges(F_REF, T_FIRST)[0] + t_p / 2
-    phase0 = (-f_vco * (t_centre + phase_step_s)) % 1.0
-    text, values, states, ring = _format_params(params, n, F_REF, phase0, None)
+    f_start = float(Ring(params).frequency(codes["band"], vctrl0))
+    phase0 = (-f_vco * phase_error_s - f_start * t_centre) % 1.0
+    values, lines = _hooks(F_REF, None, None, None, None)
+    if step_edges:
+        # the reference and its window move later by shift_s while both are low
+        values = dict(values, t_shift=shift_s, t_switch=T_FIRST + (step_edges - 1) / F_REF + 0.6 / F_REF)
+        lines = [line.replace("vref ref ", "vref_a ref_a ").replace("vwin win ", "vwin_a win_a ")
+                 for line in lines]
+        lines[2:2] = [
+            "vref_b ref_b 0 pulse(0 1 {t_first + t_shift} {t_edge} {t_edge} {0.5/fref - t_edge} {1/fref})",
+            "vwin_b win_b 0 pulse(0 1 {t_first + t_shift + t_window} {t_edge} {t_edge} {t_p - t_edge} {1/fref})",
+            "bref ref 0 v = time < t_switch ? v(ref_a) : v(ref_b)",
+            "bwin win 0 v = time < t_switch ? v(win_a) : v(win_b)"]
+    text, values, states, ring = _format_params(params, n, F_REF, phase0, None, (values, lines))
     (work / "params.sp").write_text(text)
 
     held = {"en": 1, "track": 1, "div_en": 0, "steer_up": 0, "steer_dn": 0, "preset0": 0, "preset1": 0,
             "rc_start": 0, "wide": 1}
-    for name, width in (("band", 4), ("rd", 5), ("cs", 3)):
+    for key, width in (("band", 4), ("rd", 5), ("cs", 3)):
         for bit in range(width):
-            held[f"{name}{bit}"] = (codes[name] >> bit) & 1
-    sources = [f"vhold_{name} {name} 0 {value}" for name, value in held.items()]
+            held[f"{key}{bit}"] = (codes[key] >> bit) & 1
+    sources = [f"vhold_{key} {key} 0 {value}" for key, value in held.items()]
 
     r_d = values["r_0"] * (1 + codes["rd"] / 20)
     drop = r_d * 0.5 * values["i_t"] * t_p * F_REF
@@ -790,7 +801,7 @@ def step_response(params, n, state, phase_step_s, stop_s, work):
     ic.update({node: 0 for node in states})
     written = ["phase", "vctrl"]
     deck = "\n".join([
-        f"cspll behavioural loop, track mode from a {phase_step_s * 1e12:.0f} ps phase step at N = {n}",
+        f"cspll behavioural loop, track mode from a {phase_error_s * 1e12:.0f} ps phase step at N = {n}",
         f".include {work.resolve() / 'params.sp'}",
         f".include {ROOT / 'model' / 'loop_model.sp'}",
         "",
@@ -800,14 +811,48 @@ def step_response(params, n, state, phase_step_s, stop_s, work):
         ".options method=trap reltol=1e-5",
         "",
     ])
-    deck += _control(written, written, [], stop_s, GRID_S, "step.txt")
-    (work / "step.sp").write_text(deck)
-    t, waves, _ = _run(work / "step.sp", work, "step.txt", written)
+    deck += _control(written, written, [], stop_s, GRID_S, f"{name}.txt")
+    (work / f"{name}.sp").write_text(deck)
+    t, waves, _ = _run(work / f"{name}.sp", work, f"{name}.txt", written)
     if t[-1] < stop_s * (1 - 1e-6):
-        raise RuntimeError(f"step run stopped at {t[-1] * 1e6:.3f} us, before {stop_s * 1e6:.3f} us")
+        raise RuntimeError(f"{name} run stopped at {t[-1] * 1e6:.3f} us, before {stop_s * 1e6:.3f} us")
+    return t, waves
+
+
+def step_response(params, n, state, phase_step_s, stop_s, work, step_edges=0, step_error_s=None):
+    """Track-mode loop from a phase error: reference edge times and output edge offsets in seconds.
+
+    phase_step_s is the phase error at the first window. With step_edges, the reference then
+    moves later after that many edges, by as much as puts the phase error at the next window
+    at step_error_s, and only the edges from there on are returned."""
+    n = _check_ratio(n)
+    codes = {key: int(_get(state, key)) for key in ("band", "rd", "cs", "tp")}
+    vctrl0 = float(_get(state, "vctrl"))
+    if not 0 <= codes["band"] < BANDS or not 0 <= codes["rd"] <= RD_MAX or not 0 <= codes["cs"] <= 7:
+        raise ValueError(f"codes out of range: {codes}")
+    if codes["tp"] != 4:
+        raise ValueError(f"the model takes T_P from detector.tp_s, measured at tp code 4, not {codes['tp']}")
+    if int(step_edges) != step_edges or step_edges < 0 or (step_edges > 0) != (step_error_s is not None):
+        raise ValueError(f"a step after {step_edges} edges needs its phase error, and only then")
+    _check_built()
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    f_vco = n * F_REF
     period = 1 / f_vco
+    shift = 0.0
+    if step_edges:
+        # the same run without the step finds the ring's phase where the next window would be
+        t, waves = _step_deck(params, n, codes, vctrl0, phase_step_s, 0.0, 0,
+                              T_FIRST + (step_edges + 1) / F_REF, work, "prestep")
+        centre = reference_edges(F_REF, T_FIRST)[0] + step_edges / F_REF + window_width(params, n) / 2
+        moved = centre + np.arange(0.0, period, period / 4000)
+        error = -((np.interp(moved, t, waves["phase"]) + 0.5) % 1.0 - 0.5) / f_vco
+        # the error falls by the shift as the window moves later through one ring period
+        shift = float(moved[np.argmin(np.abs((error - step_error_s + period / 2) % period - period / 2))]
+                      - centre)
+    t, waves = _step_deck(params, n, codes, vctrl0, phase_step_s, shift, step_edges, stop_s, work, "step")
     edges = ring_edges(t, waves["phase"])
-    refs = reference_edges(F_REF, stop_s)
+    refs = reference_edges(F_REF, stop_s)[step_edges:] + shift
     stop = stop_s - period
     refs = refs[refs <= stop]
     offsets = measure.edge_offsets(edges, refs, refs[0], stop, period)

@@ -21,14 +21,24 @@ TOLERANCE_HZ = 0.5e6
 STEP = 1 / (F_TARGET * 50)
 
 # the lock run stops once the output edge has moved by no more than a quarter of the
-# 20 ps phase row over the last 0.5 us, checked every 0.25 us from 1 us on, or at 2.5 us;
-# the spur is taken over that same last window
-SETTLE_MIN = 1e-6
-SETTLE_STEP = 0.25e-6
+# 20 ps phase row over the last 0.5 us, checked every 0.1 us from 0.8 us after the step on,
+# or at 2.5 us; the spur is taken over that same last window
+SETTLE_MIN = 0.8e-6
+SETTLE_STEP = 0.1e-6
 SETTLE_WINDOW = 0.5e-6
 SETTLED_PS = 5.0
 SPICE = None
 LOCK_SAVES = ["v(clk_out)", "v(ref_in)", "i(vsup)", "v(xdut.vctrl)"]
+
+# The closed loop runs from the operating point with the window on the ring's crossing for
+# PREROLL_EDGES reference edges, and only then does the reference move by a quarter period.
+# The pulse generator's replica regulator takes about 150 ns from the first edge to settle
+# the window's width and delay, and the regulator and ring start up over about 100 ns; a step
+# at the operating point puts all of that into the response. Track stays high throughout,
+# because raising it costs the V/I converter about 25 fC into the filter, a few hundred ps
+# of phase.
+REF_START = 10e-9
+PREROLL_EDGES = 8
 
 TP_CODE = 4
 
@@ -233,13 +243,13 @@ def align(band, vlock, slope):
         raise RuntimeError("no detector window found in the alignment run")
     before = rises[rises < centre]
     offset = (centre - before[-1]) % period
-    shift = (period / 4 - offset) % period
+    shift = -offset % period
     print(f"# window centre {offset * 1e12:.0f} ps after a rising crossing, ref moved by "
-          f"{shift * 1e12:.0f} ps", flush=True)
-    return vlock, shift
+          f"{shift * 1e12:.0f} ps onto it, {error / 1e6:+.3f} MHz from lock", flush=True)
+    return vlock, shift, error
 
 
-def settled_drift(t_now):
+def settled_drift(t_now, switch):
     """Peak-to-peak output edge against the reference over the settling window, in ps."""
     t, (clk, ref) = waves("v(clk_out)", "v(ref_in)")
     out_edges = measure.crossings(t, clk, VDD / 2, "rise")
@@ -248,23 +258,30 @@ def settled_drift(t_now):
     refs = ref_edges[ref_edges < t_now - period]
     offsets = measure.edge_offsets(out_edges, refs, refs[0], refs[-1], period)
     np.savetxt(WORK / "lock_offsets.txt", np.column_stack([refs, offsets]), fmt="%.6e",
-               header="reference edge (s), output edge after it (s), unwrapped")
+               header=f"reference edge (s), output edge after it (s), unwrapped; step at {switch:.6e} s")
     return measure.phase_drift_ps(out_edges, ref_edges, t_now - SETTLE_WINDOW, t_now - period, period)
 
 
 def lock_run(shift):
-    """Closed loop from the aligned preset in the align run's own load, until the phase has settled."""
+    """Closed loop from the operating point with the window on the ring's crossing, then a
+    quarter-period step of the reference, until the phase has settled."""
     set_pins(track=1)
-    SPICE.command(f"alter @vref[pulse] = [ {reference(10e-9 + shift)[6:-1]} ]")
+    delay = REF_START + shift
+    SPICE.command(f"alter @vref[pulse] = [ {reference(delay)[6:-1]} ]")
+    # the reference is low here under both timings
+    switch = delay + (PREROLL_EDGES - 1) / F_REF + 12e-9
     stop = LOCK_US * 1e-6
-    if LOCK_US < 1.0:
-        transient("lock", stop, LOCK_SAVES)
-        return None
     clock = ngshared.Clock()
-    pause = SETTLE_MIN
-    SPICE.transient(STEP, stop, LOCK_SAVES, pause)
+    SPICE.transient(STEP, stop, LOCK_SAVES, switch)
+    SPICE.command(f"alter @vref[pulse] = [ {reference(delay + 0.25 / F_TARGET)[6:-1]} ]")
+    if LOCK_US < 1.0:
+        SPICE.resume(LOCK_SAVES, None, stop)
+        report("lock", clock, SPICE.now())
+        return switch, None
+    pause = min(switch + SETTLE_MIN, stop)
+    SPICE.resume(LOCK_SAVES, pause, stop)
     while True:
-        drift = settled_drift(pause)
+        drift = settled_drift(pause, switch)
         print(f"# lock at {pause * 1e6:.2f} us: {drift:.1f} ps over the last {SETTLE_WINDOW * 1e6:.2f} us, "
               f"{ngshared.Clock.thread_cpu() - clock.cpu:.0f} s cpu", flush=True)
         if drift <= SETTLED_PS or pause >= stop * (1 - 1e-9):
@@ -272,7 +289,7 @@ def lock_run(shift):
         pause = min(pause + SETTLE_STEP, stop)
         SPICE.resume(LOCK_SAVES, pause if pause < stop else None, stop)
     report("lock", clock, SPICE.now())
-    return waves(*LOCK_SAVES)
+    return switch, waves(*LOCK_SAVES)
 
 
 def figures(t, clk, supply, out_edges, ref_edges):
@@ -287,27 +304,38 @@ def figures(t, clk, supply, out_edges, ref_edges):
     }
 
 
-def step_error(params, band, vlock, stop, out_edges, ref_edges):
-    """The model from the transistors' own phase step, against their response."""
+def step_error(params, band, vlock, start, out_edges, ref_edges):
+    """The model from the transistors' own start and phase step, against their response."""
     period = 1 / F_TARGET
+    switch, stop, error = start
     ref_edges = ref_edges[ref_edges < stop - period]
     offsets = measure.edge_offsets(out_edges, ref_edges, ref_edges[0], ref_edges[-1], period)
-    step = offsets[0] - offsets[-1]
+    after = ref_edges > switch
+    first = int(np.argmax(after))
     # the model starts from its own lock point in the band, since its ring table comes from the
-    # ring block alone and the transistors' vctrl would start it several MHz away
-    point = blocks.lock_point(params["ring"]["vctrl"], params["ring"]["f_hz"][str(band)], F_TARGET)
-    if point is None:
-        raise RuntimeError(f"the model's band {band} does not reach {F_TARGET / 1e6:.0f} MHz")
-    print(f"# model lock point {point[0]:.4f} V against {vlock:.4f} V on transistors", flush=True)
-    state = dict(CODES, band=band, vctrl=point[0])
-    # two reference periods more, so that the model spans the transistors' last edge
-    model_refs, model_offsets = loopmodel.step_response(params, N_RATIO, state, step, stop + 2 / F_REF,
-                                                        WORK / "step")
-    times, model_times = ref_edges - ref_edges[0], model_refs - model_refs[0]
+    # ring block alone and the transistors' vctrl would start it several MHz away, moved by the
+    # frequency error that the transistors' ring showed at this start
+    ring = loopmodel.Ring(params)
+    try:
+        point = ring.vctrl_for(band, F_TARGET)
+        vctrl = ring.vctrl_for(band, F_TARGET + error)
+    except loopmodel.TrimError as failure:
+        raise RuntimeError(f"the model's band {band} does not reach {F_TARGET / 1e6:.0f} MHz") from failure
+    print(f"# model lock point {point:.4f} V against {vlock:.4f} V on transistors, started at "
+          f"{vctrl:.4f} V", flush=True)
+    state = dict(CODES, band=band, vctrl=vctrl)
+    final = offsets[-1]
+    start_error, step = offsets[0] - final, offsets[first] - final
+    model_refs, model_offsets = loopmodel.step_response(
+        params, N_RATIO, state, start_error, stop - switch + (first + 2) / F_REF, WORK / "step",
+        step_edges=first, step_error_s=step)
+    times = ref_edges[after] - ref_edges[first]
+    model_times = model_refs - model_refs[0]
     kept = model_times < times[-1] + 1 / F_REF
-    print(f"# phase step {step * 1e12:.0f} ps; model from the same step, first offsets "
-          f"{(model_offsets[0] - model_offsets[kept][-1]) * 1e12:.0f} ps", flush=True)
-    return measure.step_error_pct(times, offsets, model_times[kept], model_offsets[kept])
+    print(f"# phase {start_error * 1e12:.0f} ps at the start, step to {step * 1e12:.0f} ps after "
+          f"{first} edges; the model's first offset {(model_offsets[0] - model_offsets[kept][-1]) * 1e12:.0f} ps",
+          flush=True)
+    return measure.step_error_pct(times, offsets[after], model_times[kept], model_offsets[kept])
 
 
 def plot(t, vctrl, out_edges, ref_edges, path):
@@ -345,8 +373,8 @@ def main():
         band, mid = choose_band()
         vlock, slope = trim(band, mid)
         print(f"# rd code {CODES['rd']}, cs code {CODES['cs']}, tp code {CODES['tp']}", flush=True)
-        vlock, shift = align(band, vlock, slope)
-        result = lock_run(shift)
+        vlock, shift, offset_hz = align(band, vlock, slope)
+        switch, result = lock_run(shift)
         if model is None:
             print(f"# slice of {LOCK_US * 1e3:.0f} ns only, no figures")
             return
@@ -365,7 +393,7 @@ def main():
     for name, value in figures(t, clk, supply, out_edges, ref_edges).items():
         print(f"{name} = {value:.6g}")
     if params is not None:
-        error = step_error(params, band, vlock, t[-1], out_edges, ref_edges)
+        error = step_error(params, band, vlock, (switch, t[-1], offset_hz), out_edges, ref_edges)
         print(f"step_error_pct = {error:.6g}")
     plot(t, vctrl, out_edges, ref_edges, WORK / "lock_transient.png")
 

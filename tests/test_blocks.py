@@ -61,6 +61,19 @@ def test_decay_time_constant():
         blocks.decay_tau(t, np.exp(-t / 46e-9), 10e-9, 80e-9)
 
 
+def test_detector_shape_from_the_quarter_ratio():
+    # a sine steering gives 1, a square at half a period gives pi/2
+    assert blocks.quarter_ratio(100.0, 0.5) == pytest.approx(1.0, abs=1e-3)
+    assert blocks.quarter_ratio(0.01, 0.5) == pytest.approx(math.pi / 2, rel=5e-3)
+    for shape in (0.05, 0.2, 1.0):
+        assert blocks.detector_shape(blocks.quarter_ratio(shape, 0.49), 0.49) == pytest.approx(shape, rel=1e-3)
+    assert blocks.detector_shape(0.9, 0.5) == blocks.SHAPE_LIMITS[1]
+    assert blocks.detector_shape(1.7, 0.5) == blocks.SHAPE_LIMITS[0]
+    for ratio, window in ((-1.3, 0.5), (math.nan, 0.5), (1.3, 1.0)):
+        with pytest.raises(BlockError):
+            blocks.detector_shape(ratio, window)
+
+
 def test_vi_zero_and_poles_recovered():
     freq = np.logspace(4, np.log10(30e6), 45)
     response = blocks.zero_pole_response(freq, 1.0e-6, 3.5e6, [25e6, 60e6])

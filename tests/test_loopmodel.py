@@ -182,6 +182,42 @@ def test_step_response_follows_the_linear_loop(params, tmp_path):
     assert np.abs(error[late] - expected[late]).max() < 0.05 * step
 
 
+def test_step_after_a_closed_run_lands_on_its_phase_error(params, tmp_path):
+    n = 12
+    codes = loopmodel.trim(params, n)
+    state = dict(codes, vctrl=codes["vctrl_lock"])
+    period = 1 / (n * loopmodel.F_REF)
+    start, step = 0.06 * period, -0.22 * period
+    refs, offsets = loopmodel.step_response(params, n, state, start, 1.5e-6, tmp_path, 8, step)
+    lock = loopmodel.window_width(params, n) / 2
+    # the returned edges begin at the step, which moves the reference later
+    assert refs[0] - loopmodel.T_FIRST - 8 / loopmodel.F_REF == pytest.approx((start - step) % period,
+                                                                                abs=0.1 * period)
+    assert offsets[0] - lock == pytest.approx(step, abs=2e-12)
+    assert abs(offsets[-1] - lock) < 0.05 * abs(step)
+    with pytest.raises(ValueError):
+        loopmodel.step_response(params, n, state, start, 1.5e-6, tmp_path, 8)
+
+
+def test_square_steering_keeps_the_small_signal_gain(params, tmp_path):
+    # the same measured K_PD with a square steering: a small step follows the linear loop,
+    # a quarter-period one is corrected faster than with the sine
+    n = 12
+    codes = loopmodel.trim(params, n)
+    state = dict(codes, vctrl=codes["vctrl_lock"])
+    period = 1 / (n * loopmodel.F_REF)
+    first = {}
+    for shape in (1e3, 0.05):
+        params["detector"]["shape"] = shape
+        small = loopmodel.step_response(params, n, state, 0.02 * period, 0.4e-6, tmp_path / f"s{shape}")[1]
+        large = loopmodel.step_response(params, n, state, 0.24 * period, 0.4e-6, tmp_path / f"l{shape}")[1]
+        first[shape] = (small[3] - small[0], large[3] - large[0])
+    assert first[0.05][0] == pytest.approx(first[1e3][0], rel=0.1)
+    assert 1.25 < first[0.05][1] / first[1e3][1] < 1.7
+    assert loopmodel.steering(0.3, 1e3) == pytest.approx(0.3, rel=1e-4)
+    assert loopmodel.steering(0.3, 0.01) == pytest.approx(1.0, rel=1e-6)
+
+
 def test_ring_card_reaches_every_parameter(params, tmp_path):
     # a centre away from the Verilog-A default moves the frequency by about 50 MHz if it is lost
     params["window"]["tap_mid_v"] = 1.10

@@ -10,7 +10,7 @@ The model is the whole loop in ngspice with every analog block reduced to its eq
 | bias and regulator start | one pole of 74 ns after en (bias bench at tt: within 5 % in 222 ns) | |
 | regulator | one pole from vctrl to the ring's control input | regulator.pole_hz |
 | ring (`ring.va`) | f(vring, band): a cubic per band fitted to the measured table, straight on with the end slope beyond it, at least 1 MHz. Phase in cycles integrated by ddt on an internal node. Outputs phase, sin(2π·phase) and a square clock | ring.vctrl, ring.f_hz, window.tap_mid_v |
-| detector | window P of width T_P at each rising reference edge; during P each side takes i_t·(1 ± sin 2π·phase)/2, and C_S·dx/dt = i − x/R_D with x the drop from vdd | detector.* |
+| detector | window P of width T_P at each rising reference edge; during P each side takes i_t·(1 ± w)/2 with the steering w = tanh(sin(2π·phase)/σ)/tanh(1/σ), and C_S·dx/dt = i − x/R_D with x the drop from vdd | detector.* |
 | V/I converter | G_VI with its first pole, the lead zero and the other poles; drives vctrl while track is high, steering currents while it is low | vi.* |
 | filter | R in series with C1, C2 across both | filter.* |
 | preset buffer | vctrl and C1 pulled to the selected tap with one time constant | preset.settle_s, window.tap_*_v |
@@ -18,7 +18,7 @@ The model is the whole loop in ngspice with every analog block reduced to its eq
 | RC timer | ramp from rc_start, rc_done at tau_s | rccal.tau_s |
 | divider (`cspll_ctrl_cosim.sv`) | counts N down to 1 on the ring clock with a Gray wrap count, captured a few ring cycles after each reference edge, held in reset while div_en is low | divider.max_hz (checked) |
 
-The steered current i_t is set so that the mean differential output per radian of VCO phase equals the measured K_PD, K_PD = R_D·i_t·sin(π·f·T_P)/(π·N). K_PD scales with R_D, so i_t is the same at every rd code. The detector pole and the lead zero scale with m(cs)/m(rccal.cs).
+The steered current i_t is set so that the mean differential output per radian of VCO phase equals the measured K_PD, K_PD = R_D·i_t·w(sin(π·f·T_P))/(π·N). The shape σ of the steering comes from the detector's output a quarter period either side of its zero (`detector.quarter_ratio`, that output over K_PD·1 rad): a ratio of 1 is a sine (σ large) and π/2 the triangle of a fully switched pair (σ small). σ is kept within 0.01 to 100, and a parameter file without `detector.shape` gives the sine. K_PD scales with R_D, so i_t is the same at every rd code. The detector pole and the lead zero scale with m(cs)/m(rccal.cs).
 
 ## Parameters
 
@@ -42,7 +42,7 @@ A missing key raises KeyError, and a value that is not a positive finite number 
 | `cold_start(params, n, work, f_ref, ...)` | waveforms and final codes of a cold start, ended 4 µs after lock, on fail, or at its stop |
 | `run_logic(params, n, work, ...)` | a run with the logic and the test inputs below, with the reference edges and the register reads |
 | `register_value(run, address, time)` | the last value read from a register at or before a time |
-| `step_response(params, n, state, phase_step_s, stop_s, work)` | reference edge times and the delay from each to the next ring edge, in track mode from a phase step |
+| `step_response(params, n, state, phase_step_s, stop_s, work, step_edges, step_error_s)` | reference edge times and the delay from each to the next ring edge, in track mode from a phase error at the first window; with step_edges, the reference then moves later by as much as puts the error at the next window at step_error_s, and the edges are returned from there on |
 
 ## Test inputs
 
