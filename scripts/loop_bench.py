@@ -326,12 +326,17 @@ def step_error(params, band, vlock, start, out_edges, ref_edges):
     state = dict(CODES, band=band, vctrl=vctrl)
     final = offsets[-1]
     start_error, step = offsets[0] - final, offsets[first] - final
-    model_refs, model_offsets = loopmodel.step_response(
-        params, N_RATIO, state, start_error, stop - switch + (first + 2) / F_REF, WORK / "step",
-        step_edges=first, step_error_s=step)
     times = ref_edges[after] - ref_edges[first]
-    model_times = model_refs - model_refs[0]
-    kept = model_times < times[-1] + 1 / F_REF
+    # neither loop has quite reached its lock point by the end, and each response is taken
+    # from its own last edge, so the model's step is set once more from its first run
+    target = step
+    for _ in range(2):
+        model_refs, model_offsets = loopmodel.step_response(
+            params, N_RATIO, state, start_error, stop + 2 / F_REF, WORK / "step",
+            step_edges=first, step_error_s=target)
+        model_times = model_refs - model_refs[0]
+        kept = model_times < times[-1] + 1 / F_REF
+        target += step - (model_offsets[0] - model_offsets[kept][-1])
     print(f"# phase {start_error * 1e12:.0f} ps at the start, step to {step * 1e12:.0f} ps after "
           f"{first} edges; the model's first offset {(model_offsets[0] - model_offsets[kept][-1]) * 1e12:.0f} ps",
           flush=True)
