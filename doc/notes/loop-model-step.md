@@ -4,4 +4,4 @@ The first agreement run started the model at the vctrl that the transistors lock
 
 The next run raised an error because the model's reference edges, starting 1 ns earlier than the transistors', ended just before the transistors' last edge. The model now runs two reference periods longer and is cut after the first edge past the transistors' last one.
 
-With both fixes the model differs from the transistors by 26.9 % of the step at tt and 23.5 % at ff (loop bench, schematic). The transistors halve the step in about three reference cycles and the model in about six, and the model settles with a 2 ps overshoot that the transistors do not show. The model's detector gain and the V/I converter's large-signal response are the first suspects; neither has been refitted yet.
+With both fixes the model differs from the transistors by 26.9 % of the step at tt and 23.5 % at ff (loop bench, schematic). The transistors halve the step in about three reference cycles and the model in about six, and the model settles with a 2 ps overshoot that the transistors do not show. The V/I converter was cleared later: driven alone with the loop's own detector outputs (ss), it gave the currents of its fitted small-signal model to within a few percent. The rest of the difference came from the bench's start and from the detector's shape (design note on the start state and detector shape).
