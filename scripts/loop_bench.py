@@ -272,6 +272,9 @@ def lock_run(shift):
     switch = delay + (PREROLL_EDGES - 1) / F_REF + 12e-9
     stop = LOCK_US * 1e-6
     clock = ngshared.Clock()
+    if stop <= switch:
+        transient("lock", stop, LOCK_SAVES)
+        return switch, None
     SPICE.transient(STEP, stop, LOCK_SAVES, switch)
     SPICE.command(f"alter @vref[pulse] = [ {reference(delay + 0.25 / F_TARGET)[6:-1]} ]")
     if LOCK_US < 1.0:
