@@ -7,9 +7,11 @@ xm3 a1 in_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xm4 b1 in_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * tail source, gate at vss
 xm5 tail vss vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* mirror load, long for matching
-xm6 b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm7 a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* mirror load, 2:1 with a long narrow diode
+* The diode holds the output device on after in_n rises, so the input pfet must overcome it
+* and the clk_out fall comes late at cold. This cancels the late clk_out rise of the inverters at -40 C.
+xm6 b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xm7 a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * restoring stage, pmos width trims duty
 xm8 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
