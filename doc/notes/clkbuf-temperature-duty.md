@@ -25,4 +25,4 @@ The spread of the nominal duty over these corners fell from 4.16 to 1.44 points.
 | slow_cold, before | 46.96 | 0.536 | 45.48 to 48.44 |
 | slow_cold, after | 49.61 | 0.674 | 47.59 to 51.63 |
 
-Sigma rose because the input nfet now carries more of the a1 pull-down, and that device is fixed at w=1 l=0.15 by the ring's dummy loads. A shorter diode (l=0.8 at the same widths) keeps sigma as before but leaves 2.1 points of nominal spread with the top at 51.7 % at ss. The figures are from the buffer bench on the schematic, at vreg 1.15 V and 600 MHz. Over vreg 1.05 to 1.25 V at tt, slow_cold and fast_hot, the duty spans 48.6 to 51.7 % (45.3 to 51.5 % before), from a copy of the bench with vreg changed.
+Sigma rose because the input nfet now carries more of the a1 pull-down, and that device is fixed at w=1 l=0.15 by the ring's dummy loads. A shorter diode (l=0.8 at the same widths) gives the old sigma in a sum of one-sigma threshold shifts at slow_cold, not in samples, but leaves 2.1 points of nominal spread with the top at 51.7 % at ss. The figures are from the buffer bench on the schematic, at vreg 1.15 V and 600 MHz. Over vreg 1.05 to 1.25 V at tt, slow_cold and fast_hot, the duty spans 48.6 to 51.7 % (45.3 to 51.5 % before), from a copy of the bench with vreg changed.
