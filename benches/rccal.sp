@@ -1,4 +1,4 @@
-rccal: replica time constant and supply current
+rccal: replica time constant, delay in reference periods and supply current
 
 .include circuits/rccal.sp
 
@@ -38,7 +38,8 @@ tran 1n 3u 0 5n
 meas tran t_start when v(rc_start)=0.9 rise=1
 meas tran t_done when v(rc_done)=0.9 rise=1
 let tau_us = (t_done - t_start)*1e6
-print tau_us
+let rc_cycles = (t_done - t_start)*50e6
+print tau_us rc_cycles
 
 * r and c of the replica at this corner
 meas tran i_c avg i(vc_ramp) from=0.3u to=0.9u

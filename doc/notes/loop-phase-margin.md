@@ -4,4 +4,4 @@ The first closed-loop run at tt (loop bench, schematic) preset rd = 7, the code 
 
 The loop bench now sets rd from the measured gain as the bandwidth trim will, R_D in proportion to 1/K_VCO, which selects code 0 (about 60 kΩ) at every corner. The same step now overshoots to +85 ps, about 20 %, with a linear estimate near 42°. The ring's gain and the V/I converter's bandwidth stay open in the pending list.
 
-With the lead zero in the V/I converter and R_D trimmed over 32 codes, the model bench gives 72 to 73° at tt, ss and ff for N = 10, 12 and 14 (model-params runs on the revised ring). Fed with the same tt figures, the phase-domain model gives 53.5 to 54.3° when the lead zero is left out, and 19° when the filter resistor is a tenth of its value (about 0.53 MHz of bandwidth). The zero is therefore worth about 19° of margin, but leaving it out still meets the 50° row, so the circuit fault that moves a model row uses the filter resistor instead.
+With the lead zero in the V/I converter and R_D trimmed over 32 codes, the model bench gives 72 to 73° at tt, ss and ff for N = 10, 12 and 14 (model-params runs on the revised ring). Fed with the same tt figures, the phase-domain model gives 53.5 to 54.3° when the lead zero is left out, and 19° when the filter resistor is a tenth of its value (about 0.53 MHz of bandwidth). The zero is therefore worth about 19° of margin, but leaving it out still meets the 50° row. A fault caught by the phase_margin row would need the filter resistor and the model bench at three corners, about 20 minutes each, so the circuit fault on the loop's dynamics draws the lead capacitor short instead and is caught in seconds by the vi_ac bench's lead_zero row (-46 % at tt against 8 %).
