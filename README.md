@@ -73,11 +73,11 @@ The figures below come from `signoff run signoff/cspll.toml` on a clean clone of
 At tt the V/I converter's lead zero (3.337 MHz) sits on the detector pole (3.341 MHz). In the
 loop bench the trim chose rd 10, 12 and 12, the RC timer cs 3, 1 and 6, and the band search
 bands 6, 1 and 15 at tt, ss and ff. The loop locks at every corner, and the output edge settles
-to within 1.4, 4.7 and 5.0 ps over 0.5 µs after 1 µs at tt, ss and ff. The model's phase-step
-response differs from the transistors' by more than the 20 % row at every corner. The transistor
-loop starts from its operating point, where the pulse generator's replica regulator is still
-settling and moves the window centre by about 100 ps over the first 150 ns, and at large phase
-errors the transistor pair steers more current than the model's sine detector gives.
+to within 1.4, 4.7 and 5.0 ps over 0.5 µs after 1 µs at tt, ss and ff. Both the transistors and the model
+close the loop at the operating point for eight reference edges and then take a quarter-period
+step of the reference. The model's detector steering follows the measured large-signal shape
+of the detector (quarter-period runs of the detector block), and its response stays within 8.7,
+11.9 and 10.5 % of the transistors' at tt, ss and ff.
 
 The crossing corners of the specification's ranges are run by `make crossings` and recorded in
 `doc/crossings.rst`. Every block bench works there. The clock buffer's duty cycle at slow-cold
@@ -88,9 +88,10 @@ The loop bench measures the regulated ring in the whole `cspll` deck, takes cs f
 RC timer simulated at the corner, picks the band by a binary search with vctrl held at the mid
 tap by the preset buffer, sets rd from the ring counts at the two trim taps as the logic does,
 corrects the preset to within 0.5 MHz of 600 MHz, starts the ring from its latched common-mode
-state with the reference a quarter VCO period from lock, and runs the whole transistor loop
-with trap integration until the output edge has moved by no more than 5 ps over the last 0.5 µs
-(checked every 0.25 µs from 1 µs on, 2.5 µs at most). While it runs, the model's block figures are
+state with the window on the ring's crossing, closes the loop for eight reference edges, moves
+the reference by a quarter VCO period, and runs the whole transistor loop with trap integration
+until the output edge has moved by no more than 5 ps over the last 0.5 µs (checked every 0.1 µs
+from 0.8 µs after the step on, 2.5 µs at most). While it runs, the model's block figures are
 measured on another core, and the model is run from the transistors' own phase step, starting
 at its own lock point in the same band, for step_error_pct. Frequency error and phase drift are
 taken over the last 20 reference cycles, the spur over the settled 0.5 µs of clk_out, and power
@@ -122,12 +123,8 @@ is listed in `signoff/pending`, each with its reason.
 | `make slice` | times a 200 ns slice of the transistor loop |
 
 `.ci/run` installs what the machine lacks and calls `make check`. The model parameter files are
-generated files, written by `model/bench.py` from the transistor blocks at each corner. At the
-time of writing `tt.json` comes from the model bench of the previous version's sign-off run, whose
-blocks differ from these only in the preset buffer, `tt_1v71_m40.json` and `tt_1v89_125.json`
-from this version's blocks at tt and those supplies and temperatures, and `ss.json` and `ff.json`
-from an earlier version of the blocks, because the model bench cannot complete at ss and ff (see
-the pending list).
+generated files, written by `model/bench.py` from the transistor blocks at each corner through
+`make model-params`, and all five come from this version's blocks.
 
 The whole transistor loop costs about 960 s of CPU per simulated µs at tt (1002 MOSFETs, 6051
 equations, 31 s to load), against about 255 s on the first loop. The loop bench therefore drives
