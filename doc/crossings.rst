@@ -4,7 +4,7 @@ Crossing runs
 Written by ``make crossings`` (scripts/crossings.py) from the block benches of benches/crossings.toml on the schematics. Each figure is the last value a bench printed under that name; a bench that failed to run is marked so.
 
 - corners: signoff sim exit code 0
-- slow_cold samples: signoff sim exit code 1
+- slow_cold samples: signoff sim exit code 0
 
 buffer
 ------
@@ -18,25 +18,25 @@ buffer
      - slow_passives_low
      - fast_passives_high
    * - delay_ps
-     - 506.8
-     - 333.6
-     - 436
-     - 294.1
+     - 525.6
+     - 358.6
+     - 466.8
+     - 308.9
    * - duty_pct
-     - 46.97
-     - 51.13
-     - 50.56
-     - 48.96
+     - 49.54
+     - 50.74
+     - 50.99
+     - 50.5
    * - f_mhz
      - 600
      - 600
      - 600
      - 600
    * - power_mw
-     - 0.5382
-     - 0.6026
-     - 0.5663
-     - 0.7331
+     - 0.5273
+     - 0.5722
+     - 0.5422
+     - 0.694
 
 ring_vctrl
 ----------
@@ -222,20 +222,20 @@ detector
      - 2.939e-09 2.229e-07 2.229e-07 2.978e-09 1.63e-07 1.63e-07 2.908e-09 1.629e-07 1.629e-07
      - 2.666e-09 2.227e-07 2.227e-07 2.703e-09 1.627e-07 1.627e-07 2.645e-09 1.626e-07 1.626e-07
    * - tr1
-     - 1.268e-08 1.191e-08 1.018e-08 1.105e-08 1.045e-08 1.051e-08 1.13e-08 1.061e-08 1.216e-08 1.004e-08 1.078e-08 1.104e-08 1.027e-08 1.11e-08
-     - 1.159e-08 1.105e-08 1.06e-08 1.109e-08 1.042e-08 1.112e-08 1.153e-08 1.069e-08 1.111e-08 1.012e-08 1.13e-08 1.122e-08 1.049e-08 1.007e-08 1.104e-08
-     - 1.117e-08 1.108e-08 1.155e-08 1.049e-08 1.122e-08 1.012e-08 1.02e-08 1.166e-08 1.104e-08 1.2e-08 1.088e-08 1.022e-08 1.052e-08 1.017e-08
-     - 1.039e-08 1.098e-08 1.16e-08 1.047e-08 1.118e-08 1.014e-08 1.201e-08 1.149e-08 1.077e-08 1.005e-08 1.021e-08 1.047e-08 1.116e-08 1.097e-08 1.029e-08
+     - 1.13e-08 1.078e-08 1.018e-08 1.105e-08 1.045e-08 1.051e-08 1.191e-08 1.061e-08 1.216e-08 1.004e-08 1.104e-08 1.027e-08 1.11e-08
+     - 1.06e-08 1.109e-08 1.159e-08 1.042e-08 1.112e-08 1.069e-08 1.111e-08 1.153e-08 1.012e-08 1.13e-08 1.105e-08 1.049e-08 1.007e-08 1.104e-08
+     - 1.02e-08 1.049e-08 1.155e-08 1.122e-08 1.012e-08 1.108e-08 1.166e-08 1.104e-08 1.2e-08 1.022e-08 1.052e-08 1.017e-08
+     - 1.047e-08 1.16e-08 1.047e-08 1.118e-08 1.014e-08 1.201e-08 1.149e-08 1.077e-08 1.005e-08 1.116e-08 1.039e-08 1.097e-08 1.029e-08
    * - tr2
-     - 1.536e-08 1.387e-08 1.181e-08 1.284e-08 1.241e-08 1.218e-08 1.363e-08 1.277e-08 1.449e-08 1.206e-08 1.222e-08 1.232e-08 1.181e-08 1.253e-08
-     - 1.332e-08 1.249e-08 1.218e-08 1.275e-08 1.225e-08 1.279e-08 1.358e-08 1.258e-08 1.308e-08 1.229e-08 1.33e-08 1.251e-08 1.185e-08 1.156e-08 1.247e-08
-     - 1.343e-08 1.291e-08 1.318e-08 1.223e-08 1.304e-08 1.179e-08 1.225e-08 1.36e-08 1.322e-08 1.399e-08 1.241e-08 1.165e-08 1.182e-08 1.16e-08
-     - 1.185e-08 1.28e-08 1.324e-08 1.22e-08 1.299e-08 1.181e-08 1.401e-08 1.341e-08 1.29e-08 1.206e-08 1.131e-08 1.175e-08 1.253e-08 1.249e-08 1.172e-08
+     - 1.363e-08 1.222e-08 1.181e-08 1.284e-08 1.241e-08 1.218e-08 1.387e-08 1.277e-08 1.449e-08 1.206e-08 1.232e-08 1.181e-08 1.253e-08
+     - 1.218e-08 1.275e-08 1.332e-08 1.225e-08 1.279e-08 1.258e-08 1.308e-08 1.358e-08 1.229e-08 1.33e-08 1.249e-08 1.185e-08 1.156e-08 1.247e-08
+     - 1.225e-08 1.223e-08 1.318e-08 1.304e-08 1.179e-08 1.291e-08 1.36e-08 1.322e-08 1.399e-08 1.165e-08 1.182e-08 1.16e-08
+     - 1.175e-08 1.324e-08 1.22e-08 1.299e-08 1.181e-08 1.401e-08 1.341e-08 1.29e-08 1.206e-08 1.253e-08 1.185e-08 1.249e-08 1.172e-08
    * - trl
-     - 2.352e-08 2.378e-08 2.314e-08 2.363e-08 2.393e-08 2.384e-08 2.301e-08 2.357e-08 2.394e-08 2.205e-08 2.381e-08 2.387e-08 2.38e-08 2.393e-08
-     - 2.375e-08 2.397e-08 2.329e-08 2.273e-08 2.322e-08 2.279e-08 2.38e-08 2.393e-08 2.292e-08 2.312e-08 2.33e-08 2.279e-08 2.273e-08 2.351e-08 2.389e-08
-     - 2.251e-08 2.398e-08 2.3e-08 2.267e-08 2.218e-08 2.345e-08 2.253e-08 2.336e-08 2.196e-08 2.4e-08 2.315e-08 2.313e-08 2.358e-08 2.303e-08
-     - 2.35e-08 2.374e-08 2.307e-08 2.258e-08 2.391e-08 2.348e-08 2.204e-08 2.298e-08 2.353e-08 2.205e-08 2.338e-08 2.323e-08 2.345e-08 2.308e-08 2.315e-08
+     - 2.301e-08 2.381e-08 2.314e-08 2.363e-08 2.393e-08 2.384e-08 2.378e-08 2.357e-08 2.394e-08 2.205e-08 2.387e-08 2.38e-08 2.393e-08
+     - 2.329e-08 2.273e-08 2.375e-08 2.322e-08 2.279e-08 2.393e-08 2.292e-08 2.38e-08 2.312e-08 2.33e-08 2.397e-08 2.273e-08 2.351e-08 2.389e-08
+     - 2.253e-08 2.267e-08 2.3e-08 2.218e-08 2.345e-08 2.398e-08 2.336e-08 2.196e-08 2.4e-08 2.313e-08 2.358e-08 2.303e-08
+     - 2.323e-08 2.307e-08 2.258e-08 2.391e-08 2.348e-08 2.204e-08 2.298e-08 2.353e-08 2.205e-08 2.345e-08 2.35e-08 2.308e-08 2.315e-08
    * - tx
      - 2.853e-09 2.235e-07 2.234e-07 3.186e-09 1.636e-07 1.635e-07 4.043e-09 1.634e-07 1.633e-07
      - 2.85e-09 2.232e-07 2.231e-07 3.183e-09 1.633e-07 1.633e-07 2.611e-09 1.631e-07 1.631e-07
@@ -350,6 +350,11 @@ rccal
      - 505.1
      - 18.08
      - 0.178
+   * - rc_cycles
+     - 49.76
+     - 33.26
+     - 32.26
+     - 51.47
    * - rc_nominal_us
      - 0.9784
      - 0.6492
@@ -856,4 +861,4 @@ Buffer, 30 mismatch samples at slow_cold
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | output duty cycle at 3 sigma mismatch into 200 fF (transistors, buffer bench) | at least 46, at most 54 | 45.482 | % | slow_cold, 3sigma of 30 samples | 45.482 | 48.696 | missed on the schematic |
+   | output duty cycle at 3 sigma mismatch into 200 fF (transistors, buffer bench) | at least 46, at most 54 | 47.585 | % | slow_cold, 3sigma of 30 samples | 47.585 | 51.627 | met on the schematic |

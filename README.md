@@ -80,9 +80,8 @@ of the detector (quarter-period runs of the detector block), and its response st
 11.9 and 10.5 % of the transistors' at tt, ss and ff.
 
 The crossing corners of the specification's ranges are run by `make crossings` and recorded in
-`doc/crossings.rst`. Every block bench works there. The clock buffer's duty cycle at slow-cold
-falls to 45.5 % at 3σ of 30 samples, below the duty_cycle row, and is listed in
-`signoff/pending`.
+`doc/crossings.rst`. Every block bench works there, and the clock buffer's duty cycle at
+slow-cold spans 47.6 to 51.6 % at 3σ of 30 samples, inside the duty_cycle row.
 
 The loop bench measures the regulated ring in the whole `cspll` deck, takes cs from the replica
 RC timer simulated at the corner, picks the band by a binary search with vctrl held at the mid
