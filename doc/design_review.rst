@@ -70,7 +70,9 @@ First review
      - moderate
      - A separate agreement bench would run a second transistor loop, about 30 minutes in series.
      - One transistor run per corner gives every loop figure; a 200 ns slice is timed first.
-     - Run: loop bench at tt with its slice timing in the README. Not built: step_error_pct.
+     - Run: loop bench at tt, ss and ff, whose model thread measures the blocks and runs the
+       model from the transistors' own start and step: step_error_pct 8.7, 11.9 and 10.5 %
+       against the 20 % of model_agreement.
    * - R9
      - moderate
      - A mid-window preset can start half a band from lock, so 4 µs ends unlocked.
@@ -243,8 +245,10 @@ ff. The runs named below are those of the sign-off configuration on this version
      - moderate
      - Buffer duty 46.97 % at slow-cold without mismatch; 3σ there not run.
      - Crossing run of the buffer with 30 samples at slow-cold.
-     - Run: make crossings (doc/crossings.rst). Duty 46.97 % at slow-cold and 45.48 % at 3σ below
-       the mean of 30 samples, below the row's 46 %; listed as a miss in the pending list.
+     - Run: make crossings (doc/crossings.rst). The first buffer gave 46.97 % at slow-cold and
+       45.48 % at 3σ below the mean of 30 samples. With a 2:1 long-diode receiver mirror the duty
+       is 49.54 % there and 47.59 to 51.63 % at 3σ of 30 samples, and 50.5 to 51.0 % at tt, ss
+       and ff.
    * - F9
      - minor
      - cs at code 0 at both cold crossings and code 3 at both hot ones.
