@@ -59,8 +59,10 @@ First review
      - V/I output branches of 0.2 to 0.3 µA with long-channel mirrors, at most 3 nA σ at the
        filter node including switch leakage.
      - Run: V/I bench with inputs shorted at the detector's common mode, -0.024 nA at tt and
-       -0.117 nA at ss (no mismatch); filter bench leakage 1.8 pA at tt, 45 pA at ss. Not run:
-       phase_offset with 30 mismatch samples.
+       -0.117 nA at ss (no mismatch); filter bench leakage 1.8 pA at tt, 45 pA at ss;
+       phase_offset over 30 mismatch samples of the detector bench, which carries the V/I
+       converter, in the sign-off run. 30 samples of the V/I bench at ff (scratch run) give
+       3.0 nA σ, at the budget, listed in the pending list.
    * - R7
      - moderate
      - Spur mechanisms all land at 50 MHz offset and add in amplitude.
