@@ -1,0 +1,60 @@
+# Detector bench: cost and reproducibility of its figures
+
+The detector bench is the longest item of the sign-off run ahead of the loop bench, because the phase_offset row runs 30 mismatch samples of it. The deck is unchanged by the work below. Every cheaper form that was found moves the figures by more than the time-step sequence alone moves them, and that spread is wider than 0.3 ps in offset_ps and 1 % in K_PD.
+
+## Present cost
+
+The nominal runs were made with signoff sim on one core. The samples were run by hand from the tt deck of such a run with MC_MM_SWITCH = 1 and the seed set in it. The load average of the machine stayed between 8 and 11 throughout.
+
+| Run | CPU | Time points |
+|---|---|---|
+| detector bench, tt | 956 s | 50,082 |
+| detector bench, ss | 911 s | 49,667 |
+| detector bench, ff | 1,065 s | 50,812 |
+| sample, tt, seed 1 | 301 s | 18,098 |
+| sample, tt, seed 2 | 311 s | 18,122 |
+
+| Part of a sample (tt, seed 1) | Runs | Time points |
+|---|---|---|
+| operating point and RC timer | 2 | 318 |
+| band search and vctrl at N = 12 | 4 | 3,304 |
+| lag run | 1 | 374 |
+| gain and offset runs, 12 windows each | 2 | 14,101 |
+
+The matrix load takes three quarters of the CPU time, and a time point takes 3.2 Newton iterations on average (seed 2: 58,664 iterations). The CPU time of one point moves with the machine's load by about 30 %, so the time points and iterations are the better measure of a change.
+
+In a gain run at N = 12 each 20 ns reference period takes about 590 time points. About 265 of them fall between 1.5 and 4.5 ns of the period, where the breakpoint train holds the step between 5 and 20 ps. The remaining 17 ns take about 320 points at a mean step of 55 ps. That step is set by the corners of the ring-shaped source, four in every ring period, because ngspice cuts the step after each breakpoint to a tenth of the one before it.
+
+A sample of 120 s would need about 9,000 time points at the present cost of a point. The breakpoint train alone gives about 190 points a period, and the 100 ps step limit another 180 over the rest of the period, so the two gain runs cannot fall below about 8,900 points while the window keeps its 10 ps step, and the four ring runs add 3,300 at the 30 ps step needed for the frequency.
+
+## Changes measured
+
+The ring-shaped source was rebuilt as a behavioural source that gives the same trapezoid (checked against the pulse source to 2 nV) without setting breakpoints, and it was then combined with a larger step limit and with the pulse source restored for the last four windows. A run with the breakpoint train shifted by 1 ps, which changes the time steps but not their density, shows what the step sequence alone does. All rows are samples at tt.
+
+| Deck, sample | Gain-run time points | Transient iterations | offset_ps | kpd_v_per_rad | tp_ns |
+|---|---|---|---|---|---|
+| present, seed 1 | 7,014 + 7,087 | | -13.099 | 0.118699 | 0.8319 |
+| behavioural ring source, seed 1 | 5,011 + 5,005 | 49,771 | -13.493 | 0.117947 | 0.8333 |
+| behavioural ring source, 70 ps step limit, seed 1 | 5,824 + 5,823 | 53,219 | -13.845 | 0.118175 | 0.8326 |
+| ring corners as breakpoints in the last 4 windows only, seed 1 | 5,691 + 5,697 | 52,991 | -12.871 | 0.118681 | 0.8322 |
+| breakpoint train shifted by 1 ps, seed 1 | 7,036 + 7,109 | 59,075 | -13.242 | 0.117351 | 0.8336 |
+| present, seed 2 | 7,063 + 7,068 | 58,664 | -6.147 | 0.117942 | 0.8366 |
+| ring corners as breakpoints in the last 4 windows only, seed 2 | 5,667 + 5,694 | 52,637 | -5.981 | 0.116318 | 0.8362 |
+| behavioural ring source, seed 2 | 4,996 + 4,982 | 49,484 | -5.848 | 0.116466 | 0.8363 |
+
+Without the ring source's breakpoints a gain run takes 29 % fewer time points, but the longer steps need more Newton iterations and are rejected more often (482 rejected points against 62 in seed 2), so the iterations of a whole sample fall by only 15 %. The CPU time fell from 301 to 276 s in seed 1 and from 311 to 227 s in seed 2, a spread that comes from the machine's load.
+
+## Reproducibility
+
+The 1 ps shift of the breakpoint train moved K_PD by 1.1 % and the offset by 0.14 ps, with the same number of time points. The same samples were run again with reltol = 1e-4 as a reference, once with each form of the ring source.
+
+| Sample, reltol = 1e-4 | CPU | offset_ps | kpd_v_per_rad | tp_ns |
+|---|---|---|---|---|
+| present ring source, seed 1 | 432 s | -13.647 | 0.118851 | 0.8304 |
+| behavioural ring source, seed 1 | 435 s | -13.922 | 0.117982 | 0.8306 |
+| present ring source, seed 2 | 467 s | -6.955 | 0.117140 | 0.8367 |
+| behavioural ring source, seed 2 | 399 s | -6.860 | 0.117530 | 0.8368 |
+
+The present figures lie 0.55 and 0.81 ps in offset from the run with the tenfold tighter reltol. At reltol = 1e-4 the two forms of one waveform still differ by 0.27 and 0.10 ps in offset and by 0.7 and 0.3 % in K_PD. K_PD comes from a difference of about 33 mV between the two lags' last window averages, so a change of 0.3 mV in one average moves it by 1 %. That is a fifth of the default reltol on vs_p and vs_n, which sit near 1.7 V. The figures can therefore be held within 0.3 ps and 1 % of the present deck only by a deck that takes the same time steps in its gain runs, and every saving above changes those steps.
+
+A cheaper deck can be judged against a reference of tighter reltol, with a tolerance no tighter than the spread of the present deck under a change of its steps (about 1 ps in offset_ps and 1.5 % in K_PD on the seeds above). On that basis the behavioural ring source saves 15 % of the iterations of a sample. Reaching 120 s a sample needs a different measurement of the offset, since the time points of the two 12-window gain runs alone exceed that budget.
