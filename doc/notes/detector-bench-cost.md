@@ -1,6 +1,6 @@
 # Detector bench: cost and reproducibility of its figures
 
-The detector bench is the longest item of the sign-off run ahead of the loop bench, because the phase_offset row runs 30 mismatch samples of it. The deck is unchanged by the work below. Every cheaper form that was found moves the figures by more than the time-step sequence alone moves them, and that spread is wider than 0.3 ps in offset_ps and 1 % in K_PD.
+The detector bench is the longest item of the sign-off run ahead of the loop bench, because the phase_offset row runs 30 mismatch samples of it. The deck is unchanged. Every cheaper form found moved offset_ps by more than 0.3 ps or K_PD by more than 1 %, and a mere shift of the time steps does the same, so a deck that steps differently cannot hold that tolerance against the present one.
 
 ## Present cost
 
@@ -21,11 +21,11 @@ The nominal runs were made with signoff sim on one core. The samples were run by
 | lag run | 1 | 374 |
 | gain and offset runs, 12 windows each | 2 | 14,101 |
 
-The matrix load takes three quarters of the CPU time, and a time point takes 3.2 Newton iterations on average (seed 2: 58,664 iterations). The CPU time of one point moves with the machine's load by about 30 %, so the time points and iterations are the better measure of a change.
+The matrix load takes three quarters of the CPU time, and a time point takes 3.2 Newton iterations on average (seed 2: 58,664 iterations). Two runs of one deck with the same number of iterations took 276 and 227 s, so the time points and iterations are the better measure of a change.
 
 In a gain run at N = 12 each 20 ns reference period takes about 590 time points. About 265 of them fall between 1.5 and 4.5 ns of the period, where the breakpoint train holds the step between 5 and 20 ps. The remaining 17 ns take about 320 points at a mean step of 55 ps. That step is set by the corners of the ring-shaped source, four in every ring period, because ngspice cuts the step after each breakpoint to a tenth of the one before it.
 
-A sample of 120 s would need about 9,000 time points at the present cost of a point. The breakpoint train alone gives about 190 points a period, and the 100 ps step limit another 180 over the rest of the period, so the two gain runs cannot fall below about 8,900 points while the window keeps its 10 ps step, and the four ring runs add 3,300 at the 30 ps step needed for the frequency.
+A sample of 120 s would need 7,000 to 10,000 time points, depending on the load. The breakpoint train alone gives about 190 points a period, and the 100 ps step limit another 180 over the rest of the period, so the two gain runs cannot fall below about 8,900 points while the window keeps its 10 ps step, and the four ring runs add 3,300 at the 30 ps step needed for the frequency.
 
 ## Changes measured
 
@@ -57,4 +57,4 @@ The 1 ps shift of the breakpoint train moved K_PD by 1.1 % and the offset by 0.1
 
 The present figures lie 0.55 and 0.81 ps in offset from the run with the tenfold tighter reltol. At reltol = 1e-4 the two forms of one waveform still differ by 0.27 and 0.10 ps in offset and by 0.7 and 0.3 % in K_PD. K_PD comes from a difference of about 33 mV between the two lags' last window averages, so a change of 0.3 mV in one average moves it by 1 %. That is a fifth of the default reltol on vs_p and vs_n, which sit near 1.7 V. The figures can therefore be held within 0.3 ps and 1 % of the present deck only by a deck that takes the same time steps in its gain runs, and every saving above changes those steps.
 
-A cheaper deck can be judged against a reference of tighter reltol, with a tolerance no tighter than the spread of the present deck under a change of its steps (about 1 ps in offset_ps and 1.5 % in K_PD on the seeds above). On that basis the behavioural ring source saves 15 % of the iterations of a sample. Reaching 120 s a sample needs a different measurement of the offset, since the time points of the two 12-window gain runs alone exceed that budget.
+Against the two references of its seed, the present deck is off by up to 0.81 ps in offset and 0.7 % in K_PD, and the behavioural ring source by up to 1.11 ps and 0.9 %. A cheaper deck can therefore only be judged against a reference of tighter reltol, with a tolerance no tighter than this spread. The behavioural ring source saves 15 % of the iterations of a sample at about the accuracy of the present deck. Reaching 120 s a sample needs a different measurement of the offset, since the time points of the two 12-window gain runs alone exceed that budget.
