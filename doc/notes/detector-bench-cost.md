@@ -44,6 +44,22 @@ The ring-shaped source was rebuilt as a behavioural source that gives the same t
 
 Without the ring source's breakpoints a gain run takes 29 % fewer time points, but the longer steps need more Newton iterations and are rejected more often (482 rejected points against 62 in seed 2), so the iterations of a whole sample fall by only 15 %. The CPU time fell from 301 to 276 s in seed 1 and from 311 to 227 s in seed 2, a spread that comes from the machine's load.
 
+The behavioural ring source was also run at the nominal tt and ss corners (the signoff sim deck with the source replaced, run by hand). The band search, the RC timer and the k sweep take the same time steps as in the present deck, so only the gain and offset runs differ.
+
+| Figure | tt, present | tt, behavioural | ss, present | ss, behavioural |
+|---|---|---|---|---|
+| CPU | 956 s | 858 s | 911 s | 801 s |
+| time points | 50,082 | 41,989 | 49,667 | 41,317 |
+| rc_count, cs_code | 41, 3 | 41, 3 | 55, 1 | 55, 1 |
+| i_tail_ua, itrd_v | 24.754, 4.7515 | 24.754, 4.7515 | 19.686, 4.4743 | 19.686, 4.4743 |
+| offset_ps | -2.530 | -2.793 | -10.146 | -10.068 |
+| kpd_v_per_rad | 0.117060 | 0.118833 | 0.110330 | 0.110339 |
+| tp_ns | 0.8398 | 0.8386 | 0.8257 | 0.8256 |
+| kpd_n10, kpd_n14 | 0.13886, 0.10477 | 0.13978, 0.10160 | 0.13050, 0.09838 | 0.13006, 0.09776 |
+| k over the 32 rd codes | 0.38792 to 0.43214 | 0.38794 to 0.43216 | 0.35271 to 0.42624 | 0.35271 to 0.42624 |
+
+K_PD at N = 12 moved by 1.5 % at tt and by 0.01 % at ss, and kpd_n14 by 3.0 % at tt. The ff corner was run with the present deck only (1,065 s, offset_ps -1.272, kpd_v_per_rad 0.120348, tp_ns 0.8552).
+
 ## Reproducibility
 
 The 1 ps shift of the breakpoint train moved K_PD by 1.1 % and the offset by 0.14 ps, with the same number of time points. The same samples were run again with reltol = 1e-4 as a reference, once with each form of the ring source.
