@@ -44,7 +44,7 @@ The ring-shaped source was rebuilt as a behavioural source that gives the same t
 
 Without the ring source's breakpoints a gain run takes 29 % fewer time points, but the longer steps need more Newton iterations and are rejected more often (482 rejected points against 62 in seed 2), so the iterations of a whole sample fall by only 15 %. The CPU time fell from 301 to 276 s in seed 1 and from 311 to 227 s in seed 2, a spread that comes from the machine's load.
 
-The behavioural ring source was also run at the nominal tt and ss corners (the signoff sim deck with the source replaced, run by hand). The band search, the RC timer and the k sweep take the same time steps as in the present deck, so only the gain and offset runs differ.
+The behavioural ring source was also run at the nominal tt and ss corners (the signoff sim deck with the source replaced, run by hand). The band search, the RC timer and the k sweep take as many time steps as in the present deck and find the same band and vctrl, so the saving comes from the lag, gain and offset runs.
 
 | Figure | tt, present | tt, behavioural | ss, present | ss, behavioural |
 |---|---|---|---|---|
