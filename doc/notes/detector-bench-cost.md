@@ -33,7 +33,7 @@ The ring-shaped source was rebuilt as a behavioural source that gives the same t
 
 | Deck, sample | Gain-run time points | Transient iterations | offset_ps | kpd_v_per_rad | tp_ns |
 |---|---|---|---|---|---|
-| present, seed 1 | 7,014 + 7,087 | | -13.099 | 0.118699 | 0.8319 |
+| present, seed 1 | 7,014 + 7,087 | not recorded | -13.099 | 0.118699 | 0.8319 |
 | behavioural ring source, seed 1 | 5,011 + 5,005 | 49,771 | -13.493 | 0.117947 | 0.8333 |
 | behavioural ring source, 70 ps step limit, seed 1 | 5,824 + 5,823 | 53,219 | -13.845 | 0.118175 | 0.8326 |
 | ring corners as breakpoints in the last 4 windows only, seed 1 | 5,691 + 5,697 | 52,991 | -12.871 | 0.118681 | 0.8322 |
@@ -62,7 +62,7 @@ K_PD at N = 12 moved by 1.5 % at tt and by 0.01 % at ss, and kpd_n14 by 3.0 % at
 
 ## Reproducibility
 
-The 1 ps shift of the breakpoint train moved K_PD by 1.1 % and the offset by 0.14 ps, with the same number of time points. The same samples were run again with reltol = 1e-4 as a reference, once with each form of the ring source.
+The 1 ps shift of the breakpoint train moved K_PD by 1.1 % and the offset by 0.14 ps, with 0.3 % more time points. The same samples were run again with reltol = 1e-4 as a reference, once with each form of the ring source.
 
 | Sample, reltol = 1e-4 | CPU | offset_ps | kpd_v_per_rad | tp_ns |
 |---|---|---|---|---|
