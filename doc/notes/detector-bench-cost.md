@@ -1,0 +1,78 @@
+# Detector bench: cost and reproducibility of its figures
+
+The detector bench is the longest item of the sign-off run ahead of the loop bench, because the phase_offset row runs 30 mismatch samples of it. The deck is unchanged. Every cheaper form found moved offset_ps by more than 0.3 ps or K_PD by more than 1 %, and a mere shift of the time steps does the same, so a deck that steps differently cannot hold that tolerance against the present one.
+
+## Present cost
+
+The nominal runs were made with signoff sim on one core. The samples were run by hand from the tt deck of such a run with MC_MM_SWITCH = 1 and the seed set in it. The load average of the machine stayed between 8 and 11 throughout.
+
+| Run | CPU | Time points |
+|---|---|---|
+| detector bench, tt | 956 s | 50,082 |
+| detector bench, ss | 911 s | 49,667 |
+| detector bench, ff | 1,065 s | 50,812 |
+| sample, tt, seed 1 | 301 s | 18,098 |
+| sample, tt, seed 2 | 311 s | 18,122 |
+
+| Part of a sample (tt, seed 1) | Runs | Time points |
+|---|---|---|
+| operating point and RC timer | 2 | 318 |
+| band search and vctrl at N = 12 | 4 | 3,304 |
+| lag run | 1 | 374 |
+| gain and offset runs, 12 windows each | 2 | 14,101 |
+
+The matrix load takes three quarters of the CPU time, and a time point takes 3.2 Newton iterations on average (seed 2: 58,664 iterations). Two runs of one deck with the same number of iterations took 276 and 227 s, so the time points and iterations are the better measure of a change.
+
+In a gain run at N = 12 each 20 ns reference period takes about 590 time points. About 265 of them fall between 1.5 and 4.5 ns of the period, where the breakpoint train holds the step between 5 and 20 ps. The remaining 17 ns take about 320 points at a mean step of 55 ps. That step is set by the corners of the ring-shaped source, four in every ring period, because ngspice cuts the step after each breakpoint to a tenth of the one before it.
+
+A sample of 120 s would need 7,000 to 10,000 time points, depending on the load. The breakpoint train alone gives about 190 points a period, and the 100 ps step limit another 180 over the rest of the period, so the two gain runs cannot fall below about 8,900 points while the window keeps its 10 ps step, and the four ring runs add 3,300 at the 30 ps step needed for the frequency.
+
+## Changes measured
+
+The ring-shaped source was rebuilt as a behavioural source that gives the same trapezoid (checked against the pulse source to 2 nV) without setting breakpoints, and it was then combined with a larger step limit and with the pulse source restored for the last four windows. A run with the breakpoint train shifted by 1 ps, which changes the time steps but not their density, shows what the step sequence alone does. All rows are samples at tt.
+
+| Deck, sample | Gain-run time points | Transient iterations | offset_ps | kpd_v_per_rad | tp_ns |
+|---|---|---|---|---|---|
+| present, seed 1 | 7,014 + 7,087 | not recorded | -13.099 | 0.118699 | 0.8319 |
+| behavioural ring source, seed 1 | 5,011 + 5,005 | 49,771 | -13.493 | 0.117947 | 0.8333 |
+| behavioural ring source, 70 ps step limit, seed 1 | 5,824 + 5,823 | 53,219 | -13.845 | 0.118175 | 0.8326 |
+| ring corners as breakpoints in the last 4 windows only, seed 1 | 5,691 + 5,697 | 52,991 | -12.871 | 0.118681 | 0.8322 |
+| breakpoint train shifted by 1 ps, seed 1 | 7,036 + 7,109 | 59,075 | -13.242 | 0.117351 | 0.8336 |
+| present, seed 2 | 7,063 + 7,068 | 58,664 | -6.147 | 0.117942 | 0.8366 |
+| ring corners as breakpoints in the last 4 windows only, seed 2 | 5,667 + 5,694 | 52,637 | -5.981 | 0.116318 | 0.8362 |
+| behavioural ring source, seed 2 | 4,996 + 4,982 | 49,484 | -5.848 | 0.116466 | 0.8363 |
+
+Without the ring source's breakpoints a gain run takes 29 % fewer time points, but the longer steps need more Newton iterations and are rejected more often (482 rejected points against 62 in seed 2), so the iterations of a whole sample fall by only 15 %. The CPU time fell from 301 to 276 s in seed 1 and from 311 to 227 s in seed 2, a spread that comes from the machine's load.
+
+The behavioural ring source was also run at the nominal tt and ss corners (the signoff sim deck with the source replaced, run by hand). The band search, the RC timer and the k sweep take as many time steps as in the present deck and find the same band and vctrl, so the saving comes from the lag, gain and offset runs.
+
+| Figure | tt, present | tt, behavioural | ss, present | ss, behavioural |
+|---|---|---|---|---|
+| CPU | 956 s | 858 s | 911 s | 801 s |
+| time points | 50,082 | 41,989 | 49,667 | 41,317 |
+| rc_count, cs_code | 41, 3 | 41, 3 | 55, 1 | 55, 1 |
+| i_tail_ua, itrd_v | 24.754, 4.7515 | 24.754, 4.7515 | 19.686, 4.4743 | 19.686, 4.4743 |
+| offset_ps | -2.530 | -2.793 | -10.146 | -10.068 |
+| kpd_v_per_rad | 0.117060 | 0.118833 | 0.110330 | 0.110339 |
+| tp_ns | 0.8398 | 0.8386 | 0.8257 | 0.8256 |
+| kpd_n10, kpd_n14 | 0.13886, 0.10477 | 0.13978, 0.10160 | 0.13050, 0.09838 | 0.13006, 0.09776 |
+| k over the 32 rd codes | 0.38792 to 0.43214 | 0.38794 to 0.43216 | 0.35271 to 0.42624 | 0.35271 to 0.42624 |
+
+K_PD at N = 12 moved by 1.5 % at tt and by 0.01 % at ss, and kpd_n14 by 3.0 % at tt. The ff corner was run with the present deck only (1,065 s, offset_ps -1.272, kpd_v_per_rad 0.120348, tp_ns 0.8552).
+
+## Reproducibility
+
+The 1 ps shift of the breakpoint train moved K_PD by 1.1 % and the offset by 0.14 ps, with 0.3 % more time points. The same samples were run again with reltol = 1e-4 as a reference, once with each form of the ring source, and seed 2 also with reltol = 1e-5.
+
+| Sample (reltol = 1e-4 unless given) | CPU | offset_ps | kpd_v_per_rad | tp_ns |
+|---|---|---|---|---|
+| present ring source, seed 1 | 432 s | -13.647 | 0.118851 | 0.8304 |
+| behavioural ring source, seed 1 | 435 s | -13.922 | 0.117982 | 0.8306 |
+| present ring source, seed 2 | 467 s | -6.955 | 0.117140 | 0.8367 |
+| behavioural ring source, seed 2 | 399 s | -6.860 | 0.117530 | 0.8368 |
+| present ring source, seed 2, reltol = 1e-5 | 925 s | -7.128 | 0.117961 | 0.8384 |
+| behavioural ring source, seed 2, reltol = 1e-5 | 972 s | -7.108 | 0.117995 | 0.8385 |
+
+The present figures lie 0.55 and 0.81 ps in offset from the run with the tenfold tighter reltol. At reltol = 1e-4 the two forms of one waveform still differ by 0.27 and 0.10 ps in offset and by 0.7 and 0.3 % in K_PD, and at reltol = 1e-5 they agree within 0.02 ps and 0.03 %. The present deck's seed 2 figures lie 0.98 ps, 0.02 % and 0.2 % from the reltol = 1e-5 run (offset_ps, K_PD and tp_ns), and those of the behavioural ring source 1.28 ps, 1.3 % and 0.3 %. At reltol = 1e-5 the band search also finds vctrl 0.86 mV lower (1.13612 V against 1.13698 V), so part of the difference may come from the band search rather than the gain runs. K_PD comes from a difference of about 33 mV between the two lags' last window averages, so a change of 0.3 mV in one average moves it by 1 %. That is a fifth of the default reltol on vs_p and vs_n, which sit about 0.1 V below vdd. The figures can therefore be held within 0.3 ps and 1 % of the present deck only by a deck that takes the same time steps in its gain runs, and every saving above changes those steps.
+
+The present deck's offset carries a numerical error of about 1 ps, and a cheaper deck can only be judged against a reference of tighter reltol, with a tolerance no tighter than that error. The behavioural ring source gives the same figures as the present source once both are converged, and at the default reltol it saves 15 % of the iterations of a sample and 10 to 12 % of the CPU time of a nominal run, at an accuracy close to but not better than the present deck's. Reaching 120 s a sample needs a different measurement of the offset, since the time points of the two 12-window gain runs alone exceed that budget.
