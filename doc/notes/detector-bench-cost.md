@@ -76,3 +76,7 @@ The 1 ps shift of the breakpoint train moved K_PD by 1.1 % and the offset by 0.1
 The present figures lie 0.55 and 0.81 ps in offset from the run with the tenfold tighter reltol. At reltol = 1e-4 the two forms of one waveform still differ by 0.27 and 0.10 ps in offset and by 0.7 and 0.3 % in K_PD, and at reltol = 1e-5 they agree within 0.02 ps and 0.03 %. The present deck's seed 2 figures lie 0.98 ps, 0.02 % and 0.2 % from the reltol = 1e-5 run (offset_ps, K_PD and tp_ns), and those of the behavioural ring source 1.28 ps, 1.3 % and 0.3 %. At reltol = 1e-5 the band search also finds vctrl 0.86 mV lower (1.13612 V against 1.13698 V), so part of the difference may come from the band search rather than the gain runs. K_PD comes from a difference of about 33 mV between the two lags' last window averages, so a change of 0.3 mV in one average moves it by 1 %. That is a fifth of the default reltol on vs_p and vs_n, which sit about 0.1 V below vdd. The figures can therefore be held within 0.3 ps and 1 % of the present deck only by a deck that takes the same time steps in its gain runs, and every saving above changes those steps.
 
 The present deck's offset carries a numerical error of about 1 ps, and a cheaper deck can only be judged against a reference of tighter reltol, with a tolerance no tighter than that error. The behavioural ring source gives the same figures as the present source once both are converged, and at the default reltol it saves 15 % of the iterations of a sample and 10 to 12 % of the CPU time of a nominal run, at an accuracy close to but not better than the present deck's. Reaching 120 s a sample needs a different measurement of the offset, since the time points of the two 12-window gain runs alone exceed that budget.
+
+## Fewer windows in a sample
+
+A sample with 8 windows at N = 12 in place of 12 took about 245 s of CPU against about 300 s. Its offset was 1.9, 1.4 and 0.9 ps more negative than the 12-window deck's at seeds 1, 2 and 3 (-15.00, -7.58 and -5.78 ps against -13.10, -6.15 and -4.90 ps), and tp_ns 0.01 ns shorter, because the pulse generator's replica regulator is still settling the window over the first 150 ns. The shift is systematic and larger than the deck's numerical error, so the samples keep 12 windows.
