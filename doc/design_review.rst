@@ -261,13 +261,16 @@ ff. The runs named below are those of the sign-off configuration on this version
      - minor
      - CI took 31 to 35 minutes because the loop started after the mismatch samples.
      - The loop bench runs its band search and trim in one ngspice load and its alignment and
-       lock in a second, and stops the lock once the phase has settled (1 µs at tt). A mismatch
+       lock in a second, and stops the lock once the phase has settled. A mismatch
        sample of the detector bench runs only the offset at N = 12. Runs still start in the
        order of the specification's rows, so the loop follows the samples.
-     - Run: loop bench at tt, ss and ff (lock runs of 1 µs, 780 to 830 s of CPU each). The
-       clean-clone run took 104 minutes: the loop started 46 minutes in, behind the 30
-       detector samples (about 273 s of CPU each), and the faults took 30 minutes, most of
-       it the model bench at three corners under the filter-resistor fault. Over the 60-minute aim.
+     - Run: loop bench at tt, ss and ff (lock runs of 0.96 to 1.16 µs after the step, 728 to
+       953 s of CPU each). The faults are judged by block benches (vi_ac and rccal) and the
+       logic testbench and took half a minute. The clean-clone run took 76 minutes: the loop
+       started 39 minutes in, behind the model bench, the detector's corners and its 30
+       samples (about 300 s of CPU each), and then ran for 33 minutes on a fully loaded
+       machine. Over the 60-minute aim. A cheaper detector sample that keeps its figures within
+       the deck's own numerical error was not found (detector bench cost note).
 
 Review of the revised plan
 --------------------------

@@ -44,7 +44,7 @@ period at every corner and ratio and through drift after lock.
 ## Results
 
 The figures below come from `signoff run signoff/cspll.toml` on a clean clone of this version
-(`.ci/run`, HOME empty), which ended in SIGNOFF OPEN in 104 minutes on 8 cores (lock passed, spec 27 of 34 items, faults
+(`.ci/run`, HOME empty), which ended in SIGNOFF OPEN in 76 minutes on 8 cores (lock passed, spec 30 of 36 items, faults
 3 of 3): every item that failed is listed in `signoff/pending`. Every figure is a schematic simulation. Corners are tt (1.8 V, 27 °C), ss
 (1.71 V, 125 °C, slow devices, resistors and capacitors high) and ff (1.89 V, -40 °C, fast, low).
 
@@ -56,24 +56,26 @@ The figures below come from `signoff run signoff/cspll.toml` on a clean clone of
 | k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.388 to 0.432 | 0.353 to 0.426 | 0.378 to 0.426 | detector bench |
 | phase_offset_corners | ±50 ps | -2.5 | -10.1 | -1.3 | detector bench |
 | phase_offset (30 samples at tt, 3σ about the mean) | ±50 ps | mean -4.2, σ 6.3, -23.0 to +14.7 | | | detector bench, statistics read from the sample logs |
-| duty_cycle_corners | 46 to 54 % | 49.6 | 50.6 | 49.0 | buffer bench |
-| duty_cycle (30 samples at tt, 3σ about the mean) | 46 to 54 % | mean 49.6, σ 0.37, 48.5 to 50.7 | | | buffer bench, statistics read from the sample logs |
+| duty_cycle_corners | 46 to 54 % | 50.9 | 51.0 | 50.5 | buffer bench |
+| duty_cycle (30 samples at tt, 3σ about the mean) | 46 to 54 % | mean 50.9, σ 0.45, 49.5 to 52.3 | | | buffer bench, statistics read from the sample logs |
 | bandwidth_low, bandwidth_high (N = 10, 12, 14) | 1.5 to 3.5 MHz | 1.82, 1.78, 1.86 | 1.89, 1.87, 1.95 | 1.74, 1.68, 1.69 | model bench |
 | phase_margin (N = 10, 12, 14) | at least 50° | 73.1, 73.3, 73.0 | 72.4, 72.5, 72.1 | 73.1, 73.3, 73.3 | model bench |
 | lock_time (N = 10, 12, 14) | at most 30 µs | 22.5, 19.6, 21.9 | 20.2, 23.1, 22.2 | 24.0, 18.9, 19.0 | model bench with the logic |
 | acquisition rows (count, RC count, settling, trim step, leakage, window order) | own rows | met, RC count 41, settle 0.26 µs | met, 55, 0.34 µs | met, 31, 0.20 µs | acquisition bench |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 1.6 | 3.7 | 0.85 | loop bench |
-| lock_typical_phase, lock_phase | at most 20 ps | 1.3 | 2.5 | 4.7 | loop bench |
-| reference_spur (stretch -35 dBc) | at most -33 dBc | -55.2 | -64.3 | -52.3 | loop bench |
-| power (stretch 5 mW) | at most 9 mW | 3.02 | | | loop bench |
-| model_agreement | at most 20 % | 29.5 | 101 | 24.1 | loop bench with the model |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 3.4 | 7.9 | 11.3 | loop bench |
+| lock_typical_phase, lock_phase | at most 20 ps | 0.77 | 2.2 | 3.8 | loop bench |
+| reference_spur (stretch -35 dBc) | at most -33 dBc | -56.3 | -64.9 | -51.5 | loop bench |
+| power (stretch 5 mW) | at most 9 mW | 2.99 | | | loop bench |
+| model_agreement | at most 20 % | 8.7 | 11.9 | 10.5 | loop bench with the model |
+| lead_zero (every cs code) | own row, ±8 % | 0.3 | 2.0 | -3.2 | vi_ac bench |
+| rc_timer_cycles | own row, 24 to 66 | 40.7 | 54.5 | 30.5 | rccal bench |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 of 21 cases fail, 0 unknown | | | logic bench on the committed parameter files |
 | jitter, flow rows | | not built | | | |
 
-At tt the V/I converter's lead zero (3.337 MHz) sits on the detector pole (3.341 MHz). In the
+In the model bench at tt the V/I converter's lead zero (3.336 MHz) sits on the detector pole (3.341 MHz). In the
 loop bench the trim chose rd 10, 12 and 12, the RC timer cs 3, 1 and 6, and the band search
 bands 6, 1 and 15 at tt, ss and ff. The loop locks at every corner, and the output edge settles
-to within 1.4, 4.7 and 5.0 ps over 0.5 µs after 1 µs at tt, ss and ff. Both the transistors and the model
+to within 1.1, 4.2 and 4.2 ps over 0.5 µs at 1.16, 0.96 and 1.16 µs after the step at tt, ss and ff. Both the transistors and the model
 close the loop at the operating point for eight reference edges and then take a quarter-period
 step of the reference. The model's detector steering follows the measured large-signal shape
 of the detector (quarter-period runs of the detector block), and its response stays within 8.7,
@@ -101,7 +103,8 @@ says nothing about random jitter.
 
 The plot comes from the loop bench at tt (schematic) in the sign-off run of this version, and
 `make loop` makes it again. The lower trace is the delay from each reference edge to the next
-clk_out edge, relative to its final value.
+clk_out edge, relative to its final value. The first eight edges are the closed-loop lead-in
+from the operating point, and the reference then moves by a quarter VCO period.
 
 ## Tools and commands
 
@@ -125,19 +128,21 @@ is listed in `signoff/pending`, each with its reason.
 generated files, written by `model/bench.py` from the transistor blocks at each corner through
 `make model-params`, and all five come from this version's blocks.
 
-The whole transistor loop costs about 960 s of CPU per simulated µs at tt (1002 MOSFETs, 6051
-equations, 31 s to load), against about 255 s on the first loop. The loop bench therefore drives
-ngspice as a shared library: the band search and the trim taps run in one load, the alignment
-and the lock in a second, and the lock stops once settled, after 1 µs at tt. A tt run took 962 s
-of CPU for the lock and about 30 minutes of CPU in all, with the model's block figures (927 s)
-on a second core. The model runs a 30 µs cold start with the logic in about 40 s of CPU and a
-4 µs step in 3 to 4 s (model notes); the two were not timed side by side on one machine load.
+The whole transistor loop costs about 760 to 820 s of CPU per simulated µs (1002 MOSFETs, 6051
+equations, about 31 s to load), against about 255 s on the first loop. The loop bench therefore
+drives ngspice as a shared library: the band search and the trim taps run in one load, the
+alignment and the lock in a second, and the lock stops once settled. In the sign-off run the lock
+took 929, 728 and 953 s of CPU at tt, ss and ff, with the model's block figures (917 to 964 s) on
+a second core. The model runs a 30 µs cold start with the logic in about 40 s of CPU and a 4 µs
+step in 3 to 4 s (model notes); the two were not timed side by side on one machine load.
 
-The whole sign-off on a clean clone took 97.5 minutes of wall time on 8 cores and 30 556 s of
-CPU, 87 minutes of it in the specification's runs and 10 in the fault. Runs start in the order of
-the specification's rows, so the three loop runs wait some 37 minutes behind the detector's 30
-mismatch samples (about 345 s of CPU each) and the buffer's, and the ss loop, which runs to its
-2.5 µs limit, then sets the end at about 49 minutes.
+The whole sign-off on a clean clone took 76 minutes of wall time on 8 cores: about 3 minutes of
+set-up and unit tests, 73 in the specification's runs and half a minute in the faults, each of
+which is judged by a block bench. Runs start in the order of the specification's rows, so the
+three loop runs wait 39 minutes behind the model bench, the detector's corners and its 30
+mismatch samples (about 300 s of CPU each), and then take 33 minutes on a fully loaded machine.
+The time steps of a detector sample and what they buy are recorded in
+`doc/notes/detector-bench-cost.md`.
 
 ## Register map of cspll_ctrl
 
