@@ -80,3 +80,36 @@ The present deck's offset carries a numerical error of about 1 ps, and a cheaper
 ## Fewer windows in a sample
 
 A sample with 8 windows at N = 12 in place of 12 took about 245 s of CPU against about 300 s. Its offset was 1.9, 1.4 and 0.9 ps more negative than the 12-window deck's at seeds 1, 2 and 3 (-15.00, -7.58 and -5.78 ps against -13.10, -6.15 and -4.90 ps), and tp_ns 0.01 ns shorter, because the pulse generator's replica regulator is still settling the window over the first 150 ns. The shift is systematic and larger than the deck's numerical error, so the samples keep 12 windows.
+
+## A cheaper second lag
+
+Two ways of measuring the second lag of a sample were tried, both with every device simulated, the same integration settings and the 10 ps step in the window. The samples were run by hand at tt, seeds 1 to 5, from the tt deck of a signoff sim run with MC_MM_SWITCH = 1, one core each and at most three at once. The load average stayed near 2, so every run took about two thirds of the CPU time given above, and the comparison below is between runs made under the same load.
+
+In the continued run, the 12-window run at the first lag is stopped with `stop when time` just before the 13th sample, at a point where the ring-shaped source is flat at both lags. The two pulse sources are then given the second lag with `alter` and the run is continued with `resume` for a few more windows. The ngspice 45 installed here stops exactly on the requested time. The altered source takes effect at once, and its breakpoints follow the new delay, because the source computes its next corner from its present parameters once the pending breakpoint is passed. The first run is untouched, and its window-12 current matched the present deck's to all seven printed digits (seeds 4 and 5). The offset was then taken from the current in the last continued window.
+
+In the short second run, the second lag is simulated from the operating point for three windows only, as a run of its own. The offset is then taken from the difference between the two runs' window currents, averaged over windows 2 and 3, and from the lag difference measured in window 3.
+
+| Seed | Present deck | Continued, 5 windows | Short second run, 3 windows |
+|---|---|---|---|
+| 1 | 209 s, 18,097 points, -13.099 ps | 183 s, 13,923 points, -11.555 ps | 143 s, 12,810 points, -10.512 ps |
+| 2 | 200 s, 18,121 points, -6.147 ps | 193 s, 13,995 points, -5.292 ps | 140 s, 12,855 points, -5.355 ps |
+| 3 | 197 s, 18,116 points, -4.898 ps | 185 s, 13,950 points, -4.136 ps | 124 s, 12,851 points, -3.317 ps |
+| 4 | 208 s, 18,083 points, -18.752 ps | 184 s, 13,948 points, -17.385 ps | 126 s, 12,839 points, -16.578 ps |
+| 5 | 194 s, 18,035 points, 2.542 ps | 187 s, 13,936 points, 4.296 ps | 126 s, 12,818 points, 4.891 ps |
+
+The present deck's column comes from the same deck with the average of every window printed, which leaves the time steps unchanged. Its offsets equal the unmodified deck's at all five seeds. The short runs at seeds 3 to 5 ran alone and the others beside two more runs, which accounts for their lower CPU time. A continued window costs about 590 time points, and a run with 4 continued windows took 166 and 163 s at seeds 1 and 2. The offset after each continued window can be read from the 5-window runs, since the continued windows do not depend on where the run stops (seeds 1 and 2 gave the same offset at 4 windows both ways).
+
+| Continued windows | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 |
+|---|---|---|---|---|---|
+| 1 | -16.13 | -11.25 | -7.63 | -23.79 | -0.73 |
+| 2 | -8.84 | -2.93 | -1.25 | -14.91 | 5.71 |
+| 3 | -9.96 | -3.56 | -2.28 | -15.49 | 4.93 |
+| 4 | -10.88 | -4.29 | -3.22 | -16.98 | 4.29 |
+| 5 | -11.55 | -5.29 | -4.14 | -17.38 | 4.30 |
+| present deck | -13.099 | -6.147 | -4.898 | -18.752 | 2.542 |
+
+Neither form holds the offset within 0.5 ps. The first run ends 50 to 75 ps from the zero crossing, so the offset rests almost wholly on the second current, and an error of 0.45 nA in it moves the offset by 1 ps. After a lag step the V/I output current overshoots in the second window and then returns by about 0.6 nA a window, still moving after five windows. The two present runs show the same response. The difference between their window currents reaches its level by window 2, but it then wanders by up to 3 nA up to window 12 (at seed 1 -34.3 nA in window 2, -35.9 nA in window 3, -32.5 nA in window 9 and -33.5 nA in window 12). The present figure is the window-12 value of that slow response, as the shift found with 8 windows also shows.
+
+Taking the difference at window M alone in place of window 12 moved the offset by up to 4.5 ps at M = 3 to 5 and still by up to 2.1 ps at M = 8 to 10. Three corrections of the continued currents were computed from the printed window figures, with the lag difference taken as the step. Geometric extrapolation of the last three continued currents left the offset 0.7 to 2.0 ps off after five windows at seeds 1, 2, 4 and 5, and gave no usable limit at seed 3. Subtracting the first lag's own drift, extrapolated from its window currents 10 to 12, left 0.2 to 1.4 ps after five windows and 2.5 to 4.2 ps after two. A fit of the window current to the window average of vs_p - vs_n and to its change over the window (seeds 3 to 5) left 2.4 to 5.8 ps after five windows.
+
+A sample of two thirds of the present cost leaves room for about two continued windows or a three-window second run. Two continued windows miss by 3.2 to 4.3 ps and the three-window second run by 0.8 to 2.6 ps. The samples therefore keep the two 12-window runs. A shorter sample would need a detector that settles within a few windows after a lag change, or a figure defined on a settled output, and either would change the figure itself.
