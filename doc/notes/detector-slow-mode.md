@@ -1,10 +1,10 @@
 # Detector bench: settling of the output current after a lag change
 
-After a change of the ring's lag, the V/I output current overshoots in the second window and returns with the detector's own R_D·C_S decay, 41 to 43 ns (0.61 to 0.63 a 20 ns window) at tt. The only nodes that carry this mode are the detector's differential output (vs_p - vs_n, its R_D chain and the floating plates of the switched C_S) and the V/I converter's sources and lead-zero plates, which follow it. The tail current, the detector's common mode, the pulse generator's replica regulator, the V/I converter's bias and cascode nodes and the bias lines move by less than the figures in the second table, none of them with a mode that reaches the output current. The output current reaches its final level while vs_p - vs_n is still settling, because the lead zero puts a zero on the detector's pole. The overshoot of 1.8 nA on a 28.9 nA step (6 %) means that, in this deck, the zero sits a few percent above the pole. The zero itself was not measured here.
+After a change of the ring's lag, the V/I output current overshoots in the second window and returns with the detector's own R_D·C_S decay, 41 to 43 ns (0.61 to 0.63 a 20 ns window) at tt. The only nodes that carry this mode are the detector's differential output (vs_p - vs_n, its R_D chain and the floating plates of the switched C_S) and the V/I converter's sources and lead-zero plates, which follow it. The tail current, the detector's common mode, the pulse generator's replica regulator, the V/I converter's bias and cascode nodes and the bias lines move by no more than the second table shows, and none of them with a mode that reaches the output current. In the first window after the step the output current is within 6 % of its final level while vs_p - vs_n has reached a third of its own, because the lead zero puts a zero on the detector's pole. The overshoot of 1.8 nA on a 28.9 nA step (6 %) means that, in this deck, the zero sits a few percent above the pole. The zero itself was not measured here.
 
 ## Runs
 
-Every run is the nominal tt schematic deck of the detector bench (signoff sim, no mismatch), with its control section cut to the RC timer (rc_count 41, cs = 3), rd = 12, the band search at N = 12 (band 6, vctrl 1.13526 V) and the first-window lag run (crossing at the centre of p for a ring-source delay of 396 ps). Each then runs 24 windows (482 ns) in one of three ways:
+Apart from the sample in its own section below, every run is the nominal tt schematic deck of the detector bench (signoff sim, no mismatch), with its control section cut to the RC timer (rc_count 41, cs = 3), rd = 12, the band search at N = 12 (band 6, vctrl 1.13526 V) and the first-window lag run (crossing at the centre of p for a ring-source delay of 396 ps). Each then runs 24 windows (482 ns) in one of three ways:
 
 | Run | Ring source |
 |---|---|
@@ -65,6 +65,10 @@ At the bench's own tolerances, the same differences scatter by about ±0.3 nA fr
 
 The tail is a property of the detector and V/I converter together, so it acts after every phase change in the closed loop as it does in the bench. It is a pole-zero pair near 3.7 MHz, above the 1.45 MHz unity-gain frequency, with a residue of about 6 % of the step. The loop model carries the detector pole and the V/I converter's lead zero as two separate measured figures, so it contains this pair only as far as those two figures differ by the same amount. The model's figures at tt were not compared with these runs. The start-up modes (the pulse generator over the first 10 windows, the tail source with 88 ns and the slower common-mode and V/I bias creep) belong to the bench's start from the operating point and are absent once the loop is running.
 
+## Mismatch sample, seed 1
+
+The hold and late runs were repeated at tt with MC_MM_SWITCH = 1 and seed 1 (band 6, vctrl 1.13807 V, ring-source delay 389 ps), at both tolerances. With reltol = 1e-4 the difference reads 29.62 nA in window 2, 30.86 nA in window 3, 29.84 nA in window 9, 29.61 nA in window 12 and 29.54 to 29.61 nA over windows 13 to 24, so it again overshoots and returns, but its excess falls more slowly after window 4 (0.50, 0.34, 0.35, 0.30, 0.26, 0.15 and 0.07 nA in windows 5 to 11) than without mismatch. The lag difference stays within 0.4 ps of -65.3 ps. At the bench's tolerances the lag difference wanders from -63.8 to -66.1 ps over windows 2 to 12, and the current follows it at about 0.44 nA/ps, with 30.27 nA in window 3, 29.07 nA in window 5, 30.21 nA in window 8 and 29.03 nA in window 12. That window-12 figure lies 0.55 nA (about 1.2 ps) from the settled value of the tighter run. Part of the wander in the bench's own differences is therefore a numerical wander of the measured lag while the pulse generator settles, and not a mode of the circuit.
+
 ## Not run
 
-The mismatch samples were not rerun, so the 3 nA wander between windows 2 and 12 of the sample with seed 1 was not reproduced. At tt without mismatch the wander is 1.2 nA at reltol = 1e-4 and 1.4 nA at the bench's tolerances, and a sample's larger wander may come from mismatch in the pair or the lead-zero capacitors, which was not checked. The ss and ff corners, N = 10 and 14, other rd and cs codes and the closed loop were not run. The lead zero's own time constant was not measured, so the split of the 6 % residue between a zero above the pole and the sampled window was not made.
+The sample with seed 1 was run with a 65 ps step, not with the bench's own second lag, and its 3 nA wander between windows 2 and 12 was not reproduced (1.3 nA at the bench's tolerances). Other seeds, the ss and ff corners, N = 10 and 14, other rd and cs codes and the closed loop were not run. The cause of the slower return at seed 1 (mismatch between the two sides' R_D·C_S or lead-zero capacitors) was not traced. The lead zero's own time constant was not measured, so the split of the 6 % residue between a zero above the pole and the sampled window was not made.
