@@ -137,8 +137,8 @@ a second core. The model runs a 30 µs cold start with the logic in about 40 s o
 step in 3 to 4 s (model notes); the two were not timed side by side on one machine load.
 
 The whole sign-off on a clean clone took 76 minutes of wall time on 8 cores: about 3 minutes of
-set-up and unit tests, 73 in the specification's runs and half a minute in the faults, each of
-which is judged by a block bench. Runs start in the order of the specification's rows, so the
+set-up and unit tests, 73 in the specification's runs and half a minute in the faults, two of
+which are judged by block benches (vi_ac and rccal) and one by the logic testbench. Runs start in the order of the specification's rows, so the
 three loop runs wait 39 minutes behind the model bench, the detector's corners and its 30
 mismatch samples (about 300 s of CPU each), and then take 33 minutes on a fully loaded machine.
 The time steps of a detector sample and what they buy are recorded in
