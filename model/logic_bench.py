@@ -41,6 +41,13 @@ COUNT_PERIODS = 128
 # longest time from a change in lock to the end of the confirming count that sees it
 CHECK_CYCLES = 4096 + 2 * 140
 
+# largest excursion of the ring phase against N times the reference phase,
+# over the last microsecond of a lock and through a drift ramp
+PHASE_LIMIT = 0.25
+PHASE_WINDOW = 1e-6
+PHASE_MEDIAN = 5
+PHASE_EDGES_MIN = 10
+
 # drift ramp against the loop's slew limit, and the hold after it; a faster
 # ramp is the harder test, and at 0.7 the phase error stays near 45 degrees
 DRIFT_SLEW = 0.7
@@ -69,6 +76,55 @@ def phase_at(run, times):
 
 def frequency(run, t1, t2):
     return float((phase_at(run, t2) - phase_at(run, t1)) / (t2 - t1))
+
+
+def phase_error(run, t_from, t_to=None, n=None):
+    """Ring phase less n times the reference phase at each reference edge from t_from to t_to, in cycles.
+
+    Returns the edges and the error from its value at the first edge. The
+    reference advances one cycle an edge, so a step of its frequency needs no
+    correction. The written phase has single samples off by up to 0.9 cycle, so
+    each value is the median over PHASE_MEDIAN edges, mirrored at the ends of the record.
+    """
+    t = np.asarray(run["t"], dtype=float)
+    phase = np.asarray(run["waves"]["phase"], dtype=float)
+    edges = np.asarray(run["ref_edges"], dtype=float)
+    n = run["n"] if n is None else n
+    t_to = t[-1] if t_to is None else t_to
+    if t.ndim != 1 or phase.shape != t.shape or t.size < 2:
+        raise BenchError(f"ring phase record of {phase.shape} points against {t.shape} time points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(phase)) and np.all(np.isfinite(edges))):
+        raise BenchError("ring phase record or reference edges not finite")
+    if np.any(np.diff(t) <= 0) or np.any(np.diff(edges) <= 0):
+        raise BenchError("time or reference edges not increasing")
+    if t[0] > t_from or t[-1] < t_to - 1e-12:
+        raise BenchError(f"ring phase written from {t[0] * 1e6:.3f} to {t[-1] * 1e6:.3f} us, "
+                         f"{t_from * 1e6:.3f} to {t_to * 1e6:.3f} us needed")
+    inside = np.flatnonzero((edges >= t_from) & (edges <= t_to))
+    if inside.size < PHASE_EDGES_MIN:
+        raise BenchError(f"{inside.size} reference edges from {t_from * 1e6:.3f} to {t_to * 1e6:.3f} us")
+
+    # written edges either side of the window join the median
+    half = PHASE_MEDIAN // 2
+    written = np.flatnonzero((edges >= t[0]) & (edges <= t[-1]))
+    first = max(inside[0] - half, written[0])
+    last = min(inside[-1] + half, written[-1])
+    index = np.arange(first, last + 1)
+    error = np.interp(edges[index], t, phase) - n * (index - inside[0])
+    padded = np.pad(error, half, mode="reflect")
+    error = np.median(np.lib.stride_tricks.sliding_window_view(padded, PHASE_MEDIAN), axis=1)
+    error = error[inside[0] - first:inside[-1] - first + 1]
+    return edges[inside], error - error[0]
+
+
+def check_phase(verdict, run, t_from, what, n=None):
+    """Phase error within PHASE_LIMIT from t_from to the end of the run; its largest excursion."""
+    _, error = phase_error(run, t_from, n=n)
+    worst = float(error[np.argmax(np.abs(error))])
+    if verdict.expect(abs(worst) <= PHASE_LIMIT,
+                      f"phase excursion {worst:+.3f} cycle {what}, beyond {PHASE_LIMIT} cycle"):
+        verdict.note(f"phase excursion {worst:+.3f} cycle {what}")
+    return worst
 
 
 def level(run, name, when):
@@ -188,6 +244,7 @@ def check_lock(verdict, run, t_from, f_ref=None, n=None):
     tolerance = HANDOVER_CYCLES * f_target / n / COUNT_PERIODS
     verdict.expect(abs(f_end - f_target) <= tolerance,
                    f"ring at {f_end / 1e6:.4f} MHz at the end, {f_target / 1e6:.4f} MHz wanted")
+    check_phase(verdict, run, t[-1] - PHASE_WINDOW, "over the last 1 us", n=n)
     verdict.note(f"locked {(t_lock - t_from) * 1e6:.2f} us after {t_from * 1e6:.2f} us, "
                  f"{f_end / 1e6:.4f} MHz at the end ({(f_end / f_target - 1) * 1e6:+.2f} ppm)")
     return t_lock
@@ -530,22 +587,6 @@ def slew_limit(params, n):
     return current / capacitance, codes
 
 
-def tracking_error(run, t_from, width=5):
-    """Ring phase at each reference edge from t_from on, in cycles, against its value at t_from.
-
-    The written phase has single samples off by up to a cycle, so each
-    value is the median over width edges.
-    """
-    edges = run["ref_edges"]
-    edges = edges[edges >= t_from]
-    if edges.size < width + 1:
-        raise BenchError(f"too few reference edges after {t_from * 1e6:.2f} us")
-    phase = phase_at(run, edges)
-    error = (phase - phase[0]) - run["n"] * run["f_ref"] * (edges - edges[0])
-    padded = np.pad(error, width // 2, mode="edge")
-    return edges, np.median(np.lib.stride_tricks.sliding_window_view(padded, width), axis=1)
-
-
 def drift_profile(ring, band, factor, target, t_start, ramp, segments=16):
     """PWL of the drift fraction that moves the band's lock voltage at a constant rate.
 
@@ -617,19 +658,19 @@ def case_drift(context, start, end):
     f_end = frequency(run, t[-1] - 1e-6, t[-1])
     verdict.expect(abs(f_end - target) <= HANDOVER_CYCLES * F_REF / COUNT_PERIODS,
                    f"ring at {f_end / 1e6:.4f} MHz at the end")
+    check_phase(verdict, run, t_drift, f"from the start of the ramp at {t_drift * 1e6:.2f} us")
+    check_phase(verdict, run, t[-1] - PHASE_WINDOW, "over the last 1 us")
 
     drift = np.interp(t[after], [t_drift, t_drift + ramp], [0, 1])
     lo_edge = first["window"]["wide_lo_v"] + drift * low
     hi_edge = first["window"]["wide_hi_v"] + drift * high
     margin = float(np.min(np.minimum(w["vctrl"][after] - lo_edge, hi_edge - w["vctrl"][after])))
-    _, error = tracking_error(run, t_drift)
     checks = crossings(t[after], w["div_en"][after], "rise").size
     expected = "none" if arrival[band] is None else f"{arrival[band]:.4f} V"
     verdict.note(f"band {band}, ring x{factors[band]:.4f} and wide thresholds {low * 1e3:+.1f}/{high * 1e3:+.1f} mV "
                  f"over {ramp * 1e6:.0f} us ({DRIFT_SLEW:.2f} of the {slew * 1e-3:.3f} mV/us slew limit), "
                  f"vctrl {level(run, 'vctrl', t_drift):.4f} to {w['vctrl'][-1]:.4f} V ({expected} expected), "
-                 f"closest {margin * 1e3:.1f} mV to a threshold, largest tracking error "
-                 f"{np.max(np.abs(error)) * 360:.1f} deg, {checks} confirming count(s) in the drift, "
+                 f"closest {margin * 1e3:.1f} mV to a threshold, {checks} confirming count(s) in the drift, "
                  f"{f_end / 1e6:.4f} MHz at the end")
     return verdict.result()
 
@@ -686,6 +727,7 @@ def case_illegal_n(context):
     f_end = frequency(run, t[-1] - 1e-6, t[-1])
     verdict.expect(abs(f_end - N_NOMINAL * F_REF) <= HANDOVER_CYCLES * F_REF / COUNT_PERIODS,
                    f"ring at {f_end / 1e6:.4f} MHz at the end")
+    check_phase(verdict, run, t[-1] - PHASE_WINDOW, "over the last 1 us")
     verdict.note(f"9 written at 5 us, 15 and 0x1c at {t_late * 1e6:.2f} us, n read "
                  f"{sorted(set(values[times > 1e-6].tolist()))}, {f_end / 1e6:.4f} MHz at the end")
     return verdict.result()

@@ -118,19 +118,112 @@ def test_slew_limit_of_the_trimmed_loop(params):
         logic_bench.slew_limit(broken, 12)
 
 
-def test_tracking_error_of_a_lagging_ring():
-    # the ring falls behind by a quarter cycle a microsecond from 10 us on
+def excursion(run, t_from=None):
+    verdict = logic_bench.Verdict()
+    t_from = run["t"][-1] - logic_bench.PHASE_WINDOW if t_from is None else t_from
+    worst = logic_bench.check_phase(verdict, run, t_from, "in the test")
+    return worst, verdict.result()
+
+
+def test_phase_of_a_ring_at_n_times_the_reference():
+    worst, (passed, detail) = excursion(synthetic_run(600e6))
+    assert passed and abs(worst) < 1e-6 and "phase excursion +0.000 cycle" in detail
+
+
+@pytest.mark.parametrize("slip", [0.8e6, -0.8e6])
+def test_phase_of_a_slipping_ring(slip):
+    # 0.8 cycle a microsecond, about 0.78 cycle over the last microsecond's edges
+    worst, (passed, detail) = excursion(synthetic_run(600e6 + slip))
+    assert not passed and "phase excursion" in detail
+    assert math.copysign(1, worst) == math.copysign(1, slip)
+    assert 0.74 < abs(worst) < 0.8
+
+
+@pytest.mark.parametrize("step, passes", [(0.3, False), (-0.3, False), (0.2, True), (-0.2, True)])
+def test_phase_of_a_cycle_slip(step, passes):
+    run = synthetic_run(600e6)
+    t = run["t"]
+    run["waves"]["phase"] = run["waves"]["phase"] + step * (t > 39.5e-6)
+    worst, (passed, _) = excursion(run)
+    assert passed == passes
+    assert worst == pytest.approx(step, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.1), (-0.1, 0.3), (-0.3, 0.1), (0.1, -0.3)])
+def test_phase_excursion_is_the_largest_either_way(first, second):
+    run = synthetic_run(600e6)
+    t = run["t"]
+    run["waves"]["phase"] = run["waves"]["phase"] + first * ((t > 39.2e-6) & (t < 39.5e-6)) \
+        + second * (t > 39.7e-6)
+    worst, _ = excursion(run)
+    assert worst == pytest.approx(first if abs(first) > abs(second) else second, abs=1e-6)
+
+
+def test_phase_after_a_reference_step():
+    # the ring follows N times a reference stepped to 51 MHz at 20 us
+    run = synthetic_run(600e6)
+    edges = loopmodel.reference_edges(F_REF, 40e-6, ref_step=(20e-6, 51e6))
+    run["ref_edges"] = edges
+    cycles = np.interp(run["t"], edges, np.arange(edges.size))
+    run["waves"]["phase"] = 12 * cycles + 0.3
+    worst, (passed, _) = excursion(run, 20.5e-6)
+    assert passed and abs(worst) < 1e-6
+    _, error = logic_bench.phase_error(run, 20.5e-6, n=13)
+    # the median mirrors the last edge, so it reads the one before
+    assert error[-1] == pytest.approx(-(error.size - 2), abs=1e-6)
+
+
+def test_phase_error_ignores_a_single_bad_sample():
+    # one written sample 0.9 cycle off, and a quarter cycle lag a microsecond from 10 us
     run = synthetic_run(600e6)
     t = run["t"]
     run["waves"]["phase"] = run["waves"]["phase"] - 0.25e6 * np.clip(t - 10e-6, 0, None)
-    # one written sample a third of a cycle off, removed but for a step of the ramp
-    run["waves"]["phase"][np.searchsorted(t, 15.01e-6)] += 0.3
-    edges, error = logic_bench.tracking_error(run, 10e-6)
+    run["waves"]["phase"][np.searchsorted(t, 15.01e-6)] += 0.9
+    edges, error = logic_bench.phase_error(run, 10e-6)
     assert edges[0] >= 10e-6 and error[0] == 0
-    assert np.max(np.abs(error + 0.25e6 * (edges - edges[0]))) < 0.006
-    assert error[500] == pytest.approx(-2.5, abs=1e-4)
+    # the median next to the bad sample reads the neighbouring edge
+    assert np.max(np.abs(error + 0.25e6 * (edges - edges[0]))) < 0.0051
+    assert error[500] == pytest.approx(-2.5, abs=1e-6)
+
+
+def garble(run, how):
+    t, phase = run["t"], run["waves"]["phase"]
+    if how == "not finite":
+        phase[-20000] = np.nan
+    elif how == "time backwards":
+        t[-20000], t[-19999] = t[-19999], t[-20000]
+    elif how == "lengths":
+        run["waves"]["phase"] = phase[:-1]
+    elif how == "ended early":
+        run["t"], run["waves"]["phase"] = t[t < 39e-6], phase[t < 39e-6]
+    elif how == "started late":
+        run["t"], run["waves"]["phase"] = t[t > 39.5e-6], phase[t > 39.5e-6]
+    elif how == "no edges":
+        run["ref_edges"] = run["ref_edges"][:-60]
+    return run
+
+
+@pytest.mark.parametrize("how", ["not finite", "time backwards", "lengths", "ended early", "started late",
+                                 "no edges"])
+def test_phase_of_a_garbled_or_short_record_fails(how):
+    run = garble(synthetic_run(600e6), how)
     with pytest.raises(logic_bench.BenchError):
-        logic_bench.tracking_error(run, 50e-6)
+        logic_bench.phase_error(run, 39e-6, 40e-6)
+    if how != "ended early":
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.check_phase(logic_bench.Verdict(), run, 39e-6, "in the test")
+
+
+def test_check_lock_catches_a_slip_within_the_frequency_tolerance():
+    # 0.79 MHz off: inside the 0.80 MHz of the mean frequency, 0.77 cycle over the last microsecond
+    run = synthetic_run(600.79e6)
+    t = run["t"]
+    run["waves"]["fail"] = 0 * t
+    run["waves"]["locked"] = (t > 30e-6).astype(float)
+    verdict = logic_bench.Verdict()
+    assert logic_bench.check_lock(verdict, run, 5e-6) == pytest.approx(30e-6, abs=1e-9)
+    passed, detail = verdict.result()
+    assert not passed and "phase excursion +0.7" in detail and "ring at" not in detail
 
 
 def copy_script():
