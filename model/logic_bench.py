@@ -122,8 +122,8 @@ def check_phase(verdict, run, t_from, what, n=None):
     _, error = phase_error(run, t_from, n=n)
     worst = float(error[np.argmax(np.abs(error))])
     if verdict.expect(abs(worst) <= PHASE_LIMIT,
-                      f"phase excursion {worst:+.3f} cycle {what}, beyond {PHASE_LIMIT} cycle"):
-        verdict.note(f"phase excursion {worst:+.3f} cycle {what}")
+                      f"phase excursion {worst:+.4f} cycle {what}, beyond {PHASE_LIMIT} cycle"):
+        verdict.note(f"phase excursion {worst:+.4f} cycle {what}")
     return worst
 
 

@@ -127,7 +127,7 @@ def excursion(run, t_from=None):
 
 def test_phase_of_a_ring_at_n_times_the_reference():
     worst, (passed, detail) = excursion(synthetic_run(600e6))
-    assert passed and abs(worst) < 1e-6 and "phase excursion +0.000 cycle" in detail
+    assert passed and abs(worst) < 1e-6 and "phase excursion +0.0000 cycle" in detail
 
 
 @pytest.mark.parametrize("slip", [0.8e6, -0.8e6])

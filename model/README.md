@@ -79,7 +79,7 @@ With the hand-made test parameters (`tests/cases/params_tt.json`) a 30 µs cold 
 
 The cases take their parameters from `model/params/tt.json`, `ss.json` and `ff.json`, and the drift cases from `tt_1v71_m40.json` and `tt_1v89_125.json`, the model bench's blocks at tt and those supplies and temperatures. `make model-params` writes all five, and the bench stops with an error when one is missing. `--params FILE` puts one file in place of all three, for development only, and `--cases` and `-j` select cases and workers.
 
-Every case also checks that steer_up and steer_dn are never high together or with track, and that at each hand-over the ring's mean frequency over the count the logic handed over on lies within 2.05 ring cycles in 128 reference periods of N·f_ref (0.80 MHz at 50 MHz). That count closes five reference edges before track rises. Lock must come within 30 µs of en, of the release of a reset or of a loss of lock, hold to the end of the run, and leave the ring within the same tolerance over the last 1 µs.
+Every case also checks that steer_up and steer_dn are never high together or with track, and that at each hand-over the ring's mean frequency over the count the logic handed over on lies within 2.05 ring cycles in 128 reference periods of N·f_ref (0.80 MHz at 50 MHz). That count closes five reference edges before track rises. Lock must come within 30 µs of en, of the release of a reset or of a loss of lock, hold to the end of the run, and leave the ring within the same tolerance over the last 1 µs. Over that last 1 µs the phase error, the ring's phase in cycles less N times the number of reference edges, must also stay within ±0.25 cycle of its value at the first edge, and a ring that slips cycles fails even when its mean frequency is close. Because single written samples of the ring's phase can be off by up to 0.9 cycle, the phase error at each edge is the median over five edges. A phase record that is not finite, not increasing in time or shorter than the interval fails the case.
 
 | case | parameters | stimulus | pass when |
 |---|---|---|---|
@@ -92,12 +92,12 @@ Every case also checks that steer_up and steer_dn are never high together or wit
 | `handover_beyond` | tt | the same count shaped to 128·N + 2 (+1.11 MHz) | no hand-over and a push down on that count, lock later |
 | `frequency_step` | tt | reference from 50 to 51 MHz 31 µs after en | lock lost within 4376 cycles, lost flagged, relock at 612 MHz |
 | `wrong_harmonic` | tt | vctrl held for 1 µs, 31 µs after en, where the ring in its band runs at the neighbouring harmonic deepest inside the wide window | ring at that harmonic, lock lost within 4376 cycles, lost flagged, relock at N |
-| `drift_tt_cold_to_hot`, `drift_tt_hot_to_cold` | tt at 1.71 V and -40 °C, then at 1.89 V and 125 °C, and the reverse | lock at N = 12 on the first file, then the ring scaled in its band so that its lock voltage moves to the second file's at 0.7 of the fastest rate the locked loop can follow (about 0.5 mV/µs), and the wide thresholds moved to the second file's | lock held, lost not flagged, no fail, ring at 600 MHz at the end |
+| `drift_tt_cold_to_hot`, `drift_tt_hot_to_cold` | tt at 1.71 V and -40 °C, then at 1.89 V and 125 °C, and the reverse | lock at N = 12 on the first file, then the ring scaled in its band so that its lock voltage moves to the second file's at 0.7 of the fastest rate the locked loop can follow (about 0.5 mV/µs), and the wide thresholds moved to the second file's | lock held, lost not flagged, no fail, phase error within ±0.25 cycle of its value at the start of the ramp from there to the end of the run and over the last 1 µs as above, ring at 600 MHz at the end |
 | `reset_acquisition` | tt | en low from 8.0 to 8.2 µs | the reset comes in acquisition, outputs at their reset values during it, lock after it |
-| `illegal_n` | tt | n written with 9 at 5 µs, with 15 and 0x1c at 31 µs | n reads 12, illegal_n set from the first write on, no restart, lock held |
+| `illegal_n` | tt | n written with 9 at 5 µs, with 15 and 0x1c at 31 µs | n reads 12, illegal_n set from the first write on, no restart, lock held, ring at N·f_ref and phase error within ±0.25 cycle over the last 1 µs |
 
-With `tests/cases/params_tt.json` for every corner, all 21 cases passed, in 1474 s of ngspice CPU time and 402 s of wall time with four workers. With `tests/faults/logic_handover.patch` applied to a copy, the same run failed 5 cases (hand-overs at 1.09 to 1.83 MHz, and a hand-over on the count of 128·N + 2).
+With `tests/cases/params_tt.json` for every corner, all 21 cases passed, in 1474 s of ngspice CPU time and 402 s of wall time with four workers. With `tests/faults/logic_handover.patch` applied to a copy, the same run failed 5 cases (hand-overs at 1.09 to 1.83 MHz, and a hand-over on the count of 128·N + 2). Both runs predate the phase-error check and were not repeated with it.
 
-On the committed parameter files of this version (tt and the two tt extremes from this version's blocks, ss and ff older), 4 of the 21 cases failed, the cold starts at N = 14 on ss and at N = 10, 12 and 14 on ff, where those files predate the preset buffer and the narrow window; the two drift cases passed with tracking errors of 46.7° and 47.9° and 372 mV to the nearest wide threshold. That run took 2220 s of ngspice CPU time and 1130 s of wall time with two workers.
+On the committed parameter files of this version (all five from the model bench's blocks with the detector's steering shape), all 21 cases passed in one run of the model with two workers, in 1932 s of ngspice CPU time and 1301 s of wall time. Over the last 1 µs the phase error stayed within ±0.002 cycle in every case but the two drift cases, where it reached +0.005 and −0.006 cycle. Through the drift ramps it reached −0.119 cycle cold to hot and +0.124 cycle hot to cold (43° and 45°, the steady lag of a ramp at 0.7 of the slew limit), with vctrl 356 and 382 mV from the nearest wide threshold. With the parameter files before these, 4 of the 21 cases failed, the cold starts at N = 14 on ss and at N = 10, 12 and 14 on ff, because the ss and ff files predated the preset buffer and the narrow window.
 
 On an earlier version, with its measured parameters, 16 of the 21 cases failed: the cold starts at tt and ff, N = 14 at ss, and every case that needs a lock by 31 µs, because the preset settles in 12 to 20 µs (design note on acquisition with the measured preset), and the two drift cases, because the ss and ff files differ in process (design note on the drift cases). `outside_bands`, `reference_10mhz`, `reset_acquisition` and the cold starts at ss with N = 10 and 12 passed. That run took 1693 s of ngspice CPU time and 460 s of wall time with four workers.
