@@ -1,4 +1,4 @@
-"""Model bench: block figures at one corner, then the behavioural loop at N = 10, 12 and 14."""
+"""Model bench: block figures at one corner, then the behavioural loop at N = 10 to 14."""
 
 import argparse
 import json
@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import blocks  # noqa: E402
 
+# N = 11 and 13 take K_PD and T_P interpolated between the measured ratios
+LOOP_RATIOS = (10, 11, 12, 13, 14)
 GENERATED = "written by model/bench.py --write-params from the transistor blocks at this corner; do not edit"
 
 
@@ -49,17 +51,25 @@ def block_figures(params):
 
 
 def loop_figures(params, work):
-    """Trim, linear loop and lock time at each N, or None while the loop model is missing."""
+    """Lock time and the linear loop at the codes the logic chose, for every N.
+
+    Returns the rows and the problems found: a cold start that fails, or codes that
+    leave the trim's. None while the loop model is missing."""
     if not (ROOT / "model" / "loopmodel.py").is_file():
         return None
     from model import loopmodel
-    rows = {}
-    for n in blocks.RATIOS:
-        trim = loopmodel.trim(params, n)
-        linear = loopmodel.linear(params, n)
-        lock = loopmodel.lock_time(params, n, work)
-        rows[n] = {"trim": trim, "linear": linear, "lock_time_us": lock}
-    return rows
+    rows, problems = {}, []
+    for n in LOOP_RATIOS:
+        try:
+            trim = loopmodel.trim(params, n)
+            run = loopmodel.lock_run(params, n, Path(work) / f"loop_n{n}")
+            linear = loopmodel.linear_at(params, n, run["codes"])
+        except (RuntimeError, ValueError, KeyError) as error:
+            problems.append(f"N = {n}: {error}")
+            continue
+        rows[n] = {"trim": trim, "chosen": run["codes"], "linear": linear, "lock_time_us": run["lock_time_us"]}
+        problems += [f"N = {n}: the logic chose {text}" for text in loopmodel.code_mismatches(run["codes"], trim)]
+    return rows, problems
 
 
 def described(values):
@@ -111,22 +121,32 @@ def main():
     for name, value in block_figures(params).items():
         print(f"{name} = {value:.6g}")
 
-    rows = loop_figures(params, work)
-    if rows is None:
+    loop = loop_figures(params, work)
+    if loop is None:
         print("# model/loopmodel.py is not there yet: block figures only")
         return
+    rows, problems = loop
     print_loop(params, rows)
+    if problems:
+        for problem in problems:
+            print(f"error: {problem}", file=sys.stderr)
+        raise SystemExit(1)
 
 
 def print_loop(params, rows):
     detector = params["detector"]
     for n, row in rows.items():
-        print(f"# N = {n}: measured K_VCO {detector['kvco_hz_per_v'][str(n)] / 1e6:.0f} MHz/V in band "
-              f"{detector['band'][str(n)]}, K_PD {detector['kpd_v_per_rad'][str(n)]:.4g} V/rad at rd "
-              f"{detector['rd_code']}, cs {detector['cs']}")
+        key = str(n)
+        if key in detector["kpd_v_per_rad"]:
+            print(f"# N = {n}: measured K_VCO {detector['kvco_hz_per_v'][key] / 1e6:.0f} MHz/V in band "
+                  f"{detector['band'][key]}, K_PD {detector['kpd_v_per_rad'][key]:.4g} V/rad at rd "
+                  f"{detector['rd_code']}, cs {detector['cs']}")
+        else:
+            print(f"# N = {n}: K_PD and T_P interpolated in N*K_PD and N*T_P between the measured ratios")
         print(f"#   trim: {described(row['trim'])}")
+        print(f"#   chosen by the logic: {described(row['chosen'])}")
         extra = {k: v for k, v in row["linear"].items() if k not in ("bandwidth_mhz", "phase_margin_deg")}
-        print(f"#   loop: {described(extra)}")
+        print(f"#   loop at the chosen codes: {described(extra)}")
         print(f"bandwidth_mhz = {row['linear']['bandwidth_mhz']:.6g}")
         print(f"phase_margin_deg = {row['linear']['phase_margin_deg']:.6g}")
         print(f"lock_time_us = {row['lock_time_us']:.6g}")

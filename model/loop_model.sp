@@ -8,6 +8,17 @@
 bready 0 ready i = (v(en) - v(ready))/tau_start
 cready ready 0 1
 
+* v/i converter start-up: the error current is held until vi_start after en and then
+* decays with the converter's own time constant; en low restarts it
+bvi_age 0 vi_age i = v(en) - (1 - v(en))*v(vi_age)/1n
+cvi_age vi_age 0 1
+bvi_error vi_error 0 v = vi_error_a*exp(-max(v(vi_age) - vi_start, 0)/vi_tau)
+
+* hand-over charge: track_lag follows track with tau_kick, so the positive part of
+* (track - track_lag)/tau_kick carries exactly one charge q_handover per rising edge
+bkick 0 track_lag i = (v(track) - v(track_lag))/tau_kick
+ckick track_lag 0 1
+
 * regulator, one pole from vctrl to the ring's supply
 breg 0 vring i = (v(ready)*v(vctrl) - v(vring))/tau_reg
 creg vring 0 1
@@ -39,8 +50,9 @@ bvi1 0 vi1 i = (v(vs_p) - v(vs_n) - v(vi1))/tau_vi1
 cvi1 vi1 0 1
 bviz viz 0 v = v(vi1) + tau_z*v(m_cs)*(v(vs_p) - v(vs_n) - v(vi1))/tau_vi1
 
-* detector current while tracking, steering currents otherwise
-bout 0 vctrl i = v(track)*g_vi*v(vi_out) + (1 - v(track))*(v(steer_up)*i_up - v(steer_dn)*i_dn)
+* detector current and start-up error while tracking, steering currents otherwise
+bout 0 vctrl i = v(track)*(g_vi*v(vi_out) + v(vi_error)) + (1 - v(track))*(v(steer_up)*i_up - v(steer_dn)*i_dn)
+bhandover 0 vctrl i = q_handover*max(v(track) - v(track_lag), 0)/tau_kick
 
 * loop filter
 rf vctrl c1 {r_f}

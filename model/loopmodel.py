@@ -22,9 +22,12 @@ BANDS = 16
 SINE_SHAPE = 100.0
 RD_MAX = 31
 MAX_BAND_STEPS = 2
+RD_TOLERANCE = 1
 
-# bias bench at tt: within 5 % 222 ns after en, so three time constants
-TAU_START = 74e-9
+# the hand-over charge goes in over a few of these; only its total matters to the loop
+TAU_KICK = 1e-9
+TP_CODE = 4
+TP_REGISTER = 0x2
 
 WINDOW_STEPS = 40
 COUNT_STEPS = 10
@@ -37,6 +40,8 @@ READ_CYCLE = (0x3, 0x4, 0x3, 0x1, 0x3, 0x8, 0x3, 0xB)
 # every change of the read address moves the read data's dac bridges, so each
 # address is held for a few reference cycles to keep the time step long
 READ_HOLD = 4
+# the cold start also reads tp, which only the register port carries
+COLD_START_READS = READ_CYCLE + (0x3, TP_REGISTER)
 T_RAMP = 1e-9
 LOCK_LIMIT = 60e-6
 AFTER_LOCK = 4e-6
@@ -198,8 +203,11 @@ def trim(params, n):
     # binary search at the mid tap with 16-cycle counts; a count reaching 16 N keeps the slower bit
     tap_mid = _number(params, "window", "tap_mid_v")
     band = 0
+    margin = math.inf
     for bit in (8, 4, 2, 1):
         trial = band | bit
+        cycles = float(ring.frequency(trial, tap_mid)) * 16 / F_REF
+        margin = min(margin, abs(cycles - 16 * n))
         if ring_count(ring.frequency(trial, tap_mid), 16) >= 16 * n:
             band = trial
 
@@ -229,9 +237,9 @@ def trim(params, n):
         steps += 1
 
     vctrl_lock = ring.vctrl_for(band, target)
-    return {"band": band, "rd": rd, "cs": cs, "tp": 4, "vctrl_lock": vctrl_lock,
+    return {"band": band, "rd": rd, "cs": cs, "tp": TP_CODE, "vctrl_lock": vctrl_lock,
             "kvco_hz_per_v": ring.slope(band, vctrl_lock), "kvco_counted_hz_per_v": kvco_counted,
-            "rc_count": rc_count, "trim_counts": counts, "band_steps": steps}
+            "rc_count": rc_count, "trim_counts": counts, "band_steps": steps, "search_margin": margin}
 
 
 # linear loop
@@ -333,13 +341,40 @@ def _refine(function, lo, hi, iterations=80):
 
 def linear(params, n):
     """Bandwidth and phase margin of the loop after the trim at ratio n."""
-    codes = trim(params, n)
-    terms = loop_terms(params, n, codes)
+    return linear_at(params, n, trim(params, n))
+
+
+def linear_at(params, n, codes):
+    """Bandwidth and phase margin of the loop at ratio n with the band, rd, cs and tp codes given."""
+    n = _check_ratio(n)
+    band, rd, cs, tp = (int(codes[key]) for key in ("band", "rd", "cs", "tp"))
+    if not 0 <= band < BANDS or not 0 <= rd <= RD_MAX or not 0 <= cs <= 7:
+        raise ValueError(f"codes out of range: band {band}, rd {rd}, cs {cs}")
+    if tp != TP_CODE:
+        raise ValueError(f"the model knows K_PD and T_P at tp code {TP_CODE} only, not {tp}")
+    ring = Ring(params)
+    vctrl_lock = ring.vctrl_for(band, n * F_REF)
+    terms = loop_terms(params, n, {"rd": rd, "cs": cs, "kvco_hz_per_v": ring.slope(band, vctrl_lock)})
     result = loop_figures(terms)
-    result.update({"rd": codes["rd"], "band": codes["band"], "cs": codes["cs"],
-                   "vctrl_lock": codes["vctrl_lock"]})
+    result.update({"rd": rd, "band": band, "cs": cs, "tp": tp, "vctrl_lock": vctrl_lock})
     result.update(terms)
     return result
+
+
+def code_mismatches(chosen, trimmed):
+    """Differences between the codes the logic chose and the trim's.
+
+    band, cs and tp must agree, rd within one code: one count of the 128-cycle
+    difference can flip rd, and the capture can be a count off."""
+    found = [f"{key} {chosen[key]} where the trim gives {trimmed[key]}"
+             for key in ("band", "cs", "tp") if int(chosen[key]) != int(trimmed[key])]
+    # a count that closes near its threshold can fall either way with the ring's phase
+    if found and found[0].startswith("band") and trimmed.get("search_margin", math.inf) < 1:
+        found[0] += (f" (its band search passed within {trimmed['search_margin']:.2f} of a 16-cycle count "
+                     "threshold, so the ring's phase decides that count)")
+    if abs(int(chosen["rd"]) - int(trimmed["rd"])) > RD_TOLERANCE:
+        found.append(f"rd {chosen['rd']} where the trim gives {trimmed['rd']}")
+    return found
 
 
 # ngspice runs
@@ -426,8 +461,40 @@ def _step_edge(f_ref, ref_step):
     return T_FIRST + k / f_ref, f_step
 
 
-def _format_params(params, n, f_ref, phase0, library, hooks=None):
-    """Parameter include of one run: values, the ring fit, the v/i's other poles, models."""
+def start_up_terms(params):
+    """Deck values of the bias start, the V/I converter's start-up error and the hand-over charge."""
+    settle = _positive(params, "startup", "bias_settle_s")
+    vi_start = _number(params, "startup", "vi_start_s")
+    if vi_start < 0:
+        raise ValueError(f"model parameter startup.vi_start_s must not be negative: {vi_start}")
+    return {
+        # within 5 % after three time constants
+        "tau_start": settle / math.log(20.0),
+        "vi_error_a": _number(params, "startup", "vi_error_a"),
+        "vi_start": vi_start,
+        "vi_tau": _positive(params, "startup", "vi_tau_s"),
+        "q_handover": _number(params, "startup", "handover_charge_c"),
+        "tau_kick": TAU_KICK,
+    }
+
+
+def vi_start_error(params, since_en):
+    """V/I error current into the filter at a time after en, as the model takes it."""
+    terms = start_up_terms(params)
+    age = np.maximum(np.asarray(since_en, dtype=float) - terms["vi_start"], 0.0)
+    return terms["vi_error_a"] * np.exp(-age / terms["vi_tau"])
+
+
+# a run held in track from the start has the start-up behind it
+SETTLED_START = {"tau_start": 1e-9, "vi_error_a": 0.0, "vi_start": 0.0, "vi_tau": 1e-6, "q_handover": 0.0,
+                 "tau_kick": TAU_KICK}
+
+
+def _format_params(params, n, f_ref, phase0, library, hooks=None, cold=False):
+    """Parameter include of one run: values, the ring fit, the v/i's other poles, models.
+
+    A cold run takes the start-up from the parameters' startup section; any other run
+    starts settled and does not need that section."""
     ring = Ring(params)
     cs_measured = _number(params, "rccal", "cs")
     rd_code = _number(params, "detector", "rd_code")
@@ -445,7 +512,7 @@ def _format_params(params, n, f_ref, phase0, library, hooks=None):
     values = {
         "fref": f_ref, "vdd": _positive(params, "vdd"),
         "t_first": T_FIRST, "t_edge": T_EDGE, "t_window": 0.0, "t_p": t_p,
-        "tau_start": TAU_START, "tau_reg": 1 / (2 * math.pi * _positive(params, "regulator", "pole_hz")),
+        "tau_reg": 1 / (2 * math.pi * _positive(params, "regulator", "pole_hz")),
         "r_0": r0, "i_t": i_t, "shape": shape, "m_measured": m_cs(cs_measured),
         "tau_d": 1 / (2 * math.pi * _positive(params, "detector", "pole_hz")),
         "g_vi": _positive(params, "vi", "gm_a_per_v"),
@@ -462,6 +529,7 @@ def _format_params(params, n, f_ref, phase0, library, hooks=None):
         "wide_lo": _number(params, "window", "wide_lo_v"), "wide_hi": _number(params, "window", "wide_hi_v"),
         "tau_rc": _positive(params, "rccal", "tau_s"),
     }
+    values.update(start_up_terms(params) if cold else SETTLED_START)
     hook_values, hook_lines = hooks if hooks is not None else _hooks(f_ref, None, None, None, None)
     values.update(hook_values)
     lines = [f"* parameters of the behavioural loop, corner {_get(params, 'corner')}, N = {n}"]
@@ -631,11 +699,12 @@ def cold_start(params, n, work, f_ref=F_REF, library=None, stop_s=LOCK_LIMIT + A
                after_lock_s=AFTER_LOCK):
     """Cold start with the co-simulated logic, ended after_lock_s after locked or on fail.
 
-    Returns the time grid, the waveforms by name, the time at which en rises and
-    the final band, rd and cs. With after_lock_s None the run goes on to stop_s.
+    Returns the time grid, the waveforms by name, the time at which en rises, the
+    register reads (tp among them) and the final band, rd and cs. With
+    after_lock_s None the run goes on to stop_s.
     """
     return run_logic(params, n, work, f_ref=f_ref, library=library, stop_s=stop_s,
-                     after_lock_s=after_lock_s, name="cold_start")
+                     after_lock_s=after_lock_s, reads=COLD_START_READS, name="cold_start")
 
 
 def run_logic(params, n, work, f_ref=F_REF, library=None, stop_s=LOCK_LIMIT + AFTER_LOCK,
@@ -662,10 +731,10 @@ def run_logic(params, n, work, f_ref=F_REF, library=None, stop_s=LOCK_LIMIT + AF
     n = _check_ratio(n)
     library = Path(library) if library is not None else COSIM_LIBRARY
     _check_built(library)
-    work = Path(work)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     hooks = _hooks(f_ref, ref_step, ring_scale, window_shift, force)
-    text, values, states, ring = _format_params(params, n, f_ref, 0.0, library, hooks)
+    text, values, states, ring = _format_params(params, n, f_ref, 0.0, library, hooks, cold=True)
     (work / "params.sp").write_text(text)
     edges = reference_edges(f_ref, stop_s + 2 / f_ref, ref_step)
     program, falling, addresses = _program(edges, n, list(writes), list(resets), tuple(reads))
@@ -687,7 +756,8 @@ def run_logic(params, n, work, f_ref=F_REF, library=None, stop_s=LOCK_LIMIT + AF
         timers["since_fail"] = "v(fail)"
         stops[0] = f"v(since_fail) > {after_fail_s:.6g}"
 
-    start = {node: 0.0 for node in ["vctrl", "c1", "vring", "ready", "xp", "xn", "rc"] + states + list(timers)}
+    start = {node: 0.0 for node in ["vctrl", "c1", "vring", "ready", "xp", "xn", "rc", "vi_age", "track_lag"]
+             + states + list(timers)}
     for node, value in (initial or {}).items():
         if node not in start or node in timers:
             raise ValueError(f"no initial state for node {node}")
@@ -728,14 +798,25 @@ class Unsettled(RuntimeError):
 
 
 def lock_time(params, n, work):
-    """Microseconds from en until locked is asserted and the phase has settled.
+    """Microseconds from en until locked is asserted and the phase has settled."""
+    return lock_run(params, n, work)["lock_time_us"]
+
+
+def lock_run(params, n, work):
+    """Lock time of a cold start, the codes the logic chose in it and the final vctrl.
 
     A loop that still rings AFTER_LOCK after locked is run again to the full limit, so that a
     poorly damped loop gives its settling time instead of stopping the bench."""
+    run = cold_start(params, n, work)
     try:
-        return _settled_lock(params, cold_start(params, n, work), n)
+        lock = _settled_lock(params, run, n)
     except Unsettled:
-        return _settled_lock(params, cold_start(params, n, work, after_lock_s=None), n)
+        run = cold_start(params, n, work, after_lock_s=None)
+        lock = _settled_lock(params, run, n)
+    tp = register_value(run, TP_REGISTER, run["t"][-1])
+    if tp is None:
+        raise RuntimeError(f"N = {n}: tp was never read in the cold start")
+    return {"lock_time_us": lock, "codes": dict(run["codes"], tp=tp), "vctrl": float(run["waves"]["vctrl"][-1])}
 
 
 def _settled_lock(params, run, n):
@@ -810,7 +891,8 @@ def _step_deck(params, n, codes, vctrl0, phase_error_s, shift_s, step_edges, sto
 
     r_d = values["r_0"] * (1 + codes["rd"] / 20)
     drop = r_d * 0.5 * values["i_t"] * t_p * F_REF
-    ic = {"vctrl": vctrl0, "c1": vctrl0, "vring": vctrl0, "ready": 1, "xp": drop, "xn": drop, "rc": 0}
+    ic = {"vctrl": vctrl0, "c1": vctrl0, "vring": vctrl0, "ready": 1, "xp": drop, "xn": drop, "rc": 0,
+          "vi_age": 0, "track_lag": 1}
     ic.update({node: 0 for node in states})
     written = ["phase", "vctrl"]
     deck = "\n".join([
@@ -832,6 +914,65 @@ def _step_deck(params, n, codes, vctrl0, phase_error_s, shift_s, step_edges, sto
     return t, waves
 
 
+def start_up(params, work, track, stop_s, resets=(), n=12):
+    """Bias start, V/I start-up error and hand-over charge with everything else held still.
+
+    en rises at T_EN and falls during each (start, stop) of resets; track is high during
+    each (rise, fall) of track. The detector's window stays shut and the codes are those
+    of the trim, so the only currents into the filter are the start-up's. Returns the time
+    grid and the waveforms, with the charge put into the filter since the start."""
+    n = _check_ratio(n)
+    _check_built()
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    codes = trim(params, n)
+    still = {"ref": 0, "win": 0, "scale": 1, "shift_lo": 0, "shift_hi": 0, "force": 0, "force_v": 0}
+    lines = [f"vhold_{node} {node} 0 dc {value}" for node, value in still.items()]
+    text, values, states, _ = _format_params(params, n, F_REF, 0.0, None, ({}, lines), cold=True)
+    (work / "params.sp").write_text(text)
+
+    en = [(0.0, 0.0), (T_EN, 0.0), (T_EN + T_EDGE, 1.0)]
+    for start, stop in resets:
+        if not T_EN < start < stop:
+            raise ValueError(f"reset from {start} to {stop} is not after en and of positive length")
+        en += [(start, 1.0), (start + T_EDGE, 0.0), (stop, 0.0), (stop + T_EDGE, 1.0)]
+    high = [(0.0, 0.0)]
+    for rise, fall in track:
+        if not high[-1][0] < rise < fall:
+            raise ValueError(f"track intervals must follow one another: {track}")
+        high += [(rise, 0.0), (rise + T_EDGE, 1.0), (fall, 1.0), (fall + T_EDGE, 0.0)]
+    held = {"div_en": 0, "steer_up": 0, "steer_dn": 0, "preset0": 0, "preset1": 0, "rc_start": 0, "wide": 1}
+    for key, width in (("band", 4), ("rd", 5), ("cs", 3)):
+        for bit in range(width):
+            held[f"{key}{bit}"] = (codes[key] >> bit) & 1
+    sources = [f"vhold_{key} {key} 0 {value}" for key, value in held.items()]
+    sources += [_pwl("ven", "en", en[1:], 0.0), _pwl("vtrack", "track", high[1:], 0.0)]
+
+    vctrl0 = values["tap_mid"]
+    ic = {"vctrl": vctrl0, "c1": vctrl0, "vring": 0, "ready": 0, "xp": 0, "xn": 0, "rc": 0,
+          "vi_age": 0, "track_lag": 0}
+    ic.update({node: 0 for node in states})
+    written = ["vctrl", "c1", "ready", "vi_error", "track"]
+    deck = "\n".join([
+        "cspll behavioural loop, start-up with the loop held open",
+        f".include {work.resolve() / 'params.sp'}",
+        f".include {ROOT / 'model' / 'loop_model.sp'}",
+        "",
+        "* codes held, en and track driven",
+        *sources,
+        ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in ic.items()),
+        ".options method=trap reltol=1e-5",
+        "",
+    ])
+    deck += _control(written, written, [], stop_s, GRID_S, "start_up.txt")
+    (work / "start_up.sp").write_text(deck)
+    t, waves, _ = _run(work / "start_up.sp", work, "start_up.txt", written)
+    if t[-1] < stop_s * (1 - 1e-6):
+        raise RuntimeError(f"start-up run stopped at {t[-1] * 1e6:.3f} us, before {stop_s * 1e6:.3f} us")
+    waves["charge"] = values["c_1"] * (waves["c1"] - vctrl0) + values["c_2"] * (waves["vctrl"] - vctrl0)
+    return t, waves
+
+
 def step_response(params, n, state, phase_step_s, stop_s, work, step_edges=0, step_error_s=None):
     """Track-mode loop from a phase error: reference edge times and output edge offsets in seconds.
 
@@ -843,12 +984,12 @@ def step_response(params, n, state, phase_step_s, stop_s, work, step_edges=0, st
     vctrl0 = float(_get(state, "vctrl"))
     if not 0 <= codes["band"] < BANDS or not 0 <= codes["rd"] <= RD_MAX or not 0 <= codes["cs"] <= 7:
         raise ValueError(f"codes out of range: {codes}")
-    if codes["tp"] != 4:
-        raise ValueError(f"the model takes T_P from detector.tp_s, measured at tp code 4, not {codes['tp']}")
+    if codes["tp"] != TP_CODE:
+        raise ValueError(f"the model takes T_P from detector.tp_s, measured at tp code {TP_CODE}, not {codes['tp']}")
     if int(step_edges) != step_edges or step_edges < 0 or (step_edges > 0) != (step_error_s is not None):
         raise ValueError(f"a step after {step_edges} edges needs its phase error, and only then")
     _check_built()
-    work = Path(work)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     f_vco = n * F_REF
     period = 1 / f_vco

@@ -235,3 +235,222 @@ def test_ring_card_reaches_every_parameter(params, tmp_path):
     assert result.returncode == 0
     cycles = float(result.stdout.split("v(phase)[length(time) - 1] = ")[1].split()[0])
     assert cycles / 100e-9 == pytest.approx(float(ring.frequency(6, 1.2)), rel=1e-3)
+
+
+def test_detector_mean_per_radian_is_kpd(params, tmp_path):
+    # loop held open at the lock voltage: the period mean of vs_p - vs_n over the phase
+    # error must be K_PD at the trimmed rd, with the sign following the error
+    n = 12
+    codes = loopmodel.trim(params, n)
+    f_vco = n * loopmodel.F_REF
+    t_p = loopmodel.window_width(params, n)
+    t_centre = loopmodel.reference_edges(loopmodel.F_REF, loopmodel.T_FIRST)[0] + t_p / 2
+    held = {"en": 1, "track": 0, "div_en": 0, "steer_up": 0, "steer_dn": 0, "preset0": 0, "preset1": 0,
+            "rc_start": 0, "wide": 1}
+    for key, width in (("band", 4), ("rd", 5), ("cs", 3)):
+        for bit in range(width):
+            held[f"{key}{bit}"] = (codes[key] >> bit) & 1
+    stop = 30 / loopmodel.F_REF
+    means = {}
+    for error in (0.02 / f_vco, -0.035 / f_vco):
+        work = tmp_path / f"e{error:.3g}"
+        work.mkdir()
+        phase0 = (-f_vco * error - f_vco * t_centre) % 1.0
+        text, values, states, _ = loopmodel._format_params(params, n, loopmodel.F_REF, phase0, None)
+        (work / "params.sp").write_text(text)
+        v = codes["vctrl_lock"]
+        ic = {"vctrl": v, "c1": v, "vring": v, "ready": 1, "xp": 0, "xn": 0, "rc": 0}
+        deck = "\n".join([
+            "detector held open", f".include {work / 'params.sp'}",
+            f".include {loopmodel.ROOT / 'model' / 'loop_model.sp'}",
+            *[f"vhold_{key} {key} 0 {value}" for key, value in held.items()],
+            ".ic " + " ".join(f"v({node})={value}" for node, value in ic.items()),
+            ".options method=trap reltol=1e-5", ""])
+        deck += loopmodel._control(["vs_p", "vs_n"], ["vs_p", "vs_n"], [], stop, loopmodel.GRID_S, "open.txt")
+        (work / "open.sp").write_text(deck)
+        t, waves, _ = loopmodel._run(work / "open.sp", work, "open.txt", ["vs_p", "vs_n"])
+        last = (t >= stop - 4 / loopmodel.F_REF) & (t < stop)
+        difference = waves["vs_p"][last] - waves["vs_n"][last]
+        means[error] = np.trapezoid(difference, t[last]) / (t[last][-1] - t[last][0])
+    kpd = loopmodel.kpd(params, n, codes["rd"])
+    for error, mean in means.items():
+        assert abs(mean) == pytest.approx(kpd * 2 * math.pi * f_vco * abs(error), rel=0.02)
+    assert np.sign(means[0.02 / f_vco]) == -np.sign(means[-0.035 / f_vco])
+
+
+def test_linear_at_the_trim_codes_is_linear(params):
+    codes = loopmodel.trim(params, 12)
+    assert loopmodel.linear_at(params, 12, codes) == loopmodel.linear(params, 12)
+    higher = loopmodel.linear_at(params, 12, dict(codes, rd=codes["rd"] + 4))
+    assert higher["kpd_v_per_rad"] / loopmodel.linear(params, 12)["kpd_v_per_rad"] == pytest.approx(
+        (1 + (codes["rd"] + 4) / 20) / (1 + codes["rd"] / 20), rel=1e-9)
+    assert higher["bandwidth_mhz"] > loopmodel.linear(params, 12)["bandwidth_mhz"]
+    slower = loopmodel.linear_at(params, 12, dict(codes, band=codes["band"] + 1))
+    assert slower["vctrl_lock"] > codes["vctrl_lock"]
+    with pytest.raises(ValueError, match="tp code"):
+        loopmodel.linear_at(params, 12, dict(codes, tp=5))
+    with pytest.raises(ValueError):
+        loopmodel.linear_at(params, 12, dict(codes, rd=32))
+    with pytest.raises(KeyError):
+        loopmodel.linear_at(params, 12, {"band": 6, "rd": 15, "cs": 3})
+
+
+def test_linear_between_the_measured_ratios(params):
+    # K_PD and T_P are interpolated as K_PD N and T_P N between the measured ratios
+    table = params["detector"]["kpd_v_per_rad"]
+    rd = params["detector"]["rd_code"]
+    assert 11 * loopmodel.kpd(params, 11, rd) == pytest.approx((10 * table["10"] + 12 * table["12"]) / 2, rel=1e-9)
+    assert 13 * loopmodel.kpd(params, 13, rd) == pytest.approx((12 * table["12"] + 14 * table["14"]) / 2, rel=1e-9)
+    assert 11 * loopmodel.window_width(params, 11) == pytest.approx(0.75 * 10e-9 + 0.25 * 14 * 7.14e-10, rel=1e-9)
+    for n in range(10, 15):
+        figures = loopmodel.linear(params, n)
+        assert figures["kpd_v_per_rad"] == pytest.approx(loopmodel.kpd(params, n, figures["rd"]), rel=1e-12)
+        assert 1.5 < figures["bandwidth_mhz"] < 3.5
+
+
+def test_code_mismatches():
+    trimmed = {"band": 6, "rd": 15, "cs": 3, "tp": 4}
+    assert loopmodel.code_mismatches(trimmed, trimmed) == []
+    for rd in (14, 16):
+        assert loopmodel.code_mismatches(dict(trimmed, rd=rd), trimmed) == []
+    for rd in (13, 17):
+        assert loopmodel.code_mismatches(dict(trimmed, rd=rd), trimmed) == [f"rd {rd} where the trim gives 15"]
+    assert loopmodel.code_mismatches(dict(trimmed, band=7), trimmed) == ["band 7 where the trim gives 6"]
+    assert loopmodel.code_mismatches(dict(trimmed, band=5), trimmed) == ["band 5 where the trim gives 6"]
+    assert loopmodel.code_mismatches(dict(trimmed, cs=2), trimmed) == ["cs 2 where the trim gives 3"]
+    assert len(loopmodel.code_mismatches(dict(trimmed, tp=3, cs=4, rd=12), trimmed)) == 3
+    with pytest.raises(KeyError):
+        loopmodel.code_mismatches({"band": 6, "rd": 15, "cs": 3}, trimmed)
+
+
+START_KEYS = ("bias_settle_s", "vi_error_a", "vi_start_s", "vi_tau_s", "handover_charge_c")
+
+
+@pytest.mark.parametrize("key", START_KEYS)
+def test_missing_start_up_key_fails(params, key, tmp_path):
+    del params["startup"][key]
+    with pytest.raises(KeyError, match=f"startup.{key}"):
+        loopmodel.start_up_terms(params)
+    with pytest.raises(KeyError, match=f"startup.{key}"):
+        loopmodel.run_logic(params, 12, tmp_path)
+
+
+def test_garbled_start_up_fails(params):
+    for key, value in (("vi_tau_s", "3.4u"), ("vi_tau_s", 0.0), ("bias_settle_s", -1e-9),
+                       ("vi_start_s", -1e-6), ("handover_charge_c", None)):
+        broken = copy.deepcopy(params)
+        broken["startup"][key] = value
+        with pytest.raises(ValueError, match=f"startup.{key}"):
+            loopmodel.start_up_terms(broken)
+
+
+def test_runs_in_track_need_no_start_up(params):
+    del params["startup"]
+    text, values, _, _ = loopmodel._format_params(params, 12, loopmodel.F_REF, 0.0, None)
+    assert values["vi_error_a"] == 0 and values["q_handover"] == 0
+    with pytest.raises(KeyError, match="startup"):
+        loopmodel._format_params(params, 12, loopmodel.F_REF, 0.0, None, cold=True)
+
+
+def test_vi_start_error_shape(params):
+    start = params["startup"]
+    since = np.array([0.0, 0.5e-6, 1e-6, 1e-6 + 3.4e-6, 1e-6 + 6.8e-6])
+    expected = -140e-9 * np.array([1, 1, 1, math.exp(-1), math.exp(-2)])
+    assert np.allclose(loopmodel.vi_start_error(params, since), expected, rtol=1e-12)
+    assert start["vi_error_a"] < 0
+
+
+@pytest.mark.parametrize("charge, error", [(-25e-15, -140e-9), (40e-15, 60e-9)])
+def test_start_up_currents_into_the_filter(params, tmp_path, charge, error):
+    start = params["startup"]
+    start["handover_charge_c"], start["vi_error_a"] = charge, error
+    rises = (0.6e-6, 3.6e-6)
+    reset = (3.2e-6, 3.3e-6)
+    t, waves = loopmodel.start_up(params, tmp_path, [(rises[0], 3.0e-6), (rises[1], 5e-6)], 5e-6, [reset])
+    q = waves["charge"]
+
+    def at(time):
+        return float(np.interp(time, t, q))
+
+    # bias: one pole, 95 % at bias_settle_s and 1 - 20^-0.5 at half of it
+    ready = lambda time: float(np.interp(loopmodel.T_EN + time, t, waves["ready"]))
+    assert ready(start["bias_settle_s"]) == pytest.approx(0.95, abs=0.005)
+    assert ready(start["bias_settle_s"] / 2) == pytest.approx(1 - 20 ** -0.5, abs=0.01)
+
+    # nothing reaches the filter while track is low
+    assert abs(at(rises[0] - 2e-9)) < 1e-3 * abs(charge)
+    assert at(rises[1] - 2e-9) == pytest.approx(at(3.0e-6 + 2e-9), abs=1e-3 * abs(charge))
+
+    # the kick at each rising edge of track, less the error current over the same 21 ns
+    for rise, held in ((rises[0], error), (rises[1], error)):
+        kick = at(rise + 20e-9) - at(rise - 1e-9) - held * 21e-9
+        assert kick == pytest.approx(charge, rel=0.01)
+
+    # error current: held before vi_start, then its exponential, and restarted by the reset
+    def current(t0, t1):
+        return (at(t1) - at(t0)) / (t1 - t0)
+
+    assert current(0.7e-6, 0.95e-6) == pytest.approx(error, rel=0.01)
+    for t0 in np.arange(1.2e-6, 2.9e-6, 0.1e-6):
+        middle = t0 + 0.05e-6
+        expected = float(loopmodel.vi_start_error(params, middle - loopmodel.T_EN))
+        assert current(t0, t0 + 0.1e-6) == pytest.approx(expected, rel=0.02)
+    assert current(3.7e-6, 3.8e-6) == pytest.approx(error, rel=0.01)
+    after = float(loopmodel.vi_start_error(params, 4.85e-6 - reset[1]))
+    assert current(4.8e-6, 4.9e-6) == pytest.approx(after, rel=0.02)
+    assert abs(after) < 0.9 * abs(error)
+
+
+def test_bench_takes_the_logic_codes_and_flags_a_mismatch(params, monkeypatch, tmp_path, capsys):
+    from model import bench
+
+    chosen = {}
+
+    def fake_lock_run(params, n, work):
+        codes = loopmodel.trim(params, n)
+        codes = {key: codes[key] for key in ("band", "rd", "cs", "tp")}
+        codes.update(chosen.get(n, {}))
+        return {"lock_time_us": 20.0 + n, "codes": codes, "vctrl": 1.15}
+
+    monkeypatch.setattr(loopmodel, "lock_run", fake_lock_run)
+    rows, problems = bench.loop_figures(params, tmp_path)
+    assert sorted(rows) == [10, 11, 12, 13, 14] and problems == []
+    for n, row in rows.items():
+        assert row["linear"] == loopmodel.linear(params, n)
+
+    # rd one code off is taken at the logic's code; band, cs or rd two codes off fail
+    trimmed = loopmodel.trim(params, 12)
+    chosen.update({11: {"rd": loopmodel.trim(params, 11)["rd"] + 1}, 12: {"band": trimmed["band"] + 1},
+                   13: {"rd": loopmodel.trim(params, 13)["rd"] - 2}, 14: {"cs": 2}})
+    rows, problems = bench.loop_figures(params, tmp_path)
+    assert rows[11]["linear"]["rd"] == loopmodel.trim(params, 11)["rd"] + 1
+    assert rows[11]["linear"]["kpd_v_per_rad"] > loopmodel.linear(params, 11)["kpd_v_per_rad"]
+    assert rows[12]["linear"]["band"] == trimmed["band"] + 1
+    assert [problem.split(":")[0] for problem in problems] == ["N = 12", "N = 13", "N = 14"]
+
+    # the block figures that the bench prints beside each measured ratio
+    params["detector"].update(cs=3, kvco_hz_per_v={key: 9.2e8 for key in ("10", "12", "14")},
+                              band={"10": 9, "12": 6, "14": 4})
+    bench.print_loop(params, rows)
+    printed = capsys.readouterr().out
+    assert printed.count("bandwidth_mhz = ") == 5 and printed.count("lock_time_us = ") == 5
+    assert "N = 11: K_PD and T_P interpolated" in printed
+
+
+def test_bench_fails_on_a_cold_start_error(params, monkeypatch, tmp_path):
+    from model import bench
+
+    def broken(params, n, work):
+        raise RuntimeError("the logic flagged a failure")
+
+    monkeypatch.setattr(loopmodel, "lock_run", broken)
+    rows, problems = bench.loop_figures(params, tmp_path)
+    assert rows == {} and len(problems) == 5
+
+
+def test_band_mismatch_near_a_count_threshold_says_so():
+    trimmed = {"band": 7, "rd": 8, "cs": 3, "tp": 4, "search_margin": 0.16}
+    found = loopmodel.code_mismatches(dict(trimmed, band=8, rd=10), trimmed)
+    assert len(found) == 2 and "within 0.16 of a 16-cycle count" in found[0]
+    far = loopmodel.code_mismatches(dict(trimmed, band=8), dict(trimmed, search_margin=3.0))
+    assert far == ["band 8 where the trim gives 7"]

@@ -7,11 +7,13 @@ The model is the whole loop in ngspice with every analog block reduced to its eq
 | block | model | parameters |
 |---|---|---|
 | reference | pulse at f_ref (50 MHz unless given), 10 ps edges | |
-| bias and regulator start | one pole of 74 ns after en (bias bench at tt: within 5 % in 222 ns) | |
+| bias and regulator start | one pole after en, within 5 % at bias_settle_s, started again when en falls | startup.bias_settle_s |
 | regulator | one pole from vctrl to the ring's control input | regulator.pole_hz |
 | ring (`ring.va`) | f(vring, band): a cubic per band fitted to the measured table, straight on with the end slope beyond it, at least 1 MHz. Phase in cycles integrated by ddt on an internal node. Outputs phase, sin(2π·phase) and a square clock | ring.vctrl, ring.f_hz, window.tap_mid_v |
 | detector | window P of width T_P at each rising reference edge; during P each side takes i_t·(1 ± w)/2 with the steering w = tanh(sin(2π·phase)/σ)/tanh(1/σ), and C_S·dx/dt = i − x/R_D with x the drop from vdd | detector.* |
 | V/I converter | G_VI with its first pole, the lead zero and the other poles; drives vctrl while track is high, steering currents while it is low | vi.* |
+| V/I start-up | error current into vctrl while track is high: vi_error_a until vi_start_s after en, then vi_error_a·exp(−(t − t_en − vi_start_s)/vi_tau_s), started again when en falls | startup.vi_error_a, startup.vi_start_s, startup.vi_tau_s |
+| hand-over | charge handover_charge_c into vctrl at each rising edge of track, spread over about 1 ns | startup.handover_charge_c |
 | filter | R in series with C1, C2 across both | filter.* |
 | preset buffer | vctrl and C1 pulled to the selected tap with one time constant | preset.settle_s, window.tap_*_v |
 | window comparators | narrow or wide thresholds selected by wide | window.narrow_*_v, window.wide_*_v |
@@ -19,6 +21,10 @@ The model is the whole loop in ngspice with every analog block reduced to its eq
 | divider (`cspll_ctrl_cosim.sv`) | counts N down to 1 on the ring clock with a Gray wrap count, captured a few ring cycles after each reference edge, held in reset while div_en is low | divider.max_hz (checked) |
 
 The steered current i_t is set so that the mean differential output per radian of VCO phase equals the measured K_PD, K_PD = R_D·i_t·w(sin(π·f·T_P))/(π·N). The shape σ of the steering comes from the detector's output a quarter period either side of its zero (`detector.quarter_ratio`, that output over K_PD·1 rad): a ratio of 1 is a sine (σ large) and π/2 the triangle of a fully switched pair (σ small). σ is kept within 0.01 to 100, and a parameter file without `detector.shape` gives the sine. K_PD scales with R_D, so i_t is the same at every rd code. The detector pole and the lead zero scale with m(cs)/m(rccal.cs).
+
+K_PD is therefore the period mean of vs_p − vs_n per radian, which is what the V/I converter passes at DC, and the linear loop takes the same figure as the DC gain of its detector term. A K_PD read at one instant of the R_D·C_S decay is a different figure. Its low point just before a window is below the mean by (τ/T)(e^(T/τ) − 1), about 1.24 at tt, and such a figure would put the model's loop gain low by that ratio.
+
+The V/I converter's output is cut from the filter while track is low, so its start-up error reaches the filter only after a hand-over. It is held at vi_error_a before vi_start_s, where the converter only steers, and the hand-over comes long after vi_start_s in every cold start.
 
 ## Parameters
 
@@ -28,6 +34,7 @@ The parameters follow the model parameter file (`model/params/CORNER.json`). The
 - `detector.pole_hz` and `vi.zero_hz` are taken at the cs code `rccal.cs`.
 - `preset.settle_s` is the time in which a 60 mV tap step settles to within 1 mV.
 - `vi.poles_hz` lists one or more poles. The first is placed before the lead zero.
+- `startup` gives the cold start from the corner's own block runs: `bias_settle_s` (en to the bias outputs within 5 %), `vi_error_a` (the V/I converter's output current error at `vi_start_s` after en, positive into the filter), `vi_start_s` (where the converter's own exponential decay begins), `vi_tau_s` (its time constant) and `handover_charge_c` (the charge into the filter when track rises, positive into the filter). Only runs that start from en need this section. A step run starts in track with the start-up behind it.
 - The ring may never run above `divider.max_hz` while div_en is high, or the cold start fails.
 
 A missing key raises KeyError, and a value that is not a positive finite number where one is needed raises ValueError.
@@ -38,8 +45,13 @@ A missing key raises KeyError, and a value that is not a positive finite number 
 |---|---|
 | `trim(params, n)` | band, rd, cs, tp, vctrl_lock, kvco_hz_per_v and the counts that the logic would take: binary search from band 8 on 16-cycle counts at the mid tap, rd from 128-cycle counts at the two trim taps, band steps with the rd rescale when the lock voltage lies outside the narrow window, cs from ceil(tau_s/20 ns) |
 | `linear(params, n)` | unity_gain_mhz, phase_margin_deg, bandwidth_mhz (closed loop, -3 dB), peaking_db, the codes and every gain term of the loop after `trim` |
+| `linear_at(params, n, codes)` | the same at the band, rd, cs and tp codes given (tp must be 4), with K_VCO at the band's lock voltage |
+| `code_mismatches(chosen, trimmed)` | what separates the logic's codes from the trim's: band, cs and tp must agree and rd lie within one code |
 | `lock_time(params, n, work)` | µs from en until locked is asserted and the edge offset stays within 10 ps of its final value, in a cold start with the logic |
+| `lock_run(params, n, work)` | that lock time, the band, rd and cs the logic set at the end of the same run, tp read through the register port, and the final vctrl |
 | `cold_start(params, n, work, f_ref, ...)` | waveforms and final codes of a cold start, ended 4 µs after lock, on fail, or at its stop |
+| `start_up(params, work, track, stop_s, resets)` | a run with the codes of the trim, the window shut and en and track driven, so that only the start-up reaches the filter; waveforms with the charge put into the filter |
+| `vi_start_error(params, since_en)` | the V/I error current that the model puts into the filter at a time after en |
 | `run_logic(params, n, work, ...)` | a run with the logic and the test inputs below, with the reference edges and the register reads |
 | `register_value(run, address, time)` | the last value read from a register at or before a time |
 | `step_response(params, n, state, phase_step_s, stop_s, work, step_edges, step_error_s)` | reference edge times and the delay from each to the next ring edge, in track mode from a phase error at the first window; with step_edges, the reference then moves later by as much as puts the error at the next window at step_error_s, and the edges are returned from there on |
@@ -52,7 +64,7 @@ A missing key raises KeyError, and a value that is not a positive finite number 
 |---|---|
 | `f_ref`, `ref_step` (time, f) | reference frequency, and a step to f at the first rising edge from that time on. The detector window follows the new edges. |
 | `writes` (time, address, data) | register writes, each held for one reference cycle from the next falling edge |
-| `resets` (start, stop) | en low, which resets the logic and the bias and regulator start |
+| `resets` (start, stop) | en low, which resets the logic, the bias and regulator start and the V/I start-up |
 | `reads` | addresses put on the register port in turn, each for `READ_HOLD` (4) reference cycles. The read data is sampled 1 ns before the address changes. |
 | `ring_scale` (time, factor) | PWL factor on the ring's frequency. Given as a PWL fraction x and one factor a band, the factor is 1 + x·(factor − 1) in the band the logic has set. |
 | `window_shift` (time, low, high) | PWL shift in volts of the low and the high thresholds of the window comparators, narrow and wide alike |
@@ -63,7 +75,7 @@ The run ends `after_lock_s` after locked rises (counted again after each reset),
 
 The wrapper's output vector carries `reg_rdata` in place of tp and n, because the vlnggen shim cannot pass a vector wider than 32 bits. n and tp are read through the register port.
 
-The loop gain is T(s) = K_PD·H_D(s)·G_VI(s)·Z(s)·H_reg(s)·2π·K_VCO/s·exp(−s·T_ref/2), with the detector pole in H_D, the lead zero and other poles in G_VI, the filter impedance Z and the regulator pole H_reg. K_VCO is the slope of the fitted ring at the lock voltage, and K_PD is taken at the trimmed rd code.
+The loop gain is T(s) = K_PD·H_D(s)·G_VI(s)·Z(s)·H_reg(s)·2π·K_VCO/s·exp(−s·T_ref/2), with the detector pole in H_D, the lead zero and other poles in G_VI, the filter impedance Z and the regulator pole H_reg. K_VCO is the slope of the fitted ring at the lock voltage of the band, and K_PD is taken at the rd code, both from the trim in `linear` and from the codes given in `linear_at`.
 
 ## Runs
 
@@ -71,7 +83,34 @@ The loop gain is T(s) = K_PD·H_D(s)·G_VI(s)·Z(s)·H_reg(s)·2π·K_VCO/s·exp
 
 Every run uses one thread, trapezoidal integration with reltol = 1e-5 and `uic` with each state set by `.ic`. A run that spends its step budget (one accepted point per 20 ps of simulated time), reports an error or ends short raises RuntimeError. The ring bounds the time step to 1/40 of its period inside the detector window and 1/10 while the divider counts, and the step is at most 0.2 ns elsewhere.
 
-With the hand-made test parameters (`tests/cases/params_tt.json`) a 30 µs cold start with the logic took 38 s of CPU time and a 4 µs step run 2.5 to 3.9 s. The register reads of `run_logic` add 0.6 % to the time points of that cold start (236 048 against 234 748, N = 12, to 4 µs after lock). On the shared machine the CPU time of the same run varied from 30 to 39 s with the load. The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
+The CPU time of a run grows with the simulated time, as the table shows for N = 12 (ngspice CPU time on the shared machine, which varies by up to a third with its load).
+
+| run | parameters | simulated | accepted points | CPU (s) | CPU per simulated µs (s) |
+|---|---|---|---|---|---|
+| cold start with the logic | committed tt file with the start-up section of the test file | 30 µs | 299 818 | 61.8 | 2.06 |
+| cold start with the logic | `tests/cases/params_tt.json` | 30 µs | 274 232 | 48.2 | 1.61 |
+| step in track | committed tt file | 4 µs | 31 024 | 3.6 | 0.91 |
+| step in track | `tests/cases/params_tt.json` | 4 µs | 30 779 | 2.9 | 0.73 |
+
+The transistor loop of the loop bench takes 728 to 953 s of CPU time for 0.96 to 1.16 µs, about 760 to 820 s per simulated µs, so the model runs about 400 times faster in a cold start and about 1000 times faster in track. A cold start of the model bench, ended 4 µs after lock, simulates 23.6 to 27.7 µs and took 41 to 50 s (tt, N = 10 to 14). The register reads of `run_logic` add 0.6 % to the time points of a cold start (236 048 against 234 748, N = 12, to 4 µs after lock). The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
+
+## Model bench
+
+`model/bench.py` is the command of the bench `model`. It measures the blocks at the corner it is given (`model/blocks.py`), prints their figures, and then runs a cold start with the logic at N = 10, 11, 12, 13 and 14. Each cold start gives `lock_time_us`, and `bandwidth_mhz` and `phase_margin_deg` come from `linear_at` at the band, rd, cs and tp codes that the logic had set at the end of that same run. The blocks are measured at N = 10, 12 and 14 only, so K_PD and T_P at N = 11 and 13 are interpolated linearly in N·K_PD and N·T_P, and the bench says so in its comment lines.
+
+The bench prints the figures of every N that ran and then exits with status 1 when a cold start failed, or when the logic's band, cs or tp differs from `trim` or its rd lies more than one code from the trim's. The rd tolerance allows for one count of the 128-cycle difference, which flips rd in about half of the cases, and for a capture a count off. The 16-cycle counts of the band search have the same ambiguity near their threshold, where the count depends on the ring's phase at the capture, but a band that differs from the trim still fails the bench. Its message then gives how close the trim's count came to the threshold.
+
+Runs of the cold start on the committed tt file with the start-up section of `tests/cases/params_tt.json` added:
+
+| N | lock time (µs) | codes of the logic (band, rd, cs, tp) | trim (band, rd) | bandwidth (MHz) | phase margin (°) |
+|---|---|---|---|---|---|
+| 10 | 22.47 | 9, 9, 3, 4 | 9, 9 | 1.823 | 73.15 |
+| 11 | 23.81 | 8, 10, 3, 4 | 7, 8 | 1.794 | 73.26 |
+| 12 | 19.55 | 6, 9, 3, 4 | 6, 9 | 1.778 | 73.32 |
+| 13 | 22.07 | 5, 10, 3, 4 | 5, 10 | 1.809 | 73.20 |
+| 14 | 21.85 | 4, 11, 3, 4 | 4, 11 | 1.860 | 73.00 |
+
+At N = 11 the trim's 16-cycle count of band 8 at the mid tap is 175.84 against a threshold of 176, so the trim keeps band 7 while the logic counted 176 and kept band 8, and the bench fails there. Without the start-up (vi_error_a and handover_charge_c zero, 222 ns bias settling) the same runs gave the same codes and lock times within 0.08 µs. The hand-over charge of −25 fC moves the edge by about 520 ps, which the loop takes back within 0.5 µs, well before locked is asserted.
 
 ## Logic bench
 
