@@ -192,25 +192,47 @@ def ring_count(f, periods, f_ref=F_REF):
 
 # trim
 def trim(params, n):
-    """Codes the logic chooses at ratio n, from the measured blocks."""
+    """Codes the logic chooses at ratio n, from the measured blocks.
+
+    Each count is taken as the floor of the ring cycles it spans. A band-search count
+    within one cycle of its threshold can fall either way with the ring's phase at the
+    capture, so the codes after the other outcome of such a count are listed under
+    alternatives."""
     n = _check_ratio(n)
     ring = Ring(params)
-    target = n * F_REF
-
     rc_count = math.ceil(_positive(params, "rccal", "tau_s") * F_REF - 1e-9)
     cs = cs_from_count(rc_count)
-
-    # binary search at the mid tap with 16-cycle counts; a count reaching 16 N keeps the slower bit
     tap_mid = _number(params, "window", "tap_mid_v")
-    band = 0
-    margin = math.inf
-    for bit in (8, 4, 2, 1):
-        trial = band | bit
-        cycles = float(ring.frequency(trial, tap_mid)) * 16 / F_REF
-        margin = min(margin, abs(cycles - 16 * n))
-        if ring_count(ring.frequency(trial, tap_mid), 16) >= 16 * n:
-            band = trial
+    searched = _band_search(ring, tap_mid, n)
+    codes = _trim_band(params, ring, n, searched[0], cs, rc_count)
+    alternatives = []
+    for band in searched[1:]:
+        try:
+            alternatives.append(_trim_band(params, ring, n, band, cs, rc_count))
+        except TrimError:
+            continue
+    codes["alternatives"] = alternatives
+    return codes
 
+
+def _band_search(ring, tap_mid, n, band=0, bits=(8, 4, 2, 1)):
+    """Bands that the binary search at the mid tap can end in, the floor of every count first.
+
+    A 16-cycle count reaching 16 N keeps the slower bit."""
+    if not bits:
+        return [band]
+    trial = band | bits[0]
+    cycles = float(ring.frequency(trial, tap_mid)) * 16 / F_REF
+    keep = math.floor(cycles) >= 16 * n
+    outcomes = _band_search(ring, tap_mid, n, trial if keep else band, bits[1:])
+    if abs(cycles - 16 * n) < 1:
+        outcomes += _band_search(ring, tap_mid, n, band if keep else trial, bits[1:])
+    return outcomes
+
+
+def _trim_band(params, ring, n, band, cs, rc_count):
+    """rd from the trim counts in the searched band, then the band steps of the steering."""
+    target = n * F_REF
     tap_lo = _number(params, "window", "tap_lo_v")
     tap_hi = _number(params, "window", "tap_hi_v")
     counts = (ring_count(ring.frequency(band, tap_lo), 128), ring_count(ring.frequency(band, tap_hi), 128))
@@ -239,7 +261,7 @@ def trim(params, n):
     vctrl_lock = ring.vctrl_for(band, target)
     return {"band": band, "rd": rd, "cs": cs, "tp": TP_CODE, "vctrl_lock": vctrl_lock,
             "kvco_hz_per_v": ring.slope(band, vctrl_lock), "kvco_counted_hz_per_v": kvco_counted,
-            "rc_count": rc_count, "trim_counts": counts, "band_steps": steps, "search_margin": margin}
+            "rc_count": rc_count, "trim_counts": counts, "band_steps": steps}
 
 
 # linear loop
@@ -364,14 +386,15 @@ def linear_at(params, n, codes):
 def code_mismatches(chosen, trimmed):
     """Differences between the codes the logic chose and the trim's.
 
-    band, cs and tp must agree, rd within one code: one count of the 128-cycle
+    The trim's alternatives count as the trim where the logic's band is theirs. band,
+    cs and tp must agree, and rd lie within one code: one count of the 128-cycle
     difference can flip rd, and the capture can be a count off."""
+    for candidate in [trimmed] + list(trimmed.get("alternatives", [])):
+        if int(candidate["band"]) == int(chosen["band"]):
+            trimmed = candidate
+            break
     found = [f"{key} {chosen[key]} where the trim gives {trimmed[key]}"
              for key in ("band", "cs", "tp") if int(chosen[key]) != int(trimmed[key])]
-    # a count that closes near its threshold can fall either way with the ring's phase
-    if found and found[0].startswith("band") and trimmed.get("search_margin", math.inf) < 1:
-        found[0] += (f" (its band search passed within {trimmed['search_margin']:.2f} of a 16-cycle count "
-                     "threshold, so the ring's phase decides that count)")
     if abs(int(chosen["rd"]) - int(trimmed["rd"])) > RD_TOLERANCE:
         found.append(f"rd {chosen['rd']} where the trim gives {trimmed['rd']}")
     return found

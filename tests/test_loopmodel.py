@@ -448,9 +448,25 @@ def test_bench_fails_on_a_cold_start_error(params, monkeypatch, tmp_path):
     assert rows == {} and len(problems) == 5
 
 
-def test_band_mismatch_near_a_count_threshold_says_so():
-    trimmed = {"band": 7, "rd": 8, "cs": 3, "tp": 4, "search_margin": 0.16}
-    found = loopmodel.code_mismatches(dict(trimmed, band=8, rd=10), trimmed)
-    assert len(found) == 2 and "within 0.16 of a 16-cycle count" in found[0]
-    far = loopmodel.code_mismatches(dict(trimmed, band=8), dict(trimmed, search_margin=3.0))
-    assert far == ["band 8 where the trim gives 7"]
+def test_band_search_lists_the_other_outcome_of_a_close_count(params):
+    # at N = 11 no count of the search lies within one cycle of 16 N = 176; band 8 is then
+    # scaled to put its count just below, just above and clear of that threshold
+    assert loopmodel.trim(params, 11)["alternatives"] == []
+    ring = loopmodel.Ring(params)
+    tap_mid = params["window"]["tap_mid_v"]
+    for cycles, kept in ((175.6, False), (176.4, True), (174.9, False)):
+        scaled = copy.deepcopy(params)
+        factor = cycles * loopmodel.F_REF / 16 / float(ring.frequency(8, tap_mid))
+        scaled["ring"]["f_hz"]["8"] = [f * factor for f in params["ring"]["f_hz"]["8"]]
+        codes = loopmodel.trim(scaled, 11)
+        searched = [codes["band"]] + [other["band"] for other in codes["alternatives"]]
+        assert (searched[0] >= 8) == kept
+        if abs(cycles - 176) < 1:
+            assert len(searched) == 2 and (searched[1] >= 8) != kept
+            other = codes["alternatives"][0]
+            assert loopmodel.code_mismatches(dict(other, tp=4), codes) == []
+            assert loopmodel.code_mismatches(dict(other, rd=other["rd"] + 2, tp=4), codes) == [
+                f"rd {other['rd'] + 2} where the trim gives {other['rd']}"]
+        else:
+            assert len(searched) == 1
+            assert loopmodel.code_mismatches(dict(codes, band=codes["band"] ^ 8), codes)[0].startswith("band")

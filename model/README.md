@@ -43,10 +43,10 @@ A missing key raises KeyError, and a value that is not a positive finite number 
 
 | function | result |
 |---|---|
-| `trim(params, n)` | band, rd, cs, tp, vctrl_lock, kvco_hz_per_v and the counts that the logic would take: binary search from band 8 on 16-cycle counts at the mid tap, rd from 128-cycle counts at the two trim taps, band steps with the rd rescale when the lock voltage lies outside the narrow window, cs from ceil(tau_s/20 ns) |
+| `trim(params, n)` | band, rd, cs, tp, vctrl_lock, kvco_hz_per_v, the counts that the logic would take and the alternatives after a search count within one cycle of its threshold: binary search from band 8 on 16-cycle counts at the mid tap, rd from 128-cycle counts at the two trim taps, band steps with the rd rescale when the lock voltage lies outside the narrow window, cs from ceil(tau_s/20 ns) |
 | `linear(params, n)` | unity_gain_mhz, phase_margin_deg, bandwidth_mhz (closed loop, -3 dB), peaking_db, the codes and every gain term of the loop after `trim` |
 | `linear_at(params, n, codes)` | the same at the band, rd, cs and tp codes given (tp must be 4), with K_VCO at the band's lock voltage |
-| `code_mismatches(chosen, trimmed)` | what separates the logic's codes from the trim's: band, cs and tp must agree and rd lie within one code |
+| `code_mismatches(chosen, trimmed)` | what separates the logic's codes from the trim's outcome in the logic's band: band, cs and tp must agree and rd lie within one code |
 | `lock_time(params, n, work)` | µs from en until locked is asserted and the edge offset stays within 10 ps of its final value, in a cold start with the logic |
 | `lock_run(params, n, work)` | that lock time, the band, rd and cs the logic set at the end of the same run, tp read through the register port, and the final vctrl |
 | `cold_start(params, n, work, f_ref, ...)` | waveforms and final codes of a cold start, ended 4 µs after lock, on fail, or at its stop |
@@ -98,7 +98,7 @@ The transistor loop of the loop bench takes 728 to 953 s of CPU time for 0.96 to
 
 `model/bench.py` is the command of the bench `model`. It measures the blocks at the corner it is given (`model/blocks.py`), prints their figures, and then runs a cold start with the logic at N = 10, 11, 12, 13 and 14. Each cold start gives `lock_time_us`, and `bandwidth_mhz` and `phase_margin_deg` come from `linear_at` at the band, rd, cs and tp codes that the logic had set at the end of that same run. The blocks are measured at N = 10, 12 and 14 only, so K_PD and T_P at N = 11 and 13 are interpolated linearly in N·K_PD and N·T_P, and the bench says so in its comment lines.
 
-The bench prints the figures of every N that ran and then exits with status 1 when a cold start failed, or when the logic's band, cs or tp differs from `trim` or its rd lies more than one code from the trim's. The rd tolerance allows for one count of the 128-cycle difference, which flips rd in about half of the cases, and for a capture a count off. The 16-cycle counts of the band search have the same ambiguity near their threshold, where the count depends on the ring's phase at the capture, but a band that differs from the trim still fails the bench. Its message then gives how close the trim's count came to the threshold.
+The bench prints the figures of every N that ran and then exits with status 1 when a cold start failed, or when the codes of the logic leave the trim's. band, cs and tp must agree with `trim`, and rd must lie within one code of it. The rd tolerance allows for one count of the 128-cycle difference, which flips rd in about half of the cases, and for a capture a count off. A 16-cycle count of the band search has the same ambiguity, since a span of, for example, 175.84 ring cycles closes on 175 or 176 edges depending on the ring's phase at the capture. Where the trim finds a search count within one cycle of its threshold, it follows the other outcome of that count too and lists the codes it leads to under `alternatives`. The logic's codes are then compared with the outcome that has the logic's band, and a band that no outcome reaches fails the bench.
 
 Runs of the cold start on the committed tt file with the start-up section of `tests/cases/params_tt.json` added:
 
@@ -110,7 +110,7 @@ Runs of the cold start on the committed tt file with the start-up section of `te
 | 13 | 22.07 | 5, 10, 3, 4 | 5, 10 | 1.809 | 73.20 |
 | 14 | 21.85 | 4, 11, 3, 4 | 4, 11 | 1.860 | 73.00 |
 
-At N = 11 the trim's 16-cycle count of band 8 at the mid tap is 175.84 against a threshold of 176, so the trim keeps band 7 while the logic counted 176 and kept band 8, and the bench fails there. Without the start-up (vi_error_a and handover_charge_c zero, 222 ns bias settling) the same runs gave the same codes and lock times within 0.08 µs. The hand-over charge of −25 fC moves the edge by about 520 ps, which the loop takes back within 0.5 µs, well before locked is asserted.
+At N = 11 the trim's 16-cycle count of band 8 at the mid tap is 175.84 against a threshold of 176. The floor gives band 7 with rd 8, the logic counted 176 and kept band 8, and its rd of 10 is exactly that of the trim's alternative in band 8. Without the start-up (vi_error_a and handover_charge_c zero, 222 ns bias settling) the same runs gave the same codes and lock times within 0.08 µs. The hand-over charge of −25 fC moves the edge by about 520 ps, which the loop takes back within 0.5 µs, well before locked is asserted.
 
 ## Logic bench
 
