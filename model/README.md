@@ -22,9 +22,9 @@ The model is the whole loop in ngspice with every analog block reduced to its eq
 
 The steered current i_t is set so that the mean differential output per radian of VCO phase equals the measured K_PD, K_PD = R_D·i_t·w(sin(π·f·T_P))/(π·N). The shape σ of the steering comes from the detector's output a quarter period either side of its zero (`detector.quarter_ratio`, that output over K_PD·1 rad): a ratio of 1 is a sine (σ large) and π/2 the triangle of a fully switched pair (σ small). σ is kept within 0.01 to 100, and a parameter file without `detector.shape` gives the sine. K_PD scales with R_D, so i_t is the same at every rd code. The detector pole and the lead zero scale with m(cs)/m(rccal.cs).
 
-K_PD is therefore the period mean of vs_p − vs_n per radian, which is what the V/I converter passes at DC, and the linear loop takes the same figure as the DC gain of its detector term. A K_PD read at one instant of the R_D·C_S decay is a different figure. Its low point just before a window is below the mean by (τ/T)(e^(T/τ) − 1), about 1.24 at tt, and such a figure would put the model's loop gain low by that ratio.
+K_PD is therefore the period mean of vs_p − vs_n per radian, which is what the V/I converter passes at DC, and the linear loop takes the same figure as the DC gain of its detector term (a unit test holds the loop open at a small phase error and finds that mean within 2 % of K_PD). A K_PD read at one instant of the R_D·C_S decay is a different figure. Its low point just before a window is below the mean by (τ/T)(e^(T/τ) − 1), about 1.24 at tt, and such a figure would put the model's loop gain low by that ratio.
 
-The V/I converter's output is cut from the filter while track is low, so its start-up error reaches the filter only after a hand-over. It is held at vi_error_a before vi_start_s, where the converter only steers, and the hand-over comes long after vi_start_s in every cold start.
+The V/I converter's output is cut from the filter while track is low, so its start-up error reaches the filter only after a hand-over. Before vi_start_s, while the converter only steers, the error is held at vi_error_a.
 
 ## Parameters
 
@@ -100,7 +100,7 @@ The transistor loop of the loop bench takes 728 to 953 s of CPU time for 0.96 to
 
 The bench prints the figures of every N that ran and then exits with status 1 when a cold start failed, or when the codes of the logic leave the trim's. band, cs and tp must agree with `trim`, and rd must lie within one code of it. The rd tolerance allows for one count of the 128-cycle difference, which flips rd in about half of the cases, and for a capture a count off. A 16-cycle count of the band search has the same ambiguity, since a span of, for example, 175.84 ring cycles closes on 175 or 176 edges depending on the ring's phase at the capture. Where the trim finds a search count within one cycle of its threshold, it follows the other outcome of that count too and lists the codes it leads to under `alternatives`. The logic's codes are then compared with the outcome that has the logic's band, and a band that no outcome reaches fails the bench.
 
-Runs of the cold start on the committed tt file with the start-up section of `tests/cases/params_tt.json` added:
+`lock_run` on the committed tt file with the start-up section of `tests/cases/params_tt.json` added gave the following (model, tt, one run for each N):
 
 | N | lock time (µs) | codes of the logic (band, rd, cs, tp) | trim (band, rd) | bandwidth (MHz) | phase margin (°) |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ Runs of the cold start on the committed tt file with the start-up section of `te
 | 13 | 22.07 | 5, 10, 3, 4 | 5, 10 | 1.809 | 73.20 |
 | 14 | 21.85 | 4, 11, 3, 4 | 4, 11 | 1.860 | 73.00 |
 
-At N = 11 the trim's 16-cycle count of band 8 at the mid tap is 175.84 against a threshold of 176. The floor gives band 7 with rd 8, the logic counted 176 and kept band 8, and its rd of 10 is exactly that of the trim's alternative in band 8. Without the start-up (vi_error_a and handover_charge_c zero, 222 ns bias settling) the same runs gave the same codes and lock times within 0.08 µs. The hand-over charge of −25 fC moves the edge by about 520 ps, which the loop takes back within 0.5 µs, well before locked is asserted.
+At N = 11 the trim's 16-cycle count of band 8 at the mid tap is 175.84 against a threshold of 176. The floor gives band 7 with rd 8, the logic counted 176 and kept band 8, and its rd of 10 is exactly that of the trim's alternative in band 8. Without the start-up (vi_error_a and handover_charge_c zero, 222 ns bias settling) the same runs gave the same codes and lock times within 0.08 µs. At N = 12 the hand-over charge of −25 fC moves the edge by about 520 ps, which the loop takes back within 0.5 µs, well before locked is asserted.
 
 ## Logic bench
 
