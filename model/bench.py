@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -60,6 +61,7 @@ def loop_figures(params, work):
     from model import loopmodel
     rows, problems = {}, []
     for n in LOOP_RATIOS:
+        begin = child_cpu()
         try:
             trim = loopmodel.trim(params, n)
             run = loopmodel.lock_run(params, n, Path(work) / f"loop_n{n}")
@@ -67,9 +69,15 @@ def loop_figures(params, work):
         except (RuntimeError, ValueError, KeyError) as error:
             problems.append(f"N = {n}: {error}")
             continue
-        rows[n] = {"trim": trim, "chosen": run["codes"], "linear": linear, "lock_time_us": run["lock_time_us"]}
+        rows[n] = {"trim": trim, "chosen": run["codes"], "linear": linear, "lock_time_us": run["lock_time_us"],
+                   "cpu_s": child_cpu() - begin}
         problems += [f"N = {n}: the logic chose {text}" for text in loopmodel.code_mismatches(run["codes"], trim)]
     return rows, problems
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def described(values):
@@ -144,7 +152,7 @@ def print_loop(params, rows):
         else:
             print(f"# N = {n}: K_PD and T_P interpolated in N*K_PD and N*T_P between the measured ratios")
         print(f"#   trim: {described(row['trim'])}")
-        print(f"#   chosen by the logic: {described(row['chosen'])}")
+        print(f"#   chosen by the logic: {described(row['chosen'])}, cold start {row['cpu_s']:.0f} s cpu")
         extra = {k: v for k, v in row["linear"].items() if k not in ("bandwidth_mhz", "phase_margin_deg")}
         print(f"#   loop at the chosen codes: {described(extra)}")
         print(f"bandwidth_mhz = {row['linear']['bandwidth_mhz']:.6g}")
