@@ -112,6 +112,8 @@ The bench prints the figures of every N that ran and then exits with status 1 wh
 
 At N = 11 the trim's 16-cycle count of band 8 at the mid tap is 175.84 against a threshold of 176. The floor gives band 7 with rd 8, the logic counted 176 and kept band 8, and its rd of 10 is exactly that of the trim's alternative in band 8. Without the start-up (vi_error_a and handover_charge_c zero, 222 ns bias settling) the same runs gave the same codes and lock times within 0.08 µs. At N = 12 the hand-over charge of −25 fC moves the edge by about 520 ps, which the loop takes back within 0.5 µs, well before locked is asserted.
 
+The model bench at tt (blocks of this version with that start-up section added in a scratch copy) met bandwidth_low, bandwidth_high, phase_margin and lock_time with the same figures as the table, the logic's band 8 at N = 11 taken as the trim's alternative. Its block runs took 736 s of CPU time and its five cold starts 40 to 58 s each, 981 s in all. With `tests/faults/filter_resistor_short.patch` applied to the same copy, the filter resistor measured 8.34 kΩ and the bench gave 1.13 to 1.17 MHz at N = 10 to 14, which misses bandwidth_low, with phase margins of 73.4° and lock times of 19.6 to 22.5 µs (blocks 834 s of CPU time).
+
 ## Logic bench
 
 `model/logic_bench.py` is the command of the bench `logic`. It compiles `tests/rtl/reset_tb.sv` with `rtl/*.sv` in Icarus and prints `unknown_outputs`, then runs the cases below around the model, four at a time, each ngspice run on one thread, and prints `failures`, the number of cases that failed. Each case prints one comment line (`# case NAME: pass` or `FAIL`, with what it found). Any error, an ngspice error included, fails the case, and a tool or run failure of the reset test ends the bench with a non-zero status.
