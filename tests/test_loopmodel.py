@@ -157,7 +157,7 @@ def test_ring_edges_of_a_known_phase():
     t = np.linspace(0, 10e-9, 401)
     edges = loopmodel.ring_edges(t, 0.3 + 600e6 * t)
     assert edges[0] == pytest.approx(0.7 / 600e6, abs=1e-15)
-    assert np.allclose(np.diff(edges), 1 / 600e6)
+    assert np.allclose(np.diff(edges), 1 / 600e6, rtol=1e-9, atol=0)
     with pytest.raises(RuntimeError):
         loopmodel.ring_edges(t, 1 - t)
 
@@ -169,7 +169,7 @@ def test_step_response_follows_the_linear_loop(params, tmp_path):
     step = 0.1 / (n * loopmodel.F_REF)
     refs, offsets = loopmodel.step_response(params, n, state, step, 2.5e-6, tmp_path)
     error = offsets - loopmodel.window_width(params, n) / 2
-    assert error[0] == pytest.approx(step, rel=0.01)
+    assert error[0] == pytest.approx(step, rel=0.01, abs=0)
 
     # error of the linear loop for the same step, E(s) = step/(s (1 + T(s))), by a damped FFT
     terms = loopmodel.loop_terms(params, n, codes)
@@ -301,7 +301,7 @@ def test_linear_between_the_measured_ratios(params):
     rd = params["detector"]["rd_code"]
     assert 11 * loopmodel.kpd(params, 11, rd) == pytest.approx((10 * table["10"] + 12 * table["12"]) / 2, rel=1e-9)
     assert 13 * loopmodel.kpd(params, 13, rd) == pytest.approx((12 * table["12"] + 14 * table["14"]) / 2, rel=1e-9)
-    assert 11 * loopmodel.window_width(params, 11) == pytest.approx(0.75 * 10e-9 + 0.25 * 14 * 7.14e-10, rel=1e-9)
+    assert 11 * loopmodel.window_width(params, 11) == pytest.approx(0.75 * 10e-9 + 0.25 * 14 * 7.14e-10, rel=1e-9, abs=0)
     for n in range(10, 15):
         figures = loopmodel.linear(params, n)
         assert figures["kpd_v_per_rad"] == pytest.approx(loopmodel.kpd(params, n, figures["rd"]), rel=1e-12)
@@ -356,7 +356,7 @@ def test_vi_start_error_shape(params):
     start = params["startup"]
     since = np.array([0.0, 0.5e-6, 1e-6, 1e-6 + 3.4e-6, 1e-6 + 6.8e-6])
     expected = -140e-9 * np.array([1, 1, 1, math.exp(-1), math.exp(-2)])
-    assert np.allclose(loopmodel.vi_start_error(params, since), expected, rtol=1e-12)
+    assert np.allclose(loopmodel.vi_start_error(params, since), expected, rtol=1e-12, atol=0)
     assert start["vi_error_a"] < 0
 
 
@@ -384,20 +384,20 @@ def test_start_up_currents_into_the_filter(params, tmp_path, charge, error):
     # the kick at each rising edge of track, less the error current over the same 21 ns
     for rise, held in ((rises[0], error), (rises[1], error)):
         kick = at(rise + 20e-9) - at(rise - 1e-9) - held * 21e-9
-        assert kick == pytest.approx(charge, rel=0.01)
+        assert kick == pytest.approx(charge, rel=0.01, abs=0)
 
     # error current: held before vi_start, then its exponential, and restarted by the reset
     def current(t0, t1):
         return (at(t1) - at(t0)) / (t1 - t0)
 
-    assert current(0.7e-6, 0.95e-6) == pytest.approx(error, rel=0.01)
+    assert current(0.7e-6, 0.95e-6) == pytest.approx(error, rel=0.01, abs=0)
     for t0 in np.arange(1.2e-6, 2.9e-6, 0.1e-6):
         middle = t0 + 0.05e-6
         expected = float(loopmodel.vi_start_error(params, middle - loopmodel.T_EN))
-        assert current(t0, t0 + 0.1e-6) == pytest.approx(expected, rel=0.02)
-    assert current(3.7e-6, 3.8e-6) == pytest.approx(error, rel=0.01)
+        assert current(t0, t0 + 0.1e-6) == pytest.approx(expected, rel=0.02, abs=0)
+    assert current(3.7e-6, 3.8e-6) == pytest.approx(error, rel=0.01, abs=0)
     after = float(loopmodel.vi_start_error(params, 4.85e-6 - reset[1]))
-    assert current(4.8e-6, 4.9e-6) == pytest.approx(after, rel=0.02)
+    assert current(4.8e-6, 4.9e-6) == pytest.approx(after, rel=0.02, abs=0)
     assert abs(after) < 0.9 * abs(error)
 
 
