@@ -3,6 +3,9 @@ ring: regulator and ring from the latched common-mode state, every band at both 
 .include circuits/ring.sp
 
 .param vfrac=0.567 b0=0 b1=0 b2=0 b3=0
+
+* scale of the ring's wire estimates; a crossing corner sets its own
+.param ring_wire=1
 .param vstart={vfrac*vdd}
 
 * supply, enable and bias
@@ -28,7 +31,7 @@ rb3 bandset3 band3 1k
 
 xldo vdd 0 en vctrl vreg ibias ldo
 vring vreg vring 0
-xring vring 0 band0 band1 band2 band3 ph0 phb0 ph1 phb1 ph2 phb2 ph3 phb3 ring
+xring vring 0 band0 band1 band2 band3 ph0 phb0 ph1 phb1 ph2 phb2 ph3 phb3 ring wire={ring_wire}
 
 * detector pair on stage 1, ac coupled onto its gate bias at 3/4 of vdd, with the
 * gate-drain capacitors that cancel its tail charge

@@ -36,147 +36,189 @@ xr9 vss vrep vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=16 ad=2.9 as=2.9 pd=20.
 * stage 1 output to the stage 5 output, four stage delays, which is half the ring period.
 
 * stage 0, driven by the reference buffer
-xn0a la0 rbuf vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn0a la0 rbuf vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.18 ad=0.4785 as=0.957 pd=3.59 ps=7.18
 xp0a la0 rbuf vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
-xn0b lb0 rin_b vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn0b lb0 rin_b vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.18 ad=0.4785 as=0.957 pd=3.59 ps=7.18
 xp0b lb0 rin_b vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
-xl0na la0 lb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl0pa la0 lb0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
-xl0nb lb0 la0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl0pb lb0 la0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
+xl0na la0 lb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.31 l=0.18 ad=0.67 as=0.67 pd=5.2 ps=5.2
+xl0pa la0 lb0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.3045 as=0.609 pd=2.39 ps=4.78
+xl0nb lb0 la0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.31 l=0.18 ad=0.67 as=0.67 pd=5.2 ps=5.2
+xl0pb lb0 la0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.3045 as=0.609 pd=2.39 ps=4.78
 
 * stage 1
-xn1a la1 la0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn1a la1 la0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.18 ad=0.4785 as=0.957 pd=3.59 ps=7.18
 xp1a la1 la0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
-xn1b lb1 lb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn1b lb1 lb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.18 ad=0.4785 as=0.957 pd=3.59 ps=7.18
 xp1b lb1 lb0 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
-xl1na la1 lb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl1pa la1 lb1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
-xl1nb lb1 la1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl1pb lb1 la1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
+xl1na la1 lb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.31 l=0.18 ad=0.67 as=0.67 pd=5.2 ps=5.2
+xl1pa la1 lb1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.3045 as=0.609 pd=2.39 ps=4.78
+xl1nb lb1 la1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.31 l=0.18 ad=0.67 as=0.67 pd=5.2 ps=5.2
+xl1pb lb1 la1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.3045 as=0.609 pd=2.39 ps=4.78
 
 * stage 2
-xn2a la2 la1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn2a la2 la1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.18 ad=0.4785 as=0.957 pd=3.59 ps=7.18
 xp2a la2 la1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
-xn2b lb2 lb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn2b lb2 lb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.18 ad=0.4785 as=0.957 pd=3.59 ps=7.18
 xp2b lb2 lb1 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
-xl2na la2 lb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl2pa la2 lb2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
-xl2nb lb2 la2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl2pb lb2 la2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
+xl2na la2 lb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.31 l=0.18 ad=0.67 as=0.67 pd=5.2 ps=5.2
+xl2pa la2 lb2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.3045 as=0.609 pd=2.39 ps=4.78
+xl2nb lb2 la2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.31 l=0.18 ad=0.67 as=0.67 pd=5.2 ps=5.2
+xl2pb lb2 la2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.3045 as=0.609 pd=2.39 ps=4.78
 
 * stage 3
-xn3a la3 la2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn3a la3 la2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.18 ad=0.4785 as=0.957 pd=3.59 ps=7.18
 xp3a la3 la2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
-xn3b lb3 lb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn3b lb3 lb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.18 ad=0.4785 as=0.957 pd=3.59 ps=7.18
 xp3b lb3 lb2 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
-xl3na la3 lb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl3pa la3 lb3 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
-xl3nb lb3 la3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl3pb lb3 la3 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
+xl3na la3 lb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.31 l=0.18 ad=0.67 as=0.67 pd=5.2 ps=5.2
+xl3pa la3 lb3 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.3045 as=0.609 pd=2.39 ps=4.78
+xl3nb lb3 la3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.31 l=0.18 ad=0.67 as=0.67 pd=5.2 ps=5.2
+xl3pb lb3 la3 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.3045 as=0.609 pd=2.39 ps=4.78
 
 * stage 4
-xn4a la4 la3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn4a la4 la3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.18 ad=0.4785 as=0.957 pd=3.59 ps=7.18
 xp4a la4 la3 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
-xn4b lb4 lb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn4b lb4 lb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.18 ad=0.4785 as=0.957 pd=3.59 ps=7.18
 xp4b lb4 lb3 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
-xl4na la4 lb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl4pa la4 lb4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
-xl4nb lb4 la4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl4pb lb4 la4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
+xl4na la4 lb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.31 l=0.18 ad=0.67 as=0.67 pd=5.2 ps=5.2
+xl4pa la4 lb4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.3045 as=0.609 pd=2.39 ps=4.78
+xl4nb lb4 la4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.31 l=0.18 ad=0.67 as=0.67 pd=5.2 ps=5.2
+xl4pb lb4 la4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.3045 as=0.609 pd=2.39 ps=4.78
 
 * stage 5
-xn5a la5 la4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn5a la5 la4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.18 ad=0.4785 as=0.957 pd=3.59 ps=7.18
 xp5a la5 la4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
-xn5b lb5 lb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xn5b lb5 lb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.18 ad=0.4785 as=0.957 pd=3.59 ps=7.18
 xp5b lb5 lb4 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=1.015 as=2.03 pd=7.29 ps=14.58
-xl5na la5 lb5 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl5pa la5 lb5 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
-xl5nb lb5 la5 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xl5pb lb5 la5 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=0.5075 as=1.015 pd=3.79 ps=7.58
+xl5na la5 lb5 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.31 l=0.18 ad=0.67 as=0.67 pd=5.2 ps=5.2
+xl5pa la5 lb5 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.3045 as=0.609 pd=2.39 ps=4.78
+xl5nb lb5 la5 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.31 l=0.18 ad=0.67 as=0.67 pd=5.2 ps=5.2
+xl5pb lb5 la5 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.3045 as=0.609 pd=2.39 ps=4.78
 
 * band banks on stages 1 to 5, half the ring's: bit 0 a half unit (half the area with the 0.15 um
 * edge term at nominal), bits 1 to 3 the ring's unit
-xc1a0 la1 la1_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
+xc1a0 la1 la1_0 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
 xs1a0 la1_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1a1 la1 la1_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xc1a1 la1 la1_1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xs1a1 la1_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1a2 la1 la1_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
+xc1a2 la1 la1_2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=2
 xs1a2 la1_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1a3 la1 la1_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
+xc1a3 la1 la1_3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=4
 xs1a3 la1_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b0 lb1 lb1_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
+xc1b0 lb1 lb1_0 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
 xs1b0 lb1_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b1 lb1 lb1_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xc1b1 lb1 lb1_1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xs1b1 lb1_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b2 lb1 lb1_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
+xc1b2 lb1 lb1_2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=2
 xs1b2 lb1_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b3 lb1 lb1_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
+xc1b3 lb1 lb1_3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=4
 xs1b3 lb1_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2a0 la2 la2_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
+xc2a0 la2 la2_0 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
 xs2a0 la2_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2a1 la2 la2_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xc2a1 la2 la2_1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xs2a1 la2_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2a2 la2 la2_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
+xc2a2 la2 la2_2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=2
 xs2a2 la2_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2a3 la2 la2_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
+xc2a3 la2 la2_3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=4
 xs2a3 la2_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2b0 lb2 lb2_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
+xc2b0 lb2 lb2_0 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
 xs2b0 lb2_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2b1 lb2 lb2_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xc2b1 lb2 lb2_1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xs2b1 lb2_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2b2 lb2 lb2_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
+xc2b2 lb2 lb2_2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=2
 xs2b2 lb2_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2b3 lb2 lb2_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
+xc2b3 lb2 lb2_3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=4
 xs2b3 lb2_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3a0 la3 la3_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
+xc3a0 la3 la3_0 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
 xs3a0 la3_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3a1 la3 la3_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xc3a1 la3 la3_1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xs3a1 la3_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3a2 la3 la3_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
+xc3a2 la3 la3_2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=2
 xs3a2 la3_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3a3 la3 la3_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
+xc3a3 la3 la3_3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=4
 xs3a3 la3_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3b0 lb3 lb3_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
+xc3b0 lb3 lb3_0 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
 xs3b0 lb3_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3b1 lb3 lb3_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xc3b1 lb3 lb3_1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xs3b1 lb3_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3b2 lb3 lb3_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
+xc3b2 lb3 lb3_2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=2
 xs3b2 lb3_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3b3 lb3 lb3_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
+xc3b3 lb3 lb3_3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=4
 xs3b3 lb3_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a0 la4 la4_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
+xc4a0 la4 la4_0 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
 xs4a0 la4_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a1 la4 la4_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xc4a1 la4 la4_1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xs4a1 la4_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a2 la4 la4_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
+xc4a2 la4 la4_2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=2
 xs4a2 la4_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a3 la4 la4_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
+xc4a3 la4 la4_3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=4
 xs4a3 la4_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b0 lb4 lb4_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
+xc4b0 lb4 lb4_0 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
 xs4b0 lb4_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b1 lb4 lb4_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xc4b1 lb4 lb4_1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xs4b1 lb4_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b2 lb4 lb4_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
+xc4b2 lb4 lb4_2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=2
 xs4b2 lb4_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b3 lb4 lb4_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
+xc4b3 lb4 lb4_3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=4
 xs4b3 lb4_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5a0 la5 la5_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
+xc5a0 la5 la5_0 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
 xs5a0 la5_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5a1 la5 la5_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xc5a1 la5 la5_1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xs5a1 la5_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5a2 la5 la5_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
+xc5a2 la5 la5_2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=2
 xs5a2 la5_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5a3 la5 la5_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
+xc5a3 la5 la5_3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=4
 xs5a3 la5_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5b0 lb5 lb5_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
+xc5b0 lb5 lb5_0 sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
 xs5b0 lb5_0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5b1 lb5 lb5_1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xc5b1 lb5 lb5_1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xs5b1 lb5_1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5b2 lb5 lb5_2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
+xc5b2 lb5 lb5_2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=2
 xs5b2 lb5_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc5b3 lb5 lb5_3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
+xc5b3 lb5 lb5_3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=4
 xs5b3 lb5_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* met3 bottom plates of the bank bits, as in the ring's floorplan at half size
+cw_la1_0 la1_0 vss 0.33f
+cw_la1_1 la1_1 vss 0.48f
+cw_la1_2 la1_2 vss 0.83f
+cw_la1_3 la1_3 vss 1.51f
+cw_lb1_0 lb1_0 vss 0.33f
+cw_lb1_1 lb1_1 vss 0.48f
+cw_lb1_2 lb1_2 vss 0.83f
+cw_lb1_3 lb1_3 vss 1.51f
+cw_la2_0 la2_0 vss 0.33f
+cw_la2_1 la2_1 vss 0.48f
+cw_la2_2 la2_2 vss 0.83f
+cw_la2_3 la2_3 vss 1.51f
+cw_lb2_0 lb2_0 vss 0.33f
+cw_lb2_1 lb2_1 vss 0.48f
+cw_lb2_2 lb2_2 vss 0.83f
+cw_lb2_3 lb2_3 vss 1.51f
+cw_la3_0 la3_0 vss 0.33f
+cw_la3_1 la3_1 vss 0.48f
+cw_la3_2 la3_2 vss 0.83f
+cw_la3_3 la3_3 vss 1.51f
+cw_lb3_0 lb3_0 vss 0.33f
+cw_lb3_1 lb3_1 vss 0.48f
+cw_lb3_2 lb3_2 vss 0.83f
+cw_lb3_3 lb3_3 vss 1.51f
+cw_la4_0 la4_0 vss 0.33f
+cw_la4_1 la4_1 vss 0.48f
+cw_la4_2 la4_2 vss 0.83f
+cw_la4_3 la4_3 vss 1.51f
+cw_lb4_0 lb4_0 vss 0.33f
+cw_lb4_1 lb4_1 vss 0.48f
+cw_lb4_2 lb4_2 vss 0.83f
+cw_lb4_3 lb4_3 vss 1.51f
+cw_la5_0 la5_0 vss 0.33f
+cw_la5_1 la5_1 vss 0.48f
+cw_la5_2 la5_2 vss 0.83f
+cw_la5_3 la5_3 vss 1.51f
+cw_lb5_0 lb5_0 vss 0.33f
+cw_lb5_1 lb5_1 vss 0.48f
+cw_lb5_2 lb5_2 vss 0.83f
+cw_lb5_3 lb5_3 vss 1.51f
 
 * the ring's detector and receiver gates at half width on stages 1 to 5; la1 and la5 carry the
 * start and end detectors in place of the dummy
@@ -202,9 +244,9 @@ xd5b vss lb5 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 
 xq5b vrep lb5 vrep vrep sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * stage 5 drives the gates of a sixth stage
-xn6a vss la5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn6a vss la5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.18 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xp6a vrep la5 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xn6b vss lb5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn6b vss lb5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.18 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xp6b vrep lb5 vrep vrep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * detectors precharge while the reference is low; weak, so that they lose to the pull-down
@@ -247,18 +289,18 @@ xm26 pb win_d vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3
 xm27 pb win_d vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
 * wire estimates
-cw_la0 la0 vss 1.5f
-cw_lb0 lb0 vss 1.5f
-cw_la1 la1 vss 1.5f
-cw_lb1 lb1 vss 1.5f
-cw_la2 la2 vss 1.5f
-cw_lb2 lb2 vss 1.5f
-cw_la3 la3 vss 1.5f
-cw_lb3 lb3 vss 1.5f
-cw_la4 la4 vss 1.5f
-cw_lb4 lb4 vss 1.5f
-cw_la5 la5 vss 1.5f
-cw_lb5 lb5 vss 1.5f
+cw_la0 la0 vss 3.3f
+cw_lb0 lb0 vss 3.3f
+cw_la1 la1 vss 3.3f
+cw_lb1 lb1 vss 3.3f
+cw_la2 la2 vss 3.3f
+cw_lb2 lb2 vss 3.3f
+cw_la3 la3 vss 3.3f
+cw_lb3 lb3 vss 3.3f
+cw_la4 la4 vss 3.3f
+cw_lb4 lb4 vss 3.3f
+cw_la5 la5 vss 3.3f
+cw_lb5 lb5 vss 3.3f
 cw_vrep vrep vss 10f
 cw_rgate rgate vss 2f
 cw_rbuf rbuf vss 5f

@@ -4,11 +4,16 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 CORNERS = ["slow_cold", "fast_hot", "slow_passives_low", "fast_passives_high"]
+LIMITS = "signoff/cspll.limits.toml"
+
+# cases: a corner of the crossing configuration, the bench it runs and the locked row it must hold
+CASES = {"ss_wiring": ("ring", "range_high")}
 CORES = os.environ.get("CROSSINGS_CORES", "8")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 
@@ -36,10 +41,31 @@ def figures(log):
     return found
 
 
+def locked_row(name, text=None):
+    text = (ROOT / LIMITS).read_text() if text is None else text
+    for row in tomllib.loads(text).get("spec", []):
+        if row["name"] == name:
+            return row
+    raise KeyError(f"no row {name} in {LIMITS}")
+
+
+def judge(row, found):
+    """The row's figure as the bench last printed it, and whether it holds; None where it is missing."""
+    figure = row["figure"].split(".", 1)[1].lower()
+    values = (found or {}).get(figure)
+    if not values:
+        return None, False
+    value = values[-1]
+    holds = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+    return value, holds
+
+
 def main():
     build = ROOT / "build" / "crossings"
     status = {"corners": simulate(",".join(CORNERS), benches(), 0, build / "corners")}
     status["slow_cold samples"] = simulate("slow_cold", ["buffer"], 30, build / "samples")
+    for corner, (bench, _) in CASES.items():
+        status[corner] = simulate(corner, [bench], 0, build / corner)
 
     lines = ["Crossing runs", "=============", "",
              "Written by ``make crossings`` (scripts/crossings.py) from the block benches of "
@@ -64,11 +90,28 @@ def main():
                              " ".join(f"{value:.4g}" for value in found.get(key, [])) or "-")
             lines += [f"   * - {key}", *[f"     - {cell}" for cell in cells]]
         lines.append("")
+    lines += ["Cases", "-----", "",
+              "A case runs one bench at its own corner of benches/crossings.toml and must hold a locked row. "
+              "ss_wiring is the ss corner with the ring's wire estimates scaled so that the fastest band at "
+              "the narrow window's top runs 20 % below the bare ring, the best case for an extracted ring.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - case", "     - row", "     - figure",
+              "     - limit", "     - result"]
+    missed = 0
+    for corner, (bench, name) in CASES.items():
+        row = locked_row(name)
+        log = build / corner / "spec" / bench / corner / "run.log"
+        value, holds = judge(row, figures(log) if log.exists() else None)
+        limit = " ".join(f"{key} {row[key]:g}" for key in ("min", "max") if key in row)
+        result = "no figure" if value is None else ("holds" if holds else "misses")
+        missed += not holds
+        lines += [f"   * - {corner}", f"     - {name}", f"     - {'-' if value is None else f'{value:.4g}'}",
+                  f"     - {limit} {row.get('unit', '')}".rstrip(), f"     - {result}"]
+    lines.append("")
     table = build / "samples" / "spec" / "table.md"
     lines += ["Buffer, 30 mismatch samples at slow_cold", "-----------------------------------------", "", "::", ""]
     lines += ["   " + line for line in (table.read_text().splitlines() if table.exists() else ["no table written"])]
     (ROOT / "doc" / "crossings.rst").write_text("\n".join(lines) + "\n")
-    return 1 if any(status.values()) else 0
+    return 1 if any(status.values()) or missed else 0
 
 
 if __name__ == "__main__":
