@@ -1,0 +1,30 @@
+# Fast band short of 700 MHz with extracted wiring at ss
+
+An extracted ring runs at 0.45 to 0.8 of its bare schematic frequency. range_high must therefore hold at ss with wiring that slows the bare ring by 20 %, the best case for an extracted ring. With the wire estimates of the ring floorplan note, the previous ring ran band 0 at the narrow window's top at ss at 724 MHz, and at 809 MHz bare. The 20 % case would have given 647 MHz.
+
+The ring is largely self-loaded. Of about 100 fF on each phase node, the pfet gates (inverter 2 x 7 µm and latch 2 x 3.5 µm, both at 0.35 µm) take more than half. The bank's bottom plates, which the MIM model leaves out, add about 4 fF in band 0. A bare ring at 875 MHz or more is needed at ss.
+
+## Attempts
+
+Each attempt was measured in scratch runs of the ring bench's circuit at single points. Band 0 ran at 0.693 vdd at ss, both bare and with the floorplan wiring, and band 15 ran at 0.567 vdd at ff with the wiring. The start from the latched common-mode state is the time until ph3 - phb3 first reaches 0.5 V, taken at ss for band 15 at both window edges.
+
+| attempt | change | band 0 at ss, bare | band 0 at ss, wired | band 15 at ff, wired | start at ss |
+|---|---|---|---|---|---|
+| previous ring | nfets 2 x 3 µm at 0.2 µm, latch nfet 0.7, latch pfet 0.5, 2.1 µm unit | 809 MHz | 724 MHz | 454 MHz | 13 to 14 ns |
+| 1 | nfets at 0.18 µm, latch pfet 0.35 | 887 MHz | 787 MHz | 470 MHz | 17 to 18 ns |
+| 2 | as 1 with nfet fingers of 3.3 µm and latch pfet 0.3 | 909 MHz | 807 MHz | 482 MHz | 16 ns |
+| 3 | as 2 with a 2.2 µm band unit | 909 MHz | 805 MHz | 457 MHz | see below |
+
+Attempt 1 would have met the 20 % case by only 1.4 %. Attempt 2 raised that margin to about 4 %, but left band 15 at ff at 482 MHz, closer to 500 MHz than before. The larger unit of attempt 3 moves band 15 at ff back to 457 MHz and costs the fast band nothing, because the units of band 0 hang on switches that are off. At 0.18 µm and 3.3 µm the nfet fingers have the same gate area as at 0.2 µm and 3 µm, so nfet flicker noise is about unchanged. The pfets keep their length and width.
+
+Other changes were tried at ss with the latched start checked, and were not taken:
+- A weaker latch nfet (0.5 or 0.6 of the inverter) with a latch pfet at 0.35 leaves the ring in the latched state at ss in band 0 or band 15.
+- nfets at the minimum length of 0.15 µm give 903 MHz bare with a latch pfet of 0.5, at 1.33 times the nfet flicker noise.
+- Every device 1.3 times wider gives only 840 MHz (+4 %) for 30 % more current.
+- Narrower pfets (5 or 6 µm fingers) are slower (768 and 793 MHz).
+
+## Result
+
+Attempt 3 is the ring. The pulse generator's replica stages follow it, with one finger of each inverter device at the same sizes, the latch nfet at half width, one finger of the latch pfet, 2.2 µm units and a 1.51 µm half unit for bit 0. The replica also takes half of the ring's wire estimates.
+
+The ring bench at ss gives f_high_mhz = 909.8 bare (ring_wire = 0), 806.1 with the floorplan wiring, and 725.3 with the wiring doubled (crossing corner ss_wiring, ring_wire = 2.0). That is 0.797 of the bare ring. The factor was found with single-point runs of band 0 at ss: ring_wire = 1.9, 1.97, 2.0 and 2.1 gave 732.0, 726.9, 724.7 and 717.7 MHz against 908.7 MHz bare.
