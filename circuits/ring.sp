@@ -5,7 +5,7 @@
 * 7 um fingers
 * latch nfet at 0.7 and latch pfet at 0.3 of the inverter: with a weaker latch nfet the latched
 * common-mode state (ph = phb, alternating along the ring) holds at ss. the latch pfet at 0.3
-* instead of 0.5 gives the fast band 8 % at ss, and the ring still leaves that state within 16 ns
+* instead of 0.5 gives the fast band 8 % at ss, and the ring still leaves that state within 20 ns
 * two-finger devices share the drain, so each finger carries half the drain junction
 
 * stage 0, inputs crossed from stage 3

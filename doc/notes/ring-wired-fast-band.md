@@ -6,16 +6,16 @@ The ring is largely self-loaded. Of about 100 fF on each phase node, the pfet ga
 
 ## Attempts
 
-Each attempt was measured in scratch runs of the ring bench's circuit at single points. Band 0 ran at 0.693 vdd at ss, both bare and with the floorplan wiring, and band 15 ran at 0.567 vdd at ff with the wiring. The start from the latched common-mode state is the time until ph3 - phb3 first reaches 0.5 V, taken at ss for band 15 at both window edges.
+Each attempt was measured in scratch runs of the ring bench's circuit at single points. Band 0 ran at 0.693 vdd at ss, both bare and with the floorplan wiring, and band 15 ran at 0.567 vdd at ff with the wiring. The start from the latched common-mode state is the time until ph3 - phb3 first reaches 0.5 V, taken at ss for band 15 at both window edges. It was taken on the bare ring up to attempt 2 and with the wiring for attempt 3.
 
 | attempt | change | band 0 at ss, bare | band 0 at ss, wired | band 15 at ff, wired | start at ss |
 |---|---|---|---|---|---|
 | previous ring | nfets 2 x 3 µm at 0.2 µm, latch nfet 0.7, latch pfet 0.5, 2.1 µm unit | 809 MHz | 724 MHz | 454 MHz | 13 to 14 ns |
 | 1 | nfets at 0.18 µm, latch pfet 0.35 | 887 MHz | 787 MHz | 470 MHz | 17 to 18 ns |
 | 2 | as 1 with nfet fingers of 3.3 µm and latch pfet 0.3 | 909 MHz | 807 MHz | 482 MHz | 16 ns |
-| 3 | as 2 with a 2.2 µm band unit | 909 MHz | 805 MHz | 457 MHz | see below |
+| 3 | as 2 with a 2.2 µm band unit | 909 MHz | 805 MHz | 457 MHz | 18 to 20 ns |
 
-Attempt 1 would have met the 20 % case by only 1.4 %. Attempt 2 raised that margin to about 4 %, but left band 15 at ff at 482 MHz, closer to 500 MHz than before. The larger unit of attempt 3 moves band 15 at ff back to 457 MHz and costs the fast band nothing, because the units of band 0 hang on switches that are off. At 0.18 µm and 3.3 µm the nfet fingers have the same gate area as at 0.2 µm and 3 µm, so nfet flicker noise is about unchanged. The pfets keep their length and width.
+Attempt 1 would have met the 20 % case by only 1.4 %. Attempt 2 raised that margin to about 4 %, but left band 15 at ff at 482 MHz, closer to 500 MHz than before. The larger unit of attempt 3 moves band 15 at ff back to 457 MHz and costs the fast band nothing, because the units of band 0 hang on switches that are off. It slows the start from the latched state by a few nanoseconds. At 0.18 µm and 3.3 µm the nfet fingers have the same gate area as at 0.2 µm and 3 µm, so nfet flicker noise is about unchanged. The pfets keep their length and width.
 
 Other changes were tried at ss with the latched start checked, and were not taken:
 - A weaker latch nfet (0.5 or 0.6 of the inverter) with a latch pfet at 0.35 leaves the ring in the latched state at ss in band 0 or band 15.
@@ -27,4 +27,14 @@ Other changes were tried at ss with the latched start checked, and were not take
 
 Attempt 3 is the ring. The pulse generator's replica stages follow it, with one finger of each inverter device at the same sizes, the latch nfet at half width, one finger of the latch pfet, 2.2 µm units and a 1.51 µm half unit for bit 0. The replica also takes half of the ring's wire estimates.
 
-The ring bench at ss gives f_high_mhz = 909.8 bare (ring_wire = 0), 806.1 with the floorplan wiring, and 725.3 with the wiring doubled (crossing corner ss_wiring, ring_wire = 2.0). That is 0.797 of the bare ring. The factor was found with single-point runs of band 0 at ss: ring_wire = 1.9, 1.97, 2.0 and 2.1 gave 732.0, 726.9, 724.7 and 717.7 MHz against 908.7 MHz bare.
+The ring bench (schematic) gives the following figures. The bare and doubled runs are the ss corner with ring_wire set to 0 and to 2.0, the latter as the crossing corner ss_wiring.
+
+| run | f_low_mhz | f_high_mhz | overlap_pct | CPU |
+|---|---|---|---|---|
+| tt | 292.8 | 1110.2 | 80.5 | 101 s |
+| ss | 194.3 | 806.1 | 78.8 | 106 s |
+| ff | 455.9 | 1505.6 | 82.4 | 111 s |
+| ss, bare | 199.6 | 909.8 | 75.3 | 107 s |
+| ss_wiring | 189.2 | 725.3 | 81.7 | 93 s |
+
+With the wiring doubled, the fastest band runs at 0.797 of the bare ring. The factor was found with single-point runs of band 0 at ss, where ring_wire = 1.9, 1.97, 2.0 and 2.1 gave 732.0, 726.9, 724.7 and 717.7 MHz against 908.7 MHz bare. 2.0 was taken as the round value at or beyond 20 %.
