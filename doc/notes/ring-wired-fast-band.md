@@ -1,8 +1,8 @@
 # Fast band short of 700 MHz with extracted wiring at ss
 
-An extracted ring runs at 0.45 to 0.8 of its bare schematic frequency. range_high must therefore hold at ss with wiring that slows the bare ring by 20 %, the best case for an extracted ring. With the wire estimates of the ring floorplan note, the previous ring ran band 0 at the narrow window's top at ss at 724 MHz, and at 809 MHz bare. The 20 % case would have given 647 MHz.
+An extracted ring runs at 0.45 to 0.8 of its bare schematic frequency. range_high must therefore hold at ss with wiring that slows the bare ring by 20 %, the best case for an extracted ring. With the wire estimates of the ring floorplan note, the previous ring ran band 0 at the narrow window's top at ss at 724 MHz, and at 809 MHz bare. The 20 % case is then 0.8 x 809 = 647 MHz.
 
-The ring is largely self-loaded. Of about 100 fF on each phase node, the pfet gates (inverter 2 x 7 µm and latch 2 x 3.5 µm, both at 0.35 µm) take more than half. The bank's bottom plates, which the MIM model leaves out, add about 4 fF in band 0. A bare ring at 875 MHz or more is needed at ss.
+The ring is largely self-loaded. By a hand estimate of about 100 fF on each phase node, the pfet gates (inverter 2 x 7 µm and latch 2 x 3.5 µm, both at 0.35 µm) take more than half. The bank's bottom plates, which the MIM model leaves out, add about 4 fF in band 0 by the same estimate. A bare ring at 875 MHz or more is needed at ss.
 
 ## Attempts
 
@@ -37,4 +37,15 @@ The ring bench (schematic) gives the following figures. The bare and doubled run
 | ss, bare | 199.6 | 909.8 | 75.3 | 107 s |
 | ss_wiring | 189.2 | 725.3 | 81.7 | 93 s |
 
+At 600 MHz the ring draws 1.09 mA (1.24 mW) at tt, against 1.07 mA before, and its gain there is 1135 MHz/V against 1079 MHz/V (ring_vctrl bench, schematic, 30 s of CPU). At ss it draws 0.73 mA with 1174 MHz/V in band 1, and at ff 1.54 mA with 1045 MHz/V in band 14 (41 s of CPU each).
+
 With the wiring doubled, the fastest band runs at 0.797 of the bare ring. The factor was found with single-point runs of band 0 at ss, where ring_wire = 1.9, 1.97, 2.0 and 2.1 gave 732.0, 726.9, 724.7 and 717.7 MHz against 908.7 MHz bare. 2.0 was taken as the round value at or beyond 20 %.
+
+With the replica following the ring, T_P at tp code 4 is the following share of half the ring period (pulsegen bench, schematic). At ss and ff only the three cases at the corner were run, in a copy of the bench without the drift cases, because the whole bench takes 27 minutes of CPU a corner.
+
+| corner | N = 10 | N = 12 | N = 14 | drift cases | CPU |
+|---|---|---|---|---|---|
+| tt | 1.003 | 1.001 | 0.997 | 0.994 to 1.008 | 1643 s |
+| ss | 0.994 | 0.989 | 0.972 | not run | 627 s |
+| ff | 1.017 | 1.018 | 1.014 | not run | 723 s |
+
