@@ -39,6 +39,8 @@ The ring bench (schematic) gives the following figures. The bare and doubled run
 
 At 600 MHz the ring draws 1.09 mA (1.24 mW) at tt, against 1.07 mA before, and its gain there is 1135 MHz/V against 1079 MHz/V (ring_vctrl bench, schematic, 30 s of CPU). At ss it draws 0.73 mA with 1174 MHz/V in band 1, and at ff 1.54 mA with 1045 MHz/V in band 14 (41 s of CPU each).
 
+At the crossing corners the same bench gives f_low_mhz of 149.5, 354.6, 248.6 and 354.9 and f_high_mhz of 899.3, 1023.5, 813.1 and 1493.6 at slow_cold, fast_hot, slow_passives_low and fast_passives_high, with at least 75.4 % overlap (516 s of CPU for the four). These runs were made on their own, and the crossing record was not rewritten.
+
 With the wiring doubled, the fastest band runs at 0.797 of the bare ring. The factor was found with single-point runs of band 0 at ss, where ring_wire = 1.9, 1.97, 2.0 and 2.1 gave 732.0, 726.9, 724.7 and 717.7 MHz against 908.7 MHz bare. 2.0 was taken as the round value at or beyond 20 %.
 
 With the replica following the ring, T_P at tp code 4 is the following share of half the ring period (pulsegen bench, schematic). At ss and ff only the three cases at the corner were run, in a copy of the bench without the drift cases, because the whole bench takes 27 minutes of CPU a corner.
