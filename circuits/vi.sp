@@ -1,29 +1,36 @@
 .subckt vi vdd vss vs_p vs_n out ibias track steer_up steer_dn cs0 cs1 cs2
 
-* ibias diode, 2 uA. Every unit of the tails, the output sink and the pmos reference branch
-* copies it, so its own error does not unbalance out.
+* ibias diode, 2 uA, alone on its node so that it settles with the bias block
 xmr ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=20 ad=0.78 as=0.78 pd=6 ps=6
 
-* Start-up. The long units put about 20 pf on ibias and on pf, which 2 uA would take some
-* 20 us to charge. While ibias is below about 0.75 v, sd2 stays high and xki lifts it; while
-* pf is above its working level, sd stays low, st high, and xkp pulls pf down. Both release
-* on their own, and in operation only 0.1 uA flows in the pull-up of sd2.
-xkua sd2 vss kua vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkub kua vss kub vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkuc kub vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkn sd2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xki vdd sd2 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdp sd pf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* w = 0.5 because the ss model has no nfet of w = 0.42 at l = 20
-xdna sd ibias sda vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xdnb sda ibias sdb vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xdnc sdb ibias sdc vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xdnd sdc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* holds sd low while vdd comes up
-xsc vss sd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn st sd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsp st sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkp pf st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ng, the gate line of every nmos unit (about 25 pf), follows ibias through a unity-gain
+* buffer. The units copy ng, not the diode, so the buffer's offset moves them all alike and
+* leaves out balanced.
+* lvt pair, for tail headroom at ff
+xa1 oa ibias ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2 ng ng ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide mirror, low systematic offset
+xa3 oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa4 ng oa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail, 9 uA
+xat ot ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
+* slew boost while su is high
+xab ob ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xas ot su ob vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Start-up timer. tc starts at vdd through xct and a copy of the bias pulls it down, so su
+* is high for about 1.5 us after the bias arrives. Every boost it enables has a device gated
+* by ibias in series, so that nothing flows while en is low; xtp then recharges tc.
+* bias copy, 0.3 uA
+xtn tc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* weak with the bias on
+xtp tc ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xct vdd tc sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* long first inverter for the slow ramp
+xi1n tcb tc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1p tcb tc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2n su tcb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2p su tcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Input pair, 1 uA a side, gm*r_s about 12. l = 0.5 keeps cgs near 35 ff against the
 * 115 ff lead capacitor; 16 um2 gives about 1 nA of output offset.
@@ -73,57 +80,84 @@ xf1 f1a pf vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=20 ad=3.19 as=3.19 pd=22.6 ps=
 xc1 vss vcasp f1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=2 mult=2
 xc2 out gcas f2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=2 mult=2
 
-* pmos reference: 6 nmos units into 6 pmos units like the f2 source, a diode through its
-* cascode, so out balances to the mismatch of like units
-xp0a pf ibias vss vi_nu
-xp0b pf ibias vss vi_nu
-xp0c pf ibias vss vi_nu
-xp0d pf ibias vss vi_nu
-xp0e pf ibias vss vi_nu
-xp0f pf ibias vss vi_nu
+* pmos reference: 6 nmos units into 6 pmos units like the f2 source. The diode is closed
+* through the follower xh, so pf (about 20 pf) is held at low impedance and settles with
+* this loop, not with the units' gm against their own gates. The loop crosses near 250 khz,
+* where the long units' own lag already costs some 25 degrees. The nmos units sit under a
+* cascode like the tails, so every nmos unit sees the same drain voltage.
+xp0a p0 ng vss vi_nu
+xp0b p0 ng vss vi_nu
+xp0c p0 ng vss vi_nu
+xp0d p0 ng vss vi_nu
+xp0e p0 ng vss vi_nu
+xp0f p0 ng vss vi_nu
+* like the tail cascodes
+xp0k pfd vcasn p0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6
 xpka fk pf vdd vi_pu
 xpkb fk pf vdd vi_pu
 xpkc fk pf vdd vi_pu
 xpkd fk pf vdd vi_pu
 xpke fk pf vdd vi_pu
 xpkf fk pf vdd vi_pu
-xcpk pf vcasp fk vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=6 mult=6
+xcpk pfd vcasq fk vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m=6 mult=6
+* lvt follower, so that pfd stays below fk at ss
+xh vdd pfd pf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* its 10 uA load, which places the follower's pole
+xhs pf ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While su is high, an lvt diode pulls pf down from vdd and lets go near its working level.
+xhb pf pf pb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhw pb su pc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhl pc ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Compensation, 4.4 pf for 60 degrees of margin. Its lower plate on ng lifts pfd with ng as
+* the bias arrives, so the follower holds pf near its level from the start.
+xcc pfd ng sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 
-* nmos cascode gate from a replica of pf: the cascoded units' drains sit at pf, where the
-* reference branch's drains sit
-xrpa pr pr vdd vi_pu
+* nmos cascode gate one diode above pf, so the cascoded units' drains sit near pf. The
+* follower takes the 0.25 uA of xrpb, so it does not disturb the reference.
 xrpb vcasn pf vdd vi_pu
-xrna pr ibias vss vi_nu
-xrnb pr ibias vss vi_nu
-xbn vcasn vcasn pr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn vcasn vcasn pf vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tails, 4 units a side
-xs1a t1 ibias vss vi_nu
-xs1b t1 ibias vss vi_nu
-xs1c t1 ibias vss vi_nu
-xs1d t1 ibias vss vi_nu
+xs1a t1 ng vss vi_nu
+xs1b t1 ng vss vi_nu
+xs1c t1 ng vss vi_nu
+xs1d t1 ng vss vi_nu
 xs1k s1 vcasn t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-xs2a t2 ibias vss vi_nu
-xs2b t2 ibias vss vi_nu
-xs2c t2 ibias vss vi_nu
-xs2d t2 ibias vss vi_nu
+xs2a t2 ng vss vi_nu
+xs2b t2 ng vss vi_nu
+xs2c t2 ng vss vi_nu
+xs2d t2 ng vss vi_nu
 xs2k s2 vcasn t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 
 * output sink, 2 units
-xn2a n2d ibias vss vi_nu
-xn2b n2d ibias vss vi_nu
+xn2a n2d ng vss vi_nu
+xn2b n2d ng vss vi_nu
 xn2k out gcasn n2d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 
 * pmos cascode gate: the diode matches the cascodes' density, so f2 sits one resistor drop,
 * about 0.47 v, below vdd
 xba1 vdd ba1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=260
 xba2 vcasp vcasp ba1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.6 ps=14.6
-xba3 vcasp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.13 as=0.13 pd=1.48 ps=1.48
+xba3 vcasp ng vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.13 as=0.13 pd=1.48 ps=1.48
+* 0.2 pf in place of the reference cascode's gate, which moved to vcasq, to hold vcasp
+* when gcas is switched onto it
+xcv vdd vcasp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* pulled down while su is high, so that the cascodes conduct before pf settles
+xbb vb ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbw vcasp su vb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The same gate for the reference cascode on its own line. The charge of gcas, switched
+* onto vcasp at hand-over, reached pfd and the follower and held out up to 20 na off a
+* microsecond after the edge.
+xbq1 vdd bq1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=260
+xbq2 vcasq vcasq bq1 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.6 ps=14.6
+xbq3 vcasq ng vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=20 ad=0.13 as=0.13 pd=1.48 ps=1.48
+xbqw vcasq su vb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * track low parks both output cascode gates at the rails, which cuts the path from out, and
 * opens a dump cascode beside each, so that f2 and n2d keep their working levels. Without
 * the dumps f2 rose to vdd and n2d fell to vss while out was cut; the long units and the pf
-* and ibias nodes then took over 10 us to come back, and out carried a current decaying
+* and ng nodes then took over 10 us to come back, and out carried a current decaying
 * from 115 na at hand-over (ss, 125 c), which the loop followed as a slow phase drift.
 xt1 gcas track vcasp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt2 gcas track vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -158,14 +192,14 @@ xe13 dn_enb dn_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xe14 dn_enb dn_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * steer up: 1 uA switched branch into a pmos diode, 4:1 into out
-xu1 sbias ibias us vss sky130_fd_pr__nfet_01v8 w=1.46 l=20 ad=0.42 as=0.42 pd=3.8 ps=3.8
+xu1 sbias ng us vss sky130_fd_pr__nfet_01v8 w=1.46 l=20 ad=0.42 as=0.42 pd=3.8 ps=3.8
 xu2 us up_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xu3 sbias sbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu4 sbias up_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xu5 out sbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 
-* steer down: 2:1 from the ibias diode, gate parked at vss when off
-xd1 gdn dn_en ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* steer down: 2:1 from ng, gate parked at vss when off
+xd1 gdn dn_en ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd2 gdn dn_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd3 out gdn vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=20 ad=0.78 as=0.78 pd=6 ps=6 m=2 mult=2
 
@@ -179,7 +213,9 @@ cw_f1 f1 vss 2f
 cw_f2 f2 vss 2f
 cw_out out vss 5f
 cw_pf pf vss 10f
-cw_ibias ibias vss 10f
+cw_ibias ibias vss 3f
+cw_ng ng vss 10f
+cw_pfd pfd vss 3f
 
 .ends vi
 

@@ -1,5 +1,13 @@
 # vi: slow bias settling from the large unit gates
 
-The matched nmos and pmos units put about 25 pF on the ibias node and on the fold gate pf. The 2 uA from the bias block needed some 20 us to charge ibias, and pf then came down from vdd only with the 1.5 uA of the reference branch. A first version with a constant-gm core drove pf from a single unit diode; its small-signal time constant was about 18 us, and after its start-up pulse pf took over 60 us to settle.
+The matched nmos and pmos units put about 25 pF on the nmos gate line and about 20 pF on the pmos gate line pf. In the first design both lines were diode nodes: the 2 uA from the bias block charged the nmos line through the ibias diode, and pf followed through the pmos reference diode with a time constant of about 3.4 us (6.7 uS against 23 pF). A start-up lifted ibias below about 0.75 V and pulled pf down while it was high, then let go. The error at out still needed 18 to 30 us after the bias arrived to fall below 3 nA (vi_start bench at tt, ss and ff, schematic), well past the earliest hand-over about 13 us after en.
 
-The core is gone: the units copy the ibias diode directly, and the pmos reference branch (six units, a diode through its cascode) drives pf. A start-up lifts ibias while it is below about 0.75 V and pulls pf down while pf is above its working level; both release on their own. The error at out still needs 22 us at tt and 30 us at ss after ibias reaches 2 uA to fall below 3 nA (vi_start bench, settle_us), set by the units' gate capacitance against the diodes' gm.
+The units cannot be shortened without losing their matching, and a unit's own lag limits how fast any loop through it can be: a pmos unit's transadmittance lags by about 12 degrees at 100 kHz and 37 degrees at 316 kHz (one unit at 0.3 uA, tt, scratch AC run). Forcing both lines to their final voltages for 1 us and then releasing them still left 117 nA, because the units' inner nodes were not yet settled; held for 2 us, the error was within 1.5 nA (scratch runs with ideal sources at tt).
+
+Both lines are now driven at low impedance for good:
+
+- The ibias diode sits alone on its node and settles within the bias block's start-up. A unity-gain buffer (9 uA) drives the nmos gate line ng from it. Its offset of about 4 mV moves every unit alike and does not unbalance out.
+- The pmos reference diode is closed through an lvt follower, so pf settles with a loop of about 250 kHz crossover and 57 to 69 degrees of margin at tt, ss and ff (scratch loop-gain runs). Its 4.4 pF compensation capacitor returns to ng, so pfd, and with it pf, is lifted to near its working level as ng comes up.
+- For about 1.5 us after the bias arrives, a timer (su) adds tail current to the buffer, pulls pf down through an lvt diode that lets go near its working level, and pulls both pmos cascode gate lines down.
+
+settle_us, from en to the last time out is 3 nA away from its final value, is 5.6 us at tt, 6.7 us at ss and 5.5 us at ff (vi_start bench with the bias block, schematic). The supply current of the V/I converter rose from about 6.8 uA to 24.7 uA at tt (vi bench), for the buffer and the follower's load.
