@@ -1,6 +1,7 @@
 vi: v/i converter at the detector's common mode, output held at mid-window
 
 .include circuits/vi.sp
+.include circuits/window.sp
 
 .param cmdrop=0.15 vdiff=0 trk=1 up=0 dn=0 cs=3 vmid=0.643
 
@@ -24,6 +25,12 @@ vcs1 cs1 0 {vdd*(floor(cs/2)-2*floor(cs/4))}
 vcs2 cs2 0 {vdd*floor(cs/4)}
 
 xvi vdd 0 vs_p vs_n out ib track steer_up steer_dn cs0 cs1 cs2 vi
+
+* the window block for its ladder, so that the sweep below follows the wide window's taps
+vwin vdd_win 0 {vdd}
+iwin vdd_win wb 2u
+xwin vdd_win 0 wvc wb vdd_win whi wlo wtm wtl wth window
+vwvc wvc 0 {vmid*vdd}
 
 .control
 set num_threads=1
@@ -100,5 +107,35 @@ reset
 op
 let i_off_na = i(vout)*1e9
 print i_off_na
+
+* Output swept over the wide window, both ends from the ladder, inputs shorted. The
+* figure is the largest error; its place is printed as a fraction of vdd.
+alterparam trk=1
+reset
+op
+let lo = v(xwin.wide_lo)
+let hi = v(xwin.wide_hi)
+let span = (hi - lo)/20
+set s_lo = $&lo
+set s_hi = $&hi
+set s_span = $&span
+set s_vdd = $&v(vdd)
+dc vout $s_lo $s_hi $s_span
+let ierr = abs(i(vout))
+let i_error_window_na = ierr[0]*1e9
+let worst_frac = v(out)[0]/$s_vdd
+let k = 1
+while k < length(ierr)
+  if ierr[k]*1e9 > i_error_window_na
+    let i_error_window_na = ierr[k]*1e9
+    let worst_frac = v(out)[k]/$s_vdd
+  end
+  let k = k + 1
+end
+let wide_lo_frac = $s_lo/$s_vdd
+let wide_hi_frac = $s_hi/$s_vdd
+let i_error_wide_lo_na = i(vout)[0]*1e9
+let i_error_wide_hi_na = i(vout)[length(ierr)-1]*1e9
+print wide_lo_frac wide_hi_frac i_error_window_na worst_frac i_error_wide_lo_na i_error_wide_hi_na
 .endc
 .end
