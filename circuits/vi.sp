@@ -112,17 +112,16 @@ xhl pc ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 * the bias arrives, so the follower holds pf near its level from the start.
 xcc pfd ng sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 
-* nmos cascode gate from a replica of pf, one pmos unit diode at 0.5 uA: the cascoded units'
-* drains sit at pr, about 40 mv below pf. Taken from pf itself, the gate closed a second
-* path around the reference loop through xp0k, and ngspice needed gmin stepping for every
-* operating point. While su is high, xpr ties pr to pf, which it would otherwise reach only
-* with 0.5 uA against two units' gates.
+* nmos cascode gate from a replica of pf: pr carries one unit's current like pf, since xrpb
+* returns its current through xbn, and the cascoded units' drains sit at pr. Taken from pf
+* itself, the gate closed a second path around the reference loop through xp0k, and ngspice
+* needed gmin stepping for every operating point. While su is high, xpr ties pr to pf,
+* which it would otherwise reach only with 0.5 uA against two units' gates.
 xrpa pr pr vdd vi_pu
 xrna pr ng vss vi_nu
 xrnb pr ng vss vi_nu
 xrpb vcasn pr vdd vi_pu
-* two fingers, the cascodes' density
-xbn vcasn vcasn pr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xbn vcasn vcasn pr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpr pr su pf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tails, 4 units a side
