@@ -7,7 +7,7 @@ The units cannot be shortened without losing their matching, and a unit's own la
 Both lines are now driven at low impedance for good:
 
 - The ibias diode sits alone on its node and settles within the bias block's start-up. A unity-gain buffer (9 uA) drives the nmos gate line ng from it. Its offset of about 4 mV moves every unit alike and does not unbalance out.
-- The pmos reference diode is closed through an lvt follower, so pf settles with a loop of about 250 kHz crossover and 57 to 69 degrees of margin at tt, ss and ff (scratch loop-gain runs). Its 4.4 pF compensation capacitor returns to ng, so pfd, and with it pf, is lifted to near its working level as ng comes up.
+- The pmos reference diode is closed through an lvt follower, so pf settles with a loop of about 250 kHz crossover and 57 to 65 degrees of margin at tt, ss and ff (scratch loop-gain runs). Its 4.4 pF compensation capacitor returns to ng, so pfd, and with it pf, is lifted to near its working level as ng comes up.
 - For about 1.5 us after the bias arrives, a timer (su) adds tail current to the buffer, pulls pf down through an lvt diode that lets go near its working level, and pulls both pmos cascode gate lines down.
 
-settle_us, from en to the last time out is 3 nA away from its final value, is 5.7 us at tt, 7.1 us at ss and 5.6 us at ff (vi_start bench with the bias block, schematic). The supply current of the V/I converter rose from 6.8 uA to 25.5 uA at tt (vi bench), for the buffer and the follower's load.
+settle_us, from en to the last time out is 3 nA away from its final value, is 5.7 us at tt, 7.0 us at ss and 5.6 us at ff (vi_start bench with the bias block, schematic). The supply current of the V/I converter rose from 6.8 uA to 25.5 uA at tt (vi bench), for the buffer and the follower's load.

@@ -4,8 +4,8 @@ The fold node f2 sits about 0.47 V below vdd, and the output cascode needs a lit
 
 | window | tt | ss | ff |
 |---|---|---|---|
-| ladder ends, 0.420 to 0.870*vdd (vi bench) | 133 nA at the top | 248 nA at the top | 50 nA at the top |
-| 0.416 to 0.873*vdd (fixed ends, copy of the vi bench) | 147 nA | 264 nA | 32 nA |
-| 0.33 to 0.68*vdd (fixed ends, copy of the vi bench) | 0.20 nA at 0.33 | 1.31 nA at 0.68 | 0.09 nA at 0.33 |
+| ladder ends, 0.420 to 0.870*vdd (vi bench) | 133 nA at the top | 250 nA at the top | 50 nA at the top |
+| 0.416 to 0.873*vdd (fixed ends, copy of the vi bench) | 147 nA | 266 nA | 32 nA |
+| 0.33 to 0.68*vdd (fixed ends, copy of the vi bench) | 0.18 nA at 0.33 | 1.29 nA at 0.68 | 0.09 nA at 0.33 |
 
-At ss the error is -0.61 nA at 0.6*vdd, -1.3 nA at 0.68, -5.6 nA at 0.75, -35 nA at 0.80 and -199 nA at 0.86*vdd (schematic). Mending the output stage for the present window would cost its matching, so the row is left to the window ladder: with the regulator's gain of about 1.28 the ladder moves down by that factor, to about 0.33 to 0.68*vdd, where every corner is within 1.4 nA.
+At ss the error is -0.65 nA at 0.6*vdd, -1.3 nA at 0.68, -5.6 nA at 0.75, -35 nA at 0.80 and -200 nA at 0.86*vdd (schematic). Mending the output stage for the present window would cost its matching, so the row is left to the window ladder: with the regulator's gain of about 1.28 the ladder moves down by that factor, to about 0.33 to 0.68*vdd, where every corner is within 1.3 nA.

@@ -6,8 +6,8 @@ The vi_ac bench now measures it directly. It runs the RC timer as the logic read
 
 | corner | cs code | zero (ns) | detector tau, rd 0 to 31 (ns) | worst error |
 |---|---|---|---|---|
-| tt | 3 | 45.6 | 44.5 to 50.4 | -9.5 % |
-| ss | 1 | 47.1 | 44.0 to 53.3 | -11.6 % |
+| tt | 3 | 45.4 | 44.5 to 50.4 | -9.9 % |
+| ss | 1 | 47.0 | 44.0 to 53.3 | -11.9 % |
 | ff | 6 | 45.1 | 45.4 to 48.7 | -7.5 % |
 
-The row misses the specification's 8 % at tt and ss (vi_ac bench, schematic). The largest errors sit at the top rd codes. At ss the detector's own spread, 1.21 from the lowest to the highest code, is wider than any single zero can cover within 8 %. A zero step of +5 % on the top rd bit, with the lead capacitor switched by rd4, would give -5.0 to +4.3 % at tt, -7.1 to +7.1 % at ss and -6.4 to +3.1 % at ff (worked from the measured time constants above, not simulated). It needs rd4 as an input of the V/I converter and a 5 % step on each of the four lead capacitor parts, so that it holds at every cs code.
+The row misses the specification's 8 % at tt and ss (vi_ac bench, schematic). The largest errors sit at the top rd codes. At ss the detector's own spread, 1.21 from the lowest to the highest code, is wider than any single zero can cover within 8 %. A zero step of +6 % on the top rd bit, with the lead capacitor switched by rd4, would give -4.5 to +4.9 % at tt, -6.6 to +6.7 % at ss and -6.4 to +4.1 % at ff (worked from the measured time constants above, not simulated). It needs rd4 as an input of the V/I converter and a 6 % step on each of the four lead capacitor parts, so that it holds at every cs code.
