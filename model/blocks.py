@@ -22,17 +22,30 @@ TP_CODE = 4
 BANDS = 16
 RING_POINTS = 4
 RING_MARGIN_V = 0.02
-RING_STEPS_PER_CYCLE = 80
-RING_STOP = 36e-9
-RING_STOP_CYCLES = 24
+RING_STEPS_PER_CYCLE = 50
+RING_SETTLE = 25e-9
+RING_CYCLES = 8
 RING_PERIOD_GUESS = (0.8e-9, 1.4e-9)
+RING_BAND_STEP = 0.12
 TRIM_SETTLE_V = 1e-3
 KPD_STEP_S = 30e-12
-KPD_WINDOWS = 7
+KPD_WINDOWS = 4
+QUARTER_WINDOWS = 2
+DETECTOR_SETTLE_WINDOWS = 7
+DETECTOR_SETTLE_STEP = 50e-12
 SHAPE_LIMITS = (0.01, 100.0)
 DROP_TOLERANCE_V = 2e-3
 VI_FIT_TOP_HZ = 30e6
 DETECTOR_STEP = 20e-12
+BIAS_SETTLE = 0.05
+BIAS_START = 2e-6
+EN_RISE = 0.1e-6
+VI_START_STOP = 20e-6
+VI_FIT_TOLERANCE = 0.1
+VI_ERROR_FLOOR_A = 20e-12
+HANDOVER_STOP = 4e-6
+WINDOW_RATE = 50e3
+WINDOW_TOP, WINDOW_BOTTOM = 0.95, 0.15
 
 BIAS_PINS = ("i_cspd", "i_vi", "i_ldo", "i_win", "i_rc", "i_pg", "i_pre")
 BIAS_NOMINAL = (5e-6, 2e-6, 10e-6, 2e-6, 1e-6, 2e-6, 2e-6)
@@ -120,6 +133,57 @@ def decay_tau(t, v, t1, t2):
     if v1 * v2 <= 0 or abs(v2) >= abs(v1):
         raise BlockError(f"no decay between {t1:.4g} s and {t2:.4g} s ({v1:.4g} V, {v2:.4g} V)")
     return (t2 - t1) / math.log(v1 / v2)
+
+
+def exponential_fit(t, v, floor):
+    """Amplitude at t[0] and time constant of v = a exp(-(t - t[0])/tau), each point weighted
+    by 1/(|v| + floor), with the largest misfit relative to |v| + floor."""
+    t, v = _checked(t, v)
+    x = t - t[0]
+    weight = 1 / (np.abs(v) + floor)
+
+    def fit(log_tau):
+        shape = np.exp(-x / math.exp(log_tau))
+        amplitude = np.sum(weight ** 2 * v * shape) / np.sum(weight ** 2 * shape ** 2)
+        return amplitude, float(np.sum((weight * (v - amplitude * shape)) ** 2))
+
+    span = x[-1]
+    grid = np.linspace(math.log(span / 100), math.log(span * 100), 161)
+    costs = [fit(g)[1] for g in grid]
+    k = int(np.argmin(costs))
+    if k in (0, grid.size - 1):
+        raise BlockError("no decay time inside a hundredth to a hundred times the span")
+    low, high = grid[k - 1], grid[k + 1]
+    for _ in range(60):
+        a, b = low + 0.382 * (high - low), high - 0.382 * (high - low)
+        if fit(a)[1] < fit(b)[1]:
+            high = b
+        else:
+            low = a
+    tau = math.exp(0.5 * (low + high))
+    amplitude, _ = fit(math.log(tau))
+    misfit = float(np.max(np.abs(v - amplitude * np.exp(-x / tau)) * weight))
+    return float(amplitude), tau, misfit
+
+
+def decay_start(t, error, t_start, tolerance=VI_FIT_TOLERANCE, floor=VI_ERROR_FLOOR_A, points=400):
+    """Earliest time after t_start from which error follows one exponential decay to the end,
+    within tolerance of itself plus floor: that time, the error there and the time constant.
+
+    The fit must cover at least the last quarter of the span after t_start."""
+    t, error = _checked(t, error)
+    if not t[0] <= t_start < t[-1]:
+        raise BlockError("start outside the waveform")
+    grid = np.linspace(t_start, t[-1], points)
+    values = np.interp(grid, t, error)
+    for k in range(0, 3 * points // 4 + 1):
+        try:
+            amplitude, tau, misfit = exponential_fit(grid[k:], values[k:], floor)
+        except BlockError:
+            continue
+        if misfit <= tolerance and abs(values[k]) > floor:
+            return float(grid[k] - t_start), float(values[k]), tau
+    raise BlockError("the error follows no single exponential decay over the last quarter of the run")
 
 
 def steering(sine, shape):
@@ -411,12 +475,15 @@ class Session:
                 raise BlockError(f"{path} is missing")
         self.vdd = float(vdd)
         self.work.mkdir(parents=True, exist_ok=True)
+        (self.work / "cpu.txt").unlink(missing_ok=True)
         self.cpu = {}
         self.currents = {}
+        self.bias_settle = None
+        self.tap_mid = None
 
-    def deck(self, title, lines, control):
+    def deck(self, title, lines, control, method="trap"):
         head = [title, f".include {self.header}", f".include {self.netlist}"]
-        return "\n".join(head + lines + [".control", "set num_threads=1", "option method=trap"]
+        return "\n".join(head + lines + [".control", "set num_threads=1", f"option method={method}"]
                          + control + [".endc", ".end"]) + "\n"
 
     def run(self, name, text, outputs=()):
@@ -430,7 +497,10 @@ class Session:
                                        stdout=handle, stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
         code = os.waitstatus_to_exitcode(status)
-        self.cpu[name] = self.cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+        seconds = usage.ru_utime + usage.ru_stime
+        self.cpu[name] = self.cpu.get(name, 0.0) + seconds
+        with open(self.work / "cpu.txt", "a") as record:
+            record.write(f"{name} {seconds:.2f}\n")
         text = log.read_text(errors="replace")
         trouble = [line for line in text.splitlines()
                    if re.search(r"^\s*error|aborted|timestep too small|singular matrix", line, re.I)]
@@ -447,6 +517,12 @@ class Session:
         if not self.currents:
             raise BlockError("the bias block has not been measured")
         return [f"i_{pin} vdd {pin} {self.currents[pin]:.6e}" for pin in sorted(used)]
+
+    def mid(self):
+        """vctrl at the mid-window tap, where a deck starts before its own vctrl is set."""
+        if self.tap_mid is None:
+            raise BlockError("the window has not been measured")
+        return self.tap_mid
 
     def levels(self, pins):
         """Logic inputs, each through 1 kohm from a source at 0 or vdd."""
@@ -481,22 +557,51 @@ def read_table(path, count, complex_values=False):
 
 # blocks
 
+def en_step(vdd):
+    """en source: high for an operating point, stepped up at EN_RISE in a transient."""
+    return f"dc {vdd} pwl(0 0 {EN_RISE:.4g} 0 {EN_RISE + 0.1e-9:.6g} {vdd})"
+
+
+def bias_settle_time(t, currents, t_start, tolerance=BIAS_SETTLE):
+    """Time after t_start until every current stays within tolerance of its final value, the
+    mean over the last tenth of the run (the very last point can carry the integrator's ringing)."""
+    times = []
+    for current in currents:
+        final = mean_between(t, current, t[-1] - 0.1 * (t[-1] - t_start), t[-1])
+        if not abs(final) > 0:
+            raise BlockError("a bias output ends at zero")
+        times.append(settle_time(t, current, final, tolerance * abs(final), t_start))
+    return max(times)
+
+
 def measure_bias(session):
-    """Output currents of the bias block into diode loads; the other decks take these values,
-    so that the bias block is solved once and not at every time step of every run."""
-    lines = [f"vdd vdd 0 {session.vdd}", f"ven en 0 {session.vdd}",
+    """Output currents of the bias block into diode loads, and its start-up from en.
+
+    The other decks take the operating-point currents, so that the bias block is solved once
+    and not at every time step of every run."""
+    lines = [f"vdd vdd 0 {session.vdd}", f"ven en 0 {en_step(session.vdd)}",
              f"xbias vdd 0 en {' '.join(BIAS_PINS)} bias"]
     for pin in BIAS_PINS:
         lines += [f"vm_{pin} {pin} l_{pin} 0",
                   f"xl_{pin} l_{pin} l_{pin} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 "
                   "ad=0.58 as=0.58 pd=4.58 ps=4.58"]
-    control = ["op", "wrdata bias.txt " + " ".join(f"i(vm_{pin})" for pin in BIAS_PINS)]
-    session.run("bias", session.deck("bias currents", lines, control), ["bias.txt"])
+    probes = " ".join(f"i(vm_{pin})" for pin in BIAS_PINS)
+    control = ["op", f"wrdata bias.txt {probes}",
+               f"tran 1n {EN_RISE + BIAS_START:.4g} 0 5n", f"wrdata bias_start.txt {probes}"]
+    session.run("bias", session.deck("bias currents and start-up", lines, control),
+                ["bias.txt", "bias_start.txt"])
     _, currents = read_table(session.work / "bias.txt", len(BIAS_PINS))
     session.currents = {pin: float(value[0]) for pin, value in zip(BIAS_PINS, currents)}
     for pin, nominal in zip(BIAS_PINS, BIAS_NOMINAL):
         if not 0.5 * nominal < session.currents[pin] < 2 * nominal:
             raise BlockError(f"bias output {pin} gives {session.currents[pin] * 1e6:.2f} uA")
+    t, starts = read_table(session.work / "bias_start.txt", len(BIAS_PINS))
+    for pin, start in zip(BIAS_PINS, starts):
+        final = mean_between(t, start, t[-1] - 0.1 * BIAS_START, t[-1])
+        if abs(final / session.currents[pin] - 1) > BIAS_SETTLE:
+            raise BlockError(f"bias output {pin} starts up to {final * 1e6:.3f} uA, not to its "
+                             f"operating point {session.currents[pin] * 1e6:.3f} uA")
+    session.bias_settle = bias_settle_time(t, starts, EN_RISE)
     return session.currents
 
 
@@ -534,32 +639,37 @@ def trip_point(t, vctrl, flag, level):
 
 
 def measure_window(session):
-    """Comparator trip points of both windows, with vctrl ramped out from mid-window at
+    """Comparator trip points of both windows, with vctrl ramped out from the mid-window tap at
     50 mV/us, first upwards and then downwards, and the ladder taps."""
     vdd = session.vdd
-    mid, high, low = 0.64 * vdd, 0.95 * vdd, 0.33 * vdd
-    rate = 50e3
-    t_high = (high - mid) / rate
-    t_low = t_high + (high - low) / rate
     lines = session.bias({"i_win"}) + [
         f"vdd vdd 0 {vdd}",
         ".param wide=0",
-        f"vramp vctrl 0 pwl(0 {mid:.4f} {t_high:.4e} {high:.4f} {t_low:.4e} {low:.4f})",
         f"vwide wide 0 {{wide*{vdd}}}",
         "xwin vdd 0 vctrl i_win wide win_hi win_lo tap_mid tap_lo tap_hi window",
         "xlpf vdd 0 vctrl 0 0 0 tap_mid tap_lo tap_hi lpf",
         "cl_hi win_hi 0 5f",
         "cl_lo win_lo 0 5f",
     ]
-    control = ["save v(vctrl) v(win_hi) v(win_lo) v(tap_lo) v(tap_mid) v(tap_hi)",
-               "op", "wrdata window_taps.txt v(tap_lo) v(tap_mid) v(tap_hi)"]
+    # the ladder does not load vctrl, so its taps come from a first run at any vctrl
+    control = ["op", "wrdata window_taps.txt v(tap_lo) v(tap_mid) v(tap_hi)"]
+    deck = session.deck("window ladder taps", lines + [f"vramp vctrl 0 {vdd / 2:.4f}"], control)
+    session.run("window_taps", deck, ["window_taps.txt"])
+    _, (tap_lo, tap_mid, tap_hi) = read_table(session.work / "window_taps.txt", 3)
+    result = {"tap_lo_v": float(tap_lo[0]), "tap_mid_v": float(tap_mid[0]), "tap_hi_v": float(tap_hi[0])}
+
+    mid, high, low = result["tap_mid_v"], WINDOW_TOP * vdd, WINDOW_BOTTOM * vdd
+    if not low < mid < high:
+        raise BlockError(f"the mid-window tap {mid:.3f} V lies outside the ramp")
+    t_high = (high - mid) / WINDOW_RATE
+    t_low = t_high + (high - low) / WINDOW_RATE
+    ramp = f"vramp vctrl 0 pwl(0 {mid:.4f} {t_high:.4e} {high:.4f} {t_low:.4e} {low:.4f})"
+    control = ["save v(vctrl) v(win_hi) v(win_lo)"]
     for wide in (0, 1):
         control += [f"alterparam wide={wide}", "reset", f"tran 20n {t_low:.4e} 0 50n",
                     f"wrdata window_{wide}.txt v(vctrl) v(win_hi) v(win_lo)", "destroy all"]
-    outputs = ["window_taps.txt", "window_0.txt", "window_1.txt"]
-    session.run("window", session.deck("window trip points and taps", lines, control), outputs)
-    _, (tap_lo, tap_mid, tap_hi) = read_table(session.work / "window_taps.txt", 3)
-    result = {"tap_lo_v": float(tap_lo[0]), "tap_mid_v": float(tap_mid[0]), "tap_hi_v": float(tap_hi[0])}
+    outputs = ["window_0.txt", "window_1.txt"]
+    session.run("window", session.deck("window trip points", lines + [ramp], control), outputs)
     for wide, name in ((0, "narrow"), (1, "wide")):
         t, (vctrl, hi, lo) = read_table(session.work / f"window_{wide}.txt", 3)
         if hi[0] > vdd / 2 or lo[0] > vdd / 2:
@@ -570,6 +680,7 @@ def measure_window(session):
     for name in ("narrow", "wide"):
         if not result[f"{name}_lo_v"] < result["tap_mid_v"] < result[f"{name}_hi_v"]:
             raise BlockError(f"the mid-window tap lies outside the {name} window")
+    session.tap_mid = result["tap_mid_v"]
     return result
 
 
@@ -625,7 +736,7 @@ def ring_lines(session):
     vdd = session.vdd
     lines = session.bias({"i_ldo"}) + [
         f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}",
-        ".param vc=1.15 b0=0 b1=0 b2=0 b3=0",
+        f".param vc={session.mid():.4f} b0=0 b1=0 b2=0 b3=0",
         "vset vset 0 {vc}",
         "rset vset vctrl 12.5k",
         "cset vctrl 0 0.4p",
@@ -650,20 +761,26 @@ def ring_lines(session):
 
 
 def ring_timing(fastest, slowest):
-    """Time step, stop time and measured span of a ring run whose period lies between the two."""
-    stop = max(RING_STOP, RING_STOP_CYCLES * slowest)
-    return fastest / RING_STEPS_PER_CYCLE, stop, stop / 3
+    """Time step, stop time and measured span of a ring run whose period lies between the two.
+
+    vreg and vctrl settle against the ring's current within about 25 ns of the start whatever
+    the band, and the run then holds RING_CYCLES of the slowest period."""
+    span = RING_CYCLES * slowest
+    return fastest / RING_STEPS_PER_CYCLE, RING_SETTLE + span, span
 
 
-def measure_ring(session, grid):
+def measure_ring(session, grid, bands=range(BANDS)):
     """Frequency, ring current and vreg at each band and vctrl of the grid.
 
     Bands run fastest first, one deck each, with the time step and length scaled from the
-    previous band's periods so that every run holds about the same number of cycles. A run
-    that has not settled is repeated once at twice the length."""
+    previous band's periods. The first band's periods are guessed from band 0's, each code
+    adding about RING_BAND_STEP of them. A run that has not settled is repeated once at twice
+    the length."""
     table = {"f_hz": {}, "i_a": {}, "vreg_v": {}}
-    bounds = [RING_PERIOD_GUESS] * len(grid)
-    for band in range(BANDS):
+    bands = sorted(bands)
+    scale = 1 + RING_BAND_STEP * bands[0]
+    bounds = [(RING_PERIOD_GUESS[0] * scale, RING_PERIOD_GUESS[1] * scale)] * len(grid)
+    for band in bands:
         runs = [(k, vctrl) + ring_timing(*bounds[k]) for k, vctrl in enumerate(grid)]
         results = ring_band(session, band, runs)
         retry = [(k, vctrl, step, 2 * stop, 2 * span)
@@ -735,18 +852,17 @@ def reference_wave(vdd, first, count):
 
 
 def detector_lines(session, codes, reference, ring_p, ring_n):
-    """Pulse generator, detector and V/I converter as in the top, the V/I output into the
-    filter node held at vctrl, the ring stage through its own output resistance."""
+    """Pulse generator and detector as in the top, the ring stage through its own output
+    resistance. The V/I converter is left out: it draws no dc current from vs_p and vs_n, so
+    it leaves their period mean alone, and it would cost two thirds of every time step."""
     vdd = session.vdd
-    pins = {"track": 1, "steer_up": 0, "steer_dn": 0}
-    pins.update(bits("rd", codes["rd"], 5))
+    pins = bits("rd", codes["rd"], 5)
     pins.update(bits("cs", codes["cs"], 3))
     pins.update(bits("tp", codes["tp"], 3))
-    lines = session.bias({"i_cspd", "i_vi", "i_pg"}) + session.levels(pins) + [
+    lines = session.bias({"i_cspd", "i_pg"}) + session.levels(pins) + [
         f"vdd vdd 0 {vdd}",
-        ".param vc=1.15 lag=0 b0=0 b1=0 b2=0 b3=0",
+        f".param vc={session.mid():.4f} lag=0 b0=0 b1=0 b2=0 b3=0",
         "vvctrl vctrl 0 {vc}",
-        "vsense out vctrl 0",
     ]
     for k in range(4):
         lines += [f"vb{k} bandset{k} 0 {{b{k}*{vdd}}}", f"rb{k} bandset{k} band{k} 1k"]
@@ -756,12 +872,63 @@ def detector_lines(session, codes, reference, ring_p, ring_n):
     lines += [
         "xpulse vdd 0 ref_in tp0 tp1 tp2 band0 band1 band2 band3 vctrl i_pg ref_clk p pb pulsegen",
         "xcspd vdd 0 p pb ph1 phb1 vs_p vs_n i_cspd rd0 rd1 rd2 rd3 rd4 cs0 cs1 cs2 cspd",
-        "xvi vdd 0 vs_p vs_n out i_vi track steer_up steer_dn cs0 cs1 cs2 vi",
         "cref_clk ref_clk 0 30f",
         "cw_ph1 ph1 0 3f", "cw_phb1 phb1 0 3f", "cw_vs_p vs_p 0 4f", "cw_vs_n vs_n 0 4f",
         "cw_p p 0 5f", "cw_pb pb 0 5f",
     ]
     return lines
+
+
+def netlist_lines(text):
+    """Lines of a SPICE netlist with continuations joined, comments dropped, in lower case."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def internal_nodes(text, subckt, instance):
+    """Nodes inside one instance of a subcircuit, not those of the subcircuits it holds, by the
+    names ngspice gives them once the netlist is flattened."""
+    lines = netlist_lines(text)
+    known = {line.split()[1] for line in lines if line.startswith(".subckt ") and len(line.split()) > 1}
+    body, ports = None, None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == subckt.lower():
+            body, ports = [], set(words[2:])
+        elif body is not None and words[0] == ".ends":
+            break
+        elif body is not None:
+            body.append(words)
+    if body is None:
+        raise BlockError(f"no subcircuit {subckt} in the netlist")
+    nodes = set()
+    for words in body:
+        kind = words[0][0]
+        if kind == "x":
+            terminals = []
+            for word in words[1:]:
+                if "=" in word or word in known or word.startswith("sky130_"):
+                    break
+                terminals.append(word)
+        elif kind == "m":
+            terminals = words[1:5]
+        elif kind in "rclvide":
+            terminals = words[1:3]
+        else:
+            continue
+        nodes.update(terminals)
+    nodes -= ports | {"0", "gnd"}
+    if not nodes:
+        raise BlockError(f"subcircuit {subckt} has no internal nodes")
+    return sorted(f"{instance.lower()}.{node}" for node in nodes)
 
 
 def window_timing(t, p, level, after):
@@ -785,6 +952,16 @@ def crossing_offset(t, difference, centre, period):
     return float(near[np.argmin(np.abs(near - centre))] - centre)
 
 
+def band_setup(ring, grid, band, ratio):
+    """vctrl and slope at which one band runs at ratio*F_REF, wherever that lies in the grid."""
+    found = lock_point(grid, ring["f_hz"][str(band)], ratio * F_REF)
+    if found is None:
+        raise BlockError(f"band {band} does not reach {ratio * F_REF / 1e6:.0f} MHz over the ring grid")
+    vctrl, slope = found
+    vreg = float(np.interp(vctrl, grid, ring["vreg_v"][str(band)]))
+    return {"band": band, "vctrl": vctrl, "kvco_hz_per_v": slope, "vreg": vreg}
+
+
 def detector_setups(ring, grid, window, needed=RATIOS):
     """Band and vctrl at each ratio; a ratio outside needed that no band reaches is left out."""
     setups = {}
@@ -801,112 +978,167 @@ def detector_setups(ring, grid, window, needed=RATIOS):
     return setups
 
 
-def measure_detector(session, setups, codes):
-    """T_P, K_PD, the detector pole and k, and the detector's output common mode.
+def state_line(names, values):
+    return ".ic " + " ".join(f"v({name})={value:.6f}" for name, value in zip(names, values))
 
-    A first run at each N finds the window against the ring's crossing. Two runs then put
-    the rising crossing KPD_STEP_S either side of the window centre; the difference of their
-    outputs, sampled before each window, approaches A with ratio q per reference period, and
-    its limit gives K_PD without waiting for the detector to settle. At N = 12 the runs go on
-    after the last window for the decay that gives the pole."""
+
+def period_means(t, v, first, count):
+    """Means of v over the reference periods that end 0.5 ns before each window from the
+    second on, the first period starting 0.5 ns before the first window."""
+    return [mean_between(t, v, first + k * T_REF - 0.5e-9, first + (k + 1) * T_REF - 0.5e-9)
+            for k in range(count)]
+
+
+def measure_detector(session, setups, codes, shape_ratio=12, rd_ohm=None):
+    """T_P, K_PD, the detector's output common mode and, at shape_ratio, the shape of its
+    characteristic and its pole.
+
+    K_PD is the period mean of vs_p - vs_n per radian of ring phase, which is what the V/I
+    converter passes at dc. The pulse generator's replica regulator takes about eight windows
+    to settle the window's width and place, so a first run at each N goes through those
+    windows and its end state starts every later run. Two runs then put the ring's rising
+    crossing KPD_STEP_S either side of the settled window centre; the difference of their
+    period means approaches A with ratio q per reference period, and its limit gives K_PD
+    without waiting for the detector to settle. The pole comes from the decay of a
+    differential step with the V/I converter on vs_p and vs_n."""
     vdd = session.vdd
     first = 3e-9
     start = 0.2e-9
-    probe = ["option noinit", "save v(p) v(ph1) v(phb1)"]
-    # the first window after rest is wider, so the second one is taken
-    for ratio, setup in setups.items():
-        probe += [f"alterparam {pin}={level}" for pin, level in bits("b", setup["band"], 4).items()]
-        probe += [f"alterparam vc={setup['vctrl']:.5f}", f"alterparam fring={ratio * F_REF:.6e}",
-                  f"alterparam amp={setup['vreg']:.4f}", "reset",
-                  f"tran {DETECTOR_STEP / 2:.4g} {first + T_REF + 3e-9:.4g} 0 {DETECTOR_STEP:.4g}",
-                  f"wrdata window_{ratio}.txt v(p) v(ph1) v(phb1)", "destroy all"]
-    wave = "pulse(0 {{amp}} {{{delay}}} {{0.12/fring}} {{0.12/fring}} {{0.38/fring}} {{1/fring}})"
-    ring_p = wave.format(delay=f"{start}-0.06/fring")
-    ring_n = ring_p.replace("pulse(0 {amp}", "pulse({amp} 0")
-    lines = detector_lines(session, codes, reference_wave(vdd, first, 2), ring_p, ring_n)
-    lines.insert(0, ".param fring=600e6 amp=1.15")
-    session.run("detector_window", session.deck("detector window against the ring", lines, probe),
-                [f"window_{ratio}.txt" for ratio in setups])
+    text = session.netlist.read_text()
+    # the pair's gates hang on capacitors from the ring, so their mean is set by the ring's
+    # mean and they take the operating point's value, not the settling run's last instant
+    coupled = {"xcspd.gp", "xcspd.gn"}
+    nodes = internal_nodes(text, "pulsegen", "xpulse") + internal_nodes(text, "cspd", "xcspd")
+    if not coupled <= set(nodes):
+        raise BlockError("the detector's pair gates gp and gn are not where the settling state expects them")
+    nodes = [node for node in nodes if node not in coupled] + ["vs_p", "vs_n"]
+    step = f"0 {DETECTOR_STEP:.4g}"
 
-    result = {"kpd_v_per_rad": {}, "tp_s": {}, "vs_drop_v": {}, "polarity": {}}
+    def ring_sources(ratio, setup, stop):
+        points = ring_wave(ratio * F_REF, setup["vreg"], stop, start)
+        return (f"pwl(\n{pwl_text(points)}) td={{lag}}",
+                f"pwl(\n{pwl_text([(x, setup['vreg'] - y) for x, y in points])}) td={{lag}}")
+
+    def setting(setup):
+        return [f"alterparam {pin}={level}" for pin, level in bits("b", setup["band"], 4).items()] + \
+            [f"alterparam vc={setup['vctrl']:.5f}"]
+
+    # settling runs, the ring's crossing guessed a quarter period after the window opens
+    settled = {}
     for ratio, setup in setups.items():
         period = 1 / (ratio * F_REF)
-        t, (p, ph, phb) = read_table(session.work / f"window_{ratio}.txt", 3)
-        rise, fall = window_timing(t, p, vdd / 2, first + T_REF - 1e-9)
-        lag = -crossing_offset(t, ph - phb, 0.5 * (rise + fall), period) % period
-        decay = ratio == 12
-        stop = first + KPD_WINDOWS * T_REF + (14e-9 if decay else 0.0)
-        reference = reference_wave(vdd, first, KPD_WINDOWS)
-        points = ring_wave(ratio * F_REF, setup["vreg"], stop, start)
-        ring_p = f"pwl(\n{pwl_text(points)}) td={{lag}}"
-        ring_n = f"pwl(\n{pwl_text([(x, setup['vreg'] - y) for x, y in points])}) td={{lag}}"
-        lines = detector_lines(session, codes, reference, ring_p, ring_n)
-        control = ["option noinit", "save v(p) v(ph1) v(phb1) v(vs_p) v(vs_n) i(vsense)"]
-        control += [f"alterparam {pin}={level}" for pin, level in bits("b", setup["band"], 4).items()]
-        control += [f"alterparam vc={setup['vctrl']:.5f}"]
+        stop = DETECTOR_SETTLE_WINDOWS * T_REF
+        guess = (first + 0.85e-9 + period / 4 - start) % period
+        ring_p, ring_n = ring_sources(ratio, setup, stop)
+        lines = detector_lines(session, codes, reference_wave(vdd, first, DETECTOR_SETTLE_WINDOWS), ring_p, ring_n)
+        saved = ["v(p)", "v(ph1)", "v(phb1)"] + [f"v({node})" for node in nodes]
+        keep = first + (DETECTOR_SETTLE_WINDOWS - 1) * T_REF - 1e-9
+        control = ["option noinit", "save " + " ".join(saved)] + setting(setup) + [
+            f"alterparam lag={guess:.6e}", "reset",
+            f"tran {DETECTOR_STEP / 2:.4g} {stop:.4g} {keep:.4g} {DETECTOR_SETTLE_STEP:.4g}",
+            f"wrdata settle_{ratio}.txt " + " ".join(saved)]
+        session.run(f"detector_settle_{ratio}", session.deck(f"detector settling at N = {ratio}", lines, control),
+                    [f"settle_{ratio}.txt"])
+        t, waves = read_table(session.work / f"settle_{ratio}.txt", len(saved))
+        rise, fall = window_timing(t, waves[0], vdd / 2, keep)
+        offset = crossing_offset(t, waves[1] - waves[2], 0.5 * (rise + fall), period)
+        settled[ratio] = {"lag": guess - offset, "state": [float(w[-1]) for w in waves[3:]]}
+
+    result = {"kpd_v_per_rad": {}, "kpd_signed": {}, "tp_s": {}, "vs_drop_v": {}}
+    for ratio, setup in setups.items():
+        period = 1 / (ratio * F_REF)
+        shape = ratio == shape_ratio
+        stop = first + KPD_WINDOWS * T_REF
+        ring_p, ring_n = ring_sources(ratio, setup, stop)
+        lines = detector_lines(session, codes, reference_wave(vdd, first, KPD_WINDOWS), ring_p, ring_n)
+        lines.append(state_line(nodes, settled[ratio]["state"]))
+        saved = "v(p) v(ph1) v(phb1) v(vs_p) v(vs_n)"
+        control = ["option noinit", f"save {saved}"] + setting(setup)
+        runs = [("late", KPD_STEP_S, stop), ("early", -KPD_STEP_S, stop)]
+        if shape:
+            quarter_stop = first + QUARTER_WINDOWS * T_REF
+            runs += [("quarter_late", period / 4, quarter_stop), ("quarter_early", -period / 4, quarter_stop)]
         names = []
-        for sign in (1, -1):
-            names.append(f"detector_{ratio}_{'late' if sign > 0 else 'early'}.txt")
-            control += [f"alterparam lag={lag + sign * KPD_STEP_S:.6e}", "reset",
-                        f"tran {DETECTOR_STEP / 2:.4g} {stop:.4g} 0 {DETECTOR_STEP:.4g}",
-                        f"wrdata {names[-1]} v(p) v(ph1) v(phb1) v(vs_p) v(vs_n) i(vsense)", "destroy all"]
-        # a quarter period either side of the centre for the shape of the characteristic
-        if decay:
-            for sign in (1, -1):
-                names.append(f"detector_{ratio}_quarter_{'late' if sign > 0 else 'early'}.txt")
-                control += [f"alterparam lag={lag + sign * period / 4:.6e}", "reset",
-                            f"tran {DETECTOR_STEP / 2:.4g} {first + KPD_WINDOWS * T_REF:.4g} 0 {DETECTOR_STEP:.4g}",
-                            f"wrdata {names[-1]} v(p) v(ph1) v(phb1) v(vs_p) v(vs_n) i(vsense)", "destroy all"]
+        for name, shift, end in runs:
+            names.append(f"detector_{ratio}_{name}.txt")
+            control += [f"alterparam lag={(settled[ratio]['lag'] + shift) % period:.6e}", "reset",
+                        f"tran {DETECTOR_STEP / 2:.4g} {end:.4g} {step}", f"wrdata {names[-1]} {saved}",
+                        "destroy all"]
         session.run(f"detector_{ratio}", session.deck(f"detector gain at N = {ratio}", lines, control), names)
 
-        runs = []
-        for name in names[:2]:
-            t, (p, ph, phb, vs_p, vs_n, current) = read_table(session.work / name, 6)
-            last = first + (KPD_WINDOWS - 1) * T_REF
-            rise, fall = window_timing(t, p, vdd / 2, last - 1e-9)
-            samples = [first + k * T_REF - 0.5e-9 for k in range(2, KPD_WINDOWS + 1)]
-            runs.append({
-                "tp": fall - rise, "fall": fall,
+        outputs = []
+        for name, (_, _, end) in zip(names, runs):
+            t, (p, ph, phb, vs_p, vs_n) = read_table(session.work / name, 5)
+            windows = int(round((end - first) / T_REF))
+            rise, fall = window_timing(t, p, vdd / 2, first + (windows - 1) * T_REF - 1e-9)
+            outputs.append({
+                "tp": fall - rise,
                 "offset": crossing_offset(t, ph - phb, 0.5 * (rise + fall), period),
-                "diff": [value_at(t, vs_p - vs_n, s) for s in samples],
-                "drop": [vdd - 0.5 * (value_at(t, vs_p, s) + value_at(t, vs_n, s)) for s in samples],
-                "current": mean_between(t, current, last - T_REF + 1e-9, last - 1e-9),
-                "wave": (t, vs_p - vs_n)})
-        late, early = runs
-        amplitude, _ = geometric_limit(np.subtract(late["diff"], early["diff"]))
+                "diff": period_means(t, vs_p - vs_n, first, windows),
+                "drop": period_means(t, vdd - 0.5 * (vs_p + vs_n), first, windows)})
+        late, early = outputs[:2]
+        small = np.subtract(late["diff"], early["diff"])
+        amplitude, _ = geometric_limit(small)
         shift = late["offset"] - early["offset"]
         if not 1.5 * KPD_STEP_S < shift < 2.5 * KPD_STEP_S:
             raise BlockError(f"ring crossing moved {shift * 1e12:.1f} ps for a {2 * KPD_STEP_S * 1e12:.0f} ps step")
         # volts per radian of ring phase lead, lead being an earlier crossing
         kpd = -amplitude / shift / (2 * np.pi * ratio * F_REF)
         result["kpd_v_per_rad"][str(ratio)] = abs(kpd)
+        result["kpd_signed"][str(ratio)] = kpd
         result["tp_s"][str(ratio)] = 0.5 * (late["tp"] + early["tp"])
         # the common mode only sets the V/I converter's bias point: 2 mV is close enough
-        drop = [settled_level(run["drop"], DROP_TOLERANCE_V) for run in runs]
-        result["vs_drop_v"][str(ratio)] = float(np.mean(drop))
-        steady = [run["diff"][-1] for run in runs]
-        slope = (late["current"] - early["current"]) / (steady[0] - steady[1])
-        result["polarity"][str(ratio)] = int(np.sign(kpd * slope))
-        if decay:
-            quarters = []
-            for name in names[2:]:
-                t, (p, ph, phb, vs_p, vs_n, current) = read_table(session.work / name, 6)
-                samples = [first + k * T_REF - 0.5e-9 for k in range(2, KPD_WINDOWS + 1)]
-                quarters.append([value_at(t, vs_p - vs_n, s) for s in samples])
-            # both pairs start from the same state and share the detector's decay, so the
-            # ratio of their outputs holds window by window; the window drifts a little over
-            # the run, which the median of those ratios rides out
-            quarter = np.subtract(*quarters) / 2
-            small = np.subtract(late["diff"], early["diff"])
-            ratio_90 = 2 * math.pi * ratio * F_REF * shift * float(np.median(quarter / small))
+        result["vs_drop_v"][str(ratio)] = float(np.mean([settled_level(run["drop"], DROP_TOLERANCE_V)
+                                                         for run in (late, early)]))
+        if shape:
+            # both pairs start from the same state and share the detector's settling, so the
+            # ratio of their outputs holds period by period
+            count = len(outputs[2]["diff"])
+            quarter = np.subtract(outputs[2]["diff"], outputs[3]["diff"]) / 2
+            ratio_90 = 2 * math.pi * ratio * F_REF * shift * float(np.median(quarter / small[:count]))
             result["quarter_ratio"] = ratio_90
-            result["shape"] = detector_shape(ratio_90, ratio * F_REF * result["tp_s"]["12"])
-            t, late_wave = late["wave"]
-            early_wave = np.interp(t, *early["wave"])
-            tau = decay_tau(t, late_wave - early_wave, late["fall"] + 10e-9, late["fall"] + 30e-9)
-            result["pole_hz"] = 1 / (2 * np.pi * tau)
-            result["k"] = (T_REF - result["tp_s"]["12"]) / tau
+            result["shape"] = detector_shape(ratio_90, ratio * F_REF * result["tp_s"][str(ratio)])
+
+    if shape_ratio not in setups:
+        raise BlockError(f"the detector's shape and pole need N = {shape_ratio}")
+    tau = detector_decay(session, setups[shape_ratio], codes, result["vs_drop_v"][str(shape_ratio)], rd_ohm)
+    result["pole_hz"] = 1 / (2 * np.pi * tau)
+    result["k"] = (T_REF - result["tp_s"][str(shape_ratio)]) / tau
     return result
+
+
+def detector_decay(session, setup, codes, drop, rd_ohm):
+    """Time constant of a differential step on vs_p and vs_n with the window shut, the V/I
+    converter on them and their common mode held at its drop in operation by two sinks."""
+    vdd = session.vdd
+    if rd_ohm is None:
+        raise BlockError("the detector's pole needs R_D")
+    sink = drop / rd_ohm
+    kick_end = 4.2e-9
+    pins = {"p": 0, "pb": 1, "track": 1}
+    pins.update(bits("rd", codes["rd"], 5))
+    pins.update(bits("cs", codes["cs"], 3))
+    lines = session.bias({"i_cspd", "i_vi"}) + session.levels(pins) + [
+        f"vdd vdd 0 {vdd}",
+        f"vring ring 0 {setup['vreg'] / 2:.4f}",
+        "xcspd vdd 0 p pb ring ring vs_p vs_n i_cspd rd0 rd1 rd2 rd3 rd4 cs0 cs1 cs2 cspd",
+        "xvi vdd 0 vs_p vs_n out i_vi track 0 0 cs0 cs1 cs2 vi",
+        f"vhold out 0 {setup['vctrl']:.4f}",
+        f"isink_p vs_p 0 {sink:.6e}", f"isink_n vs_n 0 {sink:.6e}",
+        "ikick vs_n vs_p pulse(0 3u 2n 0.1n 0.1n 2n 1)",
+        "cw_vs_p vs_p 0 4f", "cw_vs_n vs_n 0 4f",
+    ]
+    # R_D is not quite linear, so the sinks are scaled twice by the drop they give
+    control = ["save v(vs_p) v(vs_n)", f"let sink = {sink:.6e}"]
+    for _ in range(2):
+        control += ["op", f"let sink = sink*{drop:.6f}/({vdd}-(v(vs_p)+v(vs_n))/2)",
+                    "alter isink_p dc = $&sink", "alter isink_n dc = $&sink"]
+    control += [f"tran 0.1n {kick_end + 32e-9:.4g} 0 0.5n", "wrdata detector_decay.txt v(vs_p) v(vs_n)"]
+    session.run("detector_pole", session.deck("detector decay with the V/I converter", lines, control),
+                ["detector_decay.txt"])
+    t, (vs_p, vs_n) = read_table(session.work / "detector_decay.txt", 2)
+    difference = vs_p - vs_n - (vs_p[0] - vs_n[0])
+    return decay_tau(t, difference, kick_end + 10e-9, kick_end + 30e-9)
 
 
 def measure_vi(session, vctrl, drop, cs, taps):
@@ -953,23 +1185,106 @@ def measure_vi(session, vctrl, drop, cs, taps):
     return result
 
 
-def measure_regulator(session, vctrl, current, conductance):
-    """Regulator response from vctrl to vreg with the ring's mean load at the N = 12 point."""
+def vi_held(session, vctrl, common, cs):
+    """V/I converter with its inputs shorted at the detector's common mode and its output into
+    the filter node held at vctrl; i(vsense) is the current into the filter."""
+    vdd = session.vdd
+    return session.levels(bits("cs", cs, 3)) + [
+        f"vdd vdd 0 {vdd}",
+        f"vin vs_p 0 {common:.4f}",
+        "vshort vs_p vs_n 0",
+        "xvi vdd 0 vs_p vs_n out i_vi track 0 0 cs0 cs1 cs2 vi",
+        "vsense out vctrl 0",
+        f"vhold vctrl 0 {vctrl:.4f}",
+    ]
+
+
+def measure_startup(session, vctrl, drop, cs):
+    """Bias start-up time, the V/I converter's start-up error and decay with the bias block
+    driving it from en, and the charge it gives the filter when track rises."""
+    vdd = session.vdd
+    if session.bias_settle is None:
+        raise BlockError("the bias block has not been measured")
+    common = vdd - drop
+
+    # start-up from en, the other bias outputs into diode loads
+    lines = vi_held(session, vctrl, common, cs) + [
+        f"ven en 0 {en_step(vdd)}",
+        f"vtrack track 0 {vdd}",
+        f"xbias vdd 0 en {' '.join(BIAS_PINS)} bias",
+    ]
+    for pin in BIAS_PINS:
+        if pin != "i_vi":
+            lines.append(f"xl_{pin} {pin} {pin} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 "
+                         "ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    control = ["op", "wrdata vi_final.txt i(vsense)",
+               f"tran 10n {EN_RISE + VI_START_STOP:.4g} 0 50n", "wrdata vi_start.txt i(vsense)"]
+    # gear: trap rings on the held output's current by tens of nA from step to step
+    session.run("vi_start", session.deck("v/i converter start-up from en", lines, control, "gear"),
+                ["vi_final.txt", "vi_start.txt"])
+    final = float(read_table(session.work / "vi_final.txt", 1)[1][0][0])
+    t, (current,) = read_table(session.work / "vi_start.txt", 1)
+    start, error, tau = decay_start(t, current - final, EN_RISE)
+
+    # hand-over: track raised with the v/i settled on its ideal bias, the final current from
+    # the operating point with track high
+    edge = 0.2e-6
+    lines = vi_held(session, vctrl, common, cs) + session.bias({"i_vi"}) + [
+        f"vtrack track_src 0 dc {vdd} pwl(0 0 {edge:.4g} 0 {edge + 0.1e-9:.6g} {vdd})",
+        "rtrack track_src track 1k",
+    ]
+    control = ["op", "wrdata handover_final.txt i(vsense)",
+               f"tran 1n {edge + HANDOVER_STOP:.4g} 0 10n", "wrdata handover.txt i(vsense)"]
+    session.run("handover", session.deck("v/i converter hand-over charge", lines, control, "gear"),
+                ["handover_final.txt", "handover.txt"])
+    final = float(read_table(session.work / "handover_final.txt", 1)[1][0][0])
+    t, (current,) = read_table(session.work / "handover.txt", 1)
+    charge = handover_charge(t, current, final, edge)
+    return {"bias_settle_s": session.bias_settle, "vi_error_a": error, "vi_start_s": start,
+            "vi_tau_s": tau, "handover_charge_c": charge}
+
+
+def handover_charge(t, current, final, t_start, tail=0.01):
+    """Charge of current - final from t_start to the end.
+
+    The kick is a pair of lobes of opposite sign, so the last tenth of the run may add no more
+    than tail of the charge of both lobes taken alike, or the current has not settled."""
+    t, current = _checked(t, current)
+    if not t[0] <= t_start < t[-1]:
+        raise BlockError("hand-over edge outside the waveform")
+    after = np.arange(t.size) >= np.searchsorted(t, t_start, "right") - 1
+    excess = current[after] - final
+    times = t[after]
+    charge = float(np.trapezoid(excess, times))
+    gross = float(np.trapezoid(np.abs(excess), times))
+    late = times >= times[-1] - 0.1 * (times[-1] - t_start)
+    rest = float(np.trapezoid(excess[late], times[late]))
+    if not gross > 0 or abs(rest) > tail * gross:
+        raise BlockError(f"the hand-over current has not settled: {rest:.3g} C in the last tenth of the run")
+    return charge
+
+
+def measure_regulator(session, vctrl, vreg, current, conductance, gain):
+    """Regulator response from vctrl to vreg with the ring's mean load at the N = 12 point.
+
+    Its low-frequency gain must agree within 10 % with gain, the slope of vreg against vctrl
+    in the ring table."""
     vdd = session.vdd
     lines = session.bias({"i_ldo"}) + [
         f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}",
         f"vac vctrl 0 dc {vctrl:.4f} ac 1",
         "xldo vdd 0 en vctrl vreg i_ldo ldo",
         f"rload vreg 0 {1 / conductance:.6g}",
-        f"iload vreg 0 {current - conductance * vctrl:.6e}",
+        f"iload vreg 0 {current - conductance * vreg:.6e}",
         "cw_vreg vreg 0 20f",
     ]
     control = ["ac dec 20 100k 10g", "wrdata regulator.txt v(vreg)"]
     session.run("regulator", session.deck("regulator response", lines, control), ["regulator.txt"])
-    freq, (gain,) = read_table(session.work / "regulator.txt", 1, complex_values=True)
-    if not 0.9 < abs(gain[0]) < 1.1:
-        raise BlockError(f"regulator gain {abs(gain[0]):.3f} at {freq[0]:.3g} Hz")
-    return {"pole_hz": corner_frequency(freq, gain), "dc_gain": float(abs(gain[0]))}
+    freq, (response,) = read_table(session.work / "regulator.txt", 1, complex_values=True)
+    if not 0.9 < abs(response[0]) / gain < 1.1:
+        raise BlockError(f"regulator gain {abs(response[0]):.3f} at {freq[0]:.3g} Hz against "
+                         f"{gain:.3f} in the ring table")
+    return {"pole_hz": corner_frequency(freq, response), "dc_gain": float(abs(response[0]))}
 
 
 def measure_divider(session, freq, amplitude):
@@ -977,7 +1292,7 @@ def measure_divider(session, freq, amplitude):
     ends of the ratio range."""
     vdd = session.vdd
     period = 1 / freq
-    edges = 4
+    edges = 3
     first = 6e-9
     stop = first + (edges - 1) * T_REF + 2e-9
     wave = f"pulse(0 {amplitude:.4f} {period / 4:.5e} {0.15 * period:.5e} {0.15 * period:.5e} " \
@@ -1052,6 +1367,49 @@ def measure_rd(session, cs):
     return values
 
 
+def check_feedback(detector, vi):
+    """The detector and the V/I converter together must give negative feedback at every N."""
+    polarity = {n: int(np.sign(kpd) * vi["sign"]) for n, kpd in detector["kpd_signed"].items()}
+    if any(sign != -1 for sign in polarity.values()):
+        raise BlockError(f"the detector and V/I converter give positive feedback {polarity}")
+
+
+def loop_blocks(session, ring, grid, taps, setups, rccal, rd):
+    """Detector, V/I converter, regulator and filter at the N = 12 point."""
+    codes = {"rd": RD_CODE, "cs": rccal["cs"], "tp": TP_CODE}
+    detector = measure_detector(session, setups, codes, 12, rd[RD_CODE])
+    lock = setups[12]
+    vi = measure_vi(session, lock["vctrl"], detector["vs_drop_v"]["12"], rccal["cs"], taps)
+    check_feedback(detector, vi)
+    band = str(lock["band"])
+    current, conductance = ring_point(ring["vreg_v"][band], ring["i_a"][band], lock["vreg"])
+    gain = ring_point(grid, ring["vreg_v"][band], lock["vctrl"])[1]
+    regulator = measure_regulator(session, lock["vctrl"], lock["vreg"], current, conductance, gain)
+    loop_filter = measure_filter(session, lock["vctrl"], taps)
+    return detector, vi, regulator, loop_filter
+
+
+def detector_params(detector, rd, rccal, setups):
+    return {
+        "kpd_v_per_rad": detector["kpd_v_per_rad"], "rd_code": RD_CODE,
+        "r0_ohm": rd[RD_CODE] / (1 + RD_CODE / 20), "rd_ohm": rd,
+        "pole_hz": detector["pole_hz"], "k": detector["k"], "tp_s": detector["tp_s"],
+        "shape": detector["shape"], "quarter_ratio": detector["quarter_ratio"],
+        "cs": rccal["cs"], "tp_code": TP_CODE, "vs_drop_v": detector["vs_drop_v"],
+        "band": {str(n): s["band"] for n, s in setups.items()},
+        "vctrl_v": {str(n): s["vctrl"] for n, s in setups.items()},
+        "kvco_hz_per_v": {str(n): s["kvco_hz_per_v"] for n, s in setups.items()},
+    }
+
+
+def finished(params):
+    params = plain(params)
+    missing = [path for path, value in leaves(params) if isinstance(value, float) and not math.isfinite(value)]
+    if missing:
+        raise BlockError(f"missing figures: {', '.join(missing)}")
+    return params
+
+
 def measure(work, header, netlist, corner, vdd, temp, needed=RATIOS):
     """Every block figure of the behavioural loop at one corner, as the model's parameters.
 
@@ -1067,21 +1425,12 @@ def measure(work, header, netlist, corner, vdd, temp, needed=RATIOS):
     ring = measure_ring(session, grid)
 
     setups = detector_setups(ring, grid, window, needed)
-    if len(setups) < 2:
+    if len(setups) < 2 or 12 not in setups:
         raise BlockError(f"only the ratios {sorted(setups)} are reached inside the narrow window")
-    codes = {"rd": RD_CODE, "cs": rccal["cs"], "tp": TP_CODE}
-    detector = measure_detector(session, setups, codes)
-    if any(sign != -1 for sign in detector["polarity"].values()):
-        raise BlockError(f"the detector and V/I converter give positive feedback {detector['polarity']}")
     rd = measure_rd(session, rccal["cs"])
-
-    lock = setups[12]
-    vi = measure_vi(session, lock["vctrl"], detector["vs_drop_v"]["12"], rccal["cs"], taps)
-    band = str(lock["band"])
-    current, conductance = ring_point(ring["vreg_v"][band], ring["i_a"][band], lock["vreg"])
-    regulator = measure_regulator(session, lock["vctrl"], current, conductance)
-    loop_filter = measure_filter(session, lock["vctrl"], taps)
+    detector, vi, regulator, loop_filter = loop_blocks(session, ring, grid, taps, setups, rccal, rd)
     preset = measure_preset(session, taps)
+    startup = measure_startup(session, setups[12]["vctrl"], detector["vs_drop_v"]["12"], rccal["cs"])
 
     # the highest searched frequency is band 0 at the narrow window's top, tried with 10 % to spare
     top, _ = ring_point(grid, ring["f_hz"]["0"], window["narrow_hi_v"])
@@ -1095,28 +1444,61 @@ def measure(work, header, netlist, corner, vdd, temp, needed=RATIOS):
         "corner": corner, "vdd": float(vdd), "temp": float(temp),
         "ring": {"vctrl": grid, "f_hz": ring["f_hz"], "i_a": ring["i_a"], "vreg_v": ring["vreg_v"]},
         "regulator": regulator,
-        "detector": {
-            "kpd_v_per_rad": detector["kpd_v_per_rad"], "rd_code": RD_CODE,
-            "r0_ohm": rd[RD_CODE] / (1 + RD_CODE / 20), "rd_ohm": rd,
-            "pole_hz": detector["pole_hz"], "k": detector["k"], "tp_s": detector["tp_s"],
-            "shape": detector["shape"], "quarter_ratio": detector["quarter_ratio"],
-            "cs": rccal["cs"], "tp_code": TP_CODE, "vs_drop_v": detector["vs_drop_v"],
-            "band": {str(n): s["band"] for n, s in setups.items()},
-            "vctrl_v": {str(n): s["vctrl"] for n, s in setups.items()},
-            "kvco_hz_per_v": {str(n): s["kvco_hz_per_v"] for n, s in setups.items()},
-        },
+        "detector": detector_params(detector, rd, rccal, setups),
         "vi": vi,
         "filter": loop_filter,
         "rccal": rccal,
         "window": window,
         "preset": preset,
         "divider": divider,
+        "startup": startup,
     }
-    params = plain(params)
-    missing = [path for path, value in leaves(params) if isinstance(value, float) and not math.isfinite(value)]
-    if missing:
-        raise BlockError(f"missing figures: {', '.join(missing)}")
-    return params, session.cpu
+    return finished(params), session.cpu
+
+
+def measure_step(work, header, netlist, corner, vdd, temp, band, ratio=12):
+    """The block figures of a track-mode step at N = ratio in one band, as model parameters.
+
+    band is the band the loop runs in, or a function that returns it once known; everything
+    that does not need it is measured first. Only that band's ring and that ratio's detector
+    are measured. The model's ring table and its K_PD and T_P interpolation need every band
+    and two ratios or more, so the other bands repeat the measured one and the other ratios
+    carry K_PD*N and T_P*N of the measured one; a step at N = ratio in that band reads
+    neither. ring.bands_measured and detector.ratios_measured name what was measured."""
+    session = Session(work, header, netlist, vdd)
+    measure_bias(session)
+    rccal = measure_rccal(session)
+    window = measure_window(session)
+    taps = {name: window[name] for name in ("tap_lo_v", "tap_mid_v", "tap_hi_v")}
+    rd = measure_rd(session, rccal["cs"])
+    preset = measure_preset(session, taps)
+
+    band = int(band() if callable(band) else band)
+    if not 0 <= band < BANDS:
+        raise BlockError(f"band {band} does not exist")
+    grid = ring_grid(window["narrow_lo_v"], window["narrow_hi_v"])
+    ring = measure_ring(session, grid, [band])
+    setups = {ratio: band_setup(ring, grid, band, ratio)}
+    detector, vi, regulator, loop_filter = loop_blocks(session, ring, grid, taps, setups, rccal, rd)
+
+    detector_table = detector_params(detector, rd, rccal, setups)
+    for key in ("kpd_v_per_rad", "tp_s"):
+        value = detector_table[key][str(ratio)]
+        detector_table[key] = {str(n): value * ratio / n for n in RATIOS}
+    detector_table["ratios_measured"] = [ratio]
+    table = {key: {str(b): column[str(band)] for b in range(BANDS)} for key, column in ring.items()}
+    params = {
+        "corner": corner, "vdd": float(vdd), "temp": float(temp),
+        "ring": dict(vctrl=grid, bands_measured=[band], **table),
+        "regulator": regulator,
+        "detector": detector_table,
+        "vi": vi,
+        "filter": loop_filter,
+        "rccal": rccal,
+        "window": window,
+        "preset": preset,
+    }
+    return finished(params), session.cpu
 
 
 def plain(value):

@@ -3,7 +3,8 @@
 import json
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -371,15 +372,25 @@ def main():
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     WORK.mkdir(parents=True, exist_ok=True)
     SPICE = ngshared.Ngspice(WORK / "ngspice.log")
-    # the model's block figures are measured on another core while the transistor loop runs
+    # the model's block figures are measured on another core while the transistor loop runs;
+    # its ring and detector runs wait for the band that the transistors' search chooses
+    found = Future()
+    begin = time.time()
     with ThreadPoolExecutor(1) as pool:
         model = None
         if LOCK_US >= 1.0:
-            model = pool.submit(blocks.measure, WORK / "model", HEADER, NETLIST, CORNER, VDD, TEMP,
-                                (N_RATIO,))
-        CODES["cs"] = rc_timer()
-        load("trim", 0, 0, 1, 10e-9, None)
-        band, mid = choose_band()
+            model = pool.submit(blocks.measure_step, WORK / "model", HEADER, NETLIST, CORNER, VDD, TEMP,
+                                found.result, N_RATIO)
+            model.add_done_callback(lambda _: print(f"# model blocks done {time.time() - begin:.0f} s "
+                                                    "after the start", flush=True))
+        try:
+            CODES["cs"] = rc_timer()
+            load("trim", 0, 0, 1, 10e-9, None)
+            band, mid = choose_band()
+        except BaseException as error:
+            found.set_exception(error)
+            raise
+        found.set_result(band)
         vlock, slope = trim(band, mid)
         print(f"# rd code {CODES['rd']}, cs code {CODES['cs']}, tp code {CODES['tp']}", flush=True)
         vlock, shift, offset_hz = align(band, vlock, slope)
@@ -395,8 +406,10 @@ def main():
             params = None
             print(f"# model blocks failed, no step_error_pct: {error}", flush=True)
         else:
-            print(f"# model blocks: {sum(cpu.values()):.0f} s cpu", flush=True)
+            print(f"# model blocks: {sum(cpu.values()):.0f} s cpu in {len(cpu)} ngspice runs "
+                  f"({', '.join(f'{name} {seconds:.0f}' for name, seconds in cpu.items())})", flush=True)
             (WORK / "model" / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    print(f"# transistor thread: {ngshared.Clock.thread_cpu():.0f} s cpu", flush=True)
     out_edges = measure.crossings(t, clk, VDD / 2, "rise")
     ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
     for name, value in figures(t, clk, supply, out_edges, ref_edges).items():

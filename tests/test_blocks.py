@@ -221,3 +221,122 @@ def test_tables_and_ngspice_failures(tmp_path):
         session.bias({"i_vi"})
     with pytest.raises(BlockError):
         blocks.Session(tmp_path / "work", tmp_path / "none.spice", netlist, 1.8)
+
+
+def test_decay_start_after_a_start_up_hump():
+    t = np.linspace(0, 20e-6, 4001)
+    for sign in (1, -1):
+        # a hump that ends at 6 us, then its own decay of 2.7 us
+        decay = 180e-9 * np.exp(-(t - 6e-6) / 2.7e-6)
+        hump = 435e-9 * np.sin(np.pi * np.clip(t, 0, 6e-6) / 12e-6) ** 2
+        error = sign * np.where(t < 6e-6, np.maximum(hump, decay), decay)
+        start, value, tau = blocks.decay_start(t, error, 0.0)
+        assert tau == pytest.approx(2.7e-6, rel=0.02)
+        assert 3e-6 < start <= 6.2e-6
+        assert value == pytest.approx(error[np.searchsorted(t, start)], rel=0.05)
+        assert np.sign(value) == sign
+
+
+def test_decay_start_of_a_plain_exponential():
+    t = np.linspace(0, 20e-6, 2001)
+    start, value, tau = blocks.decay_start(t, -140e-9 * np.exp(-t / 3.4e-6), 0.0)
+    assert start == pytest.approx(0.0, abs=1e-9)
+    assert value == pytest.approx(-140e-9, rel=1e-3)
+    assert tau == pytest.approx(3.4e-6, rel=1e-3)
+    # halved time constant, same start
+    assert blocks.decay_start(t, 140e-9 * np.exp(-t / 1.7e-6), 0.0)[2] == pytest.approx(1.7e-6, rel=1e-3)
+
+
+def test_decay_start_refuses_what_does_not_decay():
+    t = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(BlockError):
+        blocks.decay_start(t, 50e-9 * np.exp(t / 5e-6), 0.0)
+    with pytest.raises(BlockError):
+        blocks.decay_start(t, np.full(t.size, 30e-9), 0.0)
+    with pytest.raises(BlockError):
+        blocks.decay_start(t, 100e-9 * np.sin(2 * np.pi * t / 3e-6), 0.0)
+    garbled = 100e-9 * np.exp(-t / 3e-6)
+    garbled[500] = np.nan
+    with pytest.raises(BlockError):
+        blocks.decay_start(t, garbled, 0.0)
+    with pytest.raises(BlockError):
+        blocks.decay_start(t, garbled, 25e-6)
+
+
+def test_handover_charge_of_a_doublet():
+    t = np.linspace(0, 4.2e-6, 8401)
+    edge = 0.2e-6
+    x = np.clip(t - edge, 0, None)
+    # -25 fC in the first 20 ns, +20 fC back over 0.2 us, on a steady 1.4 nA
+    kick = -25e-15 * x / 5e-9 ** 2 * np.exp(-x / 5e-9) + 20e-15 * x / 0.1e-6 ** 2 * np.exp(-x / 0.1e-6)
+    charge = blocks.handover_charge(t, 1.4e-9 + kick, 1.4e-9, edge)
+    assert charge == pytest.approx(-5e-15, abs=0.2e-15)
+    assert blocks.handover_charge(t, 1.4e-9 - kick, 1.4e-9, edge) == pytest.approx(5e-15, abs=0.2e-15)
+    # a wrong final value leaves a current that never settles
+    with pytest.raises(BlockError):
+        blocks.handover_charge(t, 1.4e-9 + kick, -0.6e-9, edge)
+    with pytest.raises(BlockError):
+        blocks.handover_charge(t, 1.4e-9 + kick, 1.4e-9, 5e-6)
+
+
+def test_bias_settle_of_an_overshoot():
+    t = np.linspace(0, 2.1e-6, 2101)
+    x = np.clip(t - 0.1e-6, 0, None)
+    slow = np.where(t > 0.1e-6, 5e-6 * (1 + 0.4 * np.exp(-x / 50e-9)) * (1 - np.exp(-x / 5e-9)), 0.0)
+    fast = np.where(t > 0.1e-6, 2e-6 * (1 - np.exp(-x / 20e-9)), 0.0)
+    # 5e-6 * 0.4 * exp(-x/50n) falls to 5 % at 50n * ln 8
+    expected = 50e-9 * math.log(8)
+    assert blocks.bias_settle_time(t, [fast, slow], 0.1e-6) == pytest.approx(expected, abs=3e-9)
+    assert blocks.bias_settle_time(t, [slow, fast], 0.1e-6) == pytest.approx(expected, abs=3e-9)
+    with pytest.raises(BlockError):
+        blocks.bias_settle_time(t, [np.zeros(t.size)], 0.1e-6)
+
+
+def test_period_means_of_a_known_wave():
+    first = 3e-9
+    t = np.linspace(0, first + 5 * blocks.T_REF, 20001)
+    # a level that steps at each window, plus a sawtooth whose mean over a period is zero
+    level = 0.01 * np.floor((t - first + 0.5e-9) / blocks.T_REF + 1)
+    saw = 0.02 * (((t - first + 0.5e-9) / blocks.T_REF) % 1 - 0.5)
+    means = blocks.period_means(t, level + saw, first, 5)
+    assert means == pytest.approx([0.01, 0.02, 0.03, 0.04, 0.05], abs=2e-5)
+    # the sample 0.5 ns before each window sees the end of the sawtooth, not its mean
+    samples = [blocks.value_at(t, level + saw, first + k * blocks.T_REF - 0.51e-9) for k in range(1, 6)]
+    assert samples[0] == pytest.approx(0.02, abs=1e-4)
+
+
+def test_internal_nodes_of_a_subcircuit():
+    text = """* cells
+.subckt leaf a b
+r1 a mid 1k
+r2 mid b 1k
+.ends leaf
+.subckt top vdd vss in out
+xm1 out in vss vss sky130_fd_pr__nfet_01v8 w=1
++ l=0.15
+xc1 in gate sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xleaf gate tail leaf
+c1 tail 0 1f
+.ends top
+"""
+    assert blocks.internal_nodes(text, "top", "xdut") == ["xdut.gate", "xdut.tail"]
+    with pytest.raises(BlockError):
+        blocks.internal_nodes(text, "absent", "x")
+    with pytest.raises(BlockError):
+        blocks.internal_nodes(".subckt bare a b\nr1 a b 1k\n.ends\n", "bare", "x")
+
+
+def test_feedback_sign_of_detector_and_vi():
+    blocks.check_feedback({"kpd_signed": {"10": -0.14, "12": -0.12}}, {"sign": 1})
+    blocks.check_feedback({"kpd_signed": {"12": 0.12}}, {"sign": -1})
+    with pytest.raises(BlockError):
+        blocks.check_feedback({"kpd_signed": {"10": -0.14, "12": 0.12}}, {"sign": 1})
+    with pytest.raises(BlockError):
+        blocks.check_feedback({"kpd_signed": {"12": -0.12}}, {"sign": -1})
+
+
+def test_ring_timing_holds_its_cycles():
+    step, stop, span = blocks.ring_timing(1.0e-9, 1.1e-9)
+    assert step == pytest.approx(1.0e-9 / blocks.RING_STEPS_PER_CYCLE)
+    assert stop - span == pytest.approx(blocks.RING_SETTLE)
+    assert span / 1.1e-9 == pytest.approx(blocks.RING_CYCLES)
