@@ -1456,6 +1456,18 @@ def measure(work, header, netlist, corner, vdd, temp, needed=RATIOS):
     return finished(params), session.cpu
 
 
+def step_tables(grid, ring, band, detector, ratio):
+    """Ring and detector sections from one band and one ratio, the other bands repeating the
+    measured one and the other ratios holding K_PD*N and T_P*N."""
+    detector = dict(detector)
+    for key in ("kpd_v_per_rad", "tp_s"):
+        value = detector[key][str(ratio)]
+        detector[key] = {str(n): value * ratio / n for n in RATIOS}
+    detector["ratios_measured"] = [ratio]
+    table = {key: {str(b): list(column[str(band)]) for b in range(BANDS)} for key, column in ring.items()}
+    return dict(vctrl=list(grid), bands_measured=[band], **table), detector
+
+
 def measure_step(work, header, netlist, corner, vdd, temp, band, ratio=12):
     """The block figures of a track-mode step at N = ratio in one band, as model parameters.
 
@@ -1481,15 +1493,10 @@ def measure_step(work, header, netlist, corner, vdd, temp, band, ratio=12):
     setups = {ratio: band_setup(ring, grid, band, ratio)}
     detector, vi, regulator, loop_filter = loop_blocks(session, ring, grid, taps, setups, rccal, rd)
 
-    detector_table = detector_params(detector, rd, rccal, setups)
-    for key in ("kpd_v_per_rad", "tp_s"):
-        value = detector_table[key][str(ratio)]
-        detector_table[key] = {str(n): value * ratio / n for n in RATIOS}
-    detector_table["ratios_measured"] = [ratio]
-    table = {key: {str(b): column[str(band)] for b in range(BANDS)} for key, column in ring.items()}
+    ring_table, detector_table = step_tables(grid, ring, band, detector_params(detector, rd, rccal, setups), ratio)
     params = {
         "corner": corner, "vdd": float(vdd), "temp": float(temp),
-        "ring": dict(vctrl=grid, bands_measured=[band], **table),
+        "ring": ring_table,
         "regulator": regulator,
         "detector": detector_table,
         "vi": vi,

@@ -340,3 +340,20 @@ def test_ring_timing_holds_its_cycles():
     assert step == pytest.approx(1.0e-9 / blocks.RING_STEPS_PER_CYCLE)
     assert stop - span == pytest.approx(blocks.RING_SETTLE)
     assert span / 1.1e-9 == pytest.approx(blocks.RING_CYCLES)
+
+
+def test_step_tables_read_back_at_their_own_band_and_ratio():
+    from model import loopmodel
+    grid = [1.0, 1.09, 1.18, 1.27]
+    ring = {"f_hz": {"6": [450e6, 550e6, 650e6, 745e6]}, "i_a": {"6": [6.6e-4, 9.0e-4, 1.19e-3, 1.5e-3]},
+            "vreg_v": {"6": [1.0, 1.09, 1.18, 1.27]}}
+    detector = {"kpd_v_per_rad": {"12": 0.1143}, "tp_s": {"12": 0.838e-9}, "rd_code": 12}
+    ring_table, detector_table = blocks.step_tables(grid, ring, 6, detector, 12)
+    assert ring_table["bands_measured"] == [6]
+    assert all(ring_table["f_hz"][str(b)] == ring["f_hz"]["6"] for b in range(blocks.BANDS))
+    params = {"ring": ring_table, "detector": detector_table, "window": {"tap_mid_v": 1.15}}
+    assert loopmodel.kpd(params, 12, 12) == pytest.approx(0.1143, rel=1e-12)
+    assert loopmodel.window_width(params, 12) == pytest.approx(0.838e-9, rel=1e-12)
+    assert loopmodel.Ring(params).vctrl_for(6, 600e6) == pytest.approx(1.135, abs=0.01)
+    assert detector_table["ratios_measured"] == [12]
+    assert detector["kpd_v_per_rad"] == {"12": 0.1143}

@@ -1,0 +1,26 @@
+# Model bench: CPU time of the block runs
+
+The model bench's block runs took 820 to 824 s of CPU a corner, and the detector's gain runs at N = 10, 12 and 14 with their window probe 553 s of it at tt. Every figure of the parameter file is still measured, with the same meaning, and each run is now sized by the accuracy of what it feeds.
+
+## Detector
+
+A gain run cost about 0.75 s of CPU for each simulated nanosecond, two thirds of it in the V/I converter (43 ns of the gain deck at tt: 32.3 s with the V/I converter, 10.0 s without it, 5.6 s for the pulse generator alone). The V/I converter now stays out of the gain runs (design note on K_PD as the period mean) and is only in the pole run, whose smooth decay needs about 100 time points.
+
+The gain runs keep the 20 ps step limit. With 50 ps, K_PD at N = 10 moved by 3.4 % and the common-mode drop by 1.3 %; with 50 ps and a 20 ps breakpoint train over each window, T_P moved by 5 ps and the measured lag step by 4 ps. The settling run that starts them only has to leave the pulse generator close to its settled state, and with a 50 ps limit over seven windows instead of 20 ps over eight, K_PD at N = 10 moved by 0.1 % (0.13652 against 0.13637 V/rad) for half the CPU time.
+
+From a settled start, the limit of the lag difference from four period means lay within 0.15 % of that from five, and from three within 0.3 % (tt, N = 10, 12 and 14), so a gain run holds four windows. The two quarter-period runs, whose ratio to the small-lag pair holds period by period, hold two.
+
+## Ring
+
+The ring's period settles within 0.05 % about 25 ns after the start whatever the band, since vreg and vctrl settle against the ring's current (0.1 to 0.18 % at 22 to 24 ns, 0.01 % at 27 ns in band 0). The runs lasted 24 periods of the band's expected period, which in the slow bands was 89 ns, and are now 25 ns plus eight periods of the slowest expected period, with the last eight periods measured. The halves of the measured span must still agree within 0.2 %, or the run is repeated at twice its length.
+
+The time step is 1/50 of the fastest expected period instead of 1/80. In band 8 at tt the frequency was 397.72, 397.22 and 396.75 MHz with 80, 50 and 40 steps a period, about -0.08, -0.21 and -0.32 % from the extrapolated limit of 398.04 MHz. The table is therefore about 0.2 % slow throughout, which moves a lock voltage by about 1 mV and K_VCO by about 0.2 %.
+
+## Other runs
+
+The divider now captures three reference edges instead of four, which is still one count of ring cycles at each ratio. The start-up runs (bias start-up inside the bias run, V/I start-up and hand-over) add about 9 s.
+
+## CPU by block run
+
+CPU seconds of each ngspice run of the model bench on the schematic, before (the previous version) and after (this version), from `signoff sim signoff/cspll.toml model --corner CORNER --samples 0 -j 1`, with two runs sharing the machine. "Detector window or settling" is the window probe before and the three settling runs after.
+
