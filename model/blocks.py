@@ -775,16 +775,22 @@ def measure_ring(session, grid, bands=range(BANDS)):
     Bands run fastest first, one deck each, with the time step and length scaled from the
     previous band's periods. The first band's periods are guessed from band 0's, each code
     adding about RING_BAND_STEP of them. A run that has not settled is repeated once at twice
-    the length."""
+    the length, and that vctrl point then runs at twice the length in the later bands."""
     table = {"f_hz": {}, "i_a": {}, "vreg_v": {}}
     bands = sorted(bands)
     scale = 1 + RING_BAND_STEP * bands[0]
     bounds = [(RING_PERIOD_GUESS[0] * scale, RING_PERIOD_GUESS[1] * scale)] * len(grid)
+    longer = set()
     for band in bands:
-        runs = [(k, vctrl) + ring_timing(*bounds[k]) for k, vctrl in enumerate(grid)]
+        runs = []
+        for k, vctrl in enumerate(grid):
+            step, stop, span = ring_timing(*bounds[k])
+            factor = 2 if k in longer else 1
+            runs.append((k, vctrl, step, factor * stop, factor * span))
         results = ring_band(session, band, runs)
         retry = [(k, vctrl, step, 2 * stop, 2 * span)
                  for (k, vctrl, step, stop, span), result in zip(runs, results) if result is None]
+        longer.update(k for k, *_ in retry)
         if retry:
             for (k, *_), result in zip(retry, ring_band(session, band, retry, "_long")):
                 if result is None:
@@ -1087,9 +1093,12 @@ def measure_detector(session, setups, codes, shape_ratio=12, rd_ohm=None):
         result["kpd_v_per_rad"][str(ratio)] = abs(kpd)
         result["kpd_signed"][str(ratio)] = kpd
         result["tp_s"][str(ratio)] = 0.5 * (late["tp"] + early["tp"])
-        # the common mode only sets the V/I converter's bias point: 2 mV is close enough
-        result["vs_drop_v"][str(ratio)] = float(np.mean([settled_level(run["drop"], DROP_TOLERANCE_V)
-                                                         for run in (late, early)]))
+        # the common mode starts settled and only sets the V/I converter's bias point, so the
+        # last period's mean stands once the last two agree within 2 mV
+        drops = [run["drop"][-2:] for run in (late, early)]
+        if max(abs(b - a) for a, b in drops) > DROP_TOLERANCE_V:
+            raise BlockError(f"the detector's common mode is still moving at N = {ratio}: {drops}")
+        result["vs_drop_v"][str(ratio)] = float(np.mean([b for _, b in drops]))
         if shape:
             # both pairs start from the same state and share the detector's settling, so the
             # ratio of their outputs holds period by period
