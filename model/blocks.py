@@ -859,8 +859,9 @@ def reference_wave(vdd, first, count):
 
 def detector_lines(session, codes, reference, ring_p, ring_n):
     """Pulse generator and detector as in the top, the ring stage through its own output
-    resistance. The V/I converter is left out: it draws no dc current from vs_p and vs_n, so
-    it leaves their period mean alone, and it would cost two thirds of every time step."""
+    resistance. The V/I converter is left out: it draws no dc current from vs_p and vs_n and
+    its load raises their period mean difference by only about 1.5 %, while it would cost two
+    thirds of every time step."""
     vdd = session.vdd
     pins = bits("rd", codes["rd"], 5)
     pins.update(bits("cs", codes["cs"], 3))

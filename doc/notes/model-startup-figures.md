@@ -12,7 +12,15 @@ The model's cold start takes the bias block's start-up, the V/I converter's star
 
 The fit window must cover at least the last quarter of the run, so a start-up that leaves no exponential tail inside 20 µs is reported as an error rather than as a figure.
 
-With the present circuits at tt (model bench, schematic, `signoff sim` with `--out build/sim-model-tt`) the bias block settled in 264 ns. The V/I error peaked near -435 nA 3 µs after en and followed a single decay of 2.68 µs from 7.8 µs on, where it was -176 nA. The hand-over gives two lobes of about 23 fC each, negative in the first 50 ns and positive over the next microsecond, and their sum was -0.71 fC. A run with a 2 ns step limit gave -0.77 fC, and one with reltol = 1e-4 gave -0.43 fC, so the sum is known to about 0.3 fC, about 1 % of either lobe.
+| figure (model bench, schematic) | tt | ss | ff |
+|---|---|---|---|
+| bias_settle_s (ns) | 264 | 299 | 219 |
+| vi_start_s (µs) | 7.77 | 8.27 | 7.02 |
+| vi_error_a (nA) | -175.8 | -257.7 | -90.7 |
+| vi_tau_s (µs) | 2.68 | 3.34 | 2.21 |
+| handover_charge_c (fC) | -0.65 | 2.24 | -1.69 |
+
+The runs are `signoff sim signoff/cspll.toml model --corner CORNER --samples 0 -j 1` with `--out build/sim-model-CORNER`. At tt the V/I error peaked near -435 nA 3 µs after en before its own decay set in. The hand-over gives two lobes of about 23 fC each, negative in the first 50 ns and positive over the next microsecond, so the figure is their small difference. In a development run at tt it was -0.71 fC with the present steps, -0.77 fC with a 2 ns step limit and -0.43 fC with reltol = 1e-4, so it is known to about 0.3 fC, about 1 % of either lobe.
 
 ## Integration
 
