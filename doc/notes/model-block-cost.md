@@ -1,6 +1,6 @@
 # Model bench: CPU time of the block runs
 
-The model bench's block runs took 820 to 824 s of CPU a corner, and the detector's gain runs at N = 10, 12 and 14 with their window probe 553 s of it at tt. Every figure of the parameter file is still measured, with the same meaning, and each run is now sized by the accuracy of what it feeds.
+The model bench's block runs took 820 to 980 s of CPU a corner, and the detector's gain runs at N = 10, 12 and 14 with their window probe 553 s of it at tt. Every figure of the parameter file is still measured, with the same meaning, and each run is now sized by the accuracy of what it feeds.
 
 ## Detector
 
