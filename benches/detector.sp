@@ -124,6 +124,10 @@ let nlist[0] = 12
 let nlist[1] = 10
 let nlist[2] = 14
 let ratios = 3 - 2*mismatch
+let ring_stop = 24n - 11n*mismatch
+let ring_from = 10n - 6n*mismatch
+let secants = 2 - mismatch
+let skip_below = 0.98*mismatch
 let bandn = vector(3)
 let vctrln = vector(3)
 let kpdn = vector(3)
@@ -180,6 +184,24 @@ let itrd_v = 0
 let i_pulsegen_ua = 0
 let i_cspd_ua = 0
 let i_vi_ua = 0
+let nfirst = 6
+let nsecond = 3
+let fine = vector(nsecond + 2)
+let marks_s = vector(6 + 90*(nsecond + 2))*0
+let seg = 0
+let tstop = 0
+let tstop_all = 0
+let nmeas = 0
+let pw = 0
+let td = 0
+let i_na = 0
+let o_ps = 0
+let i0_na = 0
+let o0_ps = 0
+let t1 = 0
+let t2 = 0
+let offset_ps = 0
+let tp_ns = 0
 
 * time-step marks and start-up kick
 let n = 0
@@ -201,6 +223,7 @@ let kick_off[2] = 1
 * r_t and r_d replicas, and the tail current at the operating point
 op
 let vddv = v(vdd)
+* mid-window is the window ladder's tap_mid, 0.64 of vdd
 let vmid = 0.64*vddv
 let rt_ohm = -1/i(vrt)
 let rd12_ohm = -1/i(vrdr)
@@ -259,7 +282,10 @@ let bitv = vddv*floor(code/16)
 alter vrd4 dc = $&bitv
 
 * band and vctrl for N*50 MHz: the highest band that reaches N*50 MHz at mid-window, then
-* vctrl by secant, each from a short run measured from 10 ns. The band search guesses from the
+* vctrl by secant, each from a short run measured from 10 ns. The offset hardly moves with vctrl,
+* so a mismatch sample runs 13 ns measured from 4 ns, which reads vctrl about 10 mV high, takes
+* one secant step, and counts the band above as too slow without a run when the 12 % rule puts
+* it more than 2 % below N*50 MHz. The band search guesses from the
 * last measured band, taking the period as growing by about 12 % of band 0's per code, and
 * stops once the bands on either side of the boundary are measured. It starts at band 6, where
 * N = 12 falls at tt, and at the N = 12 band for the other ratios.
@@ -285,16 +311,19 @@ while nidx < ratios
       alter vb2 dc = $&bitv
       let bitv = vddv*floor(trial/8)
       alter vb3 dc = $&bitv
-      tran 30p 24n 0 30p
+      tran 30p $&ring_stop 0 30p
       let vd = v(ph3) - v(phb3)
-      meas tran tr1 when vd=0 rise=1 td=10n
-      meas tran tr2 when vd=0 rise=2 td=10n
+      meas tran tr1 when vd=0 rise=1 td=$&ring_from
+      meas tran tr2 when vd=0 rise=2 td=$&ring_from
       meas tran trl when vd=0 rise=last
       let fband[trial] = floor((trl-tr1)/(tr2-tr1)+0.5)/(trl-tr1)
     end
     let guess = floor(((1 + 0.12*trial)*fband[trial]/ftarget - 1)/0.12)
     if fband[trial] >= ftarget
       let above = trial
+      if fband[trial]*(1 + 0.12*trial)/(1.12 + 0.12*trial) < skip_below*ftarget
+        let below = trial + 1
+      end
     else
       let below = trial
     end
@@ -319,10 +348,10 @@ while nidx < ratios
   let bitv = vddv*floor(band/8)
   alter vb3 dc = $&bitv
   if fband[band] = 0
-    tran 30p 24n 0 30p
+    tran 30p $&ring_stop 0 30p
     let vd = v(ph3) - v(phb3)
-    meas tran tr1 when vd=0 rise=1 td=10n
-    meas tran tr2 when vd=0 rise=2 td=10n
+    meas tran tr1 when vd=0 rise=1 td=$&ring_from
+    meas tran tr2 when vd=0 rise=2 td=$&ring_from
     meas tran trl when vd=0 rise=last
     let fband[band] = floor((trl-tr1)/(tr2-tr1)+0.5)/(trl-tr1)
   end
@@ -333,17 +362,17 @@ while nidx < ratios
     let v2 = vmid + 0.06
   end
   let n = 0
-  while n < 2
+  while n < secants
     if n = 0
       let vnow = v2
     else
       let vnow = v3
     end
     alter vset dc = $&vnow
-    tran 30p 24n 0 30p
+    tran 30p $&ring_stop 0 30p
     let vd = v(ph3) - v(phb3)
-    meas tran tr1 when vd=0 rise=1 td=10n
-    meas tran tr2 when vd=0 rise=2 td=10n
+    meas tran tr1 when vd=0 rise=1 td=$&ring_from
+    meas tran tr2 when vd=0 rise=2 td=$&ring_from
     meas tran trl when vd=0 rise=last
     let fnow = floor((trl-tr1)/(tr2-tr1)+0.5)/(trl-tr1)
     if n = 0
@@ -369,6 +398,121 @@ alter @ikick[pwl] = kick_off
 alter @vmark[pwl] = marks_on
 alter @vref[pulse] = [ 0 $&vddv 1.96n 80p 80p 9.92n 20n ]
 
+* A mismatch sample runs N = 12 once, as one transient in three segments joined by stop, alter
+* and resume. The ring-shaped source starts at lag 0, moves after the first window to the
+* crossing at the centre of p, and after window nfirst by the current over about 0.44 nA/ps,
+* near the zero of the output current. The offset is the zero of the line through the last
+* windows of the second and third segments. The pulse generator has settled enough by window 6
+* for the third segment's window to read within a picosecond or so of the 12-window runs.
+* Every window that the measured ones remember gets the breakpoint train, because the charge
+* sampled without it is off by a few nA in the output current.
+if mismatch = 1
+  let band = bandn[0]
+  let vnow = vctrln[0]
+  let tring = 1/(12*50e6)
+  let pw = tring/2 - 200p
+  let bitv = vddv*(band - 2*floor(band/2))
+  alter vb0 dc = $&bitv
+  let bitv = vddv*(floor(band/2) - 2*floor(band/4))
+  alter vb1 dc = $&bitv
+  let bitv = vddv*(floor(band/4) - 2*floor(band/8))
+  alter vb2 dc = $&bitv
+  let bitv = vddv*floor(band/8)
+  alter vb3 dc = $&bitv
+  alter vset dc = $&vnow
+
+  * breakpoint train in the first window and from window nfirst on
+  let fine[0] = 0
+  let m = 1
+  while m < nsecond + 2
+    let fine[m] = nfirst - 2 + m
+    let m = m + 1
+  end
+  let m = 0
+  while m < nsecond + 2
+    let n = 0
+    while n < 45
+      let marks_s[2 + 90*m + 2*n] = fine[m]*20n + 1.9n + n*50p
+      let marks_s[3 + 90*m + 2*n] = 1m*(n - 2*floor(n/2))
+      let n = n + 1
+    end
+    let m = m + 1
+  end
+  let marks_s[2 + 90*(nsecond + 2)] = 1
+  let marks_s[4 + 90*(nsecond + 2)] = 2
+  alter @vmark[pwl] = marks_s
+  let tstop_all = (nfirst + nsecond)*20n + 1n
+
+  let seg = 0
+  while seg < 3
+    if seg = 0
+      let lagnow = 0
+      let tstop = 8n
+      let nmeas = 1
+    end
+    if seg = 1
+      let lagnow = lags[0]
+      let tstop = nfirst*20n + 1n
+      let nmeas = nfirst
+    end
+    if seg = 2
+      let lagnow = lags[0] + step
+      let tstop = (nfirst + nsecond)*20n + 1n
+      let nmeas = nfirst + nsecond
+    end
+
+    let td = 1n + lagnow
+    let td = td - tring*floor(td/tring)
+    alter @vrp[pulse] = [ 0 $&vnow $&td 200p 200p $&pw $&tring ]
+    alter @vrn[pulse] = [ $&vnow 0 $&td 200p 200p $&pw $&tring ]
+
+    delete all
+    save v(p) v(vin_p) v(vin_n) i(vout)
+    if seg < 2
+      stop when time > $&tstop
+    end
+    if seg = 0
+      tran 10p $&tstop_all 0 100p
+    else
+      resume
+    end
+
+    meas tran tpr when v(p)=0.9 rise=$&nmeas
+    meas tran tpf when v(p)=0.9 fall=$&nmeas
+    let tfrom = (tpr+tpf)/2-tring/2
+    meas tran tx when v(vin_p)=v(vin_n) rise=1 td=$&tfrom
+    if seg = 0
+      let lags[0] = (tpr+tpf)/2-tx
+    else
+      let tc = tstop - 20n
+      meas tran iavg avg i(vout) from=$&tc to=$&tstop
+      let iouts[seg-1] = iavg
+      let offs[seg-1] = tx-(tpr+tpf)/2
+    end
+    if seg = 1
+      let step = -iouts[0]/440
+      if step > 100p
+        let step = 100p
+      end
+      if step < -100p
+        let step = -100p
+      end
+      if abs(step) < 20p
+        let step = 20p
+      end
+    end
+    let seg = seg + 1
+  end
+  let offset_ps = (offs[0]-iouts[0]*(offs[1]-offs[0])/(iouts[1]-iouts[0]))*1e12
+  let tp_ns = (tpf-tpr)*1e9
+  let i0_na = iouts[0]*1e9
+  let o0_ps = offs[0]*1e12
+  let i_na = iouts[1]*1e9
+  let o_ps = offs[1]*1e12
+  print offset_ps tp_ns
+end
+
+if mismatch = 0
 * At each N, from where the ring crosses against the centre of p with lag = 0 (the first window
 * only, so that run stops at 8 ns), two runs near lock (12 windows at N = 12, 9 at N = 10 and 14); the second steps by the first's error over
 * about 0.4 nA/ps, 20 to 100 ps. The last three window averages of their difference,
@@ -473,7 +617,6 @@ let offset_ps = offn[0]
 let kpd_v_per_rad = kpdn[0]
 let tp_ns = tpn[0]
 print offset_ps kpd_v_per_rad tp_ns
-if mismatch = 0
 let kpd_n12 = kpdn[0]
 let kpd_n10 = kpdn[1]
 let kpd_n14 = kpdn[2]
