@@ -126,6 +126,7 @@ let nlist[2] = 14
 let ratios = 3 - 2*mismatch
 let ring_stop = 24n - 11n*mismatch
 let ring_from = 10n - 6n*mismatch
+let ring_step = 30p + 30p*mismatch
 let secants = 2 - mismatch
 let skip_below = 0.98*mismatch
 let bandn = vector(3)
@@ -194,14 +195,8 @@ let tstop_all = 0
 let nmeas = 0
 let pw = 0
 let td = 0
-let i_na = 0
-let o_ps = 0
-let i0_na = 0
-let o0_ps = 0
 let t1 = 0
 let t2 = 0
-let offset_ps = 0
-let tp_ns = 0
 
 * time-step marks and start-up kick
 let n = 0
@@ -283,9 +278,9 @@ alter vrd4 dc = $&bitv
 
 * band and vctrl for N*50 MHz: the highest band that reaches N*50 MHz at mid-window, then
 * vctrl by secant, each from a short run measured from 10 ns. The offset hardly moves with vctrl,
-* so a mismatch sample runs 13 ns measured from 4 ns, which reads vctrl about 10 mV high, takes
-* one secant step, and counts the band above as too slow without a run when the 12 % rule puts
-* it more than 2 % below N*50 MHz. The band search guesses from the
+* so a mismatch sample runs 13 ns measured from 4 ns with a 60 ps step, which reads vctrl about
+* 15 mV high, takes one secant step, and counts the band above as too slow without a run when
+* the 12 % rule puts it more than 2 % below N*50 MHz. The band search guesses from the
 * last measured band, taking the period as growing by about 12 % of band 0's per code, and
 * stops once the bands on either side of the boundary are measured. It starts at band 6, where
 * N = 12 falls at tt, and at the N = 12 band for the other ratios.
@@ -311,7 +306,7 @@ while nidx < ratios
       alter vb2 dc = $&bitv
       let bitv = vddv*floor(trial/8)
       alter vb3 dc = $&bitv
-      tran 30p $&ring_stop 0 30p
+      tran $&ring_step $&ring_stop 0 $&ring_step
       let vd = v(ph3) - v(phb3)
       meas tran tr1 when vd=0 rise=1 td=$&ring_from
       meas tran tr2 when vd=0 rise=2 td=$&ring_from
@@ -348,7 +343,7 @@ while nidx < ratios
   let bitv = vddv*floor(band/8)
   alter vb3 dc = $&bitv
   if fband[band] = 0
-    tran 30p $&ring_stop 0 30p
+    tran $&ring_step $&ring_stop 0 $&ring_step
     let vd = v(ph3) - v(phb3)
     meas tran tr1 when vd=0 rise=1 td=$&ring_from
     meas tran tr2 when vd=0 rise=2 td=$&ring_from
@@ -369,7 +364,7 @@ while nidx < ratios
       let vnow = v3
     end
     alter vset dc = $&vnow
-    tran 30p $&ring_stop 0 30p
+    tran $&ring_step $&ring_stop 0 $&ring_step
     let vd = v(ph3) - v(phb3)
     meas tran tr1 when vd=0 rise=1 td=$&ring_from
     meas tran tr2 when vd=0 rise=2 td=$&ring_from
@@ -472,7 +467,7 @@ if mismatch = 1
       stop when time > $&tstop
     end
     if seg = 0
-      tran 10p $&tstop_all 0 100p
+      tran 10p $&tstop_all 0 200p
     else
       resume
     end
@@ -505,10 +500,6 @@ if mismatch = 1
   end
   let offset_ps = (offs[0]-iouts[0]*(offs[1]-offs[0])/(iouts[1]-iouts[0]))*1e12
   let tp_ns = (tpf-tpr)*1e9
-  let i0_na = iouts[0]*1e9
-  let o0_ps = offs[0]*1e12
-  let i_na = iouts[1]*1e9
-  let o_ps = offs[1]*1e12
   print offset_ps tp_ns
 end
 
