@@ -6,45 +6,47 @@ A mismatch sample of the detector bench feeds only the phase_offset row (±50 ps
 
 | Step | Corner run | Mismatch sample |
 |---|---|---|
-| band search | 24 ns runs measured from 10 ns | 13 ns runs measured from 4 ns, the band above counted as too slow without a run when the 12 % rule puts it more than 2 % below N*50 MHz |
+| band search | 24 ns runs with a 30 ps step, measured from 10 ns | 13 ns runs with a 60 ps step, measured from 4 ns, the band above counted as too slow without a run when the 12 % rule puts it more than 2 % below N*50 MHz |
 | vctrl | two secant steps | one secant step |
 | lag of the first window | its own 8 ns run | the first 8 ns of the offset run, at lag 0 |
-| offset runs | two runs of 12 windows from the operating point | one run, the lag moved after window 6 |
+| offset runs | two runs of 12 windows from the operating point, 100 ps step limit | one run of 9 windows, the lag moved after window 6, 200 ps step limit |
 | breakpoint train | every window | windows 1 and 6 to 9 |
 
-The offset run is one transient in three segments joined by `stop`, `alter` and `resume`. The ring-shaped source starts at lag 0. At 8 ns the lag of the ring crossing from the centre of p in the first window is measured, and the source is moved there. At 1 ns before the seventh p the window-6 current and lag are read, and the source is moved by the current over 0.44 nA/ps (20 to 100 ps), which lands within a few nA of the zero of the output current. The offset is the zero of the line through the window-6 and window-9 points, so the window-9 point carries most of it and the window-6 point only sets the slope.
+The offset run is one transient in three segments joined by `stop`, `alter` and `resume`. The ring-shaped source starts at lag 0. At 8 ns the lag of the ring crossing from the centre of p in the first window is measured, and the source is moved there. About 1 ns before the seventh p the window-6 current and lag are read, and the source is moved by the current over 0.44 nA/ps (20 to 100 ps), which lands within a few nA of the zero of the output current. The offset is the zero of the line through the window-6 and window-9 points, so the window-9 point carries most of it and the window-6 point mainly sets the slope.
 
-The short band search reads vctrl 4 to 11 mV higher than the corner search (1.137 to 1.148 V against 1.129 to 1.138 V for seeds 1 to 5). A 2.1 mV change of vctrl in the same sample (seed 1) moved the offset by 0.03 ps.
+The short band search reads vctrl 11 to 14 mV higher than the corner search (1.142 to 1.151 V against 1.129 to 1.138 V at seeds 1 to 5). In an earlier form of the sample a 2.1 mV change of vctrl moved the offset of seed 1 by 0.03 ps. The 12 mV shift was not run on its own.
 
 ## Agreement with the 12-window runs
 
-Every run is the schematic at tt, the deck run by hand from the run folder of a `signoff sim` run with `.option seed` set, one core each, at most two runs at once, at a load average of 7 to 10 on the 8 cores. The full deck is the parent commit's, with its own sample path (band search, lag run and two 12-window runs at N = 12). Time points are the data rows of all transients.
+Every run is the schematic at tt, the deck run by hand from the run folder of a `signoff sim` run with `.option seed` set, one core each, at most two runs at once, at a load average of 7 to 10 on the 8 cores. The full deck is the parent commit's, with its own sample path (band search, lag run and two 12-window runs at N = 12). CPU is user plus system time, and time points are the data rows of all transients.
 
 | Seed | Full deck offset | CPU | Time points | Sample offset | CPU | Time points | Difference |
 |---|---|---|---|---|---|---|---|
-| 1 | -13.10 ps | 269 s | 18,098 | -12.54 ps | 98 s | 5,731 | +0.56 ps |
-| 2 | -6.15 ps | 287 s | 18,122 | -6.88 ps | 100 s | 5,717 | -0.73 ps |
-| 3 | -4.90 ps | 291 s | 18,117 | -2.94 ps | 94 s | 5,705 | +1.96 ps |
-| 4 | -18.75 ps | 290 s | 18,084 | -17.95 ps | 93 s | 5,704 | +0.80 ps |
-| 5 | 2.54 ps | 275 s | 18,036 | 2.41 ps | 92 s | 5,743 | -0.13 ps |
+| 1 | -13.10 ps | 270 s | 18,098 | -11.72 ps | 79 s | 4,831 | +1.38 ps |
+| 2 | -6.15 ps | 288 s | 18,122 | -7.63 ps | 81 s | 4,797 | -1.48 ps |
+| 3 | -4.90 ps | 292 s | 18,117 | -4.38 ps | 80 s | 4,800 | +0.52 ps |
+| 4 | -18.75 ps | 291 s | 18,084 | -18.71 ps | 86 s | 4,768 | +0.04 ps |
+| 5 | 2.54 ps | 276 s | 18,036 | 2.61 ps | 83 s | 4,800 | +0.07 ps |
 
-The differences have a mean of +0.49 ps and an rms of 1.0 ps, against a numerical error of about 1 ps in the full deck itself at the default reltol. A sample takes a third of the CPU time of the present sample path under the same load. The 60 s aimed at was not reached. The nine windows take about 4,500 time points, about 590 in a window with the breakpoint train and 385 without, and 320 of those fall outside p, where every corner of the ring-shaped source is a breakpoint.
+The differences have a mean of +0.11 ps and an rms of 0.9 ps, close to the numerical error of about 1 ps that the full deck itself carries at the default reltol. A sample takes 29 % of the CPU time of the former sample path under the same load, and a sample transient takes 16,400 to 16,700 Newton iterations. The 60 s aimed at was not reached. The nine windows take about 4,000 time points. With a 100 ps step limit a window took about 590 with the breakpoint train and 385 without, and 320 of those fell outside p, where every corner of the ring-shaped source is a breakpoint.
 
-## Forms that missed
+## Other forms
 
-All at tt, seed 1 unless given, against -13.10 ps for seed 1 and the full deck's figures above for the others.
+All at tt. The first three rows ran all five seeds, the others seed 1 (and seed 2 where given) against -13.10 ps.
 
-| Form | Offset | CPU |
+| Form | Offset difference from the full deck, seeds 1 to 5 | CPU |
 |---|---|---|
-| train in windows 1, 6 to 14, offset at window 9 of a 6 + 8 window run | -12.74 ps (-12.12 to -12.77 ps at windows 8 to 14) | 173 s |
-| 6 + 2 windows, train in windows 1 and 6 to 8 | -11.29 ps (+1.81), seeds 2 to 5 +2.36, -0.29, +1.58 and +0.45 ps off | 84 to 88 s |
-| 5 + 4 windows, train only in windows 1, 5 and 9 | -19.70 ps | 97 s |
-| train only in windows 1, 6 and 9, each window read from 10 ns after one p to 10 ns after the next | -20.22 ps, seed 2 -18.98 ps | 84 s |
-| the same with a 200 ps step limit | -20.11 ps | 90 s |
-| the same with a 100 ps step limit and the source swinging for four ring periods around each p, resting at mid-swing between | -15.71 ps | 81 s |
-| the same with a 250 ps step limit | -18.43 ps | 71 s |
+| 100 ps step limit, ring runs with a 30 ps step | +0.56, -0.73, +1.96, +0.80, -0.13 ps | 93 to 101 s |
+| 200 ps step limit, ring runs with a 30 ps step | +0.49, -0.97, +1.41, -0.10, +0.21 ps | 85 to 97 s |
+| 6 + 2 windows, train in windows 1 and 6 to 8, 100 ps limit, 30 ps ring step | +1.81, -0.29, +2.36, +1.58, +0.45 ps | 85 to 89 s |
+| train in windows 1 and 6 to 14, offset at window 9 of a 6 + 8 window run | +0.36 ps (+0.33 to +0.98 ps at windows 8 to 14) | 173 s |
+| 5 + 4 windows, train only in windows 1, 5 and 9 | -6.6 ps | 97 s |
+| train only in windows 1, 6 and 9, each window read from 10 ns after one p to 10 ns after the next | -7.1 ps, seed 2 -12.8 ps | 84 s |
+| the same with a 200 ps step limit | -7.0 ps | 90 s |
+| the same with a 100 ps step limit and the source swinging for four ring periods around each p, resting at mid-swing between | -2.6 ps | 81 s |
+| the same with a 250 ps step limit | -5.3 ps | 71 s |
 
-A window simulated without the breakpoint train samples a charge that leaves the output current a few nA off in the next windows, because the detector remembers it with R_D·C_S (about 0.61 a window). The windows that precede a measured one must therefore have the train as well. The gated source was tried only with the train in the measured windows, so its own share of the miss was not separated. Two windows after the step leave the lag step's tail in the current (the detector's R_D·C_S decay against the lead zero) and bias the offset by about +1 ps over the five seeds, so the third segment keeps three windows for 10 % more CPU time.
+A window simulated without the breakpoint train samples a charge that leaves the output current a few nA off in the next windows, because the detector remembers it with R_D·C_S (about 0.61 a window). The windows ahead of a measured one must therefore have the train as well. The gated source was tried only with the train in the measured windows, so its own share of the miss was not separated. Two windows after the step leave part of the lag step's tail in the current and bias the offset by about +1 ps over the five seeds, so the third segment keeps three windows for about 10 % more CPU time.
 
 ## Operating point
 
