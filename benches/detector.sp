@@ -124,8 +124,8 @@ let nlist[0] = 12
 let nlist[1] = 10
 let nlist[2] = 14
 let ratios = 3 - 2*mismatch
-let ring_stop = 24n - 11n*mismatch
-let ring_from = 10n - 6n*mismatch
+let ring_stop = 24n - 8n*mismatch
+let ring_from = 10n
 let ring_step = 30p + 30p*mismatch
 let secants = 2 - mismatch
 let skip_below = 0.98*mismatch
@@ -277,10 +277,10 @@ let bitv = vddv*floor(code/16)
 alter vrd4 dc = $&bitv
 
 * band and vctrl for N*50 MHz: the highest band that reaches N*50 MHz at mid-window, then
-* vctrl by secant, each from a short run measured from 10 ns. The offset hardly moves with vctrl,
-* so a mismatch sample runs 13 ns measured from 4 ns with a 60 ps step, which reads vctrl about
-* 15 mV high, takes one secant step, and counts the band above as too slow without a run when
-* the 12 % rule puts it more than 2 % below N*50 MHz. The band search guesses from the
+* vctrl by secant, each from a short run measured from 10 ns. A mismatch sample needs vctrl to a
+* few mV only, so its runs stop at 16 ns with a 60 ps step, it takes one secant step, and it
+* counts the band above as too slow without a run when the 12 % rule puts it more than 2 % below
+* N*50 MHz. The band search guesses from the
 * last measured band, taking the period as growing by about 12 % of band 0's per code, and
 * stops once the bands on either side of the boundary are measured. It starts at band 6, where
 * N = 12 falls at tt, and at the N = 12 band for the other ratios.
