@@ -112,4 +112,4 @@ Neither form holds the offset within 0.5 ps. The first run ends 50 to 75 ps from
 
 Taking the difference at window M alone in place of window 12 moved the offset by up to 4.5 ps at M = 3 to 5 and still by up to 2.1 ps at M = 8 to 10. Three corrections of the continued currents were computed from the printed window figures, with the lag difference taken as the step. Geometric extrapolation of the last three continued currents left the offset 0.7 to 2.0 ps off after five windows at seeds 1, 2, 4 and 5, and gave no usable limit at seed 3. Subtracting the first lag's own drift, extrapolated from its window currents 10 to 12, left 0.2 to 1.4 ps after five windows and 2.5 to 4.2 ps after two. A fit of the window current to the window average of vs_p - vs_n and to its change over the window (seeds 3 to 5) left 2.4 to 5.8 ps after five windows.
 
-A sample of two thirds of the present cost leaves room for about two continued windows or a three-window second run. Two continued windows miss by 3.2 to 4.3 ps and the three-window second run by 0.8 to 2.6 ps. Against that tolerance the samples kept the two 12-window runs. The phase_offset limit of ±50 ps asks for a few ps only, and the samples now measure the offset in one run with the lag moved after window 6 (see "Detector bench: offset of a mismatch sample"), at 29 % of the CPU time and within 1.5 ps of the 12-window runs at seeds 1 to 5.
+A sample of two thirds of the present cost leaves room for about two continued windows or a three-window second run. Two continued windows miss by 3.2 to 4.3 ps and the three-window second run by 0.8 to 2.6 ps. Against that tolerance the samples kept the two 12-window runs. The phase_offset limit of ±50 ps asks for a few ps only, and the samples now measure the offset in one run with the lag moved after window 6 (see "Detector bench: offset of a mismatch sample"), at about a third of the CPU time and within 1.2 ps of the 12-window runs at seeds 1 to 5.

@@ -6,7 +6,7 @@ A mismatch sample of the detector bench feeds only the phase_offset row (±50 ps
 
 | Step | Corner run | Mismatch sample |
 |---|---|---|
-| band search | 24 ns runs with a 30 ps step, measured from 10 ns | 13 ns runs with a 60 ps step, measured from 4 ns, the band above counted as too slow without a run when the 12 % rule puts it more than 2 % below N*50 MHz |
+| band search | 24 ns runs with a 30 ps step, measured from 10 ns | 16 ns runs with a 60 ps step, measured from 10 ns, the band above counted as too slow without a run when the 12 % rule puts it more than 2 % below N*50 MHz |
 | vctrl | two secant steps | one secant step |
 | lag of the first window | its own 8 ns run | the first 8 ns of the offset run, at lag 0 |
 | offset runs | two runs of 12 windows from the operating point, 100 ps step limit | one run of 9 windows, the lag moved after window 6, 200 ps step limit |
@@ -14,31 +14,32 @@ A mismatch sample of the detector bench feeds only the phase_offset row (±50 ps
 
 The offset run is one transient in three segments joined by `stop`, `alter` and `resume`. The ring-shaped source starts at lag 0. At 8 ns the lag of the ring crossing from the centre of p in the first window is measured, and the source is moved there. About 1 ns before the seventh p the window-6 current and lag are read, and the source is moved by the current over 0.44 nA/ps (20 to 100 ps), which lands within a few nA of the zero of the output current. The offset is the zero of the line through the window-6 and window-9 points, so the window-9 point carries most of it and the window-6 point mainly sets the slope.
 
-The short band search reads vctrl 11 to 14 mV higher than the corner search (1.142 to 1.151 V against 1.129 to 1.138 V at seeds 1 to 5). In an earlier form of the sample a 2.1 mV change of vctrl moved the offset of seed 1 by 0.03 ps. The 12 mV shift was not run on its own.
+The sample's band search finds vctrl 1.7 to 2.0 mV above the corner search at seeds 1 to 5. The offset moves by about 0.09 ps/mV of vctrl: seed 1 gave -12.91 ps with the corner search (vctrl 1.13807 V) and -11.72 ps with 13 ns ring runs measured from 4 ns, which read vctrl 12.8 mV high because the ring has not settled by then.
 
 ## Agreement with the 12-window runs
 
-Every run is the schematic at tt, the deck run by hand from the run folder of a `signoff sim` run with `.option seed` set, one core each, at most two runs at once, at a load average of 7 to 10 on the 8 cores. The full deck is the parent commit's, with its own sample path (band search, lag run and two 12-window runs at N = 12). CPU is user plus system time, and time points are the data rows of all transients.
+Every run is the schematic at tt, the deck run by hand from the run folder of a `signoff sim` run with `.option seed` set, one core each, at most two runs at once, at a load average of 5 to 10 on the 8 cores. Three samples of the form in the first row of the next section, run by `signoff sim`, gave the same offsets to all printed digits as that deck run by hand. The full deck is the parent commit's, with its own sample path (band search, lag run and two 12-window runs at N = 12). CPU is user plus system time, and time points are the data rows of all transients.
 
 | Seed | Full deck offset | CPU | Time points | Sample offset | CPU | Time points | Difference |
 |---|---|---|---|---|---|---|---|
-| 1 | -13.10 ps | 270 s | 18,098 | -11.72 ps | 79 s | 4,831 | +1.38 ps |
-| 2 | -6.15 ps | 288 s | 18,122 | -7.63 ps | 81 s | 4,797 | -1.48 ps |
-| 3 | -4.90 ps | 292 s | 18,117 | -4.38 ps | 80 s | 4,800 | +0.52 ps |
-| 4 | -18.75 ps | 291 s | 18,084 | -18.71 ps | 86 s | 4,768 | +0.04 ps |
-| 5 | 2.54 ps | 276 s | 18,036 | 2.61 ps | 83 s | 4,800 | +0.07 ps |
+| 1 | -13.10 ps | 270 s | 18,098 | -13.41 ps | 96 s | 4,913 | -0.31 ps |
+| 2 | -6.15 ps | 288 s | 18,122 | -5.72 ps | 106 s | 4,893 | +0.43 ps |
+| 3 | -4.90 ps | 292 s | 18,117 | -3.73 ps | 96 s | 4,894 | +1.16 ps |
+| 4 | -18.75 ps | 291 s | 18,084 | -17.78 ps | 92 s | 4,878 | +0.97 ps |
+| 5 | 2.54 ps | 276 s | 18,036 | 2.87 ps | 72 s | 4,875 | +0.33 ps |
 
-The differences have a mean of +0.11 ps and an rms of 0.9 ps, close to the numerical error of about 1 ps that the full deck itself carries at the default reltol. A sample takes 29 % of the CPU time of the former sample path under the same load, and a sample transient takes 16,400 to 16,700 Newton iterations. The 60 s aimed at was not reached. The nine windows take about 4,000 time points. With a 100 ps step limit a window took about 590 with the breakpoint train and 385 without, and 320 of those fell outside p, where every corner of the ring-shaped source is a breakpoint.
+The differences have a mean of +0.52 ps and an rms of 0.7 ps, within the numerical error of about 1 ps that the full deck itself carries at the default reltol. A sample takes about a third of the CPU time of the former sample path, and its transients take 16,800 to 17,100 Newton iterations. The CPU time of one sample varied from 72 to 106 s with the machine's load, so the 60 s aimed at was not reached. The offset run takes about 4,000 of the 4,900 time points. With a 100 ps step limit a window took about 590 time points with the breakpoint train and 385 without, and 320 of those fell outside p, where every corner of the ring-shaped source is a breakpoint.
 
 ## Other forms
 
-All at tt. The first three rows ran all five seeds, the others seed 1 (and seed 2 where given) against -13.10 ps.
+All at tt. The first four rows ran seeds 1 to 5, the others seed 1 (and seed 2 where given).
 
-| Form | Offset difference from the full deck, seeds 1 to 5 | CPU |
+| Form | Offset difference from the full deck | CPU |
 |---|---|---|
-| 100 ps step limit, ring runs with a 30 ps step | +0.56, -0.73, +1.96, +0.80, -0.13 ps | 93 to 101 s |
-| 200 ps step limit, ring runs with a 30 ps step | +0.49, -0.97, +1.41, -0.10, +0.21 ps | 85 to 97 s |
-| 6 + 2 windows, train in windows 1 and 6 to 8, 100 ps limit, 30 ps ring step | +1.81, -0.29, +2.36, +1.58, +0.45 ps | 85 to 89 s |
+| ring runs 13 ns from 4 ns with a 60 ps step | +1.38, -1.48, +0.52, +0.04, +0.07 ps | 79 to 86 s |
+| ring runs 13 ns from 4 ns with a 30 ps step | +0.49, -0.97, +1.41, -0.10, +0.21 ps | 85 to 97 s |
+| the same with a 100 ps step limit | +0.56, -0.73, +1.96, +0.80, -0.13 ps | 93 to 101 s |
+| the same with 6 + 2 windows, train in windows 1 and 6 to 8 | +1.81, -0.29, +2.36, +1.58, +0.45 ps | 85 to 89 s |
 | train in windows 1 and 6 to 14, offset at window 9 of a 6 + 8 window run | +0.36 ps (+0.33 to +0.98 ps at windows 8 to 14) | 173 s |
 | 5 + 4 windows, train only in windows 1, 5 and 9 | -6.6 ps | 97 s |
 | train only in windows 1, 6 and 9, each window read from 10 ns after one p to 10 ns after the next | -7.1 ps, seed 2 -12.8 ps | 84 s |
