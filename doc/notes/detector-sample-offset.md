@@ -30,6 +30,16 @@ Every run is the schematic at tt, the deck run by hand from the run folder of a 
 
 The differences have a mean of +0.52 ps and an rms of 0.7 ps, within the numerical error of about 1 ps that the full deck itself carries at the default reltol. A sample takes about a third of the CPU time of the former sample path, and its transients take 16,800 to 17,100 Newton iterations. The CPU time of one sample varied from 72 to 106 s with the machine's load, so the 60 s aimed at was not reached. The offset run takes about 4,000 of the 4,900 time points. With a 100 ps step limit a window took about 590 time points with the breakpoint train and 385 without, and 320 of those fell outside p, where every corner of the ring-shaped source is a breakpoint.
 
+## Corner runs
+
+The corner runs take the same steps as before, and their figures are unchanged to all printed digits. They were run with `signoff sim` at tt, ss and ff one after another on one core (2,644 s of CPU for the three, 886, 919 and 1,038 s of elapsed time), from a commit whose corner path differs from the present one only in the names of control-section values. A tt run of a later commit printed the same figures.
+
+| Corner | offset_ps | k over the 32 rd codes | kpd_v_per_rad | tp_ns | rc_count, cs_code |
+|---|---|---|---|---|---|
+| tt | -2.530 | 0.38792 to 0.43214 | 0.117060 | 0.8398 | 41, 3 |
+| ss | -10.146 | 0.35271 to 0.42624 | 0.110330 | 0.8257 | 55, 1 |
+| ff | -1.272 | 0.37791 to 0.42559 | 0.120348 | 0.8552 | 31, 6 |
+
 ## Other forms
 
 All at tt. The first four rows ran seeds 1 to 5, the others seed 1 (and seed 2 where given).
