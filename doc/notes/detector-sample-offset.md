@@ -30,6 +30,18 @@ Every run is the schematic at tt, the deck run by hand from the run folder of a 
 
 The differences have a mean of +0.52 ps and an rms of 0.7 ps, within the numerical error of about 1 ps that the full deck itself carries at the default reltol. A sample takes about a third of the CPU time of the former sample path, and its transients take 16,800 to 17,100 Newton iterations. The CPU time of one sample varied from 72 to 106 s with the machine's load, so the 60 s aimed at was not reached. The offset run takes about 4,000 of the 4,900 time points. With a 100 ps step limit a window took about 590 time points with the breakpoint train and 385 without, and 320 of those fell outside p, where every corner of the ring-shaped source is a breakpoint.
 
+## Thirty samples
+
+Seeds 1 to 30 were run by hand the same way, two at once. Every sample found band 6 and cs code 3 (rc_count 40 to 42).
+
+| Figure | Value |
+|---|---|
+| mean of offset_ps | -4.30 ps |
+| sigma | 6.27 ps |
+| mean ± 3 sigma | -23.1 to +14.5 ps |
+| CPU of one sample | 70 to 106 s, 85 s on average |
+| CPU of the 30 samples | 2,546 s |
+
 ## Corner runs
 
 The corner runs take the same steps as before, and their figures are unchanged to all printed digits. They were run with `signoff sim` at tt, ss and ff one after another on one core (2,644 s of CPU for the three, 886, 919 and 1,038 s of elapsed time), from a commit whose corner path differs from the present one only in the names of control-section values. A tt run of a later commit printed the same figures.
