@@ -18,7 +18,7 @@ The sample's band search finds vctrl 1.7 to 2.0 mV above the corner search at se
 
 ## Agreement with the 12-window runs
 
-Every run is the schematic at tt, the deck run by hand from the run folder of a `signoff sim` run with `.option seed` set, one core each, at most two runs at once, at a load average of 5 to 10 on the 8 cores. Three samples of the form in the first row of the next section, run by `signoff sim`, gave the same offsets to all printed digits as that deck run by hand. The full deck is the parent commit's, with its own sample path (band search, lag run and two 12-window runs at N = 12). CPU is user plus system time, and time points are the data rows of all transients.
+Every run is the schematic at tt, the deck run by hand from the run folder of a `signoff sim` run with `.option seed` set, one core each, at most two runs at once, at a load average of 5 to 10 on the 8 cores. Three samples of the form in the first row under Other forms, run by `signoff sim`, gave the same offsets to all printed digits as that deck run by hand. The full deck is the parent commit's, with its own sample path (band search, lag run and two 12-window runs at N = 12). CPU is user plus system time, and time points are the data rows of all transients.
 
 | Seed | Full deck offset | CPU | Time points | Sample offset | CPU | Time points | Difference |
 |---|---|---|---|---|---|---|---|
