@@ -16,7 +16,7 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 
 * ring run: ring_on, vc; count run: count_on, fsrc, swing, refper and the ratio bits.
 * the clocks idle slow in the other runs so their breakpoints do not set the time step
-.param ring_on=0 vc=1.2 count_on=0 fsrc=1e3 swing=1.2 nb0=0 nb1=1 nb2=0 nb3=1 refper=1
+.param ring_on=0 vc=0.93 count_on=0 fsrc=1e3 swing=1.2 nb0=0 nb1=1 nb2=0 nb3=1 refper=1
 
 vdd vdd 0 {vdd}
 
@@ -30,9 +30,9 @@ vl_pg i_pg 0 0.9
 
 * window: ladder taps into the filter, comparators on a vctrl ramp that holds still while
 * the presets run and is then slow across each threshold, narrow ones first
-vramp ramp_src 0 pwl(0 {0.64*vdd} 4.7u {0.64*vdd} 4.8u {0.68*vdd} 6.3u {0.705*vdd} 6.6u {0.585*vdd}
-+ 8.1u {0.555*vdd} 8.3u {0.555*vdd} 8.4u {0.86*vdd} 9.9u {0.885*vdd} 10.2u {0.435*vdd} 11.7u {0.405*vdd}
-+ 12u {0.64*vdd})
+vramp ramp_src 0 pwl(0 {0.4978*vdd} 4.7u {0.4978*vdd} 4.8u {0.5289*vdd} 6.3u {0.5483*vdd} 6.6u {0.455*vdd}
++ 8.1u {0.4317*vdd} 8.3u {0.4317*vdd} 8.4u {0.6689*vdd} 9.9u {0.6883*vdd} 10.2u {0.3383*vdd} 11.7u {0.315*vdd}
++ 12u {0.4978*vdd})
 rramp ramp_src vramp 10k
 vwide wide_src 0 pwl(0 0 8.2u 0 8.201u {vdd})
 xwide1 wide_src wide_mid vdd 0 acq_inv
@@ -53,11 +53,11 @@ xp1b p1_mid preset1 vdd 0 acq_inv
 xlpf vdd 0 vctrl i_pre preset0 preset1 tap_mid tap_lo tap_hi lpf
 * regulator, pulse generator and comparator inputs on vctrl
 cl_vctrl vctrl 0 40f
-.ic v(vctrl)=0.9 v(xlpf.c1)=0.9
+.ic v(vctrl)=0.65 v(xlpf.c1)=0.65
 
 * filter copy, preset off: leakage with vctrl at either edge of the wide window, then
 * r, c1 and c2 from its admittance at mid-window
-.param hold=0.64
+.param hold=0.4978
 vac vac 0 dc {hold*vdd} ac 1
 xlpf_copy vdd 0 vac 0 0 0 tap_mid tap_lo tap_hi lpf
 
@@ -73,7 +73,7 @@ cw_done rc_done 0 5f
 ven_ring ring_en_src 0 {ring_on*vdd}
 rring_en ring_en_src ring_en 1k
 vset vset 0 {vc}
-rset vset vctrl_ring 12.5k
+rset vset vctrl_ring 9.71k
 cset vctrl_ring 0 0.4p
 xldo vdd 0 ring_en vctrl_ring vreg i_ldo ldo
 xring vreg 0 0 0 0 0 ph0 phb0 ph1 phb1 ph2 phb2 ph3 phb3 ring
@@ -85,7 +85,7 @@ xrn0 0 ph3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xrp0 vdd ph3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrn1 0 phb3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrp1 vdd phb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ic v(ph0)=0 v(phb0)=0 v(ph1)={vc} v(phb1)={vc} v(ph2)=0 v(phb2)=0 v(ph3)={vc} v(phb3)={vc}
+.ic v(ph0)=0 v(phb0)=0 v(ph1)={9/7*vc} v(phb1)={9/7*vc} v(ph2)=0 v(phb2)=0 v(ph3)={9/7*vc} v(phb3)={9/7*vc}
 
 * ring-like source for the count: swing of vreg, 30 % edges, through the stage's
 * output resistance into the buffer
@@ -152,11 +152,11 @@ let bit2 = 0
 let bit3 = 0
 
 * leakage into vctrl and c1 with preset = 00
-alterparam hold=0.87
+alterparam hold=0.6767
 reset
 op
 let i_leak_hi_pa = -i(vac)*1e12
-alterparam hold=0.42
+alterparam hold=0.3267
 reset
 op
 let i_leak_lo_pa = -i(vac)*1e12
@@ -164,7 +164,7 @@ let leak_pa = max(abs(i_leak_hi_pa), abs(i_leak_lo_pa))
 print i_leak_hi_pa i_leak_lo_pa leak_pa
 
 * filter r, c1 and c2 from the admittance at 10 hz and 50 mhz
-alterparam hold=0.64
+alterparam hold=0.4978
 reset
 ac lin 1 10 10
 let c_total = imag(-i(vac))/(2*pi*10)

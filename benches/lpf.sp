@@ -31,11 +31,11 @@ rp1 p1_src preset1 1k
 vsup vdd vdd_lpf 0
 xlpf vdd_lpf 0 vctrl i_pre preset0 preset1 tap_mid tap_lo tap_hi lpf
 cl_vctrl vctrl 0 30f
-.ic v(vctrl)=0.9 v(xlpf.c1)=0.9
+.ic v(vctrl)=0.65 v(xlpf.c1)=0.65
 
 * off leakage copies, vctrl held at the edges of the wide window
-vh_hi h_hi 0 {0.87*vdd}
-vh_lo h_lo 0 {0.42*vdd}
+vh_hi h_hi 0 {0.6767*vdd}
+vh_lo h_lo 0 {0.3267*vdd}
 xleak_hi vdd 0 h_hi 0 0 0 tap_mid tap_lo tap_hi lpf
 xleak_lo vdd 0 h_lo 0 0 0 tap_mid tap_lo tap_hi lpf
 
@@ -88,7 +88,7 @@ let settle_mid_us = (max(s_mid, s_mid_v) - 8u)*1e6
 let settle_us = max(max(settle_lo_us, settle_hi_us), settle_mid_us)
 print settle_lo_us settle_hi_us settle_mid_us settle_us
 
-* start from 0.9 v to mid-window
+* start from 0.65 v to mid-window
 let e_start = abs(v(xlpf.c1) - v_mid)
 meas tran s_start when e_start=1m fall=last from=1u to=3.9u
 let settle_start_us = (s_start - 1u)*1e6

@@ -3,8 +3,8 @@ pulsegen: window width against the ring's half period at N = 10, 12 and 14, drif
 .include circuits/ring.sp
 .include circuits/pulsegen.sp
 
-.param vc=1.15 b0=0 b1=0 b2=0 b3=0 ringon=1 refon=0 tp=4
-.param vstart={vc}
+.param vc=0.9 b0=0 b1=0 b2=0 b3=0 ringon=1 refon=0 tp=4
+.param vstart={9/7*vc}
 
 * supplies; the pulse generator has its own so that its current can be read
 vdd vdd 0 {vdd}
@@ -16,7 +16,7 @@ ipg vdd ib_pg 2u
 
 * control voltage through the filter resistor, shared by the regulator and the pulse generator
 vset vset 0 {vc}
-rset vset vctrl 12.5k
+rset vset vctrl 9.71k
 cset vctrl 0 0.4p
 
 * band code
@@ -155,10 +155,10 @@ while case < 9
   end
   alterparam vdd = $&vsupply
 
-  * binary band search at 0.64*vdd, reference off
+  * binary band search at the mid-window tap, reference off
   alterparam ringon = 1
   alterparam refon = 0
-    let vnow = 0.64*vsupply
+  let vnow = 0.4978*vsupply
   alterparam vc = $&vnow
   let band = 0
   let bit = 8
@@ -221,11 +221,11 @@ while case < 9
   let vhalf = vsupply/2
 
   * vctrl by secant steps; the last measured point is the operating point
-  let vnow = 0.64*vsupply
+  let vnow = 0.4978*vsupply
   let tries = 0
   while tries < 3
     if tries > 0
-      let slope = 1.6*freq
+      let slope = 2.06*freq
       if tries > 1
         let slope = (freq - flast)/(vnow - vlast)
       end

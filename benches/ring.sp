@@ -2,8 +2,8 @@ ring: regulator and ring from the latched common-mode state, every band at both 
 .include circuits/ldo.sp
 .include circuits/ring.sp
 
-.param vfrac=0.567 b0=0 b1=0 b2=0 b3=0
-.param vstart={vfrac*vdd}
+.param vfrac=0.4407 b0=0 b1=0 b2=0 b3=0
+.param vstart={9/7*vfrac*vdd}
 
 * supply, enable and bias
 vdd vdd 0 {vdd}
@@ -13,7 +13,7 @@ ibias vdd ibias 10u
 
 * control voltage through the filter resistor
 vset vset 0 {vfrac*vdd}
-rset vset vctrl 12.5k
+rset vset vctrl 9.71k
 cset vctrl 0 0.4p
 
 * band code
@@ -75,7 +75,9 @@ let bit3 = 0
 * bands run fastest first at each edge; each run takes 60 steps a period and 36 periods of 1.3
 * times the previous band's period (40 ns at least) and is measured over its last 45 %, well after
 * the few periods the ring takes to leave the latched state
-foreach edge 0.693 0.567
+* edges at the narrow window's assert levels in vctrl, the lowest top and the highest bottom
+* over the corners (window bench)
+foreach edge 0.5395 0.4407
   alterparam vfrac = $edge
   let guess = 0.4e-9
   let band = 0
@@ -112,10 +114,10 @@ foreach edge 0.693 0.567
         let freq = periods/(tlast - tfirst)/1e6
       end
     end
-    if swing < $edge*v(vdd)[0]
+    if swing < 9/7*$edge*v(vdd)[0]
       let freq = 0
     end
-    if $edge < 0.6
+    if $edge < 0.49
       let flo[band] = freq
     else
       let fhi[band] = freq

@@ -1,8 +1,8 @@
-ring_vctrl: band search for 600 MHz at the mid-window tap, supply currents and gain at 600 MHz, regulator step
+ring_vctrl: band search for 600 MHz at the mid-window tap, supply currents and gain at 600 MHz, regulation at the wide window's top, regulator step
 .include circuits/ldo.sp
 .include circuits/ring.sp
 
-.param vfrac=0.64 vstep=0 rsrc=12.5k b0=0 b1=0 b2=0 b3=0
+.param vfrac=0.4978 vstep=0 rsrc=9.71k b0=0 b1=0 b2=0 b3=0
 .param vc={vfrac*vdd}
 
 * supply, enable and bias
@@ -51,7 +51,7 @@ xrn1 0 phb3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xrp1 vdd phb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latched common-mode state
-.ic v(ph0)=0 v(phb0)=0 v(ph1)={vc} v(phb1)={vc} v(ph2)=0 v(phb2)=0 v(ph3)={vc} v(phb3)={vc}
+.ic v(ph0)=0 v(phb0)=0 v(ph1)={9/7*vc} v(phb1)={9/7*vc} v(ph2)=0 v(phb2)=0 v(ph3)={9/7*vc} v(phb3)={9/7*vc}
 
 .control
 set num_threads=1
@@ -81,7 +81,7 @@ let vreg_mean = 0
 let vreg_swing = 0
 
 * band search at the mid tap as acquisition runs it, ending on the slowest band that reaches 600 mhz
-alterparam vfrac = 0.64
+alterparam vfrac = 0.4978
 while weight >= 1
   let try = band + weight
   let bit3 = floor(try/8)
@@ -155,7 +155,7 @@ if fmid eq 0
   let fmid = freq
 end
 
-* vctrl for 600 mhz in that band, from the mid tap and a point 60 mv below it
+* vctrl for 600 mhz in that band, from the mid tap and the low trim tap below it
 let try = band
 let bit3 = floor(try/8)
 let bit2 = floor(try/4) - 2*floor(try/8)
@@ -165,7 +165,7 @@ alterparam b0 = $&bit0
 alterparam b1 = $&bit1
 alterparam b2 = $&bit2
 alterparam b3 = $&bit3
-let vlow = 0.64*supply - 0.06
+let vlow = 0.4978*supply - 0.0467
 let vnow = vlow/supply
 alterparam vfrac = $&vnow
 reset
@@ -190,13 +190,13 @@ if swing < 0.5*v(vdd)[0]
   let freq = 0
 end
 let flow = freq
-let vhit = vlow + 0.06*(600 - flow)/(fmid - flow)
+let vhit = vlow + 0.0467*(600 - flow)/(fmid - flow)
 echo "600 MHz at band $&band vctrl $&vhit V"
 
-* currents at 600 mhz and gain over +-60 mv
+* currents at 600 mhz and gain over the trim taps' span
 let point = 0
 while point < 3
-  let vnow = (vhit + 0.06*(point - 1))/supply
+  let vnow = (vhit + 0.0467*(point - 1))/supply
   alterparam vfrac = $&vnow
   reset
   tran 15p 40n
@@ -237,9 +237,9 @@ let f_600_mhz = fgain[1]
 let i_ring_ma = ring_current*1e3
 let i_ldo_ma = -total_current*1e3 - i_ring_ma
 let p_ring_mw = i_ring_ma*vreg_mean
-let vreg_error_mv = (vreg_mean - vhit)*1e3
+let vreg_error_mv = (vreg_mean - 9/7*vhit)*1e3
 let vreg_ripple_mv = vreg_swing*1e3
-let kvco_mhz_per_v = (fgain[2] - fgain[0])/0.12
+let kvco_mhz_per_v = (fgain[2] - fgain[0])/0.0934
 print band_600
 print f_600_mhz
 print i_ring_ma
@@ -249,11 +249,31 @@ print vreg_error_mv
 print vreg_ripple_mv
 print kvco_mhz_per_v
 
-* regulator step, 100 mv on vctrl from a stiff source with the ring running;
+* regulation at the top of the wide window in band 0, where the ring draws the most and the
+* pass device has the least drop
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 0
+alterparam vfrac = 0.679
+reset
+tran 15p 40n
+meas tran vtop avg v(vreg) from=25n to=40n > /dev/null
+meas tran itop avg i(vring) from=25n to=40n > /dev/null
+let top_vctrl = 0.679*supply
+let top_ring_ma = itop*1e3
+let top_drop_mv = (supply - vtop)*1e3
+let top_gain_error_pct = 100*(vtop/top_vctrl/(9/7) - 1)
+print top_vctrl
+print top_ring_ma
+print top_drop_mv
+print top_gain_error_pct
+
+* regulator step, 100 mv on vreg (78 mv on vctrl) from a stiff source with the ring running;
 * the overshoot is taken net of half the ring ripple on vreg
-let vnow = 1.1/supply
+let vnow = 0.856/supply
 alterparam vfrac = $&vnow
-alterparam vstep = 0.1
+alterparam vstep = 0.0778
 alterparam rsrc = 50
 reset
 tran 15p 70n

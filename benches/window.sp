@@ -5,8 +5,8 @@ window: narrow and wide trip points, ladder taps, supply current and decision ti
 
 vdd vdd 0 {vdd}
 
-* vctrl ramped from 0.35 to 0.92 of vdd and back through the source resistance
-vramp ramp 0 pwl(0 {0.35*vdd} 1u {0.35*vdd} 21u {0.92*vdd} 22u {0.92*vdd} 42u {0.35*vdd})
+* vctrl ramped from 0.27 to 0.72 of vdd and back through the source resistance
+vramp ramp 0 pwl(0 {0.27*vdd} 1u {0.27*vdd} 21u {0.72*vdd} 22u {0.72*vdd} 42u {0.27*vdd})
 rramp ramp vctrl 10k
 
 * narrow window under test, taps into the filter's preset buffer while it is off
@@ -26,7 +26,7 @@ cl_hi_w wide_hi 0 5f
 cl_lo_w wide_lo 0 5f
 
 * decision copy, vctrl stepped 30 mv past each narrow threshold
-vstep step_src 0 pwl(0 {0.64*vdd} 1u {0.64*vdd} 1.001u {0.69*vdd+0.03} 3u {0.69*vdd+0.03} 3.001u {0.57*vdd-0.03})
+vstep step_src 0 pwl(0 {0.4978*vdd} 1u {0.4978*vdd} 1.001u {0.5367*vdd+0.03} 3u {0.5367*vdd+0.03} 3.001u {0.4434*vdd-0.03})
 rstep step_src vctrl_s 1k
 cstep vctrl_s 0 20f
 ibias_s vdd ibias_s 2u

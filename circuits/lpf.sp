@@ -1,7 +1,8 @@
 .subckt lpf vdd vss vctrl ibias preset0 preset1 tap_mid tap_lo tap_hi
 
-* filter, 12.5 kohm, 150 pf, 0.4 pf
-xr vctrl c1 vss sky130_fd_pr__res_high_po w=1.41 l=53
+* filter, 9.7 kohm, 150 pf, 0.4 pf. r is the loop's 12.5 kohm divided by the regulator's gain
+* of 9/7, so the loop gain and the trim's rd codes stay where they were
+xr vctrl c1 vss sky130_fd_pr__res_high_po w=1.41 l=40.96
 xc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.8 m=83
 xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 

@@ -18,12 +18,23 @@ xr0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xr1 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 10 uA floor load keeps the pass device conducting when the reference stops
 xr2 vrep ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* input pair long for offset, as in the ring's regulator
-xr3 rgate vctrl rtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr4 rmir vrep rtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair long for offset, low threshold for the bottom of the wide window as in the ring's
+* regulator
+xr3 rgate vctrl rtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr4 rmir rfb rtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* feedback divider, vrep = 9/7 of vctrl with the ring regulator's units and ratio
+xrf1 vrep rf1 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrf2 rf1 rfb vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrf3 rfb rf3 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrf4 rf3 rf4 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrf5 rf4 rf5 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrf6 rf5 rf6 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrf7 rf6 rf7 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrf8 rf7 rf8 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrf9 rf8 vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 xr5 rmir rmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr6 rgate rmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pass device, about 80 uA average with 0.3 V across it at 1.71 V and vctrl 1.39 V
+* pass device, about 100 uA average with 0.22 V across it at 1.71 V and the wide window's top
 xr7 vrep rgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr8 vrep rgate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * each reference edge draws about 0.5 pC from vrep within a nanosecond; 12 pF of gate holds the

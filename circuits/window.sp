@@ -1,9 +1,11 @@
 .subckt window vdd vss vctrl ibias wide win_hi win_lo tap_mid tap_lo tap_hi
 
-* ladder, about 90 kohm and 20 ua; taps at 0.87, 0.69, 0.6733, 0.64, 0.6067, 0.57, 0.42 of vdd.
+* ladder, about 116 kohm and 15 ua; taps at 0.6767, 0.5367, 0.5237, 0.4978, 0.4719, 0.4434,
+* 0.3267 of vdd, that is 0.87, 0.69, 0.6733, 0.64, 0.6067, 0.57, 0.42 of vdd in vreg terms:
+* the regulator puts 9/7 of vctrl on the ring, and the top segment carries the other 2/7.
 * the wide taps sit outside the narrow ones by the supply and temperature drift of the
 * locked vctrl plus the ladder's own move with vdd. wide poly for matching of the trim taps
-xr_top vdd wide_hi vss sky130_fd_pr__res_high_po w=1.41 l=49.59
+xr_top vdd wide_hi vss sky130_fd_pr__res_high_po w=1.41 l=161.23
 xr_wn wide_hi narrow_hi vss sky130_fd_pr__res_high_po w=1.41 l=69.13
 xr_nt narrow_hi tap_hi vss sky130_fd_pr__res_high_po w=1.41 l=5.30
 xr_mid_hi tap_hi tap_mid vss sky130_fd_pr__res_high_po w=1.41 l=11.81
@@ -39,12 +41,12 @@ cw_ibias ibias vss 3f
 * tail, 1 ua
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, low threshold for the 0.72 v bottom of the wide window, 8 um2 for about
+* input pair, low threshold for the 0.55 v bottom of the wide window (ss), 8 um2 for about
 * 2 mv of offset
 xm1 d1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 o1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* mirror load, low threshold so the pair stays saturated at the 1.64 v top of the wide window
+* mirror load, low threshold so the pair stays saturated at the 1.29 v top of the wide window
 xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -4,7 +4,7 @@ module cspll_ctrl #(
   parameter int DIV_SETTLE     = 6,
   parameter int BAND_SETTLE    = 6,
   parameter int STEER_SETTLE   = 4,
-  parameter int STEER_GAIN     = 47,
+  parameter int STEER_GAIN     = 36,
   parameter int STEER_MAX      = 255,
   parameter int FINE_ENTRY     = 1,
   parameter int FINE_EXIT      = 16,

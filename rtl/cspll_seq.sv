@@ -4,7 +4,7 @@ module cspll_seq #(
   parameter int DIV_SETTLE     = 6,
   parameter int BAND_SETTLE    = 6,
   parameter int STEER_SETTLE   = 4,
-  parameter int STEER_GAIN     = 47,
+  parameter int STEER_GAIN     = 36,
   parameter int STEER_MAX      = 255,
   parameter int FINE_ENTRY     = 1,
   parameter int FINE_EXIT      = 16,
@@ -60,7 +60,7 @@ module cspll_seq #(
   localparam int SEARCH_SETTLE = TRIM_SETTLE > DIV_SETTLE ? TRIM_SETTLE : DIV_SETTLE;
   localparam int GAIN_MIN      = STEER_GAIN / 4 > 1 ? STEER_GAIN / 4 : 1;
   localparam int GAIN_MAX      = STEER_GAIN * 4 < 255 ? STEER_GAIN * 4 : 255;
-  // STEER_GAIN holds at 1000 MHz/V, where dC is 307.2, or 1536 / 5
+  // STEER_GAIN holds where dC is 307.2 (1000 MHz/V on vreg), or 1536 / 5
   localparam int NOMINAL_TRIM  = 1536;
   localparam int TAP_HALFWAY   = 4;
 

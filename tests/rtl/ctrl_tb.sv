@@ -7,18 +7,18 @@ module ctrl_tb;
   real    ref_period   = 20.0;
   real    ring_scale   = 1.0;
   real    rc_tau       = 815.0;
-  real    narrow_half  = 0.15;
+  real    narrow_half  = 0.1167;
   real    steer_scale  = 1.0;
   integer harmonic     = 0;
 
-  localparam real V_MID       = 1.15;
-  localparam real TAP_OFFSET  = 0.06;
-  localparam real WIDE_HALF   = 0.22;
+  localparam real V_MID       = 0.896;
+  localparam real TAP_OFFSET  = 0.0467;
+  localparam real WIDE_HALF   = 0.1711;
   localparam real BAND_RATIO  = 0.95;
   localparam real TOP_HZ      = 900.0e6;
-  localparam real SLOPE       = 1.65;       // relative gain per volt
+  localparam real SLOPE       = 2.121;      // relative gain per volt of vctrl, 9/7 of it on the ring
   localparam real STEER_SLEW  = 26.7e-6;    // volts per ns, 4 uA into 150 pF
-  localparam real STEER_STEP  = 0.05;       // 4 uA through 12.5 kohm
+  localparam real STEER_STEP  = 0.0389;     // 4 uA through 9.71 kohm
   localparam real PRESET_TAU  = 120.0;
   localparam real PULL_TAU    = 300.0;
   localparam real LOCK_IN_HZ  = 1.5e6;
@@ -182,7 +182,7 @@ module ctrl_tb;
     ref_period  = period;
     ring_scale  = scale;
     rc_tau      = tau;
-    narrow_half = 0.15;
+    narrow_half = 0.1167;
     steer_scale = 1.0;
     harmonic    = 0;
     rst_n = 1'b0;
@@ -351,7 +351,7 @@ module ctrl_tb;
 
     // a window narrower than the band spacing: one step from cold start
     start_case(20.0, 1.0, 815.0);
-    narrow_half = 0.02;
+    narrow_half = 0.0156;
     wait_phase(4'd4, 40000.0);
     trim_band = band;
     trim_rd = rd;
@@ -365,7 +365,7 @@ module ctrl_tb;
 
     // drift after the trim with a narrow window: two band steps and rd rescaled
     start_case(20.0, 1.0, 815.0);
-    narrow_half = 0.03;
+    narrow_half = 0.0233;
     wait_phase(4'd4, 40000.0);
     trim_band = band;
     trim_rd = rd;
@@ -380,7 +380,7 @@ module ctrl_tb;
 
     // a third step is refused
     start_case(20.0, 1.0, 815.0);
-    narrow_half = 0.03;
+    narrow_half = 0.0233;
     wait_phase(4'd4, 40000.0);
     ring_scale = 0.80;
     wait_end(80000.0, took);
@@ -392,7 +392,7 @@ module ctrl_tb;
       string name;
       name = side == 0 ? "beyond the low edge" : "beyond the high edge";
       start_case(20.0, 1.0, 815.0);
-      scale_after_search(side == 0 ? -0.165 : 0.165, trim_band);
+      scale_after_search(side == 0 ? -0.1283 : 0.1283, trim_band);
       wait_phase(4'd4, 40000.0);
       trim_rd = rd;
       wait_end(40000.0, took);
@@ -407,7 +407,7 @@ module ctrl_tb;
 
     // predicted inside the edges: no step
     start_case(20.0, 1.0, 815.0);
-    scale_after_search(-0.11, trim_band);
+    scale_after_search(-0.0856, trim_band);
     wait_end(40000.0, took);
     check_lock("inside the low edge", took, trim_band);
     check(dut.steps == 0 && band == trim_band,

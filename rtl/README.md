@@ -33,7 +33,7 @@ Acquisition starts on its own after reset. Its steps are given in the order in w
    - a 32-cycle count with |e| ≤ FINE_ENTRY, vctrl inside the window: the next count is a 128-cycle count, without a push.
    - otherwise a push: steer_up when e < 0 (ring slow), steer_dn when e > 0, for round(|e|·gain/16) cycles after a 32-cycle count or round(|e|·gain/64) after a 128-cycle count, at least 1 and at most STEER_MAX. STEER_SETTLE cycles later the next count starts. It is a 128-cycle count when the last one was and |e| ≤ FINE_EXIT, otherwise a 32-cycle count. So the last measurement before the hand-over is always a 128-cycle count, and the last push is sized from its signed error.
 
-   gain starts at round(STEER_GAIN·307.2/dC) for each acquisition, the push for the measured K_VCO (dC is 307.2 at 1000 MHz/V), within STEER_GAIN/4 to 4·STEER_GAIN. When two counts of the same length follow a push whose error was ADAPT_MIN or more and the new error is more than half the old one, gain is halved if the sign changed and raised by half if it did not, within STEER_GAIN/4 to 4·STEER_GAIN (at most 255). Sixteen pushes without a hand-over end acquisition with a failure.
+   gain starts at round(STEER_GAIN·307.2/dC) for each acquisition, the push for the measured K_VCO (dC is 307.2 at 1000 MHz/V on vreg), within STEER_GAIN/4 to 4·STEER_GAIN. When two counts of the same length follow a push whose error was ADAPT_MIN or more and the new error is more than half the old one, gain is halved if the sign changed and raised by half if it did not, within STEER_GAIN/4 to 4·STEER_GAIN (at most 255). Sixteen pushes without a hand-over end acquisition with a failure.
 6. **Band step.** band − 1 for win_hi or a lock voltage predicted above the window, band + 1 for win_lo or one predicted below it. After BAND_SETTLE cycles a 32-cycle count Ca is taken at the same vctrl, and rd is rescaled as (rd_new + 20) = round((rd_old + 20)·Cb/Ca), clamped to 0 to 31, with Cb the count evaluated before the step (scaled by 1/4 when it was a 128-cycle count). gain is scaled to round(gain·Cb/Ca) within the same limits. Ca is then evaluated as the next steering count, and the push count starts again. A step past band 0 or 15, or a third step in one acquisition, is a failure.
 7. **Hand-over.** track goes high, and after PULLIN_WAIT cycles a 128-cycle count confirms lock when |e| ≤ 1. div_en then goes low, wide high and locked high. A confirming count that misses takes track low again, counts as a push, and is evaluated as a steering count.
 
@@ -96,7 +96,7 @@ The parameters of `cspll_ctrl` are passed down to the sequencer. Waits are in re
 | DIV_SETTLE | 6 | wait after div_en rises before a count |
 | BAND_SETTLE | 6 | wait after a band change before a count |
 | STEER_SETTLE | 4 | wait after a push before a count |
-| STEER_GAIN | 47 | starting push length, in sixteenths of a cycle per count of a 32-cycle error (1 to 63) |
+| STEER_GAIN | 36 | starting push length, in sixteenths of a cycle per count of a 32-cycle error (1 to 63) |
 | STEER_MAX | 255 | longest push |
 | FINE_ENTRY | 1 | largest 32-cycle error that moves on to 128-cycle counts |
 | FINE_EXIT | 16 | largest 128-cycle error that stays with 128-cycle counts |
@@ -107,7 +107,7 @@ The parameters of `cspll_ctrl` are passed down to the sequencer. Waits are in re
 | WIDE_SETTLE | 8 | blanking of the window flags after wide rises (at most 255) |
 | CONFIRM_PERIOD | 4096 | cycles between confirming counts in lock |
 
-STEER_GAIN follows from the steering current. About 4 µA into 150 pF moves vctrl by 26.7 mV/µs, or 0.53 MHz per reference cycle at 1000 MHz/V, and one count of a 32-cycle error is 1.5625 MHz, so a count needs 2.93 cycles of push (47/16). NARROW_LOW and NARROW_HIGH lie between the window ladder's ratios (16.9 and 11.6) and the trip points measured at every corner (17.3 to 17.7 and 12.5 to 12.8).
+STEER_GAIN follows from the steering current. About 4 µA into 150 pF moves vctrl by 26.7 mV/µs. The regulator puts 9/7 of vctrl on the ring, so 1000 MHz/V on vreg is 1286 MHz/V on vctrl, and the push moves the ring by 0.69 MHz per reference cycle. One count of a 32-cycle error is 1.5625 MHz, so a count needs 2.28 cycles of push (36/16). The trim taps lie 7/9 as far apart as the ring's own 120 mV, so dC and the rd code do not change with the regulator's gain, but the push does. NARROW_LOW and NARROW_HIGH lie between the window ladder's ratios (16.9 and 11.6) and the trip points measured at every corner (17.6 to 17.9 and 12.8 to 13.1).
 
 ## Verification
 
@@ -117,7 +117,7 @@ STEER_GAIN follows from the steering current. About 4 µA into 150 pF moves vctr
 | `make reset-test` | `tests/rtl/reset_tb.sv` in Icarus: random X-free inputs, alternating with a crude counting ring that takes the sequencer through every state, a reset at the start and one in mid-run | `unknown_outputs = 0` over 60006 cycles |
 | `make rtl-test` | `tests/rtl/ratio_tb.sv` (13096 rd cases and 15499 push gain cases against integer references of the trim, rescale and gain rules) and `tests/rtl/ctrl_tb.sv` (the logic around a behavioural ring, divider, filter, window and RC timer) | `failures = 0` in both |
 
-The three targets fail when a tool is missing, a simulation does not run to its summary line, or a figure is not zero. `ctrl_tb.sv` covers a cold start at N = 10 to 14, steering gains of 0.4 to 2.5 times nominal, RC counts against ceil(τ/20 ns) and the cs table, RC counts out of range, a 10 MHz reference, a reference above and below every band, one and two band steps with the rd rescale, a band step predicted by the trim beyond either edge and none inside the low edge, a third step, illegal and legal writes of n, an exit from the wide window, a wrong harmonic and a 6 MHz step found by the confirming count, the confirming count switched off, a restart and a reset during acquisition. It checks the frequency error at every hand-over against 0.8 MHz. Lock times in its behavioural ring (K_VCO about 1000 MHz/V, no loop dynamics) are 22.0 to 22.7 µs from reset or restart at N = 10 to 14. They say nothing of the lock time of the model bench.
+The three targets fail when a tool is missing, a simulation does not run to its summary line, or a figure is not zero. `ctrl_tb.sv` covers a cold start at N = 10 to 14, steering gains of 0.4 to 2.5 times nominal, RC counts against ceil(τ/20 ns) and the cs table, RC counts out of range, a 10 MHz reference, a reference above and below every band, one and two band steps with the rd rescale, a band step predicted by the trim beyond either edge and none inside the low edge, a third step, illegal and legal writes of n, an exit from the wide window, a wrong harmonic and a 6 MHz step found by the confirming count, the confirming count switched off, a restart and a reset during acquisition. It checks the frequency error at every hand-over against 0.8 MHz. Lock times in its behavioural ring (K_VCO about 1000 MHz/V on vreg, 9/7 of that on vctrl, no loop dynamics) are 21.9 to 22.4 µs from reset or restart at N = 10 to 14. They say nothing of the lock time of the model bench.
 
 `tests/faults/logic_handover.patch` widens the hand-over test to ±8 counts, and `make rtl-test` fails on it.
 
