@@ -33,11 +33,13 @@ xcf2 fb vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4 gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pass device, 1.6 ma at 0.3 v drop from a gate above the input pair headroom
+* pass device, 1.9 ma at 0.22 v drop with its gate at 0.85 v: band 0 at the top of the wide
+* window at ss
 xmp vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=48 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* miller compensation and output decoupling
-xcc vreg gate sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* miller compensation, twice the area of the unity-gain regulator's for the wider pair's gm,
+* and output decoupling
+xcc vreg gate sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcl vreg vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * disable: tail off, pass gate high, vreg low
@@ -49,5 +51,6 @@ xmdis vreg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 cw_gate gate vss 5f
 cw_mirror mirror vss 2f
 cw_tail tail vss 2f
+cw_fb fb vss 2f
 cw_vreg vreg vss 20f
 .ends ldo

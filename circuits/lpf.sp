@@ -70,8 +70,8 @@ xm_hd sp late_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=8 ad=2.9 as=2.9 pd
 xm_ld x x sp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=3 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm_lo o x sp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=3 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* output switch inside the loop, so its 0.7 kohm only adds a far pole; low threshold
-* because a standard pfet barely conducts at 1.03 v slow and cold. while off, o floats at
+* output switch inside the loop, so its resistance only adds a far pole; low threshold
+* because a standard pfet barely conducts at the 0.8 v low tap slow and cold. while off, o floats at
 * c1 and the switch carries only junction leakage: a follower from the selected tap holds
 * the tail near its working level, which keeps the cascodes hard off. c1 takes the four
 * shared inner strips of the eight fingers

@@ -1,0 +1,40 @@
+# Regulator gain of 9/7
+
+## Design
+
+The regulator now puts vreg = α·vctrl on the ring, with α = 9/7 (1.286) set by a divider of nine equal res_high_po units (w = 1.41 µm, about 10 kΩ each) from vreg to vss, the feedback input taken two units below vreg. A 7 to 2 pair of MIM capacitors across the same two parts keeps the divider's ratio flat above its own corner, so it adds no pole inside the regulator's loop. The divider draws 13 to 18 µA, about 1 % of the ring. The pulse generator's replica regulator has the same divider, so vrep follows vreg and T_P keeps its ratio to half the ring period.
+
+The window ladder is the previous one with a longer top segment, so every tap lies at 7/9 of its former share of vdd and keeps its vreg-equivalent. The filter resistor is 9.71 kΩ, the former 12.5 kΩ divided by α, and C1 and C2 are unchanged.
+
+| node | share of vdd in vctrl | in vreg terms |
+|---|---|---|
+| wide_hi | 0.6767 | 0.870 |
+| narrow_hi | 0.5367 | 0.690 |
+| tap_hi | 0.5237 | 0.673 |
+| tap_mid | 0.4978 | 0.640 |
+| tap_lo | 0.4719 | 0.607 |
+| narrow_lo | 0.4434 | 0.570 |
+| wide_lo | 0.3267 | 0.420 |
+
+## Why a gain, and why 9/7
+
+A lock at the top of the narrow window that drifts to 1.71 V and 125 °C reaches about 0.86·vdd, 1.47 V, where the V/I converter's output stage loses its compliance. Three ways out were weighed.
+
+- Mending the V/I output stage. Its pmos source units sit 0.47 V below vdd and their cascodes need more above the output, so an output at 1.47 V with vdd at 1.71 V leaves them nothing. Units at a lower overdrive would fit, but for the same area they carry more current mismatch, and that matching sets the filter-node current error.
+- Moving the windows down without gain lowers vreg with vctrl. Band 0 at the narrow top at ss is the ring's fastest point and holds range_high. It scales with vreg, so every 10 mV taken off the top costs about 1 % of range_high, and the ss margin against wiring is already small.
+- A regulator with gain keeps vreg, and so the ring's range, exactly where it was and moves only vctrl down. The highest locked vctrl falls from 1.47 V to 1.15 V at 1.71 V.
+
+The gain is limited from above by the bottom of the wide window, which falls to 0.327·vdd, 0.62 V at ff (1.89 V, -40 °C). The regulator's input pair, the window comparators and the V/I output must all work there. 9/7 puts the wide window's top at 1.16 V at 1.71 V and its bottom at 0.62 V at 1.89 V. It is a ratio of two small whole numbers of one resistor unit, so the regulator and its replica match by layout rather than by trimming.
+
+## Regulator
+
+The input pair is nfet_01v8_lvt, four fingers of 8/1 µm a side, on a tail four times as wide as before, so that the pair and the tail share the 0.62 V at the bottom of the wide window at ff. At that point the tail keeps only about 80 mV and leaves saturation, and the regulator still holds vreg/vctrl within 0.3 %. The wider pair has about three times the transconductance of the former 4/2 µm pair, so the Miller capacitor has twice its area (16 by 16 µm) to keep the peaking of the unity-gain regulator. The pass device was left at 240 µm, because it holds regulation with 0.22 V across it at the top of the wide window in band 0 at ss.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+
+## Loop gain and the logic
+
+The ring's gain per volt of vctrl rises by α. The trim taps lie 7/9 as far apart as before, so the counts between them, dC, and with them the rd codes the trim picks, are the same as before for the same ring. The loop gain is brought back by the filter resistor rather than by G_VI. A smaller G_VI would raise the static phase offset that each nanoampere of filter-node current error costs by α, and would move the V/I converter's lead zero, whereas a smaller R leaves both alone. The cost is that the filter zero moves up by α, from 85 to 109 kHz, which takes about 1° of phase margin at f_u = 1.45 MHz. The C2 pole moves from 32 to 41 MHz.
+
+A steering push moves vctrl by the same voltage as before, so it now moves the ring α times as far for each cycle of push, while dC, from which the logic sizes the push, is unchanged. STEER_GAIN is therefore 36 instead of 47. The logic's other constants (the trim gain of 819.2, NARROW_LOW and NARROW_HIGH in sixteenths of the tap span, PRESET_SETTLE) are ratios to the tap span or times and stay as they were.
