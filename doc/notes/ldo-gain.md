@@ -28,13 +28,27 @@ The gain is limited from above by the bottom of the wide window, which falls to 
 
 ## Regulator
 
-The input pair is nfet_01v8_lvt, four fingers of 8/1 µm a side, on a tail four times as wide as before, so that the pair and the tail share the 0.62 V at the bottom of the wide window at ff. At that point the tail keeps only about 80 mV and leaves saturation, and the regulator still holds vreg/vctrl within 0.3 %. The wider pair has about three times the transconductance of the former 4/2 µm pair, so the Miller capacitor has twice its area (16 by 16 µm) to keep the peaking of the unity-gain regulator. The pass device was left at 240 µm, because it holds regulation with 0.22 V across it at the top of the wide window in band 0 at ss.
+The input pair is nfet_01v8_lvt, four fingers of 8/1 µm a side, on a tail four times as wide as before, so that the pair and the tail share the 0.62 V at the bottom of the wide window at ff. At that point the tail keeps only about 75 mV and leaves saturation, and the regulator still holds vreg/vctrl within 0.5 % (regulator input note). The wider pair has about three times the transconductance of the former 4/2 µm pair, so the Miller capacitor has twice its area (16 by 16 µm) to keep the peaking of the unity-gain regulator. The pass device was left at 240 µm, because it holds regulation with 0.22 V across it at the top of the wide window in band 0 at ss.
 
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
+The figures are from the ring_vctrl bench, except the bandwidth, which comes from scratch ac runs of the regulator into a resistor that draws the ring's current at the bottom, middle and top of the wide window, with 1 pF.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vctrl at the wide window's top | 1.222 V | 1.161 V | 1.283 V |
+| ring current there, band 0 | 2.63 mA | 1.87 mA | 3.66 mA |
+| pass device drop there | 232 mV | 218 mV | 246 mV |
+| vreg/vctrl against 9/7 there | -0.22 % | -0.05 % | -0.39 % |
+| vreg against 9/7 of vctrl at 600 MHz | +0.52 mV | +2.73 mV | -0.86 mV |
+| regulator current with its divider | 61 µA | 59 µA | 64 µA |
+| K_VCO at 600 MHz, per volt of vctrl | 1385 MHz/V | 1406 MHz/V | 1296 MHz/V |
+| 100 mV step on vreg, 10 to 90 % | 5.3 ns | 6.7 ns | 4.5 ns |
+| its overshoot | 5.1 % | 3.4 % | 6.6 % |
+| lowest -3 dB bandwidth over the wide window | 70 MHz | 48 MHz | 90 MHz |
 
 ## Loop gain and the logic
 
-The ring's gain per volt of vctrl rises by α. The trim taps lie 7/9 as far apart as before, so the counts between them, dC, and with them the rd codes the trim picks, are the same as before for the same ring. The loop gain is brought back by the filter resistor rather than by G_VI. A smaller G_VI would raise the static phase offset that each nanoampere of filter-node current error costs by α, and would move the V/I converter's lead zero, whereas a smaller R leaves both alone. The cost is that the filter zero moves up by α, from 85 to 109 kHz, which takes about 1° of phase margin at f_u = 1.45 MHz. The C2 pole moves from 32 to 41 MHz.
+The ring's gain per volt of vctrl rises by α. The trim taps lie 7/9 as far apart as before, so the counts between them, dC, and with them the rd codes the trim picks, are the same as before for the same ring. At tt the taps are 93.3 mV apart (window bench) and K_VCO at 600 MHz is 1385 MHz/V of vctrl (ring_vctrl bench), 129.2 MHz between the taps against 129.5 MHz before (120 mV at 1079 MHz/V), which gives rd = 10 at N = 12 as before.
+
+The loop gain is brought back by the filter resistor rather than by G_VI. G_VI is set by the V/I converter's degeneration resistors, which also set its lead zero, and a smaller G_VI would raise by α the static phase offset that each nanoampere of filter-node current error costs. A smaller R leaves both alone. The cost is that the filter zero moves up by α, from 85 to 109 kHz, which takes about 1° of phase margin at f_u = 1.45 MHz, while the C2 pole moves from 32 to 41 MHz and gives back 0.6°. The zero is then f_u/13 at 1.45 MHz, above the budget's f_u/15, which it meets again for f_u of 1.64 MHz or more.
 
 A steering push moves vctrl by the same voltage as before, so it now moves the ring α times as far for each cycle of push, while dC, from which the logic sizes the push, is unchanged. STEER_GAIN is therefore 36 instead of 47. The logic's other constants (the trim gain of 819.2, NARROW_LOW and NARROW_HIGH in sixteenths of the tap span, PRESET_SETTLE) are ratios to the tap span or times and stay as they were.

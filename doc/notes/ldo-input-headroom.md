@@ -2,4 +2,4 @@
 
 With the regulator's gain of 9/7 the bottom of the wide window falls to 0.62 V of vctrl at ff (1.89 V, -40 °C). The first try kept the former nfet_01v8 pair of 4/2 µm, whose gate-source voltage at 20 µA is close to 0.6 V cold, so the tail had nothing left. An nfet_01v8_lvt pair of 8/2 µm still left the tail node at 35 mV at ff and 0.62 V, with the tail deep in triode (scratch runs of the regulator and ring at fixed vctrl).
 
-The pair is now nfet_01v8_lvt, four fingers of 8/1 µm a side, on a tail of eight 8/1 µm fingers (a 2-finger diode, so still four times the bias). The tail node sits at 78 mV at ff and 0.61 V and the tail is still below saturation there, but vreg/vctrl holds within 0.3 % of 9/7 at the bottom of the wide window at tt, ss and ff, and within 0.2 % from mid-window to the top.
+The pair is now nfet_01v8_lvt, four fingers of 8/1 µm a side, on a tail of eight 8/1 µm fingers (a 2-finger diode, so still four times the bias). The tail node sits at 72 to 78 mV at 0.325·vdd at tt, ss and ff, and the tail is still below saturation there, but vreg/vctrl holds within +0.5 % of 9/7 at that point, and within -0.43 to +0.23 % from mid-window to 0.682·vdd (scratch runs of the regulator and ring in band 0 at fixed vctrl, 40 ns each).
