@@ -34,7 +34,7 @@ xrf8 rf7 rf8 vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 xrf9 rf8 vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 xr5 rmir rmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr6 rgate rmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pass device, about 100 uA average with 0.22 V across it at 1.71 V and the wide window's top
+* pass device: vrep within 0.4 % of 9/7 of vctrl with 0.23 V across it at the wide window's top at ss
 xr7 vrep rgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr8 vrep rgate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * each reference edge draws about 0.5 pC from vrep within a nanosecond; 12 pF of gate holds the

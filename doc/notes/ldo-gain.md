@@ -52,3 +52,20 @@ The ring's gain per volt of vctrl rises by α. The trim taps lie 7/9 as far apar
 The loop gain is brought back by the filter resistor rather than by G_VI. G_VI is set by the V/I converter's degeneration resistors, which also set its lead zero, and a smaller G_VI would raise by α the static phase offset that each nanoampere of filter-node current error costs. A smaller R leaves both alone. The cost is that the filter zero moves up by α, from 85 to 109 kHz, which takes about 1° of phase margin at f_u = 1.45 MHz, while the C2 pole moves from 32 to 41 MHz and gives back 0.6°. The zero is then f_u/13 at 1.45 MHz, above the budget's f_u/15, which it meets again for f_u of 1.64 MHz or more.
 
 A steering push moves vctrl by the same voltage as before, so it now moves the ring α times as far for each cycle of push, while dC, from which the logic sizes the push, is unchanged. STEER_GAIN is therefore 36 instead of 47. The logic's other constants (the trim gain of 819.2, NARROW_LOW and NARROW_HIGH in sixteenths of the tap span, PRESET_SETTLE) are ratios to the tap span or times and stay as they were.
+
+## Benches with the gain
+
+| bench | figure | tt | ss | ff |
+|---|---|---|---|---|
+| ring | range_low, range_high | 295.5, 1092.5 MHz | 194.8, 784.0 MHz | 461.3, 1486.7 MHz |
+| ring | band overlap | 79.5 % | 77.9 % | 81.2 % |
+| pulsegen | T_P against half the period, N = 10, 12, 14 | 1.007, 1.002, 0.996 | 0.995, 0.988, 0.970 | 1.021, 1.021, 1.016 |
+| pulsegen | after supply and temperature drift | -0.7 to +1.1 % | -2.1 to +0.1 % | +1.1 to +1.9 % |
+| window | narrow trip points, share of vdd | 0.4404, 0.5397 | 0.4402, 0.5399 | 0.4407, 0.5395 |
+| window | wide trip points, share of vdd | 0.3236, 0.6791 | 0.3232, 0.6796 | 0.3239, 0.6793 |
+| acquisition | preset settling | 0.26 µs | 0.36 µs | 0.19 µs |
+| acquisition | trim step error | -0.25 % | -0.33 % | -0.22 % |
+| acquisition | leakage at the wide window's edges | 11.0 pA | 12.8 pA | 11.5 pA |
+| acquisition | count error, window order | 0, 1 | 0, 1 | 0, 1 |
+
+Before the change the ring bench gave 296 and 1091 MHz at tt, 194 and 783 MHz at ss and 462 and 1485 MHz at ff, and T_P against half the period was 0.993 to 1.018 over the three corners. The replica regulator holds vrep within -0.47 to -0.15 % of 9/7·vctrl at the bottom, middle and top of the wide window at ss and ff with the reference running (scratch runs of the pulse generator in band 0), so T_P moves by less than 0.5 %.
