@@ -68,4 +68,4 @@ A steering push moves vctrl by the same voltage as before, so it now moves the r
 | acquisition | leakage at the wide window's edges | 11.0 pA | 12.8 pA | 11.5 pA |
 | acquisition | count error, window order | 0, 1 | 0, 1 | 0, 1 |
 
-Before the change the ring bench gave 296 and 1091 MHz at tt, 194 and 783 MHz at ss and 462 and 1485 MHz at ff, and T_P against half the period was 0.993 to 1.018 over the three corners. The replica regulator holds vrep within -0.47 to -0.15 % of 9/7·vctrl at the bottom, middle and top of the wide window at ss and ff with the reference running (scratch runs of the pulse generator in band 0), so T_P moves by less than 0.5 %.
+Before the change the ring bench gave 296 and 1091 MHz at tt, 194 and 783 MHz at ss and 462 and 1485 MHz at ff, and T_P against half the period was 0.993 to 1.018 over the three corners. The replica regulator holds vrep within -0.47 to -0.15 % of 9/7·vctrl at the bottom, middle and top of the wide window at ss and ff with the reference running (scratch runs of the pulse generator in band 0). T_P against half the period rose by 0.3 to 0.4 % at every corner and N.
