@@ -45,14 +45,14 @@ xm_m1 pd2 nd1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.
 xm_d2 pd2 pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_c2 pd2 late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_m2 nd3 pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_d3 nd3 nd3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_d3 nd3 nd3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_c3 nd3 late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_tail tail nd3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_tail tail nd3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * buffer: c1 is both the load and the inverting input, so c1 itself compensates the loop.
 * w/l = 200 gives about 2 ms at 160 ua, a time constant of 60 to 90 ns on c1
-xm_in_p d1 ref tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm_in_n d2 c1 tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_in_p d1 ref tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_in_n d2 c1 tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cascodes, gate held a replica gate-source voltage plus 0.2 v (40 ua, 5 kohm) above the
 * tail so the input pair keeps 0.2 v across it at every tap and corner. 40 ua charges the
@@ -76,8 +76,12 @@ xm_lo o x sp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=3 m=24 ad=2.9 as=2.9 pd=20.5
 * the tail near its working level, which keeps the cascodes hard off. c1 takes the four
 * shared inner strips of the eight fingers
 xm_out o sw_b c1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 m=8 ad=2.175 as=1.74 pd=15.36 ps=12.29
+* the taps now sit as low as 0.8 v, where the pfet alone passes only a few ua slow and cold:
+* an nfet beside it carries the low taps. short and narrow, so its channel charge at release
+* stays under 10 fc
+xm_out_n o on c1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_hold_sw hold late_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_hold hold ref tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_hold hold ref tail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * r bypass, so vctrl follows c1 while presetting
 xtg_r vdd vss c1 vctrl on on_b lpf_tg w=1
