@@ -63,9 +63,9 @@ A steering push moves vctrl by the same voltage as before, so it now moves the r
 | pulsegen | after supply and temperature drift | -0.7 to +1.1 % | -2.1 to +0.1 % | +1.1 to +1.9 % |
 | window | narrow trip points, share of vdd | 0.4404, 0.5397 | 0.4402, 0.5399 | 0.4407, 0.5395 |
 | window | wide trip points, share of vdd | 0.3236, 0.6791 | 0.3232, 0.6796 | 0.3239, 0.6793 |
-| acquisition | preset settling | 0.26 µs | 0.36 µs | 0.19 µs |
-| acquisition | trim step error | -0.25 % | -0.33 % | -0.22 % |
-| acquisition | leakage at the wide window's edges | 11.0 pA | 12.8 pA | 11.5 pA |
+| acquisition | preset settling | see below | 0.30 µs | 0.18 µs |
+| acquisition | trim step error | see below | -0.25 % | -0.20 % |
+| acquisition | leakage at the wide window's edges | see below | 40.8 pA | 10.9 pA |
 | acquisition | count error, window order | 0, 1 | 0, 1 | 0, 1 |
 
-Before the change the ring bench gave 296 and 1091 MHz at tt, 194 and 783 MHz at ss and 462 and 1485 MHz at ff, and T_P against half the period was 0.993 to 1.018 over the three corners. The replica regulator holds vrep within -0.47 to -0.15 % of 9/7·vctrl at the bottom, middle and top of the wide window at ss and ff with the reference running (scratch runs of the pulse generator in band 0). T_P against half the period rose by 0.3 to 0.4 % at every corner and N.
+The acquisition figures are with the preset buffer of the lower-taps note. Before the change the ring bench gave 296 and 1091 MHz at tt, 194 and 783 MHz at ss and 462 and 1485 MHz at ff, and T_P against half the period was 0.993 to 1.018 over the three corners. The replica regulator holds vrep within -0.47 to -0.15 % of 9/7·vctrl at the bottom, middle and top of the wide window at ss and ff with the reference running (scratch runs of the pulse generator in band 0). T_P against half the period rose by 0.3 to 0.4 % at every corner and N.
