@@ -68,4 +68,4 @@ A steering push moves vctrl by the same voltage as before, so it now moves the r
 | acquisition | leakage at the wide window's edges | 10.4 pA | 40.8 pA | 10.9 pA |
 | acquisition | count error, window order | 0, 1 | 0, 1 | 0, 1 |
 
-The acquisition figures are with the preset buffer of the lower-taps note. A model bench run at tt, with the model bench's own window ramp, ring deck and regulator gain check moved to the new window in a scratch copy, gave a bandwidth of 1.73 to 1.81 MHz, 72.8 to 73.0° of phase margin and a lock time of 21.8 to 22.3 µs at N = 10, 12 and 14, with the trim at rd 9, 9 and 11; the co-simulated logic locked at N = 12 in 22.2 µs at rd 10 and through a band step (logic bench cases lock_n12_tt and band_edge with those parameters). Before the change the ring bench gave 296 and 1091 MHz at tt, 194 and 783 MHz at ss and 462 and 1485 MHz at ff, and T_P against half the period was 0.993 to 1.018 over the three corners. The replica regulator holds vrep within -0.47 to -0.15 % of 9/7·vctrl at the bottom, middle and top of the wide window at ss and ff with the reference running (scratch runs of the pulse generator in band 0). T_P against half the period rose by 0.3 to 0.4 % at every corner and N.
+The acquisition figures are with the preset buffer of the lower-taps note. A model bench run at tt, with the model bench's own window ramp, ring deck and regulator gain check moved to the new window in a scratch copy, gave a bandwidth of 1.73 to 1.81 MHz, 72.8 to 73.0° of phase margin and a lock time of 21.8 to 22.3 µs at N = 10, 12 and 14, with the trim at rd 9, 9 and 11 (circuits before the preset buffer change). The co-simulated logic locked at N = 12 in 22.2 µs at rd 10 and through a band step (logic bench cases lock_n12_tt and band_edge with those parameters). Before the change the ring bench gave 296 and 1091 MHz at tt, 194 and 783 MHz at ss and 462 and 1485 MHz at ff, and T_P against half the period was 0.993 to 1.018 over the three corners. The replica regulator holds vrep within -0.47 to -0.15 % of 9/7·vctrl at the bottom, middle and top of the wide window at ss and ff with the reference running (scratch runs of the pulse generator in band 0). T_P against half the period rose by 0.3 to 0.4 % at every corner and N.
