@@ -30,8 +30,8 @@ xrc vdd 0 i_rc rc_start rc_done rccal
 crc rc_done 0 5f
 
 * control voltage through the filter's resistor, band code through 1 kohm
-vset vset 0 1.152
-rset vset vctrl 12.5k
+vset vset 0 0.896
+rset vset vctrl 9.71k
 cset vctrl 0 0.4p
 vb0 bset0 0 0
 vb1 bset1 0 0
@@ -84,7 +84,7 @@ vcs0 cs0 0 0
 vcs1 cs1 0 0
 vcs2 cs2 0 0
 vtrack track 0 {vdd}
-vout out 0 1.15
+vout out 0 0.896
 
 xpg vdd_pg 0 ref_in tp0 tp1 tp2 band0 band1 band2 band3 vctrl i_pg ref_clk p pb pulsegen
 cclk ref_clk 0 30f
@@ -115,7 +115,7 @@ xrd_rep3 rd_n 0 0 cspd_r4
 set num_threads=1
 option noinit
 * only what the measures read
-save v(vdd) v(xcs.st) i(vrt) i(vrdr) v(rc_start) v(rc_done) v(ph3) v(phb3) v(p) v(vin_p) v(vin_n) v(vs_p) v(vs_n) v(vdd_cs) i(vout) i(vpg) i(vcs) i(vvi)
+save v(vdd) v(xcs.st) i(vrt) i(vrdr) v(rc_start) v(rc_done) v(ph3) v(phb3) v(vreg) v(p) v(vin_p) v(vin_n) v(vs_p) v(vs_n) v(vdd_cs) i(vout) i(vpg) i(vcs) i(vvi)
 
 * loop scalars live in the constant plot, so each new tran plot still sees them
 let fband = vector(16)*0
@@ -131,6 +131,7 @@ let secants = 2 - mismatch
 let skip_below = 0.98*mismatch
 let bandn = vector(3)
 let vctrln = vector(3)
+let vregn = vector(3)
 let kpdn = vector(3)
 let offn = vector(3)
 let tpn = vector(3)
@@ -218,8 +219,8 @@ let kick_off[2] = 1
 * r_t and r_d replicas, and the tail current at the operating point
 op
 let vddv = v(vdd)
-* mid-window is the window ladder's tap_mid, 0.64 of vdd
-let vmid = 0.64*vddv
+* mid-window is the window ladder's tap_mid, 0.4978 of vdd
+let vmid = 0.4978*vddv
 let rt_ohm = -1/i(vrt)
 let rd12_ohm = -1/i(vrdr)
 let i_tail_ua = v(xcs.st)/rt_ohm*1e6
@@ -352,9 +353,9 @@ while nidx < ratios
   end
   let v1 = vmid
   let f1 = fband[band]
-  let v2 = vmid - 0.06
+  let v2 = vmid - 0.0467
   if f1 < ftarget
-    let v2 = vmid + 0.06
+    let v2 = vmid + 0.0467
   end
   let n = 0
   while n < secants
@@ -370,6 +371,8 @@ while nidx < ratios
     meas tran tr2 when vd=0 rise=2 td=$&ring_from
     meas tran trl when vd=0 rise=last
     let fnow = floor((trl-tr1)/(tr2-tr1)+0.5)/(trl-tr1)
+    meas tran vreg_avg avg v(vreg) from=$&ring_from to=$&ring_stop
+    let vreg_gain = vreg_avg/vnow
     if n = 0
       let f2 = fnow
       let v3 = v1 + (ftarget-f1)*(v2-v1)/(f2-f1)
@@ -385,6 +388,8 @@ while nidx < ratios
   end
   let bandn[nidx] = band
   let vctrln[nidx] = v3
+  * the ring-shaped source swings to vreg, the regulator's gain times vctrl
+  let vregn[nidx] = v3*vreg_gain
   echo "N $&nnow band $&band vctrl $&v3 V"
   let nidx = nidx + 1
 end
@@ -404,6 +409,7 @@ alter @vref[pulse] = [ 0 $&vddv 1.96n 80p 80p 9.92n 20n ]
 if mismatch = 1
   let band = bandn[0]
   let vnow = vctrln[0]
+  let vswing = vregn[0]
   let tring = 1/(12*50e6)
   let pw = tring/2 - 200p
   let bitv = vddv*(band - 2*floor(band/2))
@@ -458,8 +464,8 @@ if mismatch = 1
 
     let td = 1n + lagnow
     let td = td - tring*floor(td/tring)
-    alter @vrp[pulse] = [ 0 $&vnow $&td 200p 200p $&pw $&tring ]
-    alter @vrn[pulse] = [ $&vnow 0 $&td 200p 200p $&pw $&tring ]
+    alter @vrp[pulse] = [ 0 $&vswing $&td 200p 200p $&pw $&tring ]
+    alter @vrn[pulse] = [ $&vswing 0 $&td 200p 200p $&pw $&tring ]
 
     delete all
     save v(p) v(vin_p) v(vin_n) i(vout)
@@ -513,6 +519,7 @@ while nidx < ratios
   let nnow = nlist[nidx]
   let band = bandn[nidx]
   let vnow = vctrln[nidx]
+  let vswing = vregn[nidx]
   let tring = 1/(nnow*50e6)
   let nwin = 9
   if nnow = 12
@@ -552,8 +559,8 @@ while nidx < ratios
     let td = 1n + lagnow
     let td = td - tring*floor(td/tring)
     let pw = tring/2 - 200p
-    alter @vrp[pulse] = [ 0 $&vnow $&td 200p 200p $&pw $&tring ]
-    alter @vrn[pulse] = [ $&vnow 0 $&td 200p 200p $&pw $&tring ]
+    alter @vrp[pulse] = [ 0 $&vswing $&td 200p 200p $&pw $&tring ]
+    alter @vrn[pulse] = [ $&vswing 0 $&td 200p 200p $&pw $&tring ]
     if n = -1
       tran 10p 8n 0 100p
       meas tran tpr when v(p)=0.9 rise=1

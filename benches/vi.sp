@@ -3,7 +3,7 @@ vi: v/i converter at the detector's common mode, output held at mid-window
 .include circuits/vi.sp
 .include circuits/window.sp
 
-.param cmdrop=0.15 vdiff=0 trk=1 up=0 dn=0 cs=3 vmid=0.643
+.param cmdrop=0.15 vdiff=0 trk=1 up=0 dn=0 cs=3 vmid=0.5
 
 vdd vdd 0 {vdd}
 vbias vb 0 {vdd}
@@ -56,17 +56,17 @@ print i_error_cm_high_na
 
 * ends of the lock window
 alterparam cmdrop=0.15
-alterparam vmid=0.54
+alterparam vmid=0.42
 reset
 op
 let i_error_out_low_na = i(vout)*1e9
 print i_error_out_low_na
-alterparam vmid=0.75
+alterparam vmid=0.5833
 reset
 op
 let i_error_out_high_na = i(vout)*1e9
 print i_error_out_high_na
-alterparam vmid=0.643
+alterparam vmid=0.5
 
 * transconductance from +-10 mV at three common modes
 foreach drop 0.15 0.5 0

@@ -21,11 +21,11 @@ cn vs_n vdd 300f
 
 * loop filter; the inductor only holds the dc level at mid-window
 vmeas out filt 0
-rf filt fc 12.5k
+rf filt fc 9.71k
 cf1 fc 0 150p
 cf2 filt 0 0.4p
 lhold filt hold 1e9
-vhold hold 0 {0.643*vdd}
+vhold hold 0 {0.5*vdd}
 
 vtrack track 0 {vdd}
 vcs0 cs0 0 {vdd*(cs-2*floor(cs/2))}

@@ -25,7 +25,7 @@ rp ep vs_p 100k
 rn en_n vs_n 100k
 
 * out held at mid-window, track high from the start so that out shows every current
-vout out 0 pwl(0 0 1u {0.643*vdd})
+vout out 0 pwl(0 0 1u {0.5*vdd})
 vtrack track 0 pwl(0 0 1u {vdd})
 xvi vdd 0 vs_p vs_n out i_vi track 0 0 vdd vdd 0 vi
 

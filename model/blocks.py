@@ -49,6 +49,8 @@ WINDOW_TOP, WINDOW_BOTTOM = 0.95, 0.15
 
 BIAS_PINS = ("i_cspd", "i_vi", "i_ldo", "i_win", "i_rc", "i_pg", "i_pre")
 BIAS_NOMINAL = (5e-6, 2e-6, 10e-6, 2e-6, 1e-6, 2e-6, 2e-6)
+# vreg over vctrl, the ldo's divider; only the ring's latched starting level uses it
+REGULATOR_GAIN = 9 / 7
 RING_PINS = "band0 band1 band2 band3 ph0 phb0 ph1 phb1 ph2 phb2 ph3 phb3"
 
 
@@ -738,7 +740,7 @@ def ring_lines(session):
         f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}",
         f".param vc={session.mid():.4f} b0=0 b1=0 b2=0 b3=0",
         "vset vset 0 {vc}",
-        "rset vset vctrl 12.5k",
+        "rset vset vctrl 9.71k",
         "cset vctrl 0 0.4p",
     ]
     for k in range(4):
@@ -755,7 +757,8 @@ def ring_lines(session):
         "xrp0 vdd ph3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xrn1 0 phb3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "xrp1 vdd phb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        ".ic v(ph0)=0 v(phb0)=0 v(ph1)={vc} v(phb1)={vc} v(ph2)=0 v(phb2)=0 v(ph3)={vc} v(phb3)={vc}",
+        f".ic v(ph0)=0 v(phb0)=0 v(ph1)={{{REGULATOR_GAIN:.6f}*vc}} v(phb1)={{{REGULATOR_GAIN:.6f}*vc}} "
+        f"v(ph2)=0 v(phb2)=0 v(ph3)={{{REGULATOR_GAIN:.6f}*vc}} v(phb3)={{{REGULATOR_GAIN:.6f}*vc}}",
     ]
     return lines
 

@@ -104,7 +104,7 @@ def load(name, band, track, preset, ref_delay, vctrl):
     lines = [f"cspll loop bench {name}",
              f".include {HEADER}", f".include {NETLIST}", f".include {ROOT / 'circuits' / 'cspll.sp'}"]
     lines += stimulus(band, track, preset, ref_delay)
-    lines.append(initial_state(vctrl, 0.64 * VDD if vctrl is None else vctrl))
+    lines.append(initial_state(vctrl, 0.64 * VDD if vctrl is None else blocks.REGULATOR_GAIN * vctrl))
     # klu: about half the time of the default solver on the whole deck. Device bypass is left
     # off: it saved a third of the time but let the locked phase wander by 100 ps.
     lines += [".options method=trap klu", ".end"]
