@@ -43,6 +43,9 @@ EN_RISE = 0.1e-6
 VI_START_STOP = 20e-6
 VI_FIT_TOLERANCE = 0.1
 VI_ERROR_FLOOR_A = 20e-12
+# a start-up that rings is described by its envelope from 10 nA down to 1 nA
+ENVELOPE_HIGH_A = 10e-9
+ENVELOPE_LOW_A = 1e-9
 HANDOVER_STOP = 4e-6
 WINDOW_RATE = 50e3
 WINDOW_TOP, WINDOW_BOTTOM = 0.95, 0.15
@@ -172,7 +175,8 @@ def decay_start(t, error, t_start, tolerance=VI_FIT_TOLERANCE, floor=VI_ERROR_FL
     """Earliest time after t_start from which error follows one exponential decay to the end,
     within tolerance of itself plus floor: that time, the error there and the time constant.
 
-    The fit must cover at least the last quarter of the span after t_start."""
+    The fit must cover at least the last quarter of the span after t_start. A start-up that
+    rings out instead is described by its envelope (envelope_decay)."""
     t, error = _checked(t, error)
     if not t[0] <= t_start < t[-1]:
         raise BlockError("start outside the waveform")
@@ -185,7 +189,33 @@ def decay_start(t, error, t_start, tolerance=VI_FIT_TOLERANCE, floor=VI_ERROR_FL
             continue
         if misfit <= tolerance and abs(values[k]) > floor:
             return float(grid[k] - t_start), float(values[k]), tau
-    raise BlockError("the error follows no single exponential decay over the last quarter of the run")
+    return envelope_decay(t, error, t_start)
+
+
+def envelope_decay(t, error, t_start, high=ENVELOPE_HIGH_A, low=ENVELOPE_LOW_A):
+    """Start, error and time constant of a start-up that rings out instead of decaying as one
+    exponential: from the last time |error| reaches high, with the error's sign there, and the
+    time constant of the envelope from there to the last time it reaches low.
+
+    The error must end below low for the last quarter of the span after t_start."""
+    t, error = _checked(t, error)
+    after = t >= t_start
+    times, values = t[after], error[after]
+    if times.size < 3:
+        raise BlockError("start outside the waveform")
+    quiet = times >= times[-1] - 0.25 * (times[-1] - t_start)
+    if np.max(np.abs(values[quiet])) >= low:
+        raise BlockError("the error neither decays as one exponential nor rings out below "
+                         f"{low * 1e9:.2g} nA over the last quarter of the run")
+    above_high = np.flatnonzero(np.abs(values) >= high)
+    above_low = np.flatnonzero(np.abs(values) >= low)
+    if above_high.size == 0:
+        raise BlockError(f"the error never reaches {high * 1e9:.2g} nA, so no start-up is seen")
+    start, end = above_high[-1], above_low[-1]
+    if not times[end] > times[start]:
+        raise BlockError("no envelope decay between the two levels")
+    tau = float((times[end] - times[start]) / math.log(high / low))
+    return float(times[start] - t_start), float(math.copysign(high, values[start])), tau
 
 
 def steering(sine, shape):

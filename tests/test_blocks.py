@@ -255,6 +255,26 @@ def test_decay_start_refuses_what_does_not_decay():
         blocks.decay_start(t, np.full(t.size, 30e-9), 0.0)
     with pytest.raises(BlockError):
         blocks.decay_start(t, 100e-9 * np.sin(2 * np.pi * t / 3e-6), 0.0)
+    with pytest.raises(BlockError):
+        blocks.envelope_decay(t, np.full(t.size, 0.5e-9), 0.0)
+
+
+def test_envelope_of_a_start_up_that_rings_out():
+    t = np.linspace(0, 20e-6, 8001)
+    for sign in (1, -1):
+        # 800 nA ringing at 2 us with a 0.5 us envelope from 4 us on
+        ring = sign * 800e-9 * np.exp(-np.clip(t - 4e-6, 0, None) / 0.5e-6) * np.cos(2 * np.pi * (t - 4e-6) / 2e-6)
+        start, value, tau = blocks.decay_start(t, ring, 0.0)
+        # the envelope falls from 800 to 10 nA in 2.19 us; the last peak above 10 nA lies within
+        # half a period of that
+        assert 4e-6 + 2.19e-6 - 1e-6 <= start <= 4e-6 + 2.19e-6
+        assert abs(value) == pytest.approx(10e-9)
+        expected = np.sign(ring[np.flatnonzero(np.abs(ring) >= 10e-9)[-1]])
+        assert np.sign(value) == expected
+        assert 0.5e-6 / 2 < tau < 0.5e-6 * 2
+        # twice the envelope's time constant reads longer
+        slower = sign * 800e-9 * np.exp(-np.clip(t - 4e-6, 0, None) / 1e-6) * np.cos(2 * np.pi * (t - 4e-6) / 2e-6)
+        assert blocks.decay_start(t, slower, 0.0)[2] > 1.4 * tau
     garbled = 100e-9 * np.exp(-t / 3e-6)
     garbled[500] = np.nan
     with pytest.raises(BlockError):
