@@ -2,6 +2,7 @@
 
 import json
 import os
+import resource
 import sys
 import time
 from concurrent.futures import Future, ThreadPoolExecutor
@@ -335,6 +336,7 @@ def step_error(params, band, vlock, start, out_edges, ref_edges):
     # neither loop has quite reached its lock point by the end, and each response is taken
     # from its own last edge, so the model's step is set once more from its first run
     target = step
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     for _ in range(2):
         model_refs, model_offsets = loopmodel.step_response(
             params, N_RATIO, state, start_error, stop + 2 / F_REF, WORK / "step",
@@ -342,6 +344,12 @@ def step_error(params, band, vlock, start, out_edges, ref_edges):
         model_times = model_refs - model_refs[0]
         kept = model_times < times[-1] + 1 / F_REF
         target += step - (model_offsets[0] - model_offsets[kept][-1])
+    # the model thread has ended by now, so every child since is a step run
+    after_runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after_runs.ru_utime + after_runs.ru_stime) - (children.ru_utime + children.ru_stime)
+    simulated = 2 * (stop + 2 / F_REF)
+    print(f"# model step runs: {cpu:.1f} s cpu for {simulated * 1e6:.2f} us, "
+          f"{cpu / (simulated * 1e6):.2f} s cpu per simulated us", flush=True)
     print(f"# phase {start_error * 1e12:.0f} ps at the start, step to {step * 1e12:.0f} ps after "
           f"{first} edges; the model's first offset {(model_offsets[0] - model_offsets[kept][-1]) * 1e12:.0f} ps",
           flush=True)
