@@ -164,6 +164,8 @@ let guess = 0
 let trial = 0
 let fnow = 0
 let vnow = 0
+let vswing = 0
+let vreg_gain = 1
 let v1 = 0
 let f1 = 0
 let v2 = 0
