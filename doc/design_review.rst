@@ -312,3 +312,102 @@ Review of the revised plan
      - A 32-cycle count cannot see 0.78 to 1.56 MHz, so the hand-over count can fail repeatedly.
      - The last steering measurement is a 128-cycle count that sizes the final push.
      - Run: logic bench hand-over cases (count at 128·N+1 handed over, 128·N+2 refused).
+
+Review of the calibrated loop
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - serious
+     - K_PD was read 0.5 ns before each window, the low point of the R_D·C_S decay, while the
+       model and the linear loop use it as the period mean that the V/I converter passes at DC.
+       Every model bandwidth was about a quarter low.
+     - The model bench's detector runs start from a settled operating point and take K_PD as the
+       settled period mean of vs_p − vs_n per radian. At tt and N = 12 it reads 0.1143 V/rad
+       against 0.1014 before, and the detector bench reads 2.4 % above it (model K_PD note).
+     - Run: model bench at tt, ss and ff (model-params runs of this version), bandwidth 2.11 to
+       2.17, 2.15 to 2.27 and 2.02 to 2.10 MHz and phase margin 71.1 to 71.3°, 69.7 to 70.2° and
+       71.1 to 71.4° at N = 10 to 14. Loop bench step_error_pct in the sign-off run.
+   * - T2
+     - serious
+     - The V/I converter settled within 3 nA only 18 to 30 µs after its bias, and the model's
+       cold start took neither that nor the corner's bias start-up nor the hand-over charge.
+     - A buffered gate line for the nmos units, the pf reference closed through a follower and
+       timed slew boosts after the bias arrives; the matched units are unchanged. The model takes
+       bias settling, the V/I error and its decay and the hand-over charge from block runs at the
+       corner.
+     - Run: vi_start bench as its own row at tt, ss and ff (5.7, 7.0 and 5.6 µs after en, limit
+       13 µs); lock_time rows at N = 10 to 14 with the corner's start-up figures.
+   * - T3
+     - serious
+     - The V/I output lost compliance at the top of the wide window (−208 nA at 0.86·vdd at ss).
+     - Regulator with a gain of 9/7 from a res_high_po divider, the replica regulator alike, the
+       window ladder and taps moved down by 7/9 and the filter resistor divided by 9/7, so vreg,
+       the ring's range and the loop gain stay where they were (regulator gain note).
+     - Run: vi bench sweeping out over the ladder's wide window as its own row (vi_compliance);
+       ring_vctrl bench, pass device drop 218 mV and vreg within 0.05 % of 9/7·vctrl at the top of
+       the wide window at ss. Open: at slow-cold the regulator leaves regulation in the last
+       60 mV above the bottom of the wide window.
+   * - T4
+     - serious
+     - T_P against half the period moves once the replica stages are extracted.
+     - Left to the layout of the pulse generator.
+     - Not built.
+   * - T5
+     - serious
+     - The detector's tail-charge cancellation rests on a wire estimate.
+     - Left to the layout of the detector.
+     - Not built.
+   * - T6
+     - moderate
+     - range_high at ss had no margin for an extracted ring's wiring.
+     - Wire estimates from a floorplan of one stage and its band banks; a crossing case with
+       wiring that slows the bare ring by 20 %; nfets at 0.18 µm, latch pfets at 0.3 µm and a
+       2.2 µm band unit (ring floorplan and wired fast-band notes).
+     - Run: ring bench at the crossing corner ss_wiring, 725.3 MHz against 909.8 MHz bare;
+       ring bench at tt, ss and ff.
+   * - T7
+     - moderate
+     - The lead zero was judged against a replica RC, not the detector's own τ.
+     - The vi_ac bench measures the idle detector's R_D·C_S at every rd code and judges the zero
+       against it (row lead_zero_detector); the replica comparison stays as lead_zero.
+     - Run: vi_ac bench at tt, ss and ff. Unmet: −9.9 % at tt and −11.9 % at ss over every rd
+       code, +0.3 to +3.3 % at the codes the loop bench chose; a zero step on rd4 is worked out
+       (−6.6 to +6.7 % at ss) but not built. Listed in signoff/pending.
+   * - T8
+     - serious
+     - No circuit fault moved a row of the model.
+     - The lead-zero fault is replaced by a filter resistor drawn 20.96 µm long instead of
+       40.96 µm, aimed at bandwidth_low through the model bench.
+     - Run: the faults phase of the sign-off run.
+   * - T9
+     - moderate
+     - Bandwidth and phase margin came from a copy of the trim, at N = 10, 12 and 14 only.
+     - The linear loop is evaluated at the codes that the co-simulated logic chose in the cold
+       start, at N = 10 to 14; the bench fails when band or cs differ from the trim (either
+       outcome of a band-search count within one cycle of its threshold) or rd by more than one
+       code.
+     - Run: model bench at tt, ss and ff.
+   * - T10
+     - moderate
+     - The logic bench did not bound the phase error, so a slowly slipping loop passed.
+     - The ring phase against N times the reference stays within ±0.25 cycle over the last µs of
+       every lock case and through each drift ramp.
+     - Run: logic bench, 21 of 21 cases within the bound on the previous parameter files
+       (largest 0.124 cycle on a drift ramp); the sign-off run on this version's files.
+   * - T11
+     - serious
+     - The sign-off took 71 to 76 minutes and 467 CPU-minutes.
+     - Closed-loop rows first; a detector sample measures only the offset (70 to 106 s of CPU
+       against about 280 s, within 1.2 ps of the full deck at seeds 1 to 5); model block runs of
+       364 to 416 s a corner against 820 to 980 s; the loop bench's own model measures only its
+       band and N = 12.
+     - Run: CPU by run of the clean-clone sign-off (README).

@@ -34,7 +34,7 @@ The parameters follow the model parameter file (`model/params/CORNER.json`). The
 - `detector.pole_hz` and `vi.zero_hz` are taken at the cs code `rccal.cs`.
 - `preset.settle_s` is the time in which a 60 mV tap step settles to within 1 mV.
 - `vi.poles_hz` lists one or more poles. The first is placed before the lead zero.
-- `startup` gives the cold start from the corner's own block runs: `bias_settle_s` (en to the bias outputs within 5 %), `vi_error_a` (the V/I converter's output current error at `vi_start_s` after en, positive into the filter), `vi_start_s` (where the converter's own exponential decay begins), `vi_tau_s` (its time constant) and `handover_charge_c` (the charge into the filter when track rises, positive into the filter). Only runs that start from en need this section. A step run starts in track with the start-up behind it.
+- `startup` gives the cold start from the corner's own block runs: `bias_settle_s` (en to the bias outputs within 5 %), `vi_error_a` (the V/I converter's output current error at `vi_start_s` after en, positive into the filter), `vi_start_s` (where the converter's own exponential decay begins or, for a start-up that rings out, where the envelope last reaches 10 nA; vi_error_a is then ±10 nA with the error's sign there and vi_tau_s the envelope's time constant down to 1 nA), `vi_tau_s` (its time constant) and `handover_charge_c` (the charge into the filter when track rises, positive into the filter). Only runs that start from en need this section. A step run starts in track with the start-up behind it.
 - The ring may never run above `divider.max_hz` while div_en is high, or the cold start fails.
 
 A missing key raises KeyError, and a value that is not a positive finite number where one is needed raises ValueError.
@@ -87,9 +87,9 @@ The CPU time of a run grows with the simulated time, as the table shows for N = 
 
 | run | parameters | simulated | accepted points | CPU (s) | CPU per simulated µs (s) |
 |---|---|---|---|---|---|
-| cold start with the logic | committed tt file with the start-up section of the test file | 30 µs | 299 818 | 61.8 | 2.06 |
+| cold start with the logic | previous tt file with the start-up section of the test file | 30 µs | 299 818 | 61.8 | 2.06 |
 | cold start with the logic | `tests/cases/params_tt.json` | 30 µs | 274 232 | 48.2 | 1.61 |
-| step in track | committed tt file | 4 µs | 31 024 | 3.6 | 0.91 |
+| step in track | previous tt file | 4 µs | 31 024 | 3.6 | 0.91 |
 | step in track | `tests/cases/params_tt.json` | 4 µs | 30 779 | 2.9 | 0.73 |
 
 The transistor loop of the loop bench takes 728 to 953 s of CPU time for 0.96 to 1.16 µs, about 760 to 820 s per simulated µs, so the model runs about 400 times faster in a cold start and about 1000 times faster in track. A cold start of the model bench, ended 4 µs after lock, simulates 23.6 to 27.7 µs and took 41 to 50 s (tt, N = 10 to 14). The register reads of `run_logic` add 0.6 % to the time points of a cold start (236 048 against 234 748, N = 12, to 4 µs after lock). The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
@@ -100,19 +100,19 @@ The transistor loop of the loop bench takes 728 to 953 s of CPU time for 0.96 to
 
 The bench prints the figures of every N that ran and then exits with status 1 when a cold start failed, or when the codes of the logic leave the trim's. band, cs and tp must agree with `trim`, and rd must lie within one code of it. The rd tolerance allows for one count of the 128-cycle difference, which flips rd in about half of the cases, and for a capture a count off. A 16-cycle count of the band search has the same ambiguity, since a span of, for example, 175.84 ring cycles closes on 175 or 176 edges depending on the ring's phase at the capture. Where the trim finds a search count within one cycle of its threshold, it follows the other outcome of that count too and lists the codes it leads to under `alternatives`. The logic's codes are then compared with the outcome that has the logic's band, and a band that no outcome reaches fails the bench.
 
-`lock_run` on the committed tt file with the start-up section of `tests/cases/params_tt.json` added gave the following (model, tt, one run for each N):
+The model bench on this version's blocks (the model-params runs that wrote the committed files, model) gave the following.
 
-| N | lock time (µs) | codes of the logic (band, rd, cs, tp) | trim (band, rd) | bandwidth (MHz) | phase margin (°) |
+| corner | N | lock time (µs) | codes of the logic (band, rd, cs, tp) | bandwidth (MHz) | phase margin (°) |
 |---|---|---|---|---|---|
-| 10 | 22.47 | 9, 9, 3, 4 | 9, 9 | 1.823 | 73.15 |
-| 11 | 23.81 | 8, 10, 3, 4 | 7, 8 | 1.794 | 73.26 |
-| 12 | 19.55 | 6, 9, 3, 4 | 6, 9 | 1.778 | 73.32 |
-| 13 | 22.07 | 5, 10, 3, 4 | 5, 10 | 1.809 | 73.20 |
-| 14 | 21.85 | 4, 11, 3, 4 | 4, 11 | 1.860 | 73.00 |
+| tt | 10, 11, 12, 13, 14 | 22.29, 18.15, 24.99, 22.05, 19.23 | (9, 8), (8, 9), (6, 8), (5, 9), (4, 9), cs 3, tp 4 | 2.135, 2.120, 2.113, 2.170, 2.141 | 71.23, 71.28, 71.31, 71.11, 71.21 |
+| ss | 10, 11, 12, 13, 14 | 18.43, 19.83, 19.71, 21.17, 22.29 | (4, 9), (2, 8), (1, 9), (1, 11), (0, 12), cs 1, tp 4 | 2.145, 2.207, 2.250, 2.216, 2.267 | 70.18, 69.92, 69.74, 69.89, 69.67 |
+| ff | 10, 11, 12, 13, 14 | 22.51, 21.89, 20.69, 19.35, 22.47 | (15, 5), (15, 8), (15, 10), (12, 9), (11, 10), cs 6, tp 4 | 2.083, 2.105, 2.023, 2.037, 2.030 | 71.20, 71.14, 71.36, 71.32, 71.34 |
 
-At N = 11 the trim's 16-cycle count of band 8 at the mid tap is 175.84 against a threshold of 176. The floor gives band 7 with rd 8, the logic counted 176 and kept band 8, and its rd of 10 is exactly that of the trim's alternative in band 8. Without the start-up (vi_error_a and handover_charge_c zero, 222 ns bias settling) the same runs gave the same codes and lock times within 0.08 µs. At N = 12 the hand-over charge of −25 fC moves the edge by about 520 ps, which the loop takes back within 0.5 µs, well before locked is asserted.
+The block runs took 364, 398 and 416 s of CPU time at tt, ss and ff, and each cold start 42 to 62 s. At ss and N = 10 the logic kept band 4 on a search count within one cycle of its threshold, where the trim's floor gives band 3, and the bench took it as the trim's alternative.
 
-The model bench at tt (blocks of this version with that start-up section added in a scratch copy) met bandwidth_low, bandwidth_high, phase_margin and lock_time with the same figures as the table, the logic's band 8 at N = 11 taken as the trim's alternative. Its block runs took 736 s of CPU time and its five cold starts 40 to 58 s each, 981 s in all. With `tests/faults/filter_resistor_short.patch` applied to the same copy, the filter resistor measured 8.34 kΩ and the bench gave 1.13 to 1.17 MHz at N = 10 to 14, which misses bandwidth_low, with phase margins of 73.4° and lock times of 19.6 to 22.5 µs (blocks 834 s of CPU time).
+An earlier run on the previous tt file, with the start-up section of `tests/cases/params_tt.json` added, gave the same codes and lock times within 0.08 µs with and without the start-up (vi_error_a and handover_charge_c zero, 222 ns bias settling). There the hand-over charge of −25 fC moved the edge by about 520 ps, which the loop took back within 0.5 µs, well before locked is asserted. The V/I converter of this version settles in 5.6 to 7 µs after en and gives a hand-over charge of −2.9 to +1.7 fC.
+
+With `tests/faults/filter_resistor_short.patch` (the filter resistor drawn 20.96 µm long instead of 40.96 µm), the linear loop on this version's files with R scaled by that ratio gives 1.02 to 1.14 MHz at every corner and N, which misses bandwidth_low. The faults phase of the sign-off runs the model bench itself on the patched copy.
 
 ## Logic bench
 
