@@ -10,7 +10,8 @@ from one stage of a supply-regulated four-stage ring, with no feedback divider a
 buffer in lock. During a window P of about half a VCO period at each reference edge, a switched
 tail current is steered by an nfet_01v8_lvt pair whose gates are ring stage 1, and the charge is
 held on C_S and leaks through R_D between windows. A V/I converter feeds an R-C1-C2 filter, whose
-voltage vctrl sets the regulator that supplies the ring. A TSPC ÷N counter acquires frequency
+voltage vctrl sets the regulator that supplies the ring with vreg = 9/7·vctrl, a gain that keeps
+vctrl inside the V/I converter's output range over the whole loss-of-lock window. A TSPC ÷N counter acquires frequency
 first and is gated off in lock.
 
 ## Block diagram
@@ -194,7 +195,7 @@ combinational from the address. Unused bits and addresses read 0. Failure codes 
 | clk_out | out | output clock into 200 fF |
 | ref_clk | out | buffered reference, the logic's clock |
 | div_out, ds0 to ds5 | out | ÷N output; captured count (ds3..ds0, binary, N down to 1) and Gray wrap count (ds5, ds4) |
-| win_hi, win_lo | out | vctrl above or below the window: 0.693 and 0.567 of vdd (narrow, for acquisition) or 0.873 and 0.416 of vdd (wide, for loss of lock) |
+| win_hi, win_lo | out | vctrl above or below the window: 0.5367 and 0.4434 of vdd (narrow, for acquisition) or 0.6767 and 0.3267 of vdd (wide, for loss of lock) |
 | rc_done | out | replica RC timer has reached its threshold |
 | band0 to band3 | in | ring band, 0 fastest |
 | rd0 to rd4 | in | R_D code, R_D = R_0·(1 + code/20), 32 codes; C_S switches with R_D so that R_D·C_S holds |
