@@ -44,47 +44,62 @@ period at every corner and ratio and through drift after lock.
 
 ## Results
 
-The figures below come from `signoff run signoff/cspll.toml` on a clean clone of this version
-(`.ci/run`, HOME empty), which ended in SIGNOFF OPEN in 76 minutes on 8 cores (lock passed, spec 30 of 36 items, faults
-3 of 3): every item that failed is listed in `signoff/pending`. Every figure is a schematic simulation. Corners are tt (1.8 V, 27 °C), ss
-(1.71 V, 125 °C, slow devices, resistors and capacitors high) and ff (1.89 V, -40 °C, fast, low).
+The figures below come from `signoff run signoff/cspll.toml` in `.ci/run` on a clean clone of this
+version (HOME empty, 8 cores), run A in the cost table below. Its spec phase took 44 minutes and
+failed only on lock_typical_frequency, whose 0.09 ppm signoff took for a figure without its unit's
+prefix, and on the rows listed in `signoff/pending`. The loop bench now declares that figure as
+printed. Every figure is a schematic simulation, and the bandwidth, phase margin and lock time come from
+the model. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, slow devices, resistors and
+capacitors high) and ff (1.89 V, -40 °C, fast, low).
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (slowest band at win_lo) | at most 500 MHz | 295.6 | 194.4 | 461.9 | ring bench |
-| range_high (fastest band at win_hi) | at least 700 MHz | 1090.9 | 783.1 | 1485.3 | ring bench |
-| band_overlap | at least 15 % | 79.3 | 78.0 | 81.0 | ring bench |
-| k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.388 to 0.432 | 0.353 to 0.426 | 0.378 to 0.426 | detector bench |
-| phase_offset_corners | ±50 ps | -2.5 | -10.1 | -1.3 | detector bench |
-| phase_offset (30 samples at tt, 3σ about the mean) | ±50 ps | mean -4.2, σ 6.3, -23.0 to +14.7 | | | detector bench, statistics read from the sample logs |
+| range_low (slowest band at win_lo) | at most 500 MHz | 292.8 | 194.7 | 455.2 | ring bench |
+| range_high (fastest band at win_hi) | at least 700 MHz | 1112.0 | 807.2 | 1507.1 | ring bench |
+| band_overlap | at least 15 % | 80.6 | 78.8 | 82.5 | ring bench |
+| k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.388 to 0.432 | 0.346 to 0.420 | 0.379 to 0.426 | detector bench |
+| phase_offset_corners | ±50 ps | -4.1 | -13.3 | -1.8 | detector bench |
+| phase_offset (30 samples at tt, 3σ about the mean) | ±50 ps | -20.6 to +16.6 | | | detector bench, offset-only samples |
 | duty_cycle_corners | 46 to 54 % | 50.9 | 51.0 | 50.5 | buffer bench |
-| duty_cycle (30 samples at tt, 3σ about the mean) | 46 to 54 % | mean 50.9, σ 0.45, 49.5 to 52.3 | | | buffer bench, statistics read from the sample logs |
-| bandwidth_low, bandwidth_high (N = 10, 12, 14) | 1.5 to 3.5 MHz | 1.82, 1.78, 1.86 | 1.89, 1.87, 1.95 | 1.74, 1.68, 1.69 | model bench |
-| phase_margin (N = 10, 12, 14) | at least 50° | 73.1, 73.3, 73.0 | 72.4, 72.5, 72.1 | 73.1, 73.3, 73.3 | model bench |
-| lock_time (N = 10, 12, 14) | at most 30 µs | 22.5, 19.6, 21.9 | 20.2, 23.1, 22.2 | 24.0, 18.9, 19.0 | model bench with the logic |
-| acquisition rows (count, RC count, settling, trim step, leakage, window order) | own rows | met, RC count 41, settle 0.26 µs | met, 55, 0.34 µs | met, 31, 0.20 µs | acquisition bench |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 3.4 | 7.9 | 11.3 | loop bench |
-| lock_typical_phase, lock_phase | at most 20 ps | 0.77 | 2.2 | 3.8 | loop bench |
-| reference_spur (stretch -35 dBc) | at most -33 dBc | -56.3 | -64.9 | -51.5 | loop bench |
-| power (stretch 5 mW) | at most 9 mW | 2.99 | | | loop bench |
-| model_agreement | at most 20 % | 8.7 | 11.9 | 10.5 | loop bench with the model |
-| lead_zero (every cs code) | own row, ±8 % | 0.3 | 2.0 | -3.2 | vi_ac bench |
+| duty_cycle (30 samples at tt, 3σ about the mean) | 46 to 54 % | 49.5 to 52.3 | | | buffer bench |
+| bandwidth_low, bandwidth_high (N = 10, 11, 12, 13, 14) | 1.5 to 3.5 MHz | 2.13, 2.12, 2.11, 2.17, 2.14 | 2.15, 2.21, 2.25, 2.22, 2.27 | 2.08, 2.10, 2.02, 2.04, 2.03 | model bench, at the logic's codes |
+| phase_margin (N = 10 to 14) | at least 50° | 71.1 to 71.3 | 69.7 to 70.2 | 71.1 to 71.4 | model bench, at the logic's codes |
+| lock_time (N = 10, 11, 12, 13, 14) | at most 30 µs | 22.3, 18.2, 25.0, 22.1, 19.2 | 18.4, 19.8, 19.7, 21.2, 22.3 | 22.5, 21.9, 20.7, 19.4, 22.5 | model bench with the logic |
+| acquisition rows (count, RC count, settling, trim step, leakage, window order) | own rows | met, RC count 41, settle 0.23 µs | met, 55, 0.30 µs | met, 31, 0.18 µs | acquisition bench |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 0.09 | 7.8 | 0.85 | loop bench |
+| lock_typical_phase, lock_phase | at most 20 ps | 0.65 | 2.5 | 3.6 | loop bench |
+| reference_spur (stretch -35 dBc) | at most -33 dBc | -52.8 | -64.0 | -49.9 | loop bench |
+| power (stretch 5 mW) | at most 9 mW | 3.11 | | | loop bench |
+| model_agreement | at most 20 % | 3.0 | 4.6 | 2.1 | loop bench with the model |
+| lead_zero (every cs code, replica RC) | own row, ±8 % | -0.8 | -2.4 | -3.4 | vi_ac bench |
+| lead_zero_detector (every rd code, the detector's own R_D·C_S) | own row, ±8 % | -10.0 | -14.0 | -7.5 | vi_ac bench, unmet, in `signoff/pending` |
+| vi_start (en to the V/I output within 3 nA) | own row, at most 13 µs | 5.7 | 7.0 | 5.6 | vi_start bench |
+| vi_compliance (V/I error over the whole wide window) | own row, at most 3 nA | 0.18 | 1.22 | 0.09 | vi bench |
 | rc_timer_cycles | own row, 24 to 66 | 40.7 | 54.5 | 30.5 | rccal bench |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 of 21 cases fail, 0 unknown | | | logic bench on the committed parameter files |
 | jitter, flow rows | | not built | | | |
 
-In the model bench at tt the V/I converter's lead zero (3.336 MHz) sits on the detector pole (3.341 MHz). In the
-loop bench the trim chose rd 10, 12 and 12, the RC timer cs 3, 1 and 6, and the band search
-bands 6, 1 and 15 at tt, ss and ff. The loop locks at every corner, and the output edge settles
-to within 1.1, 4.2 and 4.2 ps over 0.5 µs at 1.16, 0.96 and 1.16 µs after the step at tt, ss and ff. Both the transistors and the model
+In the loop bench the trim chose rd 9, 10 and 11, the RC timer cs 3, 1 and 6, and the band
+search bands 6, 1 and 15 at tt, ss and ff. The loop locks at every corner, and the output edge
+settles to within 0.8, 2.9 and 4.9 ps over 0.5 µs at 1.16, 1.06 and 2.06 µs after the step. At ff
+the edge overshoots by about 21 ps and returns with a time constant of about 0.5 µs, which the
+model follows (step error 2.1 %); its cause was not traced. Both the transistors and the model
 close the loop at the operating point for eight reference edges and then take a quarter-period
-step of the reference. The model's detector steering follows the measured large-signal shape
-of the detector (quarter-period runs of the detector block), and its response stays within 8.7,
-11.9 and 10.5 % of the transistors' at tt, ss and ff.
+step of the reference, and the model's response stays within 3.0, 4.6 and 2.1 % of the
+transistors' (8.7 to 11.9 % before K_PD was taken as the detector's period mean).
+
+The regulator puts vreg = 9/7·vctrl on the ring, so the highest locked vctrl after drift is
+about 1.16 V at 1.71 V, inside the V/I converter's output range. The window ladder sits at 7/9
+of its former shares of vdd and the filter resistor is 9.71 kΩ, so the ring's range, the
+windows in vreg terms and the loop gain are as before (regulator gain note).
 
 The crossing corners of the specification's ranges are run by `make crossings` and recorded in
-`doc/crossings.rst`. Every block bench works there, and the clock buffer's duty cycle at
-slow-cold spans 47.6 to 51.6 % at 3σ of 30 samples, inside the duty_cycle row.
+`doc/crossings.rst`, which was made on the previous version and not regenerated for this one.
+Of the blocks changed here, the ring bench was run at the four crossing corners and at ss with
+its wire estimates doubled (ss_wiring, 725.3 MHz in the fastest band against 909.8 MHz bare), and
+the filter's preset buffer and the window at slow-cold and fast-hot. At slow-cold the regulator
+holds vreg within 0.7 % of 9/7·vctrl only down to 0.616 V, and is 14 % high at the bottom of the
+wide window (0.556 V), a case that is open (regulator input note).
 
 The loop bench measures the regulated ring in the whole `cspll` deck, takes cs from the replica
 RC timer simulated at the corner, picks the band by a binary search with vctrl held at the mid
@@ -102,7 +117,7 @@ says nothing about random jitter.
 
 ![lock transient](doc/figures/lock_transient_tt.png)
 
-The plot comes from the loop bench at tt (schematic) in the sign-off run of this version, and
+The plot comes from the loop bench at tt (schematic) in run A of this version, and
 `make loop` makes it again. The lower trace is the delay from each reference edge to the next
 clk_out edge, relative to its final value. The first eight edges are the closed-loop lead-in
 from the operating point, and the reference then moves by a quarter VCO period.
@@ -129,21 +144,46 @@ is listed in `signoff/pending`, each with its reason.
 generated files, written by `model/bench.py` from the transistor blocks at each corner through
 `make model-params`, and all five come from this version's blocks.
 
-The whole transistor loop costs about 760 to 820 s of CPU per simulated µs (1002 MOSFETs, 6051
-equations, about 31 s to load), against about 255 s on the first loop. The loop bench therefore
-drives ngspice as a shared library: the band search and the trim taps run in one load, the
-alignment and the lock in a second, and the lock stops once settled. In the sign-off run the lock
-took 929, 728 and 953 s of CPU at tt, ss and ff, with the model's block figures (917 to 964 s) on
-a second core. The model runs a 30 µs cold start with the logic in about 40 s of CPU and a 4 µs
-step in 3 to 4 s (model notes); the two were not timed side by side on one machine load.
+## Cost of the sign-off
 
-The whole sign-off on a clean clone took 76 minutes of wall time on 8 cores: about 3 minutes of
-set-up and unit tests, 73 in the specification's runs and half a minute in the faults, two of
-which are judged by block benches (vi_ac and rccal) and one by the logic testbench. Runs start in the order of the specification's rows, so the
-three loop runs wait 39 minutes behind the model bench, the detector's corners and its 30
-mismatch samples (about 300 s of CPU each), and then take 33 minutes on a fully loaded machine.
-The time steps of a detector sample and what they buy are recorded in
-`doc/notes/detector-bench-cost.md`.
+The table gives the CPU time of every run of run A, the clean-clone `.ci/run` of this version
+whose figures are in the results table (before the freq_error_ppm declaration), sampled from
+/proc every second by `scripts/cpu_by_run.py`, so a process loses at most one second. Run A took
+76 minutes of wall time and 342 CPU-minutes (user and system time of `.ci/run`): 3 minutes of
+set-up and unit tests, 44 in the specification's runs and 30 in the faults. The faults phase ran
+beside a second clone's sign-off (run B) for its whole length.
+
+| bench | tt | ss | ff | samples (30 at tt) |
+|---|---|---|---|---|
+| loop (transistor lock on one thread, the model's blocks and step on a second) | 1592 | 1434 | 2655 | |
+| detector | 973 | 962 | 1113 | 2929 (about 98 s each) |
+| model (blocks and five cold starts) | 646 | 703 | 727 | |
+| acquisition | 436 | 324 | 557 | |
+| ring | 135 | 137 | 115 | |
+| vi_ac, vi, vi_start | 58, 19, 5 | 55, 15, 7 | 61, 33, 8 | |
+| buffer | 3 | 3 | 3 | 87 |
+| rccal | 0 | 0 | 0 | |
+| logic (21 cases, no corners) | 2106 | | | |
+| faults: filter resistor (model bench), rccal capacitor | 688, 1 | 727, 1 | 818 | |
+| make, unit tests, signoff | 136 | | | |
+
+All figures are CPU seconds. The specification's runs sum to 301 CPU-minutes and the faults to
+37, against the 250 CPU-minutes and 40 minutes of wall time aimed at, so neither ceiling is met
+yet. The loop at ff runs 2.06 µs before its edge has settled to 5 ps (1.16 and 1.06 µs at tt and
+ss), the detector's corner runs were not made cheaper, and the faults check gives the filter
+fault's three model benches two cores, so they run in two rounds.
+
+The whole transistor loop costs 863 to 952 s of CPU per simulated µs in run A's lock runs. The
+model's step runs in the same loop benches took 1.2 to 1.5 s per simulated µs, about 650 times
+less, and a 30 µs cold start with the logic takes 42 to 62 s. The loop bench drives ngspice as a
+shared library: the band search and the trim taps run in one load, the alignment and the lock in
+a second, and the lock stops once settled. Its model thread measures only what the step needs
+(the band found by the transistors' search, the detector at N = 12), 106 to 119 s of CPU.
+
+A mismatch sample of the detector bench measures only the offset, in one run of nine reference
+windows, within 1.2 ps of the full deck at seeds 1 to 5 (detector sample offset note). The model
+bench's block runs take 400 to 463 s of CPU a corner in run A, against 898 to 1,037 s before
+(model block cost note).
 
 ## Register map of cspll_ctrl
 
