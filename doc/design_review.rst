@@ -335,7 +335,8 @@ Review of the calibrated loop
        against 0.1014 before, and the detector bench reads 2.4 % above it (model K_PD note).
      - Run: model bench at tt, ss and ff (model-params runs of this version), bandwidth 2.11 to
        2.17, 2.15 to 2.27 and 2.02 to 2.10 MHz and phase margin 71.1 to 71.3°, 69.7 to 70.2° and
-       71.1 to 71.4° at N = 10 to 14. Loop bench step_error_pct in the sign-off run.
+       71.1 to 71.4° at N = 10 to 14. Loop bench in the clean-clone sign-off: step_error_pct 3.0, 4.6
+       and 2.1 % at tt, ss and ff (8.7 to 11.9 % before).
    * - T2
      - serious
      - The V/I converter settled within 3 nA only 18 to 30 µs after its bias, and the model's
@@ -387,7 +388,8 @@ Review of the calibrated loop
      - No circuit fault moved a row of the model.
      - The lead-zero fault is replaced by a filter resistor drawn 20.96 µm long instead of
        40.96 µm, aimed at bandwidth_low through the model bench.
-     - Run: the faults phase of the sign-off run.
+     - Run: the faults phase of the clean-clone sign-off, where the model bench on the patched
+       copy gave 1.03 to 1.11 MHz at tt and ss, so bandwidth_low failed and the fault was caught.
    * - T9
      - moderate
      - Bandwidth and phase margin came from a copy of the trim, at N = 10, 12 and 14 only.
@@ -402,7 +404,8 @@ Review of the calibrated loop
      - The ring phase against N times the reference stays within ±0.25 cycle over the last µs of
        every lock case and through each drift ramp.
      - Run: logic bench, 21 of 21 cases within the bound on the previous parameter files
-       (largest 0.124 cycle on a drift ramp); the sign-off run on this version's files.
+       (largest 0.124 cycle on a drift ramp); 0 of 21 failures in the clean-clone sign-off on this
+       version's files.
    * - T11
      - serious
      - The sign-off took 71 to 76 minutes and 467 CPU-minutes.
@@ -410,4 +413,5 @@ Review of the calibrated loop
        against about 280 s, within 1.2 ps of the full deck at seeds 1 to 5); model block runs of
        364 to 416 s a corner against 820 to 980 s; the loop bench's own model measures only its
        band and N = 12.
-     - Run: CPU by run of the clean-clone sign-off (README).
+     - Run: CPU by run of the clean-clone sign-off (README): 76 minutes and 342 CPU-minutes, of
+       which 44 minutes and 301 CPU-minutes in the specification's runs. Both ceilings are unmet.
