@@ -12,3 +12,10 @@ A 10 µs ramp cannot be followed. The locked loop moves vctrl at most at G_VI·K
 | drift_tt_hot_to_cold | 215 µs | 1.1900 to 1.0836 V | 47.9° | 372 mV | 2 | pass |
 
 Lock held, loss of lock was not flagged and the ring ended within 6 kHz of 600 MHz. The two runs took 448 s and 365 s of ngspice CPU time. The phase written by the model's runs has single samples off by up to 0.9 of a cycle (one at 136.090 µs of a drift run from tt at 1.71 V and -40 °C to the tt file at 1.8 V and 27 °C), so the tracking error is taken as a median over five reference edges.
+
+The figures above are from the parameter files of an earlier version. With the regulator gain of 9/7 and the files of this version, the clean-clone sign-off's logic bench gave the following (model). The phase excursion is the ring phase against N times the reference, bounded to ±0.25 cycle.
+
+| case | band | ramp | vctrl | phase excursion in the ramp | closest threshold | result |
+|---|---|---|---|---|---|---|
+| drift_tt_cold_to_hot | 5 | 73 µs | 0.8474 to 0.8749 V | -0.112 cycle | 264.7 mV | pass |
+| drift_tt_hot_to_cold | 7 | 79 µs | 0.9355 to 0.8929 V | +0.112 cycle | 269.4 mV | pass |
