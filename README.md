@@ -133,12 +133,12 @@ is listed in `signoff/pending`, each with its reason.
 |---|---|
 | `make loop` | sets up `build/venv`, runs the loop bench at tt and writes `doc/figures/lock_transient_tt.png` |
 | `make check` | sets up `build/venv`, runs the unit tests, then `signoff run signoff/cspll.toml` whole, and prints `signoff/pending` |
-
 | `make test` | lints the logic (Yosys read_slang, Verilator), runs its testbenches in Icarus, builds the model (OpenVAF, Verilator through ngspice vlnggen) and runs the Python unit tests |
 | `make model-params` | runs the model bench at tt, ss and ff and at tt with 1.71 V and -40 °C and with 1.89 V and 125 °C, and writes the five files of `model/params` that the logic bench reads |
 | `make blocks` | the block benches at `CORNER` (tt by default) |
 | `make crossings` | the block benches at the crossing corners of `benches/crossings.toml` on `CROSSINGS_CORES` cores (8 by default), recorded in `doc/crossings.rst` |
 | `make slice` | times a 200 ns slice of the transistor loop |
+| `python3 scripts/cpu_by_run.py record OUT.csv --pid PID` | records the CPU time of every run under the project while the process PID (a sign-off) runs; `table OUT.csv` prints it |
 
 `.ci/run` installs what the machine lacks and calls `make check`. The model parameter files are
 generated files, written by `model/bench.py` from the transistor blocks at each corner through
