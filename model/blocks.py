@@ -1242,6 +1242,17 @@ def vi_held(session, vctrl, common, cs):
     ]
 
 
+def held_current(session, name, title, lines, step, stop, max_step):
+    """Current into the held filter node at the operating point, then over a transient."""
+    control = ["op", f"wrdata {name}_final.txt i(vsense)",
+               f"tran {step} {stop:.4g} 0 {max_step}", f"wrdata {name}.txt i(vsense)"]
+    # gear: trap rings on the held output's current by tens of nA from step to step
+    session.run(name, session.deck(title, lines, control, "gear"), [f"{name}_final.txt", f"{name}.txt"])
+    final = float(read_table(session.work / f"{name}_final.txt", 1)[1][0][0])
+    t, (current,) = read_table(session.work / f"{name}.txt", 1)
+    return final, t, current
+
+
 def measure_startup(session, vctrl, drop, cs):
     """Bias start-up time, the V/I converter's start-up error and decay with the bias block
     driving it from en, and the charge it gives the filter when track rises."""
@@ -1260,13 +1271,8 @@ def measure_startup(session, vctrl, drop, cs):
         if pin != "i_vi":
             lines.append(f"xl_{pin} {pin} {pin} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 "
                          "ad=0.58 as=0.58 pd=4.58 ps=4.58")
-    control = ["op", "wrdata vi_final.txt i(vsense)",
-               f"tran 10n {EN_RISE + VI_START_STOP:.4g} 0 50n", "wrdata vi_start.txt i(vsense)"]
-    # gear: trap rings on the held output's current by tens of nA from step to step
-    session.run("vi_start", session.deck("v/i converter start-up from en", lines, control, "gear"),
-                ["vi_final.txt", "vi_start.txt"])
-    final = float(read_table(session.work / "vi_final.txt", 1)[1][0][0])
-    t, (current,) = read_table(session.work / "vi_start.txt", 1)
+    final, t, current = held_current(session, "vi_start", "v/i converter start-up from en", lines,
+                                     "10n", EN_RISE + VI_START_STOP, "50n")
     start, error, tau = decay_start(t, current - final, EN_RISE)
 
     # hand-over: track raised with the v/i settled on its ideal bias, the final current from
@@ -1276,12 +1282,8 @@ def measure_startup(session, vctrl, drop, cs):
         f"vtrack track_src 0 dc {vdd} pwl(0 0 {edge:.4g} 0 {edge + 0.1e-9:.6g} {vdd})",
         "rtrack track_src track 1k",
     ]
-    control = ["op", "wrdata handover_final.txt i(vsense)",
-               f"tran 1n {edge + HANDOVER_STOP:.4g} 0 10n", "wrdata handover.txt i(vsense)"]
-    session.run("handover", session.deck("v/i converter hand-over charge", lines, control, "gear"),
-                ["handover_final.txt", "handover.txt"])
-    final = float(read_table(session.work / "handover_final.txt", 1)[1][0][0])
-    t, (current,) = read_table(session.work / "handover.txt", 1)
+    final, t, current = held_current(session, "handover", "v/i converter hand-over charge", lines,
+                                     "1n", edge + HANDOVER_STOP, "10n")
     charge = handover_charge(t, current, final, edge)
     return {"bias_settle_s": session.bias_settle, "vi_error_a": error, "vi_start_s": start,
             "vi_tau_s": tau, "handover_charge_c": charge}
