@@ -175,7 +175,7 @@ fault's three model benches two cores, so they run in two rounds.
 
 The whole transistor loop costs 863 to 952 s of CPU per simulated µs in run A's lock runs. The
 model's step runs in the same loop benches took 1.2 to 1.5 s per simulated µs, about 650 times
-less, and a 30 µs cold start with the logic takes 42 to 62 s. The loop bench drives ngspice as a
+less, and a cold start with the logic, ended 4 µs after lock, took 42 to 62 s in the model-params runs of this version. The loop bench drives ngspice as a
 shared library: the band search and the trim taps run in one load, the alignment and the lock in
 a second, and the lock stops once settled. Its model thread measures only what the step needs
 (the band found by the transistors' search, the detector at N = 12), 106 to 119 s of CPU.
