@@ -3,7 +3,7 @@ vi: v/i converter at the detector's common mode, output held at mid-window
 .include circuits/vi.sp
 .include circuits/window.sp
 
-.param cmdrop=0.15 vdiff=0 trk=1 up=0 dn=0 cs=3 vmid=0.5
+.param cmdrop=0.15 vdiff=0 trk=1 up=0 dn=0 cs=3 vmid=0.5 rd=31
 
 vdd vdd 0 {vdd}
 vbias vb 0 {vdd}
@@ -23,8 +23,11 @@ vdn steer_dn 0 {vdd*dn}
 vcs0 cs0 0 {vdd*(cs-2*floor(cs/2))}
 vcs1 cs1 0 {vdd*(floor(cs/2)-2*floor(cs/4))}
 vcs2 cs2 0 {vdd*floor(cs/4)}
+* rd at the top code, both zero steps in
+vrd3 rd3 0 {vdd*(floor(rd/8)-2*floor(rd/16))}
+vrd4 rd4 0 {vdd*floor(rd/16)}
 
-xvi vdd 0 vs_p vs_n out ib track steer_up steer_dn cs0 cs1 cs2 vi
+xvi vdd 0 vs_p vs_n out ib track steer_up steer_dn cs0 cs1 cs2 rd3 rd4 vi
 
 * the window block for its ladder, so that the sweep below follows the wide window's taps
 vwin vdd_win 0 {vdd}

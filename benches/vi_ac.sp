@@ -32,7 +32,7 @@ vcs0 cs0 0 {vdd*(cs-2*floor(cs/2))}
 vcs1 cs1 0 {vdd*(floor(cs/2)-2*floor(cs/4))}
 vcs2 cs2 0 {vdd*floor(cs/4)}
 
-xvi vdd 0 vs_p vs_n out ib track 0 0 cs0 cs1 cs2 vi
+xvi vdd 0 vs_p vs_n out ib track 0 0 cs0 cs1 cs2 rd3 rd4 vi
 
 * Replica of the detector's r_d and c_s units: the res_high_po and mim that the detector
 * uses, so their product follows the detector pole over the corner.
@@ -140,9 +140,20 @@ let rc_rep_tt_ns = 38.92
 let target_tau_ns = 45.5*$s_rcrep/rc_rep_tt_ns
 set s_target = $&target_tau_ns
 
+* Runs 0 to 7 take every cs code at rd code 12, where the replica's 45.5 ns holds. Runs 8 and 9
+* repeat the corner's cs code with the zero steps in, at rd codes 16 and 24.
 set s_worst = 0
-foreach code 0 1 2 3 4 5 6 7
+foreach run 0 1 2 3 4 5 6 7 8 9
+  let runcs = $run
+  let runrd = 12
+  if $run >= 8
+    let runcs = $s_cscode
+    let runrd = 16 + 8*($run - 8)
+  end
+  set code = $&runcs
+  set rdrun = $&runrd
   alterparam cs=$code
+  alterparam rd=$rdrun
   reset
   ac dec 20 1k 30meg
   let worst = $s_worst
@@ -188,17 +199,21 @@ foreach code 0 1 2 3 4 5 6 7
     let p2 = p1
   end
   let tau_ns = 1e9/(2*pi*zero)
-  let err = (tau_ns*(0.64+0.12*3)/(0.64+0.12*$code))/$s_target - 1
-  if abs(err) > abs(worst)
-    let worst = err
+  if $run >= 8
+    set s_ztau_rd$rdrun = $&tau_ns
+  else
+    let err = (tau_ns*(0.64+0.12*3)/(0.64+0.12*$code))/$s_target - 1
+    if abs(err) > abs(worst)
+      let worst = err
+    end
+    set s_worst = $&worst
+    set zero_cs$code = $&zero
+    if $code = $s_cscode
+      set s_ztau = $&tau_ns
+    end
+    set pole1_cs$code = $&p1
   end
-  set s_worst = $&worst
-  set zero_cs$code = $&zero
-  if $code = $s_cscode
-    set s_ztau = $&tau_ns
-  end
-  set pole1_cs$code = $&p1
-  if $code = 3
+  if $run = 3
     let model = (fb0 + fb1*j(fo))/(1 + fa1*j(fo) - fa2*fo*fo)
     let fit_err = vecmax(mag(model/(fx + j(fy)) - 1))*100
     set s_fiterr = $&fit_err
@@ -231,14 +246,18 @@ let pole1_hz_cs4 = $pole1_cs4
 let pole1_hz_cs5 = $pole1_cs5
 let pole1_hz_cs6 = $pole1_cs6
 let pole1_hz_cs7 = $pole1_cs7
+let zero_step_rd16_pct = ($s_ztau_rd16/$s_ztau - 1)*100
+let zero_step_rd24_pct = ($s_ztau_rd24/$s_ztau - 1)*100
+alterparam rd=12
 print zero_hz pole1_hz pole2_hz pole_zeta zero_tau_ns zero_replica_error_pct fit_err_pct
 print zero_hz_cs0 zero_hz_cs1 zero_hz_cs2 zero_hz_cs3 zero_hz_cs4 zero_hz_cs5 zero_hz_cs6 zero_hz_cs7
 print pole1_hz_cs0 pole1_hz_cs1 pole1_hz_cs2 pole1_hz_cs4 pole1_hz_cs5 pole1_hz_cs6 pole1_hz_cs7
+print zero_step_rd16_pct zero_step_rd24_pct
 
 * The detector's own r_d*c_s at every rd code, at the corner's cs code, loaded by the V/I
 * converter's input capacitance at that code: the -45 degree point of the impedance at ds_p.
 * The trim's choice of rd depends on N and the band, which no deck knows, so every code is
-* taken. The lead zero at that cs code is judged against each.
+* taken. The lead zero at that cs code and with that code's steps is judged against each.
 alterparam cs=$s_cscode
 alterparam dcs=$s_cscode
 reset
@@ -267,7 +286,14 @@ foreach rdc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
   let zph = cph(v(ds_p))
   meas ac f45 when zph=-0.785398 cross=1
   let td_ns = 1e9/(2*pi*f45)
-  let derr = $s_ztau/td_ns - 1
+  let ztau = $s_ztau
+  if $rdc >= 16
+    let ztau = $s_ztau_rd16
+  end
+  if $rdc >= 24
+    let ztau = $s_ztau_rd24
+  end
+  let derr = ztau/td_ns - 1
   if abs(derr) > abs($s_derr)
     set s_derr = $&derr
   end
@@ -299,7 +325,9 @@ let detector_tau_max_ns = $s_tdmax
 let detector_tau_rd12_ns = $s_td12
 let cin_corner_ff = $s_cin*1e15
 let zero_tau_corner = $s_ztau
-print zero_error_pct tau_check_pct zero_tau_corner detector_tau_min_ns detector_tau_max_ns detector_tau_rd12_ns cin_corner_ff
+let zero_tau_corner_rd16 = $s_ztau_rd16
+let zero_tau_corner_rd24 = $s_ztau_rd24
+print zero_error_pct tau_check_pct zero_tau_corner zero_tau_corner_rd16 zero_tau_corner_rd24 detector_tau_min_ns detector_tau_max_ns detector_tau_rd12_ns cin_corner_ff
 echo "detector tau by rd code, ns: $td_rd0 $td_rd1 $td_rd2 $td_rd3 $td_rd4 $td_rd5 $td_rd6 $td_rd7 $td_rd8 $td_rd9 $td_rd10 $td_rd11 $td_rd12 $td_rd13 $td_rd14 $td_rd15 $td_rd16 $td_rd17 $td_rd18 $td_rd19 $td_rd20 $td_rd21 $td_rd22 $td_rd23 $td_rd24 $td_rd25 $td_rd26 $td_rd27 $td_rd28 $td_rd29 $td_rd30 $td_rd31"
 alterparam cload=33f
 

@@ -8,7 +8,7 @@ xpulse vdd vss ref_in tp0 tp1 tp2 band0 band1 band2 band3 vctrl i_pg ref_clk p p
 
 * detector, v/i and filter
 xcspd vdd vss p pb ph1 phb1 vs_p vs_n i_cspd rd0 rd1 rd2 rd3 rd4 cs0 cs1 cs2 cspd
-xvi vdd vss vs_p vs_n vctrl i_vi track steer_up steer_dn cs0 cs1 cs2 vi
+xvi vdd vss vs_p vs_n vctrl i_vi track steer_up steer_dn cs0 cs1 cs2 rd3 rd4 vi
 xlpf vdd vss vctrl i_pre preset0 preset1 tap_mid tap_lo tap_hi lpf
 
 * regulated ring

@@ -1,4 +1,4 @@
-.subckt vi vdd vss vs_p vs_n out ibias track steer_up steer_dn cs0 cs1 cs2
+.subckt vi vdd vss vs_p vs_n out ibias track steer_up steer_dn cs0 cs1 cs2 rd3 rd4
 
 * ibias diode, 2 uA, alone on its node so that it settles with the bias block
 xmr ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=20 ad=0.78 as=0.78 pd=6 ps=6
@@ -43,12 +43,12 @@ xm2 f2 vs_n s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 xrs1 s1 mid vss sky130_fd_pr__res_high_po w=0.35 l=400
 xrs2 s2 mid vss sky130_fd_pr__res_high_po w=0.35 l=400
 
-* Lead zero: r_s*c_z = 45.5 ns * m(cs)/m(3), m = 0.64 + 0.12*cs, on the detector's
-* r_d*c_s. Per side, mim of 2 ff/um2 plus the node's own 10 ff: 63 ff fixed, and 15, 29
-* and 57 ff switched by cs0, cs1 and cs2. The switches sit on mid so that their junctions
-* do not load s1 and s2; lvt devices stay on at mid, 1.1 v, in the ss corner.
-xcf1 s1 mid sky130_fd_pr__cap_mim_m3_1 w=5.52 l=5.52
-xcf2 s2 mid sky130_fd_pr__cap_mim_m3_1 w=5.52 l=5.52
+* Lead zero: r_s*c_z = 45.5 ns * m(cs)/m(3), m = 0.64 + 0.12*cs, on the detector's r_d*c_s.
+* Per side, a fixed part (mim, the node's own 10 ff and the idle zero steps' 3 ff below), and
+* 15, 29 and 57 ff switched by cs0, cs1 and cs2. The switches sit on mid so that their
+* junctions do not load s1 and s2; lvt devices stay on at mid, 1.1 v, in the ss corner.
+xcf1 s1 mid sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38
+xcf2 s2 mid sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38
 xca1 s1 xa1 sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56
 xca2 s2 xa2 sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56
 xcb1 s1 xb1 sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67
@@ -61,6 +61,63 @@ xgb1 xb1 cs1 mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xgb2 xb2 cs1 mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgc1 xc1 cs2 mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgc2 xc2 cs2 mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Zero steps on the rd code. The detector's r_d*c_s grows by 7 to 21 % from its lowest to its
+* highest value over the rd codes, most at the top codes, because its fixed load takes a
+* larger share of the pole as r_d grows. The lead capacitor therefore steps up by about 5 % at
+* rd4 (codes 16 to 31) and by as much again at rd4 and rd3 together (codes 24 to 31). Each of
+* the four parts has its own steps, so that a step is the same fraction at every cs code. They
+* are built of 0.78 ff vpp units, because the smallest is well below the smallest mim. An idle
+* step still loads s1 through its floating plate's own 0.4 to 0.6 ff, which takes 0.26 to 0.53
+* ff off the step. The unit counts (6, 1, 2 and 4) allow for it, and the fixed mim part above
+* is smaller by the 3.2 ff that the idle steps put on it.
+xz4f1 z4f1 s1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=6
+xz4f2 z4f2 s2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=6
+xz4a1 z4a1 s1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=1
+xz4a2 z4a2 s2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=1
+xz4b1 z4b1 s1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=2
+xz4b2 z4b2 s2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=2
+xz4c1 z4c1 s1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=4
+xz4c2 z4c2 s2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=4
+xz34f1 z34f1 s1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=6
+xz34f2 z34f2 s2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=6
+xz34a1 z34a1 s1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=1
+xz34a2 z34a2 s2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=1
+xz34b1 z34b1 s1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=2
+xz34b2 z34b2 s2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=2
+xz34c1 z34c1 s1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=4
+xz34c2 z34c2 s2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=4
+* Every step has its own minimum lvt switch to mid, gated by the rd bits and its part's cs
+* bit, so that an idle plate floats alone. Hung on a cs part's switched node instead, each
+* idle step loaded s1 by about 0.6 ff more while that part was off, because an idle switch
+* between two floating nodes near vss still conducts. On, a switch has 4 to 93 kohm (ff to
+* ss) against 10 mohm and more for a step at the zero. Its junction on mid leaks some 12 pa
+* at ss, 125 c, whatever its state; half of the current drawn from mid reaches out, so the
+* sixteen switches add about 0.1 na to the output error there.
+xw4f1 z4f1 rd4 mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw4f2 z4f2 rd4 mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw4a1 z4a1 g4a mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw4a2 z4a2 g4a mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw4b1 z4b1 g4b mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw4b2 z4b2 g4b mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw4c1 z4c1 g4c mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw4c2 z4c2 g4c mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw34f1 z34f1 rd34 mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw34f2 z34f2 rd34 mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw34a1 z34a1 g34a mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw34a2 z34a2 g34a mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw34b1 z34b1 g34b mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw34b2 z34b2 g34b mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw34c1 z34c1 g34c mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw34c2 z34c2 g34c mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* step gates
+xg34 vdd vss rd4 rd3 rd34 vi_and
+xg4a vdd vss rd4 cs0 g4a vi_and
+xg4b vdd vss rd4 cs1 g4b vi_and
+xg4c vdd vss rd4 cs2 g4c vi_and
+xg34a vdd vss rd34 cs0 g34a vi_and
+xg34b vdd vss rd34 cs1 g34b vi_and
+xg34c vdd vss rd34 cs2 g34c vi_and
 
 * Output fold. Only side 2 reaches out, so no mirror carries the signal; side 1 dumps its
 * current to vss through the same cascode so that f1 sits at f2.
@@ -245,3 +302,13 @@ xa a g b s sky130_fd_pr__pfet_01v8 w=4.8 l=20 ad=1.39 as=1.39 pd=10.2 ps=10.2
 xb b g c s sky130_fd_pr__pfet_01v8 w=4.8 l=20 ad=1.39 as=1.39 pd=10.2 ps=10.2
 xc c g s s sky130_fd_pr__pfet_01v8 w=4.8 l=20 ad=1.39 as=1.39 pd=10.2 ps=10.2
 .ends vi_pu
+
+* and gate for the zero steps, minimum size
+.subckt vi_and vdd vss a b y
+xna yb a n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb n b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpa yb a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb yb b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn y yb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp y yb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends vi_and
