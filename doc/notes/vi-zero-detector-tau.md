@@ -18,7 +18,7 @@ Each of the four capacitor parts (fixed, cs0, cs1, cs2) has its own two steps, s
 | ss | 1 | 46.0 / 48.4 / 50.9 | 5.35, 10.69 | -3.0 to +4.4 % | -2.1 to +3.5 % | -4.5 to +1.9 % | -4.5 % (-14.0) |
 | ff | 6 | 45.1 / 47.1 / 49.2 | 4.58, 9.16 | -6.5 to -0.8 % | +0.7 to +2.7 % | +0.9 to +4.3 % | -6.5 % (-7.5) |
 
-The figures come from the vi_ac bench at each corner on this version (schematic). The detector's time constants are those of the previous design within 0.02 ns. The worst code at ff is rd 0, where the detector's time constant is 48.2 ns against 45.4 to 46.9 ns at codes 4 to 15. The steps do not reach it. The steps change the V/I converter's input capacitance, the detector's load in this measurement, by 0.07 fF (32.86 to 32.93 fF at tt), so one load is used for all codes.
+The figures come from the vi_ac bench at each corner on this version (schematic). The detector's time constants are those of the previous design within 0.02 ns. The worst code at ff is rd 0, where the detector's time constant is 48.2 ns against 45.4 to 45.9 ns at codes 4 to 15. The steps do not reach it. The steps change the V/I converter's input capacitance, the detector's load in this measurement, by 0.07 fF (32.86 to 32.93 fF at tt), so one load is used for all codes.
 
 ## Idle steps
 
@@ -34,7 +34,7 @@ Each step now floats alone behind its own switch to mid. The idle steps put abou
 | vi_compliance, rd code 31 (3 nA) | 0.16 nA | 1.34 nA | 0.08 nA | 0.18, 1.22, 0.09 nA | vi |
 | vi_start, rd3 and rd4 high (13 us) | 5.69 us | 6.98 us | 5.63 us | 5.7, 7.0, 5.6 us | vi_start |
 
-The replica comparison stays at rd code 12, where the replica's 45.5 ns holds and both steps are idle, so the steps enter it only through their idle load. Every step switch has a junction on mid that leaks about 12 pA at ss and 125 C in either state, and half of what is drawn from mid reaches out. At ss the output error is 1.32 nA with rd code 0 and 1.34 nA with code 31, against 1.22 nA before the steps. vi_start at ss is 6.98 us with rd3 and rd4 low as well. These are schematic figures of this version.
+The replica comparison stays at rd code 12, where the replica's 45.5 ns holds and both steps are idle, so the steps enter it only through their idle load. Every step switch has a junction on mid that leaks about 12 pA at ss and 125 C in either state, and half of what is drawn from mid reaches out. At ss the output error is 1.32 nA with rd code 0 and 1.34 nA with code 31, against 1.22 nA before the steps. vi_start at ss is 6.98 us with rd3 and rd4 low as well. The vi_start figures were measured on a copy of its bench with rd3 and rd4 tied to vdd, the change that its bench needs for the two new ports. These are schematic figures of this version.
 
 ## Cost
 
