@@ -89,7 +89,7 @@ vout out 0 0.896
 xpg vdd_pg 0 ref_in tp0 tp1 tp2 band0 band1 band2 band3 vctrl i_pg ref_clk p pb pulsegen
 cclk ref_clk 0 30f
 xcs vdd_cs 0 p pb vin_p vin_n vs_p vs_n i_cspd rd0 rd1 rd2 rd3 rd4 cs0 cs1 cs2 cspd
-xvi vdd_vi 0 vs_p vs_n out i_vi track 0 0 cs0 cs1 cs2 vi
+xvi vdd_vi 0 vs_p vs_n out i_vi track 0 0 cs0 cs1 cs2 rd3 rd4 vi
 
 * Breakpoints every 50 ps from 1.9 to 4.1 ns of each reference period, switched on for the
 * detector runs, hold the time step near 10 ps where the charge is sampled. Switched off, it

@@ -27,7 +27,8 @@ rn en_n vs_n 100k
 * out held at mid-window, track high from the start so that out shows every current
 vout out 0 pwl(0 0 1u {0.5*vdd})
 vtrack track 0 pwl(0 0 1u {vdd})
-xvi vdd 0 vs_p vs_n out i_vi track 0 0 vdd vdd 0 vi
+* cs code 3, and rd4 with rd3 high so that every lead capacitor step is in
+xvi vdd 0 vs_p vs_n out i_vi track 0 0 vdd vdd 0 vdd vdd vi
 
 * Gear integration: with trap the current of vout, a source that drives only capacitance,
 * rang from point to point by several nA.

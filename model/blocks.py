@@ -18,6 +18,10 @@ DIVIDER_RATIOS = (10, 14)
 DIVIDER_MARGIN = 1.1
 DIVIDER_STEPS_PER_CYCLE = 20
 RD_CODE = 12
+# the V/I converter's lead zero steps at rd 16 and rd 24; its zero is measured at the first
+# code of each step and the detector's pole at the middle code of each
+ZERO_CODES = (16, 24)
+POLE_CODES = (20, 28)
 TP_CODE = 4
 BANDS = 16
 RING_POINTS = 4
@@ -1144,9 +1148,17 @@ def measure_detector(session, setups, codes, shape_ratio=12, rd_ohm=None):
 
     if shape_ratio not in setups:
         raise BlockError(f"the detector's shape and pole need N = {shape_ratio}")
-    tau = detector_decay(session, setups[shape_ratio], codes, result["vs_drop_v"][str(shape_ratio)], rd_ohm)
+    if rd_ohm is None:
+        raise BlockError("the detector's pole needs R_D")
+    drop = result["vs_drop_v"][str(shape_ratio)]
+    tau = detector_decay(session, setups[shape_ratio], codes, drop, rd_ohm[codes["rd"]])
     result["pole_hz"] = 1 / (2 * np.pi * tau)
     result["k"] = (T_REF - result["tp_s"][str(shape_ratio)]) / tau
+    # the V/I converter's zero steps up at rd 16 and again at rd 24, and the detector's own
+    # time constant grows with R_D, so each range gets its pole from a code inside it
+    for code in POLE_CODES:
+        ranged = detector_decay(session, setups[shape_ratio], dict(codes, rd=code), drop, rd_ohm[code])
+        result[f"pole_hz_rd{code}"] = 1 / (2 * np.pi * ranged)
     return result
 
 
@@ -1154,8 +1166,6 @@ def detector_decay(session, setup, codes, drop, rd_ohm):
     """Time constant of a differential step on vs_p and vs_n with the window shut, the V/I
     converter on them and their common mode held at its drop in operation by two sinks."""
     vdd = session.vdd
-    if rd_ohm is None:
-        raise BlockError("the detector's pole needs R_D")
     sink = drop / rd_ohm
     kick_end = 4.2e-9
     pins = {"p": 0, "pb": 1, "track": 1}
@@ -1165,7 +1175,7 @@ def detector_decay(session, setup, codes, drop, rd_ohm):
         f"vdd vdd 0 {vdd}",
         f"vring ring 0 {setup['vreg'] / 2:.4f}",
         "xcspd vdd 0 p pb ring ring vs_p vs_n i_cspd rd0 rd1 rd2 rd3 rd4 cs0 cs1 cs2 cspd",
-        "xvi vdd 0 vs_p vs_n out i_vi track 0 0 cs0 cs1 cs2 vi",
+        "xvi vdd 0 vs_p vs_n out i_vi track 0 0 cs0 cs1 cs2 rd3 rd4 vi",
         f"vhold out 0 {setup['vctrl']:.4f}",
         f"isink_p vs_p 0 {sink:.6e}", f"isink_n vs_n 0 {sink:.6e}",
         "ikick vs_n vs_p pulse(0 3u 2n 0.1n 0.1n 2n 1)",
@@ -1177,9 +1187,10 @@ def detector_decay(session, setup, codes, drop, rd_ohm):
         control += ["op", f"let sink = sink*{drop:.6f}/({vdd}-(v(vs_p)+v(vs_n))/2)",
                     "alter isink_p dc = $&sink", "alter isink_n dc = $&sink"]
     control += [f"tran 0.1n {kick_end + 32e-9:.4g} 0 0.5n", "wrdata detector_decay.txt v(vs_p) v(vs_n)"]
-    session.run("detector_pole", session.deck("detector decay with the V/I converter", lines, control),
-                ["detector_decay.txt"])
-    t, (vs_p, vs_n) = read_table(session.work / "detector_decay.txt", 2)
+    name = f"detector_pole_rd{codes['rd']}"
+    control[-1] = f"wrdata {name}.txt v(vs_p) v(vs_n)"
+    session.run(name, session.deck("detector decay with the V/I converter", lines, control), [f"{name}.txt"])
+    t, (vs_p, vs_n) = read_table(session.work / f"{name}.txt", 2)
     difference = vs_p - vs_n - (vs_p[0] - vs_n[0])
     return decay_tau(t, difference, kick_end + 10e-9, kick_end + 30e-9)
 
@@ -1188,7 +1199,7 @@ def measure_vi(session, vctrl, drop, cs, taps):
     """Transconductance with its lead zero and poles into the filter, and the steering currents."""
     vdd = session.vdd
     common = vdd - drop
-    pins = bits("cs", cs, 3)
+    pins = dict(bits("cs", cs, 3), rd3=0, rd4=0)
     lines = session.bias({"i_vi"}) + session.levels(pins) + [
         f"vdd vdd 0 {vdd}",
         ".param trk=1 up=0 dn=0",
@@ -1197,7 +1208,7 @@ def measure_vi(session, vctrl, drop, cs, taps):
         f"vtrack track 0 {{trk*{vdd}}}",
         f"vup steer_up 0 {{up*{vdd}}}",
         f"vdn steer_dn 0 {{dn*{vdd}}}",
-        "xvi vdd 0 vs_p vs_n out i_vi track steer_up steer_dn cs0 cs1 cs2 vi",
+        "xvi vdd 0 vs_p vs_n out i_vi track steer_up steer_dn cs0 cs1 cs2 rd3 rd4 vi",
         "vsense out vctrl 0",
         f"vhold hold 0 {vctrl:.4f}",
         "lhold hold vctrl 1meg",
@@ -1208,13 +1219,20 @@ def measure_vi(session, vctrl, drop, cs, taps):
         "cw_vs_p vs_p 0 4f", "cw_vs_n vs_n 0 4f", "cw_vctrl vctrl 0 10f",
     ]
     control = ["ac dec 10 10k 2g", "wrdata vi_ac.txt i(vsense)"]
+    for code in ZERO_CODES:
+        control += [f"alter vset_rd{k} dc = {vdd * bit:.4f}" for k, bit in ((3, code >> 3 & 1), (4, code >> 4 & 1))]
+        control += ["ac dec 10 10k 2g", f"wrdata vi_ac_rd{code}.txt i(vsense)"]
+    control += ["alter vset_rd3 dc = 0", "alter vset_rd4 dc = 0"]
     for name, (track, up, down) in (("up", (0, 1, 0)), ("down", (0, 0, 1)), ("idle", (0, 0, 0))):
         control += [f"alterparam trk={track}", f"alterparam up={up}", f"alterparam dn={down}", "reset",
                     "op", f"wrdata vi_{name}.txt i(vsense)"]
-    outputs = ["vi_ac.txt", "vi_up.txt", "vi_down.txt", "vi_idle.txt"]
+    outputs = ["vi_ac.txt", "vi_up.txt", "vi_down.txt", "vi_idle.txt"] + [f"vi_ac_rd{code}.txt" for code in ZERO_CODES]
     session.run("vi", session.deck("v/i converter into the filter", lines, control), outputs)
     freq, (gain,) = read_table(session.work / "vi_ac.txt", 1, complex_values=True)
     result = vi_figures(freq, gain, VI_FIT_TOP_HZ)
+    for code in ZERO_CODES:
+        ranged = read_table(session.work / f"vi_ac_rd{code}.txt", 1, complex_values=True)
+        result[f"zero_hz_rd{code}"] = vi_figures(ranged[0], ranged[1][0], VI_FIT_TOP_HZ)["zero_hz"]
     result["sign"] = int(np.sign(gain[0].real))
     inside = freq <= VI_FIT_TOP_HZ
     result["response"] = {"freq_hz": list(freq[inside]), "re": list(gain[inside].real),
@@ -1232,11 +1250,11 @@ def vi_held(session, vctrl, common, cs):
     """V/I converter with its inputs shorted at the detector's common mode and its output into
     the filter node held at vctrl; i(vsense) is the current into the filter."""
     vdd = session.vdd
-    return session.levels(bits("cs", cs, 3)) + [
+    return session.levels(dict(bits("cs", cs, 3), rd3=0, rd4=0)) + [
         f"vdd vdd 0 {vdd}",
         f"vin vs_p 0 {common:.4f}",
         "vshort vs_p vs_n 0",
-        "xvi vdd 0 vs_p vs_n out i_vi track 0 0 cs0 cs1 cs2 vi",
+        "xvi vdd 0 vs_p vs_n out i_vi track 0 0 cs0 cs1 cs2 rd3 rd4 vi",
         "vsense out vctrl 0",
         f"vhold vctrl 0 {vctrl:.4f}",
     ]
@@ -1422,7 +1440,7 @@ def check_feedback(detector, vi):
 def loop_blocks(session, ring, grid, taps, setups, rccal, rd):
     """Detector, V/I converter, regulator and filter at the N = 12 point."""
     codes = {"rd": RD_CODE, "cs": rccal["cs"], "tp": TP_CODE}
-    detector = measure_detector(session, setups, codes, 12, rd[RD_CODE])
+    detector = measure_detector(session, setups, codes, 12, rd)
     lock = setups[12]
     vi = measure_vi(session, lock["vctrl"], detector["vs_drop_v"]["12"], rccal["cs"], taps)
     check_feedback(detector, vi)
@@ -1439,6 +1457,7 @@ def detector_params(detector, rd, rccal, setups):
         "kpd_v_per_rad": detector["kpd_v_per_rad"], "rd_code": RD_CODE,
         "r0_ohm": rd[RD_CODE] / (1 + RD_CODE / 20), "rd_ohm": rd,
         "pole_hz": detector["pole_hz"], "k": detector["k"], "tp_s": detector["tp_s"],
+        **{f"pole_hz_rd{code}": detector[f"pole_hz_rd{code}"] for code in POLE_CODES},
         "shape": detector["shape"], "quarter_ratio": detector["quarter_ratio"],
         "cs": rccal["cs"], "tp_code": TP_CODE, "vs_drop_v": detector["vs_drop_v"],
         "band": {str(n): s["band"] for n, s in setups.items()},

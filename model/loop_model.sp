@@ -35,20 +35,21 @@ bcs m_cs 0 v = (0.64 + 0.12*(v(cs0) + 2*v(cs1) + 4*v(cs2)))/m_measured
 * steering fraction steer, which runs from a sine (shape large) to a square
 * (shape small);
 * each side holds C_S dx/dt = i - x/R_D with x the drop from vdd, and
-* R_D*C_S scales with the cs corner step only
+* R_D*C_S scales with the cs corner step and the rd range
 bsteer steer 0 v = tanh(v(sine)/shape)/tanh(1/shape)
-bxp 0 xp i = (v(r_d)*v(win)*0.5*i_t*(1 + v(steer)) - v(xp))/(tau_d*v(m_cs))
+btaud taud 0 v = tau_d*v(m_cs)*(1 + kd16*v(rd4) + kd24*v(rd4)*v(rd3))
+bxp 0 xp i = (v(r_d)*v(win)*0.5*i_t*(1 + v(steer)) - v(xp))/v(taud)
 cxp xp 0 1
-bxn 0 xn i = (v(r_d)*v(win)*0.5*i_t*(1 - v(steer)) - v(xn))/(tau_d*v(m_cs))
+bxn 0 xn i = (v(r_d)*v(win)*0.5*i_t*(1 - v(steer)) - v(xn))/v(taud)
 cxn xn 0 1
 bvsp vs_p 0 v = vdd - v(xp)
 bvsn vs_n 0 v = vdd - v(xn)
 
-* v/i converter: first pole, lead zero on the detector pole (same cs step),
-* then the other poles from viz to vi_out, written with the parameters
+* v/i converter: first pole, lead zero on the detector pole (same cs step and
+* rd4, rd3 steps), then the other poles from viz to vi_out, written with the parameters
 bvi1 0 vi1 i = (v(vs_p) - v(vs_n) - v(vi1))/tau_vi1
 cvi1 vi1 0 1
-bviz viz 0 v = v(vi1) + tau_z*v(m_cs)*(v(vs_p) - v(vs_n) - v(vi1))/tau_vi1
+bviz viz 0 v = v(vi1) + tau_z*v(m_cs)*(1 + kz16*v(rd4) + kz24*v(rd4)*v(rd3))*(v(vs_p) - v(vs_n) - v(vi1))/tau_vi1
 
 * detector current and start-up error while tracking, steering currents otherwise
 bout 0 vctrl i = v(track)*(g_vi*v(vi_out) + v(vi_error)) + (1 - v(track))*(v(steer_up)*i_up - v(steer_dn)*i_dn)

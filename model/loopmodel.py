@@ -264,19 +264,38 @@ def _trim_band(params, ring, n, band, cs, rc_count):
             "rc_count": rc_count, "trim_counts": counts, "band_steps": steps}
 
 
+# the V/I converter's lead zero steps up with rd4 and again with rd4 and rd3, and the
+# detector's pole is measured inside each of those rd ranges
+RD_RANGES = ((24, "_rd24", "_rd28"), (16, "_rd16", "_rd20"), (0, "", ""))
+
+
+def rd_range(rd):
+    """Suffixes of the V/I zero and the detector pole measured in rd's range."""
+    return next((zero, pole) for low, zero, pole in RD_RANGES if rd >= low)
+
+
+def range_factors(params):
+    """Steps of tau_z and tau_d, as shares of their rd 12 values, for rd4 and for rd4 with rd3."""
+    zero = [_positive(params, "vi", "zero_hz" + z) for _, z, _ in reversed(RD_RANGES)]
+    pole = [_positive(params, "detector", "pole_hz" + d) for _, _, d in reversed(RD_RANGES)]
+    return {"kz16": zero[0] / zero[1] - 1, "kz24": zero[0] / zero[2] - zero[0] / zero[1],
+            "kd16": pole[0] / pole[1] - 1, "kd24": pole[0] / pole[2] - pole[0] / pole[1]}
+
+
 # linear loop
 def loop_terms(params, n, codes):
     """Gains, poles and zeros of the phase-domain loop at the given codes."""
     cs_measured = _number(params, "rccal", "cs")
     scale = m_cs(codes["cs"]) / m_cs(cs_measured)
+    zero, pole = rd_range(codes["rd"])
     poles = [float(p) for p in _get(params, "vi", "poles_hz")]
     if not poles or any(not p > 0 for p in poles):
         raise ValueError("vi.poles_hz must list one or more positive poles")
     return {
         "kpd_v_per_rad": kpd(params, n, codes["rd"]),
-        "detector_pole_hz": _positive(params, "detector", "pole_hz") / scale,
+        "detector_pole_hz": _positive(params, "detector", "pole_hz" + pole) / scale,
         "gvi_a_per_v": _positive(params, "vi", "gm_a_per_v"),
-        "vi_zero_hz": _positive(params, "vi", "zero_hz") / scale,
+        "vi_zero_hz": _positive(params, "vi", "zero_hz" + zero) / scale,
         "vi_poles_hz": poles,
         "r_ohm": _positive(params, "filter", "r_ohm"),
         "c1_f": _positive(params, "filter", "c1_f"),
@@ -551,6 +570,7 @@ def _format_params(params, n, f_ref, phase0, library, hooks=None, cold=False):
         "narrow_lo": _number(params, "window", "narrow_lo_v"), "narrow_hi": _number(params, "window", "narrow_hi_v"),
         "wide_lo": _number(params, "window", "wide_lo_v"), "wide_hi": _number(params, "window", "wide_hi_v"),
         "tau_rc": _positive(params, "rccal", "tau_s"),
+        **range_factors(params),
     }
     values.update(start_up_terms(params) if cold else SETTLED_START)
     hook_values, hook_lines = hooks if hooks is not None else _hooks(f_ref, None, None, None, None)

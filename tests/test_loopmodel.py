@@ -470,3 +470,35 @@ def test_band_search_lists_the_other_outcome_of_a_close_count(params):
         else:
             assert len(searched) == 1
             assert loopmodel.code_mismatches(dict(codes, band=codes["band"] ^ 8), codes)[0].startswith("band")
+
+
+@pytest.mark.parametrize("rd, zero, pole", [(0, "", ""), (15, "", ""), (16, "_rd16", "_rd20"),
+                                            (23, "_rd16", "_rd20"), (24, "_rd24", "_rd28"), (31, "_rd24", "_rd28")])
+def test_rd_range_edges(rd, zero, pole):
+    assert loopmodel.rd_range(rd) == (zero, pole)
+
+
+def test_zero_and_pole_follow_the_rd_range(params):
+    codes = {"rd": 12, "cs": params["rccal"]["cs"], "kvco_hz_per_v": 1.2e9}
+    low = loopmodel.loop_terms(params, 12, codes)
+    high = loopmodel.loop_terms(params, 12, dict(codes, rd=24))
+    middle = loopmodel.loop_terms(params, 12, dict(codes, rd=16))
+    assert low["vi_zero_hz"] == pytest.approx(3.5e6)
+    assert middle["vi_zero_hz"] == pytest.approx(3.5e6 / 1.05, rel=1e-6)
+    assert high["vi_zero_hz"] == pytest.approx(3.5e6 / 1.10, rel=1e-6)
+    assert middle["detector_pole_hz"] == pytest.approx(3.5e6 / 1.03, rel=1e-6)
+    assert high["detector_pole_hz"] == pytest.approx(3.5e6 / 1.09, rel=1e-6)
+
+
+def test_range_factors_are_the_time_constant_steps(params):
+    factors = loopmodel.range_factors(params)
+    assert factors["kz16"] == pytest.approx(0.05, abs=1e-6)
+    assert factors["kz24"] == pytest.approx(0.05, abs=1e-6)
+    assert factors["kd16"] == pytest.approx(0.03, abs=1e-6)
+    assert factors["kd24"] == pytest.approx(0.06, abs=1e-6)
+
+
+def test_missing_range_zero_fails(params):
+    del params["vi"]["zero_hz_rd24"]
+    with pytest.raises(KeyError, match="vi.zero_hz_rd24"):
+        loopmodel.range_factors(params)

@@ -42,4 +42,4 @@ The two extra fits of the zero add about 2 % to the vi_ac bench: 86.8 s of CPU b
 
 ## Loop model
 
-The behavioural loop model takes one V/I zero per corner (at rd code 12) and one detector pole (at rd code 12). It therefore holds neither the zero steps nor the detector's growth with rd.
+The behavioural loop takes the V/I converter's zero at rd codes 12, 16 and 24 and the detector's pole at rd codes 12, 20 and 28, each from the corner's own block runs, and uses the pair of its rd range (0 to 15, 16 to 23, 24 to 31) in the linear loop and in the transient model, where both time constants step with rd4 and with rd4 and rd3 together. Within a range the model's pole stays at the value of the code it was measured at, while the detector's own time constant still moves across the range, as the spread of the errors within each range in the table above shows.
