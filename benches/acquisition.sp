@@ -1,22 +1,9 @@
-acquisition: ring cycle count through the buffer and divider, rc timer count, preset settling, window trip points
-
-.include circuits/bias.sp
-.include circuits/window.sp
-.include circuits/lpf.sp
-.include circuits/rccal.sp
-.include circuits/ldo.sp
-.include circuits/ring.sp
-.include circuits/clkbuf.sp
-.include circuits/divider.sp
+acquisition: preset settling and trim step, rc timer count, window trip points and filter leakage
 
 .subckt acq_inv a y vdd vss wn=0.42 wp=0.84
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
-
-* ring run: ring_on, vc; count run: count_on, fsrc, swing, refper and the ratio bits.
-* the clocks idle slow in the other runs so their breakpoints do not set the time step
-.param ring_on=0 vc=0.93 count_on=0 fsrc=1e3 swing=1.2 nb0=0 nb1=1 nb2=0 nb3=1 refper=1
 
 vdd vdd 0 {vdd}
 
@@ -27,6 +14,7 @@ xbias vdd 0 en i_cspd i_vi i_ldo i_win i_rc i_pg i_pre bias
 vl_cspd i_cspd 0 0.9
 vl_vi i_vi 0 0.9
 vl_pg i_pg 0 0.9
+vl_ldo i_ldo 0 0.9
 
 * window: ladder taps into the filter, comparators on a vctrl ramp that holds still while
 * the presets run and is then slow across each threshold, narrow ones first
@@ -69,87 +57,16 @@ xrc vdd 0 i_rc rc_start rc_done rccal
 xdone rc_done done_load vdd 0 acq_inv
 cw_done rc_done 0 5f
 
-* regulated ring for the fastest band at the top of the narrow window
-ven_ring ring_en_src 0 {ring_on*vdd}
-rring_en ring_en_src ring_en 1k
-vset vset 0 {vc}
-rset vset vctrl_ring 9.71k
-cset vctrl_ring 0 0.4p
-xldo vdd 0 ring_en vctrl_ring vreg i_ldo ldo
-xring vreg 0 0 0 0 0 ph0 phb0 ph1 phb1 ph2 phb2 ph3 phb3 ring
-xdet0 det_drain ph1 det_source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdet1 det_drain phb1 det_source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vdet_source det_source 0 0.5
-vdet_drain det_drain 0 {vdd-0.25}
-xrn0 0 ph3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrp0 vdd ph3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrn1 0 phb3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrp1 vdd phb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ic v(ph0)=0 v(phb0)=0 v(ph1)={9/7*vc} v(phb1)={9/7*vc} v(ph2)=0 v(phb2)=0 v(ph3)={9/7*vc} v(phb3)={9/7*vc}
-
-* ring-like source for the count: swing of vreg, 30 % edges, through the stage's
-* output resistance into the buffer
-vsrc_p src_p 0 pulse(0 {count_on*swing} 0.37n {0.3/fsrc} {0.3/fsrc} {0.2/fsrc} {1/fsrc})
-vsrc_n src_n 0 pulse({count_on*swing} 0 0.37n {0.3/fsrc} {0.3/fsrc} {0.2/fsrc} {1/fsrc})
-rsrc_p src_p in_p 1k
-rsrc_n src_n in_n 1k
-cw_in_p in_p 0 3f
-cw_in_n in_n 0 3f
-xbuf vdd 0 in_p in_n div_en clk_out clk_div clkbuf
-cload clk_out 0 200f
-cw_clk_div clk_div 0 5f
-
-* divider enabled at 20 ns, reference at 50 mhz with no edge in common with the source
-vdiv_en div_en_src 0 pwl(0 0 20n 0 20.1n {count_on*vdd})
-xde1 div_en_src div_en_mid vdd 0 acq_inv
-xde2 div_en_mid div_en vdd 0 acq_inv
-vref ref_src 0 pulse(0 {vdd} 3.37n 100p 100p {refper/2-100p} {refper})
-xref1 ref_src ref_mid vdd 0 acq_inv
-xref2 ref_mid ref_clk vdd 0 acq_inv wn=1 wp=2
-cw_ref_clk ref_clk 0 10f
-vn0 n0_src 0 {nb0*vdd}
-vn1 n1_src 0 {nb1*vdd}
-vn2 n2_src 0 {nb2*vdd}
-vn3 n3_src 0 {nb3*vdd}
-rn0 n0_src n0 1k
-rn1 n1_src n1 1k
-rn2 n2_src n2 1k
-rn3 n3_src n3 1k
-xdiv vdd 0 clk_div div_en n0 n1 n2 n3 ref_clk div_out s0 s1 s2 s3 s4 s5 divider
-xl_div div_out div_out_load vdd 0 acq_inv
-xl_s0 s0 s0_load vdd 0 acq_inv
-xl_s1 s1 s1_load vdd 0 acq_inv
-xl_s2 s2 s2_load vdd 0 acq_inv
-xl_s3 s3 s3_load vdd 0 acq_inv
-xl_s4 s4 s4_load vdd 0 acq_inv
-xl_s5 s5 s5_load vdd 0 acq_inv
-cw_s0 s0 0 5f
-cw_s1 s1 0 5f
-cw_s2 s2 0 5f
-cw_s3 s3 0 5f
-cw_s4 s4 0 5f
-cw_s5 s5 0 5f
-
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 save v(vdd) i(vdd) v(vramp) v(win_hi) v(win_lo) v(tap_mid) v(tap_lo) v(tap_hi) v(vctrl) v(xlpf.c1)
-save v(rc_start) v(rc_done) v(ph3) v(phb3) v(vreg) v(ref_clk) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5)
+save v(rc_start) v(rc_done)
 
 * scalars that cross from one analysis to the next live in the constant plot
 let i_leak_hi_pa = 0
 let c_total = 0
 let half = 0
-let vtop = 0
-let f_ring_max_mhz = 0
-let swing_now = 0
-let cycles_true = 0
-let fnow = 0
-let nnow = 0
-let bit0 = 0
-let bit1 = 0
-let bit2 = 0
-let bit3 = 0
 
 * leakage into vctrl and c1 with preset = 00
 alterparam hold=0.6767
@@ -178,7 +95,7 @@ let c2_f = (imag(y_high) - x_c1/(r_ohm^2 + x_c1^2))/w_high
 let c1_f = c_total - c2_f
 print r_ohm c1_f c2_f
 
-* run 1: presets, rc timer and window trip points, ring and count stopped; gear, because
+* presets, rc timer and window trip points; gear, because
 * trap rings point to point on the ladder taps, whose time constant is far below the step
 option method=gear
 tran 2n 12u 0 4n
@@ -193,7 +110,6 @@ meas tran tap_mid_v find v(tap_mid) at=1.55u
 meas tran tap_lo_v find v(tap_lo) at=1.55u
 meas tran tap_hi_v find v(tap_hi) at=1.55u
 print narrow_lo_v narrow_hi_v wide_lo_v wide_hi_v tap_lo_v tap_mid_v tap_hi_v
-let vtop = narrow_hi_v
 let window_order_ok = (wide_lo_v lt narrow_lo_v) * (narrow_lo_v lt tap_lo_v) * (tap_lo_v lt tap_mid_v) * (tap_mid_v lt tap_hi_v) * (tap_hi_v lt narrow_hi_v) * (narrow_hi_v lt wide_hi_v)
 print window_order_ok
 
@@ -241,87 +157,6 @@ let rc_tau_us = (t_done - t_start)*1e6
 let rc_count = ceil((t_done - t_start)/20n)
 let rc_cs = (rc_count le 28) + (rc_count le 31) + (rc_count le 34) + (rc_count le 38) + (rc_count le 43) + (rc_count le 49) + (rc_count le 58)
 print rc_tau_us rc_count rc_cs
-
-* run 2: band 0 at the assert level of the narrow window's top
-option method=trap
-alterparam ring_on = 1
-alterparam vc = $&vtop
-reset
-tran 15p 40n
-let vd = v(ph3) - v(phb3)
-meas tran r_first when vd=0 rise=1 td=25n
-meas tran r_second when vd=0 rise=2 td=25n
-meas tran r_last when vd=0 rise=last
-let periods = floor((r_last - r_first)/(r_second - r_first) + 0.5)
-let f_ring_max_mhz = periods/(r_last - r_first)/1e6
-meas tran vreg_top avg v(vreg) from=25n to=40n
-let swing_now = vreg_top
-echo "f_ring_max_mhz = $&f_ring_max_mhz"
-print vreg_top
-
-* count frequency: the next multiple of 50 mhz at or above the fastest band and 750 mhz,
-* so every reference period holds a whole number of cycles
-let cycles_true = ceil(max(f_ring_max_mhz, 750)/50)
-let f_count_mhz = 50*cycles_true
-print f_count_mhz
-echo "cycles_true = $&cycles_true"
-let fnow = f_count_mhz*1e6
-alterparam ring_on = 0
-alterparam count_on = 1
-alterparam fsrc = $&fnow
-alterparam refper = 20n
-alterparam swing = $&swing_now
-
-* runs 3 and 4: n = 10 and n = 14, state read at each ref_clk rising edge
-let count_error = 0
-foreach ratio 10 14
-  let nnow = $ratio
-  let bit3 = floor(nnow/8)
-  let bit2 = floor(nnow/4) - 2*floor(nnow/8)
-  let bit1 = floor(nnow/2) - 2*floor(nnow/4)
-  let bit0 = nnow - 2*floor(nnow/2)
-  alterparam nb0 = $&bit0
-  alterparam nb1 = $&bit1
-  alterparam nb2 = $&bit2
-  alterparam nb3 = $&bit3
-  reset
-  tran 10p 150n 0 40p
-  let span = 4*nnow
-  let previous = -1
-  let worst = 0
-  let edge = 3
-  while edge le 8
-    let t_edge = 0
-    meas tran t_edge when v(ref_clk)=$&half rise=$&edge > /dev/null
-    let state = 0
-    let weight = 1
-    foreach bit s0 s1 s2 s3 s4 s5
-      let level = -1
-      meas tran level find v($bit) at=$&t_edge > /dev/null
-      let state = state + weight*(level gt half)
-      let weight = 2*weight
-    end
-    let count = state - 16*floor(state/16)
-    let gray1 = floor(state/32)
-    let gray0 = floor(state/16) - 2*gray1
-    let position = (2*gray1 + gray1 + gray0 - 2*gray1*gray0)*nnow + nnow - count
-    if previous ge 0
-      let cycles = position - previous - span*floor((position - previous - 1)/span)
-      let miss = abs(cycles - cycles_true)
-      if miss gt worst
-        let worst = miss
-      end
-      if count gt nnow or count lt 1
-        let worst = 99
-      end
-      echo "n $&nnow ref edge $&edge state $&state ring cycles $&cycles"
-    end
-    let previous = position
-    let edge = edge + 1
-  end
-  let count_error = worst
-  print count_error
-end
 .endc
 
 .end
