@@ -58,7 +58,7 @@ xrp1 vdd phb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 option noinit
 let flo = 0*vector(16)
 let fhi = 0*vector(16)
@@ -75,14 +75,20 @@ let bit1 = 0
 let bit2 = 0
 let bit3 = 0
 
-* bands run fastest first at each edge; each run takes 60 steps a period and 36 periods of 1.3
-* times the previous band's period (40 ns at least) and is measured over its last 45 %, well after
-* the few periods the ring takes to leave the latched state
+* bands run fastest first at each edge, each from the latched state. A run takes 40 steps of the
+* previous band's period, which is shorter than its own, and is measured from 30 ns, once the ring
+* has left the latch and vreg has settled, over about 10 periods
 * edges at the narrow window's assert levels in vctrl, the lowest top and the highest bottom
 * over the corners (window bench)
+let tfrom = 30e-9
 foreach edge 0.5395 0.4407
   alterparam vfrac = $edge
-  let guess = 0.4e-9
+  * the first band at the top edge from a period shorter than any corner's, at the bottom edge from
+  * the top edge's band 0
+  let guess = 0.6e-9
+  if fhi[0] > 0
+    let guess = 1e-6/fhi[0]
+  end
   let band = 0
   while band < 16
     let bit3 = floor(band/8)
@@ -93,12 +99,8 @@ foreach edge 0.5395 0.4407
     alterparam b1 = $&bit1
     alterparam b2 = $&bit2
     alterparam b3 = $&bit3
-    let tstep = guess/60
-    let tstop = 36*guess
-    if tstop < 40e-9
-      let tstop = 40e-9
-    end
-    let tfrom = 0.55*tstop
+    let tstep = guess/40
+    let tstop = tfrom + 10*guess
     reset
     tran $&tstep $&tstop
     let vd = v(ph3) - v(phb3)
@@ -126,7 +128,7 @@ foreach edge 0.5395 0.4407
       let fhi[band] = freq
     end
     if freq > 0
-      let guess = 1.3e-6/freq
+      let guess = 1e-6/freq
     end
     echo "band $&band edge $edge frequency $&freq MHz"
     destroy all
