@@ -20,7 +20,7 @@ FIGURE = re.compile(r"^(?:[a-z]\w*\.)?([a-z]\w*) = (\S+)$", re.I)
 TROUBLE = re.compile(r"^\s*error|aborted|timestep too small|singular matrix|failed!", re.I)
 CAPTURE = re.compile(r"^capture n (\S+) edge (\S+) state (\S+)$")
 RATIOS = (10, 14)
-EDGES = tuple(range(3, 9))
+EDGES = tuple(range(2, 8))
 MISCOUNT = 99
 
 PRESET_FIGURES = ("leak_pa", "narrow_hi_v", "window_order_ok", "trim_step_error_pct", "settle_us",

@@ -23,8 +23,9 @@ xbuf vdd 0 in_p in_n div_en clk_out clk_div clkbuf
 cload clk_out 0 200f
 cw_clk_div clk_div 0 5f
 
-* divider enabled at 20 ns, reference at 50 mhz with no edge in common with the source
-vdiv_en div_en_src 0 pwl(0 0 20n 0 20.1n {vdd})
+* divider enabled ahead of the source's first edge, reference at 50 mhz with no edge in common
+* with the source
+vdiv_en div_en_src 0 pwl(0 0 0.1n 0 0.2n {vdd})
 xde1 div_en_src div_en_mid vdd 0 acq_inv
 xde2 div_en_mid div_en vdd 0 acq_inv
 vref ref_src 0 pulse(0 {vdd} 3.37n 100p 100p 9.9n 20n)
@@ -70,8 +71,9 @@ let edge = 0
 let state = 0
 let weight = 0
 
-* n = 10 and n = 14, the state {s5..s0} read at ref_clk rising edges 3 to 8; the script turns
-* the states into ring cycles
+* n = 10 and n = 14, the state {s5..s0} read at ref_clk rising edges 2 to 7; a read returns the
+* capture of the edge before, so the first is 3.2 ns after the enable. The script turns the states
+* into ring cycles
 foreach ratio 10 14
   let nnow = $ratio
   let bit3 = floor(nnow/8)
@@ -83,10 +85,10 @@ foreach ratio 10 14
   alterparam nb2 = $&bit2
   alterparam nb3 = $&bit3
   reset
-  tran 10p 150n 0 40p
+  tran 10p 125n 0 40p
   let half = v(vdd)[0]/2
-  let edge = 3
-  while edge le 8
+  let edge = 2
+  while edge le 7
     let t_edge = 0
     meas tran t_edge when v(ref_clk)=$&half rise=$&edge > /dev/null
     let state = 0

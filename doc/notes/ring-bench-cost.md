@@ -61,3 +61,5 @@ Against the 200 ns references at 100 steps a period, which are themselves about 
 | ff, band 0, narrow top (f_high_mhz) | 1507.62 MHz | 1503.51 MHz | -0.27 % |
 
 Band 0 at the top edge reads closer at tt and ss, where the 0.6 ns guess gives it 60 to 83 steps a period (44 at ff). The overlap moved by -0.28 to +0.14 points against run A. The machine was shared while these runs were made, and the same deck has varied by about 15 % in CPU between such runs.
+
+The same bench at two crossing corners of benches/crossings.toml gave f_low_mhz 149.39 and f_high_mhz 900.76 at slow_cold (149.5 and 899.3 before), and 189.17, 726.28 and 81.22 % overlap at ss_wiring (189.2, 725.3 and 81.7 % before), in 68 s and 43 s of CPU. The other three crossing corners were not rerun.
