@@ -17,22 +17,33 @@ RATIOS = (10, 12, 14)
 DIVIDER_RATIOS = (10, 14)
 DIVIDER_MARGIN = 1.1
 DIVIDER_STEPS_PER_CYCLE = 20
+# the captured word settles 1.6 to 3.5 ns after the reference edge (ff to ss)
+DIVIDER_READ = 6e-9
 RD_CODE = 12
 TP_CODE = 4
 BANDS = 16
 RING_POINTS = 4
 RING_MARGIN_V = 0.02
 RING_STEPS_PER_CYCLE = 50
-RING_SETTLE = 25e-9
-RING_CYCLES = 8
+RING_SETTLE = 6e-9
+RING_CYCLES = 6
+RING_EDGES = 5
+RING_AGREE = 1e-3
+# a ring started at this share of its swing, in the running mode, oscillates from the first cycle
+RING_START_SWING = 0.9
+RING_LIFT_FALL = 0.1e-9
 RING_PERIOD_GUESS = (0.8e-9, 1.4e-9)
 RING_BAND_STEP = 0.12
+RING_PERIOD_MARGIN = 0.06
+RING_PROBE_CYCLES = 4
 TRIM_SETTLE_V = 1e-3
 KPD_STEP_S = 30e-12
-KPD_WINDOWS = 4
-QUARTER_WINDOWS = 2
+KPD_WINDOWS = 3
+QUARTER_WINDOWS = 1
 DETECTOR_SETTLE_WINDOWS = 7
 DETECTOR_SETTLE_STEP = 50e-12
+# a ring source pair that is not driving hangs on this, so that switching pairs needs no reset
+RING_OFF_OHM = 1e15
 SHAPE_LIMITS = (0.01, 100.0)
 DROP_TOLERANCE_V = 2e-3
 VI_FIT_TOP_HZ = 30e6
@@ -52,7 +63,7 @@ WINDOW_TOP, WINDOW_BOTTOM = 0.95, 0.15
 
 BIAS_PINS = ("i_cspd", "i_vi", "i_ldo", "i_win", "i_rc", "i_pg", "i_pre")
 BIAS_NOMINAL = (5e-6, 2e-6, 10e-6, 2e-6, 1e-6, 2e-6, 2e-6)
-# vreg over vctrl, the ldo's divider; only the ring's latched starting level uses it
+# vreg over vctrl, the ldo's divider; only the ring's starting levels use it
 REGULATOR_GAIN = 9 / 7
 RING_PINS = "band0 band1 band2 band3 ph0 phb0 ph1 phb1 ph2 phb2 ph3 phb3"
 
@@ -92,8 +103,8 @@ def value_at(t, v, when):
 def oscillation(t, v, t_start, swing_min):
     """Frequency, first and last rising crossing of a settled oscillation in [t_start, end].
 
-    The two halves of the span must agree within 0.2 %, so that a ring still leaving its
-    latched state is reported as an error, not as a frequency.
+    The mean periods of the two halves of the span must agree within RING_AGREE, so that a
+    ring still settling is reported as an error, not as a frequency.
     """
     t, v = _checked(t, v)
     inside = t >= t_start
@@ -101,12 +112,12 @@ def oscillation(t, v, t_start, swing_min):
         raise BlockError(f"swing {np.ptp(v[inside]):.3f} V under {swing_min:.3f} V: no oscillation")
     edges = crossings(t, v, 0.5 * (v[inside].max() + v[inside].min()))
     edges = edges[edges >= t_start]
-    if edges.size < 7:
-        raise Unsettled(f"{edges.size} rising crossings after {t_start:.3g} s, 7 needed")
+    if edges.size < RING_EDGES:
+        raise Unsettled(f"{edges.size} rising crossings after {t_start:.3g} s, {RING_EDGES} needed")
     half = edges.size // 2
     early = (edges[half] - edges[0]) / half
     late = (edges[-1] - edges[half]) / (edges.size - 1 - half)
-    if abs(late / early - 1) > 2e-3:
+    if abs(late / early - 1) > RING_AGREE:
         raise Unsettled(f"period still moving ({early:.4g} s, then {late:.4g} s)")
     return (edges.size - 1) / (edges[-1] - edges[0]), edges[0], edges[-1]
 
@@ -252,10 +263,17 @@ def detector_shape(ratio, window):
 
 
 def geometric_limit(samples):
-    """Limit A and ratio q of samples d[n] = A + B q^n, n = 0, 1, ..., by least squares."""
+    """Limit A and ratio q of samples d[n] = A + B q^n, n = 0, 1, ..., by least squares, or
+    exactly through three samples."""
     d = np.asarray(samples, dtype=float)
-    if d.ndim != 1 or d.size < 4 or not np.all(np.isfinite(d)):
-        raise BlockError("four or more finite samples needed")
+    if d.ndim != 1 or d.size < 3 or not np.all(np.isfinite(d)):
+        raise BlockError("three or more finite samples needed")
+    if d.size == 3:
+        steps = np.diff(d)
+        if steps[0] == 0 or not 0 < steps[1] / steps[0] < 1:
+            raise BlockError("three samples that do not approach a limit geometrically")
+        q = float(steps[1] / steps[0])
+        return float(d[2] + steps[1] * q / (1 - q)), q
     n = np.arange(d.size)
 
     def fit(q):
@@ -676,8 +694,7 @@ def measure_window(session):
     vdd = session.vdd
     lines = session.bias({"i_win"}) + [
         f"vdd vdd 0 {vdd}",
-        ".param wide=0",
-        f"vwide wide 0 {{wide*{vdd}}}",
+        "vwide wide 0 0",
         "xwin vdd 0 vctrl i_win wide win_hi win_lo tap_mid tap_lo tap_hi window",
         "xlpf vdd 0 vctrl 0 0 0 tap_mid tap_lo tap_hi lpf",
         "cl_hi win_hi 0 5f",
@@ -698,7 +715,7 @@ def measure_window(session):
     ramp = f"vramp vctrl 0 pwl(0 {mid:.4f} {t_high:.4e} {high:.4f} {t_low:.4e} {low:.4f})"
     control = ["save v(vctrl) v(win_hi) v(win_lo)"]
     for wide in (0, 1):
-        control += [f"alterparam wide={wide}", "reset", f"tran 20n {t_low:.4e} 0 50n",
+        control += [f"alter vwide dc = {wide * vdd}", f"tran 20n {t_low:.4e} 0 50n",
                     f"wrdata window_{wide}.txt v(vctrl) v(win_hi) v(win_lo)", "destroy all"]
     outputs = ["window_0.txt", "window_1.txt"]
     session.run("window", session.deck("window trip points", lines + [ramp], control), outputs)
@@ -762,22 +779,37 @@ def measure_filter(session, vctrl, taps):
     return filter_values(freq, -current)
 
 
-def ring_lines(session):
+def running_start(swing=RING_START_SWING):
+    """Stage levels of the running ring at the instant ph0 rises through mid-swing, as shares
+    of vreg: each stage lags the one before by an eighth of a period, and stages 1 to 3 invert."""
+    levels = {}
+    for k in range(4):
+        x = (-1) ** k * math.sin(-k * math.pi / 4)
+        levels[f"ph{k}"] = 0.5 * (1 + swing * x)
+        levels[f"phb{k}"] = 0.5 * (1 - swing * x)
+    return levels
+
+
+def ring_lines(session, vctrl):
     """Regulator and ring, vctrl through the filter resistor, loaded by the detector pair on
-    stage 1 and the buffer receiver on stage 3, started from the latched common-mode state."""
+    stage 1 and the buffer receiver on stage 3.
+
+    The ring starts in its running mode at the vreg of vctrl, not from the latched common-mode
+    state: leaving the latch takes 4 to 9 ns, and the current step it gives the regulator another
+    20 ns to settle. vset, the band and ilift are altered between runs, which needs no reset."""
     vdd = session.vdd
     lines = session.bias({"i_ldo"}) + [
         f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}",
-        f".param vc={session.mid():.4f} b0=0 b1=0 b2=0 b3=0",
-        "vset vset 0 {vc}",
+        f"vset vset 0 {vctrl:.5f}",
         "rset vset vctrl 9.71k",
         "cset vctrl 0 0.4p",
     ]
     for k in range(4):
-        lines += [f"vb{k} bandset{k} 0 {{b{k}*{vdd}}}", f"rb{k} bandset{k} band{k} 1k"]
+        lines += [f"vband{k} bandset{k} 0 0", f"rband{k} bandset{k} band{k} 1k"]
     lines += [
         "xldo vdd 0 en vctrl vreg i_ldo ldo",
         "vring vreg vring 0",
+        "ilift 0 vreg dc 0 pwl(0 0 1 0)",
         f"xring vring 0 {RING_PINS} ring",
         "xdet0 drain ph1 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xdet1 drain phb1 source 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -787,8 +819,7 @@ def ring_lines(session):
         "xrp0 vdd ph3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xrn1 0 phb3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "xrp1 vdd phb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        f".ic v(ph0)=0 v(phb0)=0 v(ph1)={{{REGULATOR_GAIN:.6f}*vc}} v(phb1)={{{REGULATOR_GAIN:.6f}*vc}} "
-        f"v(ph2)=0 v(phb2)=0 v(ph3)={{{REGULATOR_GAIN:.6f}*vc}} v(phb3)={{{REGULATOR_GAIN:.6f}*vc}}",
+        ".ic " + " ".join(f"v({node})={REGULATOR_GAIN * vctrl * share:.5f}" for node, share in running_start().items()),
     ]
     return lines
 
@@ -796,8 +827,8 @@ def ring_lines(session):
 def ring_timing(fastest, slowest):
     """Time step, stop time and measured span of a ring run whose period lies between the two.
 
-    vreg and vctrl settle against the ring's current within about 25 ns of the start whatever
-    the band, and the run then holds RING_CYCLES of the slowest period."""
+    The run settles for RING_SETTLE and then holds RING_CYCLES of the slowest period, so
+    RING_EDGES rising crossings or more."""
     span = RING_CYCLES * slowest
     return fastest / RING_STEPS_PER_CYCLE, RING_SETTLE + span, span
 
@@ -805,58 +836,101 @@ def ring_timing(fastest, slowest):
 def measure_ring(session, grid, bands=range(BANDS)):
     """Frequency, ring current and vreg at each band and vctrl of the grid.
 
-    Bands run fastest first, one deck each, with the time step and length scaled from the
-    previous band's periods. The first band's periods are guessed from band 0's, each code
-    adding about RING_BAND_STEP of them. A run that has not settled is repeated once at twice
-    the length, and that vctrl point then runs at twice the length in the later bands."""
-    table = {"f_hz": {}, "i_a": {}, "vreg_v": {}}
+    The ring's period grows nearly in proportion to the band code, within 3.5 % of a straight
+    line through the first and last band, so those two are measured first and the others run
+    with time steps and lengths from that line, RING_PERIOD_MARGIN either side. The first band's
+    periods are guessed from band 0's, each code adding about RING_BAND_STEP of them. The ring's
+    mean current hardly changes with the band at one vctrl, so every run starts the regulator
+    at the current from a first pass of the first band. A run that has not settled is repeated
+    once at twice the length."""
     bands = sorted(bands)
-    scale = 1 + RING_BAND_STEP * bands[0]
-    bounds = [(RING_PERIOD_GUESS[0] * scale, RING_PERIOD_GUESS[1] * scale)] * len(grid)
-    longer = set()
+    first, last = bands[0], bands[-1]
+    scale = 1 + RING_BAND_STEP * first
+    guess = [(RING_PERIOD_GUESS[0] * scale, RING_PERIOD_GUESS[1] * scale)] * len(grid)
+    measured = {}
+
+    def runs(band, bounds, currents):
+        return [(band, k, vctrl, *ring_timing(*bounds[k]), currents[k]) for k, vctrl in enumerate(grid)]
+
+    # a first pass of the first band at half the steps a cycle, for the ring's current and period
+    probe = [(first, k, vctrl, fast / (RING_STEPS_PER_CYCLE / 2), RING_SETTLE + RING_PROBE_CYCLES * slow,
+              RING_PROBE_CYCLES * slow, None) for (k, vctrl), (fast, slow) in zip(enumerate(grid), guess)]
+    probe = ring_runs(session, "ring_first", probe)
+    currents = [result[1] for result in probe]
+    ends = runs(first, [(result[3] / (1 + RING_PERIOD_MARGIN), result[3] * (1 + RING_PERIOD_MARGIN))
+                        for result in probe], currents)
+    if last != first:
+        # band 0 to 15 spans 2.2 to 2.9 times the period at the corners
+        steps = RING_BAND_STEP * (last - first)
+        ends += runs(last, [(result[3] * (1 + 0.6 * steps), result[3] * (1 + 1.1 * steps)) for result in probe],
+                     currents)
+    measured.update(zip([run[:2] for run in ends], ring_runs(session, "ring_ends", ends)))
+
+    middle = []
+    for band in bands[1:-1]:
+        share = (band - first) / (last - first)
+        bounds = []
+        for k in range(len(grid)):
+            period = measured[(first, k)][3] + share * (measured[(last, k)][3] - measured[(first, k)][3])
+            bounds.append((period / (1 + RING_PERIOD_MARGIN), period * (1 + RING_PERIOD_MARGIN)))
+        middle += runs(band, bounds, currents)
+    if middle:
+        measured.update(zip([run[:2] for run in middle], ring_runs(session, "ring_middle", middle)))
+
+    retry = [run[:4] + (2 * run[4], 2 * run[5], run[6]) for run in ends + middle if measured[run[:2]][0] is None]
+    if retry:
+        for run, result in zip(retry, ring_runs(session, "ring_long", retry)):
+            if result[0] is None:
+                raise BlockError(f"band {run[0]} at {run[2]:.3f} V: the ring did not settle")
+            measured[run[:2]] = result
+    table = {"f_hz": {}, "i_a": {}, "vreg_v": {}}
     for band in bands:
-        runs = []
-        for k, vctrl in enumerate(grid):
-            step, stop, span = ring_timing(*bounds[k])
-            factor = 2 if k in longer else 1
-            runs.append((k, vctrl, step, factor * stop, factor * span))
-        results = ring_band(session, band, runs)
-        retry = [(k, vctrl, step, 2 * stop, 2 * span)
-                 for (k, vctrl, step, stop, span), result in zip(runs, results) if result is None]
-        longer.update(k for k, *_ in retry)
-        if retry:
-            for (k, *_), result in zip(retry, ring_band(session, band, retry, "_long")):
-                if result is None:
-                    raise BlockError(f"band {band} at {grid[k]:.3f} V: the ring did not settle")
-                results[k] = result
-        for key, column in zip(table, zip(*results)):
+        for key, column in zip(table, zip(*(measured[(band, k)][:3] for k in range(len(grid))))):
             table[key][str(band)] = list(column)
-        bounds = [(1 / f, 1.1 / f) for f in table["f_hz"][str(band)]]
     return table
 
 
-def ring_band(session, band, runs, suffix=""):
-    """One deck of ring runs at one band; a run that does not settle gives None."""
+def ring_runs(session, name, runs):
+    """One deck of ring runs (band, vctrl point, vctrl, step, stop, span, current): frequency,
+    mean current, vreg and mean period of each. Where the ring has not settled the frequency is
+    None, and the means and the period are those over the run's span.
+
+    A run given the ring's expected mean current starts with ilift carrying the difference
+    between the ring's current in its starting state and that current, so that the regulator
+    starts where the running ring holds it, and falls to zero within RING_LIFT_FALL. The
+    starting levels are those of the lowest vctrl of the runs, since .ic cannot change without
+    a reset, which costs as much as a short run."""
     control = ["option noinit", "save v(ph3) v(phb3) i(vring) v(vreg)"]
-    control += [f"alterparam {pin}={level}" for pin, level in bits("b", band, 4).items()]
     names = []
-    for k, vctrl, step, stop, _ in runs:
+    suffix = name.removeprefix("ring")
+    for band, k, vctrl, step, stop, _, current in runs:
         names.append(f"ring_{band}_{k}{suffix}.txt")
-        control += [f"alterparam vc={vctrl:.5f}", "reset", f"tran {step:.4g} {stop:.4g}",
-                    f"wrdata {names[-1]} v(ph3) v(phb3) i(vring) v(vreg)", "destroy all"]
-    deck = session.deck(f"ring against vctrl, band {band}", ring_lines(session), control)
-    session.run(f"ring_{band}{suffix}", deck, names)
+        control += [f"alter vband{pin[-1]} dc = {level * session.vdd}" for pin, level in bits("b", band, 4).items()]
+        control += [f"alter vset dc = {vctrl:.5f}", "alter ilift dc = 0", "alter @ilift[pwl] = [ 0 0 1 0 ]"]
+        if current is not None:
+            # the transient's starting point, not a plain op, holds the ring in its running state
+            control += [f"tran {step:.4g} {step:.4g}", f"let lift = i(vring)[0] - {current:.6e}",
+                        "alter ilift dc = $&lift", f"alter @ilift[pwl] = [ 0 $&lift {RING_LIFT_FALL:.4g} 0 ]",
+                        "destroy all"]
+        control += [f"tran {step:.4g} {stop:.4g}", f"wrdata {names[-1]} v(ph3) v(phb3) i(vring) v(vreg)",
+                    "destroy all"]
+    lowest = min(run[2] for run in runs)
+    deck = session.deck("ring against vctrl", ring_lines(session, lowest), control)
+    session.run(name, deck, names)
     results = []
-    for name, (k, vctrl, step, stop, span) in zip(names, runs):
-        t, (ph, phb, current, vreg) = read_table(session.work / name, 4)
+    for file, (band, k, vctrl, step, stop, span, _) in zip(names, runs):
+        t, (ph, phb, current, vreg) = read_table(session.work / file, 4)
         try:
-            freq, first, last = oscillation(t, ph - phb, stop - span, vctrl)
-        except Unsettled as error:
-            if suffix:
-                raise BlockError(f"band {band} at {vctrl:.3f} V: {error}") from error
-            results.append(None)
-            continue
-        results.append((freq, mean_between(t, current, first, last), mean_between(t, vreg, first, last)))
+            freq, begin, end = oscillation(t, ph - phb, stop - span, vctrl)
+            period = 1 / freq
+        except Unsettled:
+            edges = crossings(t, ph - phb, 0.0)
+            edges = edges[edges >= stop - span]
+            if edges.size < 2:
+                raise BlockError(f"band {band} at {vctrl:.3f} V: the ring does not run")
+            freq, begin, end = None, stop - span, stop
+            period = float(np.mean(np.diff(edges)))
+        results.append((freq, mean_between(t, current, begin, end), mean_between(t, vreg, begin, end), period))
     return results
 
 
@@ -890,25 +964,29 @@ def reference_wave(vdd, first, count):
     return points
 
 
-def detector_lines(session, codes, reference, ring_p, ring_n):
+def detector_lines(session, codes, reference, setup, rings):
     """Pulse generator and detector as in the top, the ring stage through its own output
-    resistance. The V/I converter is left out: it draws no dc current from vs_p and vs_n and
-    its load raises their period mean difference by only about 1.5 %, while it would cost two
-    thirds of every time step."""
+    resistance, in the band and at the vctrl of setup. The V/I converter is left out: it draws
+    no dc current from vs_p and vs_n and its load raises their period mean difference by only
+    about 1.5 %, while it would cost two thirds of every time step.
+
+    rings lists (name, p, n) source pairs of the ring stage; the first drives ph1 and phb1 and
+    the others hang on RING_OFF_OHM until ring_select connects them, which needs no reset."""
     vdd = session.vdd
     pins = bits("rd", codes["rd"], 5)
     pins.update(bits("cs", codes["cs"], 3))
     pins.update(bits("tp", codes["tp"], 3))
+    pins.update(bits("band", setup["band"], 4))
     lines = session.bias({"i_cspd", "i_pg"}) + session.levels(pins) + [
         f"vdd vdd 0 {vdd}",
-        f".param vc={session.mid():.4f} lag=0 b0=0 b1=0 b2=0 b3=0",
-        "vvctrl vctrl 0 {vc}",
+        f"vvctrl vctrl 0 {setup['vctrl']:.5f}",
     ]
-    for k in range(4):
-        lines += [f"vb{k} bandset{k} 0 {{b{k}*{vdd}}}", f"rb{k} bandset{k} band{k} 1k"]
     lines += [f"vref ref_src 0 pwl(\n{pwl_text(reference)})", "rref ref_src ref_in 100"]
-    lines += [f"vrp rp 0 {ring_p}", f"vrn rn 0 {ring_n}",
-              "rrp rp ph1 2k", "rrn rn phb1 2k", "crp ph1 0 40f", "crn phb1 0 40f"]
+    for k, (name, ring_p, ring_n) in enumerate(rings):
+        ohm = "2k" if k == 0 else f"{RING_OFF_OHM:.0e}"
+        lines += [f"vrp_{name} rp_{name} 0 {ring_p}", f"vrn_{name} rn_{name} 0 {ring_n}",
+                  f"rrp_{name} rp_{name} ph1 {ohm}", f"rrn_{name} rn_{name} phb1 {ohm}"]
+    lines += ["crp ph1 0 40f", "crn phb1 0 40f"]
     lines += [
         "xpulse vdd 0 ref_in tp0 tp1 tp2 band0 band1 band2 band3 vctrl i_pg ref_clk p pb pulsegen",
         "xcspd vdd 0 p pb ph1 phb1 vs_p vs_n i_cspd rd0 rd1 rd2 rd3 rd4 cs0 cs1 cs2 cspd",
@@ -917,6 +995,15 @@ def detector_lines(session, codes, reference, ring_p, ring_n):
         "cw_p p 0 5f", "cw_pb pb 0 5f",
     ]
     return lines
+
+
+def ring_select(rings, chosen):
+    """alter commands that connect the ring source pair chosen and leave the others hanging."""
+    commands = []
+    for name, _, _ in rings:
+        ohm = "2k" if name == chosen else f"{RING_OFF_OHM:.0e}"
+        commands += [f"alter rrp_{name} = {ohm}", f"alter rrn_{name} = {ohm}"]
+    return commands
 
 
 def netlist_lines(text):
@@ -1054,14 +1141,10 @@ def measure_detector(session, setups, codes, shape_ratio=12, rd_ohm=None):
     nodes = [node for node in nodes if node not in coupled] + ["vs_p", "vs_n"]
     step = f"0 {DETECTOR_STEP:.4g}"
 
-    def ring_sources(ratio, setup, stop):
+    def ring_pair(name, ratio, setup, stop, lag):
         points = ring_wave(ratio * F_REF, setup["vreg"], stop, start)
-        return (f"pwl(\n{pwl_text(points)}) td={{lag}}",
-                f"pwl(\n{pwl_text([(x, setup['vreg'] - y) for x, y in points])}) td={{lag}}")
-
-    def setting(setup):
-        return [f"alterparam {pin}={level}" for pin, level in bits("b", setup["band"], 4).items()] + \
-            [f"alterparam vc={setup['vctrl']:.5f}"]
+        return (name, f"pwl(\n{pwl_text(points)}) td={lag:.6e}",
+                f"pwl(\n{pwl_text([(x, setup['vreg'] - y) for x, y in points])}) td={lag:.6e}")
 
     # settling runs, the ring's crossing guessed a quarter period after the window opens
     settled = {}
@@ -1069,14 +1152,13 @@ def measure_detector(session, setups, codes, shape_ratio=12, rd_ohm=None):
         period = 1 / (ratio * F_REF)
         stop = DETECTOR_SETTLE_WINDOWS * T_REF
         guess = (first + 0.85e-9 + period / 4 - start) % period
-        ring_p, ring_n = ring_sources(ratio, setup, stop)
-        lines = detector_lines(session, codes, reference_wave(vdd, first, DETECTOR_SETTLE_WINDOWS), ring_p, ring_n)
+        rings = [ring_pair("guess", ratio, setup, stop, guess)]
+        lines = detector_lines(session, codes, reference_wave(vdd, first, DETECTOR_SETTLE_WINDOWS), setup, rings)
         saved = ["v(p)", "v(ph1)", "v(phb1)"] + [f"v({node})" for node in nodes]
         keep = first + (DETECTOR_SETTLE_WINDOWS - 1) * T_REF - 1e-9
-        control = ["option noinit", "save " + " ".join(saved)] + setting(setup) + [
-            f"alterparam lag={guess:.6e}", "reset",
-            f"tran {DETECTOR_STEP / 2:.4g} {stop:.4g} {keep:.4g} {DETECTOR_SETTLE_STEP:.4g}",
-            f"wrdata settle_{ratio}.txt " + " ".join(saved)]
+        control = ["option noinit", "save " + " ".join(saved),
+                   f"tran {DETECTOR_STEP / 2:.4g} {stop:.4g} {keep:.4g} {DETECTOR_SETTLE_STEP:.4g}",
+                   f"wrdata settle_{ratio}.txt " + " ".join(saved)]
         session.run(f"detector_settle_{ratio}", session.deck(f"detector settling at N = {ratio}", lines, control),
                     [f"settle_{ratio}.txt"])
         t, waves = read_table(session.work / f"settle_{ratio}.txt", len(saved))
@@ -1089,21 +1171,21 @@ def measure_detector(session, setups, codes, shape_ratio=12, rd_ohm=None):
         period = 1 / (ratio * F_REF)
         shape = ratio == shape_ratio
         stop = first + KPD_WINDOWS * T_REF
-        ring_p, ring_n = ring_sources(ratio, setup, stop)
-        lines = detector_lines(session, codes, reference_wave(vdd, first, KPD_WINDOWS), ring_p, ring_n)
-        lines.append(state_line(nodes, settled[ratio]["state"]))
-        saved = "v(p) v(ph1) v(phb1) v(vs_p) v(vs_n)"
-        control = ["option noinit", f"save {saved}"] + setting(setup)
         runs = [("late", KPD_STEP_S, stop), ("early", -KPD_STEP_S, stop)]
         if shape:
             quarter_stop = first + QUARTER_WINDOWS * T_REF
             runs += [("quarter_late", period / 4, quarter_stop), ("quarter_early", -period / 4, quarter_stop)]
+        rings = [ring_pair(name, ratio, setup, stop, (settled[ratio]["lag"] + shift) % period)
+                 for name, shift, _ in runs]
+        lines = detector_lines(session, codes, reference_wave(vdd, first, KPD_WINDOWS), setup, rings)
+        lines.append(state_line(nodes, settled[ratio]["state"]))
+        saved = "v(p) v(ph1) v(phb1) v(vs_p) v(vs_n)"
+        control = ["option noinit", f"save {saved}"]
         names = []
-        for name, shift, end in runs:
+        for name, _, end in runs:
             names.append(f"detector_{ratio}_{name}.txt")
-            control += [f"alterparam lag={(settled[ratio]['lag'] + shift) % period:.6e}", "reset",
-                        f"tran {DETECTOR_STEP / 2:.4g} {end:.4g} {step}", f"wrdata {names[-1]} {saved}",
-                        "destroy all"]
+            control += ring_select(rings, name) + [
+                f"tran {DETECTOR_STEP / 2:.4g} {end:.4g} {step}", f"wrdata {names[-1]} {saved}", "destroy all"]
         session.run(f"detector_{ratio}", session.deck(f"detector gain at N = {ratio}", lines, control), names)
 
         outputs = []
@@ -1191,12 +1273,11 @@ def measure_vi(session, vctrl, drop, cs, taps):
     pins = bits("cs", cs, 3)
     lines = session.bias({"i_vi"}) + session.levels(pins) + [
         f"vdd vdd 0 {vdd}",
-        ".param trk=1 up=0 dn=0",
         f"vp vs_p 0 dc {common:.4f} ac 0.5",
         f"vn vs_n 0 dc {common:.4f} ac 0.5 180",
-        f"vtrack track 0 {{trk*{vdd}}}",
-        f"vup steer_up 0 {{up*{vdd}}}",
-        f"vdn steer_dn 0 {{dn*{vdd}}}",
+        f"vtrack track 0 {vdd}",
+        "vup steer_up 0 0",
+        "vdn steer_dn 0 0",
         "xvi vdd 0 vs_p vs_n out i_vi track steer_up steer_dn cs0 cs1 cs2 vi",
         "vsense out vctrl 0",
         f"vhold hold 0 {vctrl:.4f}",
@@ -1209,7 +1290,7 @@ def measure_vi(session, vctrl, drop, cs, taps):
     ]
     control = ["ac dec 10 10k 2g", "wrdata vi_ac.txt i(vsense)"]
     for name, (track, up, down) in (("up", (0, 1, 0)), ("down", (0, 0, 1)), ("idle", (0, 0, 0))):
-        control += [f"alterparam trk={track}", f"alterparam up={up}", f"alterparam dn={down}", "reset",
+        control += [f"alter vtrack dc = {track * vdd}", f"alter vup dc = {up * vdd}", f"alter vdn dc = {down * vdd}",
                     "op", f"wrdata vi_{name}.txt i(vsense)"]
     outputs = ["vi_ac.txt", "vi_up.txt", "vi_down.txt", "vi_idle.txt"]
     session.run("vi", session.deck("v/i converter into the filter", lines, control), outputs)
@@ -1337,19 +1418,19 @@ def measure_divider(session, freq, amplitude):
     ends of the ratio range."""
     vdd = session.vdd
     period = 1 / freq
-    edges = 3
     first = 6e-9
-    stop = first + (edges - 1) * T_REF + 2e-9
+    # one word just before the second capture and one DIVIDER_READ after it
+    reads = (first + T_REF - 1e-9, first + T_REF + DIVIDER_READ)
+    stop = reads[-1] + 0.5e-9
     wave = f"pulse(0 {amplitude:.4f} {period / 4:.5e} {0.15 * period:.5e} {0.15 * period:.5e} " \
            f"{0.35 * period:.5e} {period:.5e})"
     lines = [
         f"vdd vdd 0 {vdd}",
-        ".param n0=0 n1=1 n2=0 n3=1",
         f"vsp sp 0 {wave}",
         f"vsn sn 0 {wave.replace(f'pulse(0 {amplitude:.4f}', f'pulse({amplitude:.4f} 0')}",
         "rsp sp in_p 3k", "rsn sn in_n 3k", "csp in_p 0 40f", "csn in_n 0 40f",
         f"ven en_src 0 pwl(0 0 2n 0 2.1n {vdd})", "ren en_src div_en 1k",
-        f"vref ref_src 0 pwl(\n{pwl_text(reference_wave(vdd, first, edges))})", "rref ref_src ref_clk 100",
+        f"vref ref_src 0 pwl(\n{pwl_text(reference_wave(vdd, first, 2))})", "rref ref_src ref_clk 100",
         "cref ref_clk 0 30f",
         "xbuf vdd 0 in_p in_n div_en clk_out clk_div clkbuf",
         "cload clk_out 0 200f", "cw_clk_div clk_div 0 5f",
@@ -1357,13 +1438,13 @@ def measure_divider(session, freq, amplitude):
         "cdiv div_out 0 5f",
     ]
     for k in range(4):
-        lines += [f"vn{k} nset{k} 0 {{n{k}*{vdd}}}", f"rn{k} nset{k} n{k} 1k"]
+        lines += [f"vn{k} nset{k} 0 0", f"rn{k} nset{k} n{k} 1k"]
     lines += [f"cs{k} s{k} 0 5f" for k in range(6)]
     saves = " ".join(f"v(s{k})" for k in range(6))
     control = [f"save {saves}"]
     for ratio in DIVIDER_RATIOS:
-        control += [f"alterparam {pin}={level}" for pin, level in bits("n", ratio, 4).items()]
-        control += ["reset", f"tran {period / DIVIDER_STEPS_PER_CYCLE:.4g} {stop:.4g}", f"wrdata divider_{ratio}.txt {saves}",
+        control += [f"alter v{pin} dc = {level * vdd}" for pin, level in bits("n", ratio, 4).items()]
+        control += [f"tran {period / DIVIDER_STEPS_PER_CYCLE:.4g} {stop:.4g}", f"wrdata divider_{ratio}.txt {saves}",
                     "destroy all"]
     session.run("divider", session.deck("divider at the highest searched frequency", lines, control),
                 [f"divider_{ratio}.txt" for ratio in DIVIDER_RATIOS])
@@ -1371,17 +1452,14 @@ def measure_divider(session, freq, amplitude):
     result = {}
     for ratio in DIVIDER_RATIOS:
         t, levels = read_table(session.work / f"divider_{ratio}.txt", 6)
-        states = []
-        for k in range(1, edges):
-            when = first + k * T_REF - 1e-9
-            states.append(sum(int(value_at(t, level, when) > vdd / 2) << bit
-                              for bit, level in enumerate(levels)))
+        states = [sum(int(value_at(t, level, when) > vdd / 2) << bit for bit, level in enumerate(levels))
+                  for when in reads]
         try:
             cycles = divider_cycles(states, ratio)
         except BlockError:
             cycles = []
         result[str(ratio)] = cycles
-    correct = all(len(c) == edges - 2 and all(abs(x - expected) < 1.5 for x in c) for c in result.values())
+    correct = all(len(c) == 1 and all(abs(x - expected) < 1.5 for x in c) for c in result.values())
     return {"max_hz": freq if correct else 0.0, "tested_hz": freq, "cycles": result}
 
 

@@ -32,8 +32,16 @@ def test_geometric_limit_of_a_known_approach():
         assert ratio == pytest.approx(q, rel=1e-6)
     with pytest.raises(BlockError):
         blocks.geometric_limit([0.0, 0.02, 0.0, 0.02, 0.0, 0.02])
-    with pytest.raises(BlockError):
-        blocks.geometric_limit([0.01, 0.02, 0.025])
+    # three samples: the approach through them, exactly
+    found, ratio = blocks.geometric_limit([0.01, 0.02, 0.025])
+    assert found == pytest.approx(0.03, rel=1e-9)
+    assert ratio == pytest.approx(0.5, rel=1e-9)
+    found, ratio = blocks.geometric_limit([-0.01, -0.016, -0.0196])
+    assert found == pytest.approx(-0.025, rel=1e-9)
+    assert ratio == pytest.approx(0.6, rel=1e-9)
+    for samples in ([0.01, 0.02, 0.04], [0.01, 0.02, 0.01], [0.02, 0.02, 0.02], [0.01, 0.02]):
+        with pytest.raises(BlockError):
+            blocks.geometric_limit(samples)
     with pytest.raises(BlockError):
         blocks.geometric_limit([0.01, 0.02, float("nan"), 0.03])
 
@@ -360,6 +368,30 @@ def test_ring_timing_holds_its_cycles():
     assert step == pytest.approx(1.0e-9 / blocks.RING_STEPS_PER_CYCLE)
     assert stop - span == pytest.approx(blocks.RING_SETTLE)
     assert span / 1.1e-9 == pytest.approx(blocks.RING_CYCLES)
+    # a span of RING_CYCLES of a period 16 % longer than the slowest still holds RING_EDGES crossings
+    assert span / (1.16 * 1.1e-9) >= blocks.RING_EDGES
+
+
+def test_running_start_is_the_ring_mode():
+    levels = blocks.running_start(0.9)
+    # ph0 at mid-swing, ph1 and ph3 an eighth of a period either side of a peak, ph2 at its trough
+    assert levels["ph0"] == pytest.approx(0.5)
+    assert levels["ph1"] == pytest.approx(0.5 + 0.45 * math.sqrt(0.5))
+    assert levels["ph2"] == pytest.approx(0.05)
+    assert levels["ph3"] == pytest.approx(levels["ph1"])
+    for k in range(4):
+        assert levels[f"ph{k}"] + levels[f"phb{k}"] == pytest.approx(1.0)
+    # stages 1 to 3 invert: a rising ph0 leaves ph1 falling, so ph1 starts above mid
+    assert levels["ph1"] > 0.5 > levels["ph2"]
+
+
+def test_ring_select_connects_one_pair():
+    rings = [("late", "p", "n"), ("early", "p", "n"), ("quarter_late", "p", "n")]
+    commands = blocks.ring_select(rings, "early")
+    assert "alter rrp_early = 2k" in commands and "alter rrn_early = 2k" in commands
+    off = f"{blocks.RING_OFF_OHM:.0e}"
+    assert f"alter rrp_late = {off}" in commands and f"alter rrn_quarter_late = {off}" in commands
+    assert len(commands) == 2 * len(rings)
 
 
 def test_step_tables_read_back_at_their_own_band_and_ratio():
