@@ -42,8 +42,6 @@ KPD_WINDOWS = 3
 QUARTER_WINDOWS = 1
 DETECTOR_SETTLE_WINDOWS = 7
 DETECTOR_SETTLE_STEP = 50e-12
-# a ring source pair that is not driving hangs on this, so that switching pairs needs no reset
-RING_OFF_OHM = 1e15
 SHAPE_LIMITS = (0.01, 100.0)
 DROP_TOLERANCE_V = 2e-3
 VI_FIT_TOP_HZ = 30e6
@@ -964,14 +962,11 @@ def reference_wave(vdd, first, count):
     return points
 
 
-def detector_lines(session, codes, reference, setup, rings):
+def detector_lines(session, codes, reference, setup, ring_p, ring_n):
     """Pulse generator and detector as in the top, the ring stage through its own output
     resistance, in the band and at the vctrl of setup. The V/I converter is left out: it draws
     no dc current from vs_p and vs_n and its load raises their period mean difference by only
-    about 1.5 %, while it would cost two thirds of every time step.
-
-    rings lists (name, p, n) source pairs of the ring stage; the first drives ph1 and phb1 and
-    the others hang on RING_OFF_OHM until ring_select connects them, which needs no reset."""
+    about 1.5 %, while it would cost two thirds of every time step."""
     vdd = session.vdd
     pins = bits("rd", codes["rd"], 5)
     pins.update(bits("cs", codes["cs"], 3))
@@ -982,11 +977,8 @@ def detector_lines(session, codes, reference, setup, rings):
         f"vvctrl vctrl 0 {setup['vctrl']:.5f}",
     ]
     lines += [f"vref ref_src 0 pwl(\n{pwl_text(reference)})", "rref ref_src ref_in 100"]
-    for k, (name, ring_p, ring_n) in enumerate(rings):
-        ohm = "2k" if k == 0 else f"{RING_OFF_OHM:.0e}"
-        lines += [f"vrp_{name} rp_{name} 0 {ring_p}", f"vrn_{name} rn_{name} 0 {ring_n}",
-                  f"rrp_{name} rp_{name} ph1 {ohm}", f"rrn_{name} rn_{name} phb1 {ohm}"]
-    lines += ["crp ph1 0 40f", "crn phb1 0 40f"]
+    lines += [f"vrp rp 0 {ring_p}", f"vrn rn 0 {ring_n}",
+              "rrp rp ph1 2k", "rrn rn phb1 2k", "crp ph1 0 40f", "crn phb1 0 40f"]
     lines += [
         "xpulse vdd 0 ref_in tp0 tp1 tp2 band0 band1 band2 band3 vctrl i_pg ref_clk p pb pulsegen",
         "xcspd vdd 0 p pb ph1 phb1 vs_p vs_n i_cspd rd0 rd1 rd2 rd3 rd4 cs0 cs1 cs2 cspd",
@@ -995,15 +987,6 @@ def detector_lines(session, codes, reference, setup, rings):
         "cw_p p 0 5f", "cw_pb pb 0 5f",
     ]
     return lines
-
-
-def ring_select(rings, chosen):
-    """alter commands that connect the ring source pair chosen and leave the others hanging."""
-    commands = []
-    for name, _, _ in rings:
-        ohm = "2k" if name == chosen else f"{RING_OFF_OHM:.0e}"
-        commands += [f"alter rrp_{name} = {ohm}", f"alter rrn_{name} = {ohm}"]
-    return commands
 
 
 def netlist_lines(text):
@@ -1141,9 +1124,9 @@ def measure_detector(session, setups, codes, shape_ratio=12, rd_ohm=None):
     nodes = [node for node in nodes if node not in coupled] + ["vs_p", "vs_n"]
     step = f"0 {DETECTOR_STEP:.4g}"
 
-    def ring_pair(name, ratio, setup, stop, lag):
+    def ring_sources(ratio, setup, stop, lag):
         points = ring_wave(ratio * F_REF, setup["vreg"], stop, start)
-        return (name, f"pwl(\n{pwl_text(points)}) td={lag:.6e}",
+        return (f"pwl(\n{pwl_text(points)}) td={lag:.6e}",
                 f"pwl(\n{pwl_text([(x, setup['vreg'] - y) for x, y in points])}) td={lag:.6e}")
 
     # settling runs, the ring's crossing guessed a quarter period after the window opens
@@ -1152,8 +1135,8 @@ def measure_detector(session, setups, codes, shape_ratio=12, rd_ohm=None):
         period = 1 / (ratio * F_REF)
         stop = DETECTOR_SETTLE_WINDOWS * T_REF
         guess = (first + 0.85e-9 + period / 4 - start) % period
-        rings = [ring_pair("guess", ratio, setup, stop, guess)]
-        lines = detector_lines(session, codes, reference_wave(vdd, first, DETECTOR_SETTLE_WINDOWS), setup, rings)
+        lines = detector_lines(session, codes, reference_wave(vdd, first, DETECTOR_SETTLE_WINDOWS), setup,
+                               *ring_sources(ratio, setup, stop, guess))
         saved = ["v(p)", "v(ph1)", "v(phb1)"] + [f"v({node})" for node in nodes]
         keep = first + (DETECTOR_SETTLE_WINDOWS - 1) * T_REF - 1e-9
         control = ["option noinit", "save " + " ".join(saved),
@@ -1175,17 +1158,18 @@ def measure_detector(session, setups, codes, shape_ratio=12, rd_ohm=None):
         if shape:
             quarter_stop = first + QUARTER_WINDOWS * T_REF
             runs += [("quarter_late", period / 4, quarter_stop), ("quarter_early", -period / 4, quarter_stop)]
-        rings = [ring_pair(name, ratio, setup, stop, (settled[ratio]["lag"] + shift) % period)
-                 for name, shift, _ in runs]
-        lines = detector_lines(session, codes, reference_wave(vdd, first, KPD_WINDOWS), setup, rings)
+        lines = detector_lines(session, codes, reference_wave(vdd, first, KPD_WINDOWS), setup,
+                               *ring_sources(ratio, setup, stop, 0.0))
         lines.append(state_line(nodes, settled[ratio]["state"]))
         saved = "v(p) v(ph1) v(phb1) v(vs_p) v(vs_n)"
         control = ["option noinit", f"save {saved}"]
         names = []
-        for name, _, end in runs:
+        for name, shift, end in runs:
             names.append(f"detector_{ratio}_{name}.txt")
-            control += ring_select(rings, name) + [
-                f"tran {DETECTOR_STEP / 2:.4g} {end:.4g} {step}", f"wrdata {names[-1]} {saved}", "destroy all"]
+            # the ring's delay is altered, which needs no reset
+            lag = (settled[ratio]["lag"] + shift) % period
+            control += [f"alter @vrp[td] = {lag:.6e}", f"alter @vrn[td] = {lag:.6e}",
+                        f"tran {DETECTOR_STEP / 2:.4g} {end:.4g} {step}", f"wrdata {names[-1]} {saved}", "destroy all"]
         session.run(f"detector_{ratio}", session.deck(f"detector gain at N = {ratio}", lines, control), names)
 
         outputs = []

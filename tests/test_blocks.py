@@ -384,16 +384,6 @@ def test_running_start_is_the_ring_mode():
     # stages 1 to 3 invert: a rising ph0 leaves ph1 falling, so ph1 starts above mid
     assert levels["ph1"] > 0.5 > levels["ph2"]
 
-
-def test_ring_select_connects_one_pair():
-    rings = [("late", "p", "n"), ("early", "p", "n"), ("quarter_late", "p", "n")]
-    commands = blocks.ring_select(rings, "early")
-    assert "alter rrp_early = 2k" in commands and "alter rrn_early = 2k" in commands
-    off = f"{blocks.RING_OFF_OHM:.0e}"
-    assert f"alter rrp_late = {off}" in commands and f"alter rrn_quarter_late = {off}" in commands
-    assert len(commands) == 2 * len(rings)
-
-
 def test_step_tables_read_back_at_their_own_band_and_ratio():
     from model import loopmodel
     grid = [1.0, 1.09, 1.18, 1.27]
