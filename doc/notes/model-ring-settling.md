@@ -8,4 +8,4 @@ The running current needed for ilift hardly depends on the band at one vctrl (65
 
 With ilift the period is within 0.2 % of its end value from the first cycle and within 0.05 % after 5 ns (scratch runs of the ring deck on run A's netlists: ss bands 0, 8 and 15 at the lowest vctrl and band 15 at the highest, tt band 8, ff band 0). A run therefore settles for 6 ns and then holds six of the slowest expected periods, at least five rising crossings, measured as before at 50 steps of the fastest expected period. The two halves of the measured span must agree within 0.1 %, or the run is repeated at twice the length.
 
-Against runs of the same start and step that settle for 40 ns and measure eight periods, the table differs by -0.02 to -0.09 % in band 0, within 0.02 % in band 8 and within 0.024 % in band 15 at tt, ss and ff (8 ns settling). The largest differences are in the bands with open switches, whose capacitor bottom plates are still being pumped (model ring bottom plates note). The time step's own error, -0.21 % at 50 steps a cycle, is unchanged.
+Against runs of the same start that settle for 40 ns and measure eight periods, the table differs by -0.02 to -0.09 % in band 0, within 0.02 % in band 8 and within 0.024 % in band 15 at tt, ss and ff with 8 ns of settling and the same time steps. With 6 ns at tt it differs by -0.05 to -0.09 % in band 0, within 0.013 % in band 8 and by +0.05 to +0.07 % in band 15, where the time step was 10 % finer than the reference's. The largest differences are in the bands with open switches, whose capacitor bottom plates are still being pumped (model ring bottom plates note). The time step's own error, -0.21 % at 50 steps a cycle, is unchanged.
