@@ -926,7 +926,7 @@ def ring_runs(session, name, runs):
             edges = edges[edges >= stop - span]
             if edges.size < 2:
                 raise BlockError(f"band {band} at {vctrl:.3f} V: the ring does not run")
-            freq, begin, end = None, stop - span, stop
+            freq, begin, end = None, stop - span, float(t[-1])
             period = float(np.mean(np.diff(edges)))
         results.append((freq, mean_between(t, current, begin, end), mean_between(t, vreg, begin, end), period))
     return results

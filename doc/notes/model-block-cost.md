@@ -12,7 +12,7 @@ A ring run starts in the running mode with the regulator lifted to the ring's ru
 
 ## Detector
 
-A gain run costs about 0.75 s of CPU for each simulated nanosecond at 20 ps, two thirds of which the V/I converter would add, so it stays out of the gain runs and is only in the pole run. With 50 ps, K_PD at N = 10 moved by 3.4 %, so the gain runs keep 20 ps. A settling run of seven windows at 50 ps starts them; with four windows instead, K_PD at N = 12 moved by 1.5 %, T_P by 0.9 % and the quarter-period ratio by 7 % (tt), so it stays at seven.
+A gain run costs about 0.75 s of CPU for each simulated nanosecond at 20 ps, two thirds of which the V/I converter would add, so it stays out of the gain runs and is only in the pole run. With 50 ps, K_PD at N = 10 moved by 3.4 %, and with 25 ps K_PD at N = 12 moved by 1.9 % and the quarter-period ratio by 3 % (tt), so the gain runs keep 20 ps. A settling run of seven windows at 50 ps starts them; with four windows instead, K_PD at N = 12 moved by 1.5 %, T_P by 0.9 % and the quarter-period ratio by 7 % (tt), so it stays at seven.
 
 The difference of the late and early runs' period means approaches its limit by a ratio of about 0.59 a reference period. The limit through the first three period means lies 0.14 to 0.19 % under the least-squares limit of four (run A's files at tt, N = 10, 12 and 14), so a gain run holds three windows. The quarter-period runs hold one, since their ratio to the small-lag pair was 6.298 and 6.303 in the first and second period (N = 12). The late, early and quarter runs of one N share a deck and one ring source pair, whose delay is altered between them. A source pair per run was tried first, and their breakpoints made the N = 12 deck twice as slow.
 
@@ -23,3 +23,23 @@ The divider's captured word settles 1.6 to 3.5 ns after the reference edge (ff t
 ## Other runs
 
 The start-up runs (bias start-up inside the bias run, V/I start-up and hand-over) add about 10 to 20 s, and the remaining small decks about 12 s.
+
+## CPU by block run
+
+CPU seconds of the block runs of the model bench (`signoff sim signoff/cspll.toml model --corner CORNER --samples 0 -j 1`) on the schematic, in run A and in this version, with other engineers' runs sharing the machine. The detector's settling decks are the same work in both, and they took 38.0 and 38.1 s at tt, 42.1 and 59.5 s at ff, so the ff run of this version met about 1.4 times run A's load. Time points written by the transient runs are given beside, since they do not depend on the load.
+
+| run | tt run A | tt this version | ff run A | ff this version |
+|---|---|---|---|---|
+| bias, rccal, window | 6 | 6 | 6 | 7 |
+| ring | 150 | 88 | 179 | 72 |
+| rd, V/I converter, regulator, filter | 7 | 6 | 8 | 5 |
+| detector settling | 38 | 38 | 42 | 60 |
+| detector gain | 128 | 108 | 137 | 122 |
+| detector pole | 5 | 4 | 7 | 4 |
+| preset, V/I start-up, hand-over | 19 | 17 | 24 | 19 |
+| divider | 48 | 37 | 60 | 35 |
+| total | 400 | 304 | 463 | 324 |
+| decks, resets | 35, 82 | 22, 0 | 35, 82 | 22, 0 |
+| time points: ring, detector gain, divider | 81335, 33988, 4210 | 36107, 24692, 2853 | 101473, 33997, 5881 | 41407, 24692, 3974 |
+
+The block runs still take about 300 s a corner against the 170 s aimed at. The detector's settling and gain runs are now most of it (146 s at tt), and neither a shorter settling run nor a larger time step in the gain runs kept K_PD within 1 %. The ring's runs are about 2.4 times cheaper per band than run A's, and what is left there is mostly simulation at 50 steps a cycle.
