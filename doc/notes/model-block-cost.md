@@ -12,7 +12,7 @@ A ring run starts in the running mode with the regulator lifted to the ring's ru
 
 ## Detector
 
-A gain run costs about 0.75 s of CPU for each simulated nanosecond at 20 ps, two thirds of which the V/I converter would add, so it stays out of the gain runs and is only in the pole run. With 50 ps, K_PD at N = 10 moved by 3.4 %, and with 25 ps K_PD at N = 12 moved by 1.9 % and the quarter-period ratio by 3 % (tt), so the gain runs keep 20 ps. A settling run of seven windows at 50 ps starts them; with four windows instead, K_PD at N = 12 moved by 1.5 %, T_P by 0.9 % and the quarter-period ratio by 7 % (tt), so it stays at seven.
+A gain run with the V/I converter cost about 0.75 s of CPU for each simulated nanosecond, two thirds of it in the converter, so the converter stays out of the gain runs and is only in the pole run. With 50 ps, K_PD at N = 10 moved by 3.4 %, and with 25 ps K_PD at N = 12 moved by 1.9 % and the quarter-period ratio by 3 % (tt), so the gain runs keep 20 ps. A settling run of seven windows at 50 ps starts them; with four windows instead, K_PD at N = 12 moved by 1.5 %, T_P by 0.9 % and the quarter-period ratio by 7 % (tt), so it stays at seven.
 
 The difference of the late and early runs' period means approaches its limit by a ratio of about 0.59 a reference period. The limit through the first three period means lies 0.14 to 0.19 % under the least-squares limit of four (run A's files at tt, N = 10, 12 and 14), so a gain run holds three windows. The quarter-period runs hold one, since their ratio to the small-lag pair was 6.298 and 6.303 in the first and second period (N = 12). The late, early and quarter runs of one N share a deck and one ring source pair, whose delay is altered between them. A source pair per run was tried first, and their breakpoints made the N = 12 deck twice as slow.
 
