@@ -1,4 +1,4 @@
-detector: pulsegen, cspd and vi against a ring-shaped source at N times 50 MHz, cs from the rc timer
+detector: pulsegen, cspd and vi against a ring-shaped source at 12 times 50 MHz, cs from the rc timer
 
 .include circuits/bias.sp
 .include circuits/rccal.sp
@@ -58,14 +58,15 @@ xrp1 vdd phb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * start-up kick into stage 0
 ikick 0 ph0 pwl(0 0 1 0)
 
-* reference through 100 ohm, rising at 2 ns of each period. Until the detector runs it waits
-* 1 s, because a pulse of zero amplitude still puts a breakpoint at every corner.
+* reference through 100 ohm, rising at 3 ns of each period in the offset run. Until the detector
+* runs it waits 1 s, because a pulse of zero amplitude still puts a breakpoint at every corner.
 vref rs 0 pulse(0 0 1 80p 80p 9.92n 20n)
 rref rs ref_in 100
 
-* ring stage 1: trapezoid rounded by the stage's own rc
-vrp rp 0 pulse(0 0 1n 200p 200p 1u 2u)
-vrn rn 0 pulse(0 0 1n 200p 200p 1u 2u)
+* ring stage 1: trapezoid rounded by the stage's own rc, swinging only around each window in the
+* offset run
+vrp rp 0 pwl(0 0 1 0) r=0
+vrn rn 0 pwl(0 0 1 0) r=0
 rrp rp vin_p 2k
 rrn rn vin_n 2k
 crp vin_p 0 40f
@@ -91,9 +92,9 @@ cclk ref_clk 0 30f
 xcs vdd_cs 0 p pb vin_p vin_n vs_p vs_n i_cspd rd0 rd1 rd2 rd3 rd4 cs0 cs1 cs2 cspd
 xvi vdd_vi 0 vs_p vs_n out i_vi track 0 0 cs0 cs1 cs2 vi
 
-* Breakpoints every 50 ps from 1.9 to 4.1 ns of each reference period, switched on for the
-* detector runs, hold the time step near 10 ps where the charge is sampled. Switched off, it
-* repeats every 1 s.
+* Breakpoints every 50 ps around p, switched on for the first window of the offset run and for
+* the windows it reads, hold the time step near 10 ps where the charge is sampled. Switched off,
+* it repeats every 1 s.
 vmark mark 0 pwl(0 0 1 0) r=0
 rmark mark 0 1meg
 
@@ -105,7 +106,7 @@ xrd_rep rd_top rd_m 0 cspd_r20
 xrd_rep2 rd_m rd_n 0 cspd_r8
 xrd_rep3 rd_n 0 0 cspd_r4
 
-* a mismatch sample needs only the offset at N = 12, so it skips the other ratios and the k sweep
+* a mismatch sample needs only the offset, so it skips the supply currents and the k sweep
 .csparam mismatch={MC_MM_SWITCH}
 
 * Every operating point of this deck fails the direct Newton attempt and is found by gmin
@@ -119,33 +120,15 @@ save v(vdd) v(xcs.st) i(vrt) i(vrdr) v(rc_start) v(rc_done) v(ph3) v(phb3) v(vre
 
 * loop scalars live in the constant plot, so each new tran plot still sees them
 let fband = vector(16)*0
-let nlist = vector(3)
-let nlist[0] = 12
-let nlist[1] = 10
-let nlist[2] = 14
-let ratios = 3 - 2*mismatch
-let ring_stop = 24n - 8n*mismatch
+let nnow = 12
+let ring_stop = 16n
 let ring_from = 10n
-let ring_step = 30p + 30p*mismatch
-let secants = 2 - mismatch
-let skip_below = 0.98*mismatch
-let bandn = vector(3)
-let vctrln = vector(3)
-let vregn = vector(3)
-let kpdn = vector(3)
-let offn = vector(3)
-let tpn = vector(3)
+let ring_step = 60p
+let skip_below = 0.98
+let tring = 1/(nnow*50e6)
 let lags = vector(2)
 let iouts = vector(2)
 let offs = vector(2)
-let win = vector(6)
-let nwin = 0
-let tend = 0
-let ta = 0
-let tb = 0
-let tc = 0
-let marks_on = vector(94)*0
-let marks_off = vector(4)*0
 let kick_on = vector(10)*0
 let kick_off = vector(4)*0
 let vddv = 0
@@ -153,17 +136,12 @@ let vmid = 0
 let rc_count = 0
 let cs_code = 0
 let code = 0
-let nidx = 0
-let nnow = 0
-let tring = 0
 let ftarget = 0
 let band = 0
 let above = 0
 let below = 0
 let guess = 0
 let trial = 0
-let fnow = 0
-let vnow = 0
 let vswing = 0
 let vreg_gain = 1
 let v1 = 0
@@ -171,44 +149,44 @@ let f1 = 0
 let v2 = 0
 let f2 = 0
 let v3 = 0
-let f3 = 0
 let bitv = 0
 let lagnow = 0
 let step = 0
 let n = 0
-let d1 = 0
-let d2 = 0
-let settled = 0
+let m = 0
 let rdc = 0
 let tdis = 0
 let tau12 = 0
 let k = 0
 let i_tail_ua = 0
 let itrd_v = 0
-let i_pulsegen_ua = 0
-let i_cspd_ua = 0
-let i_vi_ua = 0
-let nfirst = 6
+let nfirst = 10 - 2*mismatch
 let nsecond = 3
-let fine = vector(nsecond + 2)
-let marks_s = vector(6 + 90*(nsecond + 2))*0
+let step_max = 500p
+let mark_from = 2.9n
+let mark_to = 5.1n
+let mark_step = 50p
+let nmarks = floor((mark_to - mark_from)/mark_step + 0.5) + 1
+let mark_lead = 200p
+let mark_lag = 300p
+let marks_s = vector(2)
+let marks_off = vector(4)*0
+let burst_end = 6n
+let burst_from = 0.8n
+let nburst = 0
+let ring_p = vector(2)
+let ring_n = vector(2)
 let seg = 0
 let tstop = 0
 let tstop_all = 0
 let nmeas = 0
 let pw = 0
 let td = 0
+let tb = 0
 let t1 = 0
 let t2 = 0
 
-* time-step marks and start-up kick
-let n = 0
-while n < 45
-  let marks_on[2*n+2] = 1.9n + n*50p
-  let marks_on[2*n+3] = 1m*(n - 2*floor(n/2))
-  let n = n + 1
-end
-let marks_on[92] = 20n
+* start-up kick
 let marks_off[2] = 1
 let kick_on[2] = 0.2n
 let kick_on[4] = 0.3n
@@ -279,389 +257,303 @@ alter vrd3 dc = $&bitv
 let bitv = vddv*floor(code/16)
 alter vrd4 dc = $&bitv
 
-* band and vctrl for N*50 MHz: the highest band that reaches N*50 MHz at mid-window, then
-* vctrl by secant, each from a short run measured from 10 ns. A mismatch sample needs vctrl to a
-* few mV only, so its runs stop at 16 ns with a 60 ps step, it takes one secant step, and it
-* counts the band above as too slow without a run when the 12 % rule puts it more than 2 % below
-* N*50 MHz. The band search guesses from the
-* last measured band, taking the period as growing by about 12 % of band 0's per code, and
-* stops once the bands on either side of the boundary are measured. It starts at band 6, where
-* N = 12 falls at tt, and at the N = 12 band for the other ratios.
+* Band and vctrl for N = 12: the highest band that reaches 600 MHz at mid-window, then vctrl by
+* one secant step, each from a 16 ns run measured from 10 ns. The band search guesses from the
+* last measured band, taking the period as growing by about 12 % of band 0's per code, starts at
+* band 6, counts the band above as too slow without a run when that rule puts it more than 2 %
+* below 600 MHz, and stops once the bands on either side of the boundary are measured.
 alter vldo dc = $&vddv
 alter @ikick[pwl] = kick_on
-while nidx < ratios
-  let nnow = nlist[nidx]
-  let ftarget = nnow*50e6
-  let trial = 6
-  if nidx > 0
-    let trial = bandn[0]
-  end
-  let above = -1
-  let below = 16
-  alter vset dc = $&vmid
-  while below - above > 1
-    if fband[trial] = 0
-      let bitv = vddv*(trial - 2*floor(trial/2))
-      alter vb0 dc = $&bitv
-      let bitv = vddv*(floor(trial/2) - 2*floor(trial/4))
-      alter vb1 dc = $&bitv
-      let bitv = vddv*(floor(trial/4) - 2*floor(trial/8))
-      alter vb2 dc = $&bitv
-      let bitv = vddv*floor(trial/8)
-      alter vb3 dc = $&bitv
-      tran $&ring_step $&ring_stop 0 $&ring_step
-      let vd = v(ph3) - v(phb3)
-      meas tran tr1 when vd=0 rise=1 td=$&ring_from
-      meas tran tr2 when vd=0 rise=2 td=$&ring_from
-      meas tran trl when vd=0 rise=last
-      let fband[trial] = floor((trl-tr1)/(tr2-tr1)+0.5)/(trl-tr1)
-    end
-    let guess = floor(((1 + 0.12*trial)*fband[trial]/ftarget - 1)/0.12)
-    if fband[trial] >= ftarget
-      let above = trial
-      if fband[trial]*(1 + 0.12*trial)/(1.12 + 0.12*trial) < skip_below*ftarget
-        let below = trial + 1
-      end
-    else
-      let below = trial
-    end
-    let trial = guess
-    if trial < above + 1
-      let trial = above + 1
-    end
-    if trial > below - 1
-      let trial = below - 1
-    end
-  end
-  let band = above
-  if above < 0
-    let band = 0
-  end
-  let bitv = vddv*(band - 2*floor(band/2))
-  alter vb0 dc = $&bitv
-  let bitv = vddv*(floor(band/2) - 2*floor(band/4))
-  alter vb1 dc = $&bitv
-  let bitv = vddv*(floor(band/4) - 2*floor(band/8))
-  alter vb2 dc = $&bitv
-  let bitv = vddv*floor(band/8)
-  alter vb3 dc = $&bitv
-  if fband[band] = 0
+let ftarget = nnow*50e6
+let trial = 6
+let above = -1
+let below = 16
+alter vset dc = $&vmid
+while below - above > 1
+  if fband[trial] = 0
+    let bitv = vddv*(trial - 2*floor(trial/2))
+    alter vb0 dc = $&bitv
+    let bitv = vddv*(floor(trial/2) - 2*floor(trial/4))
+    alter vb1 dc = $&bitv
+    let bitv = vddv*(floor(trial/4) - 2*floor(trial/8))
+    alter vb2 dc = $&bitv
+    let bitv = vddv*floor(trial/8)
+    alter vb3 dc = $&bitv
     tran $&ring_step $&ring_stop 0 $&ring_step
     let vd = v(ph3) - v(phb3)
     meas tran tr1 when vd=0 rise=1 td=$&ring_from
     meas tran tr2 when vd=0 rise=2 td=$&ring_from
     meas tran trl when vd=0 rise=last
-    let fband[band] = floor((trl-tr1)/(tr2-tr1)+0.5)/(trl-tr1)
+    let fband[trial] = floor((trl-tr1)/(tr2-tr1)+0.5)/(trl-tr1)
   end
-  let v1 = vmid
-  let f1 = fband[band]
-  let v2 = vmid - 0.0467
-  if f1 < ftarget
-    let v2 = vmid + 0.0467
-  end
-  let n = 0
-  while n < secants
-    if n = 0
-      let vnow = v2
-    else
-      let vnow = v3
+  let guess = floor(((1 + 0.12*trial)*fband[trial]/ftarget - 1)/0.12)
+  if fband[trial] >= ftarget
+    let above = trial
+    if fband[trial]*(1 + 0.12*trial)/(1.12 + 0.12*trial) < skip_below*ftarget
+      let below = trial + 1
     end
-    alter vset dc = $&vnow
-    tran $&ring_step $&ring_stop 0 $&ring_step
-    let vd = v(ph3) - v(phb3)
-    meas tran tr1 when vd=0 rise=1 td=$&ring_from
-    meas tran tr2 when vd=0 rise=2 td=$&ring_from
-    meas tran trl when vd=0 rise=last
-    let fnow = floor((trl-tr1)/(tr2-tr1)+0.5)/(trl-tr1)
-    meas tran vreg_avg avg v(vreg) from=$&ring_from to=$&ring_stop
-    let vreg_gain = vreg_avg/vnow
-    if n = 0
-      let f2 = fnow
-      let v3 = v1 + (ftarget-f1)*(v2-v1)/(f2-f1)
-    else
-      let f3 = fnow
-      if abs(f1-ftarget) < abs(f2-ftarget)
-        let v3 = v3 + (ftarget-f3)*(v3-v1)/(f3-f1)
-      else
-        let v3 = v3 + (ftarget-f3)*(v3-v2)/(f3-f2)
-      end
-    end
-    let n = n + 1
+  else
+    let below = trial
   end
-  let bandn[nidx] = band
-  let vctrln[nidx] = v3
-  * the ring-shaped source swings to vreg, the regulator's gain times vctrl
-  let vregn[nidx] = v3*vreg_gain
-  echo "N $&nnow band $&band vctrl $&v3 V"
-  let nidx = nidx + 1
+  let trial = guess
+  if trial < above + 1
+    let trial = above + 1
+  end
+  if trial > below - 1
+    let trial = below - 1
+  end
 end
+let band = above
+if above < 0
+  let band = 0
+end
+let bitv = vddv*(band - 2*floor(band/2))
+alter vb0 dc = $&bitv
+let bitv = vddv*(floor(band/2) - 2*floor(band/4))
+alter vb1 dc = $&bitv
+let bitv = vddv*(floor(band/4) - 2*floor(band/8))
+alter vb2 dc = $&bitv
+let bitv = vddv*floor(band/8)
+alter vb3 dc = $&bitv
+if fband[band] = 0
+  tran $&ring_step $&ring_stop 0 $&ring_step
+  let vd = v(ph3) - v(phb3)
+  meas tran tr1 when vd=0 rise=1 td=$&ring_from
+  meas tran tr2 when vd=0 rise=2 td=$&ring_from
+  meas tran trl when vd=0 rise=last
+  let fband[band] = floor((trl-tr1)/(tr2-tr1)+0.5)/(trl-tr1)
+end
+let v1 = vmid
+let f1 = fband[band]
+let v2 = vmid - 0.0467
+if f1 < ftarget
+  let v2 = vmid + 0.0467
+end
+alter vset dc = $&v2
+tran $&ring_step $&ring_stop 0 $&ring_step
+let vd = v(ph3) - v(phb3)
+meas tran tr1 when vd=0 rise=1 td=$&ring_from
+meas tran tr2 when vd=0 rise=2 td=$&ring_from
+meas tran trl when vd=0 rise=last
+let f2 = floor((trl-tr1)/(tr2-tr1)+0.5)/(trl-tr1)
+meas tran vreg_avg avg v(vreg) from=$&ring_from to=$&ring_stop
+let vreg_gain = vreg_avg/v2
+let v3 = v1 + (ftarget-f1)*(v2-v1)/(f2-f1)
+* the ring-shaped source swings to vreg, the regulator's gain times vctrl
+let vswing = v3*vreg_gain
+echo "N 12 band $&band vctrl $&v3 V"
 alter vldo dc = 0
 alter @ikick[pwl] = kick_off
-alter @vmark[pwl] = marks_on
-alter @vref[pulse] = [ 0 $&vddv 1.96n 80p 80p 9.92n 20n ]
+alter @vref[pulse] = [ 0 $&vddv 2.96n 80p 80p 9.92n 20n ]
+alter vset dc = $&v3
 
-* A mismatch sample runs N = 12 once, as one transient in three segments joined by stop, alter
-* and resume. The ring-shaped source starts at lag 0, moves after the first window to the
-* crossing at the centre of p, and after window nfirst by the current over about 0.44 nA/ps,
-* near the zero of the output current. The offset is the zero of the line through the last
-* windows of the second and third segments. The pulse generator has settled enough by window 6
-* for the third segment's window to read within a picosecond or so of the 12-window runs.
-* Every window that the measured ones remember gets the breakpoint train, because the charge
-* sampled without it is off by a few nA in the output current.
-if mismatch = 1
-  let band = bandn[0]
-  let vnow = vctrln[0]
-  let vswing = vregn[0]
-  let tring = 1/(12*50e6)
-  let pw = tring/2 - 200p
-  let bitv = vddv*(band - 2*floor(band/2))
-  alter vb0 dc = $&bitv
-  let bitv = vddv*(floor(band/2) - 2*floor(band/4))
-  alter vb1 dc = $&bitv
-  let bitv = vddv*(floor(band/4) - 2*floor(band/8))
-  alter vb2 dc = $&bitv
-  let bitv = vddv*floor(band/8)
-  alter vb3 dc = $&bitv
-  alter vset dc = $&vnow
+* The offset comes from one transient in three segments joined by stop, alter and resume, in
+* the corner runs as in a mismatch sample. The ring-shaped source starts at lag 0, moves after the
+* first window to the crossing at the centre of p, and after window nfirst by the current over
+* about 0.44 nA/ps, near the zero of the output current. The offset is the zero of the line
+* through the last windows of the second and third segments. The corner runs read windows 10
+* and 13, once the pulse generator's window has settled (at ss its centre moves by 39 ps over
+* windows 6 to 9 and by 4 ps over windows 10 to 13). A mismatch sample at tt reads windows 8 and
+* 11, about 1 ps from windows 10 and 13, a sixth of the sample spread. Windows 1 and nfirst on
+* get the breakpoint train, because the charge sampled without it leaves the output current a few
+* nA off in the windows that remember it.
+let pw = tring/2 - 200p
 
-  * breakpoint train in the first window and from window nfirst on
-  let fine[0] = 0
-  let m = 1
-  while m < nsecond + 2
-    let fine[m] = nfirst - 2 + m
-    let m = m + 1
+* Breakpoint train over the first window. A source altered during a pause takes up its new
+* corners only after the next corner it had pending, so each source here has a corner just after
+* every stop.
+let marks_s = vector(8 + 2*nmarks)*0
+let n = 0
+while n < nmarks
+  let marks_s[2 + 2*n] = mark_from + n*mark_step
+  let marks_s[3 + 2*n] = 1m*(n - 2*floor(n/2))
+  let n = n + 1
+end
+let marks_s[2 + 2*nmarks] = 8.3n
+let marks_s[4 + 2*nmarks] = 1
+let marks_s[6 + 2*nmarks] = 2
+alter @vmark[pwl] = marks_s
+
+* Each segment stops just after a reference period ends, where the ring-shaped source rests.
+let tstop_all = (nfirst + nsecond)*20n + 50p
+let seg = 0
+while seg < 3
+  if seg = 0
+    let lagnow = 0
+    let tstop = 8n
+    let nmeas = 1
   end
-  let m = 0
-  while m < nsecond + 2
-    let n = 0
-    while n < 45
-      let marks_s[2 + 90*m + 2*n] = fine[m]*20n + 1.9n + n*50p
-      let marks_s[3 + 90*m + 2*n] = 1m*(n - 2*floor(n/2))
-      let n = n + 1
-    end
-    let m = m + 1
+  if seg = 1
+    let lagnow = lags[0]
+    let tstop = nfirst*20n + 50p
+    let nmeas = nfirst
   end
-  let marks_s[2 + 90*(nsecond + 2)] = 1
-  let marks_s[4 + 90*(nsecond + 2)] = 2
-  alter @vmark[pwl] = marks_s
-  let tstop_all = (nfirst + nsecond)*20n + 1n
-
-  let seg = 0
-  while seg < 3
-    if seg = 0
-      let lagnow = 0
-      let tstop = 8n
-      let nmeas = 1
-    end
-    if seg = 1
-      let lagnow = lags[0]
-      let tstop = nfirst*20n + 1n
-      let nmeas = nfirst
-    end
-    if seg = 2
-      let lagnow = lags[0] + step
-      let tstop = (nfirst + nsecond)*20n + 1n
-      let nmeas = nfirst + nsecond
-    end
-
-    let td = 1n + lagnow
-    let td = td - tring*floor(td/tring)
-    alter @vrp[pulse] = [ 0 $&vswing $&td 200p 200p $&pw $&tring ]
-    alter @vrn[pulse] = [ $&vswing 0 $&td 200p 200p $&pw $&tring ]
-
-    delete all
-    save v(p) v(vin_p) v(vin_n) i(vout)
-    if seg < 2
-      stop when time > $&tstop
-    end
-    if seg = 0
-      tran 10p $&tstop_all 0 200p
-    else
-      resume
-    end
-
-    meas tran tpr when v(p)=0.9 rise=$&nmeas
-    meas tran tpf when v(p)=0.9 fall=$&nmeas
-    let tfrom = (tpr+tpf)/2-tring/2
-    meas tran tx when v(vin_p)=v(vin_n) rise=1 td=$&tfrom
-    if seg = 0
-      let lags[0] = (tpr+tpf)/2-tx
-    else
-      let tc = tstop - 20n
-      meas tran iavg avg i(vout) from=$&tc to=$&tstop
-      let iouts[seg-1] = iavg
-      let offs[seg-1] = tx-(tpr+tpf)/2
-    end
-    if seg = 1
-      let step = -iouts[0]/440
-      if step > 100p
-        let step = 100p
-      end
-      if step < -100p
-        let step = -100p
-      end
-      if abs(step) < 20p
-        let step = 20p
-      end
-    end
-    let seg = seg + 1
+  if seg = 2
+    let lagnow = lags[0] + step
+    let tstop = tstop_all
+    let nmeas = nfirst + nsecond
   end
+
+  * The source swings from the mid of a rising edge of rp at least burst_from into the period
+  * until the mid of one after burst_end, and rests at mid-swing between, so that its corners
+  * cut the time step only near the window. Its two sides stay complementary, which keeps the
+  * pair's common mode where the swinging source holds it.
+  let td = 1n + lagnow
+  let td = td - tring*floor(td/tring)
+  let tb = td + 100p
+  if tb < burst_from
+    let tb = tb + tring
+  end
+  let nburst = ceil((burst_end - tb)/tring)
+  let ring_p = vector(10 + 8*nburst)
+  let ring_p[0] = 0
+  let ring_p[1] = vswing/2
+  let ring_p[2] = 0.3n
+  let ring_p[3] = vswing/2
+  let ring_p[4] = tb
+  let ring_p[5] = vswing/2
+  let n = 0
+  while n < nburst
+    let ring_p[6 + 8*n] = tb + n*tring + 100p
+    let ring_p[7 + 8*n] = vswing
+    let ring_p[8 + 8*n] = tb + n*tring + 100p + pw
+    let ring_p[9 + 8*n] = vswing
+    let ring_p[10 + 8*n] = tb + n*tring + 300p + pw
+    let ring_p[11 + 8*n] = 0
+    let ring_p[12 + 8*n] = tb + n*tring + 300p + 2*pw
+    let ring_p[13 + 8*n] = 0
+    let n = n + 1
+  end
+  let ring_p[6 + 8*nburst] = tb + nburst*tring
+  let ring_p[7 + 8*nburst] = vswing/2
+  let ring_p[8 + 8*nburst] = 20n
+  let ring_p[9 + 8*nburst] = vswing/2
+  let ring_n = ring_p
+  let n = 0
+  while n < 5 + 4*nburst
+    let ring_n[2*n + 1] = vswing - ring_p[2*n + 1]
+    let n = n + 1
+  end
+  alter @vrp[pwl] = ring_p
+  alter @vrn[pwl] = ring_n
+
+  delete all
+  save v(p) v(vin_p) v(vin_n) i(vout) i(vpg) i(vcs) i(vvi)
+  if seg < 2
+    stop when time > $&tstop
+  end
+  if seg = 0
+    tran 10p $&tstop_all 0 $&step_max
+  else
+    resume
+  end
+
+  meas tran tpr when v(p)=0.9 rise=$&nmeas
+  meas tran tpf when v(p)=0.9 fall=$&nmeas
+  let tfrom = (tpr+tpf)/2-tring/2
+  meas tran tx when v(vin_p)=v(vin_n) rise=1 td=$&tfrom
+  if seg = 0
+    let lags[0] = (tpr+tpf)/2-tx
+
+    * breakpoint train from window nfirst on, around where p lies in the first window
+    let t1 = tpr - mark_lead
+    let nmarks = floor((tpf + mark_lag - t1)/mark_step) + 1
+    let marks_s = vector(6 + 2*nmarks*(nsecond + 1))*0
+    let m = 0
+    while m < nsecond + 1
+      let n = 0
+      while n < nmarks
+        let marks_s[2 + 2*nmarks*m + 2*n] = (nfirst - 1 + m)*20n + t1 + n*mark_step
+        let marks_s[3 + 2*nmarks*m + 2*n] = 1m*(n - 2*floor(n/2))
+        let n = n + 1
+      end
+      let m = m + 1
+    end
+    let marks_s[2 + 2*nmarks*(nsecond + 1)] = 1
+    let marks_s[4 + 2*nmarks*(nsecond + 1)] = 2
+    alter @vmark[pwl] = marks_s
+  else
+    let t1 = tstop - 20n
+    meas tran iavg avg i(vout) from=$&t1 to=$&tstop
+    let iouts[seg-1] = iavg
+    let offs[seg-1] = tx-(tpr+tpf)/2
+  end
+  if seg = 1
+    let step = -iouts[0]/440
+    if step > 100p
+      let step = 100p
+    end
+    if step < -100p
+      let step = -100p
+    end
+    if abs(step) < 20p
+      let step = 20p
+    end
+  end
+  let seg = seg + 1
+end
+* A window that is still moving carries the lag step away with it, and the line then has no
+* usable slope. Unless the lag moved by at least a quarter of the step, and in its direction,
+* the offset is left unprinted and its row fails.
+let tp_ns = (tpf-tpr)*1e9
+if (offs[1]-offs[0])*step > 0.25*step*step
   let offset_ps = (offs[0]-iouts[0]*(offs[1]-offs[0])/(iouts[1]-iouts[0]))*1e12
-  let tp_ns = (tpf-tpr)*1e9
   print offset_ps tp_ns
+else
+  echo "the window moved with the lag step, no offset"
+  print tp_ns
 end
 
 if mismatch = 0
-* At each N, from where the ring crosses against the centre of p with lag = 0 (the first window
-* only, so that run stops at 8 ns), two runs near lock (12 windows at N = 12, 9 at N = 10 and 14); the second steps by the first's error over
-* about 0.4 nA/ps, 20 to 100 ps. The last three window averages of their difference,
-* extrapolated as a geometric series, give the settled gain.
-let nidx = 0
-while nidx < ratios
-  let nnow = nlist[nidx]
-  let band = bandn[nidx]
-  let vnow = vctrln[nidx]
-  let vswing = vregn[nidx]
-  let tring = 1/(nnow*50e6)
-  let nwin = 9
-  if nnow = 12
-    let nwin = 12
-  end
-  let tend = nwin*20n + 2n
-  let bitv = vddv*(band - 2*floor(band/2))
-  alter vb0 dc = $&bitv
-  let bitv = vddv*(floor(band/2) - 2*floor(band/4))
-  alter vb1 dc = $&bitv
-  let bitv = vddv*(floor(band/4) - 2*floor(band/8))
-  alter vb2 dc = $&bitv
-  let bitv = vddv*floor(band/8)
-  alter vb3 dc = $&bitv
-  alter vset dc = $&vnow
-  let n = -1
-  while n < 2
-    if n = -1
-      let lagnow = 0
-    else
-      let lagnow = lags[n]
-    end
-    if n = 1
-      let step = -iouts[0]/400
-      if step > 100p
-        let step = 100p
-      end
-      if step < -100p
-        let step = -100p
-      end
-      if abs(step) < 20p
-        let step = 20p
-      end
-      let lagnow = lags[0]+step
-      let lags[1] = lagnow
-    end
-    let td = 1n + lagnow
-    let td = td - tring*floor(td/tring)
-    let pw = tring/2 - 200p
-    alter @vrp[pulse] = [ 0 $&vswing $&td 200p 200p $&pw $&tring ]
-    alter @vrn[pulse] = [ $&vswing 0 $&td 200p 200p $&pw $&tring ]
-    if n = -1
-      tran 10p 8n 0 100p
-      meas tran tpr when v(p)=0.9 rise=1
-      meas tran tpf when v(p)=0.9 fall=1
-      let tfrom = (tpr+tpf)/2-tring/2
-      meas tran tx when v(vin_p)=v(vin_n) rise=1 td=$&tfrom
-      let lags[0] = (tpr+tpf)/2-tx
-    else
-      tran 10p $&tend 0 100p
-      let ta = tend-60n
-      let tb = tend-40n
-      let tc = tend-20n
-      meas tran tpr when v(p)=0.9 rise=$&nwin
-      meas tran tpf when v(p)=0.9 fall=$&nwin
-      let tfrom = (tpr+tpf)/2-tring/2
-      meas tran tx when v(vin_p)=v(vin_n) rise=1 td=$&tfrom
-      let vdif = v(vs_p)-v(vs_n)
-      meas tran iavg avg i(vout) from=$&tc to=$&tend
-      meas tran wa avg vdif from=$&ta to=$&tb
-      meas tran wb avg vdif from=$&tb to=$&tc
-      meas tran wc avg vdif from=$&tc to=$&tend
-      let iouts[n] = iavg
-      let win[3*n] = wa
-      let win[3*n+1] = wb
-      let win[3*n+2] = wc
-      let offs[n] = tx-(tpr+tpf)/2
-      if nidx = 0
-        meas tran ipg avg i(vpg) from=$&tc to=$&tend
-        meas tran ics avg i(vcs) from=$&tc to=$&tend
-        meas tran ivi avg i(vvi) from=$&tc to=$&tend
-        let i_pulsegen_ua = -ipg*1e6
-        let i_cspd_ua = -ics*1e6
-        let i_vi_ua = -ivi*1e6
-      end
-    end
-    let n = n + 1
-  end
-  let d1 = (win[4]-win[1])-(win[3]-win[0])
-  let d2 = (win[5]-win[2])-(win[4]-win[1])
-  let settled = win[5]-win[2]
-  if d2*d1 > 0
-    if abs(d2) < abs(d1)
-      let settled = settled + d2*d2/(d1-d2)
-    end
-  end
-  let offn[nidx] = (offs[0]-iouts[0]*(offs[1]-offs[0])/(iouts[1]-iouts[0]))*1e12
-  let kpdn[nidx] = settled/((offs[1]-offs[0])*2*pi*nnow*50e6)
-  let tpn[nidx] = (tpf-tpr)*1e9
-  let nidx = nidx + 1
-end
-let offset_ps = offn[0]
-let kpd_v_per_rad = kpdn[0]
-let tp_ns = tpn[0]
-print offset_ps kpd_v_per_rad tp_ns
-let kpd_n12 = kpdn[0]
-let kpd_n10 = kpdn[1]
-let kpd_n14 = kpdn[2]
-let tp_n10_ns = tpn[1]
-let tp_n14_ns = tpn[2]
-print kpd_n10 kpd_n12 kpd_n14 tp_n10_ns tp_n14_ns
-print i_pulsegen_ua i_cspd_ua i_vi_ua
+  * supply currents over the last window
+  meas tran ipg avg i(vpg) from=$&t1 to=$&tstop
+  meas tran ics avg i(vcs) from=$&t1 to=$&tstop
+  meas tran ivi avg i(vvi) from=$&t1 to=$&tstop
+  let i_pulsegen_ua = -ipg*1e6
+  let i_cspd_ua = -ics*1e6
+  let i_vi_ua = -ivi*1e6
+  print i_pulsegen_ua i_cspd_ua i_vi_ua
 
-* k at every rd code from the common-mode decay after one window, the ring source still and
-* the reference period stretched, read late enough that the bypassed segments have settled.
-* The truncation error sets the step in the decay, so its 1 ns limit moves k by under 1e-4.
-let tdis = 20n - tpn[0]*1e-9
-alter @vmark[pwl] = marks_off
-alter @vrp[pulse] = [ 0 0 1n 200p 200p 1u 2u ]
-alter @vrn[pulse] = [ 0 0 1n 200p 200p 1u 2u ]
-alter @vref[pulse] = [ 0 $&vddv 1.96n 80p 80p 29.92n 60n ]
-let rdc = 0
-while rdc < 32
-  let bitv = vddv*(rdc - 2*floor(rdc/2))
-  alter vrd0 dc = $&bitv
-  let bitv = vddv*(floor(rdc/2) - 2*floor(rdc/4))
-  alter vrd1 dc = $&bitv
-  let bitv = vddv*(floor(rdc/4) - 2*floor(rdc/8))
-  alter vrd2 dc = $&bitv
-  let bitv = vddv*(floor(rdc/8) - 2*floor(rdc/16))
-  alter vrd3 dc = $&bitv
-  let bitv = vddv*floor(rdc/16)
-  alter vrd4 dc = $&bitv
-  tran 20p 34n 0 1n
-  meas tran tpf when v(p)=0.9 fall=1
-  let vdrop = v(vdd_cs)-(v(vs_p)+v(vs_n))/2
-  let t1 = tpf+10n
-  let t2 = tpf+30n
-  meas tran vd1 find vdrop at=$&t1
-  meas tran vd2 find vdrop at=$&t2
-  let k = tdis*ln(vd1/vd2)/(t2-t1)
-  print k
-  if rdc = 12
-    let tau12 = (t2-t1)/ln(vd1/vd2)
+  * k at every rd code from the common-mode decay after one window, each code from its own
+  * operating point, the ring source still and the reference period stretched, read late enough
+  * that the bypassed segments have settled. The truncation error sets the step in the decay, so
+  * its 1 ns limit moves k by under 1e-4.
+  let tdis = 20n - tp_ns*1e-9
+  alter @vmark[pwl] = marks_off
+  alter @vrp[pwl] = [ 0 0 1 0 ]
+  alter @vrn[pwl] = [ 0 0 1 0 ]
+  alter @vref[pulse] = [ 0 $&vddv 1.96n 80p 80p 29.92n 60n ]
+  delete all
+  save v(p) v(vdd_cs) v(vs_p) v(vs_n)
+  let rdc = 0
+  while rdc < 32
+    let bitv = vddv*(rdc - 2*floor(rdc/2))
+    alter vrd0 dc = $&bitv
+    let bitv = vddv*(floor(rdc/2) - 2*floor(rdc/4))
+    alter vrd1 dc = $&bitv
+    let bitv = vddv*(floor(rdc/4) - 2*floor(rdc/8))
+    alter vrd2 dc = $&bitv
+    let bitv = vddv*(floor(rdc/8) - 2*floor(rdc/16))
+    alter vrd3 dc = $&bitv
+    let bitv = vddv*floor(rdc/16)
+    alter vrd4 dc = $&bitv
+    tran 20p 34n 0 1n
+    meas tran tpf when v(p)=0.9 fall=1
+    let vdrop = v(vdd_cs)-(v(vs_p)+v(vs_n))/2
+    let t1 = tpf+10n
+    let t2 = tpf+30n
+    meas tran vd1 find vdrop at=$&t1
+    meas tran vd2 find vdrop at=$&t2
+    let k = tdis*ln(vd1/vd2)/(t2-t1)
+    print k
+    if rdc = 12
+      let tau12 = (t2-t1)/ln(vd1/vd2)
+    end
+    let rdc = rdc + 1
   end
-  let rdc = rdc + 1
-end
-let tau_d_ns = tau12*1e9
-let pole_hz = 1/(2*pi*tau12)
-print tau_d_ns pole_hz
+  let tau_d_ns = tau12*1e9
+  let pole_hz = 1/(2*pi*tau12)
+  print tau_d_ns pole_hz
 end
 .endc
 .end

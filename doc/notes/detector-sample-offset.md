@@ -74,3 +74,7 @@ A window simulated without the breakpoint train samples a charge that leaves the
 ## Operating point
 
 The band search starts from mid-window, 0.64 of vdd (the window ladder's tap_mid), and the ring-shaped source swings from 0 to vctrl. Both assume that the regulator gives vreg = vctrl. With vreg = alpha*vctrl and the windows moved down by alpha, the factor 0.64 in `let vmid = 0.64*vddv` must become the new tap_mid fraction, and the source's swing `vnow` must become the ring's supply vreg, not vctrl. The band and vctrl themselves are still found by the bench's own ring runs.
+
+## Later runs
+
+On the present circuits the samples' window centre still moves by 13 to 26 ps between windows 6 and 9, and reading windows 6 and 9 put the offset 2.1 and 4.1 ps above windows 10 and 13 at seeds 1 and 4. The samples now read windows 8 and 11 and the corner runs windows 10 and 13 of the same run (detector sample cost and corner offset notes).
