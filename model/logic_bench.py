@@ -23,7 +23,7 @@ CORNERS = ("tt", "ss", "ff")
 # tt at 1.71 V and -40 C, and at 1.89 V and 125 C
 EXTREMES = ("tt_1v71_m40", "tt_1v89_125")
 PARAMS = ROOT / "model" / "params"
-WORKERS = 4
+WORKERS = 1
 F_REF = loopmodel.F_REF
 N_NOMINAL = 12
 

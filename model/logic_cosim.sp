@@ -1,10 +1,10 @@
-* logic and divider through d_cosim; en and the register port come from a
-* d_source file, ctrl_lib and stimulus are defined with the parameters
+* logic and divider through d_cosim; the reference, en and the register port
+* come from a d_source file, ctrl_lib and stimulus are defined with the parameters
 
-astim [en_d we_d a3_d a2_d a1_d a0_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d] stimulus
+astim [ref_clk en_d we_d a3_d a2_d a1_d a0_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d] stimulus
 
 * analog to logic
-aclk [ref clock win_hi_v win_lo_v] [ref_clk ring_clk win_hi win_lo] adc_half
+aclk [clock win_hi_v win_lo_v] [ring_clk win_hi win_lo] adc_half
 arc [rc] [rc_done] adc_one
 .model adc_half adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 .model adc_one adc_bridge(in_low=1 in_high=1 rise_delay=1p fall_delay=1p)

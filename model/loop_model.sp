@@ -23,9 +23,9 @@ ckick track_lag 0 1
 breg 0 vring i = (v(ready)*v(vctrl) - v(vring))/tau_reg
 creg vring 0 1
 
-* ring; the sources of scale, shift_lo, shift_hi, force and force_v are written with the parameters
+* ring; the sources of scale, fine, shift_lo, shift_hi, force and force_v are written with the parameters
 bband band 0 v = v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3)
-nring vring band win div_en scale phase sine clock ring_fit
+nring vring band win div_en scale fine phase sine clock ring_fit
 
 * codes
 brd r_d 0 v = r_0*(1 + (v(rd0) + 2*v(rd1) + 4*v(rd2) + 8*v(rd3) + 16*v(rd4))/20)

@@ -32,6 +32,15 @@ TP_REGISTER = 0x2
 WINDOW_STEPS = 40
 COUNT_STEPS = 10
 T_MAX = 0.2e-9
+# runs with the logic; their sizing is in the design note on the cold start's step
+LOGIC_WINDOW_STEPS = 20
+LOGIC_COUNT_STEPS = 3
+LOGIC_FINE_STEPS = 12
+T_LEAD = 2e-9
+LOGIC_T_MAX = 1e-9
+LOGIC_RELTOL = 1e-4
+# ngspice lowers trtol from 7 to 1 for any XSPICE device; the analog part keeps its own
+XTRTOL = 7
 T_FIRST = 10e-9
 T_EDGE = 10e-12
 T_EN = 20e-9
@@ -45,6 +54,9 @@ COLD_START_READS = READ_CYCLE + (0x3, TP_REGISTER)
 T_RAMP = 1e-9
 LOCK_LIMIT = 60e-6
 AFTER_LOCK = 4e-6
+# every lock so far was asserted after the phase had settled, so the lock time needs
+# only the 20 reference cycles that fix the final edge offset after it
+LOCK_RUN_AFTER = 1e-6
 SETTLED_S = 10e-12
 GRID_S = 0.25e-9
 STEP_BUDGET_S = 20e-12
@@ -172,10 +184,13 @@ class Ring:
                 hi = mid
         return 0.5 * (lo + hi)
 
-    def model_card(self, name, phase0):
+    def model_card(self, name, phase0, logic=False):
         values = {"vcentre": self.vcentre, "vlow": self.vlow, "vhigh": self.vhigh,
                   "fmin": self.FMIN, "phase0": phase0,
                   "window_steps": WINDOW_STEPS, "count_steps": COUNT_STEPS}
+        if logic:
+            values.update({"window_steps": LOGIC_WINDOW_STEPS, "count_steps": LOGIC_COUNT_STEPS,
+                           "fine_steps": LOGIC_FINE_STEPS, "gate": 1})
         for band, coefficients in enumerate(self.coefficients):
             for power, value in enumerate(coefficients):
                 values[f"f{band}_{power}"] = value
@@ -419,11 +434,19 @@ def _pwl(name, node, points, default):
     return f"{name} {node} 0 pwl(" + " ".join(f"{t:.12g} {v:.12g}" for t, v in pairs) + ")"
 
 
-def _hooks(f_ref, ref_step, ring_scale, window_shift, force):
-    """Values and sources of the reference step, ring scale, window shift and forced vctrl."""
-    values = {}
+def _hooks(f_ref, ref_step, ring_scale, window_shift, force, logic=False):
+    """Values and sources of the reference step, ring scale, window shift and forced vctrl.
+
+    With logic, the reference reaches the logic from the stimulus file rather than as a
+    node, and fine is high for T_LEAD before each rising reference edge. Both avoid the
+    breakpoints of a pulse source, each of which costs ngspice a few short steps."""
+    values = {"t_lead": T_LEAD} if logic else {}
     reference = ["vref ref 0 pulse(0 1 {t_first} {t_edge} {t_edge} {0.5/fref - t_edge} {1/fref})",
-                 "vwin win 0 pulse(0 1 {t_first + t_window} {t_edge} {t_edge} {t_p - t_edge} {1/fref})"]
+                 "vwin win 0 pulse(0 1 {t_first + t_window} {t_edge} {t_edge} {t_p - t_edge} {1/fref})",
+                 "vfine fine 0 dc 0"]
+    lead = "(({x}) - floor({x}) > 1 - t_lead*{f} ? 1 : 0)"
+    if logic:
+        reference = reference[1:2] + ["bfine fine 0 v = " + lead.format(x="(time - t_first)*fref", f="fref")]
     if ref_step is not None:
         t_step, f_step = _step_edge(f_ref, ref_step)
         if not f_step > 0:
@@ -432,12 +455,19 @@ def _hooks(f_ref, ref_step, ring_scale, window_shift, force):
         # the stepped pair's first edge is the step's edge, and the switch falls
         # where both pairs are low
         reference = [line.replace("vref ref ", "vref_a ref_a ").replace("vwin win ", "vwin_a win_a ")
-                     for line in reference]
+                     for line in reference if not line.startswith("vfine")]
         reference += [
-            "vref_b ref_b 0 pulse(0 1 {t_step} {t_edge} {t_edge} {0.5/fref_step - t_edge} {1/fref_step})",
             "vwin_b win_b 0 pulse(0 1 {t_step + t_window} {t_edge} {t_edge} {t_p - t_edge} {1/fref_step})",
-            "bref ref 0 v = time < t_switch ? v(ref_a) : v(ref_b)",
             "bwin win 0 v = time < t_switch ? v(win_a) : v(win_b)"]
+        if logic:
+            reference = [line for line in reference if not line.startswith("bfine")]
+            reference.append("bfine fine 0 v = time < t_switch ? " + lead.format(x="(time - t_first)*fref", f="fref")
+                             + " : " + lead.format(x="(time - t_step)*fref_step", f="fref_step"))
+        else:
+            reference += [
+                "vref_b ref_b 0 pulse(0 1 {t_step} {t_edge} {t_edge} {0.5/fref_step - t_edge} {1/fref_step})",
+                "bref ref 0 v = time < t_switch ? v(ref_a) : v(ref_b)",
+                "vfine fine 0 dc 0"]
     lines = list(reference)
     if isinstance(ring_scale, dict):
         factors = _by_band(ring_scale["factors"], "ring scale")
@@ -513,7 +543,7 @@ SETTLED_START = {"tau_start": 1e-9, "vi_error_a": 0.0, "vi_start": 0.0, "vi_tau"
                  "tau_kick": TAU_KICK}
 
 
-def _format_params(params, n, f_ref, phase0, library, hooks=None, cold=False):
+def _format_params(params, n, f_ref, phase0, library, hooks=None, cold=False, logic=False):
     """Parameter include of one run: values, the ring fit, the v/i's other poles, models.
 
     A cold run takes the start-up from the parameters' startup section; any other run
@@ -557,7 +587,7 @@ def _format_params(params, n, f_ref, phase0, library, hooks=None, cold=False):
     values.update(hook_values)
     lines = [f"* parameters of the behavioural loop, corner {_get(params, 'corner')}, N = {n}"]
     lines += [f".param {key}={value:.12g}" for key, value in values.items()]
-    lines.append(ring.model_card("ring_fit", phase0))
+    lines.append(ring.model_card("ring_fit", phase0, logic))
     lines.append("")
     lines.append("* reference and detector window, ring scale, window shifts and forced vctrl")
     lines += hook_lines
@@ -611,12 +641,14 @@ def _run(deck, work, data, names):
     return t, waves, log
 
 
-def _control(save, written, stops, t_stop, grid, data):
+def _control(save, written, stops, t_stop, grid, data, t_max=T_MAX, xtrtol=None):
     vectors = " ".join(f"v({name})" for name in written)
-    lines = [".control", "set num_threads=1", "set rndseed=1", f"pre_osdi {RING_OSDI}",
-             "save " + " ".join(f"v({name})" for name in save), f"stop after {int(t_stop / STEP_BUDGET_S)}"]
+    lines = [".control", "set num_threads=1", "set rndseed=1", f"pre_osdi {RING_OSDI}"]
+    if xtrtol is not None:
+        lines.append(f"set xtrtol={xtrtol:g}")
+    lines += ["save " + " ".join(f"v({name})" for name in save), f"stop after {int(t_stop / STEP_BUDGET_S)}"]
     lines += [f"stop when {condition}" for condition in stops]
-    lines += [f"tran {grid:.6g} {t_stop:.9g} 0 {T_MAX:.6g} uic",
+    lines += [f"tran {grid:.6g} {t_stop:.9g} 0 {t_max:.6g} uic",
               "rusage totiter traniter tranpoints accept rejected",
               "set numdgt=15", "let end_time = time[length(time) - 1]", "print end_time"]
     for name in written:
@@ -652,10 +684,11 @@ def _bits(value, width):
 
 
 def _program(edges, n, writes, resets, reads):
-    """d_source rows for en and the register port, and the address read in each reference cycle.
+    """d_source rows for the reference, en and the register port, and the address read in each cycle.
 
-    Writes and read addresses change on falling reference edges; a write of N
-    goes in at the sixth edge. Each reset pulls en low from its start to its end.
+    The reference rises at each edge and falls halfway to the next. Writes and read
+    addresses change on falling reference edges; a write of N goes in at the sixth
+    edge. Each reset pulls en low from its start to its end.
     """
     edges = np.asarray(edges, dtype=float)
     half = np.diff(edges) / 2
@@ -681,15 +714,18 @@ def _program(edges, n, writes, resets, reads):
         events += [(start, "en", 0), (stop, "en", 1)]
     events += [(falling[k], "port", k) for k in range(cycles)
                if k == 0 or (we[k], address[k], data[k]) != (we[k - 1], address[k - 1], data[k - 1])]
+    events += [(time, "ref", 1) for time in edges] + [(time, "ref", 0) for time in falling]
     events.sort(key=lambda event: event[0])
 
-    rows, en, port = [], 0, (0, 0, 0)
+    rows, ref, en, port = [], 0, 0, (0, 0, 0)
     for time, kind, value in events:
         if kind == "en":
             en = value
+        elif kind == "ref":
+            ref = value
         else:
             port = (we[value], address[value], data[value])
-        states = [en, port[0]] + _bits(port[1], 4) + _bits(port[2], 8)
+        states = [ref, en, port[0]] + _bits(port[1], 4) + _bits(port[2], 8)
         row = f"{time:.12e} " + " ".join(f"{state}s" for state in states)
         if rows and rows[-1][0] == time:
             rows[-1] = (time, row)
@@ -756,8 +792,8 @@ def run_logic(params, n, work, f_ref=F_REF, library=None, stop_s=LOCK_LIMIT + AF
     _check_built(library)
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    hooks = _hooks(f_ref, ref_step, ring_scale, window_shift, force)
-    text, values, states, ring = _format_params(params, n, f_ref, 0.0, library, hooks, cold=True)
+    hooks = _hooks(f_ref, ref_step, ring_scale, window_shift, force, logic=True)
+    text, values, states, ring = _format_params(params, n, f_ref, 0.0, library, hooks, cold=True, logic=True)
     (work / "params.sp").write_text(text)
     edges = reference_edges(f_ref, stop_s + 2 / f_ref, ref_step)
     program, falling, addresses = _program(edges, n, list(writes), list(resets), tuple(reads))
@@ -795,10 +831,10 @@ def run_logic(params, n, work, f_ref=F_REF, library=None, stop_s=LOCK_LIMIT + AF
         *[line for node, current in timers.items()
           for line in (f"b{node} 0 {node} i = {current}", f"c{node} {node} 0 1")],
         ".ic " + " ".join(f"v({node})={value:.9g}" for node, value in start.items()),
-        ".options method=trap reltol=1e-5",
+        f".options method=trap reltol={LOGIC_RELTOL:g}",
         "",
     ])
-    deck += _control(written + list(timers), written, stops, stop_s, grid_s, f"{name}.txt")
+    deck += _control(written + list(timers), written, stops, stop_s, grid_s, f"{name}.txt", LOGIC_T_MAX, XTRTOL)
     (work / f"{name}.sp").write_text(deck)
     t, waves, log = _run(work / f"{name}.sp", work, f"{name}.txt", written)
     if not re.search(r"condition met: stop\s+when", log) and t[-1] < stop_s * (1 - 1e-6):
@@ -828,9 +864,9 @@ def lock_time(params, n, work):
 def lock_run(params, n, work):
     """Lock time of a cold start, the codes the logic chose in it and the final vctrl.
 
-    A loop that still rings AFTER_LOCK after locked is run again to the full limit, so that a
+    A loop that still rings LOCK_RUN_AFTER after locked is run again to the full limit, so that a
     poorly damped loop gives its settling time instead of stopping the bench."""
-    run = cold_start(params, n, work)
+    run = cold_start(params, n, work, after_lock_s=LOCK_RUN_AFTER)
     try:
         lock = _settled_lock(params, run, n)
     except Unsettled:
@@ -949,7 +985,7 @@ def start_up(params, work, track, stop_s, resets=(), n=12):
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     codes = trim(params, n)
-    still = {"ref": 0, "win": 0, "scale": 1, "shift_lo": 0, "shift_hi": 0, "force": 0, "force_v": 0}
+    still = {"ref": 0, "win": 0, "scale": 1, "fine": 0, "shift_lo": 0, "shift_hi": 0, "force": 0, "force_v": 0}
     lines = [f"vhold_{node} {node} 0 dc {value}" for node, value in still.items()]
     text, values, states, _ = _format_params(params, n, F_REF, 0.0, None, ({}, lines), cold=True)
     (work / "params.sp").write_text(text)

@@ -1,10 +1,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module cspll_ring(vring, band, window, count, scale, phase, sine, clock);
-input vring, band, window, count, scale;
+module cspll_ring(vring, band, window, count, scale, fine, phase, sine, clock);
+input vring, band, window, count, scale, fine;
 output phase, sine, clock;
-electrical vring, band, window, count, scale, phase, sine, clock;
+electrical vring, band, window, count, scale, fine, phase, sine, clock;
 electrical cycles;
 
 parameter real vcentre = 1.15;
@@ -15,6 +15,8 @@ parameter real phase0 = 0.0;
 parameter real sharpness = 0.05 from (0:inf);
 parameter real window_steps = 40 from (0:inf);
 parameter real count_steps = 10 from (0:inf);
+parameter real fine_steps = 10 from (0:inf);
+parameter integer gate = 0 from [0:1];
 parameter real f0_0 = 0.0, f0_1 = 0.0, f0_2 = 0.0, f0_3 = 0.0;
 parameter real f1_0 = 0.0, f1_1 = 0.0, f1_2 = 0.0, f1_3 = 0.0;
 parameter real f2_0 = 0.0, f2_1 = 0.0, f2_2 = 0.0, f2_3 = 0.0;
@@ -32,7 +34,7 @@ parameter real f13_0 = 0.0, f13_1 = 0.0, f13_2 = 0.0, f13_3 = 0.0;
 parameter real f14_0 = 0.0, f14_1 = 0.0, f14_2 = 0.0, f14_3 = 0.0;
 parameter real f15_0 = 0.0, f15_1 = 0.0, f15_2 = 0.0, f15_3 = 0.0;
 
-real c0, c1, c2, c3, x, f, slope;
+real c0, c1, c2, c3, x, f, slope, s;
 integer b;
 
 analog begin
@@ -70,13 +72,23 @@ analog begin
   I(cycles) <+ ddt(V(cycles)) - f;
 
   V(phase) <+ V(cycles) + phase0;
-  V(sine) <+ sin(`M_TWO_PI*V(phase));
-  V(clock) <+ 0.5 + 0.5*tanh(V(sine)/sharpness);
+  // the detector reads sine only inside its window, and a sine held at zero
+  // outside it saves the newton iterations of a fast nonlinear node there
+  s = sin(`M_TWO_PI*V(phase));
+  if (gate && V(window) < 0.5)
+    V(sine) <+ 0;
+  else
+    V(sine) <+ s;
+  V(clock) <+ 0.5 + 0.5*tanh(s/sharpness);
 
   // the waveform is resolved only where it is used: finely in the detector
-  // window, coarsely while the divider counts; the phase is exact at any step
+  // window, and coarsely while the divider counts but finely again while fine is
+  // high, just before a reference edge, where the order of the two edges sets
+  // the count that the divider captures; the phase is exact at any step
   if (V(window) > 0.5)
     $bound_step(1/(window_steps*f));
+  else if (V(count) > 0.5 && V(fine) > 0.5)
+    $bound_step(1/(fine_steps*f));
   else if (V(count) > 0.5)
     $bound_step(1/(count_steps*f));
 end

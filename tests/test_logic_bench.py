@@ -275,7 +275,14 @@ def test_register_program():
     def state(when):
         row = [r for r, time in zip(rows, times) if time <= when][-1]
         bits = [int(value[0]) for value in row[1:]]
-        return bits[0], bits[1], int("".join(map(str, bits[2:6])), 2), int("".join(map(str, bits[6:])), 2)
+        return bits[1], bits[2], int("".join(map(str, bits[3:7])), 2), int("".join(map(str, bits[7:])), 2)
+
+    def reference(when):
+        row = [r for r, time in zip(rows, times) if time <= when][-1]
+        return int(row[1][0])
+
+    assert [reference(edges[40] - 1e-12), reference(edges[40]), reference(falling[40] - 1e-12),
+            reference(falling[40])] == [0, 1, 1, 0]
 
     assert state(falling[5] + 1e-9) == (1, 1, 0x1, 13)
     write = falling[np.searchsorted(falling, 2e-6)]
@@ -332,6 +339,12 @@ def test_hook_inputs_are_checked():
     values, lines = loopmodel._hooks(F_REF, (1.005e-6, 40e6), None, None, None)
     assert values["t_step"] == pytest.approx(1.01e-6) and values["fref_step"] == 40e6
     assert any(line.startswith("bref ref 0") for line in lines)
+    assert "vfine fine 0 dc 0" in lines
+    # with the logic the reference is digital and fine follows the stepped edges
+    values, lines = loopmodel._hooks(F_REF, (1.005e-6, 40e6), None, None, None, logic=True)
+    assert not any(line.startswith(("vref", "bref")) for line in lines)
+    fine = [line for line in lines if line.startswith("bfine fine 0")]
+    assert len(fine) == 1 and "t_step" in fine[0] and "fref_step" in fine[0]
 
 
 def test_drift_profile_moves_the_lock_voltage_evenly(params):

@@ -225,7 +225,7 @@ def test_ring_card_reaches_every_parameter(params, tmp_path):
     deck = "\n".join([
         "ring card check",
         "vring vring 0 1.2", "vband band 0 6", "vwin win 0 0", "vcount count 0 0", "vscale scale 0 1",
-        "nring vring band win count scale phase sine clock ring_fit",
+        "vfine fine 0 0", "nring vring band win count scale fine phase sine clock ring_fit",
         ring.model_card("ring_fit", 0.0),
         ".ic v(phase)=0",
         ".control", "set num_threads=1", f"pre_osdi {loopmodel.RING_OSDI}",
@@ -235,6 +235,47 @@ def test_ring_card_reaches_every_parameter(params, tmp_path):
     assert result.returncode == 0
     cycles = float(result.stdout.split("v(phase)[length(time) - 1] = ")[1].split()[0])
     assert cycles / 100e-9 == pytest.approx(float(ring.frequency(6, 1.2)), rel=1e-3)
+
+
+def ring_steps(params, tmp_path, count, window, fine, logic=True):
+    """Accepted time points of a lone ring at 1.2 V in band 6 with the inputs driven."""
+    ring = loopmodel.Ring(params)
+    deck = "\n".join([
+        "ring step check",
+        "vring vring 0 1.2", "vband band 0 6", f"vwin win 0 {window}", f"vcount count 0 {count}",
+        "vscale scale 0 1", f"bfine fine 0 v = {fine}",
+        "nring vring band win count scale fine phase sine clock ring_fit",
+        ring.model_card("ring_fit", 0.0, logic),
+        ".ic v(phase)=0",
+        ".control", "set num_threads=1", f"pre_osdi {loopmodel.RING_OSDI}",
+        "tran 1n 200n 0 1n uic", "wrdata steps.txt v(sine) v(clock)", ".endc", ".end", ""])
+    tmp_path.mkdir()
+    (tmp_path / "steps.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "steps.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    table = np.loadtxt(tmp_path / "steps.txt")
+    return table[:, 0], table[:, 1], table[:, 3], 1 / float(ring.frequency(6, 1.2))
+
+
+def test_ring_step_bounds_of_a_run_with_the_logic(params, tmp_path):
+    # while the divider counts, steps of a third of a period, a twelfth while fine
+    # is high and a twentieth inside the window
+    t, _, clock, period = ring_steps(params, tmp_path / "count", 1, 0, "time > 100n ? 1 : 0")
+    steps = np.diff(t)[t[1:] > 20e-9]
+    late = t[1:][t[1:] > 20e-9]
+    assert steps[late < 100e-9].max() == pytest.approx(period / loopmodel.LOGIC_COUNT_STEPS, rel=0.02)
+    assert steps[late > 102e-9].max() == pytest.approx(period / loopmodel.LOGIC_FINE_STEPS, rel=0.02)
+    # the divider sees every edge: the clock is sampled high and low in each period
+    high = clock > 0.5
+    assert np.count_nonzero(high[1:] & ~high[:-1]) == pytest.approx(200e-9 / period, abs=1)
+    t, sine, _, period = ring_steps(params, tmp_path / "window", 0, 1, "0")
+    assert np.diff(t)[t[1:] > 20e-9].max() == pytest.approx(period / loopmodel.LOGIC_WINDOW_STEPS, rel=0.02)
+    assert np.abs(sine).max() > 0.99
+    # outside the window the sine is held at zero in a run with the logic, and not in any other
+    _, sine, _, _ = ring_steps(params, tmp_path / "held", 0, 0, "0")
+    assert np.abs(sine).max() == 0
+    _, sine, _, _ = ring_steps(params, tmp_path / "free", 0, 0, "0", logic=False)
+    assert np.abs(sine).max() > 0.9
 
 
 def test_detector_mean_per_radian_is_kpd(params, tmp_path):
