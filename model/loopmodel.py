@@ -32,14 +32,14 @@ TP_REGISTER = 0x2
 WINDOW_STEPS = 40
 COUNT_STEPS = 10
 T_MAX = 0.2e-9
-# runs with the logic; their sizing is in the design note on the cold start's step
+# runs with the logic, sized in the design note on the cold start cost
 LOGIC_WINDOW_STEPS = 20
 LOGIC_COUNT_STEPS = 3
 LOGIC_FINE_STEPS = 12
-T_LEAD = 2e-9
+T_LEAD = 1e-9
 LOGIC_T_MAX = 1e-9
 LOGIC_RELTOL = 1e-4
-# ngspice lowers trtol from 7 to 1 for any XSPICE device; the analog part keeps its own
+# ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present
 XTRTOL = 7
 T_FIRST = 10e-9
 T_EDGE = 10e-12
@@ -438,15 +438,17 @@ def _hooks(f_ref, ref_step, ring_scale, window_shift, force, logic=False):
     """Values and sources of the reference step, ring scale, window shift and forced vctrl.
 
     With logic, the reference reaches the logic from the stimulus file rather than as a
-    node, and fine is high for T_LEAD before each rising reference edge. Both avoid the
-    breakpoints of a pulse source, each of which costs ngspice a few short steps."""
+    node, which saves the breakpoints of its falling edge, and fine is high for T_LEAD
+    before each rising reference edge."""
     values = {"t_lead": T_LEAD} if logic else {}
     reference = ["vref ref 0 pulse(0 1 {t_first} {t_edge} {t_edge} {0.5/fref - t_edge} {1/fref})",
                  "vwin win 0 pulse(0 1 {t_first + t_window} {t_edge} {t_edge} {t_p - t_edge} {1/fref})",
                  "vfine fine 0 dc 0"]
-    lead = "(({x}) - floor({x}) > 1 - t_lead*{f} ? 1 : 0)"
+    # fine must start on a breakpoint: a step bound that falls within a step makes
+    # ngspice reject the step, and a rejected step can lose a ring edge in the logic
+    lead = "pulse(0 1 {{{start} - t_lead}} {{t_edge}} {{t_edge}} {{t_lead - t_edge}} {{1/{f}}})"
     if logic:
-        reference = reference[1:2] + ["bfine fine 0 v = " + lead.format(x="(time - t_first)*fref", f="fref")]
+        reference = reference[1:2] + ["vfine fine 0 " + lead.format(start="t_first", f="fref")]
     if ref_step is not None:
         t_step, f_step = _step_edge(f_ref, ref_step)
         if not f_step > 0:
@@ -460,9 +462,10 @@ def _hooks(f_ref, ref_step, ring_scale, window_shift, force, logic=False):
             "vwin_b win_b 0 pulse(0 1 {t_step + t_window} {t_edge} {t_edge} {t_p - t_edge} {1/fref_step})",
             "bwin win 0 v = time < t_switch ? v(win_a) : v(win_b)"]
         if logic:
-            reference = [line for line in reference if not line.startswith("bfine")]
-            reference.append("bfine fine 0 v = time < t_switch ? " + lead.format(x="(time - t_first)*fref", f="fref")
-                             + " : " + lead.format(x="(time - t_step)*fref_step", f="fref_step"))
+            reference = [line for line in reference if not line.startswith("vfine")]
+            reference += ["vfine_a fine_a 0 " + lead.format(start="t_first", f="fref"),
+                          "vfine_b fine_b 0 " + lead.format(start="t_step", f="fref_step"),
+                          "bfine fine 0 v = time < t_switch ? v(fine_a) : v(fine_b)"]
         else:
             reference += [
                 "vref_b ref_b 0 pulse(0 1 {t_step} {t_edge} {t_edge} {0.5/fref_step - t_edge} {1/fref_step})",

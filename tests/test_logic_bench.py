@@ -343,8 +343,9 @@ def test_hook_inputs_are_checked():
     # with the logic the reference is digital and fine follows the stepped edges
     values, lines = loopmodel._hooks(F_REF, (1.005e-6, 40e6), None, None, None, logic=True)
     assert not any(line.startswith(("vref", "bref")) for line in lines)
-    fine = [line for line in lines if line.startswith("bfine fine 0")]
-    assert len(fine) == 1 and "t_step" in fine[0] and "fref_step" in fine[0]
+    stepped = [line for line in lines if line.startswith("vfine_b fine_b 0 pulse")]
+    assert len(stepped) == 1 and "t_step" in stepped[0] and "fref_step" in stepped[0]
+    assert any(line.startswith("bfine fine 0") for line in lines)
 
 
 def test_drift_profile_moves_the_lock_voltage_evenly(params):

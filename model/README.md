@@ -6,7 +6,7 @@ The model is the whole loop in ngspice with every analog block reduced to its eq
 
 | block | model | parameters |
 |---|---|---|
-| reference | pulse at f_ref (50 MHz unless given), 10 ps edges | |
+| reference | pulse at f_ref (50 MHz unless given), 10 ps edges, for the detector window; the logic gets it as events at the edge mid-points | |
 | bias and regulator start | one pole after en, within 5 % at bias_settle_s, started again when en falls | startup.bias_settle_s |
 | regulator | one pole from vctrl to the ring's control input | regulator.pole_hz |
 | ring (`ring.va`) | f(vring, band): a cubic per band fitted to the measured table, straight on with the end slope beyond it, at least 1 MHz. Phase in cycles integrated by ddt on an internal node. Outputs phase, sin(2π·phase) and a square clock | ring.vctrl, ring.f_hz, window.tap_mid_v |
@@ -48,7 +48,7 @@ A missing key raises KeyError, and a value that is not a positive finite number 
 | `linear_at(params, n, codes)` | the same at the band, rd, cs and tp codes given (tp must be 4), with K_VCO at the band's lock voltage |
 | `code_mismatches(chosen, trimmed)` | what separates the logic's codes from the trim's outcome in the logic's band: band, cs and tp must agree and rd lie within one code |
 | `lock_time(params, n, work)` | µs from en until locked is asserted and the edge offset stays within 10 ps of its final value, in a cold start with the logic |
-| `lock_run(params, n, work)` | that lock time, the band, rd and cs the logic set at the end of the same run, tp read through the register port, and the final vctrl |
+| `lock_run(params, n, work)` | that lock time, the band, rd and cs the logic set at the end of the same run (ended 1 µs after lock), tp read through the register port, and the final vctrl |
 | `cold_start(params, n, work, f_ref, ...)` | waveforms and final codes of a cold start, ended 4 µs after lock, on fail, or at its stop |
 | `start_up(params, work, track, stop_s, resets)` | a run with the codes of the trim, the window shut and en and track driven, so that only the start-up reaches the filter; waveforms with the charge put into the filter |
 | `vi_start_error(params, since_en)` | the V/I error current that the model puts into the filter at a time after en |
@@ -81,7 +81,7 @@ The loop gain is T(s) = K_PD·H_D(s)·G_VI(s)·Z(s)·H_reg(s)·2π·K_VCO/s·exp
 
 `make -f model/model.mk model-build` compiles `ring.va` into `build/model/ring.osdi` and the wrapper with the logic of `RTL_DIR` (default `rtl`) into `build/model/cspll_ctrl_cosim.so`. Both targets fail when a tool or the logic is missing.
 
-Every run uses one thread, trapezoidal integration with reltol = 1e-5 and `uic` with each state set by `.ic`. A run that spends its step budget (one accepted point per 20 ps of simulated time), reports an error or ends short raises RuntimeError. The ring bounds the time step to 1/40 of its period inside the detector window and 1/10 while the divider counts, and the step is at most 0.2 ns elsewhere.
+Every run uses one thread, trapezoidal integration and `uic` with each state set by `.ic`. A run that spends its step budget (one accepted point per 20 ps of simulated time), reports an error or ends short raises RuntimeError. Runs without the logic use reltol = 1e-5, and the ring bounds the time step to 1/40 of its period inside the detector window, with at most 0.2 ns elsewhere. Runs with the logic use reltol = 1e-4 and trtol = 7 (ngspice would lower it to 1 for the XSPICE devices), the ring bounds the step to 1/20 of its period inside the window, 1/3 while the divider counts and 1/12 while it counts during the 2 ns before each reference edge, the step is at most 1 ns elsewhere, and the ring's sine output is held at zero outside the window. The design note on the cold start cost gives the accuracy of each.
 
 The CPU time of a run grows with the simulated time, as the table shows for N = 12 (ngspice CPU time on the shared machine, which varies by up to a third with its load).
 
@@ -91,8 +91,9 @@ The CPU time of a run grows with the simulated time, as the table shows for N = 
 | cold start with the logic | `tests/cases/params_tt.json` | 30 µs | 274 232 | 48.2 | 1.61 |
 | step in track | previous tt file | 4 µs | 31 024 | 3.6 | 0.91 |
 | step in track | `tests/cases/params_tt.json` | 4 µs | 30 779 | 2.9 | 0.73 |
+| cold start with the logic, to 1 µs after lock, steps of runs with the logic | tt file of the clean-clone sign-off | 26 µs | 105 222 | 20 to 23 | 0.8 |
 
-The transistor loop of the loop bench takes 728 to 953 s of CPU time for 0.96 to 1.16 µs, about 760 to 820 s per simulated µs, so the model runs about 400 times faster in a cold start and about 1000 times faster in track. A cold start of the model bench, ended 4 µs after lock, simulates 23.6 to 27.7 µs and took 41 to 50 s (tt, N = 10 to 14). The register reads of `run_logic` add 0.6 % to the time points of a cold start (236 048 against 234 748, N = 12, to 4 µs after lock). The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
+The transistor loop of the loop bench takes 728 to 953 s of CPU time for 0.96 to 1.16 µs, about 760 to 820 s per simulated µs, so the model runs about 1000 times faster both in a cold start and in track. A cold start of the model bench, ended 1 µs after lock, simulates 19.2 to 26.0 µs and took 20 to 26 s (tt, N = 10 to 14). The register reads of `run_logic` add 0.6 % to the time points of a cold start (236 048 against 234 748, N = 12, to 4 µs after lock). The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
 
 ## Model bench
 
@@ -116,7 +117,7 @@ With `tests/faults/filter_resistor_short.patch` (the filter resistor drawn 20.96
 
 ## Logic bench
 
-`model/logic_bench.py` is the command of the bench `logic`. It compiles `tests/rtl/reset_tb.sv` with `rtl/*.sv` in Icarus and prints `unknown_outputs`, then runs the cases below around the model, four at a time, each ngspice run on one thread, and prints `failures`, the number of cases that failed. Each case prints one comment line (`# case NAME: pass` or `FAIL`, with what it found). Any error, an ngspice error included, fails the case, and a tool or run failure of the reset test ends the bench with a non-zero status.
+`model/logic_bench.py` is the command of the bench `logic`. It compiles `tests/rtl/reset_tb.sv` with `rtl/*.sv` in Icarus and prints `unknown_outputs`, then runs the cases below around the model, one after another, each ngspice run on one thread, and prints `failures`, the number of cases that failed. Each case prints one comment line (`# case NAME: pass` or `FAIL`, with what it found). Any error, an ngspice error included, fails the case, and a tool or run failure of the reset test ends the bench with a non-zero status.
 
 The cases take their parameters from `model/params/tt.json`, `ss.json` and `ff.json`, and the drift cases from `tt_1v71_m40.json` and `tt_1v89_125.json`, the model bench's blocks at tt and those supplies and temperatures. `make model-params` writes all five, and the bench stops with an error when one is missing. `--params FILE` puts one file in place of all three, for development only, and `--cases` and `-j` select cases and workers.
 
