@@ -635,7 +635,8 @@ def case_drift(context, start, end):
         return False, f"band {codes['band']} at {end} cannot reach {target / 1e6:.0f} MHz"
     ramp = max(abs(end_volts - start_volts) / (DRIFT_SLEW * slew), DRIFT_RAMP_MIN)
     t_drift = loopmodel.T_EN + LOCK_LIMIT + 1e-6
-    t_end = t_drift + ramp + DRIFT_HOLD
+    # the run lasts until a confirming count has closed inside the drift, wherever lock came
+    t_end = max(t_drift + ramp + DRIFT_HOLD, t_drift + CHECK_CYCLES / F_REF)
     fraction = drift_profile(ring_before, codes["band"], factors[codes["band"]], target, t_drift, ramp)
     run = context.run(first, n, context.work, stop_s=t_end, after_lock_s=None,
                       after_fail_s=AFTER_FAIL / F_REF,
@@ -666,6 +667,7 @@ def case_drift(context, start, end):
     hi_edge = first["window"]["wide_hi_v"] + drift * high
     margin = float(np.min(np.minimum(w["vctrl"][after] - lo_edge, hi_edge - w["vctrl"][after])))
     checks = crossings(t[after], w["div_en"][after], "rise").size
+    verdict.expect(checks >= 1, "no confirming count in the drift")
     expected = "none" if arrival[band] is None else f"{arrival[band]:.4f} V"
     verdict.note(f"band {band}, ring x{factors[band]:.4f} and wide thresholds {low * 1e3:+.1f}/{high * 1e3:+.1f} mV "
                  f"over {ramp * 1e6:.0f} us ({DRIFT_SLEW:.2f} of the {slew * 1e-3:.3f} mV/us slew limit), "

@@ -91,9 +91,9 @@ The CPU time of a run grows with the simulated time, as the table shows for N = 
 | cold start with the logic | `tests/cases/params_tt.json` | 30 µs | 274 232 | 48.2 | 1.61 |
 | step in track | previous tt file | 4 µs | 31 024 | 3.6 | 0.91 |
 | step in track | `tests/cases/params_tt.json` | 4 µs | 30 779 | 2.9 | 0.73 |
-| cold start with the logic, to 1 µs after lock, steps of runs with the logic | tt file of the clean-clone sign-off | 26 µs | 105 222 | 20 to 23 | 0.8 |
+| cold start with the logic, to 1 µs after lock, steps of runs with the logic | tt file of the clean-clone sign-off | 26 µs | 110 784 | 20 to 30 | 0.8 to 1.2 |
 
-The transistor loop of the loop bench takes 728 to 953 s of CPU time for 0.96 to 1.16 µs, about 760 to 820 s per simulated µs, so the model runs about 1000 times faster both in a cold start and in track. A cold start of the model bench, ended 1 µs after lock, simulates 19.2 to 26.0 µs and took 20 to 26 s (tt, N = 10 to 14). The register reads of `run_logic` add 0.6 % to the time points of a cold start (236 048 against 234 748, N = 12, to 4 µs after lock). The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
+The transistor loop of the loop bench takes 728 to 953 s of CPU time for 0.96 to 1.16 µs, about 760 to 820 s per simulated µs, so the model runs about 1000 times faster both in a cold start and in track. A cold start of the model bench, ended 1 µs after lock, simulates 19.2 to 26.0 µs and took 17 to 28 s (tt and ff, N = 10 to 14). The register reads of `run_logic` add 0.6 % to the time points of a cold start (236 048 against 234 748, N = 12, to 4 µs after lock). The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
 
 ## Model bench
 
@@ -109,7 +109,7 @@ The model bench on this version's blocks (the model-params runs that wrote the c
 | ss | 10, 11, 12, 13, 14 | 18.43, 19.83, 19.71, 21.17, 22.29 | (4, 9), (2, 8), (1, 9), (1, 11), (0, 12), cs 1, tp 4 | 2.145, 2.207, 2.250, 2.216, 2.267 | 70.18, 69.92, 69.74, 69.89, 69.67 |
 | ff | 10, 11, 12, 13, 14 | 22.51, 21.89, 20.69, 19.35, 22.47 | (15, 5), (15, 8), (15, 10), (12, 9), (11, 10), cs 6, tp 4 | 2.083, 2.105, 2.023, 2.037, 2.030 | 71.20, 71.14, 71.36, 71.32, 71.34 |
 
-The block runs took 364, 398 and 416 s of CPU time at tt, ss and ff, and each cold start 42 to 62 s. At ss and N = 10 the logic kept band 4 on a search count within one cycle of its threshold, where the trim's floor gives band 3, and the bench took it as the trim's alternative.
+The block runs took 364, 398 and 416 s of CPU time at tt, ss and ff, and each cold start 42 to 62 s. With the steps of runs with the logic, a later run of the bench at tt and ff gave the same figures to the last printed digit, with cold starts of 17 to 28 s. At ss and N = 10 the logic kept band 4 on a search count within one cycle of its threshold, where the trim's floor gives band 3, and the bench took it as the trim's alternative.
 
 An earlier run on the previous tt file, with the start-up section of `tests/cases/params_tt.json` added, gave the same codes and lock times within 0.08 µs with and without the start-up (vi_error_a and handover_charge_c zero, 222 ns bias settling). There the hand-over charge of −25 fC moved the edge by about 520 ps, which the loop took back within 0.5 µs, well before locked is asserted. The V/I converter of this version settles in 5.6 to 7 µs after en and gives a hand-over charge of −2.9 to +1.7 fC.
 
@@ -134,12 +134,12 @@ Every case also checks that steer_up and steer_dn are never high together or wit
 | `handover_beyond` | tt | the same count shaped to 128·N + 2 (+1.11 MHz) | no hand-over and a push down on that count, lock later |
 | `frequency_step` | tt | reference from 50 to 51 MHz 31 µs after en | lock lost within 4376 cycles, lost flagged, relock at 612 MHz |
 | `wrong_harmonic` | tt | vctrl held for 1 µs, 31 µs after en, where the ring in its band runs at the neighbouring harmonic deepest inside the wide window | ring at that harmonic, lock lost within 4376 cycles, lost flagged, relock at N |
-| `drift_tt_cold_to_hot`, `drift_tt_hot_to_cold` | tt at 1.71 V and -40 °C, then at 1.89 V and 125 °C, and the reverse | lock at N = 12 on the first file, then the ring scaled in its band so that its lock voltage moves to the second file's at 0.7 of the fastest rate the locked loop can follow (about 0.5 mV/µs), and the wide thresholds moved to the second file's | lock held, lost not flagged, no fail, phase error within ±0.25 cycle of its value at the start of the ramp from there to the end of the run and over the last 1 µs as above, ring at 600 MHz at the end |
+| `drift_tt_cold_to_hot`, `drift_tt_hot_to_cold` | tt at 1.71 V and -40 °C, then at 1.89 V and 125 °C, and the reverse | lock at N = 12 on the first file, then the ring scaled in its band so that its lock voltage moves to the second file's at 0.7 of the fastest rate the locked loop can follow (about 0.5 mV/µs), and the wide thresholds moved to the second file's, for at least 4376 reference cycles from the start of the ramp | lock held, at least one confirming count in the drift, lost not flagged, no fail, phase error within ±0.25 cycle of its value at the start of the ramp from there to the end of the run and over the last 1 µs as above, ring at 600 MHz at the end |
 | `reset_acquisition` | tt | en low from 8.0 to 8.2 µs | the reset comes in acquisition, outputs at their reset values during it, lock after it |
 | `illegal_n` | tt | n written with 9 at 5 µs, with 15 and 0x1c at 31 µs | n reads 12, illegal_n set from the first write on, no restart, lock held, ring at N·f_ref and phase error within ±0.25 cycle over the last 1 µs |
 
 With `tests/cases/params_tt.json` for every corner, all 21 cases passed, in 1474 s of ngspice CPU time and 402 s of wall time with four workers. With `tests/faults/logic_handover.patch` applied to a copy, the same run failed 5 cases (hand-overs at 1.09 to 1.83 MHz, and a hand-over on the count of 128·N + 2). Both runs predate the phase-error check and were not repeated with it.
 
-On the committed parameter files of this version (all five from the model bench's blocks with the detector's steering shape), all 21 cases passed in one run of the model with two workers, in 1932 s of ngspice CPU time and 1301 s of wall time. Over the last 1 µs the phase error stayed within ±0.002 cycle in every case but the two drift cases, where it reached +0.005 and −0.006 cycle. Through the drift ramps it reached −0.119 cycle cold to hot and +0.124 cycle hot to cold (43° and 45°, the steady lag of a ramp at 0.7 of the slew limit), with vctrl 356 and 382 mV from the nearest wide threshold. With the parameter files before these, 4 of the 21 cases failed, the cold starts at N = 14 on ss and at N = 10, 12 and 14 on ff, because the ss and ff files predated the preset buffer and the narrow window.
+On the committed parameter files of this version (all five from the model bench's blocks with the detector's steering shape), all 21 cases passed in one run of the model with two workers, in 1932 s of ngspice CPU time and 1301 s of wall time. Over the last 1 µs the phase error stayed within ±0.002 cycle in every case but the two drift cases, where it reached +0.005 and −0.006 cycle. Through the drift ramps it reached −0.119 cycle cold to hot and +0.124 cycle hot to cold (43° and 45°, the steady lag of a ramp at 0.7 of the slew limit), with vctrl 356 and 382 mV from the nearest wide threshold. With the steps of runs with the logic (design note on the cold start cost) and the drift cases lengthened to a confirming count, all 21 cases passed on the same files one after another, in 966 s of ngspice CPU time and 988 s of wall time, each drift case with one confirming count in the drift. With the parameter files before these, 4 of the 21 cases failed, the cold starts at N = 14 on ss and at N = 10, 12 and 14 on ff, because the ss and ff files predated the preset buffer and the narrow window.
 
 On an earlier version, with its measured parameters, 16 of the 21 cases failed: the cold starts at tt and ff, N = 14 at ss, and every case that needs a lock by 31 µs, because the preset settles in 12 to 20 µs (design note on acquisition with the measured preset), and the two drift cases, because the ss and ff files differ in process (design note on the drift cases). `outside_bands`, `reference_10mhz`, `reset_acquisition` and the cold starts at ss with N = 10 and 12 passed. That run took 1693 s of ngspice CPU time and 460 s of wall time with four workers.
