@@ -23,10 +23,10 @@ TOLERANCE_HZ = 0.5e6
 STEP = 1 / (F_TARGET * 50)
 
 # the lock run stops once the output edge has moved by no more than a quarter of the
-# 20 ps phase row over the last 0.5 us, checked every 0.1 us from 0.8 us after the step on,
-# or at 2.5 us; the spur is taken over that same last window
-SETTLE_MIN = 0.8e-6
-SETTLE_STEP = 0.1e-6
+# 20 ps phase row over the last 0.5 us, checked at every reference period from 0.6 us after
+# the step on, or at 2.5 us; the spur is taken over that same last window
+SETTLE_MIN = 0.6e-6
+SETTLE_STEP = 1 / F_REF
 SETTLE_WINDOW = 0.5e-6
 SETTLED_PS = 5.0
 SPICE = None
@@ -43,6 +43,19 @@ REF_START = 10e-9
 PREROLL_EDGES = 8
 
 TP_CODE = 4
+
+# Open-loop ring runs. A start from the operating point leaves the regulator 0.5 MHz short
+# of its settled frequency after 20 ns and 0.2 MHz after 30 ns, while a band change settles
+# to 0.2 MHz within 2 ns. The band search therefore runs in one transient, and its 10 ns
+# windows hold the settled frequency to 0.1 MHz against the reference's kicks. The trim taps
+# start from the operating point with vctrl at the tap, because the preset buffer would take
+# over 200 ns to move it, and their common start-up error cancels in the count difference.
+RING_SAVES = ["v(xdut.ph3)", "v(xdut.phb3)", "v(xdut.vctrl)"]
+BAND_START = 30e-9
+BAND_SETTLE = 4e-9
+BAND_WINDOW = 10e-9
+TAP_START = 20e-9
+TAP_WINDOW = 1 / F_REF
 
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop"))
 HEADER = os.environ.get("SIGNOFF_HEADER")
@@ -155,35 +168,53 @@ def rc_timer():
     return timer["cs"]
 
 
-def ring_frequency(name):
-    """Ring frequency and mean vctrl over the settled part of a short open-loop run."""
-    stop, settled = 45e-9, 20e-9
-    saves = ["v(xdut.ph3)", "v(xdut.phb3)", "v(xdut.vctrl)"]
-    transient(name, stop, saves)
-    t, (ph3, phb3, vctrl) = waves(*saves)
+def ring_measure(t_start, t_stop):
+    """Ring frequency and mean vctrl over a window of the run so far."""
+    t, (ph3, phb3, vctrl) = waves(*RING_SAVES)
     edges = measure.crossings(t, ph3 - phb3, 0.0)
-    enough = np.count_nonzero(edges > settled) >= 5
-    frequency = measure.mean_frequency(edges, settled, stop) if enough else 0.0
-    return frequency, float(np.mean(vctrl[t > settled]))
+    inside = (t >= t_start) & (t <= t_stop)
+    if np.count_nonzero((edges >= t_start) & (edges <= t_stop)) < 3:
+        return 0.0, float(np.mean(vctrl[inside]))
+    return measure.mean_frequency(edges, t_start, t_stop), float(np.mean(vctrl[inside]))
+
+
+def ring_frequency(name):
+    """Ring frequency and mean vctrl of a short open-loop run from the operating point."""
+    stop = TAP_START + TAP_WINDOW
+    transient(name, stop, RING_SAVES)
+    return ring_measure(TAP_START, stop)
 
 
 def choose_band():
-    """Binary band search with vctrl held at the mid tap, then the nearer of the last two bands."""
+    """Binary band search with vctrl held at the mid tap, then the nearer of the last two bands.
+
+    Every band runs in one transient, changed at a pause, so only the first pays the start-up."""
     low, high = 0, 15
     measured = {}
-    while low < high:
-        band = (low + high) // 2
-        set_band(band)
-        measured[band] = ring_frequency(f"band{band}")
+    band = (low + high) // 2
+    set_band(band)
+    clock = ngshared.Clock()
+    end = BAND_START + BAND_WINDOW
+    limit = end + 5 * (BAND_SETTLE + BAND_WINDOW)
+    SPICE.transient(STEP, limit, RING_SAVES, end)
+    while True:
+        measured[band] = ring_measure(end - BAND_WINDOW, end)
         print(f"# band {band} at {measured[band][1]:.4f} V: {measured[band][0] / 1e6:.1f} MHz", flush=True)
-        if measured[band][0] > F_TARGET:
-            low = band + 1
+        if low < high:
+            if measured[band][0] > F_TARGET:
+                low = band + 1
+            else:
+                high = band
+        if low < high:
+            band = (low + high) // 2
+        elif low not in measured:
+            band = low
         else:
-            high = band
-    if low not in measured:
-        set_band(low)
-        measured[low] = ring_frequency(f"band{low}")
-        print(f"# band {low} at {measured[low][1]:.4f} V: {measured[low][0] / 1e6:.1f} MHz", flush=True)
+            break
+        set_band(band)
+        end = SPICE.now() + BAND_SETTLE + BAND_WINDOW
+        SPICE.resume(RING_SAVES, end, limit)
+    report("band search", clock, SPICE.now())
     candidates = [b for b in (low - 1, low) if b in measured]
     band = min(candidates, key=lambda b: abs(measured[b][0] - F_TARGET))
     return band, measured[band]
