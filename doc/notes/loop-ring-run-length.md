@@ -23,6 +23,14 @@ One run by hand at tt (schematic, run A's netlists, cs 3, vctrl at the mid tap) 
 
 ## Chosen lengths
 
-The band search runs in one transient from the operating point. The first band is measured over 30 to 40 ns, and every later band is changed at a pause and measured over 10 ns after 4 ns of settling, twice the settling seen. Every trim tap starts from the operating point with the preset at that tap, and is measured over one reference period after 20 ns, within about 0.4 MHz (one count) of its settled frequency at both taps alike. In the tt run of this version (loop bench, schematic) the search found band 6 at 609.1 MHz against 608.7 MHz in run A, the trim gave the same counts (1387 and 1727) and rd code 9, and the lock voltage moved by 0.1 mV. The band search took 82 s of CPU for four bands against 186 s, and the taps 84 s against 102 s.
+The band search runs in one transient from the operating point. The first band is measured over 30 to 40 ns, and every later band is changed at a pause and measured over 10 ns after 4 ns of settling, twice the settling seen. Every trim tap starts from the operating point with the preset at that tap, and is measured over one reference period after 20 ns, within about 0.4 MHz (one count) of its settled frequency at both taps alike. The runs of this version (loop bench, schematic) against run A:
+
+| Corner | Band, mid point | Trim counts | rd | Lock voltage | Alignment error | Band search CPU | Taps CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 6, 609.10 MHz (608.73) | 1387, 1727 (same) | 9 (9) | 0.8900 V (0.8901) | -0.114 MHz (+0.058) | 82 s (186) | 84 s (102) |
+| ss | 1, 622.79 MHz (622.52) | 1429, 1754 (1429, 1755) | 10 (10) | 0.8359 V (0.8359) | +0.083 MHz (+0.083) | 81 s (159) | 87 s (86) |
+| ff | 15, 596.33 MHz (596.23) | 1364, 1684 (same) | 11 (11) | 0.9441 V (0.9441) | +0.015 MHz (+0.015) | 104 s (277) | 111 s (128) |
+
+The high tap at ss read 685.53 MHz against 685.65 MHz, 1754.96 against 1755.26 counts, so one count moved at a floor boundary without changing rd. At tt the settled mid point raised the fit's mid by 0.37 MHz while the alignment still starts from the operating point, and the alignment read -0.114 MHz instead of +0.058 MHz, inside its 0.5 MHz.
 
 The alignment run is left at 90 ns, measured over 30 to 90 ns. The model starts from the frequency error it measures, and at ff a start 0.1 MHz off moves the model's tail by about 9 ps, 2 % of the step, so a shorter window would cost step_error accuracy.

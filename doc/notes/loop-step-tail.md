@@ -37,4 +37,6 @@ The model's step runs (loopmodel.step_response, as step_error runs it, with run 
 
 Only the filter and the frequency error before the step move the tail. With a clean start every corner overshoots, by an amount in the order of the slow pole's share. At tt and ss the frequency error left by the alignment (+0.058 and +0.083 MHz) and the larger phase error at the start of the pre-roll (94 and 237 ps, against 39 ps at ff) charge C1 the other way during the pre-roll, and cancel most of the tail. At ff the alignment left +0.015 MHz and there was nothing to cancel it.
 
+The ff run of this version (loop bench, schematic) started from the same alignment (+0.015 MHz) and met the settled check at 1.92 µs with step_error 2.0 %. The settled check counts the tail in absolute terms, so the run length follows the step size too. In the model, with the same rule applied to the offsets of each run, a step of an eighth of a period meets the check 0.82 µs after the step at ff instead of 1.84 µs, and 0.84 against 0.88 µs at tt. Such a step would drive the detector over half the range of phase that the quarter period drives it over.
+
 No change is proposed. The ff tail is about 6 % of the step against the 20 % of step_error and well inside the phase row, and a shorter tail needs a lower zero, that is a larger C1 or a smaller unity-gain frequency. The run length at any corner depends on the state before the step as much as on the step itself, so a corner that stops early in one run can run to 2 µs in another.
