@@ -22,6 +22,6 @@ CPU seconds of run A's loop benches against those of this version (loop bench, s
 | model thread | 106 | 118 | 112 | 122 | 119 | 114 |
 | bench | 1594 | 1321 | 1436 | 1304 | 2653 | 2362 |
 
-The lock run takes 860 to 990 s of CPU per simulated µs, with the time step fixed by the clk_out edge (lock time step note), and it cannot end sooner than the pre-roll (0.17 µs), the settling of the step and the 0.5 µs window of the settled check. At tt and ss that is 1.02 µs, so the bench cannot fall below about 1,300 s while its step, pre-roll, step size and settled check stay as they are. At ff the filter zero's tail keeps the run to 1.9 µs (step tail note).
+A repeat of the tt run gave every figure to the last printed digit and 1,315 s of CPU (band search 94 s, taps 105 s, lock 858 s), which shows how far the machine's load moves these numbers. The lock run takes 840 to 990 s of CPU per simulated µs, with the time step fixed by the clk_out edge (lock time step note), and it cannot end sooner than the pre-roll (0.17 µs), the settling of the step and the 0.5 µs window of the settled check. At tt and ss that is 1.02 µs, so the bench cannot fall below about 1,300 s while its step, pre-roll, step size and settled check stay as they are. At ff the filter zero's tail keeps the run to 1.9 µs (step tail note).
 
 Since the settled check now runs every reference period, the run stops at the first period that meets it, and freq_error_ppm and phase_drift_ps read the part of the tail that the 5 ps check lets through, up to about 10 ppm and 5 ps. In these runs they were 1.6, 10.0 and 4.4 ppm and 1.6, 3.9 and 2.3 ps at tt, ss and ff, against 0.09, 7.8 and 0.85 ppm and 0.65, 2.5 and 3.6 ps in run A, whose coarser checks stopped later.
