@@ -85,7 +85,8 @@ First review
      - moderate
      - K_PD moves with T_P and device drive, which the trim cannot see.
      - Switched tail current from the bias, so K_PD follows I_T·R_D/N.
-     - Run: detector bench K_PD 0.225, 0.248 and 0.209 V/rad at tt, ss and ff.
+     - Run: model bench K_PD at N = 10, 12 and 14 at tt, ss and ff, from the detector's block
+       runs (the detector bench measures k and the offset only).
    * - R11
      - moderate
      - The vctrl window misses cycle slips and a wrong harmonic.
@@ -379,10 +380,11 @@ Review of the calibrated loop
      - moderate
      - The lead zero was judged against a replica RC, not the detector's own τ.
      - The vi_ac bench measures the idle detector's R_D·C_S at every rd code and judges the zero
-       against it (row lead_zero_detector); the replica comparison stays as lead_zero.
-     - Run: vi_ac bench at tt, ss and ff. Unmet: −9.9 % at tt and −11.9 % at ss over every rd
-       code, +0.3 to +3.3 % at the codes the loop bench chose; a zero step on rd4 is worked out
-       (−6.6 to +6.7 % at ss) but not built. Listed in signoff/pending.
+       against it (row lead_zero_detector); the replica comparison stays as lead_zero. The lead
+       capacitor steps up by about 5 % with rd4 and again with rd4 and rd3, and the model takes
+       the zero and the detector's pole of each rd range (V/I zero against detector tau note).
+     - Run: vi_ac bench at tt, ss and ff, +3.8, −4.5 and −6.5 % (−10.0, −14.0 and −7.5 % with
+       one zero); lead_zero stays at −0.8 to −3.5 %.
    * - T8
      - serious
      - No circuit fault moved a row of the model.
