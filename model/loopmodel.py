@@ -34,7 +34,7 @@ COUNT_STEPS = 10
 T_MAX = 0.2e-9
 # runs with the logic, sized in the design note on the cold start cost
 LOGIC_WINDOW_STEPS = 20
-LOGIC_COUNT_STEPS = 3
+LOGIC_COUNT_STEPS = 10
 LOGIC_FINE_STEPS = 12
 T_LEAD = 1e-9
 LOGIC_T_MAX = 1e-9

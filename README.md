@@ -107,8 +107,8 @@ tap by the preset buffer, sets rd from the ring counts at the two trim taps as t
 corrects the preset to within 0.5 MHz of 600 MHz, starts the ring from its latched common-mode
 state with the window on the ring's crossing, closes the loop for eight reference edges, moves
 the reference by a quarter VCO period, and runs the whole transistor loop with trap integration
-until the output edge has moved by no more than 5 ps over the last 0.5 µs (checked every 0.1 µs
-from 0.8 µs after the step on, 2.5 µs at most). While it runs, the model's block figures are
+until the output edge has moved by no more than 5 ps over the last 0.5 µs (checked at every
+reference period from 0.6 µs after the step on, 2.5 µs at most). While it runs, the model's block figures are
 measured on another core, and the model is run from the transistors' own phase step, starting
 at its own lock point in the same band, for step_error_pct. Frequency error and phase drift are
 taken over the last 20 reference cycles, the spur over the settled 0.5 µs of clk_out, and power

@@ -81,7 +81,7 @@ The loop gain is T(s) = K_PD·H_D(s)·G_VI(s)·Z(s)·H_reg(s)·2π·K_VCO/s·exp
 
 `make -f model/model.mk model-build` compiles `ring.va` into `build/model/ring.osdi` and the wrapper with the logic of `RTL_DIR` (default `rtl`) into `build/model/cspll_ctrl_cosim.so`. Both targets fail when a tool or the logic is missing.
 
-Every run uses one thread, trapezoidal integration and `uic` with each state set by `.ic`. A run that spends its step budget (one accepted point per 20 ps of simulated time), reports an error or ends short raises RuntimeError. Runs without the logic use reltol = 1e-5, and the ring bounds the time step to 1/40 of its period inside the detector window, with at most 0.2 ns elsewhere. Runs with the logic use reltol = 1e-4 and trtol = 7 (ngspice would lower it to 1 for the XSPICE devices), the ring bounds the step to 1/20 of its period inside the window, 1/3 while the divider counts and 1/12 while it counts during the 2 ns before each reference edge, the step is at most 1 ns elsewhere, and the ring's sine output is held at zero outside the window. The design note on the cold start cost gives the accuracy of each.
+Every run uses one thread, trapezoidal integration and `uic` with each state set by `.ic`. A run that spends its step budget (one accepted point per 20 ps of simulated time), reports an error or ends short raises RuntimeError. Runs without the logic use reltol = 1e-5, and the ring bounds the time step to 1/40 of its period inside the detector window, with at most 0.2 ns elsewhere. Runs with the logic use reltol = 1e-4 and trtol = 7 (ngspice would lower it to 1 for the XSPICE devices), the ring bounds the step to 1/20 of its period inside the window, 1/10 while the divider counts and 1/12 while it counts during the 2 ns before each reference edge, the step is at most 1 ns elsewhere, and the ring's sine output is held at zero outside the window. The design note on the cold start cost gives the accuracy of each.
 
 The CPU time of a run grows with the simulated time, as the table shows for N = 12 (ngspice CPU time on the shared machine, which varies by up to a third with its load).
 

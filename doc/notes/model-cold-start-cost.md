@@ -22,14 +22,14 @@ The choices apply to runs with the logic only. The track-mode step of the loop b
 | reltol | 1e-5 | 1e-4 | settling of the edge offset to 10 ps |
 | step limit between windows | 0.2 ns | 1 ns | settling of the edge offset to 10 ps |
 | step inside the window | 1/40 of a ring period | 1/20 | settling of the edge offset to 10 ps |
-| step while the divider counts | 1/10 of a ring period | 1/3, and 1/12 for the 1 ns before each reference edge | every ring edge seen, and the order of a ring edge and a reference edge resolved to 0.1 cycle |
+| step while the divider counts | 1/10 of a ring period | 1/10, and 1/12 for the 1 ns before each reference edge | every ring edge seen, and the order of a ring edge and a reference edge resolved to 0.1 cycle |
 | reference to the logic | pulse source through an ADC bridge | d_source events at the edge mid-points | none, the edge times are exact |
 | sine output of the ring outside the window | sin(2π·phase) | held at zero | none, the detector reads it only inside the window |
 | run after lock (model bench) | 4 µs | 1 µs | 20 reference cycles after lock for the final edge offset |
 
 The lock time is judged to 30 µs, the phase error to a quarter cycle (417 ps at 600 MHz) and the hand-over to 0.8 MHz, so the tightest need is the lock time's own definition, which waits until the edge offset stays within 10 ps of its final value. The step and tolerances were chosen so that the numerical scatter of the edge offset stays at a tenth of that band.
 
-The divider only needs every edge of the ring clock, which a step below half a period gives, so the step while it counts is a third of a period. The count it captures does depend on the order of a ring edge and a reference edge that lie close together, and the hand-over cases of the logic bench open their shaped count 0.1 cycle after a ring edge. The ring therefore takes steps of 1/12 of a period for 1 ns before each reference edge (`fine`, a pulse whose rising corner is a breakpoint), so that a ring edge 0.1 cycle or more before a reference edge is seen before it. The 1 ns is 0.29 cycle at the slowest ring the divider counts (about 290 MHz in `outside_bands`). With 1/10 of a period everywhere, a ring edge could be seen up to 0.1 cycle late anywhere. The fine interval must begin on a breakpoint (design note on the divider count in rejected steps).
+The divider needs every edge of the ring clock. A step of a third of a period was tried first and missed edges (design note on the miscount at a third of a period), so the step while it counts stays at a tenth. The count it captures does depend on the order of a ring edge and a reference edge that lie close together, and the hand-over cases of the logic bench open their shaped count 0.1 cycle after a ring edge. The ring therefore takes steps of 1/12 of a period for 1 ns before each reference edge (`fine`, a pulse whose rising corner is a breakpoint), so that a ring edge 0.1 cycle or more before a reference edge is seen before it. The 1 ns is 0.29 cycle at the slowest ring the divider counts (about 290 MHz in `outside_bands`). Without it, a ring edge could be seen up to 0.1 cycle late. The fine interval must begin on a breakpoint (design note on the divider count in rejected steps).
 
 The reference reaches the logic as events of the stimulus file at the mid-points of its edges, the times that the analysis takes as the reference edges, so only the window and fine pulses have corners.
 
@@ -46,10 +46,10 @@ In all 15 cold starts of the clean-clone sign-off's model bench (tt, ss and ff, 
 | run | accepted points | Newton iterations | CPU (s) |
 |---|---|---|---|
 | N = 12, earlier settings, ended 4 µs after lock | 282 331 | 1 273 661 | 62 |
-| N = 12, these settings, ended 1 µs after lock | 110 784 | 521 933 | 20 to 30 |
+| N = 12, these settings with a third of a period while counting, ended 1 µs after lock | 110 784 | 521 933 | 20 to 30 |
 
 CPU times are on the shared machine, whose load moved the same run by up to half. In the model bench of this version (model, N = 10 to 14) the cold starts took 17 to 28 s each at tt and 19 to 26 s at ff, against 41 to 60 s and 52 to 59 s in the clean-clone sign-off, with the same lock times, codes, bandwidths and phase margins to the last printed digit.
 
-The 1/3 step leaves a sample in every half period even if the ring speeds up by half within a step. A step that lands just after each clock edge instead (a bound set by the ring's phase) was tried, and ngspice rejected every step that ended short of an edge, because it rejects a point whose new step bound is below 0.9 of the step just taken. It cost more than the fixed third.
+A step that lands just after each clock edge instead (a bound set by the ring's phase) was tried, and ngspice rejected every step that ended short of an edge, because it rejects a point whose new step bound is below 0.9 of the step just taken. It cost more than a fixed third of a period.
 
-The capture is now resolved to 1/12 cycle instead of 0.1 cycle, which changed one path of the logic bench. In `drift_tt_cold_to_hot` the count that closes at 17.23 µs opens 0.082 cycle after a ring edge, and its exact count is 128·N − 1. With the 1/10 step that edge was seen after the reference edge and the count read 128·N, so the logic handed over at once. The logic now pushes up first and hands over 5.5 µs later, and locks at 27.33 µs instead of 21.85 µs. Its first confirming count after lock then started after the end of the run (108.9 µs), so the case no longer saw one, where it had seen one at 103.8 µs. The drift cases therefore now run for at least 4376 reference cycles from the start of the ramp, the longest time from a change in lock to the end of the confirming count that sees it, and fail without a confirming count in the drift.
+With the step at a third of a period while counting, `drift_tt_cold_to_hot` locked at 27.33 µs on the earlier parameter files, a run that was not examined again, and at 32.9 µs on this version's, from a count that read about twelve slow after the first push (design note on the miscount at a third of a period). With a tenth it hands over at 17.2 µs and locks at 21.8 µs. The drift cases now run for at least 4376 reference cycles from the start of the ramp, the longest time from a change in lock to the end of the confirming count that sees it, and fail without a confirming count in the drift.
