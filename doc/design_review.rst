@@ -411,9 +411,12 @@ Review of the calibrated loop
    * - T11
      - serious
      - The sign-off took 71 to 76 minutes and 467 CPU-minutes.
-     - Closed-loop rows first; a detector sample measures only the offset (70 to 106 s of CPU
-       against about 280 s, within 1.2 ps of the full deck at seeds 1 to 5); model block runs of
-       364 to 416 s a corner against 820 to 980 s; the loop bench's own model measures only its
-       band and N = 12.
-     - Run: CPU by run of the clean-clone sign-off (README): 76 minutes and 342 CPU-minutes, of
-       which 44 minutes and 301 CPU-minutes in the specification's runs. Both ceilings are unmet.
+     - Closed-loop rows first; a detector sample measures only the offset; the detector's corner
+       runs measure k and the offset only; the acquisition bench runs three decks of only the
+       blocks each measures; model block runs without deck resets and with the ring started
+       running; cold starts with wider steps where the checks allow; the loop bench's band
+       search in one paused transient and its own model at its band and N = 12 only.
+     - Run: CPU by run of the clean-clone sign-off run D (README): 59 minutes and 233
+       CPU-minutes, of which 41 minutes in the specification's runs and 16 in the faults. The
+       CPU ceiling is met and the 40-minute ceiling is not: the transistor loop at ff runs
+       1.98 µs at about 1000 s of CPU per simulated µs (loop run cost and step tail notes).

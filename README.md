@@ -45,48 +45,47 @@ period at every corner and ratio and through drift after lock.
 ## Results
 
 The figures below come from `signoff run signoff/cspll.toml` in `.ci/run` on a clean clone of this
-version (HOME empty, 8 cores), run A in the cost table below. Its spec phase took 44 minutes and
-failed only on lock_typical_frequency, whose 0.09 ppm signoff took for a figure without its unit's
-prefix, and on the rows listed in `signoff/pending`. The loop bench now declares that figure as
-printed. Every figure is a schematic simulation, and the bandwidth, phase margin and lock time come from
-the model. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, slow devices, resistors and
-capacitors high) and ff (1.89 V, -40 °C, fast, low).
+version (HOME empty, 8 cores), run D in the cost table below, which ended in SIGNOFF OPEN with every
+failure on `signoff/pending`. Every figure is a schematic simulation, and the bandwidth, phase
+margin and lock time come from the model. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
+slow devices, resistors and capacitors high) and ff (1.89 V, -40 °C, fast, low).
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| range_low (slowest band at win_lo) | at most 500 MHz | 292.8 | 194.7 | 455.2 | ring bench |
-| range_high (fastest band at win_hi) | at least 700 MHz | 1112.0 | 807.2 | 1507.1 | ring bench |
-| band_overlap | at least 15 % | 80.6 | 78.8 | 82.5 | ring bench |
-| k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.388 to 0.432 | 0.346 to 0.420 | 0.379 to 0.426 | detector bench |
-| phase_offset_corners | ±50 ps | -4.1 | -13.3 | -1.8 | detector bench |
-| phase_offset (30 samples at tt, 3σ about the mean) | ±50 ps | -20.6 to +16.6 | | | detector bench, offset-only samples |
+| range_low (slowest band at win_lo) | at most 500 MHz | 292.6 | 194.2 | 454.9 | ring bench |
+| range_high (fastest band at win_hi) | at least 700 MHz | 1110.7 | 807.2 | 1503.5 | ring bench |
+| band_overlap | at least 15 % | 80.7 | 78.5 | 82.6 | ring bench |
+| k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.387 to 0.432 | 0.343 to 0.420 | 0.379 to 0.427 | detector bench |
+| phase_offset_corners | ±50 ps | -4.5 | -9.7 | -2.7 | detector bench |
+| phase_offset (30 samples at tt, 3σ about the mean) | ±50 ps | -24.0 to +15.4 | | | detector bench, offset-only samples |
 | duty_cycle_corners | 46 to 54 % | 50.9 | 51.0 | 50.5 | buffer bench |
 | duty_cycle (30 samples at tt, 3σ about the mean) | 46 to 54 % | 49.5 to 52.3 | | | buffer bench |
-| bandwidth_low, bandwidth_high (N = 10, 11, 12, 13, 14) | 1.5 to 3.5 MHz | 2.13, 2.12, 2.11, 2.17, 2.14 | 2.15, 2.21, 2.25, 2.22, 2.27 | 2.08, 2.10, 2.02, 2.04, 2.03 | model bench, at the logic's codes |
-| phase_margin (N = 10 to 14) | at least 50° | 71.1 to 71.3 | 69.7 to 70.2 | 71.1 to 71.4 | model bench, at the logic's codes |
-| lock_time (N = 10, 11, 12, 13, 14) | at most 30 µs | 22.3, 18.2, 25.0, 22.1, 19.2 | 18.4, 19.8, 19.7, 21.2, 22.3 | 22.5, 21.9, 20.7, 19.4, 22.5 | model bench with the logic |
+| bandwidth_low, bandwidth_high (N = 10, 11, 12, 13, 14) | 1.5 to 3.5 MHz | 2.14, 2.12, 2.11, 2.16, 2.13 | 2.16, 2.19, 2.24, 2.20, 2.25 | 2.08, 2.10, 2.02, 2.00, 2.03 | model bench, at the logic's codes |
+| phase_margin (N = 10 to 14) | at least 50° | 71.1 to 71.3 | 69.8 to 70.2 | 71.2 to 71.4 | model bench, at the logic's codes |
+| lock_time (N = 10, 11, 12, 13, 14) | at most 30 µs | 22.3, 18.2, 22.3, 22.0, 22.0 | 18.4, 19.8, 19.7, 22.1, 22.3 | 23.4, 21.9, 20.7, 18.0, 21.6 | model bench with the logic |
 | acquisition rows (count, RC count, settling, trim step, leakage, window order) | own rows | met, RC count 41, settle 0.23 µs | met, 55, 0.30 µs | met, 31, 0.18 µs | acquisition bench |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 0.09 | 7.8 | 0.85 | loop bench |
-| lock_typical_phase, lock_phase | at most 20 ps | 0.65 | 2.5 | 3.6 | loop bench |
-| reference_spur (stretch -35 dBc) | at most -33 dBc | -52.8 | -64.0 | -49.9 | loop bench |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 1.4 | 10.5 | 1.6 | loop bench |
+| lock_typical_phase, lock_phase | at most 20 ps | 1.7 | 3.8 | 4.4 | loop bench |
+| reference_spur (stretch -35 dBc) | at most -33 dBc | -51.9 | -62.2 | -49.7 | loop bench |
 | power (stretch 5 mW) | at most 9 mW | 3.11 | | | loop bench |
-| model_agreement | at most 20 % | 3.0 | 4.6 | 2.1 | loop bench with the model |
-| lead_zero (every cs code, replica RC) | own row, ±8 % | -0.8 | -2.4 | -3.4 | vi_ac bench |
-| lead_zero_detector (every rd code, the detector's own R_D·C_S) | own row, ±8 % | -10.0 | -14.0 | -7.5 | vi_ac bench, unmet, in `signoff/pending` |
+| model_agreement | at most 20 % | 2.7 | 4.4 | 2.0 | loop bench with the model |
+| lead_zero (every cs code at rd 12, replica RC) | own row, ±8 % | -0.8 | -2.3 | -3.5 | vi_ac bench |
+| lead_zero_detector (every rd code against the zero of its rd range, the detector's own R_D·C_S) | own row, ±8 % | +3.8 | -4.5 | -6.5 | vi_ac bench |
 | vi_start (en to the V/I output within 3 nA) | own row, at most 13 µs | 5.7 | 7.0 | 5.6 | vi_start bench |
-| vi_compliance (V/I error over the whole wide window) | own row, at most 3 nA | 0.18 | 1.22 | 0.09 | vi bench |
+| vi_compliance (V/I error over the whole wide window) | own row, at most 3 nA | 0.16 | 1.34 | 0.08 | vi bench |
 | rc_timer_cycles | own row, 24 to 66 | 40.7 | 54.5 | 30.5 | rccal bench |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 of 21 cases fail, 0 unknown | | | logic bench on the committed parameter files |
 | jitter, flow rows | | not built | | | |
 
 In the loop bench the trim chose rd 9, 10 and 11, the RC timer cs 3, 1 and 6, and the band
 search bands 6, 1 and 15 at tt, ss and ff. The loop locks at every corner, and the output edge
-settles to within 0.8, 2.9 and 4.9 ps over 0.5 µs at 1.16, 1.06 and 2.06 µs after the step. At ff
-the edge overshoots by about 21 ps and returns with a time constant of about 0.5 µs, which the
-model follows (step error 2.1 %); its cause was not traced. Both the transistors and the model
-close the loop at the operating point for eight reference edges and then take a quarter-period
-step of the reference, and the model's response stays within 3.0, 4.6 and 2.1 % of the
-transistors' (8.7 to 11.9 % before K_PD was taken as the detector's period mean).
+settles to within 5 ps over 0.5 µs at 1.02, 1.02 and 1.98 µs after the step. At ff the edge
+overshoots by about 24 ps and returns with a time constant of about 0.7 µs, which the model
+follows (step error 2.0 %). It is the loop's own slow pole beside the filter zero, which sits at
+0.10 of the unity-gain frequency at ff against 0.074 at tt, because the filter's resistor and
+capacitor are both low there (loop step tail note). Both the transistors and the model close the
+loop at the operating point for eight reference edges and then take a quarter-period step of the
+reference, and the model's response stays within 2.7, 4.4 and 2.0 % of the transistors'.
 
 The regulator puts vreg = 9/7·vctrl on the ring, so the highest locked vctrl after drift is
 about 1.16 V at 1.71 V, inside the V/I converter's output range. The window ladder sits at 7/9
@@ -117,7 +116,7 @@ says nothing about random jitter.
 
 ![lock transient](doc/figures/lock_transient_tt.png)
 
-The plot comes from the loop bench at tt (schematic) in run A of this version, and
+The plot comes from the loop bench at tt (schematic) in run D, and
 `make loop` makes it again. The lower trace is the delay from each reference edge to the next
 clk_out edge, relative to its final value. The first eight edges are the closed-loop lead-in
 from the operating point, and the reference then moves by a quarter VCO period.
@@ -146,44 +145,45 @@ generated files, written by `model/bench.py` from the transistor blocks at each 
 
 ## Cost of the sign-off
 
-The table gives the CPU time of every run of run A, the clean-clone `.ci/run` of this version
-whose figures are in the results table (before the freq_error_ppm declaration), sampled from
-/proc every second by `scripts/cpu_by_run.py`, so a process loses at most one second. Run A took
-76 minutes of wall time and 342 CPU-minutes (user and system time of `.ci/run`): 3 minutes of
-set-up and unit tests, 44 in the specification's runs and 30 in the faults. The faults phase ran
-beside a second clone's sign-off (run B) for its whole length.
+The table gives the CPU time of every run of run D, the clean-clone `.ci/run` of this version
+whose figures are in the results table, sampled from /proc every second by
+`scripts/cpu_by_run.py`, so a process loses at most one second. Run D took 59 minutes of wall
+time and 233 CPU-minutes (user and system time of `.ci/run`): 2 minutes of set-up and unit tests,
+41 in the specification's runs and 16 in the faults.
 
 | bench | tt | ss | ff | samples (30 at tt) |
 |---|---|---|---|---|
-| loop (transistor lock on one thread, the model's blocks and step on a second) | 1592 | 1434 | 2655 | |
-| detector | 973 | 962 | 1113 | 2929 (about 98 s each) |
-| model (blocks and five cold starts) | 646 | 703 | 727 | |
-| acquisition | 436 | 324 | 557 | |
-| ring | 135 | 137 | 115 | |
-| vi_ac, vi, vi_start | 58, 19, 5 | 55, 15, 7 | 61, 33, 8 | |
-| buffer | 3 | 3 | 3 | 87 |
+| loop (transistor lock on one thread, the model's blocks and step on a second) | 1414 | 1292 | 2492 | |
+| detector | 276 | 221 | 403 | 2567 (62 to 107 s each) |
+| model (blocks and five cold starts) | 489 | 441 | 531 | |
+| acquisition (three decks) | 127 | 75 | 146 | |
+| ring | 66 | 49 | 92 | |
+| vi_ac, vi, vi_start | 76, 26, 5 | 66, 21, 5 | 74, 33, 10 | |
+| buffer | 3 | 4 | 4 | 96 |
 | rccal | 0 | 0 | 0 | |
-| logic (21 cases, no corners) | 2106 | | | |
-| faults: filter resistor (model bench), rccal capacitor | 688, 1 | 727, 1 | 818 | |
-| make, unit tests, signoff | 136 | | | |
+| logic (21 cases, no corners) | 1074 | | | |
+| faults: filter resistor (model bench), rccal capacitor | 452, 1 | 439, 1 | 470, 1 | |
+| make, unit tests, signoff | 117 | | | |
 
-All figures are CPU seconds. The specification's runs sum to 301 CPU-minutes and the faults to
-37, against the 250 CPU-minutes and 40 minutes of wall time aimed at, so neither ceiling is met
-yet. The loop at ff runs 2.06 µs before its edge has settled to 5 ps (1.16 and 1.06 µs at tt and
-ss), the detector's corner runs were not made cheaper, and the faults check gives the filter
-fault's three model benches two cores, so they run in two rounds.
+All figures are CPU seconds, and the runs sum to 228 CPU-minutes, inside the 250 aimed at. The
+40 minutes of wall time aimed at are not met. The loop at ff is the longest run: its lock runs
+1.98 µs before the edge has settled to 5 ps (1.02 µs at tt and ss), because the filter zero's slow
+pole carries about 15 % of the step there (loop step tail note), and the loop costs 850 to 1000 s
+of CPU per simulated µs with its step held at 1/50 of the VCO period (lock time step note). The
+faults check then gives the filter fault's three model benches two cores, so they run in two
+rounds. Every run takes 10 to 20 % more CPU under the sign-off's full load than alone.
 
-The whole transistor loop costs 863 to 952 s of CPU per simulated µs in run A's lock runs. The
-model's step runs in the same loop benches took 1.2 to 1.5 s per simulated µs, about 650 times
-less, and a cold start with the logic, ended 4 µs after lock, took 42 to 62 s in the model-params runs of this version. The loop bench drives ngspice as a
-shared library: the band search and the trim taps run in one load, the alignment and the lock in
-a second, and the lock stops once settled. Its model thread measures only what the step needs
-(the band found by the transistors' search, the detector at N = 12), 106 to 119 s of CPU.
+The model's step runs in the same loop benches take about 1.3 s per simulated µs, about 750 times
+less than the transistors. The loop bench drives ngspice as a shared library: the band search
+runs as one transient with the band pins changed at pauses, the trim taps from the operating point
+in the same load, the alignment and the lock in a second load, and the lock stops once settled.
+Its model thread measures only what the step needs (the band found by the transistors' search,
+the detector at N = 12).
 
-A mismatch sample of the detector bench measures only the offset, in one run of nine reference
-windows, within 1.2 ps of the full deck at seeds 1 to 5 (detector sample offset note). The model
-bench's block runs take 400 to 463 s of CPU a corner in run A, against 898 to 1,037 s before
-(model block cost note).
+A mismatch sample of the detector bench measures only the offset, in one transient read at the
+eighth and eleventh reference windows (detector sample cost note). The model bench's block runs
+take about 300 s of CPU a corner and its cold starts 20 to 40 s each (model block cost and cold
+start cost notes). The acquisition bench runs three decks, each with only the blocks it measures.
 
 ## Register map of cspll_ctrl
 
