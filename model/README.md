@@ -91,9 +91,9 @@ The CPU time of a run grows with the simulated time, as the table shows for N = 
 | cold start with the logic | `tests/cases/params_tt.json` | 30 µs | 274 232 | 48.2 | 1.61 |
 | step in track | previous tt file | 4 µs | 31 024 | 3.6 | 0.91 |
 | step in track | `tests/cases/params_tt.json` | 4 µs | 30 779 | 2.9 | 0.73 |
-| cold start with the logic, to 1 µs after lock, steps of runs with the logic | tt file of the clean-clone sign-off | 26 µs | 110 784 | 20 to 30 | 0.8 to 1.2 |
+| cold start with the logic, to 1 µs after lock, steps of runs with the logic but a third of a period while counting | tt file of the previous clean-clone sign-off | 26 µs | 110 784 | 20 to 30 | 0.8 to 1.2 |
 
-The transistor loop of the loop bench takes 728 to 953 s of CPU time for 0.96 to 1.16 µs, about 760 to 820 s per simulated µs, so the model runs about 1000 times faster both in a cold start and in track. A cold start of the model bench, ended 1 µs after lock, simulates 19.2 to 26.0 µs and took 17 to 28 s (tt and ff, N = 10 to 14). The register reads of `run_logic` add 0.6 % to the time points of a cold start (236 048 against 234 748, N = 12, to 4 µs after lock). The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
+The transistor loop of the loop bench takes 728 to 953 s of CPU time for 0.96 to 1.16 µs, about 760 to 820 s per simulated µs, so the model runs about 1000 times faster both in a cold start and in track. A cold start of the model bench, ended 1 µs after lock, simulates 19.0 to 24.4 µs, and the model bench's five cold starts and block runs took 441 to 531 s of CPU a corner in the clean-clone sign-off run D (README). The register reads of `run_logic` add 0.6 % to the time points of a cold start (236 048 against 234 748, N = 12, to 4 µs after lock). The step response follows the linear loop to within 5 % of the step after the first 0.1 µs (unit tests).
 
 ## Model bench
 
