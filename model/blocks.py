@@ -1284,7 +1284,8 @@ def measure_vi(session, vctrl, drop, cs, taps):
     ]
     control = ["ac dec 10 10k 2g", "wrdata vi_ac.txt i(vsense)"]
     for code in ZERO_CODES:
-        control += [f"alter vset_rd{k} dc = {vdd * bit:.4f}" for k, bit in ((3, code >> 3 & 1), (4, code >> 4 & 1))]
+        control += [f"alter vset_{pin} dc = {vdd * level:.4f}" for pin, level in bits("rd", code, 5).items()
+                    if pin in ("rd3", "rd4")]
         control += ["ac dec 10 10k 2g", f"wrdata vi_ac_rd{code}.txt i(vsense)"]
     control += ["alter vset_rd3 dc = 0", "alter vset_rd4 dc = 0"]
     for name, (track, up, down) in (("up", (0, 1, 0)), ("down", (0, 0, 1)), ("idle", (0, 0, 0))):
