@@ -44,3 +44,4 @@ blocks: setup
 include rtl/rtl.mk
 include model/model.mk
 include model/params.mk
+include layout/layout.mk
