@@ -6,6 +6,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -59,19 +60,28 @@ def loop_figures(params, work):
     if not (ROOT / "model" / "loopmodel.py").is_file():
         return None
     from model import loopmodel
-    rows, problems = {}, []
-    for n in LOOP_RATIOS:
-        begin = child_cpu()
+
+    def cold_start(n):
         try:
             trim = loopmodel.trim(params, n)
             run = loopmodel.lock_run(params, n, Path(work) / f"loop_n{n}")
             linear = loopmodel.linear_at(params, n, run["codes"])
         except (RuntimeError, ValueError, KeyError) as error:
-            problems.append(f"N = {n}: {error}")
-            continue
-        rows[n] = {"trim": trim, "chosen": run["codes"], "linear": linear, "lock_time_us": run["lock_time_us"],
-                   "cpu_s": child_cpu() - begin}
-        problems += [f"N = {n}: the logic chose {text}" for text in loopmodel.code_mismatches(run["codes"], trim)]
+            return None, [f"N = {n}: {error}"]
+        row = {"trim": trim, "chosen": run["codes"], "linear": linear, "lock_time_us": run["lock_time_us"]}
+        return row, [f"N = {n}: the logic chose {text}" for text in loopmodel.code_mismatches(run["codes"], trim)]
+
+    # the cold starts are independent runs, a few at once
+    begin, start = child_cpu(), time.time()
+    with ThreadPoolExecutor(blocks.WORKERS) as pool:
+        results = list(pool.map(cold_start, LOOP_RATIOS))
+    print(f"# cold starts at N = {LOOP_RATIOS[0]} to {LOOP_RATIOS[-1]}: {child_cpu() - begin:.0f} s cpu, "
+          f"{time.time() - start:.0f} s wall", flush=True)
+    rows, problems = {}, []
+    for n, (row, found) in zip(LOOP_RATIOS, results):
+        if row is not None:
+            rows[n] = row
+        problems += found
     return rows, problems
 
 
@@ -152,7 +162,7 @@ def print_loop(params, rows):
         else:
             print(f"# N = {n}: K_PD and T_P interpolated in N*K_PD and N*T_P between the measured ratios")
         print(f"#   trim: {described(row['trim'])}")
-        print(f"#   chosen by the logic: {described(row['chosen'])}, cold start {row['cpu_s']:.0f} s cpu")
+        print(f"#   chosen by the logic: {described(row['chosen'])}")
         extra = {k: v for k, v in row["linear"].items() if k not in ("bandwidth_mhz", "phase_margin_deg")}
         print(f"#   loop at the chosen codes: {described(extra)}")
         print(f"bandwidth_mhz = {row['linear']['bandwidth_mhz']:.6g}")

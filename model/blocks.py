@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,8 @@ ZERO_CODES = (16, 24)
 POLE_CODES = (20, 28)
 TP_CODE = 4
 BANDS = 16
+# independent ngspice runs of one corner at once, each a single thread
+WORKERS = 3
 RING_POINTS = 4
 RING_MARGIN_V = 0.02
 RING_STEPS_PER_CYCLE = 50
@@ -585,6 +588,20 @@ class Session:
         return lines
 
 
+def parallel(*tasks):
+    """Results of the callables in their order, run on up to WORKERS threads; the first
+    failure is raised once every task has ended."""
+    if len(tasks) == 1:
+        return [tasks[0]()]
+    with ThreadPoolExecutor(min(WORKERS, len(tasks))) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        errors = [future.exception() for future in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [future.result() for future in futures]
+
+
 def read_table(path, count, complex_values=False):
     """Scale and count vectors (complex if asked) of an ngspice wrdata file."""
     width = 3 if complex_values else 2
@@ -877,7 +894,13 @@ def measure_ring(session, grid, bands=range(BANDS)):
             bounds.append((period / (1 + RING_PERIOD_MARGIN), period * (1 + RING_PERIOD_MARGIN)))
         middle += runs(band, bounds, currents)
     if middle:
-        measured.update(zip([run[:2] for run in middle], ring_runs(session, "ring_middle", middle)))
+        # two decks at once, split by band
+        half = len(middle) // 2 // len(grid) * len(grid) or len(middle)
+        parts = [part for part in (middle[:half], middle[half:]) if part]
+        names = ["ring_middle", "ring_middle_upper"][:len(parts)]
+        results = parallel(*[lambda name=name, part=part: ring_runs(session, name, part)
+                             for name, part in zip(names, parts)])
+        measured.update(zip([run[:2] for run in middle], [result for part in results for result in part]))
 
     retry = [run[:4] + (2 * run[4], 2 * run[5], run[6]) for run in ends + middle if measured[run[:2]][0] is None]
     if retry:
@@ -1133,9 +1156,10 @@ def measure_detector(session, setups, codes, shape_ratio=12, rd_ohm=None):
         return (f"pwl(\n{pwl_text(points)}) td={lag:.6e}",
                 f"pwl(\n{pwl_text([(x, setup['vreg'] - y) for x, y in points])}) td={lag:.6e}")
 
-    # settling runs, the ring's crossing guessed a quarter period after the window opens
-    settled = {}
-    for ratio, setup in setups.items():
+    # each ratio settles and then runs its gain steps, apart from the others; the settling run
+    # guesses the ring's crossing a quarter period after the window opens
+    def one_ratio(ratio, setup):
+        result = {"kpd_v_per_rad": {}, "kpd_signed": {}, "tp_s": {}, "vs_drop_v": {}}
         period = 1 / (ratio * F_REF)
         stop = DETECTOR_SETTLE_WINDOWS * T_REF
         guess = (first + 0.85e-9 + period / 4 - start) % period
@@ -1151,11 +1175,8 @@ def measure_detector(session, setups, codes, shape_ratio=12, rd_ohm=None):
         t, waves = read_table(session.work / f"settle_{ratio}.txt", len(saved))
         rise, fall = window_timing(t, waves[0], vdd / 2, keep)
         offset = crossing_offset(t, waves[1] - waves[2], 0.5 * (rise + fall), period)
-        settled[ratio] = {"lag": guess - offset, "state": [float(w[-1]) for w in waves[3:]]}
+        lag, state = guess - offset, [float(w[-1]) for w in waves[3:]]
 
-    result = {"kpd_v_per_rad": {}, "kpd_signed": {}, "tp_s": {}, "vs_drop_v": {}}
-    for ratio, setup in setups.items():
-        period = 1 / (ratio * F_REF)
         shape = ratio == shape_ratio
         stop = first + KPD_WINDOWS * T_REF
         runs = [("late", KPD_STEP_S, stop), ("early", -KPD_STEP_S, stop)]
@@ -1164,15 +1185,15 @@ def measure_detector(session, setups, codes, shape_ratio=12, rd_ohm=None):
             runs += [("quarter_late", period / 4, quarter_stop), ("quarter_early", -period / 4, quarter_stop)]
         lines = detector_lines(session, codes, reference_wave(vdd, first, KPD_WINDOWS), setup,
                                *ring_sources(ratio, setup, stop, 0.0))
-        lines.append(state_line(nodes, settled[ratio]["state"]))
+        lines.append(state_line(nodes, state))
         saved = "v(p) v(ph1) v(phb1) v(vs_p) v(vs_n)"
         control = ["option noinit", f"save {saved}"]
         names = []
         for name, shift, end in runs:
             names.append(f"detector_{ratio}_{name}.txt")
             # the ring's delay is altered, which needs no reset
-            lag = (settled[ratio]["lag"] + shift) % period
-            control += [f"alter @vrp[td] = {lag:.6e}", f"alter @vrn[td] = {lag:.6e}",
+            delay = (lag + shift) % period
+            control += [f"alter @vrp[td] = {delay:.6e}", f"alter @vrn[td] = {delay:.6e}",
                         f"tran {DETECTOR_STEP / 2:.4g} {end:.4g} {step}", f"wrdata {names[-1]} {saved}", "destroy all"]
         session.run(f"detector_{ratio}", session.deck(f"detector gain at N = {ratio}", lines, control), names)
 
@@ -1212,19 +1233,31 @@ def measure_detector(session, setups, codes, shape_ratio=12, rd_ohm=None):
             result["quarter_ratio"] = ratio_90
             result["shape"] = detector_shape(ratio_90, ratio * F_REF * result["tp_s"][str(ratio)])
 
+        return result
+
+    result = {"kpd_v_per_rad": {}, "kpd_signed": {}, "tp_s": {}, "vs_drop_v": {}}
+    tasks = [lambda ratio=ratio, setup=setup: one_ratio(ratio, setup) for ratio, setup in setups.items()]
+    for part in parallel(*tasks):
+        for key, value in part.items():
+            if key in result:
+                result[key].update(value)
+            else:
+                result[key] = value
+
     if shape_ratio not in setups:
         raise BlockError(f"the detector's shape and pole need N = {shape_ratio}")
     if rd_ohm is None:
         raise BlockError("the detector's pole needs R_D")
     drop = result["vs_drop_v"][str(shape_ratio)]
-    tau = detector_decay(session, setups[shape_ratio], codes, drop, rd_ohm[codes["rd"]])
-    result["pole_hz"] = 1 / (2 * np.pi * tau)
-    result["k"] = (T_REF - result["tp_s"][str(shape_ratio)]) / tau
     # the V/I converter's zero steps up at rd 16 and again at rd 24, and the detector's own
     # time constant grows with R_D, so each range gets its pole from a code inside it
-    for code in POLE_CODES:
-        ranged = detector_decay(session, setups[shape_ratio], dict(codes, rd=code), drop, rd_ohm[code])
-        result[f"pole_hz_rd{code}"] = 1 / (2 * np.pi * ranged)
+    decays = parallel(*[lambda code=code: detector_decay(session, setups[shape_ratio], dict(codes, rd=code), drop,
+                                                         rd_ohm[code])
+                        for code in (codes["rd"],) + POLE_CODES])
+    result["pole_hz"] = 1 / (2 * np.pi * decays[0])
+    result["k"] = (T_REF - result["tp_s"][str(shape_ratio)]) / decays[0]
+    for code, tau in zip(POLE_CODES, decays[1:]):
+        result[f"pole_hz_rd{code}"] = 1 / (2 * np.pi * tau)
     return result
 
 
@@ -1553,18 +1586,24 @@ def measure(work, header, netlist, corner, vdd, temp, needed=RATIOS):
     setups = detector_setups(ring, grid, window, needed)
     if len(setups) < 2 or 12 not in setups:
         raise BlockError(f"only the ratios {sorted(setups)} are reached inside the narrow window")
-    rd = measure_rd(session, rccal["cs"])
-    detector, vi, regulator, loop_filter = loop_blocks(session, ring, grid, taps, setups, rccal, rd)
-    preset = measure_preset(session, taps)
-    startup = measure_startup(session, setups[12]["vctrl"], detector["vs_drop_v"]["12"], rccal["cs"])
 
-    # the highest searched frequency is band 0 at the narrow window's top, tried with 10 % to spare
-    top, _ = ring_point(grid, ring["f_hz"]["0"], window["narrow_hi_v"])
-    swing, _ = ring_point(grid, ring["vreg_v"]["0"], window["narrow_hi_v"])
-    divider = measure_divider(session, DIVIDER_MARGIN * top, swing)
-    if not divider["max_hz"]:
-        divider = measure_divider(session, top, swing)
-    divider["search_top_hz"] = top
+    def loop_path():
+        rd = measure_rd(session, rccal["cs"])
+        blocks = loop_blocks(session, ring, grid, taps, setups, rccal, rd)
+        startup = measure_startup(session, setups[12]["vctrl"], blocks[0]["vs_drop_v"]["12"], rccal["cs"])
+        return rd, blocks, startup
+
+    def acquisition():
+        # the highest searched frequency is band 0 at the narrow window's top, tried with 10 % to spare
+        top, _ = ring_point(grid, ring["f_hz"]["0"], window["narrow_hi_v"])
+        swing, _ = ring_point(grid, ring["vreg_v"]["0"], window["narrow_hi_v"])
+        divider = measure_divider(session, DIVIDER_MARGIN * top, swing)
+        if not divider["max_hz"]:
+            divider = measure_divider(session, top, swing)
+        divider["search_top_hz"] = top
+        return divider, measure_preset(session, taps)
+
+    (rd, (detector, vi, regulator, loop_filter), startup), (divider, preset) = parallel(loop_path, acquisition)
 
     params = {
         "corner": corner, "vdd": float(vdd), "temp": float(temp),
