@@ -3,6 +3,7 @@
 import json
 import os
 import resource
+import subprocess
 import sys
 import time
 from concurrent.futures import Future, ThreadPoolExecutor
@@ -57,11 +58,35 @@ BAND_WINDOW = 10e-9
 TAP_START = 20e-9
 TAP_WINDOW = 1 / F_REF
 
+# Corners in the specification's two-run form. The single transistor run at ff took 2492 s of
+# CPU (lock 1.98 us), over the 30 minutes (1800 s) a corner may take, and tt and ss took 1414 and
+# 1292 s. There a settling run with a behavioural ring gives the lock figures, and ten
+# reference cycles on transistors alone, started in lock, show the count and the correction.
+TWO_RUN_CORNERS = ("ff",)
+TEN_CYCLES = 10
+# the model's step against ten cycles runs on to its own lock point
+MODEL_SETTLE = 3e-6
+
+# Settling run. The ring, its regulator, the clock buffer and the idle divider give way to
+# model/ring_stage.va, fitted to the ring's block runs. Its stage pair drives ph1 and phb1
+# through 2 kohm and 40 fF as in the detector's block runs, and rests at mid-swing outside the
+# live span, from LIVE_LEAD before each detector window to LIVE_TRAIL after it, where the
+# step is held to 1/50 of the ring period. Elsewhere the step may grow to SETTLE_MAX_STEP.
+STAGE_OSDI = ROOT / "build" / "model" / "ring_stage.osdi"
+SETTLE_MAX_STEP = float(os.environ.get("LOOP_SETTLE_MAX_STEP", "0.5e-9"))
+LIVE_LEAD = 2.5e-9
+LIVE_TRAIL = 0.5e-9
+LIVE_EDGE = 0.2e-9
+SETTLE_ALIGN = 70e-9
+SETTLE_SAVES = ["v(xdut.phase)", "v(ref_in)", "v(xdut.vctrl)", "v(xdut.p)"]
+SETTLE_DROPPED = ("xldo", "xring", "xbuf", "xdiv", "cw_ph3", "cw_phb3", "cw_vreg", "cw_clk_div")
+
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop"))
 HEADER = os.environ.get("SIGNOFF_HEADER")
 NETLIST = os.environ.get("SIGNOFF_NETLIST")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
+TWO_RUN = CORNER in TWO_RUN_CORNERS
 TEMP = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 PORTS = ("vdd 0 ref_in en clk_out ref_clk div_out ds0 ds1 ds2 ds3 ds4 ds5 win_hi win_lo rc_done "
@@ -341,8 +366,12 @@ def figures(t, clk, supply, out_edges, ref_edges):
     }
 
 
-def step_error(params, band, vlock, start, out_edges, ref_edges):
-    """The model from the transistors' own start and phase step, against their response."""
+def step_error(params, band, vlock, start, out_edges, ref_edges, lock=None):
+    """The model from the transistors' own start and phase step, against their response.
+
+    With lock, the transistors' lock point, their run is short of settling: the model then
+    runs on until MODEL_SETTLE after the step, and each response is taken against its own lock
+    point instead of its last edge."""
     period = 1 / F_TARGET
     switch, stop, error = start
     ref_edges = ref_edges[ref_edges < stop - period]
@@ -361,7 +390,8 @@ def step_error(params, band, vlock, start, out_edges, ref_edges):
     print(f"# model lock point {point:.4f} V against {vlock:.4f} V on transistors, started at "
           f"{vctrl:.4f} V", flush=True)
     state = dict(CODES, band=band, vctrl=vctrl)
-    final = offsets[-1]
+    final = offsets[-1] if lock is None else lock
+    model_stop = stop + 2 / F_REF if lock is None else switch + MODEL_SETTLE
     start_error, step = offsets[0] - final, offsets[first] - final
     times = ref_edges[after] - ref_edges[first]
     # neither loop has quite reached its lock point by the end, and each response is taken
@@ -370,24 +400,368 @@ def step_error(params, band, vlock, start, out_edges, ref_edges):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     for _ in range(2):
         model_refs, model_offsets = loopmodel.step_response(
-            params, N_RATIO, state, start_error, stop + 2 / F_REF, WORK / "step",
+            params, N_RATIO, state, start_error, model_stop, WORK / "step",
             step_edges=first, step_error_s=target)
         model_times = model_refs - model_refs[0]
         kept = model_times < times[-1] + 1 / F_REF
-        target += step - (model_offsets[0] - model_offsets[kept][-1])
+        model_final = model_offsets[kept][-1] if lock is None else model_offsets[-1]
+        target += step - (model_offsets[0] - model_final)
     # the model thread has ended by now, so every child since is a step run
     after_runs = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after_runs.ru_utime + after_runs.ru_stime) - (children.ru_utime + children.ru_stime)
-    simulated = 2 * (stop + 2 / F_REF)
+    simulated = 2 * model_stop
     print(f"# model step runs: {cpu:.1f} s cpu for {simulated * 1e6:.2f} us, "
           f"{cpu / (simulated * 1e6):.2f} s cpu per simulated us", flush=True)
     print(f"# phase {start_error * 1e12:.0f} ps at the start, step to {step * 1e12:.0f} ps after "
-          f"{first} edges; the model's first offset {(model_offsets[0] - model_offsets[kept][-1]) * 1e12:.0f} ps",
+          f"{first} edges; the model's first offset {(model_offsets[0] - model_final) * 1e12:.0f} ps",
           flush=True)
-    return measure.step_error_pct(times, offsets[after], model_times[kept], model_offsets[kept])
+    if lock is None:
+        return measure.step_error_pct(times, offsets[after], model_times[kept], model_offsets[kept])
+    return measure.step_error_pct(times, offsets[after], model_times[kept], model_offsets[kept],
+                                  final, model_final)
 
 
-def plot(t, vctrl, out_edges, ref_edges, path):
+def ten_cycles(shift):
+    """Closed loop as in lock_run up to the reference step, then exactly ten reference cycles."""
+    set_pins(track=1)
+    delay = REF_START + shift
+    SPICE.command(f"alter @vref[pulse] = [ {reference(delay)} ]")
+    switch = delay + (PREROLL_EDGES - 1) / F_REF + 12e-9
+    first = delay + 0.25 / F_TARGET + PREROLL_EDGES / F_REF
+    # one output edge past the last reference edge gives its offset
+    stop = first + TEN_CYCLES / F_REF + 1.5 / F_TARGET
+    clock = ngshared.Clock()
+    SPICE.transient(STEP, stop, LOCK_SAVES, switch)
+    SPICE.command(f"alter @vref[pulse] = [ {reference(delay + 0.25 / F_TARGET)} ]")
+    SPICE.resume(LOCK_SAVES, None, stop)
+    report("ten cycles", clock, SPICE.now())
+    return switch, waves(*LOCK_SAVES)
+
+
+def ten_cycle_checks(t, vctrl, out_edges, ref_edges, switch, kvco):
+    """Output edges in each of the ten reference cycles after the step, and the correction's
+    sign; the lock point is the mean offset of the last two edges before the step."""
+    period = 1 / F_TARGET
+    before = ref_edges[ref_edges < switch]
+    after = ref_edges[ref_edges > switch][:TEN_CYCLES + 1]
+    if before.size < 3 or after.size < TEN_CYCLES + 1:
+        raise measure.MeasureError(f"{before.size} reference edges before the step and {after.size} "
+                                   f"after it, against {TEN_CYCLES + 1} needed")
+    counts = measure.cycle_counts(out_edges, after)
+    refs = np.concatenate([before, after])
+    offsets = measure.edge_offsets(out_edges, refs, refs[0], refs[-1], period)
+    lock = float(np.mean(offsets[before.size - 2:before.size]))
+    errors = offsets[before.size:] - lock
+    change = (measure.window_mean(t, vctrl, after[-2], after[-1])
+              - measure.window_mean(t, vctrl, before[-2], before[-1]))
+    shrinks, steers = measure.correction(errors, change, kvco)
+    right = bool(np.all(counts == N_RATIO))
+    print(f"# ten cycles, transistors: clk_out rising edges in each reference cycle after the step "
+          f"{' '.join(str(c) for c in counts)} (N = {N_RATIO}): {'right' if right else 'WRONG'}", flush=True)
+    print(f"# ten cycles, transistors: error {errors[0] * 1e12:+.1f} ps at the first reference edge after "
+          f"the step, {errors[-1] * 1e12:+.1f} ps at the tenth ({'shrinks' if shrinks else 'WRONG, does not shrink'}); "
+          f"vctrl moved by {change * 1e3:+.2f} mV with K_VCO {kvco / 1e6:+.0f} MHz/V "
+          f"({'right sign' if steers else 'WRONG sign'})", flush=True)
+    return right and shrinks and steers, lock
+
+
+def live_source(delay, window):
+    """The live span's pulse for a reference at delay, window (start, end) after its edge."""
+    start = delay + window[0] - LIVE_LEAD
+    while start < 0:
+        start += 1 / F_REF
+    width = window[1] - window[0] + LIVE_LEAD + LIVE_TRAIL
+    return f"0 1 {start:.4e} {LIVE_EDGE:.4e} {LIVE_EDGE:.4e} {width:.4e} {1 / F_REF:.4e}"
+
+
+def settle_subckt():
+    """The top with the ring, regulator, clock buffer and divider replaced by the stage model."""
+    lines, dropped = [], []
+    for line in (ROOT / "circuits" / "cspll.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in SETTLE_DROPPED:
+            dropped.append(words[0].lower())
+            continue
+        if words[:2] == [".subckt", "cspll"]:
+            line = line.replace(".subckt cspll", ".subckt cspll_settle", 1)
+        if words and words[0].lower() == ".ends":
+            lines += [
+                "* behavioural ring: the regulator's pole, then the stage model",
+                "breg 0 vring i = v(vctrl) - v(vring)",
+                "creg vring 0 {tau_reg}",
+                "nstage vring live run stage_p stage_n clock phase ring_stage",
+                "rstage_p stage_p ph1 2k", "rstage_n stage_n phb1 2k",
+                "cstage_p ph1 vss 40f", "cstage_n phb1 vss 40f",
+                f"bclk clk_out vss v = {VDD} * v(clock)",
+                "* the divider's outputs at rest",
+                *[f"rrest_{pin} {pin} vss 1meg" for pin in ("div_out", "ds0", "ds1", "ds2", "ds3", "ds4", "ds5")],
+            ]
+            line = ".ends cspll_settle"
+        lines.append(line)
+    if sorted(dropped) != sorted(SETTLE_DROPPED):
+        raise RuntimeError(f"the top's ring and divider lines changed: dropped {dropped}")
+    # the stage's live and run inputs come from the bench
+    head = next(k for k, line in enumerate(lines) if line.startswith(".subckt cspll_settle"))
+    end = head + 1
+    while lines[end].startswith("+"):
+        end += 1
+    lines.insert(end, "+ live run")
+    return lines
+
+
+def stage_card(params, band, phase0):
+    """The stage model's card: the band's cubic from the ring table, the swing from its vreg."""
+    ring = loopmodel.Ring(params)
+    grid = np.asarray(params["ring"]["vctrl"], dtype=float)
+    vreg = np.asarray(params["ring"]["vreg_v"][str(band)], dtype=float)
+    a1, a0 = np.polyfit(grid, vreg, 1)
+    values = {"vcentre": ring.vcentre, "vlow": ring.vlow, "vhigh": ring.vhigh, "fmin": ring.FMIN,
+              "a0": a0, "a1": a1, "phase0": phase0, "live_steps": 1 / (STEP * F_TARGET)}
+    values.update({f"c{k}": c for k, c in enumerate(ring.coefficients[band])})
+    fields = " ".join(f"{key}={value:.12g}" for key, value in values.items())
+    # a parenthesis touching the type name drops the first parameter
+    return f".model ring_stage cspll_ring_stage ( {fields} )"
+
+
+def build_stage():
+    source = ROOT / "model" / "ring_stage.va"
+    if STAGE_OSDI.exists() and STAGE_OSDI.stat().st_mtime >= source.stat().st_mtime:
+        return
+    STAGE_OSDI.parent.mkdir(parents=True, exist_ok=True)
+    subprocess.run(["openvaf", str(source), "-o", str(STAGE_OSDI)], check=True, capture_output=True)
+    if not STAGE_OSDI.exists():
+        raise RuntimeError(f"openvaf did not write {STAGE_OSDI}")
+
+
+def settle_load(name, params, band, vctrl, ref_delay):
+    lines = [f"cspll loop bench {name}, behavioural ring",
+             f".include {HEADER}", f".include {NETLIST}", f".include {ROOT / 'circuits' / 'cspll.sp'}"]
+    lines += settle_subckt()
+    lines.append(f".param tau_reg={1 / (2 * np.pi * params['regulator']['pole_hz']):.6e}")
+    lines.append(stage_card(params, band, 0.0))
+    for line in stimulus(band, 0, 0, ref_delay):
+        if line.startswith("xdut "):
+            line = f"xdut {PORTS} live run cspll_settle"
+        elif line.startswith("cload "):
+            # the stage model's clock drives clk_out ideally
+            continue
+        lines.append(line)
+    lines += ["vlive live 0 pulse(1 1 0 1e-10 1e-10 1 2)", "vrun run 0 pulse(0 1 0 1e-12 1e-12 1 2)"]
+    lines.append(".ic " + " ".join(f"v({node})={vctrl:.5f}" for node in ("xdut.vctrl", "xdut.xlpf.c1", "xdut.vring")))
+    lines += [".options method=trap klu", ".end"]
+    deck = WORK / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    clock = ngshared.Clock()
+    SPICE.load(deck)
+    report(f"load {name}", clock)
+
+
+def phase_edges(t, phase):
+    """Rising crossings of the stage model's clock: the phase through whole cycles."""
+    return loopmodel.ring_edges(t, phase)
+
+
+def settle_align(params, band):
+    """The preset at the stage model's own lock point, corrected from its frequency, and the
+    reference moved so that the window lies on the crossing of ph1 and phb1."""
+    ring = loopmodel.Ring(params)
+    vlock = ring.vctrl_for(band, F_TARGET)
+    slope = ring.slope(band, vlock)
+    period = 1 / F_TARGET
+    saves = ["v(xdut.ph1)", "v(xdut.phb1)", "v(xdut.p)", "v(xdut.phase)", "v(ref_in)"]
+    for attempt in range(4):
+        settle_load(f"settle_align{attempt}", params, band, vlock, REF_START)
+        clock = ngshared.Clock()
+        SPICE.transient(STEP, SETTLE_ALIGN, saves)
+        report(f"settling alignment {attempt}", clock, SPICE.now())
+        t, (ph1, phb1, p, phase, ref) = waves(*saves)
+        error = measure.mean_frequency(phase_edges(t, phase), 30e-9, SETTLE_ALIGN) - F_TARGET
+        print(f"# settling alignment {attempt}: vctrl {vlock:.5f} V, {error / 1e6:+.3f} MHz from lock", flush=True)
+        if abs(error) <= TOLERANCE_HZ:
+            break
+        vlock -= error / slope
+    else:
+        raise RuntimeError(f"vctrl preset not within {TOLERANCE_HZ / 1e6:.1f} MHz of lock")
+    rises = measure.crossings(t, ph1 - phb1, 0.0)
+    refs = measure.crossings(t, ref, VDD / 2, "rise")
+    starts = measure.crossings(t, p, VDD / 2, "rise")
+    ends = measure.crossings(t, p, VDD / 2, "fall")
+    start = starts[starts > 30e-9]
+    if not start.size or not ends[ends > start[0]].size:
+        raise RuntimeError("no detector window found in the settling alignment run")
+    start, end = start[0], ends[ends > start[0]][0]
+    edge = refs[refs < start][-1]
+    centre = 0.5 * (start + end)
+    offset = (centre - rises[rises < centre][-1]) % period
+    shift = -offset % period
+    window = (start - edge, end - edge)
+    print(f"# settling window {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns after the reference edge, "
+          f"centre {offset * 1e12:.0f} ps after a rising crossing, ref moved by {shift * 1e12:.0f} ps onto it",
+          flush=True)
+    return vlock, shift, window
+
+
+def settle_run(params, band, shift, window):
+    """Closed loop from the aligned start, the quarter-period step, and on until settled."""
+    set_pins(track=1)
+    delay = REF_START + shift
+    SPICE.command(f"alter @vref[pulse] = [ {reference(delay)} ]")
+    SPICE.command(f"alter @vlive[pulse] = [ {live_source(delay, window)} ]")
+    switch = delay + (PREROLL_EDGES - 1) / F_REF + 12e-9
+    stop = LOCK_US * 1e-6
+    period = 1 / F_TARGET
+    clock = ngshared.Clock()
+    SPICE.transient(SETTLE_MAX_STEP, stop, SETTLE_SAVES, switch)
+    SPICE.command(f"alter @vref[pulse] = [ {reference(delay + 0.25 / F_TARGET)} ]")
+    SPICE.command(f"alter @vlive[pulse] = [ {live_source(delay + 0.25 / F_TARGET, window)} ]")
+    pause = min(switch + SETTLE_MIN, stop)
+    SPICE.resume(SETTLE_SAVES, pause, stop)
+    while True:
+        t, (phase, ref) = waves("v(xdut.phase)", "v(ref_in)")
+        out_edges = phase_edges(t, phase)
+        ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
+        drift = measure.phase_drift_ps(out_edges, ref_edges, pause - SETTLE_WINDOW, pause - period, period)
+        print(f"# settling at {pause * 1e6:.2f} us: {drift:.1f} ps over the last {SETTLE_WINDOW * 1e6:.2f} us, "
+              f"{ngshared.Clock.thread_cpu() - clock.cpu:.0f} s cpu", flush=True)
+        if drift <= SETTLED_PS or pause >= stop * (1 - 1e-9):
+            break
+        pause = min(pause + SETTLE_STEP, stop)
+        SPICE.resume(SETTLE_SAVES, pause if pause < stop else None, stop)
+    report("settling", clock, SPICE.now())
+    t, (phase, ref, vctrl, p) = waves(*SETTLE_SAVES)
+    check_live(t, p, delay + 0.25 / F_TARGET, window, switch)
+    return switch, t, phase, ref, vctrl
+
+
+def check_live(t, p, delay, window, switch):
+    """Every detector window after the step inside its live span, the lead's ring period spare."""
+    starts = measure.crossings(t, p, VDD / 2, "rise")
+    ends = measure.crossings(t, p, VDD / 2, "fall")
+    starts = starts[starts > switch]
+    ends = ends[ends > starts[0]][:starts.size]
+    phase_start = ((starts - delay) * F_REF) % 1 / F_REF
+    phase_end = ((ends - delay) * F_REF) % 1 / F_REF
+    lead = phase_start - (window[0] - LIVE_LEAD)
+    trail = window[1] + LIVE_TRAIL - phase_end
+    print(f"# settling windows after the step: live span from {lead.min() * 1e9:.2f} ns before each and to "
+          f"{trail.min() * 1e9:.2f} ns after it at the least", flush=True)
+    if lead.min() < 1 / F_TARGET + LIVE_EDGE or trail.min() < LIVE_EDGE:
+        raise RuntimeError("a detector window moved out of the stage model's live span")
+
+
+def settle_main(job_path):
+    """The settling run in a process of its own, since ngspice's library holds one circuit."""
+    global SPICE
+    job = json.loads(Path(job_path).read_text())
+    WORK.mkdir(parents=True, exist_ok=True)
+    build_stage()
+    SPICE = ngshared.Ngspice(WORK / "ngspice.log")
+    SPICE.command(f"osdi {STAGE_OSDI}")
+    params, band = job["params"], job["band"]
+    CODES.update(job["codes"])
+    vlock, shift, window = settle_align(params, band)
+    switch, t, phase, ref, vctrl = settle_run(params, band, shift, window)
+    out_edges = phase_edges(t, phase)
+    ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
+    stop = t[-1]
+    last = stop - 20 / F_REF
+    # the spur from a sine of the stage model's phase, on the spur's own grid
+    grid = np.linspace(stop - SETTLE_WINDOW, stop, int(round(SETTLE_WINDOW * F_TARGET * 64)) + 1)
+    sine = np.sin(2 * np.pi * np.interp(grid, t, phase))
+    result = {
+        "freq_error_ppm": abs(measure.freq_error_ppm(out_edges, last, stop, F_TARGET)),
+        "phase_drift_ps": measure.phase_drift_ps(out_edges, ref_edges, last, stop - 1 / F_TARGET, 1 / F_TARGET),
+        "spur_dbc": measure.spur_dbc(grid, sine, F_TARGET, F_REF, stop - SETTLE_WINDOW, stop),
+        "settled_us": (stop - switch) * 1e6, "stop_us": stop * 1e6, "vlock": vlock,
+        "cpu_s": sum(resource.getrusage(resource.RUSAGE_SELF)[:2]),
+    }
+    period = 1 / F_TARGET
+    refs = ref_edges[ref_edges < stop - period]
+    offsets = measure.edge_offsets(out_edges, refs, refs[0], refs[-1], period)
+    np.savetxt(WORK / "lock_offsets.txt", np.column_stack([refs, offsets]), fmt="%.6e",
+               header=f"reference edge (s), output edge after it (s), unwrapped; step at {switch:.6e} s")
+    plot(t, vctrl, out_edges, ref_edges, WORK / "lock_transient.png", "behavioural ring")
+    Path(job["result"]).write_text(json.dumps(result, indent=1) + "\n")
+
+
+def settling(params, band, codes):
+    """Run the settling run as a child process, its lines passed on, and read its figures."""
+    work = WORK / "settle"
+    work.mkdir(parents=True, exist_ok=True)
+    job, result = work / "job.json", work / "result.json"
+    result.unlink(missing_ok=True)
+    job.write_text(json.dumps({"params": params, "band": band, "codes": codes, "result": str(result)}))
+    env = dict(os.environ, SIGNOFF_DIR=str(work))
+    child = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), "--settle", str(job)],
+                             env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    for line in child.stdout:
+        print(f"# settling run| {line.rstrip().removeprefix('# ')}", flush=True)
+    if child.wait() != 0 or not result.exists():
+        raise RuntimeError(f"the settling run failed (exit {child.returncode})")
+    return json.loads(result.read_text())
+
+
+def model_and_settling(band, codes):
+    """The model's block figures, then the settling run that its ring table fits."""
+    params, cpu = blocks.measure_step(WORK / "model", HEADER, NETLIST, CORNER, VDD, TEMP, band, N_RATIO)
+    print(f"# model blocks: {sum(cpu.values()):.0f} s cpu in {len(cpu)} ngspice runs "
+          f"({', '.join(f'{name} {seconds:.0f}' for name, seconds in cpu.items())})", flush=True)
+    (WORK / "model" / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    return params, settling(params, band(), codes())
+
+
+def main_two_run():
+    """Settling run with the behavioural ring on one thread after the model's blocks, and the
+    ten transistor cycles on the other."""
+    global SPICE
+    SPICE = ngshared.Ngspice(WORK / "ngspice.log")
+    found, coded = Future(), Future()
+    begin = time.time()
+    with ThreadPoolExecutor(1) as pool:
+        model = pool.submit(model_and_settling, found.result, coded.result)
+        try:
+            CODES["cs"] = rc_timer()
+            load("trim", 0, 0, 1, 10e-9, None)
+            band, mid = choose_band()
+        except BaseException as error:
+            found.set_exception(error)
+            coded.set_exception(error)
+            raise
+        found.set_result(band)
+        try:
+            vlock, slope = trim(band, mid)
+        except BaseException as error:
+            coded.set_exception(error)
+            raise
+        coded.set_result(dict(CODES))
+        print(f"# rd code {CODES['rd']}, cs code {CODES['cs']}, tp code {CODES['tp']}", flush=True)
+        vlock, shift, offset_hz = align(band, vlock, slope)
+        switch, (t, (clk, ref, supply, vctrl)) = ten_cycles(shift)
+        print(f"# transistor thread: {ngshared.Clock.thread_cpu():.0f} s cpu, done {time.time() - begin:.0f} s "
+              "after the start", flush=True)
+        out_edges = measure.crossings(t, clk, VDD / 2, "rise")
+        ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
+        right, lock = ten_cycle_checks(t, vctrl, out_edges, ref_edges, switch, slope)
+        params, settled = model.result()
+    print(f"# model thread done {time.time() - begin:.0f} s after the start", flush=True)
+    print(f"# settling run (behavioural ring and divider, every other block as transistors): "
+          f"{settled['cpu_s']:.0f} s cpu, settled {settled['settled_us']:.2f} us after the step", flush=True)
+    print("# freq_error_ppm, phase_drift_ps and spur_dbc: settling run; power_mw and step_error_pct: "
+          "ten transistor cycles", flush=True)
+    for name in ("freq_error_ppm", "phase_drift_ps", "spur_dbc"):
+        print(f"{name} = {settled[name]:.6g}")
+    # power over the last ten reference cycles, started in lock
+    first = ref_edges[ref_edges > switch][0]
+    print(f"power_mw = {measure.power_mw(t, -supply, VDD, first, first + TEN_CYCLES / F_REF):.6g}")
+    error = step_error(params, band, vlock, (switch, t[-1], offset_hz), out_edges, ref_edges, lock)
+    print("# step_error_pct covers the ten reference cycles after the step")
+    print(f"step_error_pct = {error:.6g}")
+    plot(t, vctrl, out_edges, ref_edges, WORK / "lock_transient.png")
+    if not right:
+        raise SystemExit("the ten transistor cycles show a wrong count or a correction of the wrong sign")
+
+
+def plot(t, vctrl, out_edges, ref_edges, path, ring="transistors"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -400,7 +774,7 @@ def plot(t, vctrl, out_edges, ref_edges, path):
     bottom.plot(ref_edges * 1e6, (offsets - offsets[-1]) * 1e12, ".", markersize=2)
     bottom.set_ylabel("output edge vs ref (ps)")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"cspll lock transient, transistors, {CORNER}, N = {N_RATIO}")
+    top.set_title(f"cspll lock transient, {ring}, {CORNER}, N = {N_RATIO}")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -409,7 +783,13 @@ def main():
     global SPICE
     if not HEADER or not NETLIST:
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    if sys.argv[1:2] == ["--settle"]:
+        settle_main(sys.argv[2])
+        return
     WORK.mkdir(parents=True, exist_ok=True)
+    if TWO_RUN:
+        main_two_run()
+        return
     SPICE = ngshared.Ngspice(WORK / "ngspice.log")
     # the model's block figures are measured on another core while the transistor loop runs;
     # its ring and detector runs wait for the band that the transistors' search chooses
@@ -449,6 +829,7 @@ def main():
                   f"({', '.join(f'{name} {seconds:.0f}' for name, seconds in cpu.items())})", flush=True)
             (WORK / "model" / "params.json").write_text(json.dumps(params, indent=1) + "\n")
     print(f"# transistor thread: {ngshared.Clock.thread_cpu():.0f} s cpu", flush=True)
+    print("# every loop figure comes from the one transistor run", flush=True)
     out_edges = measure.crossings(t, clk, VDD / 2, "rise")
     ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
     for name, value in figures(t, clk, supply, out_edges, ref_edges).items():

@@ -135,19 +135,78 @@ def read_columns(path, count):
     return time, [data[:, 2 * k + 1] for k in range(count)]
 
 
-def step_error_pct(times, offsets, model_times, model_offsets):
+def step_error_pct(times, offsets, model_times, model_offsets, lock=None, model_lock=None):
     """Largest difference between two phase-step responses, as a share of the first one's step.
 
-    Each response is the output edge offset at each reference edge; both are taken relative to
-    their own last value, and the model's is interpolated onto the first one's reference edges.
+    Each response is the output edge offset at each reference edge, taken relative to its lock
+    point (lock and model_lock, by default its own last value); the model's is interpolated onto
+    the first one's reference edges.
     """
     times, offsets = _checked(times, offsets)
     model_times, model_offsets = _checked(model_times, model_offsets)
     if times[0] < model_times[0] or times[-1] > model_times[-1]:
         raise MeasureError("the model's response does not span the first one's reference edges")
-    error = offsets - offsets[-1]
+    if (lock is None) != (model_lock is None):
+        raise MeasureError("both lock points are needed, or neither")
+    if lock is None:
+        lock, model_lock = offsets[-1], model_offsets[-1]
+    if not (np.isfinite(lock) and np.isfinite(model_lock)):
+        raise MeasureError("lock point is not finite")
+    error = offsets - lock
     step = abs(error[0])
     if step == 0:
         raise MeasureError("the response has no step")
-    model_error = np.interp(times, model_times, model_offsets - model_offsets[-1])
+    model_error = np.interp(times, model_times, model_offsets - model_lock)
     return float(np.max(np.abs(error - model_error)) / step * 100)
+
+
+def _edges(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError(f"no {name}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} hold a non-finite time")
+    if np.any(np.diff(values) <= 0):
+        raise MeasureError(f"{name} are not in rising order")
+    return values
+
+
+def cycle_counts(out_edges, ref_edges):
+    """Output edges in each reference cycle, from one reference edge up to the next."""
+    out_edges = _edges(out_edges, "output edges")
+    ref_edges = _edges(ref_edges, "reference edges")
+    if ref_edges.size < 2:
+        raise MeasureError("fewer than two reference edges")
+    if out_edges[0] > ref_edges[0] or out_edges[-1] < ref_edges[-1]:
+        raise MeasureError("the output edges do not span the reference cycles")
+    starts = np.searchsorted(out_edges, ref_edges, side="left")
+    return np.diff(starts)
+
+
+def window_mean(t, v, t_start, t_stop):
+    """Time average of v over the window."""
+    t, v = _checked(t, v)
+    if not t_stop > t_start or t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError("averaging window outside the waveform")
+    grid = np.linspace(t_start, t_stop, 2001)
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (t_stop - t_start))
+
+
+def correction(errors, vctrl_change, kvco):
+    """Whether a phase error is being corrected: the error at the last reference edge is smaller
+    than at the first and on the way to zero, and vctrl moved the way that shrinks it.
+
+    errors are the output edge offsets against the lock point (an early edge is negative), and
+    kvco is the ring's gain, whose sign sets the way vctrl must move. Gives (shrinks, steers)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("the phase errors must be two or more finite values")
+    if not (np.isfinite(vctrl_change) and np.isfinite(kvco)) or kvco == 0:
+        raise MeasureError("vctrl change and K_VCO must be finite, K_VCO non-zero")
+    first, last = errors[0], errors[-1]
+    if first == 0:
+        raise MeasureError("no phase error to correct")
+    shrinks = bool(abs(last) < abs(first) and np.sign(last - first) == -np.sign(first))
+    # an early edge needs a lower frequency for a while
+    steers = bool(np.sign(vctrl_change) == np.sign(first) * np.sign(kvco))
+    return shrinks, steers

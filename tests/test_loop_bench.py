@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from scripts import loop_bench
+from scripts import loop_bench, measure
 
 
 class FakeRing:
@@ -66,3 +67,67 @@ def test_band_search_measures_each_band_after_its_change(ring):
     loop_bench.choose_band()
     assert fake.visited[0] == 7
     assert fake.visited[:2] == [7, 3]
+
+
+def ten_cycle_signals(step_ps=-417.0, tau=80e-9, vctrl_step=-4e-3, drop=None):
+    """Edges and vctrl of a loop corrected from a reference step: eight reference edges in lock,
+    the step at 12 ns after the last, then the error decaying with tau."""
+    period = 1 / loop_bench.F_TARGET
+    refs = 10e-9 + np.arange(20) / loop_bench.F_REF
+    switch = refs[7] + 12e-9
+    refs[8:] += 0.25 * period
+    lock = 0.8e-9
+    out = []
+    for k, ref in enumerate(refs[:-1]):
+        error = 0.0 if k < 8 else step_ps * 1e-12 * np.exp(-(ref - refs[8]) / tau)
+        first = ref + lock + error
+        out += [first + j * period for j in range(loop_bench.N_RATIO)]
+    out = np.array(out)
+    out = out[out < refs[-1]]
+    if drop is not None:
+        out = np.delete(out, drop)
+    t = np.linspace(0.0, refs[-1], 20001)
+    vctrl = 0.94 + np.where(t > refs[8], vctrl_step * np.exp(-(t - refs[8]) / (3 * tau)), 0.0)
+    return t, vctrl, out, refs, switch
+
+
+def test_ten_cycles_right_count_and_sign():
+    t, vctrl, out, refs, switch = ten_cycle_signals()
+    right, lock = loop_bench.ten_cycle_checks(t, vctrl, out, refs, switch, 1.3e9)
+    assert right
+    assert lock == pytest.approx(0.8e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("change", [
+    dict(drop=150),                # a missing clk_out edge in the third cycle
+    dict(tau=-80e-9),              # the error grows
+    dict(vctrl_step=+4e-3),        # vctrl goes the wrong way
+    dict(step_ps=+417.0),          # late edge with vctrl falling: wrong sign
+])
+def test_ten_cycles_wrong_count_or_sign(change):
+    t, vctrl, out, refs, switch = ten_cycle_signals(**change)
+    right, _ = loop_bench.ten_cycle_checks(t, vctrl, out, refs, switch, 1.3e9)
+    assert not right
+
+
+def test_ten_cycles_wrong_kvco_sign_and_swapped_edges():
+    t, vctrl, out, refs, switch = ten_cycle_signals()
+    assert not loop_bench.ten_cycle_checks(t, vctrl, out, refs, switch, -1.3e9)[0]
+    swapped = out.copy()
+    swapped[[100, 101]] = swapped[[101, 100]]
+    with pytest.raises(measure.MeasureError):
+        loop_bench.ten_cycle_checks(t, vctrl, swapped, refs, switch, 1.3e9)
+
+
+def test_ten_cycles_missing_or_garbled_input():
+    t, vctrl, out, refs, switch = ten_cycle_signals()
+    with pytest.raises(measure.MeasureError):
+        loop_bench.ten_cycle_checks(t, vctrl, out, refs[:15], switch, 1.3e9)
+    with pytest.raises(measure.MeasureError):
+        loop_bench.ten_cycle_checks(t, vctrl, out[out < refs[12]], refs, switch, 1.3e9)
+    garbled = vctrl.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop_bench.ten_cycle_checks(t, garbled, out, refs, switch, 1.3e9)
+    with pytest.raises(measure.MeasureError):
+        loop_bench.ten_cycle_checks(t, vctrl, np.array([]), refs, switch, 1.3e9)

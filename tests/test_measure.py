@@ -143,3 +143,94 @@ def test_step_error_rejects_bad_input():
     garbled[7] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.step_error_pct(times, offsets, times, garbled)
+
+
+def test_cycle_counts_of_a_known_clock():
+    refs = 10e-9 + np.arange(11) / F_REF
+    edges = 9.0e-9 + np.arange(140) / F_VCO
+    assert list(measure.cycle_counts(edges, refs)) == [12] * 10
+    # one edge missing and one extra: 11 and 13, in their own cycles
+    missing = np.delete(edges, 30)
+    assert list(measure.cycle_counts(missing, refs)) == [12, 12, 11] + [12] * 7
+    extra = np.sort(np.append(edges, refs[5] + 0.5e-9))
+    assert list(measure.cycle_counts(extra, refs)) == [12] * 5 + [13] + [12] * 4
+    # a clock of 11/12 the frequency shows 11 in some cycle
+    slow = 9.0e-9 + np.arange(140) / (F_VCO * 11 / 12)
+    assert 11 in measure.cycle_counts(slow, refs)
+
+
+def test_cycle_counts_reject_bad_input():
+    refs = 10e-9 + np.arange(11) / F_REF
+    edges = 9.0e-9 + np.arange(140) / F_VCO
+    for out, ref in ((edges, refs[:1]), (edges[::-1], refs), (edges, refs[::-1]), ([], refs),
+                     (edges[5:], refs), (edges[:120], refs)):
+        with pytest.raises(measure.MeasureError):
+            measure.cycle_counts(out, ref)
+    garbled = edges.copy()
+    garbled[4] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_counts(garbled, refs)
+
+
+def test_correction_of_an_early_edge():
+    # an early edge (negative error) is corrected by a later edge and a lower vctrl
+    shrinking = -400e-12 * np.exp(-np.arange(11) / 5)
+    assert measure.correction(shrinking, -3e-3, 1.3e9) == (True, True)
+    # either sign of K_VCO sets the way vctrl must go
+    assert measure.correction(shrinking, +3e-3, -1.3e9) == (True, True)
+    assert measure.correction(shrinking, +3e-3, 1.3e9) == (True, False)
+    # the same for a late edge
+    assert measure.correction(-shrinking, +3e-3, 1.3e9) == (True, True)
+    assert measure.correction(-shrinking, -3e-3, 1.3e9) == (True, False)
+
+
+def test_correction_of_a_growing_or_overshooting_error():
+    growing = -400e-12 * np.exp(np.arange(11) / 5)
+    assert measure.correction(growing, -3e-3, 1.3e9) == (False, True)
+    # an error moving away from zero, and one past zero by more than it started
+    assert measure.correction(np.linspace(-400e-12, -500e-12, 11), -3e-3, 1.3e9)[0] is False
+    assert measure.correction(np.linspace(-400e-12, 450e-12, 11), -3e-3, 1.3e9)[0] is False
+    # swapped ends: the error grows from the first edge to the last
+    shrinking = -400e-12 * np.exp(-np.arange(11) / 5)
+    assert measure.correction(shrinking[::-1], -3e-3, 1.3e9)[0] is False
+    # no vctrl change is no correction
+    assert measure.correction(shrinking, 0.0, 1.3e9)[1] is False
+
+
+def test_correction_rejects_bad_input():
+    shrinking = -400e-12 * np.exp(-np.arange(11) / 5)
+    for errors, change, kvco in ((shrinking[:1], -1e-3, 1e9), (np.zeros(11), -1e-3, 1e9),
+                                 (shrinking, np.nan, 1e9), (shrinking, -1e-3, 0.0)):
+        with pytest.raises(measure.MeasureError):
+            measure.correction(errors, change, kvco)
+    garbled = shrinking.copy()
+    garbled[3] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.correction(garbled, -1e-3, 1e9)
+
+
+def test_window_mean_of_a_ramp_and_bad_windows():
+    t = np.linspace(0.0, 1e-6, 1001)
+    assert measure.window_mean(t, 2 * t / 1e-6, 0.2e-6, 0.4e-6) == pytest.approx(0.6, rel=1e-6)
+    for start, stop in ((0.4e-6, 0.2e-6), (-1e-9, 0.2e-6), (0.2e-6, 1.1e-6)):
+        with pytest.raises(measure.MeasureError):
+            measure.window_mean(t, t, start, stop)
+
+
+def test_step_error_against_given_lock_points():
+    times = np.arange(10) / F_REF
+    tail = ringing(np.arange(200) / F_REF, -400e-12, 0.4e-6, 0.0)
+    offsets = tail[:10]
+    # the same response from another lock point gives zero against the lock points given
+    model = tail - 70e-12
+    assert measure.step_error_pct(times, offsets, np.arange(200) / F_REF, model,
+                                  30e-12, -40e-12) == pytest.approx(0, abs=1e-9)
+    # taken against their own last values instead, ten cycles of the same response differ
+    assert measure.step_error_pct(times, offsets, np.arange(200) / F_REF, model) > 10
+    # a lock point 40 ps off is 10 % of the 400 ps step
+    assert measure.step_error_pct(times, offsets, np.arange(200) / F_REF, model,
+                                  30e-12, 0.0) == pytest.approx(10, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(times, offsets, np.arange(200) / F_REF, model, 30e-12, None)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(times, offsets, np.arange(200) / F_REF, model, np.nan, 0.0)
