@@ -73,7 +73,8 @@ MODEL_SETTLE = 3e-6
 # live span, from LIVE_LEAD before each detector window to LIVE_TRAIL after it, where the
 # step is held to 1/50 of the ring period. Elsewhere the step may grow to SETTLE_MAX_STEP.
 STAGE_OSDI = ROOT / "build" / "model" / "ring_stage.osdi"
-SETTLE_MAX_STEP = float(os.environ.get("LOOP_SETTLE_MAX_STEP", "0.5e-9"))
+SETTLE_MAX_STEP = float(os.environ.get("LOOP_SETTLE_MAX_STEP", "1e-9"))
+LIVE_STEPS = float(os.environ.get("LOOP_SETTLE_LIVE_STEPS", "50"))
 LIVE_LEAD = 2.5e-9
 LIVE_TRAIL = 0.5e-9
 LIVE_EDGE = 0.2e-9
@@ -428,8 +429,9 @@ def ten_cycles(shift):
     SPICE.command(f"alter @vref[pulse] = [ {reference(delay)} ]")
     switch = delay + (PREROLL_EDGES - 1) / F_REF + 12e-9
     first = delay + 0.25 / F_TARGET + PREROLL_EDGES / F_REF
-    # one output edge past the last reference edge gives its offset
-    stop = first + TEN_CYCLES / F_REF + 1.5 / F_TARGET
+    # one output edge past the last reference edge gives its offset; the stop is on a 10 ps
+    # grid, which the transient's four printed digits hold exactly
+    stop = np.ceil((first + TEN_CYCLES / F_REF + 1.5 / F_TARGET) / 10e-12) * 10e-12
     clock = ngshared.Clock()
     SPICE.transient(STEP, stop, LOCK_SAVES, switch)
     SPICE.command(f"alter @vref[pulse] = [ {reference(delay + 0.25 / F_TARGET)} ]")
@@ -516,7 +518,7 @@ def stage_card(params, band, phase0):
     vreg = np.asarray(params["ring"]["vreg_v"][str(band)], dtype=float)
     a1, a0 = np.polyfit(grid, vreg, 1)
     values = {"vcentre": ring.vcentre, "vlow": ring.vlow, "vhigh": ring.vhigh, "fmin": ring.FMIN,
-              "a0": a0, "a1": a1, "phase0": phase0, "live_steps": 1 / (STEP * F_TARGET)}
+              "a0": a0, "a1": a1, "phase0": phase0, "live_steps": LIVE_STEPS}
     values.update({f"c{k}": c for k, c in enumerate(ring.coefficients[band])})
     fields = " ".join(f"{key}={value:.12g}" for key, value in values.items())
     # a parenthesis touching the type name drops the first parameter
