@@ -442,24 +442,33 @@ def ten_cycles(shift):
 
 def ten_cycle_checks(t, vctrl, out_edges, ref_edges, switch, kvco):
     """Output edges in each of the ten reference cycles after the step, and the correction's
-    sign; the lock point is the mean offset of the last two edges before the step."""
+    sign; the lock point is the mean offset of the last two edges before the step.
+
+    Each cycle is counted from half a ring period before the locked output edge, one reference
+    period on. Counted from the reference edge itself, a cycle gains or loses an edge wherever
+    the returning output edge crosses it, which a correction does whenever the locked edge
+    lies within the step of the reference edge."""
     period = 1 / F_TARGET
     before = ref_edges[ref_edges < switch]
     after = ref_edges[ref_edges > switch][:TEN_CYCLES + 1]
     if before.size < 3 or after.size < TEN_CYCLES + 1:
         raise measure.MeasureError(f"{before.size} reference edges before the step and {after.size} "
                                    f"after it, against {TEN_CYCLES + 1} needed")
-    counts = measure.cycle_counts(out_edges, after)
     refs = np.concatenate([before, after])
     offsets = measure.edge_offsets(out_edges, refs, refs[0], refs[-1], period)
     lock = float(np.mean(offsets[before.size - 2:before.size]))
     errors = offsets[before.size:] - lock
+    counts = measure.cycle_counts(out_edges, after + lock - period / 2)
+    at_edges = measure.cycle_counts(out_edges, after)
     change = (measure.window_mean(t, vctrl, after[-2], after[-1])
               - measure.window_mean(t, vctrl, before[-2], before[-1]))
     shrinks, steers = measure.correction(errors, change, kvco)
     right = bool(np.all(counts == N_RATIO))
-    print(f"# ten cycles, transistors: clk_out rising edges in each reference cycle after the step "
-          f"{' '.join(str(c) for c in counts)} (N = {N_RATIO}): {'right' if right else 'WRONG'}", flush=True)
+    print(f"# ten cycles, transistors: clk_out rising edges in each reference cycle after the step, counted "
+          f"from {(lock - period / 2) * 1e12:.0f} ps after each reference edge, half a ring period before the "
+          f"locked output edge: {' '.join(str(c) for c in counts)} (N = {N_RATIO}): "
+          f"{'right' if right else 'WRONG'}; counted from the reference edges {' '.join(str(c) for c in at_edges)}",
+          flush=True)
     print(f"# ten cycles, transistors: error {errors[0] * 1e12:+.1f} ps at the first reference edge after "
           f"the step, {errors[-1] * 1e12:+.1f} ps at the tenth ({'shrinks' if shrinks else 'WRONG, does not shrink'}); "
           f"vctrl moved by {change * 1e3:+.2f} mV with K_VCO {kvco / 1e6:+.0f} MHz/V "

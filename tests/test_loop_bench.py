@@ -69,14 +69,13 @@ def test_band_search_measures_each_band_after_its_change(ring):
     assert fake.visited[:2] == [7, 3]
 
 
-def ten_cycle_signals(step_ps=-417.0, tau=80e-9, vctrl_step=-4e-3, drop=None):
+def ten_cycle_signals(step_ps=-417.0, tau=80e-9, vctrl_step=-4e-3, drop=None, lock=0.8e-9):
     """Edges and vctrl of a loop corrected from a reference step: eight reference edges in lock,
     the step at 12 ns after the last, then the error decaying with tau."""
     period = 1 / loop_bench.F_TARGET
     refs = 10e-9 + np.arange(20) / loop_bench.F_REF
     switch = refs[7] + 12e-9
     refs[8:] += 0.25 * period
-    lock = 0.8e-9
     out = []
     for k, ref in enumerate(refs[:-1]):
         error = 0.0 if k < 8 else step_ps * 1e-12 * np.exp(-(ref - refs[8]) / tau)
@@ -98,11 +97,22 @@ def test_ten_cycles_right_count_and_sign():
     assert lock == pytest.approx(0.8e-9, abs=1e-15)
 
 
+def test_ten_cycles_count_with_the_locked_edge_near_the_reference(capsys):
+    # the returning edge crosses the reference edge: 11 there, 12 from the locked edge's half period
+    t, vctrl, out, refs, switch = ten_cycle_signals(lock=0.1e-9)
+    right, lock = loop_bench.ten_cycle_checks(t, vctrl, out, refs, switch, 1.3e9)
+    assert right
+    assert lock == pytest.approx(0.1e-9, abs=1e-15)
+    at_edges = capsys.readouterr().out.split("counted from the reference edges")[1].split()[:10]
+    assert sorted(at_edges) == ["11"] + ["12"] * 9
+
+
 @pytest.mark.parametrize("change", [
     dict(drop=150),                # a missing clk_out edge in the third cycle
     dict(tau=-80e-9),              # the error grows
     dict(vctrl_step=+4e-3),        # vctrl goes the wrong way
     dict(step_ps=+417.0),          # late edge with vctrl falling: wrong sign
+    dict(drop=150, lock=0.1e-9),   # a missing edge with the locked edge near the reference
 ])
 def test_ten_cycles_wrong_count_or_sign(change):
     t, vctrl, out, refs, switch = ten_cycle_signals(**change)
