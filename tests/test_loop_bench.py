@@ -141,3 +141,39 @@ def test_ten_cycles_missing_or_garbled_input():
         loop_bench.ten_cycle_checks(t, garbled, out, refs, switch, 1.3e9)
     with pytest.raises(measure.MeasureError):
         loop_bench.ten_cycle_checks(t, vctrl, np.array([]), refs, switch, 1.3e9)
+
+
+def test_settling_top_drops_the_ring_and_divider():
+    lines = loop_bench.settle_subckt()
+    text = "\n".join(lines)
+    assert lines[0].startswith(".subckt cspll_settle ")
+    assert lines[-1] == ".ends cspll_settle"
+    header_end = next(k for k in range(1, len(lines)) if not lines[k].startswith("+"))
+    assert lines[header_end - 1] == "+ live run"
+    for word in loop_bench.SETTLE_DROPPED:
+        assert not any(line.split()[:1] == [word] for line in lines)
+    for kept in ("xbias", "xpulse", "xcspd", "xvi", "xlpf", "xwin", "xrc", "nstage", "cw_ph1"):
+        assert any(line.split()[:1] == [kept] for line in lines), kept
+    assert "rstage_p stage_p ph1 2k" in text and "rstage_n stage_n phb1 2k" in text
+
+
+def test_settling_top_fails_when_the_top_changes(monkeypatch, tmp_path):
+    top = tmp_path / "circuits"
+    top.mkdir()
+    text = (loop_bench.ROOT / "circuits" / "cspll.sp").read_text()
+    (top / "cspll.sp").write_text(text.replace("xldo ", "xreg "))
+    monkeypatch.setattr(loop_bench, "ROOT", tmp_path)
+    with pytest.raises(RuntimeError):
+        loop_bench.settle_subckt()
+
+
+def test_live_span_leads_each_window():
+    period = 1 / loop_bench.F_REF
+    fields = [float(x) for x in loop_bench.live_source(10.4e-9, (0.7e-9, 1.7e-9)).split()]
+    low, high, start, rise, fall, width, repeat = fields
+    assert (low, high, repeat) == (0, 1, pytest.approx(period))
+    assert start == pytest.approx(10.4e-9 + 0.7e-9 - loop_bench.LIVE_LEAD, rel=1e-4)
+    assert width == pytest.approx(1.0e-9 + loop_bench.LIVE_LEAD + loop_bench.LIVE_TRAIL, rel=1e-4)
+    # a span that would start before zero starts one reference period later
+    early = [float(x) for x in loop_bench.live_source(1e-9, (0.7e-9, 1.7e-9)).split()]
+    assert early[2] == pytest.approx(1e-9 + 0.7e-9 - loop_bench.LIVE_LEAD + period, rel=1e-4)
