@@ -23,7 +23,7 @@ Outside a live span, from 2.5 ns before each detector window to 0.5 ns after it,
 
 ## Time step
 
-Inside the live span the step is held to 1/50 of the ring period, as in the transistor deck. Outside it the maximum step is 1 ns, and the truncation error of the transistor blocks then sets the step. These sizing runs used the ff parameter file of the model bench and its codes (band 15, rd 11, cs 6), one at a time on a shared machine:
+Inside the live span the step is held to 1/50 of the ring period, as in the transistor deck. Outside it the maximum step is 1 ns, and the truncation error of the transistor blocks then sets the step. These sizing runs were the settling run alone (`loop_bench.py --settle` with a job file, `LOOP_SETTLE_MAX_STEP` and `LOOP_SETTLE_LIVE_STEPS` set), at ff with the model bench's ff parameter file and the codes of the ff bench (band 15, rd 11, cs 6), one at a time on a shared machine:
 
 | Live span | Elsewhere | freq_error_ppm | phase_drift_ps | spur_dbc | Settled after the step | CPU per simulated µs |
 |---|---|---|---|---|---|---|
@@ -56,6 +56,20 @@ Both threads finished 660 s after the start, and the bench took about 11 minutes
 The settling run's detector, V/I converter, filter, window comparators, pulse generator, bias and RC timer are the transistor blocks of the single run, so the loop's gain, its filter zero and the charge that each window moves are theirs. The ring's frequency, gain and supply come from the ring's block runs at the corner, not from the ring inside the loop. The stage model's lock point lies 4 mV of vctrl below the transistor ring's at ff (0.9401 V against 0.9441 V in band 15), so the ring's gain at lock differs a little from the transistors' too. Between the detector windows the detector sees no ring edges, and the regulator, the ring's supply current and the clock buffer do not couple into the rest of the deck, so the spur includes only what vctrl's ripple does to the ring's frequency. The spur is taken from a sine of the stage model's phase, whose sidebands against the carrier are those of the clock's fundamental.
 
 Over the ten cycles the two runs agree: the error against the offset before the step went from -425 to -52 ps in the settling run and from -421 to -53 ps on transistors. The ten transistor cycles show the loop at the start of its correction only. Their count is taken over reference periods that start half a ring period before the locked output edge. At ff the locked clk_out edge lies about 100 ps after the reference edge, so the output edge returning from the -421 ps step crosses the reference edge itself during the ten cycles. Counted from the reference edges, that cycle holds 11 edges without any edge gained or lost, which the bench prints beside the checked count. The correction's sign is judged from the output edge's error at the first and the tenth reference edge after the step, against the mean offset of the last two edges before it, and from vctrl's mean over the last reference cycle against that over the cycle before the step. step_error_pct covers those ten cycles only, with the transistors' response taken against that same lock point (in the settling run the offset before the step lay 14 ps from the final one, about 3 % of the step) and the model's run on for 3 µs after the step to its own lock point, and power_mw is the mean over the ten cycles.
+
+## Settling run against the single run at tt
+
+The settling run was also run alone at tt (schematic, with the model bench's tt parameter file and the single run's codes: band 6, rd 9, cs 3), beside the single transistor run of this version at tt:
+
+| Figure | single transistor run | settling run |
+|---|---|---|
+| freq_error_ppm | 1.44 | 2.68 |
+| phase_drift_ps | 1.71 | 2.69 |
+| spur_dbc | -51.9 | -49.2 |
+| stop after the step | 0.86 µs | 0.88 µs |
+| CPU | 1205 s (whole bench) | 220 s (settling run alone) |
+
+Both stop on the same 5 ps rule, so their frequency and phase figures read what is left of the tail at the stop, and differ by about 1 ppm and 1 ps. The settling run's spur is 2.7 dB higher than the transistor run's at tt.
 
 ## Reading the figures
 
