@@ -35,25 +35,40 @@ Inside the live span the step is held to 1/50 of the ring period, as in the tran
 
 The step outside the live span moves the figures by 0.03 ppm, 0.01 ps and 0.02 dB, against rows of 100 ppm, 20 ps and -33 dBc. Halving the live step moves them by 0.1 ppm, 0.02 ps and 0.05 dB, and shifts the lock point by 3.6 ps, which no row reads. At T/25 the sampled charge is resolved too coarsely, and the locked phase wanders by 10 ps over 0.5 µs, so the run does not settle. T/50 inside the live span and 1 ns outside it are used.
 
+## Figures at ff
+
+From the ff loop bench of this version (schematic), whose two runs repeated every figure to the printed digit:
+
+| Figure | Run | ff |
+|---|---|---|
+| freq_error_ppm | settling run | 7.74 |
+| phase_drift_ps | settling run | 3.71 |
+| spur_dbc | settling run | -48.9 |
+| clk_out edges in each of the ten cycles | ten transistor cycles | 12 in every cycle |
+| error at the first and the tenth reference edge after the step | ten transistor cycles | -421 ps, -53 ps |
+| vctrl change (K_VCO +1274 MHz/V) | ten transistor cycles | -0.46 mV |
+| power_mw | ten transistor cycles | 4.42 |
+| step_error_pct | ten transistor cycles against the model | 3.99 |
+
 ## Cost
 
 The single run at ff took 2492 s of CPU in the clean-clone sign-off run D, most of it in its 1.98 µs lock run at 850 to 1000 s per simulated µs. The two-run form at ff (schematic, `signoff sim` on two cores while other engineers' runs shared the machine) took these CPU seconds:
 
 | Part | Thread | CPU |
 |---|---|---|
-| loads, band search, trim taps, alignment | transistor | 351 |
-| ten cycles (373 ns) | transistor | 305 |
+| loads, band search, trim taps, alignment | transistor | 366 |
+| ten cycles (373 ns) | transistor | 307 |
 | model blocks | model | 100 |
-| settling run: load and alignment | model, child process | 45 |
-| settling run: 1.92 µs, settled 1.76 µs after the step | model, child process | 289 |
-| model step runs (two of 3.16 µs) | main, after both | 8 |
-| bench | | 1098 |
+| settling run: load and alignment | model, child process | 33 |
+| settling run: 1.92 µs, settled 1.76 µs after the step | model, child process | 240 |
+| model step runs (two of 3.16 µs) | main, after both | 7 |
+| bench, user and system time of `signoff sim` | | 1061 |
 
-Both threads finished 660 s after the start, and the bench took about 11 minutes of wall time. The settling run costs 150 s per simulated µs, against 850 to 1000 s in the transistor deck.
+Both threads finished 675 s after the start, and `signoff sim` took 685 s of wall time. The settling run costs 125 to 150 s per simulated µs, against 850 to 1000 s in the transistor deck. The tt bench of this version, a single transistor run, took 1205 s of CPU and 1112 s of wall time.
 
 ## What differs between the runs
 
-The settling run's detector, V/I converter, filter, window comparators, pulse generator, bias and RC timer are the transistor blocks of the single run, so the loop's gain, its filter zero and the charge that each window moves are theirs. The ring's frequency, gain and supply come from the ring's block runs at the corner, not from the ring inside the loop. The stage model's lock point lies 4 mV of vctrl below the transistor ring's at ff (0.9401 V against 0.9441 V in band 15), so the ring's gain at lock differs a little from the transistors' too. Between the detector windows the detector sees no ring edges, and the regulator, the ring's supply current and the clock buffer do not couple into the rest of the deck, so the spur includes only what vctrl's ripple does to the ring's frequency. The spur is taken from a sine of the stage model's phase, whose sidebands against the carrier are those of the clock's fundamental.
+The settling run's detector, V/I converter, filter, window comparators, pulse generator, bias and RC timer are the transistor blocks of the single run, so the loop's gain, its filter zero and the charge that each window moves are theirs. The ring's frequency, gain and supply come from the ring's block runs at the corner, not from the ring inside the loop. The stage model's lock point lies 4 mV of vctrl below the transistor ring's at ff (0.9401 V against 0.9441 V in band 15), and its gain there is 1298 MHz/V against the 1274 MHz/V of the transistors' trim taps (1.9 % higher). Between the detector windows the detector sees no ring edges, and the regulator, the ring's supply current and the clock buffer do not couple into the rest of the deck, so the spur includes only what vctrl's ripple does to the ring's frequency. The spur is taken from a sine of the stage model's phase, whose sidebands against the carrier are those of the clock's fundamental.
 
 Over the ten cycles the two runs agree: the error against the offset before the step went from -425 to -52 ps in the settling run and from -421 to -53 ps on transistors. The ten transistor cycles show the loop at the start of its correction only. Their count is taken over reference periods that start half a ring period before the locked output edge. At ff the locked clk_out edge lies about 100 ps after the reference edge, so the output edge returning from the -421 ps step crosses the reference edge itself during the ten cycles. Counted from the reference edges, that cycle holds 11 edges without any edge gained or lost, which the bench prints beside the checked count. The correction's sign is judged from the output edge's error at the first and the tenth reference edge after the step, against the mean offset of the last two edges before it, and from vctrl's mean over the last reference cycle against that over the cycle before the step. step_error_pct covers those ten cycles only, with the transistors' response taken against that same lock point (in the settling run the offset before the step lay 14 ps from the final one, about 3 % of the step) and the model's run on for 3 µs after the step to its own lock point, and power_mw is the mean over the ten cycles.
 
