@@ -6,9 +6,9 @@ VERILATOR ?= verilator
 
 .PHONY: model-build model-rtl-dir
 
-model-build: $(MODEL_BUILD)/ring.osdi $(MODEL_BUILD)/cspll_ctrl_cosim.so
+model-build: $(MODEL_BUILD)/ring.osdi $(MODEL_BUILD)/ring_stage.osdi $(MODEL_BUILD)/cspll_ctrl_cosim.so
 
-$(MODEL_BUILD)/ring.osdi: model/ring.va
+$(MODEL_BUILD)/ring.osdi $(MODEL_BUILD)/ring_stage.osdi: $(MODEL_BUILD)/%.osdi: model/%.va
 	@command -v $(OPENVAF) > /dev/null || { echo "model.mk: $(OPENVAF) not found" >&2; exit 1; }
 	mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
