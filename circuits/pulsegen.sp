@@ -189,48 +189,6 @@ xs5b2 lb5_2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as
 xc5b3 lb5 lb5_3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=4
 xs5b3 lb5_3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* met3 bottom plates of the bank bits, as in the ring's floorplan at half size
-cw_la1_0 la1_0 vss 0.33f
-cw_la1_1 la1_1 vss 0.48f
-cw_la1_2 la1_2 vss 0.83f
-cw_la1_3 la1_3 vss 1.51f
-cw_lb1_0 lb1_0 vss 0.33f
-cw_lb1_1 lb1_1 vss 0.48f
-cw_lb1_2 lb1_2 vss 0.83f
-cw_lb1_3 lb1_3 vss 1.51f
-cw_la2_0 la2_0 vss 0.33f
-cw_la2_1 la2_1 vss 0.48f
-cw_la2_2 la2_2 vss 0.83f
-cw_la2_3 la2_3 vss 1.51f
-cw_lb2_0 lb2_0 vss 0.33f
-cw_lb2_1 lb2_1 vss 0.48f
-cw_lb2_2 lb2_2 vss 0.83f
-cw_lb2_3 lb2_3 vss 1.51f
-cw_la3_0 la3_0 vss 0.33f
-cw_la3_1 la3_1 vss 0.48f
-cw_la3_2 la3_2 vss 0.83f
-cw_la3_3 la3_3 vss 1.51f
-cw_lb3_0 lb3_0 vss 0.33f
-cw_lb3_1 lb3_1 vss 0.48f
-cw_lb3_2 lb3_2 vss 0.83f
-cw_lb3_3 lb3_3 vss 1.51f
-cw_la4_0 la4_0 vss 0.33f
-cw_la4_1 la4_1 vss 0.48f
-cw_la4_2 la4_2 vss 0.83f
-cw_la4_3 la4_3 vss 1.51f
-cw_lb4_0 lb4_0 vss 0.33f
-cw_lb4_1 lb4_1 vss 0.48f
-cw_lb4_2 lb4_2 vss 0.83f
-cw_lb4_3 lb4_3 vss 1.51f
-cw_la5_0 la5_0 vss 0.33f
-cw_la5_1 la5_1 vss 0.48f
-cw_la5_2 la5_2 vss 0.83f
-cw_la5_3 la5_3 vss 1.51f
-cw_lb5_0 lb5_0 vss 0.33f
-cw_lb5_1 lb5_1 vss 0.48f
-cw_lb5_2 lb5_2 vss 0.83f
-cw_lb5_3 lb5_3 vss 1.51f
-
 * the ring's detector and receiver gates at half width on stages 1 to 5; la1 and la5 carry the
 * start and end detectors in place of the dummy
 xds s_b la1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -299,26 +257,4 @@ xm25 win_d win_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 p
 xm26 pb win_d vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xm27 pb win_d vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
-* wire estimates
-cw_la0 la0 vss 3.3f
-cw_lb0 lb0 vss 3.3f
-cw_la1 la1 vss 3.3f
-cw_lb1 lb1 vss 3.3f
-cw_la2 la2 vss 3.3f
-cw_lb2 lb2 vss 3.3f
-cw_la3 la3 vss 3.3f
-cw_lb3 lb3 vss 3.3f
-cw_la4 la4 vss 3.3f
-cw_lb4 lb4 vss 3.3f
-cw_la5 la5 vss 3.3f
-cw_lb5 lb5 vss 3.3f
-cw_vrep vrep vss 10f
-cw_rgate rgate vss 2f
-cw_rbuf rbuf vss 5f
-cw_s_b s_b vss 2f
-cw_e_b e_b vss 2f
-cw_win_b win_b vss 2f
-cw_p p vss 5f
-cw_pb pb vss 5f
-cw_ref_clk ref_clk vss 10f
 .ends pulsegen
