@@ -156,8 +156,9 @@ class Block:
 class Row:
     """Devices on one base line; terminals leave towards the channel above, or below when flipped."""
 
-    def __init__(self, block, index, base, flip=False):
+    def __init__(self, block, index, base, flip=False, away=()):
         self.block = block
+        self.away = set(away)
         self.index = index
         self.base = base
         self.flip = flip
@@ -182,8 +183,8 @@ class Row:
     def cut(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def terminal(self, net, x, y, kind="met1", direction=None):
-        direction = direction or ("down" if self.flip else "up")
+    def terminal(self, net, x, y, kind="met1", direction=None, back=False):
+        direction = direction or ("down" if self.flip != back else "up")
         self.block.terminals.append(dict(net=net, x=snap(x), y=snap(self.y(y)), direction=direction,
                                          kind=kind, row=self.index))
 
@@ -223,8 +224,12 @@ class Row:
             if i == fingers:
                 centre = position + end - 0.145
             self.strip(centre, 0, w)
-            self.box("met1", centre - 0.13, 0, centre + 0.13, top + 0.3)
-            self.terminal(nets[i], centre, top + 0.3)
+            if nets[i] in self.away:
+                self.box("met1", centre - 0.13, -0.6, centre + 0.13, w)
+                self.terminal(nets[i], centre, -0.6, back=True)
+            else:
+                self.box("met1", centre - 0.13, 0, centre + 0.13, top + 0.3)
+                self.terminal(nets[i], centre, top + 0.3)
             position += size
             if i < fingers:
                 self.box("poly", position, -0.13, position + l, top)
@@ -244,8 +249,12 @@ class Row:
         self.box("tap", x, 0, x + 0.41, height)
         self.box("nsdm" if kind == "n" else "psdm", x - 0.125, -0.125, x + 0.535, height + 0.125)
         self.strip(x + 0.205, 0, height)
-        self.box("met1", x + 0.075, 0, x + 0.335, height + 0.76)
-        self.terminal(net, x + 0.205, height + 0.76)
+        if net in self.away:
+            self.box("met1", x + 0.075, -0.6, x + 0.335, height)
+            self.terminal(net, x + 0.205, -0.6, back=True)
+        else:
+            self.box("met1", x + 0.075, 0, x + 0.335, height + 0.76)
+            self.terminal(net, x + 0.205, height + 0.76)
         return x + 0.41
 
     def capacitor(self, x, name, layout="row"):
@@ -278,7 +287,9 @@ class Row:
 
     def bank(self, x, k, side, down):
         """Bits 0 to 3 of one node: bit 3 as a 2 x 2 plate, bit 2 as a 1 x 2 plate. Bottom plates
-        leave towards the switches, top plates towards the stage."""
+        leave towards the switches. The top plates are joined by a met4 comb through the units'
+        centres, which leaves towards the stage in the gap before bit 3; small met4 over each unit
+        keeps the top to bottom plate overlap low."""
         node = f"l{side}{k}"
         places = [(0.2, [(0, 0)], 1.51), (3.31, [(0, 0)], 2.2), (7.11, [(0, 0), (0, 3.04)], 2.2),
                   (10.91, [(0, 0), (3.04, 0), (0, 3.04), (3.04, 3.04)], 2.2)]
@@ -291,14 +302,18 @@ class Row:
             self.box("met3", x0 - 0.2, -0.2, x0 + width + 0.2, height + 0.2)
             for ux, uy in units:
                 self.box("capm", x0 + ux, uy, x0 + ux + size, uy + size)
-                self.via3_array(x0 + ux + 0.195, uy + 0.195, x0 + ux + size - 0.195, uy + size - 0.195)
-            self.box("met4", x0 + 0.195, 0.195, x0 + width - 0.195, height - 0.195)
+                self.cut("met4", x0 + ux + size / 2, uy + size / 2, 0.4)
+                self.cut("via3", x0 + ux + size / 2, uy + size / 2, 0.2)
+            if len(units) > 1:
+                for ux in sorted({u[0] for u in units}):
+                    self.box("met4", x0 + ux + size / 2 - 0.2, size / 2, x0 + ux + size / 2 + 0.2, 3.04 + size / 2)
             self.box("met3", x0 - 0.2, -1.0, x0 + 0.2, -0.2)
             self.terminal(f"{node}_{bit}", x0, -1.0, "met3", toward_switch)
-            middle = x0 + width / 2
-            self.box("met4", middle - 0.25, height - 0.195, middle + 0.25, 6.5)
-            self.terminal(node, middle, 6.5, "met4", toward_stage)
             self.block.obstacles.append((2 * self.index, x0 - 1.4, x0 + width + 1.4))
+        self.box("met4", x + 0.2 + 0.755 - 0.2, 0.9, x + 10.91 + 3.04 + 1.3, 1.3)
+        drop = x + 10.91 - 0.8
+        self.box("met4", drop - 0.25, 0.9, drop + 0.25, 6.5)
+        self.terminal(node, drop, 6.5, "met4", toward_stage)
         return x + 16.35
 
     def resistors(self, x):
@@ -421,24 +436,26 @@ def build(path):
                          "xm23", "xm25", "xm27", ntap("vdd")]),
         ("nrow", False, stage_row(switches("a"), 1)),
         ("banks", False, stage_row(lambda k: [("bank", k, "a")], 1)),
-        ("nrow", False, stage_row(n_stage)),
-        ("prow", False, stage_row(p_stage)),
+        ("nrow", False, stage_row(n_stage), {"away": {"vss", "s_b", "e_b"}, "pitch": 0.9}),
+        ("prow", True, stage_row(p_stage), {"away": {"vrep"}}),
         ("banks", True, stage_row(lambda k: [("bank", k, "b")], 1)),
         ("nrow", True, stage_row(switches("b"), 1)),
     ]
 
+    plan = [entry if len(entry) == 4 else entry + ({},) for entry in plan]
+
     # rows are first drawn at base 0 to learn their extent, then the channels are sized
     extents = []
-    for index, (kind, flip, items) in enumerate(plan):
+    for index, (kind, flip, items, options) in enumerate(plan):
         probe = Block()
-        row = Row(probe, index, 0.0, flip)
+        row = Row(probe, index, 0.0, flip, options.get("away", ()))
         place_row(row, items, 0.0)
         extents.append((row.low, row.high, probe.terminals))
 
     channels = []
     base_positions = []
     y = 0.0
-    for index, (kind, flip, items) in enumerate(plan):
+    for index, (kind, flip, items, options) in enumerate(plan):
         low, high, _ = extents[index]
         base = y - low
         base_positions.append(base)
@@ -465,8 +482,8 @@ def build(path):
 
     # trunks on met3 join a net's channels
     probe_block = Block()
-    for index, (kind, flip, items) in enumerate(plan):
-        row = Row(probe_block, index, 0.0, flip)
+    for index, (kind, flip, items, options) in enumerate(plan):
+        row = Row(probe_block, index, 0.0, flip, options.get("away", ()))
         place_row(row, items, 0.0)
     obstacles = probe_block.obstacles
     for terminal in probe_block.terminals:
@@ -504,48 +521,71 @@ def build(path):
         for c in used:
             nets_per_channel[c][net].append(x)
 
-    # tracks: left-edge packing of each net's span in its channel
+    # tracks: left-edge packing of each net's span in its channel. Where met1 stubs enter a
+    # channel from both sides at nearly the same x, the net entering from below takes the lower
+    # track, so that the two stubs never overlap.
+    below = [dict() for _ in channels]
+    for index, terminals in enumerate(rows_terminals):
+        for terminal in terminals:
+            if terminal["kind"] == "met1":
+                below[channel_of(terminal, index)].setdefault(terminal["direction"], []).append(terminal)
     tracks = []
     for c, channel in enumerate(nets_per_channel):
-        spans = sorted((min(xs) - 0.4, max(xs) + 0.4, net) for net, xs in channel.items())
-        ends = []
+        before = {net: set() for net in channel}
+        for rising in below[c].get("up", []):
+            for falling in below[c].get("down", []):
+                if rising["net"] != falling["net"] and abs(rising["x"] - falling["x"]) < 0.5:
+                    before[falling["net"]].add(rising["net"])
+        spans = {net: (min(xs) - 0.4, max(xs) + 0.4) for net, xs in channel.items()}
+        order, done = [], set()
+        while len(order) < len(spans):
+            ready = [net for net in spans if net not in done and before[net] <= done]
+            if not ready:
+                raise SystemExit(f"stubs of channel {c} cross each other both ways")
+            net = min(ready, key=lambda n: spans[n])
+            order.append(net)
+            done.add(net)
+        occupied_tracks = []
         assigned = {}
-        for x0, x1, net in spans:
-            for t, end in enumerate(ends):
-                if end + 0.5 < x0:
-                    ends[t] = x1
-                    assigned[net] = (t, x0, x1)
-                    break
-            else:
-                ends.append(x1)
-                assigned[net] = (len(ends) - 1, x0, x1)
+        for net in order:
+            x0, x1 = spans[net]
+            lowest = max([assigned[other][0] + 1 for other in before[net]], default=0)
+            t = lowest
+            while t < len(occupied_tracks) and any(a - 0.5 < x1 and x0 < b + 0.5 for a, b in occupied_tracks[t]):
+                t += 1
+            if t == len(occupied_tracks):
+                occupied_tracks.append([])
+            occupied_tracks[t].append((x0, x1))
+            assigned[net] = (t, x0, x1)
         tracks.append(assigned)
-        channels[c]["count"] = len(ends)
+        channels[c]["count"] = len(occupied_tracks)
 
     # final placement
     block = Block()
     y = 0.0
     track_y = []
-    for index, (kind, flip, items) in enumerate(plan):
+    for index, (kind, flip, items, options) in enumerate(plan):
         low, high, _ = extents[index]
         base = y - low
-        row = Row(block, index, base, flip)
+        row = Row(block, index, base, flip, options.get("away", ()))
         place_row(row, items, 0.0)
         rows.append(row)
         if kind == "prow":
-            block.box("nwell", row.left - 0.5, base - 0.4, row.right + 0.5, base + row.tallest + 0.7)
+            block.box("nwell", row.left - 0.5, row.y(-0.4), row.right + 0.5, row.y(row.tallest + 0.7))
         y = base + high
         if index < len(channels):
             channel = channels[index]
             first = y + channel["margin_low"] + TRACK_WIDTH / 2
-            track_y.append([first + t * TRACK_PITCH for t in range(channel["count"])])
-            y = first + max(channel["count"] - 1, 0) * TRACK_PITCH + TRACK_WIDTH / 2 + channel["margin_high"]
+            pitch = options.get("pitch", TRACK_PITCH)
+            track_y.append([first + t * pitch for t in range(channel["count"])])
+            y = first + max(channel["count"] - 1, 0) * pitch + TRACK_WIDTH / 2 + channel["margin_high"]
 
     for c, assigned in enumerate(tracks):
         for net, (t, x0, x1) in assigned.items():
             ty = track_y[c][t]
             block.box("met2", x0, ty - TRACK_WIDTH / 2, x1, ty + TRACK_WIDTH / 2)
 
+    vias = {}
     for terminal in block.terminals:
         c = channel_of(terminal, terminal["row"])
         t = tracks[c][terminal["net"]][0]
@@ -555,7 +595,14 @@ def build(path):
         reach = ty + (0.16 if up else -0.16)
         if terminal["kind"] == "met1":
             block.box("met1", x - 0.13, y0, x + 0.13, reach)
-            block.cut("via1", x, ty, 0.15)
+            # two stubs of one net that land close together share one via
+            landed = vias.setdefault((c, t), [])
+            near = [other for other in landed if abs(other - x) < 0.5]
+            if near:
+                block.box("met1", min(near[0], x) - 0.13, ty - 0.16, max(near[0], x) + 0.13, ty + 0.16)
+            else:
+                block.cut("via1", x, ty, 0.15)
+                landed.append(x)
         elif terminal["kind"] == "met3":
             block.box("met3", x - 0.2, y0, x + 0.2, ty + (0.25 if up else -0.25))
             block.cut("via2", x, ty, 0.2)
