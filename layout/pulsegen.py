@@ -156,9 +156,10 @@ class Block:
 class Row:
     """Devices on one base line; terminals leave towards the channel above, or below when flipped."""
 
-    def __init__(self, block, index, base, flip=False, away=()):
+    def __init__(self, block, index, base, flip=False, away=(), align=0.0):
         self.block = block
         self.away = set(away)
+        self.align = align
         self.index = index
         self.base = base
         self.flip = flip
@@ -167,8 +168,10 @@ class Row:
         self.left = None
         self.right = None
         self.tallest = 0.0
+        self.shift = 0.0
 
     def y(self, offset):
+        offset += self.shift
         return self.base - offset if self.flip else self.base + offset
 
     def box(self, layer, x0, y0, x1, y1):
@@ -178,7 +181,7 @@ class Row:
         if layer in ("diff", "tap"):
             self.left = min(x0, self.left if self.left is not None else x0)
             self.right = max(x1, self.right if self.right is not None else x1)
-            self.tallest = max(self.tallest, y1)
+            self.tallest = max(self.tallest, y1 + self.shift)
 
     def cut(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -206,6 +209,8 @@ class Row:
         device = DEVICES[name]
         w, l = device["w"], device["l"]
         fingers = fingers or device["nf"]
+        # in an aligned row every device's top edge faces the channel at the same height
+        self.shift = max(self.align - w, 0.0)
         end, inner = 0.29, 0.28
         nets = [device["s"] if i % 2 == 0 else device["d"] for i in range(fingers + 1)]
         left = x + 0.7
@@ -225,8 +230,8 @@ class Row:
                 centre = position + end - 0.145
             self.strip(centre, 0, w)
             if nets[i] in self.away:
-                self.box("met1", centre - 0.13, -0.6, centre + 0.13, w)
-                self.terminal(nets[i], centre, -0.6, back=True)
+                self.box("met1", centre - 0.13, -0.6 - self.shift, centre + 0.13, w)
+                self.terminal(nets[i], centre, -0.6 - self.shift, back=True)
             else:
                 self.box("met1", centre - 0.13, 0, centre + 0.13, top + 0.3)
                 self.terminal(nets[i], centre, top + 0.3)
@@ -242,19 +247,22 @@ class Row:
         self.cut("mcon", head, bar + 0.165, 0.17)
         self.box("met1", head - 0.13, bar + 0.165 - 0.145, head + 0.13, top + 0.3)
         self.terminal(device["g"], head, top + 0.3)
+        self.shift = 0.0
         return left + width
 
     def tap(self, x, net, kind, height):
         # substrate or well tie, 0.41 um wide
+        self.shift = max(self.align - height, 0.0) if net in self.away else 0.0
         self.box("tap", x, 0, x + 0.41, height)
         self.box("nsdm" if kind == "n" else "psdm", x - 0.125, -0.125, x + 0.535, height + 0.125)
         self.strip(x + 0.205, 0, height)
         if net in self.away:
-            self.box("met1", x + 0.075, -0.6, x + 0.335, height)
-            self.terminal(net, x + 0.205, -0.6, back=True)
+            self.box("met1", x + 0.075, -0.6 - self.shift, x + 0.335, height)
+            self.terminal(net, x + 0.205, -0.6 - self.shift, back=True)
         else:
             self.box("met1", x + 0.075, 0, x + 0.335, height + 0.76)
             self.terminal(net, x + 0.205, height + 0.76)
+        self.shift = 0.0
         return x + 0.41
 
     def capacitor(self, x, name, layout="row"):
@@ -402,20 +410,34 @@ def build(path):
             items += [("at", tiles[k])] + items_of(k)
         return items
 
-    def n_stage(k):
-        items = [ptap, f"xn{k}a", f"xl{k}na", f"xl{k}nb", f"xn{k}b"]
+    def width(name):
+        device = DEVICES[name]
+        return 0.7 + 0.58 + device["nf"] * device["l"] + (device["nf"] - 1) * 0.28
+
+    def pairs(k):
+        # n and p devices of one function share a column, so that their stubs of one net meet
+        columns = [(f"xn{k}a", f"xp{k}a"), (f"xl{k}na", f"xl{k}pa"), (f"xl{k}nb", f"xl{k}pb"), (f"xn{k}b", f"xp{k}b")]
         if k >= 1:
-            items += ["xds" if k == 1 else "xde" if k == 5 else f"xd{k}a", f"xd{k}b"]
+            columns += [("xds" if k == 1 else "xde" if k == 5 else f"xd{k}a", f"xq{k}a"), (f"xd{k}b", f"xq{k}b")]
         if k == 5:
-            items += [ptap, "xn6a", "xn6b"]
+            columns += [("tap", "tap"), ("xn6a", "xp6a"), ("xn6b", "xp6b")]
+        x = tiles[k] + 1.6
+        placed = []
+        for n, p in columns:
+            placed.append((x, n, p))
+            x += (1.3 if n == "tap" else max(width(n), width(p))) + 0.6
+        return placed
+
+    def n_stage(k):
+        items = [("at", tiles[k]), ptap]
+        for x, n, p in pairs(k):
+            items += [("at", x), ptap if n == "tap" else n]
         return items
 
     def p_stage(k):
-        items = [ntap("vrep"), f"xp{k}a", f"xl{k}pa", f"xl{k}pb", f"xp{k}b"]
-        if k >= 1:
-            items += [("skip", 0.6), f"xq{k}a", f"xq{k}b"]
-        if k == 5:
-            items += [ntap("vrep"), "xp6a", "xp6b"]
+        items = [("at", tiles[k]), ntap("vrep")]
+        for x, n, p in pairs(k):
+            items += [("at", x), ntap("vrep") if p == "tap" else p]
         return items
 
     def switches(side):
@@ -436,8 +458,8 @@ def build(path):
                          "xm23", "xm25", "xm27", ntap("vdd")]),
         ("nrow", False, stage_row(switches("a"), 1)),
         ("banks", False, stage_row(lambda k: [("bank", k, "a")], 1)),
-        ("nrow", False, stage_row(n_stage), {"away": {"vss", "s_b", "e_b"}, "pitch": 0.9}),
-        ("prow", True, stage_row(p_stage), {"away": {"vrep"}}),
+        ("nrow", False, stage_row(n_stage), {"away": {"vss", "s_b", "e_b"}, "pitch": 0.9, "align": 3.3}),
+        ("prow", True, stage_row(p_stage), {"away": {"vrep"}, "align": 7.0}),
         ("banks", True, stage_row(lambda k: [("bank", k, "b")], 1)),
         ("nrow", True, stage_row(switches("b"), 1)),
     ]
@@ -448,7 +470,7 @@ def build(path):
     extents = []
     for index, (kind, flip, items, options) in enumerate(plan):
         probe = Block()
-        row = Row(probe, index, 0.0, flip, options.get("away", ()))
+        row = Row(probe, index, 0.0, flip, options.get("away", ()), options.get("align", 0.0))
         place_row(row, items, 0.0)
         extents.append((row.low, row.high, probe.terminals))
 
@@ -483,7 +505,7 @@ def build(path):
     # trunks on met3 join a net's channels
     probe_block = Block()
     for index, (kind, flip, items, options) in enumerate(plan):
-        row = Row(probe_block, index, 0.0, flip, options.get("away", ()))
+        row = Row(probe_block, index, 0.0, flip, options.get("away", ()), options.get("align", 0.0))
         place_row(row, items, 0.0)
     obstacles = probe_block.obstacles
     for terminal in probe_block.terminals:
@@ -567,7 +589,7 @@ def build(path):
     for index, (kind, flip, items, options) in enumerate(plan):
         low, high, _ = extents[index]
         base = y - low
-        row = Row(block, index, base, flip, options.get("away", ()))
+        row = Row(block, index, base, flip, options.get("away", ()), options.get("align", 0.0))
         place_row(row, items, 0.0)
         rows.append(row)
         if kind == "prow":
@@ -586,6 +608,7 @@ def build(path):
             block.box("met2", x0, ty - TRACK_WIDTH / 2, x1, ty + TRACK_WIDTH / 2)
 
     vias = {}
+    labelled = set()
     for terminal in block.terminals:
         c = channel_of(terminal, terminal["row"])
         t = tracks[c][terminal["net"]][0]
@@ -620,7 +643,12 @@ def build(path):
             if net in tracks[c]:
                 block.cut("via2", x, track_y[c][tracks[c][net][0]], 0.2)
 
-    # port labels on the first track of each port
+    # every net is named on its first track, ports on pins in the schematic's order
+    for c, assigned in enumerate(tracks):
+        for net, (t, x0, x1) in assigned.items():
+            if net not in PORTS and net not in labelled:
+                labelled.add(net)
+                block.top.shapes(block.index["met2label"]).insert(db.DText(net, db.DTrans(x0 + 0.3, track_y[c][t])))
     for port in PORTS:
         for c, assigned in enumerate(tracks):
             if port in assigned:
@@ -632,6 +660,9 @@ def build(path):
         else:
             raise SystemExit(f"port {port} has no track")
 
+    if "--channels" in sys.argv:
+        for c, assigned in enumerate(tracks):
+            print(c, channels[c]["count"], sorted(assigned, key=lambda n: assigned[n][0]))
     block.layout.write(path)
 
 
