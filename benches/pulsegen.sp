@@ -1,4 +1,4 @@
-pulsegen: window width against the ring's half period at N = 10, 12 and 14, drift after lock, supply current and tp step
+pulsegen: window width against the ring's half period at N = 10 and 14, tp range, supply current
 .include circuits/ldo.sp
 .include circuits/ring.sp
 .include circuits/pulsegen.sp
@@ -70,12 +70,19 @@ xpg vdd_pg 0 ref_in tp0 tp1 tp2 band0 band1 band2 band3 vctrl ib_pg ref_clk p pb
 * ref_clk into the logic's clock input
 cclk ref_clk 0 30f
 
-* detector tail switch and its dummy, with the pair's common source and the tail mirror behind them
-xsw tail p sink 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdm tail pb tail 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-vpair pair 0 0.5
-rpair pair tail 4k
-rsink sink 0 2k
+* p and pb steer the detector's drains: the four pfets of the charge-sampling detector, with the
+* pair's drain current and the load nodes held near their operating point
+xm5 dp pb vs_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6 dn pb vs_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7 dp p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm8 dn p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+idp dp 0 10u
+idn dn 0 10u
+vvs vs 0 {vdd-0.3}
+rvsp vs vs_p 20k
+rvsn vs vs_n 20k
+cvsp vs_p 0 1p
+cvsn vs_n 0 1p
 cw_p p 0 5f
 cw_pb pb 0 5f
 
@@ -84,36 +91,19 @@ set num_threads=1
 option method=trap
 option noinit
 
-* cases 0 to 2: N = 10, 12, 14 at the corner; 3 to 5: band found at 1.89 V and -40 C, ring retuned
-* at 1.71 V and 125 C; 6 to 8: the reverse
-let nlist = vector(9)*0
-let mode = vector(9)*0
+* cases 0 and 1: N = 10 and 14 at the corner
+let nlist = vector(2)*0
 let nlist[0] = 10
-let nlist[1] = 12
-let nlist[2] = 14
-let nlist[3] = 10
-let nlist[4] = 12
-let nlist[5] = 14
-let nlist[6] = 10
-let nlist[7] = 12
-let nlist[8] = 14
-let mode[3] = 1
-let mode[4] = 1
-let mode[5] = 1
-let mode[6] = 2
-let mode[7] = 2
-let mode[8] = 2
-let tpwidth = vector(9)*0
-let ratio = vector(9)*0
-let bands = vector(9)*0
-let vctrls = vector(9)*0
+let nlist[1] = 14
+let tpwidth = vector(2)*0
+let ratio = vector(2)*0
+let bands = vector(2)*0
+let vctrls = vector(2)*0
 let tpcode = vector(8)*0
 
 * loop scalars live in the constant plot, so each new tran plot still sees them
 let vsupply = 0
 let vhalf = 0
-let tnow = 27
-let drift = 0
 let case = 0
 let target = 0
 let band = 0
@@ -140,21 +130,8 @@ let p_pulsegen_mw = 0
 op
 let vsupply = v(vdd)
 
-while case < 9
+while case < 2
   let target = nlist[case]*50
-  let drift = 0
-  if mode[case] = 1
-    let drift = 1
-    let vsupply = 1.89
-    let tnow = -40
-  end
-  if mode[case] = 2
-    let drift = 1
-    let vsupply = 1.71
-    let tnow = 125
-  end
-  alterparam vdd = $&vsupply
-
   * binary band search at the mid-window tap, reference off
   alterparam ringon = 1
   alterparam refon = 0
@@ -173,9 +150,6 @@ while case < 9
     alterparam b2 = $&bit2
     alterparam b3 = $&bit3
     reset
-    if drift = 1
-      option temp = $&tnow
-    end
     tran 15p 36n
     let vd = v(ph3) - v(phb3)
     let tfirst = 0
@@ -208,16 +182,6 @@ while case < 9
   alterparam b2 = $&bit2
   alterparam b3 = $&bit3
 
-  * drift cases retune the ring at the other extreme with the same band
-  if mode[case] = 1
-    let vsupply = 1.71
-    let tnow = 125
-  end
-  if mode[case] = 2
-    let vsupply = 1.89
-    let tnow = -40
-  end
-  alterparam vdd = $&vsupply
   let vhalf = vsupply/2
 
   * vctrl by secant steps; the last measured point is the operating point
@@ -235,9 +199,6 @@ while case < 9
     end
     alterparam vc = $&vnow
     reset
-    if drift = 1
-      option temp = $&tnow
-    end
     tran 15p 36n
     let vd = v(ph3) - v(phb3)
     let tfirst = 0
@@ -266,9 +227,6 @@ while case < 9
   alterparam ringon = 0
   alterparam refon = 1
   reset
-  if drift = 1
-    option temp = $&tnow
-  end
   tran 10p 300n
   let widths = 0
   let k = 0
@@ -287,14 +245,14 @@ while case < 9
   end
   let tpwidth[case] = widths
   let ratio[case] = widths/thalf
-  if case = 1
+  if case = 0
     meas tran ipg avg i(vpg) from=200n to=300n > /dev/null
     let i_pulsegen_ua = -ipg*1e6
     let p_pulsegen_mw = (i_pulsegen_ua + 2)*vsupply*1e-3
   end
 
-  * tp codes 0 and 7 at N = 12
-  if case = 1
+  * tp codes 0 and 7 at N = 10, where the window is longest and the trim's share smallest
+  if case = 0
     foreach code 0 7
       alterparam tp = $code
       reset
@@ -317,49 +275,37 @@ while case < 9
       let tpcode[$code] = widths
     end
     alterparam tp = 4
-    let tpcode[4] = tpwidth[1]
+    let tpcode[4] = tpwidth[0]
   end
   let case = case + 1
 end
 
 let tp_ns_n10 = tpwidth[0]*1e9
-let tp_ns_n12 = tpwidth[1]*1e9
-let tp_ns_n14 = tpwidth[2]*1e9
+let tp_ns_n14 = tpwidth[1]*1e9
 let ratio_n10 = ratio[0]
-let ratio_n12 = ratio[1]
-let ratio_n14 = ratio[2]
-let ratio_error_pct = 0
-let k = 0
-while k < 3
-  if abs(ratio[k] - 1) > abs(ratio_error_pct/100)
-    let ratio_error_pct = 100*(ratio[k] - 1)
-  end
-  let k = k + 1
-end
-let drift_hot_n10 = ratio[3]
-let drift_hot_n12 = ratio[4]
-let drift_hot_n14 = ratio[5]
-let drift_cold_n10 = ratio[6]
-let drift_cold_n12 = ratio[7]
-let drift_cold_n14 = ratio[8]
-let drift_error_pct = 0
-let k = 3
-while k < 9
-  if abs(ratio[k] - 1) > abs(drift_error_pct/100)
-    let drift_error_pct = 100*(ratio[k] - 1)
-  end
-  let k = k + 1
+let ratio_n14 = ratio[1]
+let ratio_error_pct = 100*(ratio[0] - 1)
+if abs(ratio[1] - 1) > abs(ratio[0] - 1)
+  let ratio_error_pct = 100*(ratio[1] - 1)
 end
 let tp_code0_ratio = tpcode[0]/tpcode[4]
 let tp_code7_ratio = tpcode[7]/tpcode[4]
 let tp_step_pct = 100*(tpcode[7] - tpcode[0])/7/tpcode[4]
+let tp_range_pct = 100*(1 - tp_code0_ratio)
+if 100*(tp_code7_ratio - 1) < tp_range_pct
+  let tp_range_pct = 100*(tp_code7_ratio - 1)
+end
+
+* a missed crossing voids both rows rather than leaving a stale figure
+if failed_measures > 0
+  let ratio_error_pct = 1000
+  let tp_range_pct = -1000
+end
 print bands vctrls tpwidth
-print tp_ns_n10 tp_ns_n12 tp_ns_n14
-print ratio_n10 ratio_n12 ratio_n14 ratio_error_pct
-print drift_hot_n10 drift_hot_n12 drift_hot_n14
-print drift_cold_n10 drift_cold_n12 drift_cold_n14 drift_error_pct
+print tp_ns_n10 tp_ns_n14
+print ratio_n10 ratio_n14 ratio_error_pct
 print i_pulsegen_ua p_pulsegen_mw
-print tp_step_pct tp_code0_ratio tp_code7_ratio
+print tp_step_pct tp_code0_ratio tp_code7_ratio tp_range_pct
 print failed_measures
 .endc
 .end

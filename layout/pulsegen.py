@@ -270,6 +270,8 @@ class Row:
         the top plate on met4 from its centre."""
         cap = CAPS[name]
         w, l = cap["w"], cap["l"]
+        # in an aligned row the plates sit at the channel edge, so that their taps stay short
+        self.shift = max(self.align - l, 0.0)
         for unit in range(cap["units"]):
             cx = x + 0.2 + unit * (w + 1.6)
             self.box("capm", cx, 0, cx + w, l)
@@ -282,6 +284,7 @@ class Row:
             self.box("met4", middle - 0.25, l - 0.195, middle + 0.25, l + 1.0)
             self.terminal(cap["top"], middle, l + 1.0, "met4")
             self.block.obstacles.append((2 * self.index, cx - 1.4, cx + w + 1.4))
+        self.shift = 0.0
         return x + cap["units"] * (w + 1.6) - 1.6 + 0.4
 
     def via3_array(self, x0, y0, x1, y1):
@@ -449,7 +452,7 @@ def build(path):
         ("moscap", False, [ptap, ("fingers", "xr9", 2), ptap, ("fingers", "xr9", 2), ptap, ("fingers", "xr9", 2),
                            ptap, ("fingers", "xr9", 2), ptap]),
         ("passive", False, [("res",), ("cap", "xr8"), ("cap", "xcs"), ("cap", "xct0"), ("cap", "xct1"),
-                            ("cap", "xct2")]),
+                            ("cap", "xct2")], {"align": 46.0}),
         ("nrow", False, [ptap, "xr0", ("fingers", "xr1", 2), ("fingers", "xr2", 5), ptap, ("skip", 0.6), "xr3",
                          "xr4", ("skip", 0.6), ptap, "xm1", "xm3", "xm5", "xm7", "xg1", "xg3", "xg5", ptap,
                          "xw1", "xw2", "xw3", "xm22", "xm24", "xm26", "xst0", "xst1", "xst2", ptap]),
