@@ -108,13 +108,13 @@ mos("xg5", N, "e_d", "e", "vss", "vss", 1.68, 0.15)
 mos("xg6", P, "e_d", "e", "vdd", "vdd", 3.36, 0.15)
 
 # tp trim
-mim("xct0", "e", "et0", 1.6, 1.6)
-mos("xst0", N, "et0", "tp0", "vss", "vss", 0.42, 0.15)
-mim("xct1", "e", "et1", 1.6, 1.6, 2)
-mos("xst1", N, "et1", "tp1", "vss", "vss", 0.84, 0.15)
-mim("xct2", "e", "et2", 1.6, 1.6, 4)
-mos("xst2", N, "et2", "tp2", "vss", "vss", 1.68, 0.15)
-mim("xcs", "s", "vss", 3.94, 3.94)
+mim("xct0", "e", "et0", 4, 4)
+mos("xst0", N, "et0", "tp0", "vss", "vss", 2.6, 0.15)
+mim("xct1", "e", "et1", 4, 4, 2)
+mos("xst1", N, "et1", "tp1", "vss", "vss", 2.6, 0.15, 2)
+mim("xct2", "e", "et2", 4, 4, 4)
+mos("xst2", N, "et2", "tp2", "vss", "vss", 2.6, 0.15, 4)
+mim("xcs", "s", "vss", 10.7, 10.7)
 
 # window gate and p, pb drivers
 mos("xw1", N, "win_b", "s", "w1", "vss", 1.68, 0.15)
@@ -265,6 +265,12 @@ class Row:
         self.shift = 0.0
         return x + 0.41
 
+    def stub(self, x, net):
+        # a bare met1 stub that lengthens a net's track
+        self.box("met1", x, -0.6, x + 0.26, 0.5)
+        self.terminal(net, x + 0.13, -0.6, back=net in self.away)
+        return x + 0.26
+
     def capacitor(self, x, name, layout="row"):
         """MIM units on their own met3 plates; the bottom plate leaves on met3 at its left corner,
         the top plate on met4 from its centre."""
@@ -379,6 +385,8 @@ def place_row(row, items, x, gap=0.6):
             x = row.transistor(x, item) + gap
         elif item[0] == "fingers":
             x = row.transistor(x, item[1], item[2]) + gap
+        elif item[0] == "stub":
+            x = row.stub(x, item[1]) + gap
         elif item[0] == "tap":
             x = row.tap(x + 0.3, item[1], item[2], item[3]) + gap + 0.3
         elif item[0] == "cap":
@@ -435,6 +443,9 @@ def build(path):
         items = [("at", tiles[k]), ptap]
         for x, n, p in pairs(k):
             items += [("at", x), ptap if n == "tap" else n]
+        if k == 4:
+            # s_b runs nearly as far as e_b, so that both detector nodes carry a like route
+            items += [("stub", "s_b")]
         return items
 
     def p_stage(k):
