@@ -230,16 +230,17 @@ xg4 e e_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 
 xg5 e_d e vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xg6 e_d e vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
-* tp trim, binary units of about 120 ps on the end path at tt, so that codes 0 and 7 move a 1 ns
-* window by about -45 % and +35 %; each switch keeps the r_on*c of the unit. The fixed capacitor on
+* tp trim, binary units of about 125 ps on the end path at tt, so that codes 0 and 7 move a 1 ns
+* window by about -50 % and +35 %, and by -35 % and +26 % at ff; each switch keeps the r_on*c of
+* the unit. The fixed capacitor on
 * s stands for the four units of code 4, the end path's extra inverter and the extracted replica's
 * wiring, which makes the delay line about 250 ps slower than four ring stages at either N.
-xct0 e et0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xst0 et0 tp0 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xct1 e et1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=2
-xst1 et1 tp1 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 m=2 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xct2 e et2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=4
-xst2 et2 tp2 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 m=4 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xct0 e et0 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+xst0 et0 tp0 vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+xct1 e et1 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1 m=2
+xst1 et1 tp1 vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 m=2 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+xct2 e et2 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1 m=4
+xst2 et2 tp2 vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 m=4 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 xcs s vss sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
 
 * window gate; rbuf holds p low while the detectors precharge, or s_b rising late against a

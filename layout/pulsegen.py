@@ -108,12 +108,12 @@ mos("xg5", N, "e_d", "e", "vss", "vss", 1.68, 0.15)
 mos("xg6", P, "e_d", "e", "vdd", "vdd", 3.36, 0.15)
 
 # tp trim
-mim("xct0", "e", "et0", 4, 4)
-mos("xst0", N, "et0", "tp0", "vss", "vss", 2.6, 0.15)
-mim("xct1", "e", "et1", 4, 4, 2)
-mos("xst1", N, "et1", "tp1", "vss", "vss", 2.6, 0.15, 2)
-mim("xct2", "e", "et2", 4, 4, 4)
-mos("xst2", N, "et2", "tp2", "vss", "vss", 2.6, 0.15, 4)
+mim("xct0", "e", "et0", 4.1, 4.1)
+mos("xst0", N, "et0", "tp0", "vss", "vss", 2.75, 0.15)
+mim("xct1", "e", "et1", 4.1, 4.1, 2)
+mos("xst1", N, "et1", "tp1", "vss", "vss", 2.75, 0.15, 2)
+mim("xct2", "e", "et2", 4.1, 4.1, 4)
+mos("xst2", N, "et2", "tp2", "vss", "vss", 2.75, 0.15, 4)
 mim("xcs", "s", "vss", 10.7, 10.7)
 
 # window gate and p, pb drivers

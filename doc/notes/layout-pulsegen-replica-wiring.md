@@ -1,6 +1,6 @@
 # Layout: wiring of the pulse generator's replica stages
 
-The pulse generator is drawn by `layout/pulsegen.py` in rows with a channel of met2 tracks between each pair of rows and met3 trunks between channels. The delay line follows the ring's stage tile: the pfets of a stage sit above its nfets with their drains facing one node channel, the supplies leave on the far side of each row, and the band bank of the a side lies below the nfets and that of the b side above the pfets, each with its switches beyond it. An nfet and the pfet of the same function share a column, so their straps of one node meet across the channel. Stages are placed side by side, 18 µm apart, which is the width of a half-size bank.
+The pulse generator is drawn by `layout/pulsegen.py` in rows with a channel of met2 tracks between each pair of rows and met3 trunks between channels. The delay line follows the ring's stage tile: the pfets of a stage sit above its nfets with their drains facing one node channel, the supplies leave on the far side of each row, and the band bank of the a side lies below the nfets and that of the b side above the pfets, each with its switches beyond it. An nfet and the pfet of the same function share a column, so their straps of one node meet across the channel. Stages are placed side by side, 18 µm apart, which is the width of a half-size bank. The picture `doc/figures/layout_pulsegen.png` is generated from `build/layout/pulsegen.gds` by `scripts/layout_png.py`.
 
 ## Extracted wiring against the estimates
 
