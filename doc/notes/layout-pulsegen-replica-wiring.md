@@ -21,4 +21,4 @@ On la2 Magic reports about 42 µm of met1 (the drain straps over the 7 µm and 3
 
 ## Effect on the window
 
-With the schematic's wire estimates the four replica stages took 1006 ps against a 1000 ps half period (tt, N = 10, band 9, vctrl 0.883 V, scratch run of the pulse generator alone). On the extracted block they take 1244 ps. In the pulsegen bench at tt the first extracted block's window was 479 ps over half the period at N = 10 and 469 ps at N = 14, so the offset is nearly fixed in picoseconds; vrep, which sets the stages' drive, differs by only 11 mV between the two N. The fixed capacitor on s takes up this offset (see the note on the extracted window), which holds only as long as the ring itself keeps its estimated wiring.
+With the schematic's wire estimates the four replica stages took 1006 ps against a 1000 ps half period (tt, N = 10, band 9, vctrl 0.883 V, scratch run of the pulse generator alone). On the extracted block they take 1244 ps. In the pulsegen bench at tt the first extracted block's window was 479 ps over half the period at N = 10 and 469 ps at N = 14, so the offset is nearly fixed in picoseconds; vrep, which sets the stages' drive, differs by only 14 mV between the two N (9/7 of vctrl, 0.883 V and 0.894 V). The fixed capacitor on s takes up this offset (see the note on the extracted window), which holds only as long as the ring itself keeps its estimated wiring.
