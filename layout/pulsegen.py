@@ -13,6 +13,7 @@ LAYERS = {
 PORTS = ["vdd", "vss", "ref_in", "tp0", "tp1", "tp2", "band0", "band1", "band2", "band3", "vctrl",
          "ibias", "ref_clk", "p", "pb"]
 
+# met2 tracks wide enough to hold a via1 or via2 without a pad, met3 trunks to hold a via2
 TRACK_PITCH = 0.46
 TRACK_WIDTH = 0.30
 TRUNK_WIDTH = 0.36
@@ -211,6 +212,7 @@ class Row:
         fingers = fingers or device["nf"]
         # in an aligned row every device's top edge faces the channel at the same height
         self.shift = max(self.align - w, 0.0)
+        # source and drain strips at the rules' minimum: licon, its diffusion enclosure and gate space
         end, inner = 0.29, 0.28
         nets = [device["s"] if i % 2 == 0 else device["d"] for i in range(fingers + 1)]
         left = x + 0.7
@@ -239,6 +241,7 @@ class Row:
             if i < fingers:
                 self.box("poly", position, -0.13, position + l, top)
                 position += l
+        # the gate contact sits left of the diffusion, clear of the source and drain straps
         head = left - 0.5
         self.box("poly", head - 0.165, bar, position - end, top)
         self.cut("licon", head, bar + 0.165, 0.17)
@@ -271,7 +274,7 @@ class Row:
         self.terminal(net, x + 0.13, -0.6, back=net in self.away)
         return x + 0.26
 
-    def capacitor(self, x, name, layout="row"):
+    def capacitor(self, x, name):
         """MIM units on their own met3 plates; the bottom plate leaves on met3 at its left corner,
         the top plate on met4 from its centre."""
         cap = CAPS[name]
@@ -403,8 +406,6 @@ def place_row(row, items, x, gap=0.6):
 
 
 def build(path):
-    block = Block()
-
     # floorplan, bottom to top: gate reservoir, divider and capacitors, regulator and logic rows,
     # then the delay line between its two band banks
     ntap = lambda net: ("tap", net, "n", 0.84)
@@ -412,8 +413,6 @@ def build(path):
     tile = 18.0
     stage_x = 10.0
     tiles = [stage_x + k * tile for k in range(7)]
-
-    rows = []
 
     def stage_row(items_of, first=0):
         items = []
@@ -480,49 +479,35 @@ def build(path):
 
     plan = [entry if len(entry) == 4 else entry + ({},) for entry in plan]
 
-    # rows are first drawn at base 0 to learn their extent, then the channels are sized
+    # rows are first drawn at base 0 to learn their extent and terminals; the channel heights
+    # follow the track count, so the rows are placed in a second pass
+    probe = Block()
     extents = []
     for index, (kind, flip, items, options) in enumerate(plan):
-        probe = Block()
         row = Row(probe, index, 0.0, flip, options.get("away", ()), options.get("align", 0.0))
         place_row(row, items, 0.0)
-        extents.append((row.low, row.high, probe.terminals))
+        extents.append((row.low, row.high))
 
     channels = []
-    base_positions = []
-    y = 0.0
-    for index, (kind, flip, items, options) in enumerate(plan):
-        low, high, _ = extents[index]
-        base = y - low
-        base_positions.append(base)
-        top = base + high
-        if index < len(plan) - 1:
-            margin_low = 1.6 if kind in ("banks", "passive") else 0.5
-            margin_high = 1.6 if plan[index + 1][0] in ("banks", "passive") else 0.5
-            channels.append(dict(index=index, low=top, margin_low=margin_low, margin_high=margin_high))
-            y = top
-    # channel heights follow the track count, so the rows are placed in a second pass
-    rows_terminals = [extent[2] for extent in extents]
-
-    nets_per_channel = [dict() for _ in channels]
+    for index in range(len(plan) - 1):
+        margin_low = 1.6 if plan[index][0] in ("banks", "passive") else 0.5
+        margin_high = 1.6 if plan[index + 1][0] in ("banks", "passive") else 0.5
+        channels.append(dict(margin_low=margin_low, margin_high=margin_high))
 
     def channel_of(terminal, row_index):
         return row_index if terminal["direction"] == "up" else row_index - 1
 
-    for index, terminals in enumerate(rows_terminals):
-        for terminal in terminals:
-            c = channel_of(terminal, index)
-            if c < 0 or c >= len(channels):
-                raise SystemExit(f"terminal of {terminal['net']} leaves row {index} with no channel")
-            nets_per_channel[c].setdefault(terminal["net"], []).append(terminal["x"])
+    nets_per_channel = [dict() for _ in channels]
+    for terminal in probe.terminals:
+        c = channel_of(terminal, terminal["row"])
+        if c < 0 or c >= len(channels):
+            raise SystemExit(f"terminal of {terminal['net']} leaves row {terminal['row']} with no channel")
+        nets_per_channel[c].setdefault(terminal["net"], []).append(terminal["x"])
 
-    # trunks on met3 join a net's channels
-    probe_block = Block()
-    for index, (kind, flip, items, options) in enumerate(plan):
-        row = Row(probe_block, index, 0.0, flip, options.get("away", ()), options.get("align", 0.0))
-        place_row(row, items, 0.0)
-    obstacles = probe_block.obstacles
-    for terminal in probe_block.terminals:
+    # trunks on met3 join a net's channels, clear of the capacitor plates and of met3 and met4
+    # taps in the channels
+    obstacles = list(probe.obstacles)
+    for terminal in probe.terminals:
         if terminal["kind"] != "met1":
             zone = 2 * channel_of(terminal, terminal["row"]) + 1
             obstacles.append((zone, terminal["x"] - 0.25, terminal["x"] + 0.25))
@@ -561,10 +546,9 @@ def build(path):
     # channel from both sides at nearly the same x, the net entering from below takes the lower
     # track, so that the two stubs never overlap.
     below = [dict() for _ in channels]
-    for index, terminals in enumerate(rows_terminals):
-        for terminal in terminals:
-            if terminal["kind"] == "met1":
-                below[channel_of(terminal, index)].setdefault(terminal["direction"], []).append(terminal)
+    for terminal in probe.terminals:
+        if terminal["kind"] == "met1":
+            below[channel_of(terminal, terminal["row"])].setdefault(terminal["direction"], []).append(terminal)
     tracks = []
     for c, channel in enumerate(nets_per_channel):
         before = {net: set() for net in channel}
@@ -601,11 +585,10 @@ def build(path):
     y = 0.0
     track_y = []
     for index, (kind, flip, items, options) in enumerate(plan):
-        low, high, _ = extents[index]
+        low, high = extents[index]
         base = y - low
         row = Row(block, index, base, flip, options.get("away", ()), options.get("align", 0.0))
         place_row(row, items, 0.0)
-        rows.append(row)
         if kind == "prow":
             block.box("nwell", row.left - 0.5, row.y(-0.4), row.right + 0.5, row.y(row.tallest + 0.7))
         y = base + high
@@ -674,9 +657,6 @@ def build(path):
         else:
             raise SystemExit(f"port {port} has no track")
 
-    if "--channels" in sys.argv:
-        for c, assigned in enumerate(tracks):
-            print(c, channels[c]["count"], sorted(assigned, key=lambda n: assigned[n][0]))
     block.layout.write(path)
 
 
