@@ -231,7 +231,7 @@ xg5 e_d e vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 
 xg6 e_d e vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
 * tp trim, binary units of about 125 ps on the end path at tt, so that codes 0 and 7 move a 1 ns
-* window by about -50 % and +35 %, and by -35 % and +26 % at ff; each switch keeps the r_on*c of
+* window by about -50 % and +35 %, and by -36 % and +25 % at ff; each switch keeps the r_on*c of
 * the unit. The fixed capacitor on
 * s stands for the four units of code 4, the end path's extra inverter and the extracted replica's
 * wiring, which makes the delay line about 250 ps slower than four ring stages at either N.
