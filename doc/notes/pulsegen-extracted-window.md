@@ -7,10 +7,9 @@ The first extraction of the drawn pulse generator gave T_P = 1.48 ns at N = 10 a
 
 The start route s_b now runs as far as e_b, the capacitors sit at the edge of their row so their taps are short, and the detectors differ by 6 ps. The tp bank was rescaled for the trim range the architecture asks: units of 4.1 µm × 4.1 µm (about 125 ps at tt) with switches widened in proportion. Units of 4 µm left code 7 at +24.7 % at ff. The fixed capacitor on s now stands for the four units of code 4, the end path's extra inverter and the extracted line's offset. It was sized on the extracted block at tt and N = 10 with the pulse generator alone: 9.85 µm gave 1009 ps with 3.5 µm units, and 10.7 µm keeps that balance with the 4 µm units and sets the window about 3 % longer with the 4.1 µm units, which moves the worst corner (ss, N = 14) from -9.4 % to -4.0 %.
 
-
 ## Result
 
-Pulsegen bench on the extracted block (`signoff run signoff/dev-pulsegen.toml`, a scratch copy of the configuration whose detector bench carries the changes below):
+Pulsegen bench on the extracted block and the schematic ring, from a sign-off run of the pulse generator's configuration whose detector bench carried the changes below (scratch copy, not committed):
 
 | corner | T_P / (T/2), N = 10 | N = 14 | code 0 / code 4 | code 7 / code 4 |
 |---|---|---|---|---|
@@ -20,4 +19,12 @@ Pulsegen bench on the extracted block (`signoff run signoff/dev-pulsegen.toml`, 
 
 The trim range at ff is 25.4 %, close to its limit of 25 %.
 
-The window now starts about 0.9 ns later after the reference edge than with the schematic, because the start path carries the whole code-4 delay of the larger bank and the offset. The detector bench places its ring-shaped source burst (up to 6 ns into the period), its breakpoint train (2.9 to 5.1 ns) and its k decay runs (34 ns, read 30 ns after the window) around the schematic's window, and all three miss the drawn block's window: the offset search extrapolated to 1.9 ns at tt and every k read failed. With the burst to 8 ns, the train to 7.3 ns and the decay runs to 37 ns the offset was within a few ps at every corner (see the results of the detector bench).
+The window now starts about 0.9 ns later after the reference edge than with the schematic, because the start path carries the whole code-4 delay of the larger bank and the offset. The detector bench places its ring-shaped source burst (up to 6 ns into the period), its breakpoint train (2.9 to 5.1 ns) and its k decay runs (34 ns, read 30 ns after the window) around the schematic's window, and all three miss the drawn block's window: the offset search extrapolated to 1.9 ns at tt and every k read failed. With the burst to 8 ns, the train to 7.3 ns and the decay runs to 37 ns (detector bench on the extracted pulse generator, other blocks schematic, same scratch copy):
+
+| corner | offset | T_P at N = 12 | k over the rd codes |
+|---|---|---|---|
+| tt | 3.7 ps | 0.872 ns | 0.386 to 0.431 |
+| ss | 0.7 ps | 0.858 ns | 0.343 to 0.419 |
+| ff | 2.1 ps | 0.857 ns | 0.379 to 0.427 |
+
+The committed detector bench still has the former times, so the row phase_offset_corners gives no value until it takes these changes.
