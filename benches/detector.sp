@@ -164,14 +164,14 @@ let nfirst = 10 - 2*mismatch
 let nsecond = 3
 let step_max = 500p
 let mark_from = 2.9n
-let mark_to = 5.1n
+let mark_to = 7.3n
 let mark_step = 50p
 let nmarks = floor((mark_to - mark_from)/mark_step + 0.5) + 1
 let mark_lead = 200p
 let mark_lag = 300p
 let marks_s = vector(2)
 let marks_off = vector(4)*0
-let burst_end = 6n
+let burst_end = 8n
 let burst_from = 0.8n
 let nburst = 0
 let ring_p = vector(2)
@@ -537,7 +537,7 @@ if mismatch = 0
     alter vrd3 dc = $&bitv
     let bitv = vddv*floor(rdc/16)
     alter vrd4 dc = $&bitv
-    tran 20p 34n 0 1n
+    tran 20p 37n 0 1n
     meas tran tpf when v(p)=0.9 fall=1
     let vdrop = v(vdd_cs)-(v(vs_p)+v(vs_n))/2
     let t1 = tpf+10n

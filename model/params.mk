@@ -6,7 +6,7 @@ MODEL_EXTREMES ?= tt:1.71:-40 tt:1.89:125
 
 .PHONY: model-params model-params-extremes
 
-model-params: setup model-params-extremes
+model-params: setup layout model-params-extremes
 	for corner in $(MODEL_CORNERS); do \
 	    rm -f model/params/$$corner.json; \
 	    MODEL_WRITE_PARAMS=1 $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 -j 1 \
@@ -15,7 +15,7 @@ model-params: setup model-params-extremes
 
 # without MODEL_WRITE_PARAMS, so that the corner's own file stays; the bench's
 # params.json is copied once its header is seen to hold the same supply and temperature
-model-params-extremes: setup
+model-params-extremes: setup layout
 	for point in $(MODEL_EXTREMES); do \
 	    corner=$${point%%:*}; rest=$${point#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
 	    name=$${corner}_$$(echo $$vdd | tr . v)_$$(echo $$temp | tr - m); \

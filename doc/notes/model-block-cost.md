@@ -43,3 +43,5 @@ CPU seconds of the block runs of the model bench (`signoff sim signoff/cspll.tom
 | time points: ring, detector gain, divider | 81335, 33988, 4210 | 36107, 24692, 2853 | 101473, 33997, 5881 | 41407, 24692, 3974 |
 
 The block runs still take about 300 s a corner against the 170 s aimed at. The detector's settling and gain runs are now most of it (146 s at tt), and neither a shorter settling run nor a larger time step in the gain runs kept K_PD within 1 %. The ring's runs are about 2.4 times cheaper per band than run A's, and what is left there is mostly simulation at 50 steps a cycle.
+
+With the drawn pulse generator extracted, the detector's common mode at ss and N = 10 still moved by 2.02 mV between the last two periods of the gain runs after a seven-window settling run, just over the 2 mV that the V/I converter's bias point is held to, and the model bench stopped. The settling run now takes nine windows, which costs about 5 s of CPU at each N.
