@@ -361,13 +361,28 @@ Review of the calibrated loop
    * - T4
      - serious
      - T_P against half the period moves once the replica stages are extracted.
-     - Left to the layout of the pulse generator.
-     - Not built.
+     - The pulse generator is drawn (layout/pulsegen.py) with each replica stage laid like a ring
+       stage. Its stage outputs extract at 17.4 to 19.5 fF against the ring's estimate of 6.5
+       to 8.7 fF, so the fixed capacitor on the start path was sized on the extracted block and
+       the tp units were raised to about 125 ps, which moves the window by -50 % and +35 % at tt.
+       The pulsegen bench loads p and pb with the detector's pfet switches. Every cspll bench runs
+       the extracted pulse generator (layout notes on the replica wiring and the extracted
+       window).
+     - Run: signoff/pulsegen.toml on the extracted block at tt, ss and ff, row window_ratio
+       (T_P against half the period at N = 10 and 14, ±10 %) +1.4, -4.0 and +4.4 %, row
+       window_trim_range 35.1, 49.7 and 25.4 % (at least 25 %). Open: the window's centring
+       holds only while the ring, which is not drawn, keeps its estimated wiring.
    * - T5
      - serious
      - The detector's tail-charge cancellation rests on a wire estimate.
-     - Left to the layout of the detector.
-     - Not built.
+     - A first drawing of the detector, with the pair and the tail switch on one diffusion
+       (0.09 fF of tail wiring) and xm3 and xm4 sized on its extracted netlist (w = 0.42 µm), is
+       not yet part of this version: its R_D chain carries 33 to 100 fF of wiring on the taps,
+       which puts k below 0.3 at tt and ss, and the chain is being drawn again.
+     - Run on that first drawing: detector bench on the extracted detector, offset -0.4, -19.3
+       and +1.3 ps at tt, ss and ff, 30 samples at tt with 3σ from -27.5 to +26.7 ps, and k
+       0.289 to 0.378 at tt and 0.250 to 0.361 at ss. Open: k on the drawn detector, and the
+       loop on it.
    * - T6
      - moderate
      - range_high at ss had no margin for an extracted ring's wiring.
