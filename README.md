@@ -29,6 +29,10 @@ first and is gated off in lock.
 ```
 
 Each block is a hand-written subcircuit in `circuits/`, and `circuits/cspll.sp` wires them. The
+pulse generator is drawn by `layout/pulsegen.py` (klayout.db), passes DRC in KLayout and Magic
+and LVS in Magic and Netgen, and every bench of `signoff/cspll.toml` simulates its extracted
+netlist (capacitance only). The other blocks are simulated as schematics with estimated wire
+loads. The
 logic `cspll_ctrl` (`rtl/`, SystemVerilog, clocked by ref_clk) runs the start-up sequence, the RC
 timer that sets cs, the binary band search, the bandwidth trim that sets rd from the measured ring
 gain, the steering with band steps, the hand-over to the detector and the lock watch. Its sequence,
@@ -114,6 +118,17 @@ taken over the last 20 reference cycles, the spur over the settled 0.5 µs of cl
 from vdd over the last 20 reference cycles. The spur figure is that of a noiseless transient and
 says nothing about random jitter.
 
+At ff the single transistor run took 2,492 s of CPU in run D, over the 30 minutes a corner
+that the specification allows, so the bench uses the specification's two-run form there. The
+settling run is the whole deck with the regulator, ring, clock buffer and divider replaced by a
+behavioural ring stage (`model/ring_stage.va`) fitted to the ring's block runs at ff, every other
+block as transistors. It starts as the single run does and runs until settled, and gives
+freq_error_ppm, phase_drift_ps and spur_dbc. The ten-cycle run is the transistor deck after the
+alignment, the pre-roll and the quarter-period step, stopped after exactly ten reference cycles.
+The bench fails unless each of those cycles holds N output cycles (counted from half a ring period
+before the locked output edge) and the correction has the right sign, and it takes power_mw and
+step_error_pct, over those ten cycles, from this run (loop two-run form note).
+
 ![lock transient](doc/figures/lock_transient_tt.png)
 
 The plot comes from the loop bench at tt (schematic) in run D, and
@@ -131,12 +146,14 @@ is listed in `signoff/pending`, each with its reason.
 | command | what it does |
 |---|---|
 | `make loop` | sets up `build/venv`, runs the loop bench at tt and writes `doc/figures/lock_transient_tt.png` |
-| `make check` | sets up `build/venv`, runs the unit tests, then `signoff run signoff/cspll.toml` whole, and prints `signoff/pending` |
+| `make check` | sets up `build/venv`, runs the unit tests, builds the layouts, then runs `signoff run signoff/cspll.toml` whole with each drawn block's own configuration (`signoff/pulsegen.toml`, on two cores) beside it, prints the block configurations' logs and `signoff/pending` |
 | `make test` | lints the logic (Yosys read_slang, Verilator), runs its testbenches in Icarus, builds the model (OpenVAF, Verilator through ngspice vlnggen) and runs the Python unit tests |
 | `make model-params` | runs the model bench at tt, ss and ff and at tt with 1.71 V and -40 °C and with 1.89 V and 125 °C, and writes the five files of `model/params` that the logic bench reads |
 | `make blocks` | the block benches at `CORNER` (tt by default) |
 | `make crossings` | the block benches at the crossing corners of `benches/crossings.toml` on `CROSSINGS_CORES` cores (8 by default), recorded in `doc/crossings.rst` |
 | `make slice` | times a 200 ns slice of the transistor loop |
+| `make layout` | writes the GDS of every drawn block to `build/layout` with `$PYTHON_EXE` (the tools' Python, which has klayout.db) |
+| `make layout-png` | renders each drawn block's GDS to `doc/figures/layout_BLOCK.png` |
 | `python3 scripts/cpu_by_run.py record OUT.csv --pid PID` | records the CPU time of every run under the project while the process PID (a sign-off) runs; `table OUT.csv` prints it |
 
 `.ci/run` installs what the machine lacks and calls `make check`. The model parameter files are
@@ -217,6 +234,7 @@ combinational from the address. Unused bits and addresses read 0. Failure codes 
 | folder | contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and the top `cspll` |
+| `layout/` | one klayout.db script a drawn block |
 | `benches/` | ngspice decks of the block benches |
 | `rtl/` | the logic cspll_ctrl and its make targets |
 | `scripts/` | the loop bench, the crossing runs and the measurements they print |
