@@ -431,7 +431,12 @@ Review of the calibrated loop
        blocks each measures; model block runs without deck resets and with the ring started
        running; cold starts with wider steps where the checks allow; the loop bench's band
        search in one paused transient and its own model at its band and N = 12 only.
-     - Run: CPU by run of the clean-clone sign-off run D (README): 59 minutes and 233
-       CPU-minutes, of which 41 minutes in the specification's runs and 16 in the faults. The
-       CPU ceiling is met and the 40-minute ceiling is not: the transistor loop at ff runs
-       1.98 µs at about 1000 s of CPU per simulated µs (loop run cost and step tail notes).
+     - Run: CPU by run of the clean-clone sign-off run D: 59 minutes and 233 CPU-minutes, of
+       which 41 minutes in the specification's runs and 16 in the faults, the transistor loop
+       at ff running 1.98 µs at about 1000 s of CPU per simulated µs. The loop bench then took
+       the specification's two-run form at ff (1,253 s of CPU in run E against 2,492 s), and
+       the model bench its independent runs three at a time (faults 446 s against 950 s). Run E
+       (README), with the drawn pulse generator and its own configuration: 57 minutes and 301
+       CPU-minutes, so neither ceiling is met; the tt transistor loop (1.86 µs of lock),
+       the pulsegen bench and the model's block runs on the extracted pulse generator lead the
+       table, and two engineering runs shared the machine.

@@ -49,9 +49,10 @@ period at every corner and ratio and through drift after lock.
 ## Results
 
 The figures below come from `signoff run signoff/cspll.toml` in `.ci/run` on a clean clone of this
-version (HOME empty, 8 cores), run D in the cost table below, which ended in SIGNOFF OPEN with every
-failure on `signoff/pending`. Every figure is a schematic simulation, and the bandwidth, phase
-margin and lock time come from the model. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
+version (HOME empty, 8 cores), run E in the cost table below, which ended in SIGNOFF OPEN with every
+failure on `signoff/pending`, and `signoff run signoff/pulsegen.toml` in the same run, which ended
+in SIGNOFF PASS. Every figure is a simulation of the schematics with the pulse generator's
+extracted layout, and the bandwidth, phase margin and lock time come from the model. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
 slow devices, resistors and capacitors high) and ff (1.89 V, -40 °C, fast, low).
 
 | row | limit | tt | ss | ff | run |
@@ -59,37 +60,42 @@ slow devices, resistors and capacitors high) and ff (1.89 V, -40 °C, fast, low)
 | range_low (slowest band at win_lo) | at most 500 MHz | 292.6 | 194.2 | 454.9 | ring bench |
 | range_high (fastest band at win_hi) | at least 700 MHz | 1110.7 | 807.2 | 1503.5 | ring bench |
 | band_overlap | at least 15 % | 80.7 | 78.5 | 82.6 | ring bench |
-| k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.387 to 0.432 | 0.343 to 0.420 | 0.379 to 0.427 | detector bench |
-| phase_offset_corners | ±50 ps | -4.5 | -9.7 | -2.7 | detector bench |
-| phase_offset (30 samples at tt, 3σ about the mean) | ±50 ps | -24.0 to +15.4 | | | detector bench, offset-only samples |
+| k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.386 to 0.431 | 0.343 to 0.419 | 0.379 to 0.427 | detector bench |
+| phase_offset_corners | ±50 ps | 3.7 | 0.7 | 2.1 | detector bench |
+| phase_offset (30 samples at tt, 3σ about the mean) | ±50 ps | -18.3 to +24.1 | | | detector bench, offset-only samples |
 | duty_cycle_corners | 46 to 54 % | 50.9 | 51.0 | 50.5 | buffer bench |
 | duty_cycle (30 samples at tt, 3σ about the mean) | 46 to 54 % | 49.5 to 52.3 | | | buffer bench |
-| bandwidth_low, bandwidth_high (N = 10, 11, 12, 13, 14) | 1.5 to 3.5 MHz | 2.14, 2.12, 2.11, 2.16, 2.13 | 2.16, 2.19, 2.24, 2.20, 2.25 | 2.08, 2.10, 2.02, 2.00, 2.03 | model bench, at the logic's codes |
-| phase_margin (N = 10 to 14) | at least 50° | 71.1 to 71.3 | 69.8 to 70.2 | 71.2 to 71.4 | model bench, at the logic's codes |
+| bandwidth_low, bandwidth_high (N = 10, 11, 12, 13, 14) | 1.5 to 3.5 MHz | 2.10, 2.08, 2.07, 2.12, 2.09 | 2.09, 2.13, 2.17, 2.13, 2.17 | 2.05, 2.08, 2.00, 1.99, 2.02 | model bench, at the logic's codes |
+| phase_margin (N = 10 to 14) | at least 50° | 71.3 to 71.5 | 70.2 to 70.5 | 71.2 to 71.4 | model bench, at the logic's codes |
 | lock_time (N = 10, 11, 12, 13, 14) | at most 30 µs | 22.3, 18.2, 22.3, 22.0, 22.0 | 18.4, 19.8, 19.7, 22.1, 22.3 | 23.4, 21.9, 20.7, 18.0, 21.6 | model bench with the logic |
 | acquisition rows (count, RC count, settling, trim step, leakage, window order) | own rows | met, RC count 41, settle 0.23 µs | met, 55, 0.30 µs | met, 31, 0.18 µs | acquisition bench |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 1.4 | 10.5 | 1.6 | loop bench |
-| lock_typical_phase, lock_phase | at most 20 ps | 1.7 | 3.8 | 4.4 | loop bench |
-| reference_spur (stretch -35 dBc) | at most -33 dBc | -51.9 | -62.2 | -49.7 | loop bench |
-| power (stretch 5 mW) | at most 9 mW | 3.11 | | | loop bench |
-| model_agreement | at most 20 % | 2.7 | 4.4 | 2.0 | loop bench with the model |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 15.3 | 9.3 | 1.3 | loop bench (ff: settling run) |
+| lock_typical_phase, lock_phase | at most 20 ps | 3.6 | 3.0 | 4.4 | loop bench (ff: settling run) |
+| reference_spur (stretch -35 dBc) | at most -33 dBc | -42.9 | -48.1 | -42.7 | loop bench (ff: settling run) |
+| power (stretch 5 mW) | at most 9 mW | 3.23 | | | loop bench |
+| model_agreement | at most 20 % | 3.6 | 11.7 | 8.0 | loop bench with the model (ff: ten transistor cycles) |
 | lead_zero (every cs code at rd 12, replica RC) | own row, ±8 % | -0.8 | -2.3 | -3.5 | vi_ac bench |
 | lead_zero_detector (every rd code against the zero of its rd range, the detector's own R_D·C_S) | own row, ±8 % | +3.8 | -4.5 | -6.5 | vi_ac bench |
 | vi_start (en to the V/I output within 3 nA) | own row, at most 13 µs | 5.7 | 7.0 | 5.6 | vi_start bench |
 | vi_compliance (V/I error over the whole wide window) | own row, at most 3 nA | 0.16 | 1.34 | 0.08 | vi bench |
 | rc_timer_cycles | own row, 24 to 66 | 40.7 | 54.5 | 30.5 | rccal bench |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 of 21 cases fail, 0 unknown | | | logic bench on the committed parameter files |
+| window_ratio (own row of `signoff/pulsegen.toml`, T_P against half the period, worst of N = 10 and 14) | ±10 % | +1.4 | -4.0 | +4.4 | pulsegen bench, extracted pulse generator |
+| window_trim_range (own row, smaller shift from tp code 4 to codes 0 and 7) | at least 25 % | 35.1 | 49.7 | 25.4 | pulsegen bench, extracted pulse generator |
+| pulsegen.area_um2 | | 18,049 µm² | | | signoff's LVS of the drawn pulse generator |
 | jitter, flow rows | | not built | | | |
 
 In the loop bench the trim chose rd 9, 10 and 11, the RC timer cs 3, 1 and 6, and the band
-search bands 6, 1 and 15 at tt, ss and ff. The loop locks at every corner, and the output edge
-settles to within 5 ps over 0.5 µs at 1.02, 1.02 and 1.98 µs after the step. At ff the edge
-overshoots by about 24 ps and returns with a time constant of about 0.7 µs, which the model
-follows (step error 2.0 %). It is the loop's own slow pole beside the filter zero, which sits at
-0.10 of the unity-gain frequency at ff against 0.074 at tt, because the filter's resistor and
-capacitor are both low there (loop step tail note). Both the transistors and the model close the
-loop at the operating point for eight reference edges and then take a quarter-period step of the
-reference, and the model's response stays within 2.7, 4.4 and 2.0 % of the transistors'.
+search bands 6, 1 and 15 at tt, ss and ff. The loop locks at every corner. On transistors the
+output edge settles to within 5 ps over 0.5 µs at 1.86 µs after the step at tt and 0.94 µs at
+ss, and the settling run at ff settles at 1.04 µs. The slow part of the response is the loop's
+own pole beside the filter zero, which sits at 0.074 of the unity-gain frequency at tt and 0.10
+at ff (loop step tail note), and how much of the step it carries depends on the frequency error
+left by the alignment, so the lock run's length varies between runs (1.02 µs at tt in run D, the clean-clone run of the previous version).
+Both the transistors and the model close the loop at the operating point for eight reference
+edges and then take a quarter-period step of the reference, and the model's response stays
+within 3.6 and 11.7 % of the transistors' at tt and ss and within 8.0 % over the ten transistor
+cycles at ff.
 
 The regulator puts vreg = 9/7·vctrl on the ring, so the highest locked vctrl after drift is
 about 1.16 V at 1.71 V, inside the V/I converter's output range. The window ladder sits at 7/9
@@ -118,7 +124,7 @@ taken over the last 20 reference cycles, the spur over the settled 0.5 µs of cl
 from vdd over the last 20 reference cycles. The spur figure is that of a noiseless transient and
 says nothing about random jitter.
 
-At ff the single transistor run took 2,492 s of CPU in run D, over the 30 minutes a corner
+At ff the single transistor run took 2,492 s of CPU in run D, the previous version's clean-clone run, over the 30 minutes a corner
 that the specification allows, so the bench uses the specification's two-run form there. The
 settling run is the whole deck with the regulator, ring, clock buffer and divider replaced by a
 behavioural ring stage (`model/ring_stage.va`) fitted to the ring's block runs at ff, every other
@@ -131,7 +137,7 @@ step_error_pct, over those ten cycles, from this run (loop two-run form note).
 
 ![lock transient](doc/figures/lock_transient_tt.png)
 
-The plot comes from the loop bench at tt (schematic) in run D, and
+The plot comes from the loop bench at tt (schematics, extracted pulse generator) in run E, and
 `make loop` makes it again. The lower trace is the delay from each reference edge to the next
 clk_out edge, relative to its final value. The first eight edges are the closed-loop lead-in
 from the operating point, and the reference then moves by a quarter VCO period.
@@ -162,45 +168,52 @@ generated files, written by `model/bench.py` from the transistor blocks at each 
 
 ## Cost of the sign-off
 
-The table gives the CPU time of every run of run D, the clean-clone `.ci/run` of this version
+The table gives the CPU time of every run of run E, the clean-clone `.ci/run` of this version
 whose figures are in the results table, sampled from /proc every second by
-`scripts/cpu_by_run.py`, so a process loses at most one second. Run D took 59 minutes of wall
-time and 233 CPU-minutes (user and system time of `.ci/run`): 2 minutes of set-up and unit tests,
-41 in the specification's runs and 16 in the faults.
+`scripts/cpu_by_run.py`, so a process loses at most one second. Run E took 57 minutes of wall
+time and 301 CPU-minutes (user and system time of `.ci/run`): about 3 minutes of set-up and unit
+tests, 48 in the specification's runs of `signoff/cspll.toml` and 7 in its faults, with
+`signoff/pulsegen.toml` running beside them on two cores for 44 minutes.
 
 | bench | tt | ss | ff | samples (30 at tt) |
 |---|---|---|---|---|
-| loop (transistor lock on one thread, the model's blocks and step on a second) | 1414 | 1292 | 2492 | |
-| detector | 276 | 221 | 403 | 2567 (62 to 107 s each) |
-| model (blocks and five cold starts) | 489 | 441 | 531 | |
-| acquisition (three decks) | 127 | 75 | 146 | |
-| ring | 66 | 49 | 92 | |
-| vi_ac, vi, vi_start | 76, 26, 5 | 66, 21, 5 | 74, 33, 10 | |
-| buffer | 3 | 4 | 4 | 96 |
+| loop (tt, ss: one transistor run and the model on a second thread; ff: two-run form) | 2099 | 1364 | 1002 + 251 (settling run) | |
+| detector | 321 | 266 | 489 | 3026 (83 to 121 s each) |
+| model (blocks and five cold starts) | 748 | 715 | 808 | |
+| acquisition (three decks) | 94 | 68 | 119 | |
+| ring | 69 | 52 | 97 | |
+| vi_ac, vi, vi_start | 58, 21, 4 | 50, 16, 6 | 73, 28, 6 | |
+| buffer | 2 | 1 | 2 | 58 |
 | rccal | 0 | 0 | 0 | |
-| logic (21 cases, no corners) | 1074 | | | |
-| faults: filter resistor (model bench), rccal capacitor | 452, 1 | 439, 1 | 470, 1 | |
-| make, unit tests, signoff | 117 | | | |
+| logic (21 cases, no corners) | 1008 | | | |
+| faults: filter resistor (model bench), rccal capacitor | 533, 0 | 497, 0 | 503, 1 | |
+| `signoff/pulsegen.toml`: detector, pulsegen | 331, 783 | 288, 715 | 482, 683 | |
+| make, unit tests, signoff | 108 | | | |
 
-All figures are CPU seconds, and the runs sum to 228 CPU-minutes, inside the 250 aimed at. The
-40 minutes of wall time aimed at are not met. The loop at ff is the longest run: its lock runs
-1.98 µs before the edge has settled to 5 ps (1.02 µs at tt and ss), because the filter zero's slow
-pole carries about 15 % of the step there (loop step tail note), and the loop costs 850 to 1000 s
-of CPU per simulated µs with its step held at 1/50 of the VCO period (lock time step note). The
-faults check then gives the filter fault's three model benches two cores, so they run in two
-rounds. Every run takes 10 to 20 % more CPU under the sign-off's full load than alone.
+All figures are CPU seconds, and the runs sum to 298 CPU-minutes. Neither ceiling is met: the
+sign-off aims at 45 minutes of wall time and 265 CPU-minutes with the drawn blocks. Two engineering
+runs shared the machine during run E, on two cores, so its wall time is high by an unknown amount.
+The longest chain is the transistor loop at tt, whose lock ran 1.86 µs this time at about 830 s of
+CPU per simulated µs with the extracted pulse generator. The pulsegen bench takes 683 to 783 s a
+corner, mostly in a band search and vctrl steps of 36 ns ring runs each reloaded, and a shorter
+form of it is not yet in this version. The faults check now takes 446 s, because the model bench
+runs its independent block runs and its cold starts three at a time (186 s of wall time at tt when
+run alone, against about 470 s before, with the same CPU and the same parameters).
 
-The model's step runs in the same loop benches take about 1.3 s per simulated µs, about 750 times
+The model's step runs in the same loop benches take about 1.2 s per simulated µs, about 700 times
 less than the transistors. The loop bench drives ngspice as a shared library: the band search
 runs as one transient with the band pins changed at pauses, the trim taps from the operating point
 in the same load, the alignment and the lock in a second load, and the lock stops once settled.
 Its model thread measures only what the step needs (the band found by the transistors' search,
-the detector at N = 12).
+the detector at N = 12), and at ff it goes on into the settling run, whose behavioural ring
+stage costs 125 to 150 s of CPU per simulated µs (loop two-run form note).
 
 A mismatch sample of the detector bench measures only the offset, in one transient read at the
 eighth and eleventh reference windows (detector sample cost note). The model bench's block runs
-take about 300 s of CPU a corner and its cold starts 20 to 40 s each (model block cost and cold
-start cost notes). The acquisition bench runs three decks, each with only the blocks it measures.
+took 566 to 658 s of CPU a corner in run E with the extracted pulse generator in every detector
+run, against about 300 s on the schematics, and its cold starts 20 to 40 s each (model block cost
+and cold start cost notes). The acquisition bench runs three decks, each with only the
+blocks it measures.
 
 ## Register map of cspll_ctrl
 
