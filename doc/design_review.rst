@@ -378,7 +378,8 @@ Review of the calibrated loop
      - A first drawing of the detector, with the pair and the tail switch on one diffusion
        (0.09 fF of tail wiring) and xm3 and xm4 sized on its extracted netlist (w = 0.42 µm), is
        not yet part of this version: its R_D chain carries 33 to 100 fF of wiring on the taps,
-       which puts k below 0.3 at tt and ss, and the chain is being drawn again.
+       which puts k below 0.3 at tt and ss. A second drawing, with each segment's units under
+       its own C_S column, still leaves k at 0.261 at ss (cspd drawn k note).
      - Run on that first drawing: detector bench on the extracted detector, offset -0.4, -19.3
        and +1.3 ps at tt, ss and ff, 30 samples at tt with 3σ from -27.5 to +26.7 ps, and k
        0.289 to 0.378 at tt and 0.250 to 0.361 at ss. Open: k on the drawn detector, and the
