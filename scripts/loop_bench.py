@@ -322,14 +322,19 @@ def settled_drift(t_now, switch):
     return measure.phase_drift_ps(out_edges, ref_edges, t_now - SETTLE_WINDOW, t_now - period, period)
 
 
-def lock_run(shift):
-    """Closed loop from the operating point with the window on the ring's crossing, then a
-    quarter-period step of the reference, until the phase has settled."""
+def closed_loop_start(shift):
+    """Track on and the reference at its aligned delay; that delay, and the time of the step
+    after the pre-roll edges, while the reference is low under both timings."""
     set_pins(track=1)
     delay = REF_START + shift
     SPICE.command(f"alter @vref[pulse] = [ {reference(delay)} ]")
-    # the reference is low here under both timings
-    switch = delay + (PREROLL_EDGES - 1) / F_REF + 12e-9
+    return delay, delay + (PREROLL_EDGES - 1) / F_REF + 12e-9
+
+
+def lock_run(shift):
+    """Closed loop from the operating point with the window on the ring's crossing, then a
+    quarter-period step of the reference, until the phase has settled."""
+    delay, switch = closed_loop_start(shift)
     stop = LOCK_US * 1e-6
     clock = ngshared.Clock()
     if stop <= switch:
@@ -341,18 +346,24 @@ def lock_run(shift):
         SPICE.resume(LOCK_SAVES, None, stop)
         report("lock", clock, SPICE.now())
         return switch, None
-    pause = min(switch + SETTLE_MIN, stop)
-    SPICE.resume(LOCK_SAVES, pause, stop)
-    while True:
-        drift = settled_drift(pause, switch)
-        print(f"# lock at {pause * 1e6:.2f} us: {drift:.1f} ps over the last {SETTLE_WINDOW * 1e6:.2f} us, "
-              f"{ngshared.Clock.thread_cpu() - clock.cpu:.0f} s cpu", flush=True)
-        if drift <= SETTLED_PS or pause >= stop * (1 - 1e-9):
-            break
-        pause = min(pause + SETTLE_STEP, stop)
-        SPICE.resume(LOCK_SAVES, pause if pause < stop else None, stop)
+    run_until_settled("lock", LOCK_SAVES, switch, stop, lambda pause: settled_drift(pause, switch), clock)
     report("lock", clock, SPICE.now())
     return switch, waves(*LOCK_SAVES)
+
+
+def run_until_settled(label, saves, switch, stop, drift_at, clock):
+    """Resume the paused transient one reference period at a time from SETTLE_MIN after the
+    step until drift_at(pause) is SETTLED_PS or less, or the stop."""
+    pause = min(switch + SETTLE_MIN, stop)
+    SPICE.resume(saves, pause, stop)
+    while True:
+        drift = drift_at(pause)
+        print(f"# {label} at {pause * 1e6:.2f} us: {drift:.1f} ps over the last {SETTLE_WINDOW * 1e6:.2f} us, "
+              f"{ngshared.Clock.thread_cpu() - clock.cpu:.0f} s cpu", flush=True)
+        if drift <= SETTLED_PS or pause >= stop * (1 - 1e-9):
+            return
+        pause = min(pause + SETTLE_STEP, stop)
+        SPICE.resume(saves, pause if pause < stop else None, stop)
 
 
 def figures(t, clk, supply, out_edges, ref_edges):
@@ -424,10 +435,7 @@ def step_error(params, band, vlock, start, out_edges, ref_edges, lock=None):
 
 def ten_cycles(shift):
     """Closed loop as in lock_run up to the reference step, then exactly ten reference cycles."""
-    set_pins(track=1)
-    delay = REF_START + shift
-    SPICE.command(f"alter @vref[pulse] = [ {reference(delay)} ]")
-    switch = delay + (PREROLL_EDGES - 1) / F_REF + 12e-9
+    delay, switch = closed_loop_start(shift)
     first = delay + 0.25 / F_TARGET + PREROLL_EDGES / F_REF
     # one output edge past the last reference edge gives its offset; the stop is on a 10 ps
     # grid, which the transient's four printed digits hold exactly
@@ -614,30 +622,22 @@ def settle_align(params, band):
 
 def settle_run(params, band, shift, window):
     """Closed loop from the aligned start, the quarter-period step, and on until settled."""
-    set_pins(track=1)
-    delay = REF_START + shift
-    SPICE.command(f"alter @vref[pulse] = [ {reference(delay)} ]")
+    delay, switch = closed_loop_start(shift)
     SPICE.command(f"alter @vlive[pulse] = [ {live_source(delay, window)} ]")
-    switch = delay + (PREROLL_EDGES - 1) / F_REF + 12e-9
     stop = LOCK_US * 1e-6
     period = 1 / F_TARGET
     clock = ngshared.Clock()
     SPICE.transient(SETTLE_MAX_STEP, stop, SETTLE_SAVES, switch)
     SPICE.command(f"alter @vref[pulse] = [ {reference(delay + 0.25 / F_TARGET)} ]")
     SPICE.command(f"alter @vlive[pulse] = [ {live_source(delay + 0.25 / F_TARGET, window)} ]")
-    pause = min(switch + SETTLE_MIN, stop)
-    SPICE.resume(SETTLE_SAVES, pause, stop)
-    while True:
+
+    def drift_at(pause):
         t, (phase, ref) = waves("v(xdut.phase)", "v(ref_in)")
         out_edges = phase_edges(t, phase)
         ref_edges = measure.crossings(t, ref, VDD / 2, "rise")
-        drift = measure.phase_drift_ps(out_edges, ref_edges, pause - SETTLE_WINDOW, pause - period, period)
-        print(f"# settling at {pause * 1e6:.2f} us: {drift:.1f} ps over the last {SETTLE_WINDOW * 1e6:.2f} us, "
-              f"{ngshared.Clock.thread_cpu() - clock.cpu:.0f} s cpu", flush=True)
-        if drift <= SETTLED_PS or pause >= stop * (1 - 1e-9):
-            break
-        pause = min(pause + SETTLE_STEP, stop)
-        SPICE.resume(SETTLE_SAVES, pause if pause < stop else None, stop)
+        return measure.phase_drift_ps(out_edges, ref_edges, pause - SETTLE_WINDOW, pause - period, period)
+
+    run_until_settled("settling", SETTLE_SAVES, switch, stop, drift_at, clock)
     report("settling", clock, SPICE.now())
     t, (phase, ref, vctrl, p) = waves(*SETTLE_SAVES)
     check_live(t, p, delay + 0.25 / F_TARGET, window, switch)
