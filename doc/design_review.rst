@@ -61,8 +61,10 @@ First review
      - Run: V/I bench with inputs shorted at the detector's common mode, -0.024 nA at tt and
        -0.117 nA at ss (no mismatch); filter bench leakage 1.8 pA at tt, 45 pA at ss;
        phase_offset over 30 mismatch samples of the detector bench, which carries the V/I
-       converter, in the sign-off run. 30 samples of the V/I bench at ff (scratch run) give
-       3.0 nA σ, at the budget, listed in the pending list.
+       converter, in the sign-off run. The detector bench drives the pair from a trapezoid
+       source behind 2 kohm in place of ring stage 1; the offset with ring stage 1 driving the
+       detector is not measured by the project. 30 samples of the V/I bench at ff (scratch run)
+       give 3.0 nA σ, at the budget, listed in the pending list.
    * - R7
      - moderate
      - Spur mechanisms all land at 50 MHz offset and add in amplitude.
@@ -382,8 +384,10 @@ Review of the calibrated loop
        its own C_S column, still leaves k at 0.261 at ss (cspd drawn k note).
      - Run on that first drawing: detector bench on the extracted detector, offset -0.4, -19.3
        and +1.3 ps at tt, ss and ff, 30 samples at tt with 3σ from -27.5 to +26.7 ps, and k
-       0.289 to 0.378 at tt and 0.250 to 0.361 at ss. Open: k on the drawn detector, and the
-       loop on it.
+       0.289 to 0.378 at tt and 0.250 to 0.361 at ss. The detector bench drives the pair from a
+       trapezoid source behind 2 kohm in place of ring stage 1; the offset with ring stage 1
+       driving the detector is not measured by the project. Open: k on the drawn detector, and
+       the loop on it.
    * - T6
      - moderate
      - range_high at ss had no margin for an extracted ring's wiring.
@@ -441,3 +445,9 @@ Review of the calibrated loop
        CPU-minutes, so neither ceiling is met; the tt transistor loop (1.86 µs of lock),
        the pulsegen bench and the model's block runs on the extracted pulse generator lead the
        table, and two engineering runs shared the machine.
+   * - T12
+     - moderate
+     - Detector bench offsets were quoted as the loop's, though a trapezoid source behind 2 kohm
+       replaces ring stage 1.
+     - Stated as the trapezoid source's figures.
+     - Not built: the offset with ring stage 1 driving the detector.

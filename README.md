@@ -61,8 +61,8 @@ slow devices, resistors and capacitors high) and ff (1.89 V, -40 °C, fast, low)
 | range_high (fastest band at win_hi) | at least 700 MHz | 1110.7 | 807.2 | 1503.5 | ring bench |
 | band_overlap | at least 15 % | 80.7 | 78.5 | 82.6 | ring bench |
 | k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.386 to 0.431 | 0.343 to 0.419 | 0.379 to 0.427 | detector bench |
-| phase_offset_corners | ±50 ps | 3.7 | 0.7 | 2.1 | detector bench |
-| phase_offset (30 samples at tt, 3σ about the mean) | ±50 ps | -18.3 to +24.1 | | | detector bench, offset-only samples |
+| phase_offset_corners | ±50 ps | 3.7 | 0.7 (trapezoid source, see below) | 2.1 | detector bench, ring stage 1 replaced by a trapezoid source behind 2 kohm |
+| phase_offset (30 samples at tt, 3σ about the mean) | ±50 ps | -18.3 to +24.1 | | | detector bench, ring stage 1 replaced by a trapezoid source behind 2 kohm, offset-only samples |
 | duty_cycle_corners | 46 to 54 % | 50.9 | 51.0 | 50.5 | buffer bench |
 | duty_cycle (30 samples at tt, 3σ about the mean) | 46 to 54 % | 49.5 to 52.3 | | | buffer bench |
 | bandwidth_low, bandwidth_high (N = 10, 11, 12, 13, 14) | 1.5 to 3.5 MHz | 2.10, 2.08, 2.07, 2.12, 2.09 | 2.09, 2.13, 2.17, 2.13, 2.17 | 2.05, 2.08, 2.00, 1.99, 2.02 | model bench, at the logic's codes |
@@ -84,6 +84,11 @@ slow devices, resistors and capacitors high) and ff (1.89 V, -40 °C, fast, low)
 | window_trim_range (own row, smaller shift from tp code 4 to codes 0 and 7) | at least 25 % | 35.1 | 49.7 | 25.4 | pulsegen bench, extracted pulse generator |
 | pulsegen.area_um2 | | 18,049 µm² | | | signoff's LVS of the drawn pulse generator |
 | jitter, flow rows | | not built | | | |
+
+The detector bench drives the pair from a trapezoid source behind 2 kohm, with 40 fF on each
+input, in place of ring stage 1, so phase_offset_corners and phase_offset give the detector's
+offset with that source, not its offset in the loop. The ss figure is 0.7 ps with the trapezoid
+source; the offset with ring stage 1 driving the detector is not measured by the project.
 
 In the loop bench the trim chose rd 9, 10 and 11, the RC timer cs 3, 1 and 6, and the band
 search bands 6, 1 and 15 at tt, ss and ff. The loop locks at every corner. On transistors the

@@ -46,6 +46,8 @@ The load of a node counts about as the square of the resistance between it and v
 
 The first layout read 0.289 to 0.378 at tt, 0.250 to 0.361 at ss and 0.313 to 0.378 at ff, with offsets of -0.4, -19.3 and +1.3 ps.
 
+The detector bench drives the pair from a trapezoid source behind 2 kohm in place of ring stage 1; the offset with ring stage 1 driving the detector is not measured by the project.
+
 ## C_S graded against the second layout
 
 The segments' C_S was scaled in the extracted netlist and in the schematic, one group at a time (base, 16-unit, 8-unit, and the 4-, 2- and 1-unit segments together, each to 0.85 of its area), and k read at the nine codes at tt. A grid search over the four factors, with the drawn k at ss and ff taken as the tt value times the ratios of the corner runs above, found no grading that holds both the drawn and the schematic k inside 0.3 to 0.5 at tt, ss and ff: the best leaves both 2.3 % outside. With the schematic kept 1 % inside its limits (factors 0.905, 0.819, 0.819 and 0.819), the drawn k at ss reaches only 0.287 at code 31. Grading moves the schematic's short and middle codes up as much as the drawn long codes, so the spread of the drawn k over the codes (1.28 at tt) must come down first. No grading was applied.

@@ -27,4 +27,4 @@ The window now starts about 0.9 ns later after the reference edge than with the 
 | ss | 0.7 ps | 0.858 ns | 0.343 to 0.419 |
 | ff | 2.1 ps | 0.857 ns | 0.379 to 0.427 |
 
-The detector bench now has these times.
+The detector bench now has these times. The detector bench drives the pair from a trapezoid source behind 2 kohm in place of ring stage 1; the offset with ring stage 1 driving the detector is not measured by the project.
