@@ -444,7 +444,9 @@ Review of the calibrated loop
        (README), with the drawn pulse generator and its own configuration: 57 minutes and 301
        CPU-minutes, so neither ceiling is met; the tt transistor loop (1.86 µs of lock),
        the pulsegen bench and the model's block runs on the extracted pulse generator lead the
-       table, and two engineering runs shared the machine.
+       table, and two engineering runs shared the machine. Run F (README), this version alone on
+       the machine: 27.5 minutes and 143 CPU-minutes, within both ceilings; the same benches
+       took 1.6 to 2.6 times that CPU in run E, for a cause not traced.
    * - T12
      - moderate
      - Detector bench offsets were quoted as the loop's, though a trapezoid source behind 2 kohm

@@ -49,7 +49,7 @@ period at every corner and ratio and through drift after lock.
 ## Results
 
 The figures below come from `signoff run signoff/cspll.toml` in `.ci/run` on a clean clone of this
-version (HOME empty, 8 cores), run E in the cost table below, which ended in SIGNOFF OPEN with every
+version (HOME empty, 8 cores), run F in the cost table below, which ended in SIGNOFF OPEN with every
 failure on `signoff/pending`, and `signoff run signoff/pulsegen.toml` in the same run, which ended
 in SIGNOFF PASS. Every figure is a simulation of the schematics with the pulse generator's
 extracted layout, and the bandwidth, phase margin and lock time come from the model. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
@@ -62,7 +62,7 @@ slow devices, resistors and capacitors high) and ff (1.89 V, -40 °C, fast, low)
 | band_overlap | at least 15 % | 80.7 | 78.5 | 82.6 | ring bench |
 | k_factor (all 32 rd codes) | 0.3 to 0.5 | 0.386 to 0.431 | 0.343 to 0.419 | 0.379 to 0.427 | detector bench |
 | phase_offset_corners | ±50 ps | 3.7 | 0.7 (trapezoid source, see below) | 2.1 | detector bench, ring stage 1 replaced by a trapezoid source behind 2 kohm |
-| phase_offset (30 samples at tt, 3σ about the mean) | ±50 ps | -18.3 to +24.1 | | | detector bench, ring stage 1 replaced by a trapezoid source behind 2 kohm, offset-only samples |
+| phase_offset (30 samples at tt, 3σ about the mean) | ±50 ps | -18.4 to +24.1 | | | detector bench, ring stage 1 replaced by a trapezoid source behind 2 kohm, offset-only samples |
 | duty_cycle_corners | 46 to 54 % | 50.9 | 51.0 | 50.5 | buffer bench |
 | duty_cycle (30 samples at tt, 3σ about the mean) | 46 to 54 % | 49.5 to 52.3 | | | buffer bench |
 | bandwidth_low, bandwidth_high (N = 10, 11, 12, 13, 14) | 1.5 to 3.5 MHz | 2.10, 2.08, 2.07, 2.12, 2.09 | 2.09, 2.13, 2.17, 2.13, 2.17 | 2.05, 2.08, 2.00, 1.99, 2.02 | model bench, at the logic's codes |
@@ -92,9 +92,9 @@ source; the offset with ring stage 1 driving the detector is not measured by the
 
 In the loop bench the trim chose rd 9, 10 and 11, the RC timer cs 3, 1 and 6, and the band
 search bands 6, 1 and 15 at tt, ss and ff. The loop locks at every corner. On transistors the
-output edge settles to within 5 ps over 0.5 µs at 1.86 µs after the step at tt and 0.94 µs at
-ss, and the settling run at ff settles at 1.04 µs. The slow part of the response is the loop's
-own pole beside the filter zero, which sits at 0.074 of the unity-gain frequency at tt and 0.10
+output edge settles to within 5 ps over 0.5 µs at 1.86 µs into the lock run at tt (1.70 µs after
+the step) and 0.94 µs at ss (0.78 µs), and the settling run at ff settles at 1.04 µs (0.88 µs).
+The slow part of the response is the loop's own pole beside the filter zero, which sits at 0.074 of the unity-gain frequency at tt and 0.10
 at ff (loop step tail note), and how much of the step it carries depends on the frequency error
 left by the alignment, so the lock run's length varies between runs (1.02 µs at tt in run D, the clean-clone run of the previous version).
 Both the transistors and the model close the loop at the operating point for eight reference
@@ -142,7 +142,7 @@ step_error_pct, over those ten cycles, from this run (loop two-run form note).
 
 ![lock transient](doc/figures/lock_transient_tt.png)
 
-The plot comes from the loop bench at tt (schematics, extracted pulse generator) in run E, and
+The plot comes from the loop bench at tt (schematics, extracted pulse generator) in run F, and
 `make loop` makes it again. The lower trace is the delay from each reference edge to the next
 clk_out edge, relative to its final value. The first eight edges are the closed-loop lead-in
 from the operating point, and the reference then moves by a quarter VCO period.
@@ -173,52 +173,55 @@ generated files, written by `model/bench.py` from the transistor blocks at each 
 
 ## Cost of the sign-off
 
-The table gives the CPU time of every run of run E, the clean-clone `.ci/run` of this version
+The table gives the CPU time of every run of run F, the clean-clone `.ci/run` of this version
 whose figures are in the results table, sampled from /proc every second by
-`scripts/cpu_by_run.py`, so a process loses at most one second. Run E took 57 minutes of wall
-time and 301 CPU-minutes (user and system time of `.ci/run`): about 3 minutes of set-up and unit
-tests, 48 in the specification's runs of `signoff/cspll.toml` and 7 in its faults, with
-`signoff/pulsegen.toml` running beside them on two cores for 44 minutes.
+`scripts/cpu_by_run.py`, so a process loses at most one second. Run F took 27.5 minutes of wall
+time and 143 CPU-minutes (user and system time of `.ci/run`, 8,577 s): about 1 minute of set-up,
+unit tests and layout, 22 in the specification's runs of `signoff/cspll.toml` and 4.4 in its
+faults, with `signoff/pulsegen.toml` running beside them on two cores for 18 minutes.
 
 | bench | tt | ss | ff | samples (30 at tt) |
 |---|---|---|---|---|
-| loop (tt, ss: one transistor run and the model on a second thread; ff: two-run form) | 2099 | 1364 | 1002 + 251 (settling run) | |
-| detector | 321 | 266 | 489 | 3026 (83 to 121 s each) |
-| model (blocks and five cold starts) | 748 | 715 | 808 | |
-| acquisition (three decks) | 94 | 68 | 119 | |
-| ring | 69 | 52 | 97 | |
-| vi_ac, vi, vi_start | 58, 21, 4 | 50, 16, 6 | 73, 28, 6 | |
-| buffer | 2 | 1 | 2 | 58 |
-| rccal | 0 | 0 | 0 | |
-| logic (21 cases, no corners) | 1008 | | | |
-| faults: filter resistor (model bench), rccal capacitor | 533, 0 | 497, 0 | 503, 1 | |
-| `signoff/pulsegen.toml`: detector, pulsegen | 331, 783 | 288, 715 | 482, 683 | |
-| make, unit tests, signoff | 108 | | | |
+| loop (tt, ss: one transistor run and the model on a second thread; ff: two-run form) | 1008 | 654 | 495 + 122 (settling run) | |
+| detector | 147 | 129 | 228 | 1350 (33 to 60 s each) |
+| model (blocks and five cold starts) | 290 | 272 | 318 | |
+| acquisition (three decks) | 50 | 38 | 62 | |
+| ring | 32 | 26 | 39 | |
+| vi_ac, vi, vi_start | 28, 12, 2 | 25, 10, 3 | 33, 14, 3 | |
+| buffer | 1 | 1 | 1 | 30 |
+| rccal | 0 | not sampled | not sampled | |
+| logic (21 cases, no corners) | 609 | | | |
+| faults: filter resistor (model bench), rccal capacitor | 246, 0 | 240, 0 | 302, not sampled | |
+| `signoff/pulsegen.toml`: detector, pulsegen | 146, 358 | 127, 330 | 217, 327 | |
+| make, unit tests, signoff | 46 | | | |
 
-All figures are CPU seconds, and the runs sum to 298 CPU-minutes. Neither ceiling is met: the
-sign-off aims at 45 minutes of wall time and 265 CPU-minutes with the drawn blocks. Two engineering
-runs shared the machine during run E, on two cores, so its wall time is high by an unknown amount.
-The longest chain is the transistor loop at tt, whose lock ran 1.86 µs this time at about 830 s of
-CPU per simulated µs with the extracted pulse generator. The pulsegen bench takes 683 to 783 s a
-corner, mostly in a band search and vctrl steps of 36 ns ring runs each reloaded, and a shorter
-form of it is not yet in this version. The faults check now takes 446 s, because the model bench
-runs its independent block runs and its cold starts three at a time (186 s of wall time at tt when
-run alone, against about 470 s before, with the same CPU and the same parameters).
+All figures are CPU seconds, and the runs sum to 139.5 CPU-minutes; "not sampled" marks an rccal
+run that ended between two samples, so it took under a second. Both ceilings are met: the
+sign-off aims at 45 minutes of wall time and 265 CPU-minutes with the drawn blocks. Run F ran
+alone on the machine. Run E (57 minutes, 301 CPU-minutes, the previous version's clean-clone run,
+beside two engineering runs), with the same benches and the same figures as far as this README
+gives them, took 1.6 to 2.6 times the CPU of run F bench by bench: the transistor loop at tt ran its 1.86 µs lock at 403 s
+of CPU per simulated µs in run F against about 830 s in run E. The cause of that factor was not
+traced, so the ceilings are met on an idle machine and were missed on a loaded one. The longest
+chain is the transistor loop at tt. The pulsegen bench takes 327 to 358 s a corner, mostly in a
+band search and vctrl steps of 36 ns ring runs each reloaded, and a shorter form of it is not yet
+in this version. The faults check took 262 s; the model bench runs its independent block runs
+and its cold starts three at a time.
 
-The model's step runs in the same loop benches take about 1.2 s per simulated µs, about 700 times
-less than the transistors. The loop bench drives ngspice as a shared library: the band search
+The model's step runs in the same loop benches took 0.66 s per simulated µs in run F, about 600
+times less than the transistors. The loop bench drives ngspice as a shared library: the band search
 runs as one transient with the band pins changed at pauses, the trim taps from the operating point
 in the same load, the alignment and the lock in a second load, and the lock stops once settled.
 Its model thread measures only what the step needs (the band found by the transistors' search,
 the detector at N = 12), and at ff it goes on into the settling run, whose behavioural ring
-stage costs 125 to 150 s of CPU per simulated µs (loop two-run form note).
+stage cost 87 s of CPU per simulated µs in run F (125 to 150 s in the runs of the loop two-run
+form note).
 
 A mismatch sample of the detector bench measures only the offset, in one transient read at the
 eighth and eleventh reference windows (detector sample cost note). The model bench's block runs
-took 566 to 658 s of CPU a corner in run E with the extracted pulse generator in every detector
-run, against about 300 s on the schematics, and its cold starts 20 to 40 s each (model block cost
-and cold start cost notes). The acquisition bench runs three decks, each with only the
-blocks it measures.
+took 195 to 235 s of CPU a corner in run F with the extracted pulse generator in every detector
+run, and its five cold starts 82 to 89 s together (model block cost and cold start cost notes).
+The acquisition bench runs three decks, each with only the blocks it measures.
 
 ## Register map of cspll_ctrl
 
